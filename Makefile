@@ -1,0 +1,53 @@
+# Euphony-Spread build, tests and sign-off
+
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+PDK_ROOT ?= /opt/pdk
+BUILD    := build
+
+.PHONY: all tools test check signoff loop spiceinit kit clean
+
+all: tools spiceinit kit cosim
+
+include mk/logic.mk
+
+# ngspice start-up for benches run outside signoff
+spiceinit: $(BUILD)/spice/.spiceinit
+$(BUILD)/spice/.spiceinit:
+	mkdir -p $(@D)
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$(PDK_ROOT)" > $@
+
+# kit cells with OSDI device names, for benches run outside signoff
+kit: $(BUILD)/kit/asap7_L.sp
+$(BUILD)/kit/asap7_L.sp: $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
+	mkdir -p $(@D)
+	sed -e 's/^M\([^ ]*\)/NM\1/' -e 's/ W=[^ ]*//' $< > $@
+
+# measurement programs
+tools: $(BUILD)/bin/es_measure
+$(BUILD)/bin/es_measure: tools/es_measure.cpp tools/measure.cpp tools/measure.hpp
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tools/es_measure.cpp tools/measure.cpp
+
+$(BUILD)/bin/test_measure: tests/test_measure.cpp tools/measure.cpp tools/measure.hpp
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_measure.cpp tools/measure.cpp
+
+# unit tests: measurement programs, modulator, modulator inside ngspice
+test: $(BUILD)/bin/test_measure all
+	$(BUILD)/bin/test_measure tests/cases/measure
+	$(MAKE) --no-print-directory rtl-test
+	$(MAKE) --no-print-directory cosim-smoke
+
+# the whole sign-off; only SIGNOFF PASS is signed off
+signoff: all
+	signoff run signoff/euphony.toml
+
+check: test signoff
+
+# main job: the closed loop at the typical corner
+loop: all
+	signoff sim signoff/euphony.toml loop --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,63 @@
+* Closed-loop testbench around es_pll
+* The run's parameters (bits, preset, reference delay, release time) come from the deck that includes this file.
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* reference: 250 MHz, 20 ps edges, 1 kOhm source
+Vref refsrc 0 PULSE(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
+Rref refsrc ref_in 1k
+
+* static codes through 1 kOhm
+Vb0 b0s 0 {vdd*bit_b0}
+Vb1 b1s 0 {vdd*bit_b1}
+Vb2 b2s 0 {vdd*bit_b2}
+Vb3 b3s 0 {vdd*bit_b3}
+Vt0 t0s 0 {vdd*bit_t0}
+Vt1 t1s 0 {vdd*bit_t1}
+Vt2 t2s 0 {vdd*bit_t2}
+Vpre pres 0 0
+Vs0 s0s 0 {vdd}
+Vs1 s1s 0 {vdd}
+Ven ens 0 {vdd}
+Vgate gates 0 {vdd}
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
+Rpre pres pre 1k
+Rs0 s0s s0 1k
+Rs1 s1s s1 1k
+Ren ens en 1k
+Rgate gates gate_en 1k
+
+* PFD held in reset until the loop is closed
+Vrst rsts 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Rrst rsts rst 1k
+
+* modulator: N = 20, fraction 0, reset released at 1 ns
+Vmrst mrsts 0 PWL(0 {vdd} 1n {vdd} 1.02n 0)
+Vlow lows 0 0
+Vhigh highs 0 {vdd}
+* The d_cosim model card, with the path of the compiled modulator, is written by the run script.
+Amash_in [mrsts fdiv highs lows] [drst dfdiv dhigh dlow] mash_adc
+.model mash_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+Amash [drst dfdiv dhigh dlow dhigh dlow dlow
++ dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow
++ dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow] [dp4 dp3 dp2 dp1 dp0] mash
+Amash_out [dp4 dp3 dp2 dp1 dp0] [p4 p3 p2 p1 p0] mash_dac
+.model mash_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
+
+* the analog part and the spine input it drives
+Xpll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv vdd vss es_pll
+Cspine clk_out vss 30f
+
+* filter preset: both capacitor nodes at the open-loop value
+.ic v(xpll.vctrl)={vpre} v(xpll.xlf.c1n)={vpre}
+
+* ring start-up kick
+.ic v(xpll.xvco.a0p)={vdd} v(xpll.xvco.a0n)=0

@@ -1,0 +1,79 @@
+* pump: Icp up and down by trim code at vctrl 0.15, 0.35 and 0.55 V, and the disabled leakage
+* vctrl is held by a source here; every control reaches the pump through a kit buffer.
+.include header.sp
+.include netlist.sp
+.include kit.sp
+
+vdd   vdd   0 {vdd}
+ven   eni   0 {vdd}
+vup   upi   0 0
+vupb  upbi  0 {vdd}
+vdn   dni   0 0
+vdnb  dnbi  0 {vdd}
+vt0   t0i   0 0
+vt1   t1i   0 0
+vt2   t2i   0 0
+xbe   0 vdd eni  en  BUFx2_ASAP7_75t_L
+xbu   0 vdd upi  up  BUFx2_ASAP7_75t_L
+xbub  0 vdd upbi upb BUFx2_ASAP7_75t_L
+xbd   0 vdd dni  dn  BUFx2_ASAP7_75t_L
+xbdb  0 vdd dnbi dnb BUFx2_ASAP7_75t_L
+xbt0  0 vdd t0i  t0  BUFx2_ASAP7_75t_L
+xbt1  0 vdd t1i  t1  BUFx2_ASAP7_75t_L
+xbt2  0 vdd t2i  t2  BUFx2_ASAP7_75t_L
+
+xbias en icp ipre vdd 0 es_bias
+vipre ipre  0 0.3
+xcp   up upb dn dnb t0 t1 t2 en icp vctrl vdd 0 es_cp
+vvc   vctrl 0 0.35
+
+.control
+op
+let vhv = v(vdd)
+set vh = "$&vhv"
+foreach b2 0 1
+foreach b1 0 1
+foreach b0 0 1
+  let x0 = $b0 * $vh
+  let x1 = $b1 * $vh
+  let x2 = $b2 * $vh
+  let kv = $b0 + 2 * $b1 + 4 * $b2
+  set k = "$&kv"
+  alter vt0 dc = $&x0
+  alter vt1 dc = $&x1
+  alter vt2 dc = $&x2
+  foreach vc 0.15 0.35 0.55
+    alter vvc dc = $vc
+    alter vup dc = $vh
+    alter vupb dc = 0
+    alter vdn dc = 0
+    alter vdnb dc = $vh
+    op
+    let iu = -i(vvc)
+    set iuv = "$&iu"
+    alter vup dc = 0
+    alter vupb dc = $vh
+    alter vdn dc = $vh
+    alter vdnb dc = 0
+    op
+    let id = i(vvc)
+    echo "point $k $vc $iuv $&id"
+  end
+end
+end
+end
+alter vdn dc = 0
+alter vdnb dc = $vh
+alter vt0 dc = $vh
+alter vt1 dc = $vh
+alter vt2 dc = 0
+foreach vc 0.15 0.35 0.55
+  alter vvc dc = $vc
+  op
+  let il = i(vvc)
+  echo "leak $vc $&il"
+end
+let ivdd = -i(vdd)
+echo "supply $&ivdd"
+.endc
+.end

@@ -1,0 +1,113 @@
+#!/usr/bin/env bash
+# Oscillator tuning: every band at vctrl 0, V_lo, V_mid, V_hi and vdd, at the corner of $SIGNOFF_HEADER.
+# Writes $SIGNOFF_DIR/osc_table.txt (band vctrl freq_hz) and prints the oscillator's figures.
+set -euo pipefail
+
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
+root=$(pwd)
+work="$SIGNOFF_DIR/osc"
+mkdir -p "$work"
+export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$root/build/spice}"
+
+# Take the kit buffer (with its parasitic subcircuits) from the kit netlist unless the block netlist has it.
+# Including the whole kit netlist a second time makes ngspice's parse take minutes.
+kit_cells="$work/kit_cells.sp"
+: > "$kit_cells"
+if ! grep -qi '^\.subckt BUFx2_ASAP7_75t_L ' "$SIGNOFF_NETLIST"; then
+    awk '$1 == ".subckt" && ($2 == "BUFx2_ASAP7_75t_L" || $2 ~ /^PM_BUFx2_ASAP7_75t_L%/) {on = 1}
+         on {print}
+         on && $1 == ".ends" {on = 0}' "$root/build/kit/asap7_L.sp" > "$kit_cells"
+    grep -q '^\.subckt BUFx2_ASAP7_75t_L ' "$kit_cells" ||
+        { echo "osc: BUFx2_ASAP7_75t_L not found in build/kit/asap7_L.sp" >&2; exit 1; }
+fi
+
+# Write one deck a band.
+for band in $(seq 0 15); do
+    cat > "$work/band$band.sp" <<DECK
+* es_vco band $band
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/circuits/es_vco.sp
+.include $kit_cells
+.param band=$band
+.include $root/benches/vco/osc_band.sp
+.end
+DECK
+done
+
+# Run two at a time.
+echo "osc: 16 bands, two ngspice runs at a time" >&2
+start=$(date +%s)
+seq 0 15 | xargs -P 2 -I{} sh -c \
+    'ngspice -b "$1/band$2.sp" > "$1/band$2.log" 2>&1; echo $? > "$1/band$2.rc"; echo "osc: band $2 done" >&2' _ "$work" {}
+echo "osc: runs took $(( $(date +%s) - start )) s" >&2
+
+# Read the periods; a level that did not give a whole period inside its own 1.2 ns is a failure.
+table="$SIGNOFF_DIR/osc_table.txt"
+: > "$table"
+failed=0
+for band in $(seq 0 15); do
+    log="$work/band$band.log"
+    if [ "$(cat "$work/band$band.rc")" != 0 ] || ! grep -q '^iosc_vmid ' "$log"; then
+        echo "osc: band $band: simulation failed (see $log)" >&2
+        failed=1
+        continue
+    fi
+    awk -v band="$band" -v vdd="$SIGNOFF_VDD" -v table="$table" '
+        BEGIN {
+            n = split("v0 vlo vmid vhi vdd", name, " ")
+            volt["v0"] = 0; volt["vlo"] = vdd / 2 - 0.125; volt["vmid"] = vdd / 2
+            volt["vhi"] = vdd / 2 + 0.125; volt["vdd"] = vdd
+            for (i = 1; i <= n; i++) level_end[name[i]] = 1.58e-9 + (i - 1) * 1.2e-9
+        }
+        $1 ~ /^per_/ {
+            key = substr($1, 5)
+            if ($3 + 0 > 0 && $2 == "=") {
+                for (j = 1; j <= NF; j++) if ($j ~ /^targ=/) targ = ($j == "targ=" ? $(j + 1) : substr($j, 6))
+                if (targ + 0 <= level_end[key]) period[key] = $3 + 0
+            }
+        }
+        END {
+            bad = 0
+            for (i = 1; i <= n; i++) {
+                k = name[i]
+                if (period[k] > 0) printf "%d %.4f %.6e\n", band, volt[k], 1 / period[k] >> table
+                else { printf "osc: band %d vctrl %.3f: no oscillation\n", band, volt[k] > "/dev/stderr"; bad = 1 }
+            }
+            exit bad
+        }' "$log" || failed=1
+done
+
+# Power and duty cycle at V_mid, output tap, in the band nearest 5 GHz.
+best=$(awk -v vmid="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {printf "%.4f", v / 2}')" \
+    '$2 == vmid {d = $3 - 5e9; if (d < 0) d = -d; if (best == "" || d < bd) {best = $1; bd = d}} END {print best}' "$table")
+if [ -n "$best" ]; then
+    awk -v vdd="$SIGNOFF_VDD" -v band="$best" -v table="$table" -v vmid="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {printf "%.4f", v / 2}')" '
+        $1 == "iosc_vmid" {p = -$3 * vdd * 1e3}
+        $1 == "tr_vmid" {tr = $3} $1 == "tf1_vmid" {tf1 = $3} $1 == "tf2_vmid" {tf2 = $3}
+        $1 == "per_vmid" {per = $3}
+        END {
+            tf = (tf1 > tr ? tf1 : tf2)
+            while ((getline line < table) > 0) { split(line, f, " "); if (f[1] == band && f[2] == vmid) fr = f[3] }
+            printf "osc_power_band = %d\nosc_power_freq_ghz = %.3f\nosc_power_mw = %.3f\n", band, fr / 1e9, p
+            printf "osc_duty_pct = %.1f\n", 100 * (tf - tr) / per
+        }' "$work/band$best.log"
+fi
+
+# Extremes of the table.
+awk -v vlo="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {printf "%.4f", v / 2 - 0.125}')" \
+    -v vhi="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {printf "%.4f", v / 2 + 0.125}')" '
+    $1 == 0 && $2 == vhi {lo = $3}
+    $1 == 15 && $2 == vlo {hi = $3}
+    $1 == 15 && $2 == 0 {top = $3}
+    END {
+        if (lo != "") printf "osc_band0_vhi_ghz = %.3f\n", lo / 1e9
+        if (hi != "") printf "osc_band15_vlo_ghz = %.3f\n", hi / 1e9
+        if (top != "") printf "osc_band15_v0_ghz = %.3f\n", top / 1e9
+    }' "$table"
+
+if [ "$failed" != 0 ]; then
+    echo "osc: FAILED: a run failed or a point did not oscillate" >&2
+    exit 1
+fi
+echo "osc: $(wc -l < "$table") points in $table" >&2

@@ -1,0 +1,66 @@
+* es_clkgate: synchronised glitch-free clock gate
+* ckg = ck gated by en. en is taken by a flop on ck rise, then by a latch open while ck is low, so ckg starts and
+* stops only in a low phase of ck. Ports: ck, en (asynchronous, from a kit buffer), ckg (to es_outbuf), vdd, vss.
+* Own static cells, 32 devices, where the kit flop and clock gate would take 50 with their extracted networks.
+.subckt es_clkgate ck en ckg vdd vss
+
+* local clocks
+Nckn ckb ck vss vss nmos_lvt nfin=2 l=20n $ drives the six nfin 1 clock gates of flop and latch
+Nckp ckb ck vdd vdd pmos_lvt nfin=2 l=20n
+Ngcn ckbg ck vss vss nmos_lvt nfin=3 l=20n $ gate path kept apart from the latch clock load
+Ngcp ckbg ck vdd vdd pmos_lvt nfin=3 l=20n
+
+* synchroniser flop, master open while ck low
+Ntmn en ckb m vss nmos_lvt nfin=1 l=20n $ en sees one fin pair from the kit buffer
+Ntmp en ck m vdd pmos_lvt nfin=1 l=20n
+Nimn mb m vss vss nmos_lvt nfin=1 l=20n $ least load in the loop for the shortest resolution time
+Nimp mb m vdd vdd pmos_lvt nfin=1 l=20n
+Nfmn1 fmn mb vss vss nmos_lvt nfin=1 l=20n
+Nfmn2 m ck fmn vss nmos_lvt nfin=1 l=20n
+Nfmp1 fmp mb vdd vdd pmos_lvt nfin=1 l=20n
+Nfmp2 m ckb fmp vdd pmos_lvt nfin=1 l=20n
+
+* synchroniser flop, slave open while ck high
+Ntsn mb ck s vss nmos_lvt nfin=1 l=20n
+Ntsp mb ckb s vdd pmos_lvt nfin=1 l=20n
+Nisn q s vss vss nmos_lvt nfin=1 l=20n
+Nisp q s vdd vdd pmos_lvt nfin=1 l=20n
+Nfsn1 fsn q vss vss nmos_lvt nfin=1 l=20n
+Nfsn2 s ckb fsn vss nmos_lvt nfin=1 l=20n
+Nfsp1 fsp q vdd vdd pmos_lvt nfin=1 l=20n
+Nfsp2 s ck fsp vdd pmos_lvt nfin=1 l=20n
+
+* gate latch, open while ck low
+* q moves 13 ps after ck rises (tt), later than ckb falls, so the latch is shut before new data reaches it.
+Ntln q ckb l vss nmos_lvt nfin=1 l=20n
+Ntlp q ck l vdd pmos_lvt nfin=1 l=20n
+Niln lb l vss vss nmos_lvt nfin=1 l=20n $ lb only steers the nor during a low phase of ck
+Nilp lb l vdd vdd pmos_lvt nfin=1 l=20n
+Nfln1 fln lb vss vss nmos_lvt nfin=1 l=20n
+Nfln2 l ck fln vss nmos_lvt nfin=1 l=20n
+Nflp1 flp lb vdd vdd pmos_lvt nfin=1 l=20n
+Nflp2 l ckb flp vdd pmos_lvt nfin=1 l=20n
+
+* gate, ckg = not(ckbg or lb)
+Ngn1 ckg ckbg vss vss nmos_lvt nfin=2 l=20n $ drives the 14 fins of the buffer input
+Ngn2 ckg lb vss vss nmos_lvt nfin=2 l=20n
+Ngp2 gp lb vdd vdd pmos_lvt nfin=4 l=20n $ static while enabled
+Ngp1 ckg ckbg gp vdd pmos_lvt nfin=4 l=20n $ clock device next to the output; two in series against Ngn1
+
+* wire loads
+Cw1 ckb vss {0.15f*wire}
+Cw2 ckbg vss {0.15f*wire}
+Cw3 m vss {0.15f*wire}
+Cw4 mb vss {0.15f*wire}
+Cw5 fmn vss {0.15f*wire}
+Cw6 fmp vss {0.15f*wire}
+Cw7 s vss {0.15f*wire}
+Cw8 q vss {0.15f*wire}
+Cw9 fsn vss {0.15f*wire}
+Cw10 fsp vss {0.15f*wire}
+Cw11 l vss {0.15f*wire}
+Cw12 lb vss {0.15f*wire}
+Cw13 fln vss {0.15f*wire}
+Cw14 flp vss {0.15f*wire}
+Cw15 gp vss {0.15f*wire}
+.ends es_clkgate

@@ -1,0 +1,113 @@
+* es_lf: loop filter with precharge
+* R in series with C1 and C2 from vctrl to vss. While pre = 1 a unity-gain buffer drives vctrl and the
+* C1 node to vdd/2 + s x ipre x R_step (s1 s0 = 00, 01, 10 for s = -1, 0, +1; 11 off).
+.subckt es_lf vctrl pre s0 s1 ipre vdd vss
+.param rz=7.2k c1=18p c2=0.9p rdiv=12.8k
+
+* filter
+Rz    vctrl c1n   {rz*rfac}
+C1    c1n   vss   {c1*cfac}
+C2    vctrl vss   {c2*cfac}
+
+* level decode
+* The enable edge is kept near 100 ps: a faster one into the 16-fin output switches stalls the
+* transient solver.
+Ni1   preb  pre   vss   vss  nmos_lvt nfin=1 l=20n
+Ni2   preb  pre   vdd   vdd  pmos_lvt nfin=1 l=20n
+Ni3   s1b   s1    vss   vss  nmos_lvt nfin=1 l=20n
+Ni4   s1b   s1    vdd   vdd  pmos_lvt nfin=1 l=20n
+Nk1   snk   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ snk = nor(preb, s1, s0), s = -1
+Nk2   snk   s1    vss   vss  nmos_lvt nfin=1 l=20n
+Nk3   snk   s0    vss   vss  nmos_lvt nfin=1 l=20n
+Nk4   kx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Nk5   kx2   s1    kx1   vdd  pmos_lvt nfin=2 l=20n
+Nk6   snk   s0    kx2   vdd  pmos_lvt nfin=2 l=20n
+Nq1   src   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ src = nor(preb, s1b, s0), s = +1
+Nq2   src   s1b   vss   vss  nmos_lvt nfin=1 l=20n
+Nq3   src   s0    vss   vss  nmos_lvt nfin=1 l=20n
+Nq4   qx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Nq5   qx2   s1b   qx1   vdd  pmos_lvt nfin=2 l=20n
+Nq6   src   s0    qx2   vdd  pmos_lvt nfin=2 l=20n
+No1   on    s1    ox1   vss  nmos_lvt nfin=2 l=80n  $ on = not(s1 s0 + preb), long for a slow enable edge
+No2   ox1   s0    vss   vss  nmos_lvt nfin=2 l=80n
+No3   on    preb  vss   vss  nmos_lvt nfin=1 l=80n
+No4   ox2   s1    vdd   vdd  pmos_lvt nfin=2 l=80n
+No5   ox2   s0    vdd   vdd  pmos_lvt nfin=2 l=80n
+No6   on    preb  ox2   vdd  pmos_lvt nfin=2 l=80n
+No7   onb   on    vss   vss  nmos_lvt nfin=2 l=80n
+No8   onb   on    vdd   vdd  pmos_lvt nfin=2 l=80n
+
+* target: divider and step current, R_step = rdiv / 2
+Ndt   mt    onb   vdd   vdd  pmos_lvt nfin=8 l=20n  $ switch, 100 ohm against 12.8 k
+Rdt   mt    m     {rdiv*rfac}
+Rdb   m     mb    {rdiv*rfac}
+Ndb   mb    on    vss   vss  nmos_lvt nfin=6 l=20n  $ switch, matched to Ndt
+Nip   ipre    ipre    vss   vss  nmos_lvt nfin=8 l=40n  $ terminates ipre, 2.5 uA a fin
+Nsk   skx   ipre    vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current
+Nsks  m     snk   skx   vss  nmos_lvt nfin=4 l=20n
+Nsr   srx   ipre    vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current, folded up
+Nsrs  pi    src   srx   vss  nmos_lvt nfin=4 l=20n
+Npi   pi    pi    vdd   vdd  pmos_lvt nfin=8 l=40n
+Npo   m     pi    vdd   vdd  pmos_lvt nfin=8 l=40n
+
+* buffer bias, tails 15 uA
+Ntn   tnx   ipre    vss   vss  nmos_lvt nfin=6 l=40n
+Ntns  tn    on    tnx   vss  nmos_lvt nfin=4 l=20n
+Nbp   bpx   ipre    vss   vss  nmos_lvt nfin=6 l=40n
+Nbps  bp    on    bpx   vss  nmos_lvt nfin=4 l=20n
+Nbpd  bp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n
+Ntp   tp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n
+
+* buffer, complementary pairs folded into one class-AB output, x6
+Nn1   pa    m     tn    vss  nmos_lvt nfin=4 l=20n
+Nn2   pb    c1n   tn    vss  nmos_lvt nfin=4 l=20n
+Np1   na    m     tp    vdd  pmos_lvt nfin=4 l=20n
+Np2   nbb   c1n   tp    vdd  pmos_lvt nfin=4 l=20n
+Npa   pa    pa    vdd   vdd  pmos_lvt nfin=2 l=20n  $ carries Nn1 + Np2
+Npb   pb    pb    vdd   vdd  pmos_lvt nfin=2 l=20n
+Npb2  na    pb    vdd   vdd  pmos_lvt nfin=2 l=20n  $ adds Nn2 to the sink side
+Nna   na    na    vss   vss  nmos_lvt nfin=2 l=20n  $ carries Np1 + Nn2
+Nnb   nbb   nbb   vss   vss  nmos_lvt nfin=2 l=20n
+Nnb2  pa    nbb   vss   vss  nmos_lvt nfin=2 l=20n  $ adds Np2 to the source side
+Nop   out   pa    vdd   vdd  pmos_lvt nfin=12 l=20n $ x6: 90 uA quiescent, 180 uA slew mid-range
+Non   out   na    vss   vss  nmos_lvt nfin=12 l=20n $ x6
+Npof  pa    on    vdd   vdd  pmos_lvt nfin=1 l=20n  $ output off when pre = 0
+Nnof  na    onb   vss   vss  nmos_lvt nfin=1 l=20n
+
+* output switches, the loop closes at the C1 node
+Nw1   out   on    c1n   vss  nmos_lvt nfin=16 l=20n $ 200 ohm into 21.6 pF at ss
+Nw2   out   onb   c1n   vdd  pmos_lvt nfin=16 l=20n
+Nw3   out   on    vctrl vss  nmos_lvt nfin=4 l=20n
+Nw4   out   onb   vctrl vdd  pmos_lvt nfin=4 l=20n
+
+* wire loads
+Cw1   c1n   vss  {0.15f*wire}
+Cw2   preb  vss  {0.15f*wire}
+Cw3   s1b   vss  {0.15f*wire}
+Cw4   snk   vss  {0.15f*wire}
+Cw5   kx1   vss  {0.15f*wire}
+Cw6   kx2   vss  {0.15f*wire}
+Cw7   src   vss  {0.15f*wire}
+Cw8   qx1   vss  {0.15f*wire}
+Cw9   qx2   vss  {0.15f*wire}
+Cw10  on    vss  {0.15f*wire}
+Cw11  ox1   vss  {0.15f*wire}
+Cw12  ox2   vss  {0.15f*wire}
+Cw13  onb   vss  {0.15f*wire}
+Cw14  mt    vss  {0.15f*wire}
+Cw15  m     vss  {0.15f*wire}
+Cw16  mb    vss  {0.15f*wire}
+Cw18  skx   vss  {0.15f*wire}
+Cw19  srx   vss  {0.15f*wire}
+Cw20  pi    vss  {0.15f*wire}
+Cw21  tnx   vss  {0.15f*wire}
+Cw22  tn    vss  {0.15f*wire}
+Cw23  bpx   vss  {0.15f*wire}
+Cw24  bp    vss  {0.15f*wire}
+Cw25  tp    vss  {0.15f*wire}
+Cw26  pa    vss  {0.15f*wire}
+Cw27  pb    vss  {0.15f*wire}
+Cw28  na    vss  {0.15f*wire}
+Cw29  nbb   vss  {0.15f*wire}
+Cw30  out   vss  {0.15f*wire}
+.ends es_lf

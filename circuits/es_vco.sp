@@ -1,0 +1,154 @@
+* Banded ring oscillator
+* Three es_vco_cell stages in a differential ring and the band decoder. b3..b0 is the band (0 slowest);
+* the decoder drives f1..f15 so that fk = 1 for code <= 15 - k. ckp/ckn is the third stage's output.
+.subckt es_vco vctrl b0 b1 b2 b3 ckp ckn vdd vss
+
+* ring
+* in1 is the previous stage, in2 the stage before that; the crossing at stage 0 is the ring's inversion.
+Xs0 ckn ckp a1n a1p a0p a0n vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
+Xs1 a0p a0n ckn ckp a1p a1n vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
+Xs2 a1p a1n a0p a0n ckp ckn vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
+
+* band decoder
+* Minimum-size static CMOS; it only switches when the band changes.
+* low pair: b1|b0 and b1&b0, both senses
+Npa_nlo1 nlo1_m b1 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_nlo1 nlo1 b0 nlo1_m vdd pmos_lvt nfin=1 l=20n
+Nna_nlo1 nlo1 b1 vss vss nmos_lvt nfin=1 l=20n
+Nnb_nlo1 nlo1 b0 vss vss nmos_lvt nfin=1 l=20n
+Np_lo1 lo1 nlo1 vdd vdd pmos_lvt nfin=1 l=20n
+Nn_lo1 lo1 nlo1 vss vss nmos_lvt nfin=1 l=20n
+Nna_nlo3 nlo3_m b1 vss vss nmos_lvt nfin=1 l=20n
+Nnb_nlo3 nlo3 b0 nlo3_m vss nmos_lvt nfin=1 l=20n
+Npa_nlo3 nlo3 b1 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_nlo3 nlo3 b0 vdd vdd pmos_lvt nfin=1 l=20n
+Np_lo3 lo3 nlo3 vdd vdd pmos_lvt nfin=1 l=20n
+Nn_lo3 lo3 nlo3 vss vss nmos_lvt nfin=1 l=20n
+* high pair: f12 = !(b3|b2), f4 = !(b3&b2), and their inverses
+Npa_f12 f12_m b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f12 f12 b2 f12_m vdd pmos_lvt nfin=1 l=20n
+Nna_f12 f12 b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f12 f12 b2 vss vss nmos_lvt nfin=1 l=20n
+Np_hi1 hi1 f12 vdd vdd pmos_lvt nfin=1 l=20n
+Nn_hi1 hi1 f12 vss vss nmos_lvt nfin=1 l=20n
+Nna_f4 f4_m b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f4 f4 b2 f4_m vss nmos_lvt nfin=1 l=20n
+Npa_f4 f4 b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f4 f4 b2 vdd vdd pmos_lvt nfin=1 l=20n
+Np_hi3 hi3 f4 vdd vdd pmos_lvt nfin=1 l=20n
+Nn_hi3 hi3 f4 vss vss nmos_lvt nfin=1 l=20n
+* codes 0 to 3 (f15 to f13 on)
+Npa_f15 f15_m hi1 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f15 f15 lo1 f15_m vdd pmos_lvt nfin=1 l=20n
+Nna_f15 f15 hi1 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f15 f15 lo1 vss vss nmos_lvt nfin=1 l=20n
+Npa_f14 f14_m hi1 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f14 f14 b1 f14_m vdd pmos_lvt nfin=1 l=20n
+Nna_f14 f14 hi1 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f14 f14 b1 vss vss nmos_lvt nfin=1 l=20n
+Npa_f13 f13_m hi1 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f13 f13 lo3 f13_m vdd pmos_lvt nfin=1 l=20n
+Nna_f13 f13 hi1 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f13 f13 lo3 vss vss nmos_lvt nfin=1 l=20n
+* codes 4 to 8 (f11 to f8 on)
+Nna_f11 f11 b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f11 f11 b2 f11_m vss nmos_lvt nfin=1 l=20n
+Nnc_f11 f11_m lo1 vss vss nmos_lvt nfin=1 l=20n
+Npa_f11 f11_u b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f11 f11 b2 f11_u vdd pmos_lvt nfin=1 l=20n
+Npc_f11 f11 lo1 f11_u vdd pmos_lvt nfin=1 l=20n
+Nna_f10 f10 b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f10 f10 b2 f10_m vss nmos_lvt nfin=1 l=20n
+Nnc_f10 f10_m b1 vss vss nmos_lvt nfin=1 l=20n
+Npa_f10 f10_u b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f10 f10 b2 f10_u vdd pmos_lvt nfin=1 l=20n
+Npc_f10 f10 b1 f10_u vdd pmos_lvt nfin=1 l=20n
+Nna_f9 f9 b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f9 f9 b2 f9_m vss nmos_lvt nfin=1 l=20n
+Nnc_f9 f9_m lo3 vss vss nmos_lvt nfin=1 l=20n
+Npa_f9 f9_u b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f9 f9 b2 f9_u vdd pmos_lvt nfin=1 l=20n
+Npc_f9 f9 lo3 f9_u vdd pmos_lvt nfin=1 l=20n
+Np_f8 f8 b3 vdd vdd pmos_lvt nfin=1 l=20n
+Nn_f8 f8 b3 vss vss nmos_lvt nfin=1 l=20n
+* codes 8 to 15 (f7 to f1 on)
+Nna_f7 f7_m b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f7 f7 b2 f7_m vss nmos_lvt nfin=1 l=20n
+Nnc_f7 f7 lo1 f7_m vss nmos_lvt nfin=1 l=20n
+Npa_f7 f7 b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f7 f7_u b2 vdd vdd pmos_lvt nfin=1 l=20n
+Npc_f7 f7 lo1 f7_u vdd pmos_lvt nfin=1 l=20n
+Nna_f6 f6_m b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f6 f6 b2 f6_m vss nmos_lvt nfin=1 l=20n
+Nnc_f6 f6 b1 f6_m vss nmos_lvt nfin=1 l=20n
+Npa_f6 f6 b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f6 f6_u b2 vdd vdd pmos_lvt nfin=1 l=20n
+Npc_f6 f6 b1 f6_u vdd pmos_lvt nfin=1 l=20n
+Nna_f5 f5_m b3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f5 f5 b2 f5_m vss nmos_lvt nfin=1 l=20n
+Nnc_f5 f5 lo3 f5_m vss nmos_lvt nfin=1 l=20n
+Npa_f5 f5 b3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f5 f5_u b2 vdd vdd pmos_lvt nfin=1 l=20n
+Npc_f5 f5 lo3 f5_u vdd pmos_lvt nfin=1 l=20n
+Nna_f3 f3_m hi3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f3 f3 lo1 f3_m vss nmos_lvt nfin=1 l=20n
+Npa_f3 f3 hi3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f3 f3 lo1 vdd vdd pmos_lvt nfin=1 l=20n
+Nna_f2 f2_m hi3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f2 f2 b1 f2_m vss nmos_lvt nfin=1 l=20n
+Npa_f2 f2 hi3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f2 f2 b1 vdd vdd pmos_lvt nfin=1 l=20n
+Nna_f1 f1_m hi3 vss vss nmos_lvt nfin=1 l=20n
+Nnb_f1 f1 lo3 f1_m vss nmos_lvt nfin=1 l=20n
+Npa_f1 f1 hi3 vdd vdd pmos_lvt nfin=1 l=20n
+Npb_f1 f1 lo3 vdd vdd pmos_lvt nfin=1 l=20n
+
+* wire loads
+Cwa0p a0p vss {0.15f*wire}
+Cwa0n a0n vss {0.15f*wire}
+Cwa1p a1p vss {0.15f*wire}
+Cwa1n a1n vss {0.15f*wire}
+Cwnlo1 nlo1 vss {0.15f*wire}
+Cwlo1 lo1 vss {0.15f*wire}
+Cwnlo3 nlo3 vss {0.15f*wire}
+Cwlo3 lo3 vss {0.15f*wire}
+Cwhi1 hi1 vss {0.15f*wire}
+Cwhi3 hi3 vss {0.15f*wire}
+Cwf1 f1 vss {0.15f*wire}
+Cwf2 f2 vss {0.15f*wire}
+Cwf3 f3 vss {0.15f*wire}
+Cwf4 f4 vss {0.15f*wire}
+Cwf5 f5 vss {0.15f*wire}
+Cwf6 f6 vss {0.15f*wire}
+Cwf7 f7 vss {0.15f*wire}
+Cwf8 f8 vss {0.15f*wire}
+Cwf9 f9 vss {0.15f*wire}
+Cwf10 f10 vss {0.15f*wire}
+Cwf11 f11 vss {0.15f*wire}
+Cwf12 f12 vss {0.15f*wire}
+Cwf13 f13 vss {0.15f*wire}
+Cwf14 f14 vss {0.15f*wire}
+Cwf15 f15 vss {0.15f*wire}
+Cwnlo1_m nlo1_m vss {0.15f*wire}
+Cwnlo3_m nlo3_m vss {0.15f*wire}
+Cwf12_m f12_m vss {0.15f*wire}
+Cwf4_m f4_m vss {0.15f*wire}
+Cwf15_m f15_m vss {0.15f*wire}
+Cwf14_m f14_m vss {0.15f*wire}
+Cwf13_m f13_m vss {0.15f*wire}
+Cwf11_m f11_m vss {0.15f*wire}
+Cwf11_u f11_u vss {0.15f*wire}
+Cwf10_m f10_m vss {0.15f*wire}
+Cwf10_u f10_u vss {0.15f*wire}
+Cwf9_m f9_m vss {0.15f*wire}
+Cwf9_u f9_u vss {0.15f*wire}
+Cwf7_m f7_m vss {0.15f*wire}
+Cwf7_u f7_u vss {0.15f*wire}
+Cwf6_m f6_m vss {0.15f*wire}
+Cwf6_u f6_u vss {0.15f*wire}
+Cwf5_m f5_m vss {0.15f*wire}
+Cwf5_u f5_u vss {0.15f*wire}
+Cwf3_m f3_m vss {0.15f*wire}
+Cwf2_m f2_m vss {0.15f*wire}
+Cwf1_m f1_m vss {0.15f*wire}
+.ends es_vco

@@ -1,0 +1,2 @@
+* Wire load factor, as estimated
+.param wire=1

@@ -1,0 +1,2 @@
+* Wire load factor, doubled for the margin run
+.param wire=2

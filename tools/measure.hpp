@@ -1,0 +1,108 @@
+// Waveform measurements for the benches
+
+#pragma once
+
+#include <iosfwd>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace measure {
+
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// ngspice wrdata file (wr_singlescale, wr_vecnames): column 0 is time
+struct Waveform {
+    std::string path;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& time() const { return columns.front(); }
+    const std::vector<double>& signal(const std::string& name) const;
+};
+
+Waveform read_wrdata(const std::string& path);
+
+enum class Edge { rising, falling };
+
+struct Threshold {
+    double level;
+    double hysteresis;
+};
+
+Threshold threshold_at(double level);
+Threshold midpoint_threshold(const std::vector<double>& values);
+
+std::vector<double> find_crossings(const std::vector<double>& time, const std::vector<double>& values,
+                                   const Threshold& threshold, Edge edge);
+
+struct Frequency {
+    double freq_hz;
+    int cycles;
+};
+
+Frequency measure_frequency(const std::vector<double>& edges, double from, double to);
+
+struct PhaseCycle {
+    int index;
+    double ref_time;
+    double error_ps;
+};
+
+struct Phase {
+    std::vector<PhaseCycle> cycles;
+    double start_error_ps;
+    double end_error_ps;
+    double correction_pct;
+};
+
+Phase measure_phase(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                    double record_start, double record_end, double from, int skip, int last);
+
+struct Count {
+    double cycles;
+    double expected_cycles;
+    long count_error;
+    double fout_ghz;
+    double start_time;
+    double end_time;
+};
+
+Count measure_count(const std::vector<double>& ref_edges, const std::vector<double>& osc_edges,
+                    double ratio, int last);
+
+double mean_power_mw(const std::vector<double>& time, const std::vector<double>& voltage,
+                     const std::vector<double>& current, double from, double to);
+
+struct VcoPoint {
+    int band;
+    double vctrl;
+    double freq_hz;
+};
+
+std::vector<VcoPoint> read_vco_table(const std::string& path);
+
+struct BandRange {
+    double low_hz;
+    double high_hz;
+};
+
+struct VcoRange {
+    std::vector<BandRange> bands;
+    double fmin_ghz;
+    double fmax_ghz;
+    double overlap_pct;
+    int overlap_band;
+    double osc_top_ghz;
+};
+
+constexpr int band_count = 16;
+
+VcoRange measure_vco(const std::vector<VcoPoint>& points, double v_lo, double v_hi);
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+
+}  // namespace measure
