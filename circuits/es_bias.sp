@@ -16,8 +16,8 @@ Cg   g    vss  {50f*cfac}                        $ dominant pole of the Nx-Nf lo
 Rst  vdd  g    {rstart*rfac} $ lifts g out of the zero-current state, 0.1 uA into g
 
 * enable
-Nei  enb  en   vss  vss  nmos_lvt nfin=1 l=20n
-Npei enb  en   vdd  vdd  pmos_lvt nfin=1 l=20n
+Nei  enb  en   vss  vss  nmos_lvt nfin=1 l=20n  $ minimum, inverts the static enable
+Npei enb  en   vdd  vdd  pmos_lvt nfin=1 l=20n  $ minimum, inverts the static enable
 Noff g    enb  vss  vss  nmos_lvt nfin=2 l=20n  $ holds g low when off
 Npof pb   en   vdd  vdd  pmos_lvt nfin=2 l=20n  $ parks the mirror gates at vdd when off
 

@@ -6,44 +6,44 @@
 
 * local clocks
 Nckn ckb ck vss vss nmos_lvt nfin=2 l=20n $ drives the six nfin 1 clock gates of flop and latch
-Nckp ckb ck vdd vdd pmos_lvt nfin=2 l=20n
+Nckp ckb ck vdd vdd pmos_lvt nfin=2 l=20n $ as Nckn, pull-up for the same load
 Ngcn ckbg ck vss vss nmos_lvt nfin=3 l=20n $ gate path kept apart from the latch clock load
-Ngcp ckbg ck vdd vdd pmos_lvt nfin=3 l=20n
+Ngcp ckbg ck vdd vdd pmos_lvt nfin=3 l=20n $ as Ngcn, pull-up of the gate path
 
 * synchroniser flop, master open while ck low
 Ntmn en ckb m vss nmos_lvt nfin=1 l=20n $ en sees one fin pair from the kit buffer
-Ntmp en ck m vdd pmos_lvt nfin=1 l=20n
+Ntmp en ck m vdd pmos_lvt nfin=1 l=20n $ with Ntmn, the one fin pair on en
 Nimn mb m vss vss nmos_lvt nfin=1 l=20n $ least load in the loop for the shortest resolution time
-Nimp mb m vdd vdd pmos_lvt nfin=1 l=20n
-Nfmn1 fmn mb vss vss nmos_lvt nfin=1 l=20n
-Nfmn2 m ck fmn vss nmos_lvt nfin=1 l=20n
-Nfmp1 fmp mb vdd vdd pmos_lvt nfin=1 l=20n
-Nfmp2 m ckb fmp vdd pmos_lvt nfin=1 l=20n
+Nimp mb m vdd vdd pmos_lvt nfin=1 l=20n $ as Nimn, least load in the loop
+Nfmn1 fmn mb vss vss nmos_lvt nfin=1 l=20n $ minimum, least load on mb
+Nfmn2 m ck fmn vss nmos_lvt nfin=1 l=20n $ minimum, least load on m
+Nfmp1 fmp mb vdd vdd pmos_lvt nfin=1 l=20n $ minimum, least load on mb
+Nfmp2 m ckb fmp vdd pmos_lvt nfin=1 l=20n $ minimum, least load on m
 
 * synchroniser flop, slave open while ck high
-Ntsn mb ck s vss nmos_lvt nfin=1 l=20n
-Ntsp mb ckb s vdd pmos_lvt nfin=1 l=20n
-Nisn q s vss vss nmos_lvt nfin=1 l=20n
-Nisp q s vdd vdd pmos_lvt nfin=1 l=20n
-Nfsn1 fsn q vss vss nmos_lvt nfin=1 l=20n
-Nfsn2 s ckb fsn vss nmos_lvt nfin=1 l=20n
-Nfsp1 fsp q vdd vdd pmos_lvt nfin=1 l=20n
-Nfsp2 s ck fsp vdd pmos_lvt nfin=1 l=20n
+Ntsn mb ck s vss nmos_lvt nfin=1 l=20n $ minimum slave gate, light load on mb
+Ntsp mb ckb s vdd pmos_lvt nfin=1 l=20n $ as Ntsn, light load on mb
+Nisn q s vss vss nmos_lvt nfin=1 l=20n $ minimum, least load in the slave loop
+Nisp q s vdd vdd pmos_lvt nfin=1 l=20n $ as Nisn, least load in the loop
+Nfsn1 fsn q vss vss nmos_lvt nfin=1 l=20n $ minimum feedback, holds s while ck low
+Nfsn2 s ckb fsn vss nmos_lvt nfin=1 l=20n $ minimum feedback, holds s while ck low
+Nfsp1 fsp q vdd vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds s while ck low
+Nfsp2 s ck fsp vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds s while ck low
 
 * gate latch, open while ck low
 * q moves 13 ps after ck rises (tt), later than ckb falls, so the latch is shut before new data reaches it.
-Ntln q ckb l vss nmos_lvt nfin=1 l=20n
-Ntlp q ck l vdd pmos_lvt nfin=1 l=20n
+Ntln q ckb l vss nmos_lvt nfin=1 l=20n $ minimum, data moves only when en changes
+Ntlp q ck l vdd pmos_lvt nfin=1 l=20n $ minimum, data moves only when en changes
 Niln lb l vss vss nmos_lvt nfin=1 l=20n $ lb only steers the nor during a low phase of ck
-Nilp lb l vdd vdd pmos_lvt nfin=1 l=20n
-Nfln1 fln lb vss vss nmos_lvt nfin=1 l=20n
-Nfln2 l ck fln vss nmos_lvt nfin=1 l=20n
-Nflp1 flp lb vdd vdd pmos_lvt nfin=1 l=20n
-Nflp2 l ckb flp vdd pmos_lvt nfin=1 l=20n
+Nilp lb l vdd vdd pmos_lvt nfin=1 l=20n $ as Niln, lb changes only with en
+Nfln1 fln lb vss vss nmos_lvt nfin=1 l=20n $ minimum feedback, holds l while ck high
+Nfln2 l ck fln vss nmos_lvt nfin=1 l=20n $ minimum feedback, holds l while ck high
+Nflp1 flp lb vdd vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds l while ck high
+Nflp2 l ckb flp vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds l while ck high
 
 * gate, ckg = not(ckbg or lb)
 Ngn1 ckg ckbg vss vss nmos_lvt nfin=2 l=20n $ drives the 14 fins of the buffer input
-Ngn2 ckg lb vss vss nmos_lvt nfin=2 l=20n
+Ngn2 ckg lb vss vss nmos_lvt nfin=2 l=20n $ as Ngn1, holds ckg low when gated
 Ngp2 gp lb vdd vdd pmos_lvt nfin=4 l=20n $ static while enabled
 Ngp1 ckg ckbg gp vdd pmos_lvt nfin=4 l=20n $ clock device next to the output; two in series against Ngn1
 

@@ -23,68 +23,68 @@ Ndn   sn    nd    vss   vss  nmos_lvt nfin=32 l=40n $ 4 x, 3.1 uA a fin at code 
 Nup   sp    pbu   vdd   vdd  pmos_lvt nfin=40 l=40n $ 2.5 uA a fin at code 7, gate set by the replica amplifier
 
 * replica leg at 1/4, the switches' drop included
-Nrp   rsp   pbu   vdd   vdd  pmos_lvt nfin=10 l=40n
+Nrp   rsp   pbu   vdd   vdd  pmos_lvt nfin=10 l=40n $ 1/4 of Nup for the replica
 Nrpp  rep   vss   rsp   vdd  pmos_lvt nfin=4 l=20n  $ on-switch copy
 Nrpn  rep   vdd   rsp   vss  nmos_lvt nfin=4 l=20n  $ on-switch copy
 Nrnn  rep   vdd   rsn   vss  nmos_lvt nfin=4 l=20n  $ on-switch copy
 Nrnp  rep   vss   rsn   vdd  pmos_lvt nfin=4 l=20n  $ on-switch copy
-Nrn   rsn   nd    vss   vss  nmos_lvt nfin=8 l=40n
+Nrn   rsn   nd    vss   vss  nmos_lvt nfin=8 l=40n  $ 1/4 of Ndn for the replica
 
 * replica amplifier, complementary input: pbu rises when rep is above vctrl
-Nat   at    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 8 uA tail
-Na1   aa    rep   at    vss  nmos_lvt nfin=4 l=40n
-Na2   pbu   vctrl at    vss  nmos_lvt nfin=4 l=40n
-Nam1  aa    aa    vdd   vdd  pmos_lvt nfin=4 l=80n
+Nat   at    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 6.7 uA tail
+Na1   aa    rep   at    vss  nmos_lvt nfin=4 l=40n  $ NMOS half on rep, matched to Na2
+Na2   pbu   vctrl at    vss  nmos_lvt nfin=4 l=40n  $ NMOS half on vctrl, matched to Na1
+Nam1  aa    aa    vdd   vdd  pmos_lvt nfin=4 l=80n  $ long mirror diode, matched to Nam2
 Nam2  pbu   aa    vdd   vdd  pmos_lvt nfin=4 l=80n  $ long loads for gain, matching at the rails
-Nbt   bt    pd    vdd   vdd  pmos_lvt nfin=4 l=40n  $ 5 to 8 uA tail
-Nb1   ba    rep   bt    vdd  pmos_lvt nfin=4 l=40n
-Nb2   pbu   vctrl bt    vdd  pmos_lvt nfin=4 l=40n
-Nbm1  ba    ba    vss   vss  nmos_lvt nfin=4 l=80n
-Nbm2  pbu   ba    vss   vss  nmos_lvt nfin=4 l=80n
+Nbt   bt    pd    vdd   vdd  pmos_lvt nfin=4 l=40n  $ 4 to 6.7 uA tail, follows the code
+Nb1   ba    rep   bt    vdd  pmos_lvt nfin=4 l=40n  $ PMOS half on rep, matched to Nb2
+Nb2   pbu   vctrl bt    vdd  pmos_lvt nfin=4 l=40n  $ PMOS half on vctrl, matched to Nb1
+Nbm1  ba    ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long mirror diode, matched to Nbm2
+Nbm2  pbu   ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long load for gain, as Nam2
 Cpbu  pbu   vdd   {1p*cfac}                         $ dominant pole of the replica loop
 
 * dummy follower, complementary input: dum follows vctrl
-Nct   ct    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 8 uA tail
-Nc1   ca    vctrl ct    vss  nmos_lvt nfin=4 l=20n
-Nc2   dum   dum   ct    vss  nmos_lvt nfin=4 l=20n
-Ncm1  ca    ca    vdd   vdd  pmos_lvt nfin=4 l=40n
-Ncm2  dum   ca    vdd   vdd  pmos_lvt nfin=4 l=40n
-Ndt   dt    pd    vdd   vdd  pmos_lvt nfin=4 l=40n  $ 5 to 8 uA tail
-Nd1   da    vctrl dt    vdd  pmos_lvt nfin=4 l=20n
-Nd2   dum   dum   dt    vdd  pmos_lvt nfin=4 l=20n
-Ndm1  da    da    vss   vss  nmos_lvt nfin=4 l=40n
-Ndm2  dum   da    vss   vss  nmos_lvt nfin=4 l=40n
+Nct   ct    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 6.7 uA tail
+Nc1   ca    vctrl ct    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on vctrl, matched to Nc2
+Nc2   dum   dum   ct    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on dum, matched to Nc1
+Ncm1  ca    ca    vdd   vdd  pmos_lvt nfin=4 l=40n  $ mirror diode, matched to Ncm2
+Ncm2  dum   ca    vdd   vdd  pmos_lvt nfin=4 l=40n  $ mirror load, matched to Ncm1
+Ndt   dt    pd    vdd   vdd  pmos_lvt nfin=4 l=40n  $ 4 to 6.7 uA tail, follows the code
+Nd1   da    vctrl dt    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on vctrl, matched to Nd2
+Nd2   dum   dum   dt    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on dum, matched to Nd1
+Ndm1  da    da    vss   vss  nmos_lvt nfin=4 l=40n  $ mirror diode, matched to Ndm2
+Ndm2  dum   da    vss   vss  nmos_lvt nfin=4 l=40n  $ mirror load, matched to Ndm1
 Cdum  dum   vss   {200f*cfac}                       $ holds dum through the short lock pulses
 
 * switch drive, en = 0 steers both sources to dum
-Nie   enb   en    vss   vss  nmos_lvt nfin=1 l=20n
-Npie  enb   en    vdd   vdd  pmos_lvt nfin=1 l=20n
+Nie   enb   en    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, inverts the static enable
+Npie  enb   en    vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, inverts the static enable
 Nua1  ua    up    ux    vss  nmos_lvt nfin=3 l=20n  $ ua = nand(up, en), low when up is on
-Nua2  ux    en    vss   vss  nmos_lvt nfin=3 l=20n
-Nua3  ua    up    vdd   vdd  pmos_lvt nfin=3 l=20n
-Nua4  ua    en    vdd   vdd  pmos_lvt nfin=3 l=20n
+Nua2  ux    en    vss   vss  nmos_lvt nfin=3 l=20n  $ en side of the nand stack, as Nua1
+Nua3  ua    up    vdd   vdd  pmos_lvt nfin=3 l=20n  $ nand pull-up on up, as Nua1
+Nua4  ua    en    vdd   vdd  pmos_lvt nfin=3 l=20n  $ nand pull-up on en, as Nua1
 Nub1  ub    upb   vss   vss  nmos_lvt nfin=3 l=20n  $ ub = nor(upb, enb), high when up is on
-Nub2  ub    enb   vss   vss  nmos_lvt nfin=3 l=20n
-Nub3  uy    upb   vdd   vdd  pmos_lvt nfin=3 l=20n
-Nub4  ub    enb   uy    vdd  pmos_lvt nfin=3 l=20n
+Nub2  ub    enb   vss   vss  nmos_lvt nfin=3 l=20n  $ nor pull-down on enb, as Nub1
+Nub3  uy    upb   vdd   vdd  pmos_lvt nfin=3 l=20n  $ nor pull-up stack on upb, as Nub1
+Nub4  ub    enb   uy    vdd  pmos_lvt nfin=3 l=20n  $ nor pull-up stack on enb, as Nub1
 Nda1  da2   dn    dx    vss  nmos_lvt nfin=3 l=20n  $ da2 = nand(dn, en), low when dn is on
-Nda2  dx    en    vss   vss  nmos_lvt nfin=3 l=20n
-Nda3  da2   dn    vdd   vdd  pmos_lvt nfin=3 l=20n
-Nda4  da2   en    vdd   vdd  pmos_lvt nfin=3 l=20n
+Nda2  dx    en    vss   vss  nmos_lvt nfin=3 l=20n  $ en side of the nand stack, as Nda1
+Nda3  da2   dn    vdd   vdd  pmos_lvt nfin=3 l=20n  $ nand pull-up on dn, as Nda1
+Nda4  da2   en    vdd   vdd  pmos_lvt nfin=3 l=20n  $ nand pull-up on en, as Nda1
 Ndb1  db    dnb   vss   vss  nmos_lvt nfin=3 l=20n  $ db = nor(dnb, enb), high when dn is on
-Ndb2  db    enb   vss   vss  nmos_lvt nfin=3 l=20n
-Ndb3  dy    dnb   vdd   vdd  pmos_lvt nfin=3 l=20n
-Ndb4  db    enb   dy    vdd  pmos_lvt nfin=3 l=20n
+Ndb2  db    enb   vss   vss  nmos_lvt nfin=3 l=20n  $ nor pull-down on enb, as Ndb1
+Ndb3  dy    dnb   vdd   vdd  pmos_lvt nfin=3 l=20n  $ nor pull-up stack on dnb, as Ndb1
+Ndb4  db    enb   dy    vdd  pmos_lvt nfin=3 l=20n  $ nor pull-up stack on enb, as Ndb1
 
 * steering, transmission gates for the 0.15 to 0.55 V range
 Nuvn  sp    ub    vctrl vss  nmos_lvt nfin=16 l=20n $ up to vctrl, 0.5 k at mid-rail
-Nuvp  sp    ua    vctrl vdd  pmos_lvt nfin=16 l=20n
+Nuvp  sp    ua    vctrl vdd  pmos_lvt nfin=16 l=20n $ as Nuvn; carries the upper vctrl range
 Nudn  sp    ua    dum   vss  nmos_lvt nfin=16 l=20n  $ up to dum
-Nudp  sp    ub    dum   vdd  pmos_lvt nfin=16 l=20n
+Nudp  sp    ub    dum   vdd  pmos_lvt nfin=16 l=20n $ as Nudn; carries the upper vctrl range
 Ndvn  sn    db    vctrl vss  nmos_lvt nfin=16 l=20n  $ down to vctrl
-Ndvp  sn    da2   vctrl vdd  pmos_lvt nfin=16 l=20n
+Ndvp  sn    da2   vctrl vdd  pmos_lvt nfin=16 l=20n $ as Ndvn; carries the upper vctrl range
 Nddn  sn    da2   dum   vss  nmos_lvt nfin=16 l=20n  $ down to dum
-Nddp  sn    db    dum   vdd  pmos_lvt nfin=16 l=20n
+Nddp  sn    db    dum   vdd  pmos_lvt nfin=16 l=20n $ as Nddn; carries the upper vctrl range
 
 * wire loads
 Cw2   pd    vss  {0.15f*wire}

@@ -12,73 +12,73 @@ C2    vctrl vss   {c2*cfac}
 * level decode
 * The enable edge is kept near 100 ps: a faster one into the 16-fin output switches stalls the
 * transient solver.
-Ni1   preb  pre   vss   vss  nmos_lvt nfin=1 l=20n
-Ni2   preb  pre   vdd   vdd  pmos_lvt nfin=1 l=20n
-Ni3   s1b   s1    vss   vss  nmos_lvt nfin=1 l=20n
-Ni4   s1b   s1    vdd   vdd  pmos_lvt nfin=1 l=20n
+Ni1   preb  pre   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static control inverter
+Ni2   preb  pre   vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, static control inverter
+Ni3   s1b   s1    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static control inverter
+Ni4   s1b   s1    vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, static control inverter
 Nk1   snk   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ snk = nor(preb, s1, s0), s = -1
-Nk2   snk   s1    vss   vss  nmos_lvt nfin=1 l=20n
-Nk3   snk   s0    vss   vss  nmos_lvt nfin=1 l=20n
-Nk4   kx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n
-Nk5   kx2   s1    kx1   vdd  pmos_lvt nfin=2 l=20n
-Nk6   snk   s0    kx2   vdd  pmos_lvt nfin=2 l=20n
+Nk2   snk   s1    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nk3   snk   s0    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nk4   kx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n  $ x2 of Nk1, three-high series stack
+Nk5   kx2   s1    kx1   vdd  pmos_lvt nfin=2 l=20n  $ as Nk4, three-high series stack
+Nk6   snk   s0    kx2   vdd  pmos_lvt nfin=2 l=20n  $ as Nk4, three-high series stack
 Nq1   src   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ src = nor(preb, s1b, s0), s = +1
-Nq2   src   s1b   vss   vss  nmos_lvt nfin=1 l=20n
-Nq3   src   s0    vss   vss  nmos_lvt nfin=1 l=20n
-Nq4   qx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n
-Nq5   qx2   s1b   qx1   vdd  pmos_lvt nfin=2 l=20n
-Nq6   src   s0    qx2   vdd  pmos_lvt nfin=2 l=20n
+Nq2   src   s1b   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nq3   src   s0    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nq4   qx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n  $ x2 of Nq1, three-high series stack
+Nq5   qx2   s1b   qx1   vdd  pmos_lvt nfin=2 l=20n  $ as Nq4, three-high series stack
+Nq6   src   s0    qx2   vdd  pmos_lvt nfin=2 l=20n  $ as Nq4, three-high series stack
 No1   on    s1    ox1   vss  nmos_lvt nfin=2 l=80n  $ on = not(s1 s0 + preb), long for a slow enable edge
-No2   ox1   s0    vss   vss  nmos_lvt nfin=2 l=80n
-No3   on    preb  vss   vss  nmos_lvt nfin=1 l=80n
-No4   ox2   s1    vdd   vdd  pmos_lvt nfin=2 l=80n
-No5   ox2   s0    vdd   vdd  pmos_lvt nfin=2 l=80n
-No6   on    preb  ox2   vdd  pmos_lvt nfin=2 l=80n
-No7   onb   on    vss   vss  nmos_lvt nfin=2 l=80n
-No8   onb   on    vdd   vdd  pmos_lvt nfin=2 l=80n
+No2   ox1   s0    vss   vss  nmos_lvt nfin=2 l=80n  $ series with No1; long for slow edge
+No3   on    preb  vss   vss  nmos_lvt nfin=1 l=80n  $ long; one fin matches the No1-No2 stack
+No4   ox2   s1    vdd   vdd  pmos_lvt nfin=2 l=80n  $ long pull-up on s1, slow edge
+No5   ox2   s0    vdd   vdd  pmos_lvt nfin=2 l=80n  $ long pull-up on s0, as No4
+No6   on    preb  ox2   vdd  pmos_lvt nfin=2 l=80n  $ long; series with No4 or No5
+No7   onb   on    vss   vss  nmos_lvt nfin=2 l=80n  $ long onb inverter, slow enable edge
+No8   onb   on    vdd   vdd  pmos_lvt nfin=2 l=80n  $ as No7, slow enable edge
 
 * target: divider and step current, R_step = rdiv / 2
 Ndt   mt    onb   vdd   vdd  pmos_lvt nfin=8 l=20n  $ switch, 100 ohm against 12.8 k
 Rdt   mt    m     {rdiv*rfac}
 Rdb   m     mb    {rdiv*rfac}
 Ndb   mb    on    vss   vss  nmos_lvt nfin=6 l=20n  $ switch, matched to Ndt
-Nip   ipre    ipre    vss   vss  nmos_lvt nfin=8 l=40n  $ terminates ipre, 2.5 uA a fin
-Nsk   skx   ipre    vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current
-Nsks  m     snk   skx   vss  nmos_lvt nfin=4 l=20n
-Nsr   srx   ipre    vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current, folded up
-Nsrs  pi    src   srx   vss  nmos_lvt nfin=4 l=20n
-Npi   pi    pi    vdd   vdd  pmos_lvt nfin=8 l=40n
-Npo   m     pi    vdd   vdd  pmos_lvt nfin=8 l=40n
+Nip   ipre  ipre  vss   vss  nmos_lvt nfin=8 l=40n  $ terminates ipre, 2.5 uA a fin
+Nsk   skx   ipre  vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current
+Nsks  m     snk   skx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch for the sink step
+Nsr   srx   ipre  vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current, folded up
+Nsrs  pi    src   srx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch for the source step
+Npi   pi    pi    vdd   vdd  pmos_lvt nfin=8 l=40n  $ diode, folds the step current up
+Npo   m     pi    vdd   vdd  pmos_lvt nfin=8 l=40n  $ 1:1 to Npi, sources the step
 
 * buffer bias, tails 15 uA
-Ntn   tnx   ipre    vss   vss  nmos_lvt nfin=6 l=40n
-Ntns  tn    on    tnx   vss  nmos_lvt nfin=4 l=20n
-Nbp   bpx   ipre    vss   vss  nmos_lvt nfin=6 l=40n
-Nbps  bp    on    bpx   vss  nmos_lvt nfin=4 l=20n
-Nbpd  bp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n
-Ntp   tp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n
+Ntn   tnx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 6 fins at 2.5 uA: 15 uA tail
+Ntns  tn    on    tnx   vss  nmos_lvt nfin=4 l=20n  $ min-length tail switch, opens when on = 0
+Nbp   bpx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 15 uA into the PMOS tail diode
+Nbps  bp    on    bpx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch, opens when on = 0
+Nbpd  bp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ PMOS tail diode, 1:1 to Ntp
+Ntp   tp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ 15 uA PMOS tail, matched to Nbpd
 
 * buffer, complementary pairs folded into one class-AB output, x6
-Nn1   pa    m     tn    vss  nmos_lvt nfin=4 l=20n
-Nn2   pb    c1n   tn    vss  nmos_lvt nfin=4 l=20n
-Np1   na    m     tp    vdd  pmos_lvt nfin=4 l=20n
-Np2   nbb   c1n   tp    vdd  pmos_lvt nfin=4 l=20n
+Nn1   pa    m     tn    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on the target, matched to Nn2
+Nn2   pb    c1n   tn    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on c1n, matched to Nn1
+Np1   na    m     tp    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on the target, matched to Np2
+Np2   nbb   c1n   tp    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on c1n, matched to Np1
 Npa   pa    pa    vdd   vdd  pmos_lvt nfin=2 l=20n  $ carries Nn1 + Np2
-Npb   pb    pb    vdd   vdd  pmos_lvt nfin=2 l=20n
+Npb   pb    pb    vdd   vdd  pmos_lvt nfin=2 l=20n  $ diode for Nn2, 1:1 to Npb2
 Npb2  na    pb    vdd   vdd  pmos_lvt nfin=2 l=20n  $ adds Nn2 to the sink side
 Nna   na    na    vss   vss  nmos_lvt nfin=2 l=20n  $ carries Np1 + Nn2
-Nnb   nbb   nbb   vss   vss  nmos_lvt nfin=2 l=20n
+Nnb   nbb   nbb   vss   vss  nmos_lvt nfin=2 l=20n  $ diode for Np2, 1:1 to Nnb2
 Nnb2  pa    nbb   vss   vss  nmos_lvt nfin=2 l=20n  $ adds Np2 to the source side
 Nop   out   pa    vdd   vdd  pmos_lvt nfin=12 l=20n $ x6: 90 uA quiescent, 180 uA slew mid-range
 Non   out   na    vss   vss  nmos_lvt nfin=12 l=20n $ x6
 Npof  pa    on    vdd   vdd  pmos_lvt nfin=1 l=20n  $ output off when pre = 0
-Nnof  na    onb   vss   vss  nmos_lvt nfin=1 l=20n
+Nnof  na    onb   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum; as Npof, turns Non off
 
 * output switches, the loop closes at the C1 node
 Nw1   out   on    c1n   vss  nmos_lvt nfin=16 l=20n $ 200 ohm into 21.6 pF at ss
-Nw2   out   onb   c1n   vdd  pmos_lvt nfin=16 l=20n
-Nw3   out   on    vctrl vss  nmos_lvt nfin=4 l=20n
-Nw4   out   onb   vctrl vdd  pmos_lvt nfin=4 l=20n
+Nw2   out   onb   c1n   vdd  pmos_lvt nfin=16 l=20n $ PMOS half of the C1 switch, as Nw1
+Nw3   out   on    vctrl vss  nmos_lvt nfin=4 l=20n  $ quarter of Nw1: C2 is C1/20
+Nw4   out   onb   vctrl vdd  pmos_lvt nfin=4 l=20n  $ PMOS half of the vctrl switch, as Nw3
 
 * wire loads
 Cw1   c1n   vss  {0.15f*wire}

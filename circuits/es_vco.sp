@@ -11,97 +11,97 @@ Xs2 a1p a1n a0p a0n ckp ckn vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
 
 * band decoder
 * Minimum-size static CMOS; it only switches when the band changes.
-* low pair: b1|b0 and b1&b0, both senses
-Npa_nlo1 nlo1_m b1 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_nlo1 nlo1 b0 nlo1_m vdd pmos_lvt nfin=1 l=20n
-Nna_nlo1 nlo1 b1 vss vss nmos_lvt nfin=1 l=20n
-Nnb_nlo1 nlo1 b0 vss vss nmos_lvt nfin=1 l=20n
-Np_lo1 lo1 nlo1 vdd vdd pmos_lvt nfin=1 l=20n
-Nn_lo1 lo1 nlo1 vss vss nmos_lvt nfin=1 l=20n
-Nna_nlo3 nlo3_m b1 vss vss nmos_lvt nfin=1 l=20n
-Nnb_nlo3 nlo3 b0 nlo3_m vss nmos_lvt nfin=1 l=20n
-Npa_nlo3 nlo3 b1 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_nlo3 nlo3 b0 vdd vdd pmos_lvt nfin=1 l=20n
-Np_lo3 lo3 nlo3 vdd vdd pmos_lvt nfin=1 l=20n
-Nn_lo3 lo3 nlo3 vss vss nmos_lvt nfin=1 l=20n
-* high pair: f12 = !(b3|b2), f4 = !(b3&b2), and their inverses
-Npa_f12 f12_m b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f12 f12 b2 f12_m vdd pmos_lvt nfin=1 l=20n
-Nna_f12 f12 b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f12 f12 b2 vss vss nmos_lvt nfin=1 l=20n
-Np_hi1 hi1 f12 vdd vdd pmos_lvt nfin=1 l=20n
-Nn_hi1 hi1 f12 vss vss nmos_lvt nfin=1 l=20n
-Nna_f4 f4_m b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f4 f4 b2 f4_m vss nmos_lvt nfin=1 l=20n
-Npa_f4 f4 b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f4 f4 b2 vdd vdd pmos_lvt nfin=1 l=20n
-Np_hi3 hi3 f4 vdd vdd pmos_lvt nfin=1 l=20n
-Nn_hi3 hi3 f4 vss vss nmos_lvt nfin=1 l=20n
-* codes 0 to 3 (f15 to f13 on)
-Npa_f15 f15_m hi1 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f15 f15 lo1 f15_m vdd pmos_lvt nfin=1 l=20n
-Nna_f15 f15 hi1 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f15 f15 lo1 vss vss nmos_lvt nfin=1 l=20n
-Npa_f14 f14_m hi1 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f14 f14 b1 f14_m vdd pmos_lvt nfin=1 l=20n
-Nna_f14 f14 hi1 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f14 f14 b1 vss vss nmos_lvt nfin=1 l=20n
-Npa_f13 f13_m hi1 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f13 f13 lo3 f13_m vdd pmos_lvt nfin=1 l=20n
-Nna_f13 f13 hi1 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f13 f13 lo3 vss vss nmos_lvt nfin=1 l=20n
-* codes 4 to 8 (f11 to f8 on)
-Nna_f11 f11 b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f11 f11 b2 f11_m vss nmos_lvt nfin=1 l=20n
-Nnc_f11 f11_m lo1 vss vss nmos_lvt nfin=1 l=20n
-Npa_f11 f11_u b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f11 f11 b2 f11_u vdd pmos_lvt nfin=1 l=20n
-Npc_f11 f11 lo1 f11_u vdd pmos_lvt nfin=1 l=20n
-Nna_f10 f10 b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f10 f10 b2 f10_m vss nmos_lvt nfin=1 l=20n
-Nnc_f10 f10_m b1 vss vss nmos_lvt nfin=1 l=20n
-Npa_f10 f10_u b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f10 f10 b2 f10_u vdd pmos_lvt nfin=1 l=20n
-Npc_f10 f10 b1 f10_u vdd pmos_lvt nfin=1 l=20n
-Nna_f9 f9 b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f9 f9 b2 f9_m vss nmos_lvt nfin=1 l=20n
-Nnc_f9 f9_m lo3 vss vss nmos_lvt nfin=1 l=20n
-Npa_f9 f9_u b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f9 f9 b2 f9_u vdd pmos_lvt nfin=1 l=20n
-Npc_f9 f9 lo3 f9_u vdd pmos_lvt nfin=1 l=20n
-Np_f8 f8 b3 vdd vdd pmos_lvt nfin=1 l=20n
-Nn_f8 f8 b3 vss vss nmos_lvt nfin=1 l=20n
-* codes 8 to 15 (f7 to f1 on)
-Nna_f7 f7_m b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f7 f7 b2 f7_m vss nmos_lvt nfin=1 l=20n
-Nnc_f7 f7 lo1 f7_m vss nmos_lvt nfin=1 l=20n
-Npa_f7 f7 b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f7 f7_u b2 vdd vdd pmos_lvt nfin=1 l=20n
-Npc_f7 f7 lo1 f7_u vdd pmos_lvt nfin=1 l=20n
-Nna_f6 f6_m b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f6 f6 b2 f6_m vss nmos_lvt nfin=1 l=20n
-Nnc_f6 f6 b1 f6_m vss nmos_lvt nfin=1 l=20n
-Npa_f6 f6 b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f6 f6_u b2 vdd vdd pmos_lvt nfin=1 l=20n
-Npc_f6 f6 b1 f6_u vdd pmos_lvt nfin=1 l=20n
-Nna_f5 f5_m b3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f5 f5 b2 f5_m vss nmos_lvt nfin=1 l=20n
-Nnc_f5 f5 lo3 f5_m vss nmos_lvt nfin=1 l=20n
-Npa_f5 f5 b3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f5 f5_u b2 vdd vdd pmos_lvt nfin=1 l=20n
-Npc_f5 f5 lo3 f5_u vdd pmos_lvt nfin=1 l=20n
-Nna_f3 f3_m hi3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f3 f3 lo1 f3_m vss nmos_lvt nfin=1 l=20n
-Npa_f3 f3 hi3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f3 f3 lo1 vdd vdd pmos_lvt nfin=1 l=20n
-Nna_f2 f2_m hi3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f2 f2 b1 f2_m vss nmos_lvt nfin=1 l=20n
-Npa_f2 f2 hi3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f2 f2 b1 vdd vdd pmos_lvt nfin=1 l=20n
-Nna_f1 f1_m hi3 vss vss nmos_lvt nfin=1 l=20n
-Nnb_f1 f1 lo3 f1_m vss nmos_lvt nfin=1 l=20n
-Npa_f1 f1 hi3 vdd vdd pmos_lvt nfin=1 l=20n
-Npb_f1 f1 lo3 vdd vdd pmos_lvt nfin=1 l=20n
+* low bits: b1|b0 and b1&b0
+Npa_nlo1 nlo1_m b1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, nlo1 switches only with the band
+Npb_nlo1 nlo1 b0 nlo1_m vdd pmos_lvt nfin=1 l=20n $ minimum, nlo1 switches only with the band
+Nna_nlo1 nlo1 b1 vss vss nmos_lvt nfin=1 l=20n $ minimum, nlo1 switches only with the band
+Nnb_nlo1 nlo1 b0 vss vss nmos_lvt nfin=1 l=20n $ minimum, nlo1 switches only with the band
+Np_lo1 lo1 nlo1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, lo1 switches only with the band
+Nn_lo1 lo1 nlo1 vss vss nmos_lvt nfin=1 l=20n $ minimum, lo1 switches only with the band
+Nna_nlo3 nlo3_m b1 vss vss nmos_lvt nfin=1 l=20n $ minimum, nlo3 switches only with the band
+Nnb_nlo3 nlo3 b0 nlo3_m vss nmos_lvt nfin=1 l=20n $ minimum, nlo3 switches only with the band
+Npa_nlo3 nlo3 b1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, nlo3 switches only with the band
+Npb_nlo3 nlo3 b0 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, nlo3 switches only with the band
+Np_lo3 lo3 nlo3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, lo3 switches only with the band
+Nn_lo3 lo3 nlo3 vss vss nmos_lvt nfin=1 l=20n $ minimum, lo3 switches only with the band
+* high bits: f12 = !(b3|b2) and f4 = !(b3&b2), with their inverses
+Npa_f12 f12_m b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f12 switches only with the band
+Npb_f12 f12 b2 f12_m vdd pmos_lvt nfin=1 l=20n $ minimum, f12 switches only with the band
+Nna_f12 f12 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f12 switches only with the band
+Nnb_f12 f12 b2 vss vss nmos_lvt nfin=1 l=20n $ minimum, f12 switches only with the band
+Np_hi1 hi1 f12 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, hi1 switches only with the band
+Nn_hi1 hi1 f12 vss vss nmos_lvt nfin=1 l=20n $ minimum, hi1 switches only with the band
+Nna_f4 f4_m b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f4 switches only with the band
+Nnb_f4 f4 b2 f4_m vss nmos_lvt nfin=1 l=20n $ minimum, f4 switches only with the band
+Npa_f4 f4 b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f4 switches only with the band
+Npb_f4 f4 b2 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f4 switches only with the band
+Np_hi3 hi3 f4 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, hi3 switches only with the band
+Nn_hi3 hi3 f4 vss vss nmos_lvt nfin=1 l=20n $ minimum, hi3 switches only with the band
+* f15 to f13: code below 1, 2, 3
+Npa_f15 f15_m hi1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f15 switches only with the band
+Npb_f15 f15 lo1 f15_m vdd pmos_lvt nfin=1 l=20n $ minimum, f15 switches only with the band
+Nna_f15 f15 hi1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f15 switches only with the band
+Nnb_f15 f15 lo1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f15 switches only with the band
+Npa_f14 f14_m hi1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f14 switches only with the band
+Npb_f14 f14 b1 f14_m vdd pmos_lvt nfin=1 l=20n $ minimum, f14 switches only with the band
+Nna_f14 f14 hi1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f14 switches only with the band
+Nnb_f14 f14 b1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f14 switches only with the band
+Npa_f13 f13_m hi1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f13 switches only with the band
+Npb_f13 f13 lo3 f13_m vdd pmos_lvt nfin=1 l=20n $ minimum, f13 switches only with the band
+Nna_f13 f13 hi1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f13 switches only with the band
+Nnb_f13 f13 lo3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f13 switches only with the band
+* f11 to f8: code below 5 to 8
+Nna_f11 f11 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
+Nnb_f11 f11 b2 f11_m vss nmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
+Nnc_f11 f11_m lo1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
+Npa_f11 f11_u b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
+Npb_f11 f11 b2 f11_u vdd pmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
+Npc_f11 f11 lo1 f11_u vdd pmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
+Nna_f10 f10 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f10 switches only with the band
+Nnb_f10 f10 b2 f10_m vss nmos_lvt nfin=1 l=20n $ minimum, f10 switches only with the band
+Nnc_f10 f10_m b1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f10 switches only with the band
+Npa_f10 f10_u b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f10 switches only with the band
+Npb_f10 f10 b2 f10_u vdd pmos_lvt nfin=1 l=20n $ minimum, f10 switches only with the band
+Npc_f10 f10 b1 f10_u vdd pmos_lvt nfin=1 l=20n $ minimum, f10 switches only with the band
+Nna_f9 f9 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the band
+Nnb_f9 f9 b2 f9_m vss nmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the band
+Nnc_f9 f9_m lo3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the band
+Npa_f9 f9_u b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the band
+Npb_f9 f9 b2 f9_u vdd pmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the band
+Npc_f9 f9 lo3 f9_u vdd pmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the band
+Np_f8 f8 b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f8 switches only with the band
+Nn_f8 f8 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f8 switches only with the band
+* f7 to f1: code below 9 to 15
+Nna_f7 f7_m b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
+Nnb_f7 f7 b2 f7_m vss nmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
+Nnc_f7 f7 lo1 f7_m vss nmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
+Npa_f7 f7 b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
+Npb_f7 f7_u b2 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
+Npc_f7 f7 lo1 f7_u vdd pmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
+Nna_f6 f6_m b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f6 switches only with the band
+Nnb_f6 f6 b2 f6_m vss nmos_lvt nfin=1 l=20n $ minimum, f6 switches only with the band
+Nnc_f6 f6 b1 f6_m vss nmos_lvt nfin=1 l=20n $ minimum, f6 switches only with the band
+Npa_f6 f6 b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f6 switches only with the band
+Npb_f6 f6_u b2 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f6 switches only with the band
+Npc_f6 f6 b1 f6_u vdd pmos_lvt nfin=1 l=20n $ minimum, f6 switches only with the band
+Nna_f5 f5_m b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f5 switches only with the band
+Nnb_f5 f5 b2 f5_m vss nmos_lvt nfin=1 l=20n $ minimum, f5 switches only with the band
+Nnc_f5 f5 lo3 f5_m vss nmos_lvt nfin=1 l=20n $ minimum, f5 switches only with the band
+Npa_f5 f5 b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f5 switches only with the band
+Npb_f5 f5_u b2 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f5 switches only with the band
+Npc_f5 f5 lo3 f5_u vdd pmos_lvt nfin=1 l=20n $ minimum, f5 switches only with the band
+Nna_f3 f3_m hi3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f3 switches only with the band
+Nnb_f3 f3 lo1 f3_m vss nmos_lvt nfin=1 l=20n $ minimum, f3 switches only with the band
+Npa_f3 f3 hi3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f3 switches only with the band
+Npb_f3 f3 lo1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f3 switches only with the band
+Nna_f2 f2_m hi3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f2 switches only with the band
+Nnb_f2 f2 b1 f2_m vss nmos_lvt nfin=1 l=20n $ minimum, f2 switches only with the band
+Npa_f2 f2 hi3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f2 switches only with the band
+Npb_f2 f2 b1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f2 switches only with the band
+Nna_f1 f1_m hi3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f1 switches only with the band
+Nnb_f1 f1 lo3 f1_m vss nmos_lvt nfin=1 l=20n $ minimum, f1 switches only with the band
+Npa_f1 f1 hi3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f1 switches only with the band
+Npb_f1 f1 lo3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f1 switches only with the band
 
 * wire loads
 Cwa0p a0p vss {0.15f*wire}

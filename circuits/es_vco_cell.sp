@@ -1,65 +1,67 @@
 * Ring oscillator delay cell
 * Differential stage with two delay paths: in1 from the previous stage, in2 (negative skew) from two back.
-* vctrl sets the PMOS loads (f falls as vctrl rises); f1..f15 switch the band fins in (fk = 1 loads the node).
+* vctrl sets the PMOS loads (f falls as vctrl rises); fk = 1 switches band fin group k onto both outputs.
+* Core devices are longer than minimum for flicker noise, and that length sets the band 15 rate.
 .subckt es_vco_cell in1p in1n in2p in2n outp outn vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
-.param r_ind=5k r_deg=1.2k
+.param r_ind=4.5k r_deg=1.2k
 
 * input pair
-Nin1p outn in1p vss vss nmos_lvt nfin=64 l=70n $ sets the stage delay; strongest device, so the CM follows vctrl
-Nin1n outp in1n vss vss nmos_lvt nfin=64 l=70n $ sets the stage delay; strongest device, so the CM follows vctrl
+Nin1p outn in1p vss vss nmos_lvt nfin=64 l=53n $ sets the stage delay; gm1 well above gm2
+Nin1n outp in1n vss vss nmos_lvt nfin=64 l=53n $ sets the stage delay; gm1 well above gm2
 
 * negative-skewed pair
-Nin2p outn in2p vdd vdd pmos_lvt nfin=4 l=70n $ small: the in2 loop is even and latches if gm2 nears gm1
-Nin2n outp in2n vdd vdd pmos_lvt nfin=4 l=70n $ small: the in2 loop is even and latches if gm2 nears gm1
+Nin2p outn in2p vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is even and latches if gm2 nears gm1
+Nin2n outp in2n vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is even and latches if gm2 nears gm1
 
 * tuning loads
-Nldp outn vctrl sldp vdd pmos_lvt nfin=28 l=60n $ wide, so it still steers at V_hi (Vsg near Vth)
-Nldn outp vctrl sldn vdd pmos_lvt nfin=28 l=60n $ wide, so it still steers at V_hi (Vsg near Vth)
-Rldp vdd sldp {r_deg*rfac} $ degeneration flattens the gain near V_lo
-Rldn vdd sldn {r_deg*rfac} $ degeneration flattens the gain near V_lo
+Nldp outn vctrl sldp vdd pmos_lvt nfin=64 l=60n $ wide: still steers at V_hi, where Vsg is under Vth
+Nldn outp vctrl sldn vdd pmos_lvt nfin=64 l=60n $ wide: still steers at V_hi, where Vsg is under Vth
+Rldp vdd sldp {r_deg*rfac} $ caps the load current near vctrl = 0
+Rldn vdd sldn {r_deg*rfac} $ caps the load current near vctrl = 0
 
 * composite inductive load
-Nindp vdd gindp outn vss nmos_lvt nfin=4 l=70n $ holds the CM at start-up and at vctrl = vdd
-Nindn vdd gindn outp vss nmos_lvt nfin=4 l=70n $ holds the CM at start-up and at vctrl = vdd
-Rindp vdd gindp {r_ind*rfac} $ R Cgs well below the ring rate: inductive there
-Rindn vdd gindn {r_ind*rfac} $ R Cgs well below the ring rate: inductive there
+Nindp vdd gindp outn vss nmos_lvt nfin=5 l=53n $ holds the CM when the loads are off (vctrl near vdd)
+Nindn vdd gindn outp vss nmos_lvt nfin=5 l=53n $ holds the CM when the loads are off (vctrl near vdd)
+Rindp vdd gindp {r_ind*rfac} $ above 1/gm, so the load is inductive at the ring rate
+Rindn vdd gindn {r_ind*rfac} $ above 1/gm, so the load is inductive at the ring rate
 
 * regeneration
-Nxp outn outp vss vss nmos_lvt nfin=8 l=70n $ small; more makes the top band latch at vctrl = 0
-Nxn outp outn vss vss nmos_lvt nfin=8 l=70n $ small; more makes the top band latch at vctrl = 0
+Nxp outn outp vss vss nmos_lvt nfin=8 l=53n $ regeneration for swing
+Nxn outp outn vss vss nmos_lvt nfin=8 l=53n $ regeneration for swing
 
 * band fins
-* Group k adds the same fraction of the load as the band below, so each band step is one ratio.
-Nf1p outn f1 outn vss nmos_lvt nfin=17 l=20n $ smallest group, last to switch
-Nf1n outp f1 outp vss nmos_lvt nfin=17 l=20n $ smallest group, last to switch
-Nf2p outn f2 outn vss nmos_lvt nfin=18 l=20n
-Nf2n outp f2 outp vss nmos_lvt nfin=18 l=20n
-Nf3p outn f3 outn vss nmos_lvt nfin=18 l=20n
-Nf3n outp f3 outp vss nmos_lvt nfin=18 l=20n
-Nf4p outn f4 outn vss nmos_lvt nfin=20 l=20n
-Nf4n outp f4 outp vss nmos_lvt nfin=20 l=20n
-Nf5p outn f5 outn vss nmos_lvt nfin=21 l=20n
-Nf5n outp f5 outp vss nmos_lvt nfin=21 l=20n
-Nf6p outn f6 outn vss nmos_lvt nfin=22 l=20n
-Nf6n outp f6 outp vss nmos_lvt nfin=22 l=20n
-Nf7p outn f7 outn vss nmos_lvt nfin=23 l=20n
-Nf7n outp f7 outp vss nmos_lvt nfin=23 l=20n
-Nf8p outn f8 outn vss nmos_lvt nfin=24 l=20n
-Nf8n outp f8 outp vss nmos_lvt nfin=24 l=20n
-Nf9p outn f9 outn vss nmos_lvt nfin=25 l=20n
-Nf9n outp f9 outp vss nmos_lvt nfin=25 l=20n
-Nf10p outn f10 outn vss nmos_lvt nfin=26 l=20n
-Nf10n outp f10 outp vss nmos_lvt nfin=26 l=20n
-Nf11p outn f11 outn vss nmos_lvt nfin=28 l=20n
-Nf11n outp f11 outp vss nmos_lvt nfin=28 l=20n
-Nf12p outn f12 outn vss nmos_lvt nfin=29 l=20n
-Nf12n outp f12 outp vss nmos_lvt nfin=29 l=20n
-Nf13p outn f13 outn vss nmos_lvt nfin=30 l=20n
-Nf13n outp f13 outp vss nmos_lvt nfin=30 l=20n
-Nf14p outn f14 outn vss nmos_lvt nfin=32 l=20n
-Nf14n outp f14 outp vss nmos_lvt nfin=32 l=20n
-Nf15p outn f15 outn vss nmos_lvt nfin=33 l=20n $ largest group, band 0 only
-Nf15n outp f15 outp vss nmos_lvt nfin=33 l=20n $ largest group, band 0 only
+* Group k is on in bands 0 to 15 - k. The groups grow roughly geometrically; each was set on the vco bench
+* so that every band step is about 5 % (4.6 to 5.3 % at tt). The fin is a gate capacitor: its channel forms only while fk is high.
+Nf1p outn f1 outn vss nmos_lvt nfin=25 l=20n $ off only in band 15
+Nf1n outp f1 outp vss nmos_lvt nfin=25 l=20n $ off only in band 15
+Nf2p outn f2 outn vss nmos_lvt nfin=26 l=20n $ group 2, sized for a 5 % band step
+Nf2n outp f2 outp vss nmos_lvt nfin=26 l=20n $ group 2, sized for a 5 % band step
+Nf3p outn f3 outn vss nmos_lvt nfin=26 l=20n $ group 3, sized for a 5 % band step
+Nf3n outp f3 outp vss nmos_lvt nfin=26 l=20n $ group 3, sized for a 5 % band step
+Nf4p outn f4 outn vss nmos_lvt nfin=29 l=20n $ group 4, sized for a 5 % band step
+Nf4n outp f4 outp vss nmos_lvt nfin=29 l=20n $ group 4, sized for a 5 % band step
+Nf5p outn f5 outn vss nmos_lvt nfin=31 l=20n $ group 5, sized for a 5 % band step
+Nf5n outp f5 outp vss nmos_lvt nfin=31 l=20n $ group 5, sized for a 5 % band step
+Nf6p outn f6 outn vss nmos_lvt nfin=34 l=20n $ group 6, sized for a 5 % band step
+Nf6n outp f6 outp vss nmos_lvt nfin=34 l=20n $ group 6, sized for a 5 % band step
+Nf7p outn f7 outn vss nmos_lvt nfin=35 l=20n $ group 7, sized for a 5 % band step
+Nf7n outp f7 outp vss nmos_lvt nfin=35 l=20n $ group 7, sized for a 5 % band step
+Nf8p outn f8 outn vss nmos_lvt nfin=36 l=20n $ group 8, sized for a 5 % band step
+Nf8n outp f8 outp vss nmos_lvt nfin=36 l=20n $ group 8, sized for a 5 % band step
+Nf9p outn f9 outn vss nmos_lvt nfin=37 l=20n $ group 9, sized for a 5 % band step
+Nf9n outp f9 outp vss nmos_lvt nfin=37 l=20n $ group 9, sized for a 5 % band step
+Nf10p outn f10 outn vss nmos_lvt nfin=38 l=20n $ group 10, sized for a 5 % band step
+Nf10n outp f10 outp vss nmos_lvt nfin=38 l=20n $ group 10, sized for a 5 % band step
+Nf11p outn f11 outn vss nmos_lvt nfin=41 l=20n $ group 11, sized for a 5 % band step
+Nf11n outp f11 outp vss nmos_lvt nfin=41 l=20n $ group 11, sized for a 5 % band step
+Nf12p outn f12 outn vss nmos_lvt nfin=42 l=20n $ group 12, sized for a 5 % band step
+Nf12n outp f12 outp vss nmos_lvt nfin=42 l=20n $ group 12, sized for a 5 % band step
+Nf13p outn f13 outn vss nmos_lvt nfin=44 l=20n $ group 13, sized for a 5 % band step
+Nf13n outp f13 outp vss nmos_lvt nfin=44 l=20n $ group 13, sized for a 5 % band step
+Nf14p outn f14 outn vss nmos_lvt nfin=48 l=20n $ group 14, sized for a 5 % band step
+Nf14n outp f14 outp vss nmos_lvt nfin=48 l=20n $ group 14, sized for a 5 % band step
+Nf15p outn f15 outn vss nmos_lvt nfin=49 l=20n $ on only in band 0
+Nf15n outp f15 outp vss nmos_lvt nfin=49 l=20n $ on only in band 0
 
 * wire loads
 Cwgp gindp vss {0.15f*wire}

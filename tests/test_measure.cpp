@@ -443,6 +443,29 @@ void test_count()
 
 // power
 
+void test_level()
+{
+    // a ramp of 1 V a ns, sampled unevenly: 10 samples in the first ns, 1000 in the second
+    std::vector<double> times, ramp;
+    for (int sample = 0; sample < 10; ++sample)
+        times.push_back(sample * 0.1e-9);
+    for (int sample = 0; sample <= 1000; ++sample)
+        times.push_back(1e-9 + sample * 1e-12);
+    for (double time : times)
+        ramp.push_back(time * 1e9);
+    std::string path = scratch_path("level_ramp.txt");
+    write_wrdata(path, {"time", "v(vctrl)"}, {times, ramp});
+    Run at = run_ok({"level", path, "--sig", "v(vctrl)", "--at", "0.55n"});
+    expect_near(figure(at, "value_v"), 0.55, 1e-9, "ramp value at 0.55 ns");
+    Run whole = run_ok({"level", path, "--sig", "vctrl"});
+    expect_near(figure(whole, "mean_v"), 1.0, 1e-9, "time-weighted mean of the ramp over 2 ns");
+    Run late = run_ok({"level", path, "--sig", "vctrl", "--from", "1.5n", "--to", "2n"});
+    expect_near(figure(late, "mean_v"), 1.75, 1e-9, "mean of the ramp from 1.5 to 2 ns");
+    expect_failure({"level", path, "--sig", "vctrl", "--at", "3n"}, "an instant after the record");
+    expect_failure({"level", path, "--sig", "vctrl", "--from", "1.5n", "--to", "1n"}, "a window that ends before it starts");
+    expect_failure({"level", path, "--sig", "v(ckp)", "--at", "1n"}, "a missing signal");
+}
+
 void test_power()
 {
     std::vector<double> times = sample_times(2e-9, 10e-12);
@@ -610,8 +633,11 @@ void test_input_failures()
     write_variant("backwards.txt", 4, " 1.5e-9 0.7");
     expect_failure({"freq", scratch_path("backwards.txt"), "--sig", "v(ref)"}, "decreasing time");
 
-    write_variant("repeated.txt", 4, " 2e-9 0.7");
-    expect_failure({"freq", scratch_path("repeated.txt"), "--sig", "v(ref)"}, "a repeated time");
+    // ngspice writes a breakpoint's time twice: the repeat is skipped and the answer is unchanged
+    write_variant("repeated.txt", 4, " 3e-9 0.7\n 3e-9 0.7");
+    Run repeated = run_ok({"freq", scratch_path("repeated.txt"), "--sig", "v(ref)"});
+    expect_near(figure(repeated, "cycles"), 4, 0, "cycles with a repeated time point");
+    expect_near(figure(repeated, "freq_hz"), figure(baseline, "freq_hz"), 1e-6, "frequency with a repeated time point");
 
     write_variant("short.txt", 3, " 2e-9");
     expect_failure({"freq", scratch_path("short.txt"), "--sig", "v(ref)"}, "a short row");
@@ -695,6 +721,7 @@ int main(int argc, char** argv)
         {"phase failures", test_phase_failures},
         {"count of 200 cycles", test_count},
         {"power of known V and I", test_power},
+        {"level of a ramp", test_level},
         {"vco band edges and overlap", test_vco},
         {"vco table failures", test_vco_failures},
         {"malformed input fails", test_input_failures},

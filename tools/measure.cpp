@@ -152,15 +152,19 @@ Waveform read_wrdata(const std::string& path)
         if (fields.size() != waveform.names.size())
             throw Error(where + ": " + std::to_string(fields.size()) + " values, expected " +
                         std::to_string(waveform.names.size()));
-        for (size_t column = 0; column < fields.size(); ++column) {
-            if (!parse_double(fields[column], number))
+        std::vector<double> row(fields.size());
+        for (size_t column = 0; column < fields.size(); ++column)
+            if (!parse_double(fields[column], row[column]))
                 throw Error(where + ": '" + fields[column] + "' is not a number");
-            waveform.columns[column].push_back(number);
-        }
         const std::vector<double>& time = waveform.columns.front();
-        if (time.size() >= 2 && time.back() <= time[time.size() - 2])
-            throw Error(where + ": time " + format_number(time.back()) + " does not increase (previous " +
-                        format_number(time[time.size() - 2]) + ")");
+        // ngspice writes a breakpoint's time twice: keep the first row
+        if (!time.empty() && row.front() == time.back())
+            continue;
+        if (!time.empty() && row.front() < time.back())
+            throw Error(where + ": time " + format_number(row.front()) + " does not increase (previous " +
+                        format_number(time.back()) + ")");
+        for (size_t column = 0; column < row.size(); ++column)
+            waveform.columns[column].push_back(row[column]);
     }
     if (waveform.columns.front().size() < 2)
         throw Error(path + ": fewer than 2 rows of data");
@@ -307,41 +311,51 @@ Count measure_count(const std::vector<double>& ref_edges, const std::vector<doub
 
 // Supply power
 
-double mean_power_mw(const std::vector<double>& time, const std::vector<double>& voltage,
-                     const std::vector<double>& current, double from, double to)
+// Value of a sampled signal at an instant, linear between samples
+double value_at(const std::vector<double>& time, const std::vector<double>& values, double instant)
+{
+    if (instant < time.front() || instant > time.back())
+        throw Error("time " + format_number(instant) + " s is outside the record (" + format_number(time.front()) +
+                    " to " + format_number(time.back()) + " s)");
+    size_t index = std::upper_bound(time.begin(), time.end(), instant) - time.begin();
+    if (index == time.size())
+        return values.back();
+    double fraction = (instant - time[index - 1]) / (time[index] - time[index - 1]);
+    return values[index - 1] + fraction * (values[index] - values[index - 1]);
+}
+
+// Time-weighted mean over a window, by trapezoids with the window ends interpolated
+double time_mean(const std::vector<double>& time, const std::vector<double>& values, double from, double to)
 {
     if (from < time.front() || to > time.back())
         throw Error("window " + format_number(from) + " to " + format_number(to) + " s is outside the record (" +
                     format_number(time.front()) + " to " + format_number(time.back()) + " s)");
     if (!(to > from))
-        throw Error("empty power window " + format_number(from) + " to " + format_number(to) + " s");
+        throw Error("empty window " + format_number(from) + " to " + format_number(to) + " s");
 
-    auto power = [&](size_t sample) { return -voltage[sample] * current[sample]; };
-    auto power_at = [&](double instant) {
-        size_t index = std::upper_bound(time.begin(), time.end(), instant) - time.begin();
-        if (index == 0)
-            return power(0);
-        if (index == time.size())
-            return power(time.size() - 1);
-        double fraction = (instant - time[index - 1]) / (time[index] - time[index - 1]);
-        return power(index - 1) + fraction * (power(index) - power(index - 1));
-    };
-
-    // integrate by trapezoids, window ends interpolated
-    double energy = 0.0;
+    double area = 0.0;
     double previous_time = from;
-    double previous_power = power_at(from);
+    double previous_value = value_at(time, values, from);
     for (size_t sample = 0; sample < time.size(); ++sample) {
         if (time[sample] <= from)
             continue;
         if (time[sample] >= to)
             break;
-        energy += 0.5 * (previous_power + power(sample)) * (time[sample] - previous_time);
+        area += 0.5 * (previous_value + values[sample]) * (time[sample] - previous_time);
         previous_time = time[sample];
-        previous_power = power(sample);
+        previous_value = values[sample];
     }
-    energy += 0.5 * (previous_power + power_at(to)) * (to - previous_time);
-    return energy / (to - from) * 1e3;
+    area += 0.5 * (previous_value + value_at(time, values, to)) * (to - previous_time);
+    return area / (to - from);
+}
+
+double mean_power_mw(const std::vector<double>& time, const std::vector<double>& voltage,
+                     const std::vector<double>& current, double from, double to)
+{
+    std::vector<double> power(time.size());
+    for (size_t sample = 0; sample < time.size(); ++sample)
+        power[sample] = -voltage[sample] * current[sample];
+    return time_mean(time, power, from, to) * 1e3;
 }
 
 // Oscillator band table
@@ -628,6 +642,22 @@ void command_power(const std::vector<std::string>& args, std::ostream& out, std:
                                                 waveform.signal(arguments.text("i")), from, to));
 }
 
+void command_level(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"sig", "at", "from", "to"}, {});
+    Waveform waveform = read_wrdata(arguments.file());
+    const std::vector<double>& time = waveform.time();
+    const std::vector<double>& values = waveform.signal(arguments.text("sig"));
+    if (arguments.has("at")) {
+        print_figure(out, "value_v", value_at(time, values, arguments.number("at")));
+        return;
+    }
+    double from = arguments.number("from", time.front());
+    double to = arguments.number("to", time.back());
+    err << "es_measure: mean from " << format_number(from) << " to " << format_number(to) << " s\n";
+    print_figure(out, "mean_v", time_mean(time, values, from, to));
+}
+
 void command_vco(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
     Arguments arguments = parse_arguments(args, {"vlo", "vhi", "div-fmax-ghz"}, {});
@@ -656,6 +686,7 @@ const char* usage =
     "  phase FILE --ref NAME --fb NAME [--level V] [--from T] [--skip K] [--last L]\n"
     "  count FILE --ref NAME --osc NAME --ratio N [--last C] [--level V]\n"
     "  power FILE --v NAME --i NAME [--from T] [--to T]\n"
+    "  level FILE --sig NAME (--at T | [--from T] [--to T])\n"
     "  vco   TABLE --vlo V --vhi V [--div-fmax-ghz F]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames set.\n"
     "The level defaults to the midpoint of each signal's range, the hysteresis (--hyst V)\n"
@@ -688,6 +719,8 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             command_count(args, figures, err);
         else if (command == "power")
             command_power(args, figures, err);
+        else if (command == "level")
+            command_level(args, figures, err);
         else if (command == "vco")
             command_vco(args, figures, err);
         else {

@@ -4,9 +4,10 @@
 # SIGNOFF_DIR (work folder); SIGNOFF_CORNER picks the start frequency (DIV_FSTART_GHZ overrides it).
 # Correct: every fdiv period from the third fdiv edge on (at least 3 periods) is the modulus times the ck
 # period within a quarter of a ck period. Moduli: 8 (extension on), 15 (swallow in the first three cells,
-# extension on), 28 (largest used in lock, extension off). Frequencies step by 3 %: up from the start while
-# all pass, or down until all pass. Prints div_fmax_ghz; exits non-zero on a failed run, or when the lowest
-# frequency tried fails. Run from the project root.
+# extension on), 28 (largest used in lock, extension off). Frequencies step by 3 %: one step up when the
+# start passes (then a lower bound), or down until all pass; about 3 to 4 CPU-minutes a corner.
+# Prints div_fmax_ghz; exits non-zero on a failed run, or when the lowest frequency tried fails.
+# Run from the project root.
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
@@ -17,13 +18,13 @@ for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" circuits/es_mmd.sp benches/div/mmd
 done
 
 case "${SIGNOFF_CORNER:-tt}" in
-  ss) start=11 ;;
-  ff) start=18 ;;
-  *)  start=15 ;;
+  ss) start=12 ;;
+  ff) start=19 ;;
+  *)  start=17 ;;
 esac
 start=${DIV_FSTART_GHZ:-$start}
 step=1.03
-max_up=4
+max_up=1
 max_down=8
 moduli="28 8 15"
 steps_per_cycle=40
@@ -67,7 +68,7 @@ EOF
   awk -v ts="$tstop" 'NR > 1 { t = $1 } END { exit !(t >= 0.999 * ts) }' "$dir/mmd.dat" ||
     { echo "error: run at $fghz GHz, modulus $n stopped before $tstop s" >&2; return 1; }
   # ngspice may write a time point twice at a breakpoint; es_measure needs strictly rising time
-  awk 'NR == 1 || $1 > last { print; last = $1 }' "$dir/mmd.dat" > "$dir/mmd_u.dat"
+  awk 'NR == 1 { print; next } NR == 2 || $1 + 0 > last { print; last = $1 + 0 }' "$dir/mmd.dat" > "$dir/mmd_u.dat"
   if ! "$measure" edges "$dir/mmd_u.dat" --sig 'v(fdiv)' --level "$(awk -v v="${SIGNOFF_VDD:-0.7}" 'BEGIN { print v / 2 }')" \
     > "$dir/fdiv.edges" 2> "$dir/measure.log"; then
     # no fdiv edge at all is a divider failure; any other complaint is a failed measurement

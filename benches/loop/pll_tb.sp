@@ -56,8 +56,8 @@ Amash_out [dp4 dp3 dp2 dp1 dp0] [p4 p3 p2 p1 p0] mash_dac
 Xpll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv vdd vss es_pll
 Cspine clk_out vss 30f
 
-* filter preset: both capacitor nodes at the open-loop value
-.ic v(xpll.vctrl)={vpre} v(xpll.xlf.c1n)={vpre}
+* filter preset: vctrl starts below the C1 node by the push of the ring's start-up, so both meet at vpre
+.ic v(xpll.vctrl)={vpre-jump} v(xpll.xlf.c1n)={vpre}
 
 * ring start-up kick
 .ic v(xpll.xvco.a0p)={vdd} v(xpll.xvco.a0n)=0

@@ -5,7 +5,8 @@
 .include header.sp
 .include netlist.sp
 .include kit.sp
-.option method=trap
+* Floating stack nodes of the off gates make the default tolerances stall the step control.
+.option method=trap abstol=1e-10 chgtol=1e-15
 
 vdd   vdd   0 {vdd}
 

@@ -21,7 +21,7 @@ if ! grep -qi '^\.subckt BUFx2_ASAP7_75t_L ' "$SIGNOFF_NETLIST"; then
         { echo "osc: BUFx2_ASAP7_75t_L not found in build/kit/asap7_L.sp" >&2; exit 1; }
 fi
 
-# Write one deck a band.
+# Write one deck a band; the waveform of the output tap goes to bandN.txt.
 for band in $(seq 0 15); do
     cat > "$work/band$band.sp" <<DECK
 * es_vco band $band
@@ -31,6 +31,13 @@ for band in $(seq 0 15); do
 .include $kit_cells
 .param band=$band
 .include $root/benches/vco/osc_band.sp
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 7.4n 0 2p uic
+wrdata $work/band$band.txt v(ck_out)
+quit
+.endc
 .end
 DECK
 done
@@ -42,40 +49,34 @@ seq 0 15 | xargs -P 2 -I{} sh -c \
     'ngspice -b "$1/band$2.sp" > "$1/band$2.log" 2>&1; echo $? > "$1/band$2.rc"; echo "osc: band $2 done" >&2' _ "$work" {}
 echo "osc: runs took $(( $(date +%s) - start )) s" >&2
 
-# Read the periods; a level that did not give a whole period inside its own 1.2 ns is a failure.
+# Frequency of each level from its last 1.0 ns; a level with too few edges did not oscillate.
 table="$SIGNOFF_DIR/osc_table.txt"
 : > "$table"
 failed=0
+rail_stops=0
+levels="0:0.8e-9:1.78e-9 $(awk -v v="$SIGNOFF_VDD" 'BEGIN {
+    printf "%.4f:2.2e-9:3.18e-9 %.4f:3.6e-9:4.58e-9 %.4f:5.0e-9:5.98e-9 %s:6.4e-9:7.38e-9", v / 2 - 0.125, v / 2, v / 2 + 0.125, v }')"
 for band in $(seq 0 15); do
     log="$work/band$band.log"
-    if [ "$(cat "$work/band$band.rc")" != 0 ] || ! grep -q '^iosc_vmid ' "$log"; then
+    if [ "$(cat "$work/band$band.rc")" != 0 ] || ! grep -q '^iosc_vmid ' "$log" || [ ! -s "$work/band$band.txt" ]; then
         echo "osc: band $band: simulation failed (see $log)" >&2
         failed=1
         continue
     fi
-    awk -v band="$band" -v vdd="$SIGNOFF_VDD" -v table="$table" '
-        BEGIN {
-            n = split("v0 vlo vmid vhi vdd", name, " ")
-            volt["v0"] = 0; volt["vlo"] = vdd / 2 - 0.125; volt["vmid"] = vdd / 2
-            volt["vhi"] = vdd / 2 + 0.125; volt["vdd"] = vdd
-            for (i = 1; i <= n; i++) level_end[name[i]] = 1.58e-9 + (i - 1) * 1.2e-9
-        }
-        $1 ~ /^per_/ {
-            key = substr($1, 5)
-            if ($3 + 0 > 0 && $2 == "=") {
-                for (j = 1; j <= NF; j++) if ($j ~ /^targ=/) targ = ($j == "targ=" ? $(j + 1) : substr($j, 6))
-                if (targ + 0 <= level_end[key]) period[key] = $3 + 0
-            }
-        }
-        END {
-            bad = 0
-            for (i = 1; i <= n; i++) {
-                k = name[i]
-                if (period[k] > 0) printf "%d %.4f %.6e\n", band, volt[k], 1 / period[k] >> table
-                else { printf "osc: band %d vctrl %.3f: no oscillation\n", band, volt[k] > "/dev/stderr"; bad = 1 }
-            }
-            exit bad
-        }' "$log" || failed=1
+    for level in $levels; do
+        IFS=: read -r vctrl from to <<< "$level"
+        if freq=$(build/bin/es_measure freq "$work/band$band.txt" --sig "v(ck_out)" --from "$from" --to "$to" 2>> "$log" \
+                  | sed -n 's/^freq_hz = //p') && [ -n "$freq" ]; then
+            echo "$band $vctrl $freq" >> "$table"
+        elif [ "$vctrl" = 0 ] || [ "$vctrl" = "$SIGNOFF_VDD" ]; then
+            # a stop at a rail is the DR-6 figure; the window's figures still stand
+            echo "osc: band $band vctrl $vctrl: no oscillation at the rail" >&2
+            rail_stops=$((rail_stops + 1))
+        else
+            echo "osc: band $band vctrl $vctrl: no oscillation" >&2
+            failed=1
+        fi
+    done
 done
 
 # Power and duty cycle at V_mid, output tap, in the band nearest 5 GHz.
@@ -105,6 +106,8 @@ awk -v vlo="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {printf "%.4f", v / 2 - 0.125}')" \
         if (hi != "") printf "osc_band15_vlo_ghz = %.3f\n", hi / 1e9
         if (top != "") printf "osc_band15_v0_ghz = %.3f\n", top / 1e9
     }' "$table"
+
+echo "osc_rail_stops = $rail_stops"
 
 if [ "$failed" != 0 ]; then
     echo "osc: FAILED: a run failed or a point did not oscillate" >&2

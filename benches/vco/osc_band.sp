@@ -22,8 +22,9 @@ Xbuf2 vss vdd_kit b2s b2 BUFx2_ASAP7_75t_L
 Xbuf3 vss vdd_kit b3s b3 BUFx2_ASAP7_75t_L
 
 * control voltage
-* Steps of 20 ps through 100 ohm; each level holds 1.2 ns, the first 0.4 ns of it for settling.
-Vc vcs 0 PWL(0 0 1.58n 0 1.6n {vlo} 2.78n {vlo} 2.8n {vmid} 3.98n {vmid} 4.0n {vhi} 5.18n {vhi} 5.2n {vdd} 6.4n {vdd})
+* Steps of 20 ps through 100 ohm; each level holds 1.4 ns, the first 0.4 ns of it for settling
+* (the first level 1.8 ns, with start-up).
+Vc vcs 0 PWL(0 0 1.78n 0 1.8n {vlo} 3.18n {vlo} 3.2n {vmid} 4.58n {vmid} 4.6n {vhi} 5.98n {vhi} 6.0n {vdd} 7.4n {vdd})
 Rc vcs vctrl 100
 
 * oscillator
@@ -52,20 +53,13 @@ Cw_div ck_div vss {3f*wire}
 * start-up kick
 .ic v(xvco.a0p)={vdd} v(xvco.a0n)=0
 
-.option method=trap
-.tran 1p 6.4n 0 2p uic
-
-* frequency: one period at the output tap, 0.4 ns into each level (0.8 ns for the first, with start-up)
-.meas tran per_v0 trig v(ck_out) val={vdd/2} rise=1 td=0.8n targ v(ck_out) val={vdd/2} rise=2 td=0.8n
-.meas tran per_vlo trig v(ck_out) val={vdd/2} rise=1 td=2.0n targ v(ck_out) val={vdd/2} rise=2 td=2.0n
-.meas tran per_vmid trig v(ck_out) val={vdd/2} rise=1 td=3.2n targ v(ck_out) val={vdd/2} rise=2 td=3.2n
-.meas tran per_vhi trig v(ck_out) val={vdd/2} rise=1 td=4.4n targ v(ck_out) val={vdd/2} rise=2 td=4.4n
-.meas tran per_vdd trig v(ck_out) val={vdd/2} rise=1 td=5.6n targ v(ck_out) val={vdd/2} rise=2 td=5.6n
+.option method=trap klu
 
 * duty cycle at V_mid, output tap
-.meas tran tr_vmid when v(ck_out)={vdd/2} rise=1 td=3.2n
-.meas tran tf1_vmid when v(ck_out)={vdd/2} fall=1 td=3.2n
-.meas tran tf2_vmid when v(ck_out)={vdd/2} fall=2 td=3.2n
+.meas tran tr_vmid when v(ck_out)={vdd/2} rise=1 td=3.6n
+.meas tran tf1_vmid when v(ck_out)={vdd/2} fall=1 td=3.6n
+.meas tran tf2_vmid when v(ck_out)={vdd/2} fall=2 td=3.6n
+.meas tran per_vmid trig v(ck_out) val={vdd/2} rise=1 td=3.6n targ v(ck_out) val={vdd/2} rise=2 td=3.6n
 
 * power of es_vco and both converters at V_mid
-.meas tran iosc_vmid avg i(Vosc) from=3.2n to=3.98n
+.meas tran iosc_vmid avg i(Vosc) from=3.6n to=4.58n
