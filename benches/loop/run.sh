@@ -111,6 +111,8 @@ operating_point() { # operating_point V
     echo ".param bit_t0=0 bit_t1=0 bit_t2=1 vpre=$v tref=1n trel=1"
     echo ".include \"$dir/op/extra.sp\""
     echo ".include \"$root/benches/loop/settle_tb.sp\""
+    # 1 GOhm on every node lets the kit buffers converge at ff, -40 C; it sets only the starting state
+    echo ".option rshunt=1e9"
     echo ".control"
     echo "op"
     echo "print all > $dir/op/op.txt"
@@ -192,12 +194,17 @@ $v_mean $f"
 done
 operating_point "$vpre"
 open=$dir/open
-f=$(open_run open "$band" "$trim_mid" "$vpre" "$(calc "$trel + 5e-9")")
-error_mv=$(calc "($f - $target) / $slope * 1000")
-v_mean=$(cat "$dir/open/vctrl")
-log "long open-loop run at $vpre V: $f Hz, $error_mv mV from the target, mean vctrl $v_mean V"
-awk -v e="$error_mv" 'BEGIN { exit !(e < 0.3 && e > -0.3) }' \
-  || { echo "error: the preset is $error_mv mV from the target in the long run" >&2; exit 1; }
+long=0
+while :; do
+  long=$((long + 1))
+  f=$(open_run open "$band" "$trim_mid" "$vpre" "$(calc "$trel + 5e-9")")
+  error_mv=$(calc "($f - $target) / $slope * 1000")
+  v_mean=$(cat "$dir/open/vctrl")
+  log "long open-loop run at $vpre V: $f Hz, $error_mv mV from the target, mean vctrl $v_mean V"
+  if awk -v e="$error_mv" 'BEGIN { exit !(e < 0.3 && e > -0.3) }'; then break; fi
+  [ "$long" -lt 3 ] || { echo "error: the preset is $error_mv mV from the target after $long long runs" >&2; exit 1; }
+  vpre=$(calc "$vpre - $error_mv / 1000")
+done
 
 
 # Trim: the pump code nearest Icp R = 2 pi N fc / |Kvco| for a 5.5 MHz crossover (nominal Icp by code)

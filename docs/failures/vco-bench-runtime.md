@@ -10,5 +10,9 @@ lines come from the transistor decoder through the kit buffers. The ring alone a
 fast. A 40 fF capacitor on each band line made it slower (timed out at 300 s), so the band lines' impedance
 is not the cause. Trap integration at a 2 ps maximum step was used in every run.
 
-**Fix.** None yet. The next checks are the decoder's stack nodes (0.15 fF wire load behind 1-fin devices) and
-the kit buffers' parasitic networks under trap integration.
+**Fix.** The bench selects the KLU solver (`.option klu`). The cause lay in the sparse solver's time per
+step, not in the number of steps.
+
+**Shown by.** Band 0 at tt, 25 C then ran its whole sweep in 33 s (a single-band test of the same deck with KLU),
+and the vco bench at tt ran all 16 bands at both temperatures, two runs at a time, in 268 s of wall time each
+(`signoff sim signoff/euphony.toml vco --corner tt`).

@@ -1,0 +1,74 @@
+# Euphony-Spread datasheet
+
+Euphony-Spread synthesises 4.4 to 5.5 GHz from a 250 MHz reference for the fabric clock of a network-switch
+chip. It is a charge-pump PLL with a three-stage differential ring oscillator on ASAP7 low-threshold devices,
+for a 0.7 V ±5 % supply from −40 to 125 °C. This page describes the analog part as it stands in this release,
+a first cut whose loop locks at the typical corner. The logic other than the modulator, the model and the
+bring-up code are not built yet.
+
+Every figure on this page comes from a transistor simulation of the schematic netlists with estimated wire
+loads (nothing is drawn or extracted), and names the run that made it. No figure here comes from a model.
+
+## Operation
+
+The reference enters through a kit buffer and meets the divided clock fdiv at a tri-state PFD. Because the
+ring slows as vctrl rises, the PFD's lead pulse (reference ahead of fdiv) drives the pump's sink and its lag
+pulse the pump's source. The pump steers each current source between vctrl and a dummy node that a follower
+holds at vctrl. The filter is R in series with C1, with C2 across, and its precharge buffer sets vctrl to one of
+three levels while the logic searches the bands. The bias reference sets both the pump current and the
+precharge step as V_x / R with the filter's resistor type, so the pump trim cancels the resistor's spread.
+
+The ring's three delay cells each have an NMOS input pair driven from the previous stage, a PMOS pair driven
+from two stages back, PMOS loads whose gates are at vctrl, a composite NMOS load (a source follower with a
+resistor in its gate, which looks inductive) and a cross-coupled NMOS pair. The band code b[3:0] is decoded
+into 15 thermometer fin groups. Two converters take the ring's swing to full CMOS levels, one for the divider
+and one for the output. The divider is an extended-range chain of 2/3 cells with a TSPC first cell and covers
+moduli 8 to 31. The output passes a glitch-free gate, which starts and stops only in a low phase of the
+clock, and a tapered buffer into the clock spine.
+
+## Ports of es_pll
+
+| port | direction | description |
+|---|---|---|
+| ref_in | in | 250 MHz reference, CMOS levels |
+| clk_out | out | output clock into the spine input (30 fF, and 10 fF of wire carried inside) |
+| b0..b3 | in | band code, 0 slowest |
+| t0..t2 | in | pump trim code, Icp rising by about 1.17 a step |
+| pre, s0, s1 | in | precharge enable and level (s1 s0 = 00, 01, 10 for V_mid − 0.125, V_mid, V_mid + 0.125 V) |
+| en | in | pump enable; 0 steers both sources to the dummy node and holds vctrl |
+| rst | in | holds both PFD outputs low |
+| gate_en | in | output gate enable, asynchronous |
+| p0..p4 | in | divider modulus, sampled once a division cycle; change it right after fdiv rises |
+| fdiv | out | divided clock to the logic and the PFD |
+| vdd, vss | supply | 0.665 to 0.735 V |
+
+Every control input enters through a kit buffer (BUFx2_ASAP7_75t_L) inside es_pll.
+
+## Blocks
+
+| block | devices | first-cut figures | run |
+|---|---|---|---|
+BLOCK_TABLE
+
+## Closed loop
+
+LOOP_SECTION
+
+## Logic
+
+The modulator es_mash is a MASH 1-1-1 with 24-bit accumulators, clocked by fdiv, whose output p = Nint + y
+(y from −3 to +4) is registered on the rising edge of fdiv. It resets to p = 20. In the closed-loop benches it
+runs inside ngspice through d_cosim on Icarus. Its synthesised netlist has 445 ASAP7 cells and draws an
+estimated 0.030 mW at 250 MHz with constant inputs (OpenSTA on the typical Liberty, activity from a simulation
+of that netlist).
+
+The rest of the logic is not built yet. It must follow the rules that the design reviews found, in particular
+these three:
+
+- After the missing-edge detector fires, the pump stays off while the reference is watched for a few fdiv
+  periods. A reference that is still running sets LOL and takes the loss-of-lock path, so a cycle slip is never
+  taken for a lost reference. Only a silent reference leads to HOLDOVER.
+- In SEARCH and GAIN, any run of 8 fdiv edges without a reference edge discards the counts and restarts SEARCH,
+  so a reference pause cannot corrupt the gain count and the pump trim.
+- The buffer bench drives es_clkgate from es_vco through es_vco_d2s at 5.5 GHz, so the converter's duty error
+  counts against the 70 ps phase limit.
