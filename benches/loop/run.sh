@@ -15,7 +15,7 @@ done
 ratio=20
 fref=250e6
 target=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", n * f }')
-step_ps=50
+step_ps=60
 trel=8e-9
 cycles=40
 settle_cycles=100
