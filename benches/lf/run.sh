@@ -2,28 +2,16 @@
 # lf bench: precharge levels, settling at the count window, release drift and off draw
 set -euo pipefail
 
-root=$(pwd)
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-mkdir -p "$SIGNOFF_DIR"
-cd "$SIGNOFF_DIR"
-ln -sf "$SIGNOFF_HEADER" header.sp
-ln -sf "$SIGNOFF_NETLIST" netlist.sp
-ln -sf "$root/build/kit/asap7_L.sp" kit.sp
-cp "$root/benches/lf/lf.sp" lf.sp
+source benches/common/deck.sh
+deck_setup lf lf
 
 echo "lf: transient, 1.2 us" >&2
-ngspice -b lf.sp > lf.log 2>&1 || { tail -20 lf.log >&2; exit 1; }
+deck_run lf lf
 
-# Read each measure; a missing one fails the bench.
-get() {
-  local v
-  v=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' lf.log | tail -1)
-  [ -n "$v" ] || { echo "lf: measure $1 missing" >&2; exit 1; }
-  echo "$v"
-}
 for n in mid_fin mid_win mid_c1win mid_c1fin lo_fin lo_win lo_c1win lo_c1fin hi_fin hi_win hi_c1win \
          hi_c1fin rel_a rel_b off_i on_i t_end; do
-  declare "$n=$(get $n)"
+  value=$(measure "$n")
+  declare "$n=$value"
 done
 
 awk -v a="$mid_win" -v b="$mid_fin" -v c="$mid_c1win" -v d="$mid_c1fin" \

@@ -2,17 +2,11 @@
 # pump dev bench: Icp by code, up/down mismatch over the compliance range, idle leakage
 set -euo pipefail
 
-root=$(pwd)
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-mkdir -p "$SIGNOFF_DIR"
-cd "$SIGNOFF_DIR"
-ln -sf "$SIGNOFF_HEADER" header.sp
-ln -sf "$SIGNOFF_NETLIST" netlist.sp
-ln -sf "$root/build/kit/asap7_L.sp" kit.sp
-cp "$root/benches/pump/pump.sp" pump.sp
+source benches/common/deck.sh
+deck_setup pump pump
 
 echo "pump: 24 codes and levels" >&2
-ngspice -b pump.sp > pump.log 2>&1 || { tail -20 pump.log >&2; exit 1; }
+deck_run pump pump
 points=$(grep -c '^point ' pump.log || true)
 [ "$points" -eq 24 ] || { echo "pump: $points of 24 points" >&2; exit 1; }
 

@@ -2,27 +2,15 @@
 # refstop bench: C1 step while the reference is missing and before en falls; rst holds up and dn low
 set -euo pipefail
 
-root=$(pwd)
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-mkdir -p "$SIGNOFF_DIR"
-cd "$SIGNOFF_DIR"
-ln -sf "$SIGNOFF_HEADER" header.sp
-ln -sf "$SIGNOFF_NETLIST" netlist.sp
-ln -sf "$root/build/kit/asap7_L.sp" kit.sp
-cp "$root/benches/refstop/refstop.sp" refstop.sp
+source benches/common/deck.sh
+deck_setup refstop refstop
 
 echo "refstop: transient, 230 ns" >&2
-ngspice -b refstop.sp > refstop.log 2>&1 || { tail -20 refstop.log >&2; exit 1; }
+deck_run refstop refstop
 
-# Read each measure; a missing one fails the bench.
-get() {
-  local v
-  v=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' refstop.log | tail -1)
-  [ -n "$v" ] || { echo "refstop: measure $1 missing" >&2; exit 1; }
-  echo "$v"
-}
 for n in upw dnw c1_a c1_b vc_a vc_b c1_c vc_lock up_rst dn_rst t_end; do
-  declare "$n=$(get $n)"
+  value=$(measure "$n")
+  declare "$n=$value"
 done
 
 awk -v upw="$upw" -v dnw="$dnw" -v c1a="$c1_a" -v c1b="$c1_b" -v vca="$vc_a" -v vcb="$vc_b" \

@@ -42,11 +42,11 @@ quit
 DECK
 done
 
-# Run two at a time.
+# Run two at a time, below the closed-loop runs in priority since those are the longest chain of a sign-off run.
 echo "osc: 16 bands, two ngspice runs at a time" >&2
 start=$(date +%s)
 seq 0 15 | xargs -P 2 -I{} sh -c \
-    'ngspice -b "$1/band$2.sp" > "$1/band$2.log" 2>&1; echo $? > "$1/band$2.rc"; echo "osc: band $2 done" >&2' _ "$work" {}
+    'nice -n 10 ngspice -b "$1/band$2.sp" > "$1/band$2.log" 2>&1; echo $? > "$1/band$2.rc"; echo "osc: band $2 done" >&2' _ "$work" {}
 echo "osc: runs took $(( $(date +%s) - start )) s" >&2
 
 # Frequency of each level from its last 1.0 ns; a level with too few edges did not oscillate.

@@ -48,7 +48,15 @@ Every control input enters through a kit buffer (BUFx2_ASAP7_75t_L) inside es_pl
 
 | block | devices | first-cut figures | run |
 |---|---|---|---|
-BLOCK_TABLE
+| es_pfd | 38 | reset overlap 49.8 ps (up) and 55.0 ps (dn) at tt, 65.9 and 73.1 ps at ss, against 40 to 60 ps | refstop bench, tt and ss |
+| es_cp | 65 | Icp 36.1, 56.0, 66.1, 101.8 uA for codes 0, 3, 4, 7 at vctrl = 0.35 V, tt; up/down mismatch over 0.15 to 0.55 V 4.3 % at tt and 24.5 % at ss, against 3 % | benches/pump, tt and ss |
+| es_lf | 57 | precharge error at the count window 0.33 mV; levels 0.227, 0.349, 0.471 V; 0.0055 uW off | lf bench, tt |
+| es_bias | 10 | 20 uA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | benches/pump, tt |
+| es_vco (3 x es_vco_cell and the decoder) | 206 | 3.43 to 8.18 GHz over the lock window in 16 bands at tt (-40 and 125 C), steps of 4.6 to 5.3 % | vco bench, tt |
+| es_vco_d2s | 6 each | full-swing clock to the divider and the gate | vco bench, tt |
+| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly to at least 17.5 GHz at tt | vco bench, tt |
+| es_clkgate | 32 | shortest output phase 88.7 ps at 5.5 GHz from a clean clock, worst of five corner and temperature points | benches/gate_dev |
+| es_outbuf | 4 | 0.117 mW for gate and buffer at 5.0 GHz, tt | benches/gate_dev/power_tt.sp |
 
 ## Closed loop
 

@@ -12,4 +12,5 @@ than the bench's settling time before the loop closes.
 bias and filter with vctrl held, and gives those node voltages to the transistor runs as initial conditions.
 The ring and the divider have no operating point, so the runs still start with `uic`.
 
-**Shown by.** The next settling run at tt started with icp at 0.303 V and its error decayed without the ramp.
+**Shown by.** The loop bench's settling run at tt then started from the operating point (icp at 0.303 V), and its
+error fell from 63 ps through one undershoot to a steady -2.9 ps with no ramp.

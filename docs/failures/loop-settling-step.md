@@ -9,4 +9,5 @@ abstol 1e-10 and chgtol 1e-15 to keep off-stack nodes from stalling the step con
 
 **Fix.** Both loop runs use a 4 ps maximum step with those tolerances and KLU.
 
-**Shown by.** The settling run at tt then ran its 200 ns test in 296 s and the 100-cycle run to the end.
+**Shown by.** A 200 ns settling test at tt then ran to the end in 296 s, and the loop bench's 100-cycle settling
+run at tt in 385 s.
