@@ -20,7 +20,7 @@ sort -k1,1n -k2,2g "$table" | awk '$1 != last && NR > 1 { print ""; print "" } {
 gnuplot <<PLOT
 set terminal pngcairo size 640,420 font ",9"
 set output "$out/tuning_tt.png"
-set title "Oscillator tuning, 16 bands (schematic, tt)"
+set title "Oscillator tuning, 16 bands (schematic, $(basename "$(dirname "$table")" | tr _ " "))"
 set xlabel "vctrl (V)"
 set ylabel "frequency (GHz)"
 set grid

@@ -31,7 +31,25 @@ with estimated wire loads; nothing is drawn or extracted. None of these figures 
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
-| RESULTS_TABLE | | | | |
+| phase step the loop starts from | 50.2 ps | at least 40 | tt | loop bench, transistor run |
+| error reduction over the last 5 of 40 cycles | 76.8 % | at least 50 % | tt | loop bench, transistor run |
+| oscillator cycles over the last 10 cycles less 200 | 0 | 0 | tt | loop bench, transistor run |
+| output frequency over the last 10 cycles | 4.9996 GHz | 4.99 to 5.01 | tt | loop bench, transistor run |
+| supply power at 5.0 GHz | 0.96 mW (0.93 analog, 0.03 logic estimate) | at most 14 | tt | loop bench, transistor run |
+| largest phase error over the last 5 of 100 cycles | 2.94 ps | at most 10 | tt | loop bench, settling run |
+| the same four lock figures and the settling error | 50.4 ps, 78.5 %, 0, 4.9993 GHz, 2.18 ps | as above | ss | loop bench |
+| the same four lock figures and the settling error | 49.8 ps, 86.9 %, 0, 4.9998 GHz, 2.46 ps | as above | ff | loop bench |
+| lowest frequency in the lock window | 3.47 GHz (−40 °C), 3.43 GHz (125 °C) | at most 4.37 | tt | vco bench |
+| highest frequency in the lock window | 7.98 GHz (−40 °C), 8.18 GHz (125 °C) | at least 5.5 | tt | vco bench |
+| least band overlap | 23.7 % (−40 °C), 72.3 % (125 °C) | at least 10 % | tt | vco bench |
+| least band overlap | −10.1 % (−40 °C), missed; 58.7 % (125 °C) | at least 10 % | ff | vco bench |
+| divider margin over the oscillator's top | 1.73 (−40 °C), 1.82 (125 °C) | at least 1.1 | tt | vco bench |
+| oscillator rows | no figure: band 0 stops inside the lock window | | ss | vco bench |
+| precharge error at the count window | 0.33 mV; 5.63 mV at ss, missed | at most 1 mV | tt, ss | lf bench |
+| C1 movement with the reference stopped | 4.2 mV; 1.95 mV at ss | at most 20 mV | tt, ss | refstop bench |
+
+The lf and refstop benches find no operating point at ff, −40 °C, so they give no figure there. All figures
+come from the sign-off run on a clean clone of this release (`signoff run signoff/euphony.toml`).
 
 Only the rows of the sign-off are binding. The open items, with their reasons and best figures so far, are
 listed in `signoff/pending` and printed at the end of every CI run.
@@ -45,12 +63,12 @@ run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that ev
 
 ## Getting started
 
-Run the closed loop at the typical corner (the main job, about 40 minutes):
+Run the closed loop at the typical corner (the main job, about 35 minutes on an idle machine):
 
     make loop
 
 Pass the tests, which are the unit tests of the measurement programs and the modulator followed by the whole
-sign-off (about an hour on 8 cores):
+sign-off (68 minutes on 8 cores for this release, most of it the closed-loop runs):
 
     make check
 

@@ -60,7 +60,35 @@ Every control input enters through a kit buffer (BUFx2_ASAP7_75t_L) inside es_pl
 
 ## Closed loop
 
-LOOP_SECTION
+The loop bench sets the band by a binary search at V_mid, finds the vctrl that gives 5.000 GHz by secant steps
+on open-loop transistor runs of the whole analog part, and picks the pump code nearest a 5.5 MHz crossover
+from the measured oscillator gain. It then runs two closed loops from that preset. The transistor run
+simulates every block as transistors, the modulator through d_cosim, for 40 reference cycles after a phase
+step. The settling run keeps the PFD, pump, filter and bias as transistors and replaces the oscillator and
+divider by a d_osc fitted to the open-loop runs of the same corner, with the trim one code low where a lower
+code exists and the preset 1 mV off, for 100 cycles.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, trim code | 7, 0 | 13, 0 | 2, 3 | loop bench, preset search |
+| oscillator gain at the preset | −2.62 GHz/V | −2.50 GHz/V | −2.15 GHz/V | loop bench, open-loop runs |
+| preset error | 0.10 mV | 0.002 mV | 0.27 mV | loop bench, long open-loop run |
+| phase step at the start | 50.2 ps | 50.4 ps | 49.8 ps | transistor run |
+| error reduction, last 5 of 40 cycles | 76.8 % | 78.5 % | 86.9 % | transistor run |
+| count error, last 10 cycles | 0 | 0 | 0 | transistor run |
+| output frequency, last 10 cycles | 4.9996 GHz | 4.9993 GHz | 4.9998 GHz | transistor run |
+| supply power (analog measured, logic estimated) | 0.96 mW | 0.62 mW | 1.53 mW | transistor run |
+| largest error, last 5 of 100 cycles | 2.94 ps | 2.18 ps | 2.46 ps (trim 2) | settling run |
+| wall time, transistor run and settling run | 2280 s, 963 s | 2078 s, 998 s | 2447 s, 904 s | sign-off run on 8 cores |
+
+The settling runs end on a steady offset of 2 to 3 ps, the static phase error of the PFD and pump. At tt and ss
+the trim chosen was already the lowest code, so the settling run there could not take one code lower.
+
+![Phase error after a phase step at tt](plots/lock_tt.png)
+
+![Oscillator tuning at tt](plots/tuning_tt.png)
+
+Both plots are made by `docs/plots/make_plots.sh` from the sign-off run's own files.
 
 ## Logic
 
