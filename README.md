@@ -8,7 +8,7 @@ blocks are hand-written SPICE, the logic is SystemVerilog, and the measurement p
 The ring's delay cell sets the design apart. Each of its three stages has two delay paths (an NMOS pair driven
 from the previous stage and a PMOS pair driven from two stages back), PMOS loads tuned by vctrl, a composite
 NMOS load with inductive impedance and a cross-coupled NMOS pair. Fifteen load-fin groups of geometric size,
-decoded from the 4-bit band code, give 16 bands with equal relative steps.
+decoded from the 4-bit band code, give 16 bands with nearly equal relative steps (4.6 to 5.3 % at tt).
 
 ## Block diagram
 
