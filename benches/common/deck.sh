@@ -1,6 +1,6 @@
 # Shared steps of the single-deck benches (sourced, not run)
 # deck_setup BENCH DECK: links the corner header, the netlist and the kit cells beside a copy of the deck
-# deck_run BENCH DECK: runs it, failing on an ngspice error, below the closed-loop runs in priority
+# deck_run DECK: runs it, failing on an ngspice error, below the closed-loop runs in priority
 # measure NAME: a .meas value from the run's log; a missing one fails the bench
 
 deck_setup() {
@@ -16,7 +16,7 @@ deck_setup() {
 }
 
 deck_run() {
-  local bench=$1 deck=$2
+  local deck=$1
   nice -n 10 ngspice -b "$deck.sp" > "$deck.log" 2>&1 || { tail -20 "$deck.log" >&2; exit 1; }
   deck_log=$deck.log
 }

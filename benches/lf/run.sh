@@ -6,7 +6,7 @@ source benches/common/deck.sh
 deck_setup lf lf
 
 echo "lf: transient, 1.2 us" >&2
-deck_run lf lf
+deck_run lf
 
 for n in mid_fin mid_win mid_c1win mid_c1fin lo_fin lo_win lo_c1win lo_c1fin hi_fin hi_win hi_c1win \
          hi_c1fin rel_a rel_b off_i on_i t_end; do

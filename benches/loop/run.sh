@@ -124,10 +124,9 @@ operating_point() { # operating_point V
   grep -qE '^xbias\.' "$dir/op/op.txt" || { echo "error: no bias nodes in the operating point" >&2; exit 1; }
   # nodes that es_pll has under the same names; vctrl and the C1 node take the preset instead
   local pattern='^(x(bias|cp|lf|pfd|refbuf|buf[a-z0-9]+)\.[^#]*|icp|ipre|lead|leadb|lag|lagb|ref|[ts][0-2]i|prei|eni|rsti)$'
-  awk -v p="$pattern" '$2 == "=" && $1 ~ p && $1 != "xlf.c1n" { printf ".ic v(xpll.%s)=%s\n", $1, $3 }' \
-    "$dir/op/op.txt" > "$dir/bias_ic_pll.sp"
-  awk -v p="$pattern" '$2 == "=" && $1 ~ p && $1 != "xlf.c1n" { printf ".ic v(%s)=%s\n", $1, $3 }' \
-    "$dir/op/op.txt" > "$dir/bias_ic.sp"
+  grep -E '^[^ ]+ = ' "$dir/op/op.txt" | awk -v p="$pattern" '$1 ~ p && $1 != "xlf.c1n" { print $1, $3 }' > "$dir/op/nodes.txt"
+  awk '{ printf ".ic v(xpll.%s)=%s\n", $1, $2 }' "$dir/op/nodes.txt" > "$dir/bias_ic_pll.sp"
+  awk '{ printf ".ic v(%s)=%s\n", $1, $2 }' "$dir/op/nodes.txt" > "$dir/bias_ic.sp"
   log "operating point at $v V: $(wc -l < "$dir/bias_ic.sp") nodes"
 }
 operating_point "$vmid"
@@ -170,7 +169,6 @@ log "Kvco $kvco Hz/V over V_mid +- 40 mV"
 awk -v k="$kvco" 'BEGIN { exit !(k < 0) }' || { echo "error: the ring does not slow as vctrl rises (Kvco $kvco)" >&2; exit 1; }
 fit_points="$v_a $f_a
 $v_b $f_b"
-error_mv=1e9
 tries=0
 while :; do
   # the secant through the two measured points nearest the target
@@ -206,7 +204,6 @@ while :; do
   vpre=$(calc "$vpre - $error_mv / 1000")
 done
 
-
 # Trim: the pump code nearest Icp R = 2 pi N fc / |Kvco| for a 5.5 MHz crossover (nominal Icp by code)
 trim=$(awk -v k="$slope" -v n=$ratio -v r="${SIGNOFF_RFAC:-1}" 'BEGIN {
   split("35 42 49 56 66 79 92 105", icp, " ")
@@ -231,11 +228,10 @@ log "fdiv edge $t_fdiv s, reference buffer $buffer s, first reference edge at $t
 settle_trim=$(( trim > 0 ? trim - 1 : 0 ))
 settle_vpre=$(calc "$v_mean + 0.001")
 trel_s=2e-9
-fit=$(printf '%s\n%s %s\n' "$fit_points" "$v_mean" "$f" | awk -v keep="$v_mean" '
-    # the long run at the preset, and the short runs at least 5 mV from it and from each other
-    $1 == keep && !long { long = 1; print; next }
-    { d = $1 - keep; if (d < 0) d = -d; if (d >= 0.005) print }' | sort -g | awk '
-    { ok = 1; for (i in kept) { d = $1 - kept[i]; if (d < 0) d = -d; if (d < 0.005) ok = 0 } if (ok) { kept[NR] = $1; print } }' | awk -v n=$ratio -v vdd="$vdd" '
+# the long run at the preset first, then each short run at least 5 mV from every point kept
+fit=$(printf '%s %s\n%s\n' "$v_mean" "$f" "$fit_points" | awk '
+    { ok = 1; for (i = 1; i <= n; i++) { d = $1 - kept[i]; if (d < 0) d = -d; if (d < 0.005) ok = 0 } }
+    ok { kept[++n] = $1; print }' | sort -g | awk -v n=$ratio -v vdd="$vdd" '
   { v[NR] = $1; f[NR] = $2 / n }
   END {
     lo = f[1] - (f[2] - f[1]) / (v[2] - v[1]) * v[1]
@@ -258,7 +254,6 @@ deck settling settle_tb.sp "$tstop_s" 4p $(bits t 3 "$settle_trim") "vpre=$settl
 log "settling run: $settle_cycles reference cycles, trim $settle_trim, preset $settle_vpre V, beside the transistor run"
 simulate settling "$tstop_s" &
 settling_pid=$!
-
 
 # Transistor run: every block transistors, 40 reference cycles after the release
 tstop=$(calc "$trel + $cycles * 4e-9 + 1e-9")

@@ -6,7 +6,7 @@ source benches/common/deck.sh
 deck_setup pump pump
 
 echo "pump: 24 codes and levels" >&2
-deck_run pump pump
+deck_run pump
 points=$(grep -c '^point ' pump.log || true)
 [ "$points" -eq 24 ] || { echo "pump: $points of 24 points" >&2; exit 1; }
 

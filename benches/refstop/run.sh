@@ -6,7 +6,7 @@ source benches/common/deck.sh
 deck_setup refstop refstop
 
 echo "refstop: transient, 230 ns" >&2
-deck_run refstop refstop
+deck_run refstop
 
 for n in upw dnw c1_a c1_b vc_a vc_b c1_c vc_lock up_rst dn_rst t_end; do
   value=$(measure "$n")

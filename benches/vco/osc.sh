@@ -12,14 +12,7 @@ export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$root/build/spice}"
 # Take the kit buffer (with its parasitic subcircuits) from the kit netlist unless the block netlist has it.
 # Including the whole kit netlist a second time makes ngspice's parse take minutes.
 kit_cells="$work/kit_cells.sp"
-: > "$kit_cells"
-if ! grep -qi '^\.subckt BUFx2_ASAP7_75t_L ' "$SIGNOFF_NETLIST"; then
-    awk '$1 == ".subckt" && ($2 == "BUFx2_ASAP7_75t_L" || $2 ~ /^PM_BUFx2_ASAP7_75t_L%/) {on = 1}
-         on {print}
-         on && $1 == ".ends" {on = 0}' "$root/build/kit/asap7_L.sp" > "$kit_cells"
-    grep -q '^\.subckt BUFx2_ASAP7_75t_L ' "$kit_cells" ||
-        { echo "osc: BUFx2_ASAP7_75t_L not found in build/kit/asap7_L.sp" >&2; exit 1; }
-fi
+bash benches/common/kitcells.sh "$SIGNOFF_NETLIST" BUFx2_ASAP7_75t_L > "$kit_cells"
 
 # Write one deck a band; the waveform of the output tap goes to bandN.txt.
 for band in $(seq 0 15); do

@@ -16,4 +16,4 @@ vlo=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 - 0.125 }')
 vhi=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 + 0.125 }')
 "$measure" vco "$SIGNOFF_DIR/osc_table.txt" --vlo "$vlo" --vhi "$vhi" --div-fmax-ghz "$div_fmax"
 echo "div_fmax_ghz = $div_fmax"
-sed -n 's/^osc_rail_stops = /osc_rail_stops = /p' "$SIGNOFF_DIR/osc.txt"
+grep '^osc_rail_stops = ' "$SIGNOFF_DIR/osc.txt"
