@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# MASH power estimate: synthesis to the ASAP7 LVT cells, activity from a netlist run in Icarus, power from OpenSTA
+# Control logic power estimate: es_ctrl synthesised to the ASAP7 LVT cells, activity from a netlist run
+# in Icarus in the locked state, power from OpenSTA
 # Usage: flow/logic_power.sh CLOCK_HZ INPUT_ACTIVITY OUT_DIR [NFRAC [NINT]]
-#   CLOCK_HZ        fdiv rate (250e6 in lock)
-#   INPUT_ACTIVITY  toggles of each nfrac bit a clock cycle (0 for constant inputs)
-#   NFRAC, NINT     modulator inputs for the simulated activity (0 and 20 by default)
+#   CLOCK_HZ        reference rate, which is the fdiv rate in lock (250e6)
+#   INPUT_ACTIVITY  toggles of each APB input bit a pclk cycle (0 for an idle bus)
+#   NFRAC, NINT     ratio N = NINT + NFRAC / 2^24 for the simulated lock (0 and 20 by default)
 set -euo pipefail
 
 if [[ $# -lt 3 || $# -gt 5 ]]; then
@@ -21,11 +22,11 @@ for value in "$clock_hz" "$activity"; do
     [[ $value =~ $number ]] || { echo "logic_power: not a number: $value" >&2; exit 2; }
 done
 [[ $nfrac =~ ^[0-9]+$ && $nfrac -lt 16777216 ]] || { echo "logic_power: nfrac must be 0 to 2^24-1" >&2; exit 2; }
-[[ $nint =~ ^[0-9]+$ && $nint -lt 32 ]] || { echo "logic_power: nint must be 0 to 31" >&2; exit 2; }
+[[ $nint =~ ^[0-9]+$ && $nint -ge 14 && $nint -le 28 ]] || { echo "logic_power: nint must be 14 to 28" >&2; exit 2; }
 awk -v f="$clock_hz" -v a="$activity" 'BEGIN { exit !(f > 0 && a >= 0 && a <= 1) }' \
     || { echo "logic_power: need CLOCK_HZ > 0 and 0 <= INPUT_ACTIVITY <= 1" >&2; exit 2; }
 
-for tool in yosys sta iverilog vvp gzip; do
+for tool in yosys sta iverilog vvp gzip timeout; do
     command -v "$tool" >/dev/null || { echo "logic_power: $tool not found" >&2; exit 2; }
 done
 
@@ -64,12 +65,16 @@ export LOGIC_ACTIVITY=$activity
 echo "logic_power: synthesis" >&2
 TMPDIR=/tmp yosys -q -l "$out_dir/synth.log" -c flow/logic_synth.tcl > /dev/null
 
-# Simulate the netlist for the activity of every net
+# Simulate the netlist from reset to lock, then record 4096 locked cycles
 echo "logic_power: activity at nint=$nint nfrac=$nfrac, input activity $activity" >&2
-iverilog -g2012 -o "$out_dir/logic_activity.vvp" -s logic_activity "$out_dir/es_mash_sim.v" flow/logic_activity.sv \
-    > "$out_dir/activity_build.log" 2>&1
-vvp -n "$out_dir/logic_activity.vvp" +period_ps="${period_ps%.*}" +cycles=4096 +nint="$nint" \
-    +nfrac="$nfrac" +activity="$activity" +vcd="$out_dir/activity.vcd" > "$out_dir/activity.log"
+iverilog -g2012 -o "$out_dir/logic_activity.vvp" -s logic_activity "$out_dir/es_ctrl_sim.v" flow/logic_activity.sv \
+    > "$out_dir/activity_build.log" 2>&1 || { echo "logic_power: activity bench does not build, see $out_dir/activity_build.log" >&2; exit 1; }
+timeout 150 vvp -n "$out_dir/logic_activity.vvp" +period_ps="${period_ps%.*}" +cycles=4096 +nint="$nint" \
+    +nfrac="$nfrac" +vcd="$out_dir/activity.vcd" > "$out_dir/activity.log" 2>&1 \
+    || { echo "logic_power: activity run failed or timed out, see $out_dir/activity.log" >&2; exit 1; }
+grep -q 'locked throughout' "$out_dir/activity.log" \
+    || { echo "logic_power: the netlist did not stay locked, see $out_dir/activity.log" >&2; exit 1; }
+grep '^logic_activity:' "$out_dir/activity.log" >&2
 
 # Estimate the power
 echo "logic_power: power at $clock_hz Hz" >&2

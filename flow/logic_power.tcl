@@ -1,4 +1,4 @@
-# MASH power from its synthesised netlist
+# Control logic power from its synthesised netlist
 # Run as `sta -no_init -exit flow/logic_power.tcl` with LOGIC_LIBS, LOGIC_OUT, LOGIC_PERIOD_PS and
 # LOGIC_ACTIVITY set; the nets' activity comes from the netlist run in LOGIC_OUT/activity.vcd.
 
@@ -9,17 +9,19 @@ set activity $::env(LOGIC_ACTIVITY)
 foreach lib [split $::env(LOGIC_LIBS)] {
     read_liberty $lib
 }
-read_verilog $out/es_mash_netlist.v
-link_design es_mash
+read_verilog $out/es_ctrl_netlist.v
+link_design es_ctrl
 
-# Clock at the fdiv rate, in the library's ps
+# Clocks in the library's ps: reference and fdiv at the locked rate, APB at 100 MHz
+create_clock -name ref_clk -period $period_ps [get_ports ref_clk]
 create_clock -name fdiv -period $period_ps [get_ports fdiv]
+create_clock -name pclk -period 10000 [get_ports pclk]
+set_clock_groups -asynchronous -group ref_clk -group fdiv -group pclk
 
-# Annotate the nets from the simulation, then the inputs from the arguments
+# Annotate the nets from the simulation, then the bus inputs from the arguments
 read_vcd -scope logic_activity/dut $out/activity.vcd
-set_power_activity -input_ports [get_ports {nfrac_fb[*]}] -activity $activity -duty 0.5
-set_power_activity -input_ports [get_ports {nint_fb[*]}] -activity 0 -duty 0.5
-set_power_activity -input_ports [get_ports rst_fb] -activity 0 -duty 0
+set_power_activity -input_ports [get_ports {psel penable pwrite paddr[*] pwdata[*]}] -activity $activity -duty 0.5
+set_power_activity -input_ports [get_ports presetn] -activity 0 -duty 1
 
 report_activity_annotation
 report_power -digits 6 > $out/power.txt

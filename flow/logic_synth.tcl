@@ -1,6 +1,6 @@
-# MASH synthesis to the ASAP7 cells
+# Control logic synthesis to the ASAP7 cells
 # Run as `yosys -c flow/logic_synth.tcl` with LOGIC_LIBS, LOGIC_SEQ_LIB, LOGIC_OUT and LOGIC_PERIOD_PS set.
-# It writes the netlist and a copy of it with cell models for simulation.
+# It writes the es_ctrl netlist and a copy of it with cell models for simulation.
 
 yosys -import
 
@@ -9,14 +9,20 @@ set seq_lib $::env(LOGIC_SEQ_LIB)
 set out $::env(LOGIC_OUT)
 set dont_use {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
 
-# Read the cells as black boxes and the modulator
+# Read the cells as black boxes and every logic source but the d_cosim wrapper
 foreach lib $libs {
     read_liberty -lib $lib
 }
-read_slang rtl/es_mash.sv --top es_mash
+set sources [list rtl/es_regs_pkg.sv]
+foreach file [lsort [glob rtl/*.sv]] {
+    if {$file ne "rtl/es_regs_pkg.sv" && $file ne "rtl/es_mash_cosim.sv"} {
+        lappend sources $file
+    }
+}
+read_slang {*}$sources --top es_ctrl
 
 # Synthesise and map the flip-flops, then the logic
-synth -top es_mash -flatten
+synth -top es_ctrl -flatten
 set dfflibmap_args [list -liberty $seq_lib]
 foreach cell $dont_use {
     lappend dfflibmap_args -dont_use $cell
@@ -44,13 +50,13 @@ foreach lib $libs {
     lappend stat_args -liberty $lib
 }
 tee -o $out/synth_stat.txt stat {*}$stat_args
-write_verilog -noattr -noexpr -nohex -nodec $out/es_mash_netlist.v
+write_verilog -noattr -noexpr -nohex -nodec $out/es_ctrl_netlist.v
 
 # Write a simulation copy with the cells modelled from their Liberty functions
 design -reset
 foreach lib $libs {
     read_liberty -ignore_miss_func $lib
 }
-read_verilog $out/es_mash_netlist.v
-hierarchy -top es_mash
-write_verilog -noattr $out/es_mash_sim.v
+read_verilog $out/es_ctrl_netlist.v
+hierarchy -top es_ctrl
+write_verilog -noattr $out/es_ctrl_sim.v
