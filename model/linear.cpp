@@ -1,0 +1,123 @@
+// Linear view: open-loop gain, bandwidth and phase margin
+
+#include "linear.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "charge_pump.hpp"
+#include "vco.hpp"
+
+namespace es {
+
+namespace {
+const double pi = 3.14159265358979323846;
+}
+
+LinearLoop::LinearLoop(double icp_a, double kvco_hz_per_v, double ratio, double r_ohm, double c1_f, double c2_f,
+                       double tref_s)
+    : icp_(icp_a), kvco_(std::fabs(kvco_hz_per_v)), ratio_(ratio), r_(r_ohm), c1_(c1_f), c2_(c2_f), tref_(tref_s)
+{
+}
+
+std::complex<double> LinearLoop::open_loop(double f_hz) const
+{
+    const std::complex<double> s(0.0, 2.0 * pi * f_hz);
+    std::complex<double> z = (1.0 + s * r_ * c1_) / (s * (c1_ + c2_) * (1.0 + s * r_ * c1_ * c2_ / (c1_ + c2_)));
+    return icp_ / (2.0 * pi) * z * (2.0 * pi * kvco_) / (s * ratio_) * std::exp(-s * tref_ / 2.0);
+}
+
+std::complex<double> LinearLoop::closed_loop(double f_hz) const
+{
+    std::complex<double> g = open_loop(f_hz);
+    return g / (1.0 + g);
+}
+
+// |G| falls monotonically: bisect on log f
+double LinearLoop::crossover_hz() const
+{
+    double low = 1e3, high = 1e10;
+    if (std::abs(open_loop(low)) < 1.0 || std::abs(open_loop(high)) > 1.0)
+        throw std::runtime_error("no gain crossover between 1 kHz and 10 GHz");
+    for (int step = 0; step < 200; ++step) {
+        double middle = std::sqrt(low * high);
+        (std::abs(open_loop(middle)) > 1.0 ? low : high) = middle;
+    }
+    return std::sqrt(low * high);
+}
+
+double LinearLoop::phase_margin_deg() const
+{
+    return 180.0 + std::arg(open_loop(crossover_hz())) * 180.0 / pi;
+}
+
+// The highest frequency where |H| is still at least 1/sqrt(2): scan down from far above the crossover,
+// then bisect the last crossing
+double LinearLoop::bandwidth_hz() const
+{
+    const double level = 1.0 / std::sqrt(2.0);
+    double fc = crossover_hz();
+    double high = 100.0 * fc;
+    if (std::abs(closed_loop(high)) >= level)
+        throw std::runtime_error("closed loop still above -3 dB at 100 x the crossover");
+    double low = high;
+    while (std::abs(closed_loop(low)) < level) {
+        high = low;
+        low /= 1.02;
+        if (low < fc / 100.0)
+            throw std::runtime_error("closed loop never reaches -3 dB");
+    }
+    for (int step = 0; step < 100; ++step) {
+        double middle = std::sqrt(low * high);
+        (std::abs(closed_loop(middle)) >= level ? low : high) = middle;
+    }
+    return std::sqrt(low * high);
+}
+
+LinearSummary summarise(const std::vector<LinearPoint>& points)
+{
+    if (points.empty())
+        throw std::runtime_error("no points in the linear view");
+    LinearSummary summary{points.front().bandwidth_hz, points.front().bandwidth_hz, points.front().phase_margin_deg};
+    for (const LinearPoint& point : points) {
+        summary.bw_min_hz = std::min(summary.bw_min_hz, point.bandwidth_hz);
+        summary.bw_max_hz = std::max(summary.bw_max_hz, point.bandwidth_hz);
+        summary.pm_min_deg = std::min(summary.pm_min_deg, point.phase_margin_deg);
+    }
+    return summary;
+}
+
+double lock_vctrl(const Params& params, int band, double target_hz)
+{
+    // Scan the table for the piece that holds the target, then interpolate
+    const auto& points = params.vco[band];
+    for (size_t i = 1; i < points.size(); ++i) {
+        double f0 = points[i - 1].freq_hz, f1 = points[i].freq_hz;
+        if ((f0 - target_hz) * (f1 - target_hz) <= 0.0 && f0 != f1)
+            return points[i - 1].vctrl + (target_hz - f0) * (points[i].vctrl - points[i - 1].vctrl) / (f1 - f0);
+    }
+    throw std::runtime_error("band " + std::to_string(band) + " does not reach " + std::to_string(target_hz / 1e9) +
+                             " GHz");
+}
+
+LinearPoint linear_point(const Params& params, int band, int code, double ratio)
+{
+    Vco vco(params);
+    ChargePump pump(params);
+    LinearPoint point;
+    point.ratio = ratio;
+    point.band = band;
+    point.code = code;
+    point.vctrl_lock = lock_vctrl(params, band, ratio * params.fref_hz);
+    point.kvco_hz_per_v = vco.gain(band, point.vctrl_lock);
+    point.icp_a = pump.mean(code, point.vctrl_lock);
+    LinearLoop loop(point.icp_a, point.kvco_hz_per_v, ratio, params.lf_r_ohm, params.lf_c1_f, params.lf_c2_f,
+                    1.0 / params.fref_hz);
+    point.crossover_hz = loop.crossover_hz();
+    point.bandwidth_hz = loop.bandwidth_hz();
+    point.phase_margin_deg = loop.phase_margin_deg();
+    return point;
+}
+
+}  // namespace es

@@ -1,0 +1,53 @@
+// Linear view: open-loop gain, bandwidth and phase margin
+
+#pragma once
+
+#include <complex>
+#include <vector>
+
+#include "params.hpp"
+
+namespace es {
+
+// G(s) = Icp / (2 pi) Z(s) 2 pi Kvco / (s N) exp(-s Tref / 2),
+// Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+class LinearLoop {
+public:
+    LinearLoop(double icp_a, double kvco_hz_per_v, double ratio, double r_ohm, double c1_f, double c2_f,
+               double tref_s);
+
+    std::complex<double> open_loop(double f_hz) const;
+    std::complex<double> closed_loop(double f_hz) const;  // phase transfer, 1 at DC
+    double crossover_hz() const;
+    double phase_margin_deg() const;
+    double bandwidth_hz() const;
+
+private:
+    double icp_, kvco_, ratio_, r_, c1_, c2_, tref_;
+};
+
+struct LinearPoint {
+    double ratio = 0.0;
+    int band = 0;
+    int code = 0;
+    double vctrl_lock = 0.0;
+    double kvco_hz_per_v = 0.0;
+    double icp_a = 0.0;
+    double crossover_hz = 0.0;
+    double bandwidth_hz = 0.0;
+    double phase_margin_deg = 0.0;
+};
+
+// Lock point of a band: the vctrl where f(band, vctrl) = N fref; throws when the band cannot reach it
+// Extremes over the ratios
+struct LinearSummary {
+    double bw_min_hz = 0.0;
+    double bw_max_hz = 0.0;
+    double pm_min_deg = 0.0;
+};
+LinearSummary summarise(const std::vector<LinearPoint>& points);
+
+double lock_vctrl(const Params& params, int band, double target_hz);
+LinearPoint linear_point(const Params& params, int band, int code, double ratio);
+
+}  // namespace es

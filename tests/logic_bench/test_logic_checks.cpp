@@ -1,0 +1,193 @@
+// Logic bench figures: tests on records with known answers
+
+#include "logic_checks.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+
+namespace {
+
+using es::ModulusRecord;
+using es::SpreadFigures;
+
+const double period = 4e-9;
+const double ratio = 20.0;
+const size_t block = 256;
+const size_t triangle = 8192;
+const double unit = 1.0 / 16777216.0;  // 2^-24
+
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& test, const std::string& what)
+{
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s: %s\n", test.c_str(), what.c_str());
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& test, const std::string& what)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, "%s: got %.6g, expected %.6g +- %.3g", what.c_str(), value, expected, tolerance);
+    check(std::fabs(value - expected) <= tolerance, test, text);
+}
+
+void check_throws(const std::function<void()>& run, const std::string& test)
+{
+    try {
+        run();
+    } catch (const es::RecordError&) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s: no error\n", test.c_str());
+}
+
+// Triangle offset k cycles after it started, in units of N, for a step of `step` 2^-24 a cycle
+double offset_at(size_t k, double step)
+{
+    size_t phase = k % triangle;
+    size_t half = triangle / 2;
+    double rise = phase <= half ? static_cast<double>(phase) : static_cast<double>(triangle - phase);
+    return rise * step * unit;
+}
+
+// Moduli from a first-order modulator on N less the offset
+// The triangle runs from cycle `on` (starting `start` cycles into its period) and stops at cycle `off`,
+// at once or at its next zero.
+ModulusRecord record(size_t cycles, size_t on, size_t off, double step, size_t start, bool stop_at_zero)
+{
+    ModulusRecord moduli;
+    double accumulator = 0.0;
+    bool running = false;
+    for (size_t i = 0; i < cycles; ++i) {
+        if (i == on)
+            running = true;
+        size_t k = i >= on ? i - on + start : 0;
+        if (running && i >= off && (!stop_at_zero || k % triangle == 0))
+            running = false;
+        double n = ratio - (running ? offset_at(k, step) : 0.0);
+        double before = std::floor(accumulator);
+        accumulator += n;
+        moduli.push_back({static_cast<double>(i) * period, static_cast<int>(std::floor(accumulator) - before)});
+    }
+    return moduli;
+}
+
+double time_of(size_t cycle) { return static_cast<double>(cycle) * period; }
+
+// tests
+
+void test_clean_triangle()
+{
+    std::printf("test: triangle from its zero, 410 a cycle, off at its peak\n");
+    size_t on = 2000, off = on + 12288;
+    ModulusRecord moduli = record(off + triangle + 4000, on, off, 410.0, 0, true);
+    SpreadFigures figures = es::spread_figures(moduli, time_of(on), time_of(off), ratio, block, triangle);
+
+    // 4096 x 410 / 2^24 = 0.10010 of N = 20: 0.5005 %
+    check_near(figures.peak_pct, 0.5005, 0.003, "clean", "peak");
+    check_near(figures.before_on, ratio, 1e-9, "clean", "mean before spread on");
+    check_near(figures.first_on, ratio, 0.01, "clean", "mean after spread on");
+    check(figures.largest_step < 0.02, "clean", "largest step " + std::to_string(figures.largest_step));
+    check_near(figures.first_off, ratio - 0.1, 0.01, "clean", "mean after spread off");
+    check_near(figures.back_s, 4096 * period, 3 * block * period, "clean", "time back to N");
+    check_near(figures.tail, ratio, 0.005, "clean", "tail");
+}
+
+void test_double_step()
+{
+    std::printf("test: a step of 820 reads as a 1 %% peak\n");
+    size_t on = 2000, off = on + 12288;
+    ModulusRecord moduli = record(off + triangle + 4000, on, off, 820.0, 0, true);
+    SpreadFigures figures = es::spread_figures(moduli, time_of(on), time_of(off), ratio, block, triangle);
+    check_near(figures.peak_pct, 1.001, 0.005, "double", "peak");
+}
+
+void test_start_at_peak()
+{
+    std::printf("test: spread on in the middle of the triangle\n");
+    size_t on = 2048, off = on + 12288;
+    ModulusRecord moduli = record(off + triangle + 4000, on, off, 410.0, 4096, true);
+    SpreadFigures figures = es::spread_figures(moduli, time_of(on), time_of(off), ratio, block, triangle);
+    check(std::fabs(figures.first_on - ratio) > 0.05, "start at peak", "no step seen at spread on");
+    check(figures.largest_step > 0.04, "start at peak", "largest step " + std::to_string(figures.largest_step));
+}
+
+void test_stop_at_once()
+{
+    std::printf("test: spread off at once, away from the zero\n");
+    size_t on = 2000, off = on + 12288;
+    ModulusRecord moduli = record(off + triangle + 4000, on, off, 410.0, 0, false);
+    SpreadFigures figures = es::spread_figures(moduli, time_of(on), time_of(off), ratio, block, triangle);
+    check(ratio - figures.first_off < 0.01, "stop at once", "mean after spread off " +
+                                                                 std::to_string(figures.first_off));
+    check(figures.largest_step > 0.04, "stop at once", "largest step " + std::to_string(figures.largest_step));
+}
+
+void test_steps_both_orders()
+{
+    std::printf("test: the larger of two steps, in both orders and signs\n");
+    for (int order = 0; order < 2; ++order) {
+        ModulusRecord moduli;
+        for (size_t i = 0; i < 40 * block; ++i) {
+            // Shifts of +1 on 1 in 8 cycles (0.125) and -1 on 1 in 4 (0.25), back to 20 between them
+            int modulus = 20;
+            size_t b = i / block;
+            bool first = b >= 10 && b < 15, second = b >= 20 && b < 25;
+            if ((order == 0 && first) || (order == 1 && second))
+                modulus += i % 8 == 0 ? 1 : 0;
+            if ((order == 0 && second) || (order == 1 && first))
+                modulus -= i % 4 == 0 ? 1 : 0;
+            moduli.push_back({static_cast<double>(i) * period, modulus});
+        }
+        SpreadFigures figures =
+            es::spread_figures(moduli, time_of(5 * block), time_of(25 * block), ratio, block, 8 * block);
+        check_near(figures.largest_step, 0.25, 1e-9, order == 0 ? "steps up then down" : "steps down then up",
+                   "largest step");
+    }
+}
+
+void test_bad_records()
+{
+    std::printf("test: records that cannot give the figures\n");
+    ModulusRecord empty;
+    check_throws([&] { es::spread_figures(empty, 1e-6, 2e-6, ratio, block, triangle); }, "empty record");
+
+    ModulusRecord moduli = record(30000, 2000, 14288, 410.0, 0, true);
+    check_throws([&] { es::spread_figures(moduli, time_of(14288), time_of(2000), ratio, block, triangle); },
+                 "off before on");
+    check_throws([&] { es::spread_figures(moduli, time_of(25000), time_of(29000), ratio, block, triangle); },
+                 "triangle past the record's end");
+    check_throws([&] { es::spread_figures(moduli, time_of(100), time_of(14288), ratio, block, triangle); },
+                 "no block before spread on");
+    check_throws([&] { es::spread_figures(moduli, time_of(2000), time_of(14288), ratio, 0, triangle); },
+                 "zero block");
+
+    ModulusRecord shuffled = moduli;
+    std::swap(shuffled[5000], shuffled[5001]);
+    check_throws([&] { es::spread_figures(shuffled, time_of(2000), time_of(14288), ratio, block, triangle); },
+                 "edges out of order");
+}
+
+}  // namespace
+
+int main()
+{
+    test_clean_triangle();
+    test_double_step();
+    test_start_at_peak();
+    test_stop_at_once();
+    test_steps_both_orders();
+    test_bad_records();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

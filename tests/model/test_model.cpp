@@ -1,0 +1,439 @@
+// Loop model unit tests
+
+#include <cmath>
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "calibration.hpp"
+#include "charge_pump.hpp"
+#include "linear.hpp"
+#include "logic.hpp"
+#include "loop.hpp"
+#include "mash.hpp"
+#include "params.hpp"
+#include "phase_file.hpp"
+#include "spread.hpp"
+#include "step_response.hpp"
+#include "vco.hpp"
+
+using namespace es;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+std::string cases;
+
+void check(bool ok, const std::string& what)
+{
+    std::cout << (ok ? "  pass: " : "  FAIL: ") << what << "\n";
+    (ok ? passed : failed)++;
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& what)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, " (%.9g, expected %.9g +- %.3g)", value, expected, tolerance);
+    check(std::fabs(value - expected) <= tolerance, what + text);
+}
+
+template <typename Error>
+void check_throws(const std::function<void()>& action, const std::string& what)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        check(true, what + " (" + error.what() + ")");
+        return;
+    } catch (const std::exception& error) {
+        check(false, what + ": wrong error: " + error.what());
+        return;
+    }
+    check(false, what + ": no error");
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+Params parse_text(const std::string& text)
+{
+    std::istringstream in(text);
+    return parse_params(in, "text");
+}
+
+Params test_params()
+{
+    return read_params(cases + "/linear.params");
+}
+
+// Node equations of R-C1-C2 with the buffer's conductances, integrated by RK4 in 0.1 ps steps
+void integrate_nodes(double r, double c1, double c2, double current, double level, double tau, double t,
+                     double& v1, double& v2)
+{
+    double g1 = tau > 0.0 ? c1 / tau : 0.0, g2 = tau > 0.0 ? c2 / tau : 0.0;
+    auto slope = [&](double a1, double a2, double& d1, double& d2) {
+        double through = (a2 - a1) / r;
+        d1 = (through - g1 * (a1 - level)) / c1;
+        d2 = (current - through - g2 * (a2 - level)) / c2;
+    };
+    const double h = 0.1e-12;
+    long steps = std::lround(t / h);
+    for (long i = 0; i < steps; ++i) {
+        double k1a, k1b, k2a, k2b, k3a, k3b, k4a, k4b;
+        slope(v1, v2, k1a, k1b);
+        slope(v1 + 0.5 * h * k1a, v2 + 0.5 * h * k1b, k2a, k2b);
+        slope(v1 + 0.5 * h * k2a, v2 + 0.5 * h * k2b, k3a, k3b);
+        slope(v1 + h * k3a, v2 + h * k3b, k4a, k4b);
+        v1 += h / 6.0 * (k1a + 2 * k2a + 2 * k3a + k4a);
+        v2 += h / 6.0 * (k1b + 2 * k2b + 2 * k3b + k4b);
+    }
+}
+
+void test_filter()
+{
+    std::cout << "filter: closed-form step\n";
+    Params params = test_params();
+    params.lf_r_ohm = 10e3;
+    params.lf_c1_f = 20e-12;
+    params.lf_c2_f = 1e-12;
+    Precharge off(params);
+    LoopFilter filter(params);
+
+    // Check the first picosecond: the current lands on C2 alone
+    filter.set(0.3, 0.3);
+    filter.advance(1e-12, 10e-6, off);
+    check_near(filter.vctrl() - 0.3, 10e-6 * 1e-12 / 1e-12, 0.05e-6, "vctrl slope I / C2 at the start");
+
+    // Check the settled difference I R C1 / (C1 + C2) = 95.238 mV and the ramp I / (C1 + C2)
+    filter.set(0.0, 0.0);
+    filter.advance(400e-9, 10e-6, off);
+    check_near(filter.vctrl() - filter.vc1(), 10e-6 * 10e3 * 20.0 / 21.0, 1e-6, "settled R drop 95.24 mV");
+    double mean = (20e-12 * filter.vc1() + 1e-12 * filter.vctrl()) / 21e-12;
+    check_near(mean, 10e-6 * 400e-9 / 21e-12, 1e-9, "charge conservation I t / (C1 + C2)");
+
+    // Compare with the node equations at 3 ns and 25 ns
+    for (double t : {3e-9, 25e-9}) {
+        filter.set(0.35, 0.30);
+        filter.advance(t, -20e-6, off);
+        double v1 = 0.30, v2 = 0.35;
+        integrate_nodes(10e3, 20e-12, 1e-12, -20e-6, 0.0, 0.0, t, v1, v2);
+        check_near(filter.vctrl(), v2, 1e-7, "vctrl against the node equations at " + std::to_string(t * 1e9) + " ns");
+        check_near(filter.vc1(), v1, 1e-7, "C1 node against the node equations");
+    }
+
+    // Check the trajectory against the state it advances to, and its integral
+    filter.set(0.35, 0.30);
+    Trajectory path = filter.trajectory(-20e-6, off);
+    filter.advance(3e-9, -20e-6, off);
+    check_near(path.value(3e-9), filter.vctrl(), 1e-12, "trajectory end equals the advanced state");
+    double sum = 0.0;
+    for (int i = 0; i < 3000; ++i)
+        sum += path.value((i + 0.5) * 1e-12) * 1e-12;
+    check_near(path.integral(3e-9), sum, 1e-18, "trajectory integral against a midpoint sum");
+
+    // Precharge: both nodes toward the level with tau
+    Precharge pre(params);
+    pre.set(true, 1);
+    filter.set(0.0, 0.0);
+    filter.advance(10e-9, 0.0, pre);
+    double expected = params.pre_level[1] * (1.0 - std::exp(-1.0));
+    check_near(filter.vctrl(), expected, 1e-9, "precharge vctrl at one tau");
+    check_near(filter.vc1(), expected, 1e-9, "precharge C1 node at one tau");
+    filter.set(0.5, 0.2);
+    filter.advance(4e-9, 15e-6, pre);
+    double v1 = 0.2, v2 = 0.5;
+    integrate_nodes(10e3, 20e-12, 1e-12, 15e-6, params.pre_level[1], params.pre_tau_s, 4e-9, v1, v2);
+    check_near(filter.vctrl(), v2, 1e-7, "precharge with pump current against the node equations");
+    check_near(filter.vc1(), v1, 1e-7, "precharge C1 node against the node equations");
+}
+
+void test_vco()
+{
+    std::cout << "vco: phase integral on the linear table\n";
+    Params params = test_params();
+    Vco vco(params);
+    vco.set_band(0);
+
+    // f = 4 GHz (1 - 0.3 v / 0.7) on a ramp v = 0.05 + 0.1 V/ns t over 5 ns: crosses eight knots
+    Trajectory ramp;
+    ramp.a = 0.05;
+    ramp.b = 0.1e9;
+    double t = 5e-9;
+    double exact = 4e9 * (t - 0.3 / 0.7 * (0.05 * t + 0.5 * 0.1e9 * t * t));
+    Vco::Cycles cycles = vco.integrate(ramp, t);
+    check_near(cycles.ring, exact, 1e-6, "cycles over the ramp (17.4286)");
+    check_near(cycles.counted, exact, 1e-6, "every cycle counted under the divider's limit");
+
+    // Check a filter trajectory against a fine midpoint sum
+    LoopFilter filter(params);
+    Precharge off(params);
+    filter.set(0.2, 0.45);
+    Trajectory path = filter.trajectory(60e-6, off);
+    double sum = 0.0;
+    for (int i = 0; i < 40000; ++i)
+        sum += vco.frequency(path.value((i + 0.5) * 0.1e-12)) * 0.1e-12;
+    check_near(vco.integrate(path, 4e-9).ring, sum, 1e-6, "cycles along a filter trajectory");
+
+    // Above the divider's limit the divider counts nothing
+    params.div_fmax_hz = 3.7e9;
+    Vco limited(params);
+    limited.set_band(0);
+    Trajectory flat;
+    flat.a = 0.1;  // 3.829 GHz
+    check_near(limited.integrate(flat, 1e-9).counted, 0.0, 1e-12, "no count above div_fmax_hz");
+    flat.a = 0.35;  // 3.4 GHz
+    check_near(limited.integrate(flat, 1e-9).counted, 3.4, 1e-9, "full count below div_fmax_hz");
+}
+
+void test_divider_timing()
+{
+    std::cout << "divider: fdiv edges at a constant frequency\n";
+    Params params = test_params();
+    int band = 7;
+    double top = 4e9 * std::pow(1.05, band);
+    double vctrl = (1.0 - 5e9 / top) * 0.7 / 0.3;  // 5 GHz
+    ForcedCodes codes(band, 3, 20.0);
+    codes.hold_pfd(true);
+    Loop loop(params, codes);
+    loop.set_filter(vctrl, vctrl);
+    std::vector<double> edges;
+    loop.on_fdiv_rise = [&edges](double time) { edges.push_back(time); };
+    loop.run_until(13e-9);
+    check(edges.size() == 3, "three fdiv edges in 13 ns");
+    for (size_t k = 0; k < edges.size(); ++k)
+        check_near(edges[k], (k + 1) * 4e-9 + params.div_delay_s, 1e-15,
+                   "fdiv edge " + std::to_string(k + 1) + " at 4 ns k + div_delay");
+
+    // A modulus written after an fdiv edge sets the cycle after the next one
+    Divider divider(params);
+    divider.start(0.0, 20);
+    divider.reach_target();  // end of the high time
+    divider.set_modulus_input(17);
+    check_near(divider.next_target(), 20.0, 0.0, "the running cycle keeps its modulus");
+    divider.reach_target();  // boundary at 20
+    divider.reach_target();
+    check_near(divider.next_target(), 37.0, 0.0, "the next cycle takes the new modulus");
+}
+
+void test_pfd_sign()
+{
+    std::cout << "pfd: sign of the correction\n";
+    Params params = test_params();
+    int band = 7;
+    double top = 4e9 * std::pow(1.05, band);
+    double vctrl = (1.0 - 5e9 / top) * 0.7 / 0.3;
+    for (double step_ps : {50.0, -50.0}) {
+        StepSetup setup;
+        setup.band = band;
+        setup.trim = 3;
+        setup.vctrl = setup.vc1 = vctrl;
+        setup.step_ps = step_ps;
+        setup.cycles = 6;
+        std::ostringstream log;
+        std::vector<PhaseCycle> cycles = step_response(params, setup, log);
+        check_near(cycles.front().error_ps, step_ps, 0.5, "first error is the step (fdiv minus ref)");
+        check(std::fabs(cycles.back().error_ps) < std::fabs(step_ps), "the error shrinks");
+    }
+
+    // Ref ahead: lead, the sink, vctrl falls
+    ForcedCodes codes(band, 3, 20.0);
+    Loop loop(params, codes);
+    loop.set_filter(vctrl, vctrl);
+    loop.start_reference(4e-9 - 100e-12);
+    loop.run_until(4e-9 + 20e-12);
+    check(loop.pfd.lead() && !loop.pfd.lag(), "ref ahead sets lead alone");
+    check(loop.filter.vctrl() < vctrl - 1e-3, "ref ahead lowers vctrl");
+    loop.run_until(4e-9 + 200e-12);
+    check(!loop.pfd.lead() && !loop.pfd.lag(), "both clear after the reset delay");
+}
+
+void test_linear()
+{
+    std::cout << "linear: crossover and phase margin\n";
+    // By hand: |G| = Icp Kvco / (N (C1 + C2) w^2) sqrt(1 + (w R C1)^2) / sqrt(1 + (w R C1 C2 / (C1 + C2))^2) = 1
+    // gives 6.7107 MHz; PM = atan(w R C1) - atan(w R C1 C2 / (C1 + C2)) - w Tref / 2 = 60.21 deg
+    LinearLoop loop(50e-6, -2.5e9, 20.0, 7.2e3, 18e-12, 0.9e-12, 4e-9);
+    check_near(loop.crossover_hz(), 6.7107e6, 0.002e6, "crossover 6.711 MHz");
+    check_near(loop.phase_margin_deg(), 60.212, 0.01, "phase margin 60.21 deg");
+    double bandwidth = loop.bandwidth_hz();
+    check(bandwidth > loop.crossover_hz() && bandwidth < 3.0 * loop.crossover_hz(), "bandwidth above the crossover");
+    check_near(std::abs(loop.closed_loop(bandwidth)), 1.0 / std::sqrt(2.0), 1e-6, "|H| = -3 dB at the bandwidth");
+    LinearLoop twice(100e-6, 2.5e9, 20.0, 7.2e3, 18e-12, 0.9e-12, 4e-9);
+    check(twice.crossover_hz() > 1.5 * loop.crossover_hz(), "twice the current moves the crossover up");
+}
+
+void test_params_reader()
+{
+    std::cout << "params: reader\n";
+    std::string text = read_text(cases + "/linear.params");
+    Params params = parse_text(text);
+    check(params.vco[15].size() == 11 && params.icp[7].size() == 5, "the test file parses");
+    check_near(params.pre_tau_s, 10e-9, 0.0, "pre_tau_s read");
+
+    auto without = [&text](const std::string& line) {
+        std::string copy = text;
+        size_t at = copy.find(line + "\n");
+        if (at == std::string::npos)
+            throw std::logic_error("test file has no line '" + line + "'");
+        copy.erase(at, line.size() + 1);
+        return copy;
+    };
+    check_throws<ParamsError>([&] { parse_text(without("lf_c2_f 0.9e-12")); }, "a missing lf_c2_f fails");
+    check_throws<ParamsError>([&] { parse_text(without("pre_level 2 0.475")); }, "a missing pre_level fails");
+    check_throws<ParamsError>([&] { parse_text(without("vco 3 0.7 3.241350e+09")); },
+                              "a band without its vdd point fails");
+    check_throws<ParamsError>([&] { parse_text(without("lf_r_ohm 7.2e3") + "lf_r_ohm 7.2e3x\n"); },
+                              "a garbled number fails");
+    check_throws<ParamsError>([&] { parse_text(text + "icp 2 0.3\n"); }, "a short line fails");
+    check_throws<ParamsError>([&] { parse_text(text + "vcoo 1 0.3 5e9\n"); }, "an unknown record fails");
+    check_throws<ParamsError>([&] { parse_text(text + "div_delay_s 60e-12\n"); }, "a duplicate scalar fails");
+    check_throws<ParamsError>([&] { parse_text(text + "vco 4 0.35 5e9\n"); }, "a duplicate vco point fails");
+    check_throws<ParamsError>([] { read_params("/nonexistent/params.txt"); }, "a missing file fails");
+}
+
+void test_agreement()
+{
+    std::cout << "agree: per-cycle agreement\n";
+    std::vector<PhaseCycle> transistor, model, larger;
+    for (int i = 1; i <= 10; ++i) {
+        double sign = i % 2 ? 1.0 : -1.0;
+        transistor.push_back({i, i * 4e-9, 10.0 * sign});
+        model.push_back({i, i * 4e-9, 9.0 * sign});
+    }
+    check_near(agreement(transistor, transistor).agreement_pct, 0.0, 0.0, "equal traces give 0");
+    check_near(agreement(model, transistor).agreement_pct, 10.0, 1e-9, "model 9 against transistor 10: 10 %");
+    check_near(agreement(transistor, model).agreement_pct, 100.0 / 9.0, 1e-9,
+               "transistor 10 against model 9: 11.1 %");
+    std::vector<PhaseCycle> short_model(model.begin(), model.begin() + 4);
+    check_throws<PhaseError>([&] { agreement(short_model, transistor); }, "4 common cycles fail");
+
+    // Files: written, read back, garbled, missing
+    std::string directory = "build/model/test";
+    std::string good = directory + "/good.txt", garbled = directory + "/garbled.txt";
+    {
+        std::ofstream out(good);
+        write_phase_cycles(out, model);
+        out << "start_error_ps = 9\n";
+    }
+    {
+        std::ofstream out(garbled);
+        out << "cycle 1 4e-09 9.0\ncycle 2 8e-09 nine\n";
+    }
+    std::vector<PhaseCycle> back = read_phase_file(good);
+    check(back.size() == 10 && std::fabs(back[3].error_ps + 9.0) < 1e-9, "a written file reads back");
+    check_throws<PhaseError>([&] { read_phase_file(garbled); }, "a garbled file fails");
+    check_throws<PhaseError>([&] { read_phase_file(directory + "/missing.txt"); }, "a missing file fails");
+}
+
+void test_mash()
+{
+    std::cout << "mash: mean modulus and range\n";
+    Mash mash(20);
+    long sum = 0;
+    int low = 99, high = -99;
+    for (int cycle = 0; cycle < 4096 + 3; ++cycle) {
+        mash.clock(20, 1u << 22);  // 20.25
+        if (cycle >= 3) {
+            sum += mash.p();
+            low = std::min(low, mash.y());
+            high = std::max(high, mash.y());
+        }
+    }
+    check_near(sum / 4096.0, 20.25, 1e-9, "mean modulus 20.25");
+    check(low >= -3 && high <= 4, "output within -3..+4");
+}
+
+// Triangle of the given peak and period from cycle `phase` on, with a fixed pseudo-random ripple of +-0.05 %
+std::vector<double> triangle(double peak_pct, double period, double phase, int cycles)
+{
+    std::vector<double> freq;
+    unsigned state = 12345;
+    for (int k = 0; k < cycles; ++k) {
+        double x = std::fmod(k + phase, period) / period;
+        double offset = x < 0.5 ? 2.0 * x : 2.0 - 2.0 * x;
+        state = state * 1103515245u + 12345u;
+        double ripple = 0.0005 * (static_cast<double>(state >> 8) / (1u << 24) - 0.5) * 2.0;
+        freq.push_back(5e9 * (1.0 - peak_pct / 100.0 * offset) * (1.0 + ripple));
+    }
+    return freq;
+}
+
+void test_spread()
+{
+    std::cout << "spread: triangle peak and period\n";
+    SpreadFigures figures = spread_figures(triangle_apexes(triangle(0.5, 8192.0, 1000.0, 27000), 16));
+    check_near(figures.peak_pct, 0.5, 0.005, "peak 0.5 %");
+    check_near(figures.period_cycles, 8192.0, 16.0, "period 8192 cycles");
+    figures = spread_figures(triangle_apexes(triangle(0.25, 8192.0, 5000.0, 27000), 16));
+    check_near(figures.peak_pct, 0.25, 0.005, "peak 0.25 %, phase moved");
+    figures = spread_figures(triangle_apexes(triangle(0.5, 8400.0, 0.0, 27000), 16));
+    check_near(figures.period_cycles, 8400.0, 16.0, "period 8400 cycles");
+    check_throws<std::runtime_error>(
+        [] { spread_figures(triangle_apexes(std::vector<double>(27000, 5e9), 16)); }, "a flat record fails");
+    check_throws<std::runtime_error>(
+        [] { spread_figures(triangle_apexes(triangle(0.5, 8192.0, 0.0, 9000), 16)); },
+        "a record of one period fails");
+}
+
+void test_worst()
+{
+    std::cout << "worst: extremes in both orders\n";
+    LinearPoint a, b;
+    a.bandwidth_hz = 6.5e6;
+    a.phase_margin_deg = 58.0;
+    b.bandwidth_hz = 11.0e6;
+    b.phase_margin_deg = 62.0;
+    for (const auto& points : {std::vector<LinearPoint>{a, b}, std::vector<LinearPoint>{b, a}}) {
+        LinearSummary summary = summarise(points);
+        check(summary.bw_min_hz == 6.5e6 && summary.bw_max_hz == 11.0e6 && summary.pm_min_deg == 58.0,
+              "bandwidth 6.5 and 11 MHz, margin 58 deg");
+    }
+    Calibration fast, slow, range;
+    fast.locked = slow.locked = true;
+    fast.lock_time_us = 11.0;
+    slow.lock_time_us = 15.5;
+    range.cal_range = true;
+    SweepResult forward, backward;
+    forward.add(18.0, fast);
+    forward.add(21.0, slow);
+    forward.add(22.0, range);
+    backward.add(22.0, range);
+    backward.add(21.0, slow);
+    backward.add(18.0, fast);
+    for (const SweepResult& sweep : {forward, backward})
+        check(sweep.worst_lock_us == 15.5 && sweep.worst_ratio == 21.0 && sweep.cal_range == 1 && sweep.locked == 2,
+              "worst lock 15.5 us at N = 21, one CAL_RANGE");
+    check_throws<std::runtime_error>([] { summarise({}); }, "an empty linear view fails");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    cases = argc > 1 ? argv[1] : "tests/cases/model";
+    std::system("mkdir -p build/model/test");
+    test_filter();
+    test_vco();
+    test_divider_timing();
+    test_pfd_sign();
+    test_linear();
+    test_params_reader();
+    test_agreement();
+    test_mash();
+    test_spread();
+    test_worst();
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
