@@ -1,6 +1,4 @@
-* es_bias: self-biased current reference
-* I = V_x / R_b with V_x the gate-source voltage of Nx in weak inversion; sources icp and ipre
-* (20 uA each at tt) from PMOS mirror outputs; en = 0 turns it off.
+* Self-biased current reference
 .subckt es_bias en icp ipre vdd vss
 .param rb=24k rstart=5meg
 

@@ -1,7 +1,4 @@
-* es_clkgate: synchronised glitch-free clock gate
-* ckg = ck gated by en. en is taken by a flop on ck rise, then by a latch open while ck is low, so ckg starts and
-* stops only in a low phase of ck. Ports: ck, en (asynchronous, from a kit buffer), ckg (to es_outbuf), vdd, vss.
-* Own static cells, 32 devices, where the kit flop and clock gate would take 50 with their extracted networks.
+* Glitch-free clock gate
 .subckt es_clkgate ck en ckg vdd vss
 
 * local clocks
@@ -10,7 +7,9 @@ Nckp ckb ck vdd vdd pmos_lvt nfin=2 l=20n $ as Nckn, pull-up for the same load
 Ngcn ckbg ck vss vss nmos_lvt nfin=3 l=20n $ gate path kept apart from the latch clock load
 Ngcp ckbg ck vdd vdd pmos_lvt nfin=3 l=20n $ as Ngcn, pull-up of the gate path
 
-* synchroniser flop, master open while ck low
+* synchroniser flop, master
+* The flop and latch are built from own static gates rather than kit cells, because the kit flop and clock
+* gate would take 50 devices with their extracted networks, against 32 here.
 Ntmn en ckb m vss nmos_lvt nfin=1 l=20n $ en sees one fin pair from the kit buffer
 Ntmp en ck m vdd pmos_lvt nfin=1 l=20n $ with Ntmn, the one fin pair on en
 Nimn mb m vss vss nmos_lvt nfin=1 l=20n $ least load in the loop for the shortest resolution time
@@ -20,7 +19,7 @@ Nfmn2 m ck fmn vss nmos_lvt nfin=1 l=20n $ minimum, least load on m
 Nfmp1 fmp mb vdd vdd pmos_lvt nfin=1 l=20n $ minimum, least load on mb
 Nfmp2 m ckb fmp vdd pmos_lvt nfin=1 l=20n $ minimum, least load on m
 
-* synchroniser flop, slave open while ck high
+* synchroniser flop, slave
 Ntsn mb ck s vss nmos_lvt nfin=1 l=20n $ minimum slave gate, light load on mb
 Ntsp mb ckb s vdd pmos_lvt nfin=1 l=20n $ as Ntsn, light load on mb
 Nisn q s vss vss nmos_lvt nfin=1 l=20n $ minimum, least load in the slave loop
@@ -30,7 +29,7 @@ Nfsn2 s ckb fsn vss nmos_lvt nfin=1 l=20n $ minimum feedback, holds s while ck l
 Nfsp1 fsp q vdd vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds s while ck low
 Nfsp2 s ck fsp vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds s while ck low
 
-* gate latch, open while ck low
+* gate latch
 * q moves 13 ps after ck rises (tt), later than ckb falls, so the latch is shut before new data reaches it.
 Ntln q ckb l vss nmos_lvt nfin=1 l=20n $ minimum, data moves only when en changes
 Ntlp q ck l vdd pmos_lvt nfin=1 l=20n $ minimum, data moves only when en changes
@@ -41,7 +40,7 @@ Nfln2 l ck fln vss nmos_lvt nfin=1 l=20n $ minimum feedback, holds l while ck hi
 Nflp1 flp lb vdd vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds l while ck high
 Nflp2 l ckb flp vdd pmos_lvt nfin=1 l=20n $ minimum feedback, holds l while ck high
 
-* gate, ckg = not(ckbg or lb)
+* output nor
 Ngn1 ckg ckbg vss vss nmos_lvt nfin=2 l=20n $ drives the 14 fins of the buffer input
 Ngn2 ckg lb vss vss nmos_lvt nfin=2 l=20n $ as Ngn1, holds ckg low when gated
 Ngp2 gp lb vdd vdd pmos_lvt nfin=4 l=20n $ static while enabled

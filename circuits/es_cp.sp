@@ -1,9 +1,9 @@
-* es_cp: current-steering charge pump
-* Each source steers between vctrl and a dummy node that a follower holds at vctrl; a replica leg and
-* amplifier set the up source equal to the down source at the vctrl level. Icp = m_k x icp, 3-bit trim.
+* Charge pump
 .subckt es_cp up upb dn dnb t0 t1 t2 en icp vctrl vdd vss
 
-* trim, stage 1: icp x (5 + t0 + 2 t1) / 12, steps 1.20 1.17 1.14
+* trim, first stage
+* The two stages give near-geometric steps: (5 + t0 + 2 t1) / 12 here, then 15/8 with t2,
+* a span of 3.0 (about 1.17^7).
 Nd    icp   icp   vss   vss  nmos_lvt nfin=12 l=40n $ terminates icp, 1.7 uA a fin
 Nob   pd    icp   vss   vss  nmos_lvt nfin=5 l=40n  $ base, 8.3 uA
 No0   s0n   icp   vss   vss  nmos_lvt nfin=1 l=40n  $ t0 unit
@@ -11,18 +11,18 @@ Ns0   pd    t0    s0n   vss  nmos_lvt nfin=2 l=20n  $ t0 switch
 No1   s1n   icp   vss   vss  nmos_lvt nfin=2 l=40n  $ t1, two units
 Ns1   pd    t1    s1n   vss  nmos_lvt nfin=4 l=20n  $ t1 switch
 
-* trim, stage 2: x 15/8 when t2, so the span is 15/5 = 3.0 = 1.17^7
+* trim, second stage
 Npd   pd    pd    vdd   vdd  pmos_lvt nfin=8 l=40n  $ stage 2 diode
 Npb   nd    pd    vdd   vdd  pmos_lvt nfin=8 l=40n  $ base copy
 Np2   s2p   pd    vdd   vdd  pmos_lvt nfin=7 l=40n  $ t2 adds 7/8
 Ns2   nd    t2    s2p   vss  nmos_lvt nfin=4 l=20n  $ t2 switch, low side of the copy
 
-* sources, Icp = 4 x I(nd): 33, 40, 47, 53, 63, 75, 88, 100 uA
+* current sources
 Nnd   nd    nd    vss   vss  nmos_lvt nfin=8 l=40n  $ down-source diode
 Ndn   sn    nd    vss   vss  nmos_lvt nfin=32 l=40n $ 4 x, 3.1 uA a fin at code 7 for 0.1 V headroom
 Nup   sp    pbu   vdd   vdd  pmos_lvt nfin=40 l=40n $ 2.5 uA a fin at code 7, gate set by the replica amplifier
 
-* replica leg at 1/4, the switches' drop included
+* replica leg
 Nrp   rsp   pbu   vdd   vdd  pmos_lvt nfin=10 l=40n $ 1/4 of Nup for the replica
 Nrpp  rep   vss   rsp   vdd  pmos_lvt nfin=4 l=20n  $ on-switch copy
 Nrpn  rep   vdd   rsp   vss  nmos_lvt nfin=4 l=20n  $ on-switch copy
@@ -30,7 +30,7 @@ Nrnn  rep   vdd   rsn   vss  nmos_lvt nfin=4 l=20n  $ on-switch copy
 Nrnp  rep   vss   rsn   vdd  pmos_lvt nfin=4 l=20n  $ on-switch copy
 Nrn   rsn   nd    vss   vss  nmos_lvt nfin=8 l=40n  $ 1/4 of Ndn for the replica
 
-* replica amplifier, complementary input: pbu rises when rep is above vctrl
+* replica amplifier
 Nat   at    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 6.7 uA tail
 Na1   aa    rep   at    vss  nmos_lvt nfin=4 l=40n  $ NMOS half on rep, matched to Na2
 Na2   pbu   vctrl at    vss  nmos_lvt nfin=4 l=40n  $ NMOS half on vctrl, matched to Na1
@@ -43,7 +43,7 @@ Nbm1  ba    ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long mirror diode, matched
 Nbm2  pbu   ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long load for gain, as Nam2
 Cpbu  pbu   vdd   {1p*cfac}                         $ dominant pole of the replica loop
 
-* dummy follower, complementary input: dum follows vctrl
+* dummy follower
 Nct   ct    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 6.7 uA tail
 Nc1   ca    vctrl ct    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on vctrl, matched to Nc2
 Nc2   dum   dum   ct    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on dum, matched to Nc1
@@ -56,7 +56,7 @@ Ndm1  da    da    vss   vss  nmos_lvt nfin=4 l=40n  $ mirror diode, matched to N
 Ndm2  dum   da    vss   vss  nmos_lvt nfin=4 l=40n  $ mirror load, matched to Ndm1
 Cdum  dum   vss   {200f*cfac}                       $ holds dum through the short lock pulses
 
-* switch drive, en = 0 steers both sources to dum
+* switch drive
 Nie   enb   en    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, inverts the static enable
 Npie  enb   en    vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, inverts the static enable
 Nua1  ua    up    ux    vss  nmos_lvt nfin=3 l=20n  $ ua = nand(up, en), low when up is on
@@ -76,7 +76,7 @@ Ndb2  db    enb   vss   vss  nmos_lvt nfin=3 l=20n  $ nor pull-down on enb, as N
 Ndb3  dy    dnb   vdd   vdd  pmos_lvt nfin=3 l=20n  $ nor pull-up stack on dnb, as Ndb1
 Ndb4  db    enb   dy    vdd  pmos_lvt nfin=3 l=20n  $ nor pull-up stack on enb, as Ndb1
 
-* steering, transmission gates for the 0.15 to 0.55 V range
+* steering transmission gates
 Nuvn  sp    ub    vctrl vss  nmos_lvt nfin=16 l=20n $ up to vctrl, 0.5 k at mid-rail
 Nuvp  sp    ua    vctrl vdd  pmos_lvt nfin=16 l=20n $ as Nuvn; carries the upper vctrl range
 Nudn  sp    ua    dum   vss  nmos_lvt nfin=16 l=20n  $ up to dum

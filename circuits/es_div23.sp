@@ -1,15 +1,10 @@
-* es_div23: later 2/3 cell of the divider (TSPC), at half the oscillator rate and below
-* Divides ck by 2, or by 3 once a division cycle when modin is high and p = 1; passes its mod on.
-* Ports: ck (previous cell's ckout), modin (mod of the next cell, active high), p (swallow bit),
-*        ckout (ck / 2 or / 3 to the next cell), modout (mod to the previous cell, high one ck period), vdd, vss.
-* Same two TSPC flip-flops as es_div23_tspc (ob+ = NOR(ob, mb.modin.p), mb+ = NAND(o, mb, modin)); TSPC rather
-* than static CMOS for device count: a floating node holds for the longest clock phase here (about 9 input
-* periods, 2 ns at 4.4 GHz) with leakage of a few nA a fin at ss 125 C (tens of mV).
-* Sizes: one fin where the half-rate clock leaves slack; rated with the whole chain (DR-2).
+* Divider 2/3 cell
 .subckt es_div23 ck modin p ckout modout vdd vss
 .param nf_st=1 nf_ck=1 nf_out=1 nf_inv=2 nf_mo=2
 
-* flop A: first gate NOR(ob, mb.modin.p), pull-up while ck low
+* flop A, NOR(ob, mb.modin.p)
+* The dynamic nodes must hold for the longest clock phase here, about 9 input periods (2 ns at 4.4 GHz).
+* Leakage of a few nA a fin at ss 125 C moves them by tens of mV only, so TSPC is kept for its device count.
 Napu1 a1 ob vdd vdd pmos_lvt nfin={nf_st} l=20n $ hold-o branch
 Napu2 a2 mb a1 vdd pmos_lvt nfin={nf_st} l=20n $ no-swallow branch, m high
 Napu3 a2 modin a1 vdd pmos_lvt nfin={nf_st} l=20n $ no-swallow branch, modin low
@@ -19,18 +14,18 @@ Napd1 xa ob vss vss nmos_lvt nfin={nf_st} l=20n $ o low -> o rises
 Napd2 xa modin an1 vss nmos_lvt nfin={nf_st} l=20n $ modin arrives last: top of the stack
 Napd3 an1 mb an2 vss nmos_lvt nfin={nf_st} l=20n $ swallow stack
 Napd4 an2 p vss vss nmos_lvt nfin={nf_st} l=20n $ swallow stack, p static
-* flop A: precharge stage and output stage
+* flop A, precharge and output
 Nayp ya ck vdd vdd pmos_lvt nfin={nf_ck} l=20n $ precharge ya while ck low
 Nayn ya xa an3 vss nmos_lvt nfin={nf_ck} l=20n $ evaluate on ck high
 Nayc an3 ck vss vss nmos_lvt nfin={nf_ck} l=20n $ evaluate foot
 Naop ob ya vdd vdd pmos_lvt nfin={nf_out} l=20n $ ob never stays high: no output glitch on the clock path
 Naon ob ya an4 vss nmos_lvt nfin={nf_out} l=20n $ output pull-down
 Naoc an4 ck vss vss nmos_lvt nfin={nf_out} l=20n $ output foot
-* ckout buffer: next cell's clock and flop B's input
+* ckout buffer
 Nip ckout ob vdd vdd pmos_lvt nfin={nf_inv} l=20n $ drives the next cell's clock gates
 Nin ckout ob vss vss nmos_lvt nfin={nf_inv} l=20n $ drives the next cell's clock gates
 
-* flop B: first gate NAND(o, mb, modin)
+* flop B, NAND(o, mb, modin)
 Nbpu1 b1 ckout vdd vdd pmos_lvt nfin={nf_st} l=20n $ parallel pull-ups
 Nbpu2 b1 mb vdd vdd pmos_lvt nfin={nf_st} l=20n $ parallel pull-ups
 Nbpu3 b1 modin vdd vdd pmos_lvt nfin={nf_st} l=20n $ parallel pull-ups
@@ -38,7 +33,7 @@ Nbpck xb ck b1 vdd pmos_lvt nfin={nf_ck} l=20n $ clocked pull-up
 Nbpd1 xb modin bn1 vss nmos_lvt nfin={nf_st} l=20n $ modin arrives last: top of the stack
 Nbpd2 bn1 ckout bn2 vss nmos_lvt nfin={nf_st} l=20n $ three-high stack
 Nbpd3 bn2 mb vss vss nmos_lvt nfin={nf_st} l=20n $ three-high stack
-* flop B: precharge stage and output stage
+* flop B, precharge and output
 Nbyp yb ck vdd vdd pmos_lvt nfin={nf_ck} l=20n $ precharge yb while ck low
 Nbyn yb xb bn3 vss nmos_lvt nfin={nf_ck} l=20n $ evaluate on ck high
 Nbyc bn3 ck vss vss nmos_lvt nfin={nf_ck} l=20n $ evaluate foot
@@ -46,11 +41,11 @@ Nbop mb yb vdd vdd pmos_lvt nfin={nf_out} l=20n $ output pull-up
 Nbon mb yb bn4 vss nmos_lvt nfin={nf_out} l=20n $ output pull-down
 Nboc bn4 ck vss vss nmos_lvt nfin={nf_out} l=20n $ output foot
 
-* modout driver: the previous cell samples it one of its periods after ckout rises
+* modout driver
 Nmp modout mb vdd vdd pmos_lvt nfin={nf_mo} l=20n $ drives the previous cell's stacks
 Nmn modout mb vss vss nmos_lvt nfin={nf_mo} l=20n $ drives the previous cell's stacks
 
-* wire loads (0.15 fF a local net)
+* wire loads
 Cw_a1 a1 vss {0.15f*wire}
 Cw_a2 a2 vss {0.15f*wire}
 Cw_xa xa vss {0.15f*wire}

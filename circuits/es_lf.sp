@@ -1,6 +1,4 @@
-* es_lf: loop filter with precharge
-* R in series with C1 and C2 from vctrl to vss. While pre = 1 a unity-gain buffer drives vctrl and the
-* C1 node to vdd/2 + s x ipre x R_step (s1 s0 = 00, 01, 10 for s = -1, 0, +1; 11 off).
+* Loop filter with precharge
 .subckt es_lf vctrl pre s0 s1 ipre vdd vss
 .param rz=7.2k c1=18p c2=0.9p rdiv=12.8k
 
@@ -10,8 +8,8 @@ C1    c1n   vss   {c1*cfac}
 C2    vctrl vss   {c2*cfac}
 
 * level decode
-* The enable edge is kept near 100 ps: a faster one into the 16-fin output switches stalls the
-* transient solver.
+* Keep the enable edge near 100 ps with the long No devices. A faster edge into the 16-fin output switches
+* stalls the transient solver.
 Ni1   preb  pre   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static control inverter
 Ni2   preb  pre   vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, static control inverter
 Ni3   s1b   s1    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static control inverter
@@ -37,7 +35,7 @@ No6   on    preb  ox2   vdd  pmos_lvt nfin=2 l=80n  $ long; series with No4 or N
 No7   onb   on    vss   vss  nmos_lvt nfin=2 l=80n  $ long onb inverter, slow enable edge
 No8   onb   on    vdd   vdd  pmos_lvt nfin=2 l=80n  $ as No7, slow enable edge
 
-* target: divider and step current, R_step = rdiv / 2
+* target divider and step
 Ndt   mt    onb   vdd   vdd  pmos_lvt nfin=8 l=20n  $ switch, 100 ohm against 12.8 k
 Rdt   mt    m     {rdiv*rfac}
 Rdb   m     mb    {rdiv*rfac}
@@ -50,7 +48,7 @@ Nsrs  pi    src   srx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch for the 
 Npi   pi    pi    vdd   vdd  pmos_lvt nfin=8 l=40n  $ diode, folds the step current up
 Npo   m     pi    vdd   vdd  pmos_lvt nfin=8 l=40n  $ 1:1 to Npi, sources the step
 
-* buffer bias, tails 15 uA
+* buffer bias
 Ntn   tnx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 6 fins at 2.5 uA: 15 uA tail
 Ntns  tn    on    tnx   vss  nmos_lvt nfin=4 l=20n  $ min-length tail switch, opens when on = 0
 Nbp   bpx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 15 uA into the PMOS tail diode
@@ -58,7 +56,7 @@ Nbps  bp    on    bpx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch, opens w
 Nbpd  bp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ PMOS tail diode, 1:1 to Ntp
 Ntp   tp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ 15 uA PMOS tail, matched to Nbpd
 
-* buffer, complementary pairs folded into one class-AB output, x6
+* class-AB buffer
 Nn1   pa    m     tn    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on the target, matched to Nn2
 Nn2   pb    c1n   tn    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on c1n, matched to Nn1
 Np1   na    m     tp    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on the target, matched to Np2
@@ -74,7 +72,7 @@ Non   out   na    vss   vss  nmos_lvt nfin=12 l=20n $ x6
 Npof  pa    on    vdd   vdd  pmos_lvt nfin=1 l=20n  $ output off when pre = 0
 Nnof  na    onb   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum; as Npof, turns Non off
 
-* output switches, the loop closes at the C1 node
+* output switches, loop at C1
 Nw1   out   on    c1n   vss  nmos_lvt nfin=16 l=20n $ 200 ohm into 21.6 pF at ss
 Nw2   out   onb   c1n   vdd  pmos_lvt nfin=16 l=20n $ PMOS half of the C1 switch, as Nw1
 Nw3   out   on    vctrl vss  nmos_lvt nfin=4 l=20n  $ quarter of Nw1: C2 is C1/20

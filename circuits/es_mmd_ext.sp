@@ -1,16 +1,10 @@
-* es_mmd_ext: last 2/3 cell of the divider with the range extension (moduli 8..15 when p4 = 0)
-* With p4 = 1 a plain last cell (modin tied high); with p4 = 0 it is held in its "mod high" state so that the
-* cell before it ends the chain, as if this cell had just sent its mod.
-* Ports: ck (previous cell's ckout), ld (previous cell's modout: p4 is taken on its rising edge, once a
-*        division cycle, before fdiv), p3 (swallow bit), p4 (range bit), modout (mod to the previous cell), vdd, vss.
-* p4 acts through a register r (= p4 at ld); with r = 0 every ck edge forces (o, m) = (p3, 1): m keeps the
-* previous cell's modin high, o = p3 carries the swallow of the first long cycle after p4 rises.
-*   ob+ = NOR(r.ob, p3.(mb + rb))   mo+ = NOR(r.(ob + mo))   (mo is m, active high)
-* Sizes: one fin; this cell runs at one eighth of the input rate and below.
+* Last divider cell with range extension
 .subckt es_mmd_ext ck ld p3 p4 modout vdd vss
 .param nf=1 nf_mo=2 l_keep=80n
 
-* flop C: first gate NOR(r.ob, p3.(mb + rb))
+* flop C, NOR(r.ob, p3.(mb + rb))
+* While r = 0 every ck edge forces (o, m) = (p3, 1). m then holds the previous cell's modin high, and
+* o = p3 carries the swallow of the first long cycle after p4 rises.
 Ncpu1 c1 r vdd vdd pmos_lvt nfin={nf} l=20n $ pull-up, first factor
 Ncpu2 c1 ob vdd vdd pmos_lvt nfin={nf} l=20n $ pull-up, first factor
 Ncpu3 c2 p3 c1 vdd pmos_lvt nfin={nf} l=20n $ pull-up, second factor
@@ -29,7 +23,7 @@ Ncop ob yc vdd vdd pmos_lvt nfin={nf} l=20n $ output pull-up
 Ncon ob yc cn4 vss nmos_lvt nfin={nf} l=20n $ output pull-down
 Ncoc cn4 ck vss vss nmos_lvt nfin={nf} l=20n $ output foot
 
-* flop D: first gate NOR(r.(ob + mo)), output mo = modout
+* flop D, NOR(r.(ob + modout))
 Ndpu1 xd2 r vdd vdd pmos_lvt nfin={nf} l=20n $ r = 0 forces m high
 Ndpu2 d1 ob vdd vdd pmos_lvt nfin={nf} l=20n $ o high and m low
 Ndpu3 xd2 modout d1 vdd pmos_lvt nfin={nf} l=20n $ o high and m low
@@ -46,7 +40,7 @@ Ndoc dn3 ck vss vss nmos_lvt nfin={nf_mo} l=20n $ output foot
 Nmbp mb modout vdd vdd pmos_lvt nfin={nf} l=20n $ mb for flop C
 Nmbn mb modout vss vss nmos_lvt nfin={nf} l=20n $ mb for flop C
 
-* register r: p4 taken on the rising edge of ld, held a whole division cycle
+* range register r
 Nepu e1 p4 vdd vdd pmos_lvt nfin={nf} l=20n $ first gate: inverter
 Nepck xe ld e1 vdd pmos_lvt nfin={nf} l=20n $ clocked pull-up
 Nepd xe p4 vss vss nmos_lvt nfin={nf} l=20n $ first gate: inverter
@@ -61,7 +55,7 @@ Nrn r rb vss vss nmos_lvt nfin={nf} l=20n $ r for flops C and D
 Nkp rb r vdd vdd pmos_lvt nfin=1 l={l_keep} $ weak keeper: rb floats while ld is low, up to 12 ns
 Nkn rb r vss vss nmos_lvt nfin=1 l={l_keep} $ weak keeper, overridden by the output stage
 
-* wire loads (0.15 fF a local net)
+* wire loads
 Cw_c1 c1 vss {0.15f*wire}
 Cw_c2 c2 vss {0.15f*wire}
 Cw_c3 c3 vss {0.15f*wire}

@@ -1,6 +1,4 @@
-* es_outbuf: clock output driver
-* Two-stage tapered inverter chain, non-inverting, from es_clkgate to the clock spine input (30 fF plus the
-* 10 fF wire of clk_out, both placed by the parent). Ports: in, out, vdd, vss. Sized for equal rise and fall.
+* Clock output buffer
 .subckt es_outbuf in out vdd vss
 .param nfin_n1=6 nfin_p1=8 nfin_n2=24 nfin_p2=32
 

@@ -1,9 +1,7 @@
-* es_pfd: tri-state phase-frequency detector
-* up rises on a ref edge, dn on an fb edge; both clear together through the reset delay; rst = 1 holds
-* both low. upb and dnb are the complements for the steering pump, delay-matched to up and dn.
+* Phase-frequency detector
 .subckt es_pfd ref fb rst up upb dn dnb vdd vss
 
-* ref side: ua armed while ref is low, ya falls on the ref edge
+* ref side
 Nua1  ua1   rs    vdd   vdd  pmos_lvt nfin=2 l=20n  $ arms ua in ref's low half-period
 Nua2  ua    ref   ua1   vdd  pmos_lvt nfin=2 l=20n  $ ref gate of the arming stack, as Nua1
 Nua3  ua    rs    vss   vss  nmos_lvt nfin=2 l=20n  $ clears the arm
@@ -33,7 +31,7 @@ Ndo2  dn    yd    vss   vss  nmos_lvt nfin=2 l=20n  $ matched to Nuo2
 Ndtn  yd    vdd   dnb   vss  nmos_lvt nfin=2 l=20n  $ matched to Nutn
 Ndtp  yd    vss   dnb   vdd  pmos_lvt nfin=2 l=20n  $ matched to Nutp
 
-* reset: and(up, dn) through the delay, or rst
+* reset delay
 Nr1   r1    up    rx    vss  nmos_lvt nfin=2 l=20n  $ r1 = nand(up, dn)
 Nr2   rx    dn    vss   vss  nmos_lvt nfin=2 l=20n  $ dn side of the nand stack, as Nr1
 Nr3   r1    up    vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, r1 rises only to end reset

@@ -1,7 +1,4 @@
 * Euphony-Spread analog part
-* The whole loop for the closed-loop decks: reference buffer, PFD, pump, filter, bias, ring, converters,
-* divider, gate and output buffer. Every control bit from the logic enters through a kit buffer.
-* ref_in 250 MHz reference; clk_out to the spine (30 fF placed by the user); fdiv to the logic.
 .subckt es_pll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv vdd vss
 
 * reference buffer
@@ -48,7 +45,7 @@ Xmmd ckdiv p0i p1i p2i p3i p4i fdiv vdd vss es_mmd
 Xgate ckout gatei ckg vdd vss es_clkgate
 Xout ckg clk_out vdd vss es_outbuf
 
-* long nets, stated estimates
+* long-net estimates
 Cwvctrl vctrl vss {5f*wire}
 Cwckdiv ckdiv vss {3f*wire}
 Cwckout ckout vss {3f*wire}

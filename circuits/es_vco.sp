@@ -1,17 +1,15 @@
 * Banded ring oscillator
-* Three es_vco_cell stages in a differential ring and the band decoder. b3..b0 is the band (0 slowest);
-* the decoder drives f1..f15 so that fk = 1 for code <= 15 - k. ckp/ckn is the third stage's output.
 .subckt es_vco vctrl b0 b1 b2 b3 ckp ckn vdd vss
 
 * ring
-* in1 is the previous stage, in2 the stage before that; the crossing at stage 0 is the ring's inversion.
+* The crossed inputs of stage 0 are the ring's inversion. in1 comes from the previous stage, in2 from the
+* one before.
 Xs0 ckn ckp a1n a1p a0p a0n vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
 Xs1 a0p a0n ckn ckp a1p a1n vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
 Xs2 a1p a1n a0p a0n ckp ckn vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
 
 * band decoder
-* Minimum-size static CMOS; it only switches when the band changes.
-* low bits: b1|b0 and b1&b0
+* low bits, b1|b0 and b1&b0
 Npa_nlo1 nlo1_m b1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, nlo1 switches only with the band
 Npb_nlo1 nlo1 b0 nlo1_m vdd pmos_lvt nfin=1 l=20n $ minimum, nlo1 switches only with the band
 Nna_nlo1 nlo1 b1 vss vss nmos_lvt nfin=1 l=20n $ minimum, nlo1 switches only with the band
@@ -24,7 +22,7 @@ Npa_nlo3 nlo3 b1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, nlo3 switches only wit
 Npb_nlo3 nlo3 b0 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, nlo3 switches only with the band
 Np_lo3 lo3 nlo3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, lo3 switches only with the band
 Nn_lo3 lo3 nlo3 vss vss nmos_lvt nfin=1 l=20n $ minimum, lo3 switches only with the band
-* high bits: f12 = !(b3|b2) and f4 = !(b3&b2), with their inverses
+* high bits, f12 and f4
 Npa_f12 f12_m b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f12 switches only with the band
 Npb_f12 f12 b2 f12_m vdd pmos_lvt nfin=1 l=20n $ minimum, f12 switches only with the band
 Nna_f12 f12 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f12 switches only with the band
@@ -37,7 +35,7 @@ Npa_f4 f4 b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f4 switches only with the 
 Npb_f4 f4 b2 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f4 switches only with the band
 Np_hi3 hi3 f4 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, hi3 switches only with the band
 Nn_hi3 hi3 f4 vss vss nmos_lvt nfin=1 l=20n $ minimum, hi3 switches only with the band
-* f15 to f13: code below 1, 2, 3
+* f15 to f13
 Npa_f15 f15_m hi1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f15 switches only with the band
 Npb_f15 f15 lo1 f15_m vdd pmos_lvt nfin=1 l=20n $ minimum, f15 switches only with the band
 Nna_f15 f15 hi1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f15 switches only with the band
@@ -50,7 +48,7 @@ Npa_f13 f13_m hi1 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f13 switches only wit
 Npb_f13 f13 lo3 f13_m vdd pmos_lvt nfin=1 l=20n $ minimum, f13 switches only with the band
 Nna_f13 f13 hi1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f13 switches only with the band
 Nnb_f13 f13 lo3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f13 switches only with the band
-* f11 to f8: code below 5 to 8
+* f11 to f8
 Nna_f11 f11 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
 Nnb_f11 f11 b2 f11_m vss nmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
 Nnc_f11 f11_m lo1 vss vss nmos_lvt nfin=1 l=20n $ minimum, f11 switches only with the band
@@ -71,7 +69,7 @@ Npb_f9 f9 b2 f9_u vdd pmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the
 Npc_f9 f9 lo3 f9_u vdd pmos_lvt nfin=1 l=20n $ minimum, f9 switches only with the band
 Np_f8 f8 b3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f8 switches only with the band
 Nn_f8 f8 b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f8 switches only with the band
-* f7 to f1: code below 9 to 15
+* f7 to f1
 Nna_f7 f7_m b3 vss vss nmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
 Nnb_f7 f7 b2 f7_m vss nmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band
 Nnc_f7 f7 lo1 f7_m vss nmos_lvt nfin=1 l=20n $ minimum, f7 switches only with the band

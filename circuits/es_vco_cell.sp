@@ -1,11 +1,9 @@
 * Ring oscillator delay cell
-* Differential stage with two delay paths: in1 from the previous stage, in2 (negative skew) from two back.
-* vctrl sets the PMOS loads (f falls as vctrl rises); fk = 1 switches band fin group k onto both outputs.
-* Core devices are longer than minimum for flicker noise, and that length sets the band 15 rate.
 .subckt es_vco_cell in1p in1n in2p in2n outp outn vctrl f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
 .param r_ind=4.5k r_deg=1.2k
 
 * input pair
+* Core devices are 53 nm long, above minimum, for flicker noise. That length sets the band 15 rate.
 Nin1p outn in1p vss vss nmos_lvt nfin=64 l=53n $ sets the stage delay; gm1 well above gm2
 Nin1n outp in1n vss vss nmos_lvt nfin=64 l=53n $ sets the stage delay; gm1 well above gm2
 
@@ -30,8 +28,8 @@ Nxp outn outp vss vss nmos_lvt nfin=8 l=53n $ regeneration for swing
 Nxn outp outn vss vss nmos_lvt nfin=8 l=53n $ regeneration for swing
 
 * band fins
-* Group k is on in bands 0 to 15 - k. The groups grow roughly geometrically; each was set on the vco bench
-* so that every band step is about 5 % (4.6 to 5.3 % at tt). The fin is a gate capacitor: its channel forms only while fk is high.
+* Each group was set on the vco bench for a band step of about 5 %. A fin is a gate capacitor whose
+* channel forms only while fk is high.
 Nf1p outn f1 outn vss nmos_lvt nfin=25 l=20n $ off only in band 15
 Nf1n outp f1 outp vss nmos_lvt nfin=25 l=20n $ off only in band 15
 Nf2p outn f2 outn vss nmos_lvt nfin=26 l=20n $ group 2, sized for a 5 % band step

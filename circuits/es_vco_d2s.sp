@@ -1,5 +1,4 @@
 * Ring swing to CMOS
-* Converts the ring's differential swing (inp/inn) to a full-swing clock at out, in phase with inp.
 .subckt es_vco_d2s inp inn out vdd vss
 
 * input pair

@@ -86,4 +86,4 @@ Icarus Verilog 13, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
 | tests/ | unit tests of es_measure and of the modulator |
 | flow/ | synthesis and power estimate of the logic |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/, docs/ | design review, review status, failure notes, plots |
+| doc/, docs/ | design review table, datasheet, failure notes, plots |

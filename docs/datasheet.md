@@ -2,12 +2,13 @@
 
 Euphony-Spread synthesises 4.4 to 5.5 GHz from a 250 MHz reference for the fabric clock of a network-switch
 chip. It is a charge-pump PLL with a three-stage differential ring oscillator on ASAP7 low-threshold devices,
-for a 0.7 V ±5 % supply from −40 to 125 °C. This page describes the analog part as it stands in this release,
-a first cut whose loop locks at the typical corner. The logic other than the modulator, the model and the
-bring-up code are not built yet.
+for a 0.7 V ±5 % supply from −40 to 125 °C. A MASH 1-1-1 modulator gives fractional ratios of 17.6 to 22, and a
+triangular down-spread of up to 0.5 % takes the lowest output to 4.378 GHz. The IP comes as SPICE netlists of
+the analog part, SystemVerilog logic with an APB register block, C bring-up code and a C++ model of the loop.
 
-Every figure on this page comes from a transistor simulation of the schematic netlists with estimated wire
-loads (nothing is drawn or extracted), and names the run that made it. No figure here comes from a model.
+Every figure on this page names its run. A schematic figure comes from a transistor simulation of the netlists
+with estimated wire loads, since nothing is drawn or extracted. A model figure comes from the C++ model with
+parameters measured on the block benches at the same corner.
 
 ## Operation
 
@@ -26,25 +27,104 @@ and one for the output. The divider is an extended-range chain of 2/3 cells with
 moduli 8 to 31. The output passes a glitch-free gate, which starts and stops only in a low phase of the
 clock, and a tapered buffer into the clock spine.
 
+After reset the logic waits for you to set the ratio and start it. It then searches the band, counts the
+oscillator's gain, sets the pump trim, closes the loop and opens the output gate once the lock detector agrees.
+The bring-up code does all of this through the registers and returns one status.
+
 ## Ports of es_pll
 
 | port | direction | description |
 |---|---|---|
 | ref_in | in | 250 MHz reference, CMOS levels |
-| clk_out | out | output clock into the spine input (30 fF, and 10 fF of wire carried inside) |
+| clk_out | out | output clock into the spine input (30 fF placed by you, and 10 fF of wire carried inside) |
 | b0..b3 | in | band code, 0 slowest |
 | t0..t2 | in | pump trim code, Icp rising by about 1.17 a step |
-| pre, s0, s1 | in | precharge enable and level (s1 s0 = 00, 01, 10 for V_mid − 0.125, V_mid, V_mid + 0.125 V) |
-| en | in | pump enable; 0 steers both sources to the dummy node and holds vctrl |
+| pre, s0, s1 | in | precharge enable and level (s1 s0 = 00, 01, 10 for V_mid − 0.125, V_mid, V_mid + 0.125 V, 11 off) |
+| en | in | pump enable (0 steers both sources to the dummy node and holds vctrl) |
 | rst | in | holds both PFD outputs low |
 | gate_en | in | output gate enable, asynchronous |
-| p0..p4 | in | divider modulus, sampled once a division cycle; change it right after fdiv rises |
-| fdiv | out | divided clock to the logic and the PFD |
+| p0..p4 | in | divider modulus, sampled once a division cycle (see Divider for when it may change) |
+| fdiv | out | divided clock to the logic and the PFD, high for one oscillator period a division cycle |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-Every control input enters through a kit buffer (BUFx2_ASAP7_75t_L) inside es_pll.
+Every control input enters through a kit buffer (BUFx2_ASAP7_75t_L) inside es_pll. The bias reference inside
+es_pll is always enabled.
 
-## Blocks
+## Analog blocks
+
+Each block is one subcircuit in `circuits/`, with its ports in the order given here and the supplies last.
+Resistors and capacitors scale with the corner's rfac and cfac, and every local net carries 0.15 fF times the
+wire factor.
+
+### Phase detector, pump and filter
+
+es_pfd (ref fb rst up upb dn dnb) raises up on a ref edge and dn on an fb edge. Both clear together through
+the reset delay, and rst = 1 holds both low. upb and dnb are the complements for the steering pump, with their
+delay matched to up and dn.
+
+es_cp (up upb dn dnb t0 t1 t2 en icp vctrl) steers each current source between vctrl and a dummy node that a
+follower holds at vctrl. A replica leg and amplifier set the up source equal to the down source at the vctrl
+level. The trim scales icp in two mirror stages, by (5 + t0 + 2 t1) / 12 and then by 15/8 when t2 is set, so
+Icp spans 3.0 times in near-geometric steps of about 1.17. en = 0 steers both sources to the dummy node. The
+steering gates are transmission gates for the compliance range of 0.15 to 0.55 V.
+
+es_lf (vctrl pre s0 s1 ipre) is R (7.2 kΩ) in series with C1 (18 pF) from vctrl to vss, with C2 (0.9 pF)
+across. While pre = 1 a class-AB unity-gain buffer drives the C1 node and vctrl to vdd / 2 + s × ipre × R_step,
+with R_step = 6.4 kΩ (the two 12.8 kΩ divider resistors in parallel) and s = −1, 0, +1 for s1 s0 = 00, 01,
+10. The buffer senses the C1 node. With pre = 0 or s1 s0 = 11 the buffer and its switches are off.
+
+es_bias (en icp ipre) is a self-biased reference whose current is V_x / R_b, with V_x the gate-source voltage of
+a weak-inversion NMOS and R_b (24 kΩ) of the filter's resistor type. It sources 20 µA into icp and 20 µA into
+ipre at tt. A 5 MΩ resistor starts it, and en = 0 turns it off.
+
+### Oscillator
+
+es_vco (vctrl b0 b1 b2 b3 ckp ckn) is a differential ring of three es_vco_cell stages and the band decoder.
+The decoder sets fin group k (f1 to f15) for every band code up to 15 − k, so band 0 carries every group and
+band 15 none. ckp and ckn are the third stage's outputs.
+
+es_vco_cell (in1p in1n in2p in2n outp outn vctrl f1 … f15) has two delay paths: in1 from the previous stage and
+in2, the negative-skewed path, from the stage before that. vctrl sets the PMOS loads, and the frequency falls as
+vctrl rises. fk = 1 switches fin group k onto both outputs. The groups were sized on the vco bench for band steps
+of about 5 %.
+
+es_vco_d2s (inp inn out) converts the ring's differential swing to a full-swing clock in phase with inp. One
+drives the divider and one the output gate, each with the same load.
+
+### Divider
+
+es_mmd (ck p0 p1 p2 p3 p4 fdiv) divides by p[4:0] read as a binary number, 8 to 31. It is an extended-range
+chain of 2/3 cells: es_div23_tspc at the oscillator rate, two es_div23 and es_mmd_ext. fdiv is the first cell's
+modulus output, buffered. It is high for one oscillator period a division cycle and rises on the oscillator
+edge where the first cell takes p0.
+
+Every p bit is used at a modulus edge before fdiv rises, and p4 is registered on the third cell's modulus edge.
+You may therefore change p right after fdiv rises, within 7 oscillator periods for moduli 14 to 31 and within
+1 period where the old or the new modulus is under 14. A p written after an fdiv edge sets the length of the
+division cycle that starts at the next fdiv edge.
+
+Each 2/3 cell (ck modin p ckout, then fdiv for the first cell or modout for the others) divides ck by 2, or by 3
+once a division cycle when modin is high and p = 1. Its state is two TSPC flip-flops, o and m. The cell takes
+p only on the edge where m rises, and m is its modulus output to the cell before it, high for one ck period.
+The cells need no reset, because every state leads into the count.
+
+es_mmd_ext (ck ld p3 p4 modout) is the last cell. It takes p4 on the rising edge of ld, the modulus output of the
+cell before it, once a division cycle. With p4 = 1 it is a plain last cell with modin high. With p4 = 0 it is
+held with its modulus output high, so that the cell before it ends the chain and the modulus is 8 to 15.
+
+Every stage is rated to 1.1 times the oscillator's highest frequency at every corner and temperature
+(div_margin).
+
+### Output gate and buffer
+
+es_clkgate (ck en ckg) passes ck to ckg while en is high. en is asynchronous and is taken by a flip-flop on the
+rising edge of ck and then by a latch that is open while ck is low, so ckg starts and stops only in a low phase
+of ck.
+
+es_outbuf (in out) is a non-inverting two-stage tapered inverter chain from the gate to the clock spine input,
+sized for equal rise and fall into 30 fF and the 10 fF wire of clk_out.
+
+### Block figures
 
 | block | devices | first-cut figures | run |
 |---|---|---|---|
@@ -58,6 +138,227 @@ Every control input enters through a kit buffer (BUFx2_ASAP7_75t_L) inside es_pl
 | es_clkgate | 32 | shortest output phase 88.7 ps at 5.5 GHz from a clean clock, worst of five corner and temperature points | benches/gate_dev |
 | es_outbuf | 4 | 0.117 mW for gate and buffer at 5.0 GHz, tt | benches/gate_dev/power_tt.sp |
 
+## Logic
+
+The logic (`rtl/`, top es_ctrl) runs in three asynchronous clock domains: the reference (ref_clk, 250 MHz
+after the reference buffer), the divider output (fdiv) and the APB clock (pclk, 100 MHz). presetn resets all
+three at once, and each domain leaves reset through its own synchroniser. The sequencer, the band search, the
+gain count, the trim and the lock detector run on the reference. The modulator, the triangle and the
+missing-edge detector run on fdiv, and the register block and the clock monitors on pclk.
+
+| port | direction | width | description |
+|---|---|---|---|
+| ref_clk | in | 1 | reference, from es_pll's reference buffer |
+| fdiv | in | 1 | divider output from es_pll, whose rising edge is the timing edge |
+| pclk, presetn | in | 1 | APB clock, and reset (active low, asynchronous assert) |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 8, 32 | APB request, byte address |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB response (pready is always 1) |
+| band | out | 4 | oscillator band code (b3..b0) |
+| trim | out | 3 | pump trim code (t2..t0) |
+| pre, s | out | 1, 2 | precharge enable and level (s1 s0) |
+| en | out | 1 | pump enable |
+| pfd_rst | out | 1 | PFD reset (rst) |
+| gate_en | out | 1 | output gate enable |
+| p | out | 5 | divider modulus (p4..p0), changed right after each rising edge of fdiv |
+| lock | out | 1 | lock flag |
+
+Connect band to b3..b0, trim to t2..t0, s to s1 s0, pfd_rst to rst and p to p4..p0 of es_pll, and the other
+analog outputs to the es_pll inputs of the same name.
+
+### Sequencer
+
+The sequencer starts when you set CTRL.START and returns to RESET whenever you clear it. It first lets the
+bias settle, then finds the band by a binary search at V_mid with the divider at NINT. Each of the four steps
+settles for 32 reference cycles, counts fdiv over 256 and keeps the trial bit when the count does not exceed
+the target. In GAIN it counts fdiv over 512 reference cycles at V_lo and again at V_hi with the divider at
+modulus 8, which gives the band's slope S = c_lo − c_hi. CHECK needs both the target and 0.995 of it between
+the two counts and tries one neighbouring band once before it gives up. The trim code k is then the number of
+thresholds j = 1 to 7 for which 8 S r^(j − 1/2) is below G N, where N includes the fraction and r = 1.17. The
+loop closes from the precharge level nearest the target.
+
+| state | code | band | pre | s1 s0 | en | pfd_rst | gate_en | p | how it leaves |
+|---|---|---|---|---|---|---|---|---|---|
+| RESET | 0 | held (8 after presetn) | 1 | 01 (V_mid) | 0 | 1 | 0 | NINT | to BIAS once START is set |
+| BIAS | 1 | 8 | 1 | 01 | 0 | 1 | 0 | NINT | to SEARCH after 64 reference cycles |
+| SEARCH | 2 | trial code, from 8 | 1 | 01 | 0 | 1 | 0 | NINT | to GAIN after four steps of 32 + 256 + 4 cycles |
+| GAIN | 3 | chosen band | 1 | 00 (V_lo), then 10 (V_hi) | 0 | 1 | 0 | 8 | to CHECK after two counts of 32 + 512 + 4 cycles |
+| CHECK | 4 | chosen band | 1 | 01 | 0 | 1 | 0 | 8 | to CLOSE after the trim (8 cycles), to GAIN on the neighbouring band once, or to ERROR with CAL_RANGE |
+| CLOSE | 5 | chosen band | 1 | level nearest the target | 0 | 1 | 0 | modulator | to WAIT_LOCK after 32 cycles |
+| WAIT_LOCK | 6 | chosen band | 0 | 01 | 1 | 0 | 0 | modulator | to LOCKED when the lock detector agrees, after 1000 cycles to SEARCH and the second time to ERROR with CAL_LOCK, to HOLDOVER when the reference is lost |
+| LOCKED | 7 | chosen band | 0 | 01 | 1 | 0 | 1 | modulator, with spread | on loss of lock LOL is set, and with AUTO_RELOCK it goes to SEARCH, to HOLDOVER when the reference is lost |
+| HOLDOVER | 8 | frozen | 0 | 01 | 0 | 1 | 0 | modulator, triangle frozen | to CLOSE after 64 cycles of a running reference, then straight to WAIT_LOCK |
+| ERROR | 9 | held | 1 | 01 | 0 | 1 | 0 | NINT | to RESET when START is cleared |
+
+Each output follows its state one reference cycle later, and the trim code holds its value outside CHECK. s is
+unused while pre = 0. In CLOSE from HOLDOVER, pre stays 0, because the filter still holds vctrl. The modulator
+takes over p one fdiv cycle after its release, and the triangle runs only while SSC_EN is set.
+
+The lock detector counts fdiv cycles minus reference cycles. Lock is declared when that difference stays within
+one count over 8 windows of 32 reference cycles. Loss of lock is a move of 2 or more from the value at lock.
+Without AUTO_RELOCK the sequencer stays in LOCKED after a loss of lock, and LOCK reads 0 until the lock
+detector agrees again.
+
+### Reference loss and cycle slips
+
+While the loop is closed, the missing-edge detector samples on each fdiv edge a 2-bit Gray count of the falling
+reference edges. At the first fdiv edge that finds no new reference edge, it turns the pump off, resets the PFD
+and closes the gate without waiting for the reference domain. Because only falling edges are counted, a
+reference that stops low is seen one period later than one that stops high. The detector then watches four
+more fdiv periods. If the reference
+is running, the event is a cycle slip and takes the loss-of-lock path. Only a reference that stays silent leads
+to HOLDOVER, where the codes and the filter's voltage are held until the reference returns.
+
+While SEARCH and GAIN count, a run of 8 fdiv edges without a reference edge discards the counts and restarts
+SEARCH. The clock monitors in the pclk domain set STATUS.REF_LOST or STATUS.OSC_STOPPED when their clock,
+divided by 16, has not toggled for 32 pclk cycles (320 ns).
+
+### Modulator
+
+The modulator es_mash is a MASH 1-1-1 with 24-bit accumulators, clocked by fdiv, whose output p = Nint + y
+(y from −3 to +4) is registered on the rising edge of fdiv. It is held in reset until CLOSE, and p follows
+NINT until then. The triangle subtracts its offset from N before the modulator. It rises by SSC_STEP a cycle for
+4096 cycles and falls for 4096, and it starts and stops only at its zero. In the closed-loop benches the
+modulator runs inside ngspice through d_cosim on Icarus. Its synthesised netlist alone has 445 ASAP7 cells and
+draws an estimated 0.030 mW at 250 MHz with constant inputs (OpenSTA on the typical Liberty, activity from a
+simulation of that netlist).
+
+### Registers
+
+The register block sits on the APB in the pclk domain. Registers are 32 bits wide at the byte offsets below.
+The map is kept in one source, from which the C header `sw/es_regs.h` and the SystemVerilog package
+`rtl/es_regs_pkg.sv` are generated (`make regs`).
+
+| offset | register | contents |
+|---|---|---|
+| 0x00 | CTRL | start, auto-relock and spread enable |
+| 0x04 | NINT | integer part of N |
+| 0x08 | NFRAC | fractional part of N |
+| 0x0C | SSC_STEP | triangle step |
+| 0x10 | CAL | gain target G |
+| 0x14 | STATUS | state, lock and error flags, band and trim |
+| 0x18 | COUNT | last search and gain counts |
+
+| register | field | bits | access | reset | description |
+|---|---|---|---|---|---|
+| CTRL | START | 0 | rw | 0 | calibrate and lock while 1, and return the sequencer to RESET when 0 |
+| CTRL | AUTO_RELOCK | 1 | rw | 0 | recalibrate after a loss of lock |
+| CTRL | SSC_EN | 2 | rw | 0 | down-spread on, taken at the triangle's zero |
+| NINT | NINT | 4:0 | rw | 20 | integer part of N, 14 to 28 with the modulator |
+| NFRAC | NFRAC | 23:0 | rw | 0 | fractional part of N in units of 2^−24 |
+| SSC_STEP | STEP | 15:0 | rw | 0 | triangle step a cycle in units of 2^−24 |
+| CAL | G | 9:0 | rw | 272 | gain target in 8.2 fixed point (68.0) |
+| STATUS | STATE | 3:0 | ro | 0 | sequencer state (see Sequencer) |
+| STATUS | LOCK | 4 | ro | 0 | lock flag |
+| STATUS | LOL | 5 | w1c | 0 | loss of lock seen since last cleared |
+| STATUS | REF_LOST | 6 | ro | 0 | reference stopped, live from the pclk monitor |
+| STATUS | OSC_STOPPED | 7 | ro | 0 | divider output stopped, live from the pclk monitor |
+| STATUS | CAL_RANGE | 8 | ro | 0 | calibration error: no band holds the target |
+| STATUS | CAL_LOCK | 9 | ro | 0 | calibration error: no lock after two tries |
+| STATUS | HOLDOVER | 10 | ro | 0 | reference missing, codes frozen |
+| STATUS | APPLY_BUSY | 11 | ro | 0 | configuration not yet taken by the ref and fdiv domains |
+| STATUS | BAND | 15:12 | ro | 8 | oscillator band code (mid-range until the search) |
+| STATUS | TRIM | 18:16 | ro | 0 | pump trim code k |
+| COUNT | C_LO | 10:0 | ro | 0 | gain count at V_lo, modulus 8, 512 reference cycles (saturates) |
+| COUNT | C_HI | 21:11 | ro | 0 | gain count at V_hi, modulus 8, 512 reference cycles (saturates) |
+| COUNT | SEARCH | 31:22 | ro | 0 | last band-search count at NINT, 256 reference cycles (saturates) |
+
+The configuration registers (CTRL, NINT, NFRAC, SSC_STEP and CAL) take effect when you write CTRL. Write the
+data registers first and CTRL last, and write CTRL again only when STATUS.APPLY_BUSY reads 0. For a spread of
+d percent at ratio N, SSC_STEP is d / 100 × N × 2^24 / 4096, rounded, because the triangle climbs for 4096
+steps and then falls for 4096.
+
+## Bring-up
+
+The bring-up code in `sw/` is plain C99 and reaches the registers through a small table of callbacks, so the
+same code runs on a chip and through the model. You fill an `es_hw` with your own register read and write and a
+microsecond wait, and call `es_bringup` with the output frequency and the spread. `make sw` builds
+`build/lib/libes_bringup.a`.
+
+```c
+es_hw hw = { ctx, my_read32, my_write32, my_wait_us };
+es_status status = es_bringup(&hw, 5.0e9, 0.5);   /* 5.0 GHz, 0.5 % down-spread */
+```
+
+`es_bringup` takes these steps:
+
+1. It checks that the target lies within 4.4 to 5.5 GHz and the spread within 0 to 0.5 %, and works out NINT,
+   NFRAC (24 bits, rounded) and SSC_STEP from N = target / 250 MHz.
+2. It waits until STATUS.APPLY_BUSY reads 0.
+3. It writes NINT, NFRAC, SSC_STEP and CAL (G at its reset value), then CTRL = 0, which returns the sequencer
+   to RESET, and waits for APPLY_BUSY again.
+4. It clears a stale LOL and writes CTRL with START and AUTO_RELOCK set, and SSC_EN set when the spread is not
+   zero.
+5. It reads STATUS every 1 µs, at most 200 times, and returns as soon as the state is final.
+
+| status | meaning |
+|---|---|
+| ES_OK | locked (STATE is LOCKED and LOCK is set) |
+| ES_ERR_RANGE | target or spread outside its range, or CAL_RANGE: no band holds the target |
+| ES_ERR_LOCK | CAL_LOCK or the ERROR state: the loop did not lock after two tries |
+| ES_ERR_REF | REF_LOST, HOLDOVER or the HOLDOVER state: the reference is missing |
+| ES_ERR_TIMEOUT | no final state within 200 polls, or a configuration that was never taken |
+
+A missing reference is reported first, because every other flag is stale without it. The 200 µs of polling is
+eight times the 25 µs lock time and five times the slowest failing path.
+
+While the loop is locked, `es_spread(hw, pct)` turns the spread on at a new depth or off (pct = 0). The logic
+switches at the triangle's zero, so no frequency step reaches the output. The depth is taken when the spread
+turns on, so turn it off before you change the depth. `es_check(hw)` returns ES_OK while locked, and
+`es_read_status(hw, &report)` decodes STATUS into an `es_report`.
+
+The model bench runs the bring-up code through the model in four cases. A cold start at 5 GHz must return
+ES_OK. The spread is then turned on at 0.5 % and off again, and the lock must hold. The reference is removed
+for 5 µs, during which es_check must report ES_ERR_REF or STATUS must read HOLDOVER, and the loop must be locked
+again within 40 µs of its return. Finally a 5.5 GHz target on a ring whose bands stop 10 % short of it must end
+in ES_ERR_RANGE.
+
+## Model
+
+The model (`model/`, C++17) simulates the loop edge by edge around the logic itself, es_ctrl compiled by
+Verilator. Between edges the filter is solved in closed form for the pump's constant current into R-C1-C2, and
+the ring's phase is the integral of its measured frequency f(band, vctrl). The divider drops edges above its
+measured limit. Every parameter comes from the block benches of one corner, through a parameter file of one
+record a line. `make all` builds the program `build/bin/es_model` with the rest of the project, and
+`make model-test` runs its unit tests.
+
+| command | what it does |
+|---|---|
+| `es_model bench PARAMS [--sweep-step DN]` | runs the model bench's cases and prints its figures (below) |
+| `es_model calibrate PARAMS --ratio N [--spread PCT]` | runs a cold start through the logic and prints band, trim, c_lo, c_hi, the locked vctrl (vctrl_lock_v) and lock_time_us |
+| `es_model step PARAMS --band B --trim K --ratio N --vctrl V --vc1 V --step-ps X --cycles C [--out FILE]` | runs the closed loop with the codes forced from a given filter state and phase step, writes the PFD phase error of each cycle and prints start_error_ps, end_error_ps and correction_pct |
+| `es_model agree [PARAMS] MODEL_PHASE TRANSISTOR_PHASE` | prints agreement_pct, 100 rms(e_tr − e_model) / rms(e_tr) over the cycles that both phase files hold |
+| `es_model linear PARAMS --band B --trim K --ratio N` | prints the linear view at one point: the lock point, the oscillator's gain, Icp, the crossover, the −3 dB bandwidth and the phase margin |
+| `es_model trace PARAMS --ratio N [--spread PCT] [--spread-at-us T] [--stop-us T] --out FILE` | writes frequency, vctrl, codes and state at each reference cycle of a cold start |
+
+Figures go to standard output as `name = number` lines and progress to standard error. In `step`, `--tref S`
+can take the place of `--step-ps` and gives the first reference edge directly.
+
+The bench command runs these cases at the parameters' corner:
+
+- cold starts from reset over N = 17.6 to 22 in steps of DN (0.02 unless you give one), spread off and on,
+  which give lock_time_us and the DR-1 figures
+- the linear view at N = 17.6, 17.95, 18.95, 20, 21.95 and 22 with the band and code that the logic chose
+  (bw_min_mhz, bw_max_mhz, pm_min_deg, and the band, code, gain, Icp, bandwidth and margin at each ratio), and
+  again at ratios that put the lock point near V_lo and V_hi (DR-9)
+- a 0.5 % spread at N = 20 (spread_peak_pct, spread_period_cycles, spread_unlocks)
+- the design review's cases: N = 22 from the fast rail (DR-2), the gain count with its phase swept (DR-3) and
+  the reference stopped high and low while locked (DR-6)
+- the four bring-up cases through the C code (bringup_passed)
+
+The sign-off command runs the model bench at one corner:
+
+```
+signoff sim signoff/euphony.toml model --corner tt
+```
+
+It characterises the blocks on their transistor netlists at that corner, writes the parameter file and then
+runs `es_model bench` on it.
+
+![Cold start through the model at tt](plots/coldstart_tt.png)
+
+The plot is a cold start at N = 20 through the model with the tt parameters of the schematic blocks, made by
+`docs/plots/make_coldstart.sh` from `es_model trace`.
+
 ## Closed loop
 
 The loop bench sets the band by a binary search at V_mid, finds the vctrl that gives 5.000 GHz by secant steps
@@ -67,6 +368,9 @@ simulates every block as transistors, the modulator through d_cosim, for 40 refe
 step. The settling run keeps the PFD, pump, filter and bias as transistors and replaces the oscillator and
 divider by a d_osc fitted to the open-loop runs of the same corner, with the trim one code low where a lower
 code exists and the preset 1 mV off, for 100 cycles.
+
+The lock runs behind this table started with the pump's replica amplifier away from its operating point (design
+review, case DR-7), so the phase error of their first cycles is not the loop's own.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -89,22 +393,3 @@ the trim chosen was already the lowest code, so the settling run there could not
 ![Oscillator tuning at tt](plots/tuning_tt.png)
 
 Both plots are made by `docs/plots/make_plots.sh` from the sign-off run's own files.
-
-## Logic
-
-The modulator es_mash is a MASH 1-1-1 with 24-bit accumulators, clocked by fdiv, whose output p = Nint + y
-(y from −3 to +4) is registered on the rising edge of fdiv. It resets to p = 20. In the closed-loop benches it
-runs inside ngspice through d_cosim on Icarus. Its synthesised netlist has 445 ASAP7 cells and draws an
-estimated 0.030 mW at 250 MHz with constant inputs (OpenSTA on the typical Liberty, activity from a simulation
-of that netlist).
-
-The rest of the logic is not built yet. It must follow the rules that the design reviews found, in particular
-these three:
-
-- After the missing-edge detector fires, the pump stays off while the reference is watched for a few fdiv
-  periods. A reference that is still running sets LOL and takes the loss-of-lock path, so a cycle slip is never
-  taken for a lost reference. Only a silent reference leads to HOLDOVER.
-- In SEARCH and GAIN, any run of 8 fdiv edges without a reference edge discards the counts and restarts SEARCH,
-  so a reference pause cannot corrupt the gain count and the pump trim.
-- The buffer bench drives es_clkgate from es_vco through es_vco_d2s at 5.5 GHz, so the converter's duty error
-  counts against the 70 ps phase limit.

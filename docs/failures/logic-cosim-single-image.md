@@ -12,5 +12,5 @@ simulation can neither be restarted nor shared by a second instance.
 measurements. A deck that needs more logic than the MASH must build it into one cosim wrapper and
 one d_cosim instance (or use Verilator for the rest).
 
-**Run that showed the fix.** tests/rtl/run_cosim_smoke.sh: one transient, p_mean_int = 20,
+**Shown by.** tests/rtl/run_cosim_smoke.sh: one transient, p_mean_int = 20,
 p_mean_frac = 19.5.

@@ -10,5 +10,5 @@ and an unsigned 5-bit variable, both known, shows the same result. Each operand 
 
 **Fix.** The testbench tests each output on its own (`$isunknown(y_fb) || $isunknown(p_fb)`).
 
-**Run that showed the fix.** tests/rtl/run_mash.sh on the same RTL: 62 passed, 0 failed, 0 reset unknowns
+**Shown by.** tests/rtl/run_mash.sh on the same RTL: 62 passed, 0 failed, 0 reset unknowns
 (64 cases once the ramp cases were added).

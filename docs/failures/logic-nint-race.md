@@ -11,5 +11,5 @@ the netlist sampled the old nint. The race is in the testbench and has no counte
 **Fix.** The testbench changes every input a quarter period after the falling edge of fdiv, never in the
 time step of a rising edge.
 
-**Run that showed the fix.** tests/rtl/run_mash.sh on rtl/es_mash.sv and on the netlist: 62 passed,
+**Shown by.** tests/rtl/run_mash.sh on rtl/es_mash.sv and on the netlist: 62 passed,
 0 failed on each (64 with the ramp cases).

@@ -13,6 +13,6 @@ fell back to propagated activity, which is zero through the register feedback.
 their Liberty functions. The activity run simulates that copy and dumps every level. The script now
 fails when any pin is left unannotated.
 
-**Run that showed the fix.** flow/logic_power.sh 250e6 0 DIR 0 20 and 250e6 0 DIR 8388608 19: 1601 pins
+**Shown by.** flow/logic_power.sh 250e6 0 DIR 0 20 and 250e6 0 DIR 8388608 19: 1601 pins
 annotated from the VCD or the input settings, 0 unannotated. The two cases then give 0.029576 mW and
 0.039645 mW.

@@ -10,5 +10,5 @@ tell a fractional count from a truncated one.
 **Fix.** Two cases were added with 200.3 and 200.8 cycles over 10 reference periods (5.0075 and 5.02 GHz), which
 must read within 0.01 cycle and give count_error 0 and 1.
 
-**Run that showed the fix.** The same truncating copy, rebuilt against the new tests, fails the count test
+**Shown by.** The same truncating copy, rebuilt against the new tests, fails the count test
 (11 passed, 1 failed). The unmodified source passes all 12.

@@ -10,5 +10,5 @@ the row check.
 **Fix.** Every malformed file is now the well-formed 11-row file with exactly one line changed. The well-formed file
 must give 4 cycles, so a bad file can only fail through its own defect. A long-row case was added.
 
-**Run that showed the fix.** The same lenient copy, rebuilt against the new tests, fails the malformed-input test
+**Shown by.** The same lenient copy, rebuilt against the new tests, fails the malformed-input test
 (11 passed, 1 failed). The unmodified source passes all 12.
