@@ -7,9 +7,17 @@ BUILD    := build
 
 .PHONY: all tools test check signoff loop spiceinit kit clean
 
-all: tools spiceinit kit cosim
+# Each fragment adds its products to ALL_TARGETS and its unit tests to TEST_TARGETS
+ALL_TARGETS  := tools spiceinit kit
+TEST_TARGETS :=
 
 include mk/logic.mk
+include mk/model.mk
+include mk/sw.mk
+include mk/steps.mk
+include mk/char.mk
+
+all: $(ALL_TARGETS)
 
 # ngspice start-up for benches run outside signoff
 spiceinit: $(BUILD)/spice/.spiceinit
@@ -36,8 +44,7 @@ $(BUILD)/bin/test_measure: tests/test_measure.cpp tools/measure.cpp tools/measur
 # unit tests: measurement programs, modulator, modulator inside ngspice
 test: $(BUILD)/bin/test_measure all
 	$(BUILD)/bin/test_measure tests/cases/measure
-	$(MAKE) --no-print-directory rtl-test
-	$(MAKE) --no-print-directory cosim-smoke
+	$(MAKE) --no-print-directory $(TEST_TARGETS)
 
 # the whole sign-off; only SIGNOFF PASS is signed off
 signoff: all

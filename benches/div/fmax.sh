@@ -6,14 +6,16 @@
 # period within a quarter of a ck period. Moduli: 8 (extension on), 15 (swallow in the first three cells,
 # extension on), 28 (largest used in lock, extension off). Frequencies step by 3 %: one step up when the
 # start passes (then a lower bound), or down until all pass; about 3 to 4 CPU-minutes a corner.
+# DIV_JOBS (default 2) is the number of ngspice runs at a time.
 # Prints div_fmax_ghz; exits non-zero on a failed run, or when the lowest frequency tried fails.
 # Run from the project root.
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 root=$(pwd)
-measure=$root/build/bin/es_measure
-for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" circuits/es_mmd.sp benches/div/mmd_bench.inc "$measure"; do
+char=$root/build/bin/es_char
+jobs=${DIV_JOBS:-2}
+for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" circuits/es_mmd.sp benches/div/mmd_bench.inc "$char"; do
   [ -e "$f" ] || { echo "error: $f is missing" >&2; exit 1; }
 done
 
@@ -37,10 +39,11 @@ bash benches/common/kitcells.sh "$SIGNOFF_NETLIST" INVx2_ASAP7_75t_L BUFx2_ASAP7
 run_one() {
   local fghz=$1 n=$2 dir=$3
   mkdir -p "$dir"
-  local tin tstop tstep
-  tin=$(awk -v f="$fghz" 'BEGIN { printf "%.6e", 1e-9 / f }')
-  tstop=$(awk -v t="$tin" -v n="$n" 'BEGIN { printf "%.6e", t * (5.2 * n + 24) }')
-  tstep=$(awk -v t="$tin" -v s="$steps_per_cycle" 'BEGIN { printf "%.4e", t / s }')
+  local plan tstop tstep
+  plan=$("$char" divider-plan --start-ghz "$fghz" --ratio 1 --rung 0 --modulus "$n" \
+    --steps-per-cycle "$steps_per_cycle" 2> /dev/null) || { echo "error: no divider run plan" >&2; return 1; }
+  tstop=$(sed -n 's/^stop_s = //p' <<< "$plan")
+  tstep=$(sed -n 's/^step_s = //p' <<< "$plan")
   cat > "$dir/run.sp" <<EOF
 * es_mmd at $fghz GHz, modulus $n
 .include $SIGNOFF_HEADER
@@ -64,35 +67,23 @@ EOF
     echo "error: ngspice failed at $fghz GHz, modulus $n (see $dir/run.log)" >&2; return 1
   fi
   grep -q '^run_end' "$dir/run.log" || { echo "error: run at $fghz GHz, modulus $n did not finish" >&2; return 1; }
-  # the run must reach its stop time (ngspice can stop early and still exit 0)
-  awk -v ts="$tstop" 'NR > 1 { t = $1 } END { exit !(t >= 0.999 * ts) }' "$dir/mmd.dat" ||
-    { echo "error: run at $fghz GHz, modulus $n stopped before $tstop s" >&2; return 1; }
-  # ngspice may write a time point twice at a breakpoint; es_measure needs strictly rising time
-  awk 'NR == 1 { print; next } NR == 2 || $1 + 0 > last { print; last = $1 + 0 }' "$dir/mmd.dat" > "$dir/mmd_u.dat"
-  if ! "$measure" edges "$dir/mmd_u.dat" --sig 'v(fdiv)' --level "$(awk -v v="${SIGNOFF_VDD:-0.7}" 'BEGIN { print v / 2 }')" \
-    > "$dir/fdiv.edges" 2> "$dir/measure.log"; then
-    # no fdiv edge at all is a divider failure; any other complaint is a failed measurement
-    grep -q 'no rising edges' "$dir/measure.log" ||
-      { echo "error: es_measure failed on $dir/mmd_u.dat: $(cat "$dir/measure.log")" >&2; return 1; }
-  fi
-  awk -v t="$tin" -v n="$n" '
-    { e[NR] = $1 }
-    END {
-      bad = 0; k = 0
-      for (i = 4; i <= NR; i++) { k++; p = (e[i] - e[i - 1]) / t; if (p < n - 0.25 || p > n + 0.25) bad++ }
-      print (k >= 3 && bad == 0) ? "pass" : "fail"
-      printf "periods %d, wrong %d\n", k, bad > "/dev/stderr"
-    }' "$dir/fdiv.edges" > "$dir/verdict" 2> "$dir/periods.log"
+  # the run must reach its stop time (ngspice can stop early and still exit 0), then every period be right
+  "$char" reached "$dir/mmd.dat" --stop "$tstop" > /dev/null 2> "$dir/measure.log" ||
+    { echo "error: run at $fghz GHz, modulus $n: $(tail -1 "$dir/measure.log")" >&2; return 1; }
+  "$char" divider "$dir/mmd.dat" --modulus "$n" --fin "${fghz}e9" --vdd "${SIGNOFF_VDD:-0.7}" \
+    > "$dir/verdict.txt" 2> "$dir/periods.log" ||
+    { echo "error: es_char failed on $dir/mmd.dat: $(cat "$dir/periods.log")" >&2; return 1; }
+  if grep -q '^div_pass = 1$' "$dir/verdict.txt"; then echo pass; else echo fail; fi > "$dir/verdict"
   echo "div fmax: $fghz GHz modulus $n: $(cat "$dir/verdict") ($(cat "$dir/periods.log"), $((SECONDS - t0)) s)" >&2
 }
 
-# all moduli at one frequency, two ngspice at a time; echoes pass or fail
+# all moduli at one frequency, $jobs ngspice at a time; echoes pass or fail
 try_freq() {
   local fghz=$1 pids=() dirs=() n status=0
   for n in $moduli; do
     dirs+=("$work/f${fghz}_n$n")
     run_one "$fghz" "$n" "$work/f${fghz}_n$n" & pids+=($!)
-    if [ ${#pids[@]} -eq 2 ]; then wait "${pids[0]}" || status=1; pids=("${pids[1]}"); fi
+    if [ ${#pids[@]} -ge "$jobs" ]; then wait "${pids[0]}" || status=1; pids=("${pids[@]:1}"); fi
   done
   for p in "${pids[@]}"; do wait "$p" || status=1; done
   [ $status -eq 0 ] || return 1
@@ -101,7 +92,11 @@ try_freq() {
   echo pass
 }
 
-freq() { awk -v s="$start" -v r="$step" -v k="$1" 'BEGIN { printf "%.3f", s * r ^ k }'; }
+# frequency of rung K of the ladder from the start
+freq() {
+  "$char" divider-plan --start-ghz "$start" --ratio "$step" --rung "$1" --modulus 8 --steps-per-cycle 40 2> /dev/null |
+    sed -n 's/^fghz = //p'
+}
 
 best=""
 v=$(try_freq "$(freq 0)") || exit 1

@@ -1,5 +1,7 @@
-* pump: Icp up and down by trim code at vctrl 0.15, 0.35 and 0.55 V, and the disabled leakage
-* vctrl is held by a source here; every control reaches the pump through a kit buffer.
+* pump: Icp up and down by trim code over the compliance range, idle and disabled leakage
+* vctrl is held by a source here, so its current is the pump's; every control reaches the pump through a
+* kit buffer. Prints 'point CODE VCTRL IUP IDN', 'idle VCTRL I' (en = 1, no pulse) and 'leak VCTRL I'
+* (en = 0), each current flowing out of the pump into vctrl.
 .include header.sp
 .include netlist.sp
 .include kit.sp
@@ -22,8 +24,14 @@ xbt0  0 vdd t0i  t0  BUFx2_ASAP7_75t_L
 xbt1  0 vdd t1i  t1  BUFx2_ASAP7_75t_L
 xbt2  0 vdd t2i  t2  BUFx2_ASAP7_75t_L
 
+* The kit buffers' input nodes have no operating point at ff, -40 C with en = 0 unless every node has a path
+* to ground. 100 GOhm gives one; its currents add about 20 pA to the leakage figures (more negative, so the
+* figures overstate the leakage) and nothing visible to Icp.
+.option rshunt=1e11
+
+* bias, its ipre into the filter's 8-fin terminating diode as in es_lf
 xbias en icp ipre vdd 0 es_bias
-vipre ipre  0 0.3
+nipre ipre ipre 0 0 nmos_lvt nfin=8 l=40n
 xcp   up upb dn dnb t0 t1 t2 en icp vctrl vdd 0 es_cp
 vvc   vctrl 0 0.35
 
@@ -42,22 +50,21 @@ foreach b0 0 1
   alter vt0 dc = $&x0
   alter vt1 dc = $&x1
   alter vt2 dc = $&x2
-  foreach vc 0.15 0.35 0.55
+  foreach vc 0.15 0.25 0.35 0.45 0.55
     alter vvc dc = $vc
     alter vup dc = $vh
     alter vupb dc = 0
     alter vdn dc = 0
     alter vdnb dc = $vh
     op
-    let iu = -i(vvc)
+    let iu = i(vvc)
     set iuv = "$&iu"
     alter vup dc = 0
     alter vupb dc = $vh
     alter vdn dc = $vh
     alter vdnb dc = 0
     op
-    let id = i(vvc)
-    echo "point $k $vc $iuv $&id"
+    echo "point $k $vc $iuv $&i(vvc)"
   end
 end
 end
@@ -70,10 +77,16 @@ alter vt2 dc = 0
 foreach vc 0.15 0.35 0.55
   alter vvc dc = $vc
   op
-  let il = i(vvc)
-  echo "leak $vc $&il"
+  echo "idle $vc $&i(vvc)"
 end
 let ivdd = -i(vdd)
 echo "supply $&ivdd"
+alter ven dc = 0
+foreach vc 0.15 0.25 0.35 0.45 0.55
+  alter vvc dc = $vc
+  op
+  echo "leak $vc $&i(vvc)"
+end
+echo "pump_done"
 .endc
 .end

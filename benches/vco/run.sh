@@ -1,19 +1,22 @@
 #!/usr/bin/env bash
-# Oscillator bench: tuning of every band over the lock window, and the divider's margin over the oscillator's top
+# Oscillator bench
 set -euo pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
-measure=build/bin/es_measure
-[ -x "$measure" ] || { echo "error: $measure is missing (make tools)" >&2; exit 1; }
+work=$SIGNOFF_DIR/osc
+export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$(pwd)/build/spice}"
+start=$SECONDS
 
-# Tuning table of the ring, then the divider's highest correct input
-bash benches/vco/osc.sh > "$SIGNOFF_DIR/osc.txt"
-bash benches/div/fmax.sh > "$SIGNOFF_DIR/div.txt"
-div_fmax=$(sed -n 's/^div_fmax_ghz = //p' "$SIGNOFF_DIR/div.txt")
-[ -n "$div_fmax" ] || { echo "error: the divider bench printed no div_fmax_ghz" >&2; exit 1; }
+# Measure the precharge levels at this corner and temperature, and lay the staircase through them
+bash benches/vco/setup.sh "$work"
 
-# Coverage, overlap and margin over the corner's own lock window
-vlo=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 - 0.125 }')
-vhi=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 + 0.125 }')
-"$measure" vco "$SIGNOFF_DIR/osc_table.txt" --vlo "$vlo" --vhi "$vhi" --div-fmax-ghz "$div_fmax"
-echo "div_fmax_ghz = $div_fmax"
-grep '^osc_rail_stops = ' "$SIGNOFF_DIR/osc.txt"
+# Run the divider's limit and the sixteen bands, two ngspice at a time: sign-off runs both temperatures at once
+echo "osc: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, two ngspice at a time" >&2
+bash benches/common/pool.sh 2 benches/vco/job.sh "$work" fmax $(printf 'band%d ' $(seq 15 -1 0))
+
+# Keep the tuning table (band vctrl freq_hz, 0 where the ring stops) for the tuning plot
+cat "$work"/band*.rec | sed -n 's/^vco //p' > "$SIGNOFF_DIR/osc_table.txt"
+
+# Judge coverage, overlap and margin over the measured window
+build/bin/es_char window "$work/levels.rec" "$work"/band*.rec --vdd "$SIGNOFF_VDD" \
+  --div-fmax-ghz "$(cut -d' ' -f2 "$work/fmax.rec")"
+echo "osc_wall_s = $((SECONDS - start))"

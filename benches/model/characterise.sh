@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Block characterisation for the loop model
+set -euo pipefail
+dir=${1:?usage: characterise.sh DIR (writes DIR/params.txt; run from the project root with the SIGNOFF_ variables)}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
+: "${SIGNOFF_RFAC:?}" "${SIGNOFF_CFAC:?}" "${SIGNOFF_CORNER:?}"
+work=$dir/char
+export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$(pwd)/build/spice}"
+start=$SECONDS
+
+# Measure the precharge levels and the filter, and lay the staircase through the levels
+bash benches/vco/setup.sh "$work"
+build/bin/es_char filter "$work/levels_ac.txt" > "$work/filter.rec"
+
+# Run the divider's limit, the precharge, the PFD, the pump and the sixteen bands, four ngspice at a time
+echo "char: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, four ngspice at a time" >&2
+bash benches/common/pool.sh 4 benches/model/job.sh "$work" fmax precharge pfd pump $(printf 'band%d ' $(seq 15 -1 0))
+
+# Check every record and write the parameter file
+build/bin/es_char assemble "$work/levels.rec" "$work/filter.rec" "$work/fmax.rec" "$work/precharge.rec" \
+  "$work/pfd.rec" "$work/pump.rec" "$work"/band*.rec --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD" \
+  --temp "$SIGNOFF_TEMP" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC" --fref 250e6 --out "$dir/params.txt"
+echo "char_wall_s = $((SECONDS - start))"
+echo "char: parameters in $dir/params.txt after $((SECONDS - start)) s" >&2

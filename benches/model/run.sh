@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Model bench: block characterisation at the corner, then the loop model on its parameters
+set -euo pipefail
+: "${SIGNOFF_DIR:?}"
+model=build/bin/es_model
+[ -x "$model" ] || { echo "model: $model is missing (make all); the bench cannot run" >&2; exit 1; }
+start=$SECONDS
+
+# Measure the blocks at this corner
+bash benches/model/characterise.sh "$SIGNOFF_DIR" > "$SIGNOFF_DIR/char.txt"
+cat "$SIGNOFF_DIR/char.txt"
+
+# Run the model bench on them and pass its figures through
+echo "model: es_model bench on $SIGNOFF_DIR/params.txt" >&2
+"$model" bench "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/model.txt" ||
+  { echo "model: es_model bench failed" >&2; cat "$SIGNOFF_DIR/model.txt" >&2; exit 1; }
+cat "$SIGNOFF_DIR/model.txt"
+echo "model_wall_s = $((SECONDS - start))"

@@ -1,0 +1,55 @@
+#!/usr/bin/env bash
+# One oscillator job: the divider's limit or one band over the staircase
+set -euo pipefail
+work=${1:?usage: job.sh WORK fmax|bandN (WORK made by benches/vco/setup.sh)}
+job=${2:?usage: job.sh WORK JOB}
+root=$(pwd)
+char=$root/build/bin/es_char
+start=$SECONDS
+
+case $job in
+  fmax)
+    # one divider run at a time, so that a pool of four stays at four ngspice
+    DIV_JOBS=1 SIGNOFF_DIR=$work bash benches/div/fmax.sh > "$work/fmax.out" 2> "$work/fmax.log" ||
+      { echo "osc: divider: $(tail -1 "$work/fmax.log")" >&2; exit 1; }
+    sed -n 's/^div_fmax_ghz = /div_fmax_ghz /p' "$work/fmax.out" > "$work/fmax.rec"
+    [ -s "$work/fmax.rec" ] || { echo "osc: divider: no div_fmax_ghz" >&2; exit 1; }
+    echo "osc: divider's highest correct input $(cut -d' ' -f2 "$work/fmax.rec") GHz, $((SECONDS - start)) s" >&2 ;;
+  band*)
+    band=${job#band}
+    stop=$(cat "$work/stop.txt")
+    cat > "$work/$job.sp" <<DECK
+* es_vco band $band over the vctrl staircase
+.include $work/header.sp
+.include $work/netlist.sp
+.include $root/circuits/es_vco.sp
+.include $root/circuits/es_mmd.sp
+.include $work/kit.sp
+.param band=$band
+.include $work/staircase.sp
+.include $root/benches/vco/osc_band.sp
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $stop 0 3p uic
+wrdata $work/$job.txt v(ck_out) v(ck_div) v(fdiv) i(vosc)
+echo "band_done"
+quit
+.endc
+.end
+DECK
+    # Run it below the closed-loop runs in priority; ASAP7 can stop early with exit code 0
+    if ! nice -n 10 ngspice -b "$work/$job.sp" > "$work/$job.log" 2>&1 || ! grep -q '^band_done' "$work/$job.log" ||
+       grep -qiE 'aborted|timestep too small' "$work/$job.log"; then
+      echo "osc: band $band: simulation failed (see $work/$job.log)" >&2
+      exit 1
+    fi
+    # Measure each level; es_char fails when the run stopped before the last level
+    "$char" band "$work/$job.txt" --schedule "$work/schedule.txt" --band "$band" --vdd "$SIGNOFF_VDD" \
+      > "$work/$job.rec" 2> "$work/$job.measure" ||
+      { echo "osc: band $band: $(tail -1 "$work/$job.measure")" >&2; exit 1; }
+    echo "osc: band $band done in $((SECONDS - start)) s" >&2 ;;
+  *)
+    echo "osc: unknown job $job" >&2
+    exit 1 ;;
+esac

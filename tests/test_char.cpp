@@ -1,0 +1,612 @@
+// es_char tests
+
+#include "char.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+using namespace characterisation;
+
+const double pi = 3.14159265358979323846;
+const double vdd = 0.7;
+std::string cases_folder = "tests/cases/char";
+std::string scratch_folder;
+
+class Failure : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+std::string text_of(double value)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+void expect(bool condition, const std::string& what)
+{
+    if (!condition)
+        throw Failure(what);
+}
+
+void expect_near(double value, double expected, double tolerance, const std::string& what)
+{
+    if (!(std::fabs(value - expected) <= tolerance))
+        throw Failure(what + ": got " + text_of(value) + ", expected " + text_of(expected) + " +- " +
+                      text_of(tolerance));
+}
+
+void expect_throws(const std::function<void()>& action, const std::string& what)
+{
+    try {
+        action();
+    } catch (const Error&) {
+        return;
+    }
+    throw Failure(what + ": no error raised");
+}
+
+std::string write_file(const std::string& name, const std::string& text)
+{
+    std::string path = scratch_folder + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+int run(const std::vector<std::string>& args, std::string* out = nullptr)
+{
+    std::ostringstream output;
+    std::ostringstream errors;
+    int code = run_command(args, output, errors);
+    if (out)
+        *out = output.str();
+    return code;
+}
+
+// Synthetic signals
+
+// a clock of the given frequency per window, rail to rail with 10 ps edges and the given duty cycle
+struct ClockPlan {
+    std::vector<double> until;  // end of each stretch
+    std::vector<double> freq;   // 0 holds the clock low
+};
+
+double clock_value(double phase, double duty, double edge_share)
+{
+    double p = phase - std::floor(phase);
+    if (p < edge_share)
+        return vdd * p / edge_share;
+    if (p < duty)
+        return vdd;
+    if (p < duty + edge_share)
+        return vdd * (1.0 - (p - duty) / edge_share);
+    return 0.0;
+}
+
+Waveform band_waveform(const ClockPlan& plan, double duty, double stop, double divider_delay)
+{
+    Waveform waveform;
+    waveform.path = "synthetic band run";
+    waveform.names = {"time", "v(ck_out)", "v(ck_div)", "v(fdiv)", "i(vosc)"};
+    waveform.columns.assign(5, {});
+    const double step = 1e-12;
+    double phase = 0.0;
+    size_t stretch = 0;
+    std::vector<double> ck_rises;
+    double previous_ck = 0.0;
+    for (double t = 0.0; t <= stop + 0.5 * step; t += step) {
+        while (stretch + 1 < plan.until.size() && t > plan.until[stretch])
+            ++stretch;
+        double freq = plan.freq[stretch];
+        double out = 0.0;
+        if (freq > 0.0) {
+            phase += freq * step;
+            out = clock_value(phase, duty, 10e-12 * freq);
+        }
+        if (previous_ck < 0.5 * vdd && out >= 0.5 * vdd)
+            ck_rises.push_back(t);
+        previous_ck = out;
+        waveform.columns[0].push_back(t);
+        waveform.columns[1].push_back(out);
+        waveform.columns[2].push_back(out);
+        waveform.columns[4].push_back(-1e-3);
+    }
+
+    // fdiv: high for one ck period, every fifth ck rise, after the delay
+    std::vector<double>& fdiv = waveform.columns[3];
+    fdiv.assign(waveform.columns[0].size(), 0.0);
+    for (size_t rise = 4; rise + 1 < ck_rises.size(); rise += 5) {
+        double on = ck_rises[rise] + divider_delay;
+        double off = ck_rises[rise + 1] + divider_delay;
+        for (size_t sample = 0; sample < fdiv.size(); ++sample) {
+            double t = waveform.columns[0][sample];
+            if (t >= on + 5e-12 && t <= off)
+                fdiv[sample] = vdd;
+            else if (t > on - 5e-12 && t < on + 5e-12)
+                fdiv[sample] = vdd * (t - on + 5e-12) / 10e-12;
+            else if (t > off && t < off + 10e-12)
+                fdiv[sample] = vdd * (1.0 - (t - off) / 10e-12);
+        }
+    }
+    return waveform;
+}
+
+// Tests
+
+void test_staircase()
+{
+    std::vector<double> points = staircase_points(vdd, 0.227, 0.349, 0.471);
+    expect(points.size() >= 9, "at least 9 points");
+    expect(points.front() == 0.0 && points.back() == vdd, "both rails");
+    for (double level : {0.227, 0.349, 0.471, 0.319, 0.379})
+        expect(std::any_of(points.begin(), points.end(), [&](double point) { return std::fabs(point - level) < 1e-9; }),
+               "point " + text_of(level) + " V in the staircase");
+    for (size_t index = 1; index < points.size(); ++index)
+        expect(points[index] > points[index - 1], "points rise");
+    expect_throws([] { staircase_points(vdd, 0.471, 0.349, 0.227); }, "levels swapped");
+    expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.75); }, "V_hi above the supply");
+
+    Staircase staircase = make_staircase({0.0, 0.35, 0.7}, 0.6e-9, 0.3e-9, 0.75e-9, 20e-12);
+    expect_near(staircase.levels[0].from, 0.6e-9, 1e-15, "first window opens after its settling");
+    expect_near(staircase.levels[1].from, 1.35e-9 + 20e-12 + 0.3e-9, 1e-15, "second window");
+    expect_near(staircase.stop, staircase.levels[2].to, 1e-15, "stop at the last window's end");
+    expect(staircase.pwl.find("0.350000") != std::string::npos, "PWL holds the level");
+}
+
+void test_band()
+{
+    // 5 GHz then 4 GHz then stopped, 30 % duty, 20 ps divider delay
+    ClockPlan plan{{2e-9, 4e-9, 6e-9}, {5e9, 4e9, 0.0}};
+    Waveform waveform = band_waveform(plan, 0.3, 6e-9, 20e-12);
+    std::vector<Level> levels = {{0.1, 0.8e-9, 1.9e-9}, {0.2, 2.5e-9, 3.9e-9}, {0.3, 4.5e-9, 5.9e-9}};
+    BandRun run = measure_band(waveform, levels, vdd, 0.2e-9);
+    expect_near(run.levels[0].freq_hz, 5e9, 5e6, "5 GHz level");
+    expect_near(run.levels[1].freq_hz, 4e9, 4e6, "4 GHz level");
+    expect(run.levels[2].freq_hz == 0.0, "a stopped ring reads 0");
+    expect_near(run.levels[0].duty_pct, 30.0, 1.0, "duty cycle");
+    expect_near(run.levels[0].supply_a, 1e-3, 1e-9, "supply current, drawn from the supply");
+    expect(!run.divider.empty(), "divider edges found");
+    for (const DividerEdge& edge : run.divider) {
+        expect_near(edge.delay_s, 20e-12, 1.5e-12, "divider delay from the last ck rise");
+        expect_near(edge.high_periods, 1.0, 0.03, "fdiv high for one ck period");
+    }
+
+    // a run that stops before its last level fails
+    std::vector<Level> late = {{0.1, 0.8e-9, 1.9e-9}, {0.2, 6.5e-9, 7e-9}};
+    expect_throws([&] { measure_band(waveform, late, vdd, 0.2e-9); }, "run shorter than the staircase");
+}
+
+std::vector<std::complex<double>> filter_impedance(const std::vector<double>& freq, double r, double c1, double c2)
+{
+    const std::complex<double> j(0.0, 1.0);
+    std::vector<std::complex<double>> impedance;
+    for (double f : freq) {
+        double w = 2 * pi * f;
+        impedance.push_back(1.0 / (j * w * c2 + 1.0 / (r + 1.0 / (j * w * c1))));
+    }
+    return impedance;
+}
+
+void test_filter()
+{
+    std::vector<double> freq;
+    for (double f = 1e4; f < 1.01e10; f *= std::sqrt(std::sqrt(10.0)))
+        freq.push_back(f);
+
+    FilterFit fit = fit_filter(freq, filter_impedance(freq, 7.2e3, 18e-12, 0.9e-12));
+    expect_near(fit.r_ohm, 7.2e3, 7.2, "R");
+    expect_near(fit.c1_f, 18e-12, 18e-15, "C1");
+    expect_near(fit.c2_f, 0.9e-12, 0.9e-15, "C2");
+    expect(fit.worst_error_pct < 0.01, "exact data fits exactly");
+
+    FilterFit other = fit_filter(freq, filter_impedance(freq, 12e3, 8e-12, 2e-12));
+    expect_near(other.r_ohm, 12e3, 12, "R, second filter");
+    expect_near(other.c1_f, 8e-12, 8e-15, "C1, second filter");
+    expect_near(other.c2_f, 2e-12, 2e-15, "C2, second filter");
+
+    // a leak of 8 MOhm across the filter, as at 125 C, barely moves the fit above 300 kHz
+    std::vector<double> upper;
+    for (double f : freq)
+        if (f >= 3e5)
+            upper.push_back(f);
+    std::vector<std::complex<double>> leaky = filter_impedance(upper, 7.2e3, 18e-12, 0.9e-12);
+    for (std::complex<double>& z : leaky)
+        z = 1.0 / (1.0 / z + 1.0 / 8e6);
+    FilterFit leaky_fit = fit_filter(upper, leaky);
+    expect_near(leaky_fit.r_ohm, 7.2e3, 72, "R beside a leak");
+    expect_near(leaky_fit.c1_f, 18e-12, 0.18e-12, "C1 beside a leak");
+    expect_near(leaky_fit.c2_f, 0.9e-12, 0.009e-12, "C2 beside a leak");
+    expect(leaky_fit.worst_error_pct < 2.0, "a leak above 300 kHz stays within the fit's 2 %");
+
+    // a plain resistor is no R-C1-C2
+    std::vector<std::complex<double>> resistor(freq.size(), {1e3, 0.0});
+    expect_throws([&] { fit_filter(freq, resistor); }, "plain resistor");
+    expect_throws([&] { fit_filter({1e4, 1e5}, filter_impedance({1e4, 1e5}, 7.2e3, 18e-12, 0.9e-12)); },
+                  "too few frequencies");
+
+    // the filter's own .ac at tt
+    std::string out;
+    expect(run({"filter", cases_folder + "/levels_ac.txt"}, &out) == 0, "filter command on the tt case");
+    std::istringstream lines(out);
+    std::string key;
+    double value;
+    while (lines >> key >> value) {
+        if (key == "lf_r_ohm")
+            expect_near(value, 7.2e3, 72, "tt R within 1 % of 7.2 k");
+        if (key == "lf_c1_f")
+            expect_near(value, 18e-12, 0.18e-12, "tt C1 within 1 % of 18 pF");
+        if (key == "lf_c2_f")
+            expect_near(value, 0.9e-12, 0.009e-12, "tt C2 within 1 % of 0.9 pF");
+    }
+    expect(run({"filter", cases_folder + "/garbled_ac.txt"}) == 1, "garbled .ac data fails");
+    expect(run({"filter", scratch_folder + "/no_such_file.txt"}) == 1, "missing .ac data fails");
+}
+
+void test_settling()
+{
+    for (double sign : {1.0, -1.0}) {
+        std::vector<double> time;
+        std::vector<double> values;
+        double initial = 0.35;
+        double final_v = 0.35 + sign * 0.12;
+        for (double t = 0.0; t <= 200e-9; t += 0.1e-9) {
+            time.push_back(t);
+            values.push_back(t < 2e-9 ? initial : final_v + (initial - final_v) * std::exp(-(t - 2e-9) / 15e-9));
+        }
+        Settling settling = measure_settling(time, values, 2e-9, final_v, 0.01);
+        expect_near(settling.tau_s, 15e-9, 0.1e-9, "time constant, step sign " + text_of(sign));
+        expect_near(settling.step_v, sign * 0.12, 1e-6, "step, sign " + text_of(sign));
+        expect_throws([&] { measure_settling(time, values, 2e-9, final_v + 0.05, 0.01); }, "never settles");
+    }
+}
+
+Waveform pfd_waveform(double up_delay, double dn_delay, double off_delay, bool with_dn)
+{
+    Waveform waveform;
+    waveform.path = "synthetic PFD run";
+    waveform.names = {"time", "v(ref)", "v(fb)", "v(up)", "v(dn)"};
+    waveform.columns.assign(5, {});
+    auto ramp = [](double t, double on, double off) {
+        auto rise = [](double x) { return std::min(1.0, std::max(0.0, x / 10e-12 + 0.5)); };
+        return vdd * std::min(rise(t - on), 1.0 - rise(t - off));
+    };
+    for (double t = 0.0; t <= 20e-9; t += 1e-12) {
+        double value_ref = 0.0;
+        double value_up = 0.0;
+        double value_dn = 0.0;
+        for (int cycle = 0; cycle < 5; ++cycle) {
+            double edge = 1e-9 + 4e-9 * cycle;
+            value_ref += ramp(t, edge, edge + 2e-9);
+            double off = edge + std::max(up_delay, dn_delay) + off_delay;
+            value_up += ramp(t, edge + up_delay, off);
+            if (with_dn)
+                value_dn += ramp(t, edge + dn_delay, off);
+        }
+        waveform.columns[0].push_back(t);
+        waveform.columns[1].push_back(value_ref);
+        waveform.columns[2].push_back(value_ref);
+        waveform.columns[3].push_back(value_up);
+        waveform.columns[4].push_back(value_dn);
+    }
+    return waveform;
+}
+
+void test_pfd()
+{
+    PfdTiming timing = measure_pfd(pfd_waveform(25e-12, 30e-12, 50e-12, true), "v(ref)", "v(fb)", "v(up)", "v(dn)",
+                                   vdd, 2);
+    expect_near(timing.reset_s, 50e-12, 1e-12, "both-on width");
+    expect_near(timing.delay_s, 27.5e-12, 1e-12, "input to output delay");
+    expect(timing.cycles == 3, "three cycles after two skipped");
+    PfdTiming swapped = measure_pfd(pfd_waveform(30e-12, 25e-12, 50e-12, true), "v(ref)", "v(fb)", "v(up)",
+                                    "v(dn)", vdd, 2);
+    expect_near(swapped.reset_s, 50e-12, 1e-12, "both-on width, sides swapped");
+    expect_throws([] { measure_pfd(pfd_waveform(25e-12, 30e-12, 50e-12, false), "v(ref)", "v(fb)", "v(up)", "v(dn)",
+                                   vdd, 2); },
+                  "dn never rises");
+}
+
+// A record set that passes: f = f0 (1.049^band) (1 - 0.9 vctrl), Icp = 36 uA x 1.17^code
+std::string record_text(const std::function<std::string(const std::string&)>& edit)
+{
+    std::ostringstream text;
+    text << "level 0 0.226806 0.226806\nlevel 1 0.349049 0.34905\nlevel 2 0.470763 0.470765\n";
+    std::vector<double> points = staircase_points(vdd, 0.226806, 0.349049, 0.470763);
+    for (int band = 0; band < 16; ++band)
+        for (double v : points) {
+            double f = 3.4e9 * std::pow(1.049, band) * (1.0 - 0.9 * v);
+            text << "vco " << band << " " << text_of(v) << " " << text_of(f) << "\n";
+            text << "vco_supply " << band << " " << text_of(v) << " 1e-3\n";
+            text << "vco_duty " << band << " " << text_of(v) << " 50\n";
+        }
+    for (int band = 0; band < 16; ++band)
+        text << "div_edge " << band << " 2.5e-11 1.02\n";
+    for (int code = 0; code < 8; ++code)
+        for (double v : {0.15, 0.25, 0.35, 0.45, 0.55}) {
+            double i = 36e-6 * std::pow(1.17, code);
+            text << "point " << code << " " << v << " " << text_of(i) << " " << text_of(-i * (code == 3 && v == 0.55 ? 0.98 : 1.0)) << "\n";
+        }
+    text << "leak 0.15 2e-11\nleak 0.35 -1e-11\nleak 0.55 -7e-11\n";
+    text << "pfd_reset_s 5e-11\npfd_delay_s 2.6e-11\ndiv_fmax_ghz 17.5\n";
+    text << "lf_r_ohm 7200\nlf_c1_f 1.8e-11\nlf_c2_f 9e-13\nlf_fit_error_pct 0.9\npre_tau_s 2e-8\n";
+    std::string all = text.str();
+    return edit ? edit(all) : all;
+}
+
+Conditions tt_conditions() { return {"tt", vdd, 25, 1.0, 1.0, 250e6}; }
+
+Figures assemble_text(const std::string& text, std::string* params = nullptr)
+{
+    std::string path = write_file("records.txt", text);
+    std::ostringstream file;
+    std::ostringstream log;
+    Figures figures = assemble_parameters(read_records(path), tt_conditions(), file, log);
+    if (params)
+        *params = file.str();
+    return figures;
+}
+
+double figure(const Figures& figures, const std::string& name)
+{
+    for (const auto& [key, value] : figures.list)
+        if (key == name)
+            return value;
+    throw Failure("no figure " + name);
+}
+
+std::string replace(std::string text, const std::string& from, const std::string& to)
+{
+    size_t at = text.find(from);
+    if (at == std::string::npos)
+        throw Failure("test data lacks '" + from + "'");
+    return text.replace(at, from.size(), to);
+}
+
+void test_assemble()
+{
+    std::string params;
+    Figures figures = assemble_text(record_text(nullptr), &params);
+    expect_near(figure(figures, "char_kvco_vmid_ghz_per_v"),
+                0.9 * 3.4 * std::pow(1.049, figure(figures, "char_band_5ghz")), 1e-6, "local gain at V_mid");
+    expect_near(figure(figures, "char_icp_k0_ua"), 36.0, 1e-6, "Icp code 0");
+    expect_near(figure(figures, "char_icp_k7_ua"), 36.0 * std::pow(1.17, 7), 1e-4, "Icp code 7");
+    expect_near(figure(figures, "char_icp_mismatch_pct"), 200.0 * 0.02 / 1.98, 1e-6, "worst up-down mismatch");
+    expect_near(figure(figures, "char_pump_leak_na"), 0.07, 1e-9, "largest leakage");
+    expect_near(figure(figures, "div_delay_ps"), 25.0, 1e-9, "divider delay");
+    expect_near(figure(figures, "lf_c1_pf"), 18.0, 1e-9, "C1 in pF");
+    for (const char* line : {"corner tt\n", "pre_level 0 0.226806\n", "pre_level 2 0.470763\n",
+                                    "vco 0 0.000000 3.4e+09\n", "pump_leak_a -1e-11\n", "div_fmax_hz 1.75e+10\n",
+                                    "pre_rout_ohm 1058.2", "div_high_periods 1\n"})
+        expect(params.find(line) != std::string::npos, std::string("parameter file holds '") + line + "'");
+
+    // the band nearest 5 GHz is found with the bands in either order
+    std::string reversed;
+    {
+        std::istringstream lines(record_text(nullptr));
+        std::vector<std::string> all;
+        for (std::string line; std::getline(lines, line);)
+            all.push_back(line);
+        for (auto line = all.rbegin(); line != all.rend(); ++line)
+            reversed += *line + "\n";
+    }
+    expect(figure(assemble_text(reversed), "char_band_5ghz") == figure(figures, "char_band_5ghz"),
+           "same band from records in reverse order");
+
+    // each broken set must fail
+    std::vector<std::pair<std::string, std::function<std::string(const std::string&)>>> broken = {
+        {"band 7 missing", [](std::string t) {
+             std::string out;
+             std::istringstream lines(t);
+             for (std::string line; std::getline(lines, line);)
+                 if (line.rfind("vco 7 ", 0) != 0)
+                     out += line + "\n";
+             return out;
+         }},
+        {"stop inside the window", [](std::string t) { return replace(t, "vco 3 0.349049 ", "vco 3 0.349049 0 #"); }},
+        {"up current of the wrong sign", [](std::string t) { return replace(t, "point 2 0.35 ", "point 2 0.35 -"); }},
+        {"PFD reset given twice", [](std::string t) { return t + "pfd_reset_s 6e-11\n"; }},
+        {"no precharge level 1", [](std::string t) { return replace(t, "level 1 ", "# level 1 "); }},
+        {"no divider limit", [](std::string t) { return replace(t, "div_fmax_ghz 17.5", "# div_fmax_ghz"); }},
+        {"C1 and C2 swapped", [](std::string t) {
+             return replace(replace(t, "lf_c1_f 1.8e-11", "lf_c1_f 9e-13"), "lf_c2_f 9e-13", "lf_c2_f 1.8e-11");
+         }},
+        {"rising tuning curve", [](std::string t) { return replace(t, "vco 5 0.379049 ", "vco 5 0.379049 9e9 #"); }},
+        {"garbled value", [](std::string t) { return replace(t, "pfd_delay_s 2.6e-11", "pfd_delay_s 26ps"); }},
+    };
+    for (const auto& [what, edit] : broken)
+        expect_throws([&] { assemble_text(record_text(edit)); }, what);
+
+    // the command writes no file when a check fails
+    std::string good = write_file("good.rec", record_text(nullptr));
+    std::string bad = write_file("bad.rec", record_text([](std::string t) {
+        return replace(t, "level 1 ", "# level 1 ");
+    }));
+    std::string out_path = scratch_folder + "/params.txt";
+    std::vector<std::string> base = {"--corner", "tt", "--vdd", "0.7", "--temp", "25", "--rfac", "1",
+                                     "--cfac", "1", "--fref", "250e6", "--out", out_path};
+    std::vector<std::string> command = {"assemble", bad};
+    command.insert(command.end(), base.begin(), base.end());
+    expect(run(command) == 1 && !std::filesystem::exists(out_path), "failed checks write no file");
+    command[1] = good;
+    expect(run(command) == 0 && std::filesystem::exists(out_path), "passing checks write the file");
+    command[1] = scratch_folder + "/missing.rec";
+    expect(run(command) == 1, "missing record file fails");
+}
+
+void test_window()
+{
+    std::string path = write_file("window.rec", record_text([](std::string t) {
+        // the slowest band stops at the upper rail and at the point between V_hi and the rail
+        t = replace(t, "vco 0 0.7 ", "vco 0 0.7 0 #");
+        return replace(t, "vco 0 0.5853815 ", "vco 0 0.5853815 0 #");
+    }));
+    std::ostringstream log;
+    Figures figures = oscillator_window(read_records(path), vdd, 17.5, log);
+    expect(figure(figures, "osc_rail_stops") == 1, "one stop at a rail");
+    expect(figure(figures, "osc_outer_stops") == 1, "one stop outside the window off the rails");
+    expect_near(figure(figures, "fmin_ghz"), 3.4 * (1 - 0.9 * 0.470763), 1e-6, "band 0 at V_hi");
+    expect_near(figure(figures, "fmax_ghz"), 3.4 * std::pow(1.049, 15) * (1 - 0.9 * 0.226806), 1e-6,
+                "band 15 at V_lo");
+    expect_near(figure(figures, "div_margin"), 17.5 / (3.4 * std::pow(1.049, 15)), 1e-6,
+                "divider over band 15 at vctrl 0");
+    expect_near(figure(figures, "osc_power_mw"), 0.7, 1e-9, "power at V_mid");
+
+    std::string inside = write_file("inside.rec", record_text([](std::string t) {
+        return replace(t, "vco 0 0.470763 ", "vco 0 0.470763 0 #");
+    }));
+    expect_throws([&] { oscillator_window(read_records(inside), vdd, 17.5, log); }, "stop inside the window");
+}
+
+void test_records()
+{
+    expect_throws([] { read_records(cases_folder + "/garbled.rec"); }, "garbled records");
+    expect_throws([] { read_records(scratch_folder + "/none.rec"); }, "missing records");
+    std::vector<Record> records = read_records(cases_folder + "/levels.rec");
+    expect(records.size() == 3 && records[2].values[1] == 0.470763, "tt levels read");
+    expect(run({"nonsense"}) == 2, "unknown command");
+    expect(run({"band", scratch_folder + "/none.txt", "--schedule", "x", "--band", "3", "--vdd", "0.7"}) == 1,
+           "missing wave");
+    std::string out;
+    expect(run({"divider-plan", "--start-ghz", "17", "--ratio", "1.03", "--rung", "-2", "--modulus", "28",
+                "--steps-per-cycle", "40"}, &out) == 0, "divider plan");
+    expect(out.find("fghz = 16.024\n") != std::string::npos, "two rungs down from 17 GHz by 3 %");
+    expect(out.find("stop_s = 1.0584") != std::string::npos, "stop after 5.2 moduli and 24 periods");
+    expect(run({"divider-plan", "--start-ghz", "17", "--ratio", "1.03", "--rung", "0.5", "--modulus", "28",
+                "--steps-per-cycle", "40"}) == 1, "half a rung");
+
+    // fdiv every 20 input periods at 10 GHz, then one period of 21
+    std::string divided = "time v(fdiv)\n";
+    double t = 0.0;
+    for (int edge = 0; edge < 8; ++edge) {
+        t += (edge == 6 ? 21 : 20) * 0.1e-9;
+        divided += text_of(t - 1e-12) + " 0\n" + text_of(t + 1e-12) + " 0.7\n" + text_of(t + 0.05e-9) + " 0.7\n" +
+                   text_of(t + 0.05e-9 + 2e-12) + " 0\n";
+    }
+    std::string divider_wave = write_file("divider.txt", divided);
+    expect(run({"divider", divider_wave, "--modulus", "20", "--fin", "10e9", "--vdd", "0.7"}, &out) == 0 &&
+               out.find("div_wrong = 1\n") != std::string::npos && out.find("div_pass = 0\n") != std::string::npos,
+           "one period of 21 fails the divider");
+    expect(run({"divider", divider_wave, "--modulus", "21", "--fin", "10e9", "--vdd", "0.7"}, &out) == 0 &&
+               out.find("div_wrong = 4\n") != std::string::npos, "at modulus 21 the periods of 20 are wrong");
+
+    std::string partial = write_file("partial_levels.rec", "level 0 0.226806 0.226806\nlevel 1 0.349049 0.34905\n");
+    expect(run({"staircase", "--vdd", "0.7", "--levels", partial, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
+                scratch_folder + "/schedule.txt"}) == 1, "staircase without V_hi");
+    std::string schedule = write_file("schedule.txt", "level 0.35 1e-9 2e-9\n");
+    std::string no_supply = write_file("no_supply.txt", "time v(ck_out) v(ck_div) v(fdiv)\n0 0 0 0\n3e-9 0.7 0.7 0\n");
+    expect(run({"band", no_supply, "--schedule", schedule, "--band", "3", "--vdd", "0.7"}) == 1,
+           "band run without its supply current");
+    std::string garbled = write_file("garbled.txt", "time v(ck_out) v(ck_div) v(fdiv) i(vosc)\n0 0 0 0 0\n1e-9 0.7 x 0 0\n");
+    expect(run({"band", garbled, "--schedule", schedule, "--band", "3", "--vdd", "0.7"}) == 1, "garbled band run");
+    expect(run({"band", garbled, "--schedule", schedule, "--band", "16", "--vdd", "0.7"}) == 1, "band 16");
+
+    std::string wave = write_file("short.txt", "time v(fdiv)\n0 0\n1e-9 0.7\n");
+    expect(run({"reached", wave, "--stop", "2e-9"}) == 1, "run cut short");
+    expect(run({"reached", wave, "--stop", "1e-9"}) == 0, "run complete");
+}
+
+void test_single_decks()
+{
+    // lf: the worst settling error is taken whichever level and node holds it
+    auto lf_log = [](const std::string& worst_name, double worst_value) {
+        std::map<std::string, double> m = {
+            {"mid_fin", 0.35},      {"mid_win", 0.3501},   {"mid_c1win", 0.3502}, {"mid_c1fin", 0.3502},
+            {"lo_fin", 0.227},      {"lo_win", 0.2271},    {"lo_c1win", 0.2273},  {"lo_c1fin", 0.2272},
+            {"hi_fin", 0.471},      {"hi_win", 0.4709},    {"hi_c1win", 0.4707},  {"hi_c1fin", 0.4707},
+            {"rel_a", 0.3},         {"rel_b", 0.2995},     {"off_i", -1e-9},      {"on_i", -2e-4},
+            {"t_end", 1.199e-6}};
+        m[worst_name] = worst_value;
+        std::string text = "Measurements for Transient Analysis\n\n";
+        for (const auto& [name, value] : m)
+            text += name + "             =  " + text_of(value) + "\n";
+        return write_file("lf.log", text);
+    };
+    Figures first = lf_figures(read_measures(lf_log("mid_win", 0.3530)), vdd);
+    expect_near(figure(first, "lf_settle_mv"), 3.0, 1e-6, "worst settling at V_mid");
+    Figures last = lf_figures(read_measures(lf_log("hi_c1win", 0.4667)), vdd);
+    expect_near(figure(last, "lf_settle_mv"), 4.0, 1e-6, "worst settling at the C1 node, V_hi");
+    expect_near(figure(first, "lf_c1_offset_mv"), -0.3, 1e-6, "largest C1 offset, with its sign");
+    expect_near(figure(first, "lf_drift_mv"), -0.5, 1e-6, "drift after release");
+    expect_near(figure(first, "lf_on_uw"), 140.0, 1e-6, "power while on");
+    expect_near(figure(first, "lf_vlo_v"), 0.227, 1e-12, "V_lo");
+    std::string cut = write_file("lf_cut.log", "mid_fin = 0.35\n");
+    expect_throws([&] { lf_figures(read_measures(cut), vdd); }, "lf log without its measures");
+
+    // refstop: movements are magnitudes
+    std::string refstop = write_file("refstop.log",
+        "upw = 5e-11\ndnw = 5.2e-11\nc1_a = 0.35\nc1_b = 0.3542\nvc_a = 0.35\nvc_b = 0.345\nc1_c = 0.3542\n"
+        "vc_lock = 0.349\nup_rst = 0.001\ndn_rst = 0.002\nt_end = 2.29e-7\n");
+    Figures stop = refstop_figures(read_measures(refstop));
+    expect_near(figure(stop, "refstop_c1_mv"), 4.2, 1e-6, "C1 step");
+    expect_near(figure(stop, "refstop_vctrl_mv"), 5.0, 1e-6, "vctrl step, magnitude");
+    expect_near(figure(stop, "pfd_dn_width_ps"), 52.0, 1e-6, "dn width");
+
+    // pump: worst mismatch and leakage in either order
+    std::string lines;
+    for (int code = 0; code < 8; ++code)
+        for (double v : {0.15, 0.25, 0.35, 0.45, 0.55}) {
+            double i = 36e-6 * std::pow(1.17, code) * (v == 0.15 || v == 0.55 ? 0.97 : 1.0);
+            double down = i * (code == 0 && v == 0.15 ? 1.04 : 1.0);
+            lines += "point " + std::to_string(code) + " " + text_of(v) + " " + text_of(i) + " " + text_of(-down) + "\n";
+        }
+    for (const std::string& order : {std::string("idle 0.15 2e-11\nidle 0.55 -7e-11\n"),
+                                     std::string("idle 0.55 -7e-11\nidle 0.15 2e-11\n")}) {
+        Figures pump = pump_figures(read_records(write_file("pump.rec", lines + order + "supply 1.2e-4\n")));
+        expect_near(figure(pump, "pump_leak_na"), 0.07, 1e-9, "largest idle leakage");
+        expect_near(figure(pump, "icp_k0_ua"), 36.0, 1e-6, "code 0 at 0.35 V");
+        expect_near(figure(pump, "icp_span"), std::pow(1.17, 7), 1e-6, "span");
+        expect_near(figure(pump, "pump_mismatch_pct"), 100.0 * 0.04 / 1.02, 1e-6, "worst mismatch");
+        expect_near(figure(pump, "icp_edge_drop_pct"), 3.0, 1e-6, "drop at the compliance edge");
+    }
+    expect_throws([&] { pump_figures(read_records(write_file("pump_short.rec", "point 0 0.35 1e-5 -1e-5\nidle 0.35 0\nsupply 1e-4\n"))); },
+                  "pump with missing codes");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases_folder = argv[1];
+    scratch_folder = (std::filesystem::temp_directory_path() / "test_char_XXXXXX").string();
+    std::vector<char> name(scratch_folder.begin(), scratch_folder.end());
+    name.push_back('\0');
+    if (!mkdtemp(name.data())) {
+        std::cerr << "test_char: cannot make a scratch folder\n";
+        return 1;
+    }
+    scratch_folder = name.data();
+
+    std::vector<std::pair<std::string, std::function<void()>>> tests = {
+        {"staircase", test_staircase}, {"band", test_band},         {"filter", test_filter},
+        {"settling", test_settling},   {"pfd", test_pfd},           {"assemble", test_assemble},
+        {"window", test_window},       {"records", test_records},     {"single decks", test_single_decks},
+    };
+    int failures = 0;
+    for (const auto& [name_of_test, test] : tests) {
+        try {
+            test();
+            std::cout << "test_char: " << name_of_test << " passed\n";
+        } catch (const std::exception& error) {
+            ++failures;
+            std::cout << "test_char: " << name_of_test << " FAILED: " << error.what() << "\n";
+        }
+    }
+    std::filesystem::remove_all(scratch_folder);
+    std::cout << "test_char: " << tests.size() - failures << " of " << tests.size() << " passed\n";
+    return failures == 0 ? 0 : 1;
+}

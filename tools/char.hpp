@@ -1,0 +1,124 @@
+// Block characterisation for the loop model and the oscillator bench
+
+#pragma once
+
+#include "measure.hpp"
+
+#include <complex>
+#include <iosfwd>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace characterisation {
+
+using measure::Error;
+using measure::Waveform;
+
+// vctrl staircase of one oscillator run
+struct Level {
+    double vctrl;
+    double from;  // measurement window
+    double to;
+};
+
+struct Staircase {
+    std::vector<Level> levels;
+    double stop;
+    std::string pwl;  // source text, "PWL(t v t v ...)"
+};
+
+std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi);
+Staircase make_staircase(const std::vector<double>& points, double first_settle, double settle, double window,
+                         double edge);
+std::vector<Level> read_schedule(const std::string& path);
+
+// one band's run: frequency, supply current and duty cycle at each level; divider delay and high time
+struct BandLevel {
+    double vctrl;
+    double freq_hz;  // 0 where the ring does not oscillate
+    double supply_a;
+    double duty_pct;
+};
+
+struct DividerEdge {
+    double delay_s;
+    double high_periods;
+};
+
+struct BandRun {
+    std::vector<BandLevel> levels;
+    std::vector<DividerEdge> divider;
+};
+
+BandRun measure_band(const Waveform& waveform, const std::vector<Level>& levels, double vdd, double divider_from);
+
+// filter impedance at vctrl: Z = 1 / (j w C2 + 1 / (R + 1 / (j w C1)))
+struct FilterFit {
+    double r_ohm;
+    double c1_f;
+    double c2_f;
+    double worst_error_pct;
+};
+
+FilterFit fit_filter(const std::vector<double>& freq_hz, const std::vector<std::complex<double>>& impedance);
+
+// precharge settling: equivalent time constant t(fraction) / ln(1 / fraction)
+struct Settling {
+    double tau_s;
+    double step_v;
+};
+
+Settling measure_settling(const std::vector<double>& time, const std::vector<double>& values, double from,
+                          double final_v, double fraction);
+
+// PFD at zero phase error
+struct PfdTiming {
+    double reset_s;  // both-on width
+    double delay_s;  // input edge to output rising, mean of both sides
+    int cycles;
+};
+
+PfdTiming measure_pfd(const Waveform& waveform, const std::string& ref, const std::string& fb,
+                      const std::string& up, const std::string& dn, double vdd, int skip);
+
+// records: 'key value...' lines, '#' comments
+struct Record {
+    std::string key;
+    std::vector<double> values;
+    std::string where;
+};
+
+std::vector<Record> read_records(const std::string& path);
+
+// the model's parameter file, checked
+struct Conditions {
+    std::string corner;
+    double vdd;
+    double temp;
+    double rfac;
+    double cfac;
+    double fref_hz;
+};
+
+struct Figures {
+    std::vector<std::pair<std::string, double>> list;
+    void add(const std::string& name, double value) { list.push_back({name, value}); }
+};
+
+Figures assemble_parameters(const std::vector<Record>& records, const Conditions& conditions, std::ostream& params,
+                            std::ostream& log);
+
+// oscillator bench figures over the measured precharge window
+Figures oscillator_window(const std::vector<Record>& records, double vdd, double divider_fmax_ghz,
+                          std::ostream& log);
+
+// single-deck benches: figures from the .meas results ('name = value' lines) or printed records of a log
+std::map<std::string, double> read_measures(const std::string& path);
+Figures lf_figures(const std::map<std::string, double>& measures, double vdd);
+Figures refstop_figures(const std::map<std::string, double>& measures);
+Figures pump_figures(const std::vector<Record>& records);
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+
+}  // namespace characterisation

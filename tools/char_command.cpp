@@ -1,0 +1,419 @@
+// es_char commands
+
+#include "char.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <ostream>
+#include <set>
+#include <sstream>
+
+namespace characterisation {
+
+namespace {
+
+struct Arguments {
+    std::string command;
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+
+    bool has(const std::string& name) const { return options.count(name) > 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        auto found = options.find(name);
+        if (found == options.end())
+            throw Error(command + ": --" + name + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        errno = 0;
+        char* end = nullptr;
+        double parsed = std::strtod(value.c_str(), &end);
+        if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE || !std::isfinite(parsed))
+            throw Error(command + ": --" + name + " '" + value + "' is not a number");
+        return parsed;
+    }
+
+    double number(const std::string& name, double fallback) const { return has(name) ? number(name) : fallback; }
+
+    const std::string& file() const
+    {
+        if (positional.empty())
+            throw Error(command + ": no input file given");
+        return positional.front();
+    }
+};
+
+Arguments parse_arguments(const std::vector<std::string>& args, const std::set<std::string>& valued)
+{
+    Arguments arguments;
+    arguments.command = args.front();
+    for (size_t index = 1; index < args.size(); ++index) {
+        const std::string& word = args[index];
+        if (word.size() > 2 && word.compare(0, 2, "--") == 0) {
+            std::string name = word.substr(2);
+            if (!valued.count(name))
+                throw Error(arguments.command + ": unknown option --" + name);
+            if (index + 1 >= args.size())
+                throw Error(arguments.command + ": --" + name + " needs a value");
+            arguments.options[name] = args[++index];
+        } else {
+            arguments.positional.push_back(word);
+        }
+    }
+    return arguments;
+}
+
+std::string text_of(double value)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+void print_figures(std::ostream& out, const Figures& figures)
+{
+    for (const auto& [name, value] : figures.list)
+        out << name << " = " << text_of(value) << "\n";
+}
+
+std::vector<Record> read_all(const Arguments& arguments)
+{
+    if (arguments.positional.empty())
+        throw Error(arguments.command + ": no record files given");
+    std::vector<Record> records;
+    for (const std::string& path : arguments.positional) {
+        std::vector<Record> more = read_records(path);
+        records.insert(records.end(), more.begin(), more.end());
+    }
+    return records;
+}
+
+double level_from(const std::string& path, int wanted)
+{
+    for (const Record& record : read_records(path))
+        if (record.key == "level" && record.values.size() == 3 && record.values[0] == wanted)
+            return record.values[1];
+    throw Error(path + ": no precharge level " + std::to_string(wanted));
+}
+
+// ac data: 'frequency zr zi' with a header row
+void read_impedance(const std::string& path, std::vector<double>& freq, std::vector<std::complex<double>>& impedance)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error("cannot open " + path);
+    std::string line;
+    int line_number = 0;
+    bool header = false;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+        std::string where = path + " line " + std::to_string(line_number);
+        if (!header) {
+            if (fields.size() != 3 || fields[0] != "frequency")
+                throw Error(where + ": expected the header 'frequency zr zi'");
+            header = true;
+            continue;
+        }
+        if (fields.size() != 3)
+            throw Error(where + ": expected 3 values");
+        double values[3];
+        for (int column = 0; column < 3; ++column) {
+            errno = 0;
+            char* end = nullptr;
+            values[column] = std::strtod(fields[column].c_str(), &end);
+            if (end != fields[column].c_str() + fields[column].size() || errno == ERANGE ||
+                !std::isfinite(values[column]))
+                throw Error(where + ": '" + fields[column] + "' is not a number");
+        }
+        freq.push_back(values[0]);
+        impedance.push_back({values[1], values[2]});
+    }
+    if (!header)
+        throw Error(path + ": empty file");
+}
+
+void command_staircase(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(
+        args, {"vdd", "levels", "pwl", "schedule", "first-settle", "settle", "window", "edge"});
+    const std::string& levels = arguments.text("levels");
+    std::vector<double> points = staircase_points(arguments.number("vdd"), level_from(levels, 0),
+                                                  level_from(levels, 1), level_from(levels, 2));
+    Staircase staircase = make_staircase(points, arguments.number("first-settle", 0.6e-9),
+                                         arguments.number("settle", 0.3e-9), arguments.number("window", 0.75e-9),
+                                         arguments.number("edge", 20e-12));
+
+    std::ofstream pwl(arguments.text("pwl"));
+    pwl << "* vctrl staircase, written by es_char\nVc vcs 0 " << staircase.pwl << "\n";
+    std::ofstream schedule(arguments.text("schedule"));
+    schedule << "# vctrl_v from_s to_s\n";
+    for (const Level& level : staircase.levels)
+        schedule << "level " << text_of(level.vctrl) << " " << text_of(level.from) << " " << text_of(level.to) << "\n";
+    if (!pwl || !schedule)
+        throw Error("staircase: cannot write " + arguments.text("pwl") + " or " + arguments.text("schedule"));
+    err << "es_char: staircase of " << staircase.levels.size() << " levels, " << text_of(staircase.stop * 1e9)
+        << " ns\n";
+    out << "stop_s = " << text_of(staircase.stop) << "\n";
+}
+
+void command_band(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"schedule", "band", "vdd", "divider-from"});
+    double band = arguments.number("band");
+    if (band != std::floor(band) || band < 0 || band > 15)
+        throw Error("band: --band must be a whole number from 0 to 15");
+    BandRun run = measure_band(measure::read_wrdata(arguments.file()), read_schedule(arguments.text("schedule")),
+                               arguments.number("vdd"), arguments.number("divider-from", 1e-9));
+    int b = static_cast<int>(band);
+    for (const BandLevel& level : run.levels) {
+        out << "vco " << b << " " << text_of(level.vctrl) << " " << text_of(level.freq_hz) << "\n";
+        out << "vco_supply " << b << " " << text_of(level.vctrl) << " " << text_of(level.supply_a) << "\n";
+        out << "vco_duty " << b << " " << text_of(level.vctrl) << " " << text_of(level.duty_pct) << "\n";
+        err << "es_char: band " << b << " at " << text_of(level.vctrl) << " V: " << text_of(level.freq_hz / 1e9)
+            << " GHz\n";
+    }
+    for (const DividerEdge& edge : run.divider)
+        out << "div_edge " << b << " " << text_of(edge.delay_s) << " " << text_of(edge.high_periods) << "\n";
+}
+
+void command_filter(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {});
+    std::vector<double> freq;
+    std::vector<std::complex<double>> impedance;
+    read_impedance(arguments.file(), freq, impedance);
+    FilterFit fit = fit_filter(freq, impedance);
+    err << "es_char: filter fit over " << freq.size() << " frequencies, worst error " << text_of(fit.worst_error_pct)
+        << " %\n";
+    if (fit.worst_error_pct > 2.0)
+        throw Error("filter: the R-C1-C2 fit misses the impedance by " + text_of(fit.worst_error_pct) + " %");
+    out << "lf_r_ohm " << text_of(fit.r_ohm) << "\n";
+    out << "lf_c1_f " << text_of(fit.c1_f) << "\n";
+    out << "lf_c2_f " << text_of(fit.c2_f) << "\n";
+    out << "lf_fit_error_pct " << text_of(fit.worst_error_pct) << "\n";
+}
+
+void command_settle(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"sig", "from", "levels", "level", "fraction"});
+    measure::Waveform waveform = measure::read_wrdata(arguments.file());
+    double level = arguments.number("level");
+    if (level != 0 && level != 1 && level != 2)
+        throw Error("settle: --level must be 0, 1 or 2");
+    double final_v = level_from(arguments.text("levels"), static_cast<int>(level));
+    Settling settling = measure_settling(waveform.time(), waveform.signal(arguments.text("sig")),
+                                         arguments.number("from"), final_v, arguments.number("fraction", 0.01));
+    err << "es_char: precharge step of " << text_of(settling.step_v) << " V, equivalent time constant "
+        << text_of(settling.tau_s * 1e9) << " ns\n";
+    out << "pre_tau_s " << text_of(settling.tau_s) << "\n";
+}
+
+void command_pfd(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"vdd", "skip", "ref", "fb", "up", "dn"});
+    double skip = arguments.number("skip", 2);
+    if (skip != std::floor(skip) || skip < 0)
+        throw Error("pfd: --skip must be a whole number");
+    PfdTiming timing = measure_pfd(measure::read_wrdata(arguments.file()), arguments.text("ref"),
+                                   arguments.text("fb"), arguments.text("up"), arguments.text("dn"),
+                                   arguments.number("vdd"), static_cast<int>(skip));
+    err << "es_char: PFD over " << timing.cycles << " cycles\n";
+    out << "pfd_reset_s " << text_of(timing.reset_s) << "\n";
+    out << "pfd_delay_s " << text_of(timing.delay_s) << "\n";
+}
+
+void command_assemble(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"corner", "vdd", "temp", "rfac", "cfac", "fref", "out"});
+    Conditions conditions{arguments.text("corner"), arguments.number("vdd"),  arguments.number("temp"),
+                          arguments.number("rfac"),   arguments.number("cfac"), arguments.number("fref")};
+    std::ostringstream params;
+    Figures figures = assemble_parameters(read_all(arguments), conditions, params, err);
+
+    // write the file only once every check has passed
+    std::ofstream file(arguments.text("out"));
+    file << params.str();
+    if (!file)
+        throw Error("assemble: cannot write " + arguments.text("out"));
+    err << "es_char: wrote " << arguments.text("out") << "\n";
+    print_figures(out, figures);
+}
+
+void command_window(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"vdd", "div-fmax-ghz"});
+    print_figures(out, oscillator_window(read_all(arguments), arguments.number("vdd"),
+                                         arguments.number("div-fmax-ghz"), err));
+}
+
+// divider verdict: from the third fdiv edge on, every period is the modulus within a quarter of a ck period
+void command_divider(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"modulus", "fin", "vdd"});
+    double modulus = arguments.number("modulus");
+    double fin = arguments.number("fin");
+    if (modulus != std::floor(modulus) || modulus < 2 || !(fin > 0.0))
+        throw Error("divider: --modulus must be a whole number of at least 2 and --fin positive");
+    measure::Waveform waveform = measure::read_wrdata(arguments.file());
+    std::vector<double> edges =
+        measure::find_crossings(waveform.time(), waveform.signal("v(fdiv)"),
+                                measure::threshold_at(0.5 * arguments.number("vdd")), measure::Edge::rising);
+    int periods = 0;
+    int wrong = 0;
+    for (size_t edge = 3; edge < edges.size(); ++edge) {
+        double length = (edges[edge] - edges[edge - 1]) * fin;
+        ++periods;
+        if (std::fabs(length - modulus) > 0.25)
+            ++wrong;
+    }
+    err << "es_char: divider " << periods << " periods, " << wrong << " wrong\n";
+    out << "div_periods = " << periods << "\n";
+    out << "div_wrong = " << wrong << "\n";
+    out << "div_pass = " << (periods >= 3 && wrong == 0 ? 1 : 0) << "\n";
+}
+
+// one divider run: input period, stop time of 5.2 moduli and 24 periods, time step; and the frequency ladder
+void command_divider_plan(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"start-ghz", "ratio", "rung", "modulus", "steps-per-cycle"});
+    double start = arguments.number("start-ghz");
+    double ratio = arguments.number("ratio");
+    double rung = arguments.number("rung");
+    double modulus = arguments.number("modulus");
+    double steps = arguments.number("steps-per-cycle");
+    if (!(start > 0.0 && ratio >= 1.0 && rung == std::floor(rung) && std::fabs(rung) <= 50 && modulus >= 2 &&
+          modulus == std::floor(modulus) && steps >= 10))
+        throw Error("divider-plan: needs a positive start, a ratio of at least 1, a whole rung, a whole modulus of at "
+                    "least 2 and at least 10 steps a cycle");
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.3f", start * std::pow(ratio, rung));
+    double fghz = std::strtod(buffer, nullptr);
+    double period = 1e-9 / fghz;
+    err << "es_char: divider run at " << buffer << " GHz, modulus " << modulus << "\n";
+    out << "fghz = " << buffer << "\n";
+    out << "tin_s = " << text_of(period) << "\n";
+    out << "stop_s = " << text_of(period * (5.2 * modulus + 24)) << "\n";
+    out << "step_s = " << text_of(period / steps) << "\n";
+}
+
+void command_lf(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {"vdd"});
+    print_figures(out, lf_figures(read_measures(arguments.file()), arguments.number("vdd")));
+}
+
+void command_refstop(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {});
+    print_figures(out, refstop_figures(read_measures(arguments.file())));
+}
+
+void command_pump(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {});
+    print_figures(out, pump_figures(read_all(arguments)));
+}
+
+// a transient that ngspice cut short still exits 0 on ASAP7
+void command_reached(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"stop"});
+    double stop = arguments.number("stop");
+    measure::Waveform waveform = measure::read_wrdata(arguments.file());
+    double last = waveform.time().back();
+    if (!(last >= stop * (1.0 - 1e-6)))
+        throw Error(arguments.file() + ": run ends at " + text_of(last) + " s, before its stop time " +
+                    text_of(stop) + " s");
+    err << "es_char: " << arguments.file() << " reaches " << text_of(last) << " s\n";
+    out << "reached_s = " << text_of(last) << "\n";
+}
+
+const char* usage =
+    "usage: es_char COMMAND [FILES] [options]\n"
+    "  staircase --vdd V --levels RECORDS --pwl FILE --schedule FILE\n"
+    "  band      WAVE --schedule FILE --band B --vdd V [--divider-from T]\n"
+    "  filter    AC_FILE\n"
+    "  settle    WAVE --sig NAME --from T --levels RECORDS --level S [--fraction F]\n"
+    "  pfd       WAVE --vdd V --ref NAME --fb NAME --up NAME --dn NAME [--skip K]\n"
+    "  assemble  RECORDS... --corner C --vdd V --temp T --rfac R --cfac C --fref F --out PARAMS\n"
+    "  window    RECORDS... --vdd V --div-fmax-ghz F\n"
+    "  divider   WAVE --modulus N --fin HZ --vdd V\n"
+    "  reached   WAVE --stop T\n"
+    "  lf        LOG --vdd V        (lf bench figures from its .meas results)\n"
+    "  refstop   LOG                (refstop bench figures from its .meas results)\n"
+    "  pump      RECORDS...         (pump bench figures from its point, idle and supply lines)\n"
+    "  divider-plan --start-ghz F --ratio R --rung K --modulus N --steps-per-cycle S\n"
+    "WAVE is ngspice wrdata output (wr_singlescale, wr_vecnames); RECORDS hold 'key value...' lines.\n";
+
+}  // namespace
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.empty()) {
+        err << "error: no command given\n" << usage;
+        return 2;
+    }
+    if (args.front() == "-h" || args.front() == "--help") {
+        out << usage;
+        return 0;
+    }
+
+    // hold the output back until the command has succeeded
+    std::ostringstream held;
+    try {
+        const std::string& command = args.front();
+        if (command == "staircase")
+            command_staircase(args, held, err);
+        else if (command == "band")
+            command_band(args, held, err);
+        else if (command == "filter")
+            command_filter(args, held, err);
+        else if (command == "settle")
+            command_settle(args, held, err);
+        else if (command == "pfd")
+            command_pfd(args, held, err);
+        else if (command == "assemble")
+            command_assemble(args, held, err);
+        else if (command == "window")
+            command_window(args, held, err);
+        else if (command == "divider")
+            command_divider(args, held, err);
+        else if (command == "divider-plan")
+            command_divider_plan(args, held, err);
+        else if (command == "lf")
+            command_lf(args, held, err);
+        else if (command == "refstop")
+            command_refstop(args, held, err);
+        else if (command == "pump")
+            command_pump(args, held, err);
+        else if (command == "reached")
+            command_reached(args, held, err);
+        else {
+            err << "error: unknown command '" << command << "'\n" << usage;
+            return 2;
+        }
+    } catch (const std::exception& error) {
+        err << "error: " << error.what() << "\n";
+        return 1;
+    }
+    out << held.str();
+    return 0;
+}
+
+}  // namespace characterisation
