@@ -74,6 +74,9 @@ struct Count {
 Count measure_count(const std::vector<double>& ref_edges, const std::vector<double>& osc_edges,
                     double ratio, int last);
 
+// Value of a sampled signal at an instant, linear between samples
+double value_at(const std::vector<double>& time, const std::vector<double>& values, double instant);
+
 double mean_power_mw(const std::vector<double>& time, const std::vector<double>& voltage,
                      const std::vector<double>& current, double from, double to);
 

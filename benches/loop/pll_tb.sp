@@ -1,5 +1,6 @@
 * Closed-loop testbench around es_pll
-* The run's parameters (bits, preset, reference delay, release time) come from the deck that includes this file.
+* The run's parameters (bits, preset, reference delay, release time) come from the deck that includes this file,
+* and its start set (supplies, buffers, PFD, pump, bias, filter) from an operating point included before it.
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -55,6 +56,11 @@ Amash_out [dp4 dp3 dp2 dp1 dp0] [p4 p3 p2 p1 p0] mash_dac
 * the analog part and the spine input it drives
 Xpll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv vdd vss es_pll
 Cspine clk_out vss 30f
+
+* start state of the sources that the operating point does not hold; the rest comes from the start set
+.ic v(b0s)={vdd*bit_b0} v(b0)={vdd*bit_b0} v(b1s)={vdd*bit_b1} v(b1)={vdd*bit_b1}
+.ic v(b2s)={vdd*bit_b2} v(b2)={vdd*bit_b2} v(b3s)={vdd*bit_b3} v(b3)={vdd*bit_b3}
+.ic v(gates)={vdd} v(gate_en)={vdd}
 
 * filter preset: vctrl starts below the C1 node by the push of the ring's start-up, so both meet at vpre
 .ic v(xpll.vctrl)={vpre-jump} v(xpll.xlf.c1n)={vpre}

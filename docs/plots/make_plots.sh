@@ -1,23 +1,24 @@
 #!/usr/bin/env bash
 # Plots for the datasheet, made with gnuplot from a sign-off run's own files
-# usage: docs/plots/make_plots.sh OSC_TABLE LOOP_DIR
+# usage: docs/plots/make_plots.sh [tuning OSC_TABLE] [lock LOOP_DIR]
 #   OSC_TABLE  osc_table.txt of a vco bench run (band vctrl freq_hz), e.g. build/signoff/.../vco/tt_temp_125/osc_table.txt
-#   LOOP_DIR   the folder of a loop bench run, holding transistor/phase.txt, transistor/wave.txt, settling/phase.txt
+#   LOOP_DIR   the folder of a loop bench run (signoff sim signoff/euphony.toml loop --corner tt), holding
+#              header.spice, figures.txt, transistor/phase.txt, settling/phase.txt and model/phase.txt
 # Writes docs/plots/tuning_tt.png and docs/plots/lock_tt.png; both are generated files and are committed with this script.
 set -euo pipefail
-table=${1:?osc_table.txt}
-loop=${2:?loop run folder}
 out=docs/plots
-for file in "$table" "$loop/transistor/phase.txt" "$loop/transistor/wave.txt" "$loop/settling/phase.txt"; do
-  [ -f "$file" ] || { echo "error: $file is missing" >&2; exit 1; }
-done
+[ $# -ge 2 ] && [ $(($# % 2)) -eq 0 ] || { echo "usage: $0 [tuning OSC_TABLE] [lock LOOP_DIR]" >&2; exit 2; }
 command -v gnuplot > /dev/null || { echo "error: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
 # Tuning curves, one line a band
-sort -k1,1n -k2,2g "$table" | awk '$1 != last && NR > 1 { print ""; print "" } { print $2, $3 / 1e9; last = $1 }' > "$work/tuning.dat"
-gnuplot <<PLOT
+tuning() {
+  local table=$1
+  [ -f "$table" ] || { echo "error: $table is missing" >&2; exit 1; }
+  sort -k1,1n -k2,2g "$table" | awk '$1 != last && NR > 1 { print ""; print "" } { print $2, $3 / 1e9; last = $1 }' \
+    > "$work/tuning.dat"
+  gnuplot <<PLOT
 set terminal pngcairo size 640,420 font ",9"
 set output "$out/tuning_tt.png"
 set title "Oscillator tuning, 16 bands (schematic, $(basename "$(dirname "$table")" | tr _ " "))"
@@ -27,18 +28,51 @@ set grid
 unset key
 plot "$work/tuning.dat" using 1:2 with linespoints pointtype 7 pointsize 0.4
 PLOT
+  echo "make_plots: wrote $out/tuning_tt.png from $table" >&2
+}
 
-# Lock transient: per-cycle phase error of both runs
-awk '$1 == "cycle" { print $2, $4 }' "$loop/transistor/phase.txt" > "$work/transistor.dat"
-awk '$1 == "cycle" { print $2, $4 }' "$loop/settling/phase.txt" > "$work/settling.dat"
-gnuplot <<PLOT
+# Lock transient: per-cycle phase error of the transistor run, the settling run and the model
+lock() {
+  local loop=$1 file
+  for file in "$loop/figures.txt" "$loop/header.spice" "$loop/transistor/phase.txt" "$loop/settling/phase.txt"; do
+    [ -f "$file" ] || { echo "error: $file is missing" >&2; exit 1; }
+  done
+  value() { sed -n "s/^$1 = //p" "$loop/figures.txt"; }
+  local band trim settle_trim cycles agreement corner
+  band=$(value band); trim=$(value trim); cycles=$(value transistor_cycles)
+  agreement=$(value agreement_pct | cut -c1-4)
+  settle_trim=$(value settling_trim)
+  corner=$(sed -n '1s/^\* //p' "$loop/header.spice" 2> /dev/null)
+  [ -n "$corner" ] || { echo "error: no corner in $loop/header.spice" >&2; exit 1; }
+  [ -n "$band" ] && [ -n "$trim" ] && [ -n "$settle_trim" ] && [ -n "$cycles" ] \
+    || { echo "error: band, trim or cycles missing from $loop/figures.txt" >&2; exit 1; }
+  awk '$1 == "cycle" { print $2, $4 }' "$loop/transistor/phase.txt" > "$work/transistor.dat"
+  awk '$1 == "cycle" { print $2, $4 }' "$loop/settling/phase.txt" > "$work/settling.dat"
+  local model_plot=""
+  if [ -f "$loop/model/phase.txt" ]; then
+    awk '$1 == "cycle" { print $2, $4 }' "$loop/model/phase.txt" > "$work/model.dat"
+    model_plot=", \"$work/model.dat\" using 1:2 with linespoints pointtype 6 pointsize 0.6 title \"model, same codes, from its own lock vctrl (agreement ${agreement:-n/a} %)\""
+  fi
+  gnuplot <<PLOT
 set terminal pngcairo size 640,420 font ",9"
 set output "$out/lock_tt.png"
-set title "Phase error after a phase step (schematic, tt)"
-set xlabel "reference cycle"
-set ylabel "phase error at the PFD (ps)"
+set title "Phase error after a 60 ps step, loop bench at $corner (schematic)\nband $band, trim $trim, N = 20; transistor run of $cycles reference cycles from its start set"
+set xlabel "reference cycle after the release"
+set ylabel "phase error at the PFD, fdiv minus ref (ps)"
 set grid
+set key top right
+set label 1 "data: $(echo "$loop" | sed "s|^$(pwd)/||")" at screen 0.01, screen 0.02 font ",7" noenhanced
 plot "$work/transistor.dat" using 1:2 with linespoints pointtype 7 pointsize 0.5 title "transistor run", \\
-     "$work/settling.dat" using 1:2 with lines title "settling run (behavioural oscillator and divider)"
+     "$work/settling.dat" using 1:2 with lines title "settling run (fitted oscillator and divider, trim $settle_trim, preset 1 mV high)"$model_plot
 PLOT
-echo "make_plots: wrote $out/tuning_tt.png and $out/lock_tt.png" >&2
+  echo "make_plots: wrote $out/lock_tt.png from $loop" >&2
+}
+
+while [ $# -gt 0 ]; do
+  case $1 in
+    tuning) tuning "$2" ;;
+    lock) lock "$2" ;;
+    *) echo "usage: $0 [tuning OSC_TABLE] [lock LOOP_DIR]" >&2; exit 2 ;;
+  esac
+  shift 2
+done
