@@ -31,29 +31,51 @@ Nrnp  rep   vss   rsn   vdd  pmos_lvt nfin=4 l=20n  $ on-switch copy
 Nrn   rsn   nd    vss   vss  nmos_lvt nfin=8 l=40n  $ 1/4 of Ndn for the replica
 
 * replica amplifier
+* Each input and mirror device is a self-cascode: a long lower device under a wide 20 nm upper one
+* on the same gate, which holds the lower drain still and takes out the systematic offset of the
+* unequal mirror drain voltages (aa or ba against pbu).
 Nat   at    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 6.7 uA tail
-Na1   aa    rep   at    vss  nmos_lvt nfin=4 l=40n  $ NMOS half on rep, matched to Na2
-Na2   pbu   vctrl at    vss  nmos_lvt nfin=4 l=40n  $ NMOS half on vctrl, matched to Na1
-Nam1  aa    aa    vdd   vdd  pmos_lvt nfin=4 l=80n  $ long mirror diode, matched to Nam2
-Nam2  pbu   aa    vdd   vdd  pmos_lvt nfin=4 l=80n  $ long loads for gain, matching at the rails
+Na1   ax1   rep   at    vss  nmos_lvt nfin=4 l=80n  $ NMOS half on rep, long lower device, matched to Na2
+Na1k  aa    rep   ax1   vss  nmos_lvt nfin=12 l=20n $ 3 x wide upper device, holds ax1
+Na2   ax2   vctrl at    vss  nmos_lvt nfin=4 l=80n  $ NMOS half on vctrl, matched to Na1
+Na2k  pbu   vctrl ax2   vss  nmos_lvt nfin=12 l=20n $ as Na1k
+Nam1  ay1   aa    vdd   vdd  pmos_lvt nfin=4 l=80n  $ long mirror diode, matched to Nam2
+Nam1k aa    aa    ay1   vdd  pmos_lvt nfin=12 l=20n $ 3 x wide upper device, holds ay1
+Nam2  ay2   aa    vdd   vdd  pmos_lvt nfin=4 l=80n  $ long load for gain, matched to Nam1
+Nam2k pbu   aa    ay2   vdd  pmos_lvt nfin=12 l=20n $ as Nam1k; ay2 follows ay1, not pbu
 Nbt   bt    pd    vdd   vdd  pmos_lvt nfin=4 l=40n  $ 4 to 6.7 uA tail, follows the code
-Nb1   ba    rep   bt    vdd  pmos_lvt nfin=4 l=40n  $ PMOS half on rep, matched to Nb2
-Nb2   pbu   vctrl bt    vdd  pmos_lvt nfin=4 l=40n  $ PMOS half on vctrl, matched to Nb1
-Nbm1  ba    ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long mirror diode, matched to Nbm2
-Nbm2  pbu   ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long load for gain, as Nam2
+Nb1   bx1   rep   bt    vdd  pmos_lvt nfin=4 l=80n  $ PMOS half on rep, long lower device, matched to Nb2
+Nb1k  ba    rep   bx1   vdd  pmos_lvt nfin=12 l=20n $ 3 x wide upper device, holds bx1
+Nb2   bx2   vctrl bt    vdd  pmos_lvt nfin=4 l=80n  $ PMOS half on vctrl, matched to Nb1
+Nb2k  pbu   vctrl bx2   vdd  pmos_lvt nfin=12 l=20n $ as Nb1k
+Nbm1  by1   ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long mirror diode, matched to Nbm2
+Nbm1k ba    ba    by1   vss  nmos_lvt nfin=12 l=20n $ 3 x wide upper device, holds by1
+Nbm2  by2   ba    vss   vss  nmos_lvt nfin=4 l=80n  $ long load for gain, matched to Nbm1
+Nbm2k pbu   ba    by2   vss  nmos_lvt nfin=12 l=20n $ as Nbm1k; by2 follows by1, not pbu
 Cpbu  pbu   vdd   {1p*cfac}                         $ dominant pole of the replica loop
 
 * dummy follower
-Nct   ct    icp   vss   vss  nmos_lvt nfin=4 l=40n  $ 6.7 uA tail
-Nc1   ca    vctrl ct    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on vctrl, matched to Nc2
-Nc2   dum   dum   ct    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on dum, matched to Nc1
-Ncm1  ca    ca    vdd   vdd  pmos_lvt nfin=4 l=40n  $ mirror diode, matched to Ncm2
-Ncm2  dum   ca    vdd   vdd  pmos_lvt nfin=4 l=40n  $ mirror load, matched to Ncm1
-Ndt   dt    pd    vdd   vdd  pmos_lvt nfin=4 l=40n  $ 4 to 6.7 uA tail, follows the code
-Nd1   da    vctrl dt    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on vctrl, matched to Nd2
-Nd2   dum   dum   dt    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on dum, matched to Nd1
-Ndm1  da    da    vss   vss  nmos_lvt nfin=4 l=40n  $ mirror diode, matched to Ndm2
-Ndm2  dum   da    vss   vss  nmos_lvt nfin=4 l=40n  $ mirror load, matched to Ndm1
+* Self-cascodes as in the replica amplifier: the unequal drain voltages of the two sides (ca or da
+* against dum) gave 1 to 2 mV of systematic offset at 20 nm. The tails are twice the replica's: the
+* idle pump's net current into dum (tens of nA) sees half the output resistance, and dum settles faster.
+Nct   ct    icp   vss   vss  nmos_lvt nfin=8 l=40n  $ 13 uA tail
+Nc1   cx1   vctrl ct    vss  nmos_lvt nfin=8 l=80n  $ NMOS half on vctrl, long lower device, matched to Nc2
+Nc1k  ca    vctrl cx1   vss  nmos_lvt nfin=24 l=20n $ 3 x wide upper device, holds cx1
+Nc2   cx2   dum   ct    vss  nmos_lvt nfin=8 l=80n  $ NMOS half on dum, matched to Nc1
+Nc2k  dum   dum   cx2   vss  nmos_lvt nfin=24 l=20n $ as Nc1k
+Ncm1  cy1   ca    vdd   vdd  pmos_lvt nfin=8 l=80n  $ mirror diode, long lower device, matched to Ncm2
+Ncm1k ca    ca    cy1   vdd  pmos_lvt nfin=24 l=20n $ 3 x wide upper device, holds cy1
+Ncm2  cy2   ca    vdd   vdd  pmos_lvt nfin=8 l=80n  $ mirror load, matched to Ncm1
+Ncm2k dum   ca    cy2   vdd  pmos_lvt nfin=24 l=20n $ as Ncm1k; cy2 follows cy1, not dum
+Ndt   dt    pd    vdd   vdd  pmos_lvt nfin=8 l=40n  $ 8 to 13 uA tail, follows the code
+Nd1   dx1   vctrl dt    vdd  pmos_lvt nfin=8 l=80n  $ PMOS half on vctrl, long lower device, matched to Nd2
+Nd1k  da    vctrl dx1   vdd  pmos_lvt nfin=24 l=20n $ 3 x wide upper device, holds dx1
+Nd2   dx2   dum   dt    vdd  pmos_lvt nfin=8 l=80n  $ PMOS half on dum, matched to Nd1
+Nd2k  dum   dum   dx2   vdd  pmos_lvt nfin=24 l=20n $ as Nd1k
+Ndm1  dy1   da    vss   vss  nmos_lvt nfin=8 l=80n  $ mirror diode, long lower device, matched to Ndm2
+Ndm1k da    da    dy1   vss  nmos_lvt nfin=24 l=20n $ 3 x wide upper device, holds dy1
+Ndm2  dy2   da    vss   vss  nmos_lvt nfin=8 l=80n  $ mirror load, matched to Ndm1
+Ndm2k dum   da    dy2   vss  nmos_lvt nfin=24 l=20n $ as Ndm1k; dy2 follows dy1, not dum
 Cdum  dum   vss   {200f*cfac}                       $ holds dum through the short lock pulses
 
 * switch drive
@@ -116,4 +138,20 @@ Cw27  da2   vss  {0.15f*wire}
 Cw28  db    vss  {0.15f*wire}
 Cw29  dx    vss  {0.15f*wire}
 Cw30  dy    vss  {0.15f*wire}
+Cw31  ax1   vss  {0.15f*wire}
+Cw32  ax2   vss  {0.15f*wire}
+Cw33  ay1   vss  {0.15f*wire}
+Cw34  ay2   vss  {0.15f*wire}
+Cw35  bx1   vss  {0.15f*wire}
+Cw36  bx2   vss  {0.15f*wire}
+Cw37  by1   vss  {0.15f*wire}
+Cw38  by2   vss  {0.15f*wire}
+Cw39  cx1   vss  {0.15f*wire}
+Cw40  cx2   vss  {0.15f*wire}
+Cw41  cy1   vss  {0.15f*wire}
+Cw42  cy2   vss  {0.15f*wire}
+Cw43  dx1   vss  {0.15f*wire}
+Cw44  dx2   vss  {0.15f*wire}
+Cw45  dy1   vss  {0.15f*wire}
+Cw46  dy2   vss  {0.15f*wire}
 .ends es_cp
