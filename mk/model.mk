@@ -50,6 +50,6 @@ $(BUILD)/bin/test_trace: tests/model/test_trace.cpp $(addprefix $(MODEL_OBJ)/,$(
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(filter %.o,$^) $(BUILD)/lib/libes_model.a $(ES_CTRL_LIBS) \
 	  $(BUILD)/lib/libes_bringup.a -pthread -lm
 
-model-test: $(BUILD)/bin/test_model $(BUILD)/bin/test_trace
+model-test: $(BUILD)/bin/test_model $(BUILD)/bin/test_trace $(BUILD)/bin/es_model
 	$(BUILD)/bin/test_model tests/cases/model
 	$(BUILD)/bin/test_trace tests/cases/model

@@ -6,7 +6,6 @@
 #include <cmath>
 #include <ostream>
 #include <set>
-#include <stdexcept>
 
 #include "commands.hpp"
 #include "es_regs.h"
@@ -16,12 +15,15 @@ namespace es {
 SweepResult cold_start_sweep(const Params& params, double from, double to, double step, std::ostream& log)
 {
     SweepResult result;
+    double first_failure = 0.0;
     int points = static_cast<int>(std::lround((to - from) / step)) + 1;
     for (double spread : {0.0, 0.5}) {
         for (int i = 0; i < points; ++i) {
             double ratio = from + i * step;
             Model model(params);
-            Calibration cal = model.cold_start(ratio, spread);
+            Calibration cal = model.cold_start(ratio, spread, cold_start_timeout_us);
+            if (!cal.locked && result.runs == result.locked)
+                first_failure = ratio;
             result.add(ratio, cal);
             if (cal.cal_range)
                 log << "bench: CAL_RANGE at N = " << ratio << ", spread " << spread << " %\n";
@@ -34,18 +36,46 @@ SweepResult cold_start_sweep(const Params& params, double from, double to, doubl
                     << cal.band << ", trim " << cal.trim << "\n";
         }
     }
+
+    // A start that does not lock counts as the time-out, so the lock time fails with it
+    int failures = result.runs - result.locked;
+    if (failures > 0) {
+        log << "bench: " << failures << " of " << result.runs << " cold starts did not lock (" << result.cal_range
+            << " CAL_RANGE, " << result.other_failures << " other), the first at N = " << first_failure
+            << ": lock time is the " << cold_start_timeout_us << " us time-out";
+        if (result.locked > 0)
+            log << " (worst of those that locked: " << result.worst_lock_us << " us at N = " << result.worst_ratio
+                << ")";
+        log << "\n";
+        result.worst_lock_us = cold_start_timeout_us;
+        result.worst_ratio = first_failure;
+    }
     return result;
 }
 
-std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<double>& ratios, std::ostream& log)
+std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<double>& ratios, std::ostream& log,
+                                      int* unlocked)
 {
     std::vector<LinearPoint> points;
+    int failures = 0;
     for (double ratio : ratios) {
         // The band and code that the logic picks from a cold start
         Model model(params);
-        Calibration cal = model.cold_start(ratio, 0.0);
-        if (!cal.locked)
-            throw std::runtime_error("no lock at N = " + std::to_string(ratio) + " for the linear view");
+        Calibration cal = model.cold_start(ratio, 0.0, cold_start_timeout_us);
+
+        // No lock, no loop: zero bandwidth and margin, so the rows that judge them fail
+        if (!cal.locked) {
+            LinearPoint point;
+            point.ratio = ratio;
+            point.band = cal.band;
+            point.code = cal.trim;
+            log << "bench: N = " << ratio << ": no lock for the linear view (state " << cal.state
+                << (cal.cal_range ? ", CAL_RANGE" : "") << (cal.cal_lock ? ", CAL_LOCK" : "") << ", band "
+                << cal.band << ", trim " << cal.trim << "): bw 0 MHz, pm 0 deg\n";
+            points.push_back(point);
+            ++failures;
+            continue;
+        }
         LinearPoint point = linear_point(params, cal.band, cal.trim, ratio);
         log << "bench: N = " << ratio << ": band " << point.band << ", code " << point.code << ", vctrl "
             << point.vctrl_lock << " V, Kvco " << point.kvco_hz_per_v / 1e9 << " GHz/V, Icp " << point.icp_a * 1e6
@@ -53,6 +83,11 @@ std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<do
             << " MHz, pm " << point.phase_margin_deg << " deg\n";
         points.push_back(point);
     }
+    if (failures > 0)
+        log << "bench: " << failures << " of " << ratios.size()
+            << " ratios did not lock for the linear view: least bandwidth and margin read 0\n";
+    if (unlocked)
+        *unlocked = failures;
     return points;
 }
 

@@ -70,7 +70,9 @@ int command_bench(const Arguments& arguments, std::ostream& out, std::ostream& e
         << sweep.worst_ratio << " (" << seconds() << " s CPU)\n";
 
     // Linear view at the six ratios
-    std::vector<LinearPoint> points = linear_sweep(params, {17.6, 17.95, 18.95, 20.0, 21.95, 22.0}, err);
+    int linear_unlocked = 0;
+    std::vector<LinearPoint> points =
+        linear_sweep(params, {17.6, 17.95, 18.95, 20.0, 21.95, 22.0}, err, &linear_unlocked);
     LinearSummary summary = summarise(points);
 
     // Lock points near both ends of each chosen band's window (DR-9): ratios that put them there, each
@@ -84,7 +86,9 @@ int command_bench(const Arguments& arguments, std::ostream& out, std::ostream& e
                 edge_ratios.push_back(ratio);
         }
     std::vector<LinearPoint> edges = linear_sweep(params, edge_ratios, err);
-    LinearSummary edge_summary = summarise(edges);
+    if (edges.empty())
+        err << "bench: no window edge inside N = 17.6 to 22: the dr9 figures read 0\n";
+    LinearSummary edge_summary = edges.empty() ? LinearSummary{} : summarise(edges);
 
     // Spread at N = 20
     SpreadResult spread = spread_run(params, 20.0, 0.5, err);
@@ -111,13 +115,15 @@ int command_bench(const Arguments& arguments, std::ostream& out, std::ostream& e
     err << "bench: bring-up cases done (" << seconds() << " s CPU)\n";
 
     // Figures
-    print_figure(out, "lock_time_us", sweep.locked > 0 ? sweep.worst_lock_us : -1.0);
+    print_figure(out, "lock_time_us", sweep.worst_lock_us);
+    print_figure(out, "lock_failures", sweep.runs - sweep.locked);
     print_figure(out, "bw_min_mhz", summary.bw_min_hz / 1e6);
     print_figure(out, "bw_max_mhz", summary.bw_max_hz / 1e6);
     print_figure(out, "pm_min_deg", summary.pm_min_deg);
+    print_figure(out, "linear_unlocked", linear_unlocked);
     print_figure(out, "spread_peak_pct", spread.peak_pct);
     print_figure(out, "spread_period_cycles", spread.period_cycles);
-    print_figure(out, "spread_unlocks", spread.locked ? spread.unlocks : -1);
+    print_figure(out, "spread_unlocks", spread.locked ? spread.unlocks : 1);
     print_figure(out, "bringup_passed", bringup);
     print_figure(out, "dr1_cal_range", sweep.cal_range);
     print_figure(out, "dr1_no_lock", sweep.other_failures);

@@ -160,6 +160,25 @@ void test_staircase()
     expect_throws([] { staircase_points(vdd, 0.471, 0.349, 0.227); }, "levels swapped");
     expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.75); }, "V_hi above the supply");
 
+    // The model's staircase: steps of at most 31 mV across the window, its levels and the rails kept
+    std::vector<double> dense = staircase_points(vdd, 0.226806, 0.349049, 0.470763, 0.031);
+    expect(dense.size() == 13, "13 points at the tt levels with 31 mV steps (" + text_of(dense.size()) + ")");
+    for (double level : {0.0, 0.226806, 0.319049, 0.349049, 0.379049, 0.470763, vdd})
+        expect(std::any_of(dense.begin(), dense.end(), [&](double point) { return std::fabs(point - level) < 1e-9; }),
+               "point " + text_of(level) + " V in the model's staircase");
+    double widest = 0.0;
+    for (size_t index = 1; index < dense.size(); ++index) {
+        expect(dense[index] > dense[index - 1] + 1e-3, "model's points rise, " + text_of(dense[index]) + " V");
+        if (dense[index] <= 0.470763 + 1e-9 && dense[index - 1] >= 0.226806 - 1e-9)
+            widest = std::max(widest, dense[index] - dense[index - 1]);
+    }
+    expect(widest <= 0.031 + 1e-9 && widest > 0.025, "widest step in the window " + text_of(widest) + " V");
+    expect_near(dense[3], 0.226806 + (0.319049 - 0.226806) / 3, 1e-9, "equal steps from V_lo to V_mid - 30 mV");
+    std::vector<double> wide = staircase_points(vdd, 0.2, 0.35, 0.5, 0.015);
+    expect(wide.size() == 23, "15 mV steps over 0.2 to 0.5 V give 23 points (" + text_of(wide.size()) + ")");
+    expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.471, -0.031); }, "negative step");
+    expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.471, 0.001); }, "step of 1 mV");
+
     Staircase staircase = make_staircase({0.0, 0.35, 0.7}, 0.6e-9, 0.3e-9, 0.75e-9, 20e-12);
     expect_near(staircase.levels[0].from, 0.6e-9, 1e-15, "first window opens after its settling");
     expect_near(staircase.levels[1].from, 1.35e-9 + 20e-12 + 0.3e-9, 1e-15, "second window");
@@ -445,6 +464,36 @@ void test_assemble()
     expect(run(command) == 0 && std::filesystem::exists(out_path), "passing checks write the file");
     command[1] = scratch_folder + "/missing.rec";
     expect(run(command) == 1, "missing record file fails");
+
+    // bands 7 and 8 swapped: written as measured, with a warning
+    std::string swapped_text;
+    {
+        std::istringstream lines(record_text(nullptr));
+        for (std::string line; std::getline(lines, line);) {
+            if (line.rfind("vco 7 ", 0) == 0)
+                line[4] = '8';
+            else if (line.rfind("vco 8 ", 0) == 0)
+                line[4] = '7';
+            swapped_text += line + "\n";
+        }
+    }
+    std::ostringstream swapped_file, swapped_log;
+    assemble_parameters(read_records(write_file("swapped.rec", swapped_text)), tt_conditions(), swapped_file,
+                        swapped_log);
+    expect(swapped_log.str().find("warning: band 8 is not faster than band 7 at V_mid") != std::string::npos,
+           "bands out of order give a warning:\n" + swapped_log.str());
+    expect(swapped_log.str().find("band 9 is not faster") == std::string::npos, "no warning for bands 8 and 9");
+    double written = 0.0;
+    {
+        std::istringstream lines(swapped_file.str());
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("vco 7 0.000000 ", 0) == 0)
+                written = std::stod(line.substr(15));
+    }
+    expect_near(written, 3.4e9 * std::pow(1.049, 8), 1e3, "band 7 written with the frequency measured as band 7");
+    command[1] = write_file("swapped_command.rec", swapped_text);
+    std::filesystem::remove(out_path);
+    expect(run(command) == 0 && std::filesystem::exists(out_path), "bands out of order still write the file");
 }
 
 void test_window()

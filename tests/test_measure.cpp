@@ -568,6 +568,47 @@ void test_vco()
     expect(figure(gapped, "overlap_pct") < 0, "a gap reads negative");
 }
 
+void test_vco_order()
+{
+    // two swapped neighbours: 100 x 0.05 / 0.075 = 66.7 % drop; one band two steps up: 100 x 0.1025 / 0.075
+    const double swap_overlap = -100 * 0.05 / 0.075;
+    const double skip_overlap = -100 * 0.1025 / 0.075;
+    for (int big : {2, 12}) {
+        int small = big == 2 ? 12 : 2;
+        std::vector<double> scale(measure::band_count, 1.0);
+        scale[big] = 1.05 * 1.05;
+        scale[big + 1] = 1 / 1.05;
+        scale[small] = 1.05;
+        scale[small + 1] = 1 / 1.05;
+        std::string label = "larger drop at band " + std::to_string(big);
+        std::cout << "  out-of-order bands, " << label << "\n";
+        Run result = run_ok({"vco", write_vco_table("vco_order.txt", scale), "--vlo", "0.225", "--vhi", "0.475"});
+        expect_near(figure(result, "overlap_pct"), skip_overlap, 1e-4, "overlap_pct, " + label);
+        expect(figure(result, "overlap_pct") < swap_overlap, "the larger drop is the worst, " + label);
+        for (int band : {big, small}) {
+            std::string pair = "band " + std::to_string(band + 1) + " is not faster than band " + std::to_string(band);
+            expect(result.err.find(pair) != std::string::npos, "stderr names " + pair + ", " + label);
+        }
+        std::string worst = "least overlap between bands " + std::to_string(big) + " and " + std::to_string(big + 1);
+        expect(result.err.find(worst) != std::string::npos, "stderr names the worst pair, " + label);
+    }
+
+    // one swapped pair alone reads its own drop
+    std::vector<double> swapped(measure::band_count, 1.0);
+    swapped[8] = 1.05;
+    swapped[9] = 1 / 1.05;
+    Run single = run_ok({"vco", write_vco_table("vco_swap.txt", swapped), "--vlo", "0.225", "--vhi", "0.475"});
+    expect_near(figure(single, "overlap_pct"), swap_overlap, 1e-4, "overlap_pct, bands 8 and 9 swapped");
+
+    // equal neighbours are out of order too, with zero overlap
+    std::vector<double> equal(measure::band_count, 1.0);
+    for (int band = 9; band < measure::band_count; ++band)
+        equal[band] = 1 / 1.05;
+    Run flat = run_ok({"vco", write_vco_table("vco_equal.txt", equal), "--vlo", "0.225", "--vhi", "0.475"});
+    expect_near(figure(flat, "overlap_pct"), 0.0, 1e-4, "overlap_pct, band 9 equal to band 8");
+    expect(flat.err.find("band 9 is not faster than band 8") != std::string::npos, "stderr names bands 8 and 9");
+}
+
 void test_vco_failures()
 {
     std::vector<double> unit(measure::band_count, 1.0);
@@ -596,11 +637,6 @@ void test_vco_failures()
     write_text(scratch_path("vco_stopped.txt"), text + "0 0.7001 0\n");
     expect_failure({"vco", scratch_path("vco_stopped.txt"), "--vlo", "0.225", "--vhi", "0.475"},
                    "a band that does not oscillate");
-
-    std::vector<double> swapped = unit;
-    swapped[9] = 0.9;
-    expect_failure({"vco", write_vco_table("vco_order.txt", swapped), "--vlo", "0.225", "--vhi", "0.475"},
-                   "band 9 slower than band 8");
 
     expect_failure({"vco", plain, "--vlo", "0.225", "--vhi", "0.8"}, "--vhi outside the table");
     expect_failure({"vco", plain, "--vlo", "0.475", "--vhi", "0.225"}, "--vlo above --vhi");
@@ -723,6 +759,7 @@ int main(int argc, char** argv)
         {"power of known V and I", test_power},
         {"level of a ramp", test_level},
         {"vco band edges and overlap", test_vco},
+        {"vco bands out of order", test_vco_order},
         {"vco table failures", test_vco_failures},
         {"malformed input fails", test_input_failures},
         {"ngspice wrdata file", test_ngspice_file},

@@ -101,23 +101,41 @@ double window_mean(const std::vector<double>& time, const std::vector<double>& v
 
 // Staircase
 
-std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi)
+std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi, double max_step)
 {
     const double near_mid = 0.03;
     if (!(vdd > 0.0 && v_lo > 0.0 && v_mid - v_lo > 2 * near_mid && v_hi - v_mid > 2 * near_mid && v_hi < vdd))
         throw Error("levels " + number_text(v_lo) + ", " + number_text(v_mid) + ", " + number_text(v_hi) +
                     " V do not lie in order inside 0 to " + number_text(vdd) + " V with room around V_mid");
-    return {0.0,
-            0.5 * v_lo,
-            v_lo,
-            0.5 * (v_lo + v_mid),
-            v_mid - near_mid,
-            v_mid,
-            v_mid + near_mid,
-            0.5 * (v_mid + v_hi),
-            v_hi,
-            0.5 * (v_hi + vdd),
-            vdd};
+    if (max_step == 0.0)
+        return {0.0,
+                0.5 * v_lo,
+                v_lo,
+                0.5 * (v_lo + v_mid),
+                v_mid - near_mid,
+                v_mid,
+                v_mid + near_mid,
+                0.5 * (v_mid + v_hi),
+                v_hi,
+                0.5 * (v_hi + vdd),
+                vdd};
+
+    // Split each side of the window into equal steps of at most max_step
+    if (!(max_step >= 0.01 && max_step <= near_mid * 2))
+        throw Error("staircase step " + number_text(max_step) + " V lies outside 0.01 to 0.06 V");
+    std::vector<double> points = {0.0, 0.5 * v_lo};
+    auto fill = [&points, max_step](double from, double to) {
+        int steps = static_cast<int>(std::ceil((to - from) / max_step - 1e-9));
+        for (int step = 0; step < steps; ++step)
+            points.push_back(from + (to - from) * step / steps);
+    };
+    fill(v_lo, v_mid - near_mid);
+    points.push_back(v_mid - near_mid);
+    points.push_back(v_mid);
+    fill(v_mid + near_mid, v_hi);
+    for (double point : {v_hi, 0.5 * (v_hi + vdd), vdd})
+        points.push_back(point);
+    return points;
 }
 
 Staircase make_staircase(const std::vector<double>& points, double first_settle, double settle, double window,
@@ -516,9 +534,9 @@ std::map<int, Curve> checked_table(const Collected& collected, const Window& win
                             number_text(previous) + " to the point at " + number_text(vctrl) + " V");
             previous = freq;
         }
+        // Bands out of order are a measured result: write them, and let the model's calibration judge them
         if (band > 0 && !(value_at(curve, window.v_mid, band) > value_at(curves[band - 1], window.v_mid, band - 1)))
-            throw Error("band " + std::to_string(band) + " is not faster than band " + std::to_string(band - 1) +
-                        " at V_mid");
+            log << "char: warning: band " << band << " is not faster than band " << band - 1 << " at V_mid\n";
     }
     log << "char: 16 bands oscillate over " << number_text(window.v_lo) << " to " << number_text(window.v_hi)
         << " V\n";

@@ -151,10 +151,11 @@ void read_impedance(const std::string& path, std::vector<double>& freq, std::vec
 void command_staircase(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
     Arguments arguments = parse_arguments(
-        args, {"vdd", "levels", "pwl", "schedule", "first-settle", "settle", "window", "edge"});
+        args, {"vdd", "levels", "pwl", "schedule", "first-settle", "settle", "window", "edge", "max-step"});
     const std::string& levels = arguments.text("levels");
     std::vector<double> points = staircase_points(arguments.number("vdd"), level_from(levels, 0),
-                                                  level_from(levels, 1), level_from(levels, 2));
+                                                  level_from(levels, 1), level_from(levels, 2),
+                                                  arguments.number("max-step", 0.0));
     Staircase staircase = make_staircase(points, arguments.number("first-settle", 0.6e-9),
                                          arguments.number("settle", 0.3e-9), arguments.number("window", 0.75e-9),
                                          arguments.number("edge", 20e-12));
@@ -346,7 +347,7 @@ void command_reached(const std::vector<std::string>& args, std::ostream& out, st
 
 const char* usage =
     "usage: es_char COMMAND [FILES] [options]\n"
-    "  staircase --vdd V --levels RECORDS --pwl FILE --schedule FILE\n"
+    "  staircase --vdd V --levels RECORDS --pwl FILE --schedule FILE [--max-step V]\n"
     "  band      WAVE --schedule FILE --band B --vdd V [--divider-from T]\n"
     "  filter    AC_FILE\n"
     "  settle    WAVE --sig NAME --from T --levels RECORDS --level S [--fraction F]\n"

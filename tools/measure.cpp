@@ -455,10 +455,15 @@ VcoRange measure_vco(const std::vector<VcoPoint>& points, double v_lo, double v_
     for (int band = 0; band + 1 < band_count; ++band) {
         const BandRange& slow = range.bands[band];
         const BandRange& fast = range.bands[band + 1];
-        if (fast.low_hz + fast.high_hz <= slow.low_hz + slow.high_hz)
-            throw Error("band " + std::to_string(band + 1) + " is not faster than band " + std::to_string(band));
         double width = std::min(slow.high_hz - slow.low_hz, fast.high_hz - fast.low_hz);
         double overlap = 100.0 * (slow.high_hz - fast.low_hz) / width;
+
+        // An out-of-order pair has no overlap: its centres' drop, as a share of the width, read negative
+        double drop = (slow.low_hz + slow.high_hz - fast.low_hz - fast.high_hz) / 2.0;
+        if (drop >= 0.0) {
+            range.out_of_order.push_back(band);
+            overlap = -100.0 * drop / width;
+        }
         if (overlap < range.overlap_pct) {
             range.overlap_pct = overlap;
             range.overlap_band = band;
@@ -665,6 +670,9 @@ void command_vco(const std::vector<std::string>& args, std::ostream& out, std::o
     for (size_t band = 0; band < range.bands.size(); ++band)
         err << "es_measure: band " << band << " " << format_number(range.bands[band].low_hz / 1e9) << " to "
             << format_number(range.bands[band].high_hz / 1e9) << " GHz\n";
+    for (int band : range.out_of_order)
+        err << "es_measure: band " << band + 1 << " is not faster than band " << band
+            << ": out of order, no overlap\n";
     err << "es_measure: least overlap between bands " << range.overlap_band << " and " << range.overlap_band + 1
         << "\n";
     print_figure(out, "fmin_ghz", range.fmin_ghz);

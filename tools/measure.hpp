@@ -97,9 +97,10 @@ struct VcoRange {
     std::vector<BandRange> bands;
     double fmin_ghz;
     double fmax_ghz;
-    double overlap_pct;
+    double overlap_pct;  // least over the pairs; an out-of-order pair reads <= 0
     int overlap_band;
     double osc_top_ghz;
+    std::vector<int> out_of_order;  // bands whose next band is not faster
 };
 
 constexpr int band_count = 16;

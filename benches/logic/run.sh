@@ -6,7 +6,7 @@ set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:-$root/build/logic}
 bench=$root/build/bin/es_logic_bench
-params=$root/tests/cases/model/linear.params
+params=$root/tests/cases/model/tt.params
 mkdir -p "$dir"
 
 log() { echo "logic: $*" >&2; }

@@ -12,6 +12,12 @@ start=$SECONDS
 bash benches/vco/setup.sh "$work"
 build/bin/es_char filter "$work/levels_ac.txt" > "$work/filter.rec"
 
+# Lay the staircase again with steps of at most 31 mV across the window: the tuning bends there (DR-9), and the
+# model reads the local gain at the lock point from them
+build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
+  --schedule "$work/schedule.txt" --max-step 0.031 | sed -n 's/^stop_s = //p' > "$work/stop.txt"
+[ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
+
 # Run the divider's limit, the precharge, the PFD, the pump and the sixteen bands, four ngspice at a time
 echo "char: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, four ngspice at a time" >&2
 bash benches/common/pool.sh 4 benches/model/job.sh "$work" fmax precharge pfd pump $(printf 'band%d ' $(seq 15 -1 0))

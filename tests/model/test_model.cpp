@@ -7,9 +7,12 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
+
+#include <sys/wait.h>
 
 #include "calibration.hpp"
 #include "charge_pump.hpp"
@@ -418,6 +421,127 @@ void test_worst()
     check_throws<std::runtime_error>([] { summarise({}); }, "an empty linear view fails");
 }
 
+// Figures of an es_model bench run on a parameter text; exit code in "exit"
+std::map<std::string, double> run_bench(const std::string& name, const std::string& text, std::string& log)
+{
+    std::string base = "build/model/test/" + name;
+    std::ofstream(base + ".params") << text;
+    std::string command = "build/bin/es_model bench " + base + ".params --sweep-step 0.2 > " + base + ".out 2> " +
+                          base + ".err";
+    int status = std::system(command.c_str());
+    std::map<std::string, double> figures;
+    figures["exit"] = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    std::istringstream lines(read_text(base + ".out"));
+    std::string line, figure, equals;
+    double value;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        if (fields >> figure >> equals >> value && equals == "=")
+            figures[figure] = value;
+    }
+    log = read_text(base + ".err");
+    return figures;
+}
+
+// Parameter text with each vco record's band changed by a map
+std::string remap_bands(const std::string& text, const std::function<int(int)>& band_of)
+{
+    std::istringstream lines(text);
+    std::ostringstream out;
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string record, rest;
+        int band;
+        if (fields >> record >> band && record == "vco") {
+            std::getline(fields, rest);
+            out << "vco " << band_of(band) << rest << "\n";
+        } else {
+            out << line << "\n";
+        }
+    }
+    return out.str();
+}
+
+void test_bench_failures()
+{
+    std::cout << "bench: failed cold starts give failing figures, not a crash\n";
+    if (!std::ifstream("build/bin/es_model").good()) {
+        check(false, "build/bin/es_model is missing (make model)");
+        return;
+    }
+    std::string text = read_text(cases + "/linear.params");
+    std::string log;
+
+    // Clean tables lock everywhere
+    std::map<std::string, double> clean = run_bench("bench_clean", text, log);
+    check(clean.count("lock_time_us") && clean.count("bw_min_mhz") && clean["exit"] == 0, "clean tables: figures");
+    check_near(clean["lock_time_us"], 10.77, 0.05, "clean tables: lock time 10.77 us");
+    check(clean["bw_min_mhz"] > 7.0 && clean["pm_min_deg"] > 60.0, "clean tables: bandwidth and margin of the loop");
+    check(clean["dr1_cal_range"] == 0 && clean["dr1_no_lock"] == 0, "clean tables: no failed cold start");
+
+    // Band bits 2 and 3 swapped: codes 4 to 7 run bands 8 to 11 and the reverse
+    std::string swapped = remap_bands(text, [](int band) { return (band & 3) | (band & 4) << 1 | (band & 8) >> 1; });
+    std::map<std::string, double> order = run_bench("bench_band_order", swapped, log);
+    check(order["exit"] == 0 && order.count("lock_time_us"), "bands out of order: the bench prints its figures");
+    check(order["dr1_cal_range"] > 0, "bands out of order: cold starts end in CAL_RANGE");
+    check_near(order["lock_time_us"], 60.0, 1e-9, "bands out of order: lock time is the 60 us time-out");
+    check(order["bw_min_mhz"] == 0.0 && order["pm_min_deg"] == 0.0, "bands out of order: bw_min and pm_min read 0");
+    check(order["bw_max_mhz"] > 7.0, "bands out of order: bw_max from the ratios that lock");
+    check(order["n21_95_bw_mhz"] == 0.0 && order["n21_95_pm_deg"] == 0.0 && order["n17_60_bw_mhz"] > 7.0,
+          "bands out of order: N = 21.95 reads 0, N = 17.6 its own loop");
+    check(log.find("did not lock (") != std::string::npos && log.find("60 us time-out") != std::string::npos,
+          "bands out of order: stderr says why the lock time fails");
+    check(log.find("ratios did not lock for the linear view") != std::string::npos,
+          "bands out of order: stderr says why bandwidth and margin fail");
+    check(order["lock_failures"] > 0 && order["lock_failures"] == order["dr1_cal_range"] + order["dr1_no_lock"],
+          "bands out of order: lock_failures counts every failed cold start");
+    check(order["linear_unlocked"] == 2, "bands out of order: N = 21.95 and 22 unlocked in the linear view");
+    check(clean["lock_failures"] == 0 && clean["linear_unlocked"] == 0, "clean tables: no failure counted");
+
+    // Bands 9 to 15 no faster than band 8: the top ratios cannot lock
+    std::istringstream lines(text);
+    std::ostringstream copy;
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string record;
+        int band;
+        if (fields >> record >> band && record == "vco" && band > 8)
+            continue;
+        copy << line << "\n";
+        if (record == "vco" && band == 8)
+            for (int top = 9; top < 16; ++top)
+                copy << "vco " << top << line.substr(line.find(' ', 4)) << "\n";
+    }
+    std::map<std::string, double> top = run_bench("bench_top_capped", copy.str(), log);
+    check(top["exit"] == 0 && top.count("lock_time_us"), "top bands capped: the bench prints its figures");
+    check(top["n22_00_bw_mhz"] == 0.0 && top["n17_60_bw_mhz"] > 7.0, "top bands capped: N = 22 reads 0, N = 17.6 locks");
+    check_near(top["lock_time_us"], 60.0, 1e-9, "top bands capped: lock time is the 60 us time-out");
+    check(top["bw_min_mhz"] == 0.0 && top["pm_min_deg"] == 0.0, "top bands capped: bw_min and pm_min read 0");
+
+    // Every band five times too slow: no cold start locks
+    std::istringstream slow_lines(text);
+    std::ostringstream slow_text;
+    while (std::getline(slow_lines, line)) {
+        std::istringstream fields(line);
+        std::string record;
+        double band, vctrl, freq;
+        if (fields >> record >> band >> vctrl >> freq && record == "vco")
+            slow_text << "vco " << band << " " << vctrl << " " << freq / 5 << "\n";
+        else
+            slow_text << line << "\n";
+    }
+    std::map<std::string, double> slow = run_bench("bench_all_slow", slow_text.str(), log);
+    check(slow["exit"] == 0 && slow.count("lock_time_us"), "bands too slow: the bench prints its figures");
+    check_near(slow["lock_time_us"], 60.0, 1e-9, "bands too slow: lock time is the 60 us time-out");
+    check(slow["lock_failures"] == slow["dr1_cold_starts"] && slow["dr1_cold_starts"] > 0,
+          "bands too slow: every cold start counted as failed");
+    check(slow["linear_unlocked"] == 6 && slow["bw_min_mhz"] == 0.0 && slow["pm_min_deg"] == 0.0,
+          "bands too slow: six ratios unlocked, bw_min and pm_min read 0");
+    check(slow["spread_unlocks"] > 0, "bands too slow: the spread run that never locks counts as lost lock");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -434,6 +558,7 @@ int main(int argc, char** argv)
     test_mash();
     test_spread();
     test_worst();
+    test_bench_failures();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

@@ -15,5 +15,5 @@ now means 1 to 3 reference edges, and aliasing needs fdiv at a quarter of the re
 band. One bit of the code changes an edge, so the single sample in the fdiv domain still reads either the old
 or the new code.
 
-**Run that showed the fix.** tests/rtl/run_ctrl.sh tb_es_ctrl_smoke: the slow table ends in ERROR with
+**Shown by.** tests/rtl/run_ctrl.sh tb_es_ctrl_smoke: the slow table ends in ERROR with
 CAL_RANGE at band 15 after 9.5 us, and every other case passes (29 passed, 0 failed).

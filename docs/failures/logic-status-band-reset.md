@@ -10,5 +10,5 @@ three pclk cycles and band 8 after that.
 **Fix.** STATUS.BAND's reset value in rtl/es_regs.map is 8, and the status synchronisers and filter reset to
 the map's STATUS reset value, so the register reads the same before and after the first crossing.
 
-**Run that showed the fix.** tests/rtl/run_ctrl.sh tb_es_ctrl_reset: 25 passed, 0 failed, reset_unknowns = 0,
+**Shown by.** tests/rtl/run_ctrl.sh tb_es_ctrl_reset: 25 passed, 0 failed, reset_unknowns = 0,
 on the RTL and on the synthesised netlist (build/logic_power/es_ctrl_sim.v).
