@@ -6,7 +6,9 @@
 .include netlist.sp
 .include kit.sp
 * Floating stack nodes of the off gates make the default tolerances stall the step control.
-.option method=trap abstol=1e-10 chgtol=1e-15
+* The pump's self-cascoded amplifiers leave the operating point without a solution unless every node has a
+* path to ground: 1 GOhm gives one, as in the loop bench, and adds well under 0.1 uW to the off draw.
+.option method=trap abstol=1e-10 chgtol=1e-15 rshunt=1e9
 
 * supplies, the filter's own supply separate for its draw
 vdd   vdd   0 {vdd}

@@ -24,10 +24,11 @@ xbt0  0 vdd t0i  t0  BUFx2_ASAP7_75t_L
 xbt1  0 vdd t1i  t1  BUFx2_ASAP7_75t_L
 xbt2  0 vdd t2i  t2  BUFx2_ASAP7_75t_L
 
-* The kit buffers' input nodes have no operating point at ff, -40 C with en = 0 unless every node has a path
-* to ground. 100 GOhm gives one; its currents add about 20 pA to the leakage figures (more negative, so the
-* figures overstate the leakage) and nothing visible to Icp.
-.option rshunt=1e11
+* The kit buffers' input nodes and the pump's self-cascoded amplifiers have no operating point at ff, -40 C
+* unless every node has a path to ground. 1 GOhm gives one, as in the loop bench's operating point; its
+* currents make the leakage figures overstate the pump's own leakage by up to a few nA and move Icp by less
+* than 0.01 %.
+.option rshunt=1e9
 
 * bias, its ipre into the filter's 8-fin terminating diode as in es_lf
 xbias en icp ipre vdd 0 es_bias
