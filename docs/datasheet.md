@@ -126,17 +126,20 @@ sized for equal rise and fall into 30 fF and the 10 fF wire of clk_out.
 
 ### Block figures
 
+Every figure in this table is schematic and comes from the sign-off run of this release, except the last two
+rows, which come from development decks.
+
 | block | devices | first-cut figures | run |
 |---|---|---|---|
-| es_pfd | 38 | reset overlap 49.8 ps (up) and 55.0 ps (dn) at tt, 65.9 and 73.1 ps at ss, against 40 to 60 ps | refstop bench, tt and ss |
-| es_cp | 65 | Icp 36.1, 56.0, 66.1, 101.8 uA for codes 0, 3, 4, 7 at vctrl = 0.35 V, tt; up/down mismatch over 0.15 to 0.55 V 4.3 % at tt and 24.5 % at ss, against 3 % | benches/pump, tt and ss |
-| es_lf | 57 | precharge error at the count window 0.33 mV; levels 0.227, 0.349, 0.471 V; 0.0055 uW off | lf bench, tt |
-| es_bias | 10 | 20 uA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | benches/pump, tt |
-| es_vco (3 x es_vco_cell and the decoder) | 206 | 3.43 to 8.18 GHz over the lock window in 16 bands at tt (-40 and 125 C), steps of 4.6 to 5.3 % | vco bench, tt |
-| es_vco_d2s | 6 each | full-swing clock to the divider and the gate | vco bench, tt |
-| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly to at least 17.5 GHz at tt | vco bench, tt |
-| es_clkgate | 32 | shortest output phase 88.7 ps at 5.5 GHz from a clean clock, worst of five corner and temperature points | benches/gate_dev |
-| es_outbuf | 4 | 0.117 mW for gate and buffer at 5.0 GHz, tt | benches/gate_dev/power_tt.sp |
+| es_pfd | 38 | reset overlap 49.8 ps (up) and 55.0 ps (dn) at tt, 65.9 and 73.1 ps at ss, against 40 to 60 ps; 25.6 ps from the input edge to the pump switching at tt, 30.8 ps at ss | refstop bench and model bench characterisation, tt and ss |
+| es_cp | 81 | Icp 36.0, 56.0, 66.1 and 101.8 µA for codes 0, 3, 4 and 7 at vctrl = 0.35 V at tt, and 27.0 to 74.9 µA for codes 0 to 7 at ss; up/down mismatch over 0.15 to 0.55 V 2.80 % at tt and 21.5 % at ss, against 3 % | model bench characterisation, tt and ss |
+| es_lf | 57 | fitted R 7.20 kΩ, C1 18.0 pF, C2 0.900 pF and precharge levels 0.227, 0.349 and 0.471 V at tt; precharge time constant 19.8 ns at tt and 33.9 ns at ss; precharge error at the count window 0.33 mV at tt (lf bench rerun) and 5.75 mV at ss (missed, limit 1 mV), no figure at ff (no operating point in the lf bench) | model bench characterisation, tt and ss; lf bench, ss |
+| es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | model bench characterisation, tt |
+| es_vco (3 x es_vco_cell and the decoder) | 206 | 3.48 to 8.02 GHz over the lock window in 16 bands at tt, 2.77 to 6.18 GHz at ss and 4.14 to 10.27 GHz at ff, all at 125 °C; 0.68 mW from the supply at V_mid in band 7 (5.11 GHz) at tt, 125 °C; at −40 °C 3.48 to 8.06 GHz at tt and 4.25 to 11.09 GHz at ff (vco bench rerun at −40 °C) | vco bench |
+| es_vco_d2s | 6 each | full-swing clock to the divider and the gate; duty cycle 52.3 % at V_mid in band 7, tt, 125 °C | vco bench |
+| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly to 17.5 GHz at tt, 12.4 GHz at ss and 19.6 GHz at ff, all at 125 °C | vco bench |
+| es_clkgate | 32 | shortest output phase 88.7 ps at 5.5 GHz from a clean clock, worst of five corner and temperature points | benches/gate_dev (development decks) |
+| es_outbuf | 4 | 0.117 mW for gate and buffer at 5.0 GHz, tt | benches/gate_dev/power_tt.sp (development deck) |
 
 ## Logic
 
@@ -354,42 +357,101 @@ signoff sim signoff/euphony.toml model --corner tt
 It characterises the blocks on their transistor netlists at that corner, writes the parameter file and then
 runs `es_model bench` on it.
 
+The model bench of the sign-off run gave the figures below, each from the model on the schematic block
+measurements of its own corner. In that run the pump's characterisation found no operating point at ff
+(−40 °C). After the fix (1 GΩ node shunts in the pump deck) the model bench rerun at ff gave a reset to lock of
+10.77 µs, bandwidth 3.94 to 30.0 MHz, phase margin 47.9°, a 0.5002 % spread over 8191.7 cycles with no loss of
+lock and 4 bring-up cases (model, rerun of the single bench). The bench prints no random jitter yet, because the estimate from .noise and the
+impulse sensitivity function is not built.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| reset to lock flag, worst ratio | 10.77 µs | 11.15 µs | at most 25 µs |
+| cold starts that lock, N = 17.6 to 22 by 0.02, spread off and on | 442 of 442 | 442 of 442 | every one |
+| bandwidth after trim over the six ratios | 4.59 to 17.9 MHz, missed | 11.9 to 16.9 MHz, missed | 6 to 12 MHz |
+| least phase margin over the six ratios | 54.7°, missed | 50.1°, missed | at least 55° |
+| trim code chosen at the six ratios | 0 at each | 0 at each | |
+| peak down-spread | 0.5007 % | 0.5007 % | 0.45 to 0.55 % |
+| triangle period | 8191.4 cycles | 8191.2 cycles | 8110 to 8274 cycles |
+| losses of lock while spreading | 0 | 0 | 0 |
+| bring-up cases passed | 4 of 4 | 4 of 4 | 4 |
+| gate closed after a reference that stops low | 4.09 ns, missed | 4.12 ns, missed | one reference period (4 ns) |
+| random jitter, 10 kHz to 100 MHz | no figure | no figure | at most 5 ps |
+| wall time of the bench (characterisation) | 845 s (838 s) | 733 s (729 s) | |
+
 ![Cold start through the model at tt](plots/coldstart_tt.png)
 
-The plot is a cold start at N = 20 through the model with the tt parameters of the schematic blocks, made by
-`docs/plots/make_coldstart.sh` from `es_model trace`.
+The plot is a cold start at N = 20 through the model on the tt parameter file of the sign-off run (schematic
+block measurements), made by `docs/plots/make_coldstart.sh` from `es_model trace`. The lock flag rises 10.77 µs
+after the reset is released, in band 7 with trim 0.
 
 ## Closed loop
 
-The loop bench sets the band by a binary search at V_mid, finds the vctrl that gives 5.000 GHz by secant steps
-on open-loop transistor runs of the whole analog part, and picks the pump code nearest a 5.5 MHz crossover
-from the measured oscillator gain. It then runs two closed loops from that preset. The transistor run
-simulates every block as transistors, the modulator through d_cosim, for 40 reference cycles after a phase
-step. The settling run keeps the PFD, pump, filter and bias as transistors and replaces the oscillator and
-divider by a d_osc fitted to the open-loop runs of the same corner, with the trim one code low where a lower
-code exists and the preset 1 mV off, for 100 cycles.
+The loop bench checks the whole analog part on transistors around the codes that the logic would choose. At
+each corner it first measures the blocks for the model, as the model bench does, and runs the logic's own band
+search and gain count through the model at N = 20 (`es_model calibrate`). That gives the band, the trim code and
+the model's lock vctrl. The bench then solves the operating point of the reference buffer, the control buffers,
+the PFD, the pump, the bias and the filter with vctrl held at that voltage and the pump at that code. Every node
+of this operating point, vdd and the sources included, is the start set of both lock runs, and only the ring and
+the divider start from uic. Four short open-loop runs of the whole analog part go side by side, secant steps
+find the vctrl that gives 5.000 GHz, and a long open-loop run checks that preset to 0.3 mV and gives the fdiv
+edges for the phase step.
 
-The lock runs behind this table started with the pump's replica amplifier away from its operating point (design
-review, case DR-7), so the phase error of their first cycles is not the loop's own.
+Two closed loops then run from the preset. The transistor run simulates every block as transistors, with the
+modulator in Icarus through d_cosim, for 20 reference cycles after a 60 ps phase step (the reference ahead of
+fdiv). The settling run keeps the PFD, pump, filter and bias as transistors and replaces the oscillator and
+divider by a d_osc fitted to the open-loop runs of the same corner. It starts with the trim one code low where a
+lower code exists and the preset 1 mV high, and runs for 100 reference cycles beside the long open-loop run and
+the transistor run. Either run fails unless, at the release, dum is within 2 mV of vctrl and pbu within 2 mV of
+its operating point (design review, case DR-7). The model finally runs the same phase step with the same codes,
+started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
+the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-| figure | tt | ss | ff | run |
+The table gives the loop bench of the sign-off run. Its figures are schematic, except the agreement and the
+model's own lines, which compare the model on the same run's block measurements with the transistor run. At ff
+(−40 °C) the sign-off run's bench stopped before its lock runs, because the pump's characterisation found no
+operating point. After the fix the loop bench rerun alone at ff took band 2 and trim 2 from the model and met
+every lock row: a 60.0 ps step, 71.4 % reduction, count error 0, 5.0008 GHz, 3.65 ps settled, 1.76 mW, with
+dum 0.42 mV and pbu 0.02 mV from their operating point at the release. Its model agreement was 24.2 % (missed).
+
+| figure | tt | ss | limit | run |
 |---|---|---|---|---|
-| band, trim code | 7, 0 | 13, 0 | 2, 3 | loop bench, preset search |
-| oscillator gain at the preset | −2.62 GHz/V | −2.50 GHz/V | −2.15 GHz/V | loop bench, open-loop runs |
-| preset error | 0.10 mV | 0.002 mV | 0.27 mV | loop bench, long open-loop run |
-| phase step at the start | 50.2 ps | 50.4 ps | 49.8 ps | transistor run |
-| error reduction, last 5 of 40 cycles | 76.8 % | 78.5 % | 86.9 % | transistor run |
+| band, trim code | 7, 0 | 12, 0 | | logic through the model |
+| model's lock vctrl | 0.3052 V | 0.3115 V | | model, `es_model calibrate` |
+| preset vctrl, and its error after the long run | 0.2984 V, −0.07 mV | 0.3070 V, −0.20 mV | within 0.3 mV | long open-loop run |
+| oscillator gain at the preset | −2.82 GHz/V | −4.27 GHz/V | | open-loop runs |
+| dum from vctrl at the release | 0.30 mV | 0.45 mV | within 2 mV | transistor run |
+| pbu from its operating point at the release | 0.03 mV | 0.06 mV | within 2 mV | transistor run |
+| dum and pbu at the release | 0.21 mV, −0.02 mV | 0.16 mV, 0.03 mV | within 2 mV | settling run |
+| phase step at the start | 60.3 ps | 60.0 ps | at least 40 ps | transistor run |
+| error reduction, last 5 of 20 cycles against the start | 71.6 % | 65.9 % | at least 50 % | transistor run |
+| phase error at cycle 20 | −17.2 ps | −18.4 ps | | transistor run |
 | count error, last 10 cycles | 0 | 0 | 0 | transistor run |
-| output frequency, last 10 cycles | 4.9996 GHz | 4.9993 GHz | 4.9998 GHz | transistor run |
-| supply power (analog measured, logic estimated) | 0.96 mW | 0.62 mW | 1.53 mW | transistor run |
-| largest error, last 5 of 100 cycles | 2.94 ps | 2.18 ps | 2.46 ps (trim 2) | settling run |
-| wall time, transistor run and settling run | 2280 s, 963 s | 2078 s, 998 s | 2447 s, 904 s | sign-off run on 8 cores |
+| output frequency, last 10 cycles | 5.0025 GHz | 5.0008 GHz | 4.99 to 5.01 GHz | transistor run |
+| supply power, analog measured and logic estimated | 1.21 mW (0.94 and 0.27) | 0.93 mW (0.66 and 0.27) | at most 14 mW at tt | transistor run |
+| largest error, last 5 of 100 cycles | 4.23 ps (trim 0) | 1.05 ps (trim 0) | at most 10 ps | settling run |
+| agreement of the model with the transistor run | 34.2 %, missed | 45.7 %, missed | at most 20 % | model against transistor run |
+| agreement with the model started at the transistor preset | 234 % | 192 % | | model against transistor run |
+| model's lock vctrl above the transistor preset | 6.8 mV | 4.4 mV | | model against open-loop runs |
+| wall time: characterisation, preset search, transistor run, settling run | 1214, 358, 636, 573 s | 1039, 245, 547, 542 s | | sign-off run |
+| wall time of the whole bench | 2214 s | 1836 s | | sign-off run |
 
-The settling runs end on a steady offset of 2 to 3 ps, the static phase error of the PFD and pump. At tt and ss
-the trim chosen was already the lowest code, so the settling run there could not take one code lower.
+The logic estimate is es_ctrl synthesised to the kit's cells (6439 cells) at 250 MHz, with the activity of a
+locked netlist run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's
+own parallel benches.
+
+The transistor run at tt falls from 60.3 ps through one zero crossing after cycle 10 and is still at −17.2 ps
+at cycle 20. At ss it reaches its least value of −20.5 ps at cycle 15 and turns back. The model, from the same
+codes, crosses zero only after cycle 14 at tt and ends at −6.6 ps. Two causes of this gap were found at tt (see
+the failure note "Loop: the model's phase step at tt too slow"). The characterisation's ring runs about 0.2 %
+faster than the whole loop's at the same vctrl, so the model locks higher on the curve (6.8 mV above the
+transistor preset at tt in this run), where the tuning is flatter. The model also lacks the static phase offset of the PFD and pump. The settling runs end on a steady
+offset of −4.2 ps at tt and +1.0 ps at ss, which is that static phase error. At both corners the logic chose
+code 0, the lowest, so the settling run could not take one code lower.
 
 ![Phase error after a phase step at tt](plots/lock_tt.png)
 
 ![Oscillator tuning at tt](plots/tuning_tt.png)
 
-Both plots are made by `docs/plots/make_plots.sh` from the sign-off run's own files.
+Both plots are made by `docs/plots/make_plots.sh` from the sign-off run's own files: the lock plot from the loop
+bench at tt, and the tuning plot from the vco bench at tt, 125 °C (schematic).
