@@ -15,6 +15,9 @@
 
 namespace characterisation {
 
+using measure::parse_double;
+using measure::split_fields;
+
 namespace {
 
 const double pi = 3.14159265358979323846;
@@ -22,28 +25,6 @@ const int band_count = 16;
 const int code_count = 8;
 const std::vector<double> pump_points = {0.15, 0.25, 0.35, 0.45, 0.55};
 const double same_voltage = 1e-6;
-
-std::vector<std::string> split_fields(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::istringstream stream(line);
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
-bool parse_double(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    errno = 0;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    if (end != text.c_str() + text.size() || errno == ERANGE)
-        return false;
-    return std::isfinite(value);
-}
 
 std::string number_text(double value)
 {

@@ -21,28 +21,6 @@ namespace {
 
 const double infinity = std::numeric_limits<double>::infinity();
 
-std::vector<std::string> split_fields(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::istringstream stream(line);
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
-bool parse_double(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    errno = 0;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    if (end != text.c_str() + text.size() || errno == ERANGE)
-        return false;
-    return std::isfinite(value);
-}
-
 std::string lower_case(std::string text)
 {
     for (char& character : text)
@@ -85,6 +63,28 @@ std::string format_ps(double seconds)
 }
 
 }  // namespace
+
+std::vector<std::string> split_fields(const std::string& line)
+{
+    std::vector<std::string> fields;
+    std::istringstream stream(line);
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+bool parse_double(const std::string& text, double& value)
+{
+    if (text.empty())
+        return false;
+    errno = 0;
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    if (end != text.c_str() + text.size() || errno == ERANGE)
+        return false;
+    return std::isfinite(value);
+}
 
 // Waveform file
 

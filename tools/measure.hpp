@@ -9,6 +9,10 @@
 
 namespace measure {
 
+// Whitespace-separated fields of a line, and a whole-string finite number
+std::vector<std::string> split_fields(const std::string& line);
+bool parse_double(const std::string& text, double& value);
+
 class Error : public std::runtime_error {
 public:
     using std::runtime_error::runtime_error;

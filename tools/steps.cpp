@@ -17,31 +17,12 @@
 
 namespace steps {
 
+using measure::parse_double;
+using measure::split_fields;
+
 namespace {
 
 const double pi = 3.14159265358979323846;
-
-std::vector<std::string> split_fields(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::istringstream stream(line);
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
-bool parse_double(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    errno = 0;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    if (end != text.c_str() + text.size() || errno == ERANGE)
-        return false;
-    return std::isfinite(value);
-}
 
 std::string format_number(double value)
 {
