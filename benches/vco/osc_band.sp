@@ -74,4 +74,6 @@ Cw_clk clk_out vss {10f*wire}
 * The divider's TSPC nodes have no DC operating point, so the run starts with uic from this kick.
 .ic v(xvco.a0p)={vdd} v(xvco.a0n)=0
 
-.option method=trap klu
+* Gear, not trap: at ss, -40 C trap's step collapsed to 0.06 ps where band 1 steps from 0.36 to 0.40 V (34 minutes
+* for one band); gear ran it in 65 s and gave the same frequencies within 0.08 % inside the window (bands 1 and 8)
+.option method=gear klu
