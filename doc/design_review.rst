@@ -48,7 +48,10 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        17.6 to 22 at every corner, spread off and on
      - vco bench, sign-off run, over the window that es_lf makes in the same run (DR-10): at 125 °C the least
        overlap is 65.0 % at tt, 76.7 % at ss and 47.9 % at ff, met. At −40 °C the bench gave no figure at any
-       corner, because it had not finished its sixteen bands when its 30-minute limit stopped it. The model bench of
+       corner, because it had not finished its sixteen bands when its 30-minute limit stopped it; reruns of the
+       bench alone at −40 °C gave 24.4 % at tt (met), −0.8 % at ff between bands 14 and 15 and, with the band runs
+       on gear integration (534 s), −55.5 % at ss, where the low bands tune the wrong way above 0.30 V (missed;
+       the ring's rework is planned). The model bench of
        the sign-off run (model on schematic block measurements) made 442 cold starts over N = 17.6 to 22, spread off
        and on, at tt and again at ss, with no CAL_RANGE and no failure to lock (dr1_cal_range 0, dr1_no_lock 0). It
        gave no figure at ff, because the pump's characterisation finds no operating point at ff, −40 °C. In the
@@ -222,7 +225,16 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        refstop benches print no wall time, and their ngspice runs took 918 s (lf, ss) and 615 and 627 s (refstop, tt
        and ss). The 20-cycle transistor run now takes 547 to 636 s, where the 40-cycle run of the previous sign-off
        run took 2078 to 2447 s. The loop bench's characterisation, which repeats the model bench's at the same
-       corner, is now its longest step.
+       corner, is now its longest step. Since then the band runs use gear integration, which ended the vco bench
+       at ss, −40 °C in 534 s alone on an idle machine, where trap's step collapsed and it took 2560 s (see
+       docs/failures/vco-band-trap-step-collapse.md). The whole .ci/run on a clean clone of that commit, on an
+       otherwise idle 8-core machine, then took 3415 s (2819 s for the rows, 504 s for the faults): its benches ran
+       side by side at a load of 17 to 20, the vco bench took 1142 to 2133 s a point (osc_wall_s), the model bench
+       807 to 1321 s (model_wall_s) and the loop bench 1264 and 1484 s at ss and tt (bench_s), of which the
+       characterisation took 806 to 1034 s. Still missed: the sign-off's benches need several times the 240
+       core-minutes that 30 minutes on 8 cores give. Planned: the vco bench on the seven levels its rows read, the
+       loop bench's characterisation of every band at the precharge levels only with the fine staircase for the
+       chosen band, and the lf and refstop decks' step limits.
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge
