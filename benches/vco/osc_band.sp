@@ -75,5 +75,6 @@ Cw_clk clk_out vss {10f*wire}
 .ic v(xvco.a0p)={vdd} v(xvco.a0n)=0
 
 * Gear, not trap: at ss, -40 C trap's step collapsed to 0.06 ps where band 1 steps from 0.36 to 0.40 V (34 minutes
-* for one band); gear ran it in 65 s and gave the same frequencies within 0.08 % inside the window (bands 1 and 8)
+* for one band); gear ran it in 65 s. Gear's frequencies were within 0.08 % of trap's inside the window in bands 1
+* and 8, but 0.5 % off at band 8's V_hi, enough to move a band overlap by several points
 .option method=gear klu
