@@ -51,8 +51,9 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        corner, because it had not finished its sixteen bands when its 30-minute limit stopped it; reruns of the
        bench alone at −40 °C gave 24.4 % at tt (met), −0.8 % at ff between bands 14 and 15 and, with the band runs
        on gear integration (534 s), −55.5 % at ss, where the low bands tune the wrong way above 0.30 V (missed;
-       the ring's rework is planned). The clean-clone CI run with gear band runs gave 10.4 % at ff, −40 °C: gear
-       and trap differ by up to 0.5 % at a band's edge, so that margin is not settled. The model bench of
+       the ring's rework is planned). The clean-clone CI run with gear band runs gave 10.4 % at ff, −40 °C, but
+       bands 14 and 15 rerun at a 1 ps step give about −2 % (missed): the bench's 3 ps step, some 32 steps a cycle
+       at 10 GHz, is too coarse there, and a finer step for the fast corner is planned. The model bench of
        the sign-off run (model on schematic block measurements) made 442 cold starts over N = 17.6 to 22, spread off
        and on, at tt and again at ss, with no CAL_RANGE and no failure to lock (dr1_cal_range 0, dr1_no_lock 0). It
        gave no figure at ff, because the pump's characterisation finds no operating point at ff, −40 °C. In the

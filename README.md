@@ -49,7 +49,7 @@ block measurements of the same corner, which the model bench makes in the same r
 | highest frequency in the lock window | 8.02 GHz (tt), 6.18 GHz (ss), 10.27 GHz (ff) | at least 5.5 GHz | 125 °C | vco bench (schematic) |
 | least band overlap | 65.0 % (tt), 76.7 % (ss), 47.9 % (ff) | at least 10 % | 125 °C | vco bench (schematic) |
 | divider margin over the oscillator's top | 1.82 (tt), 1.59 (ss), 1.66 (ff) | at least 1.1 | 125 °C | vco bench (schematic) |
-| lowest and highest frequency, least overlap, divider margin at −40 °C | 3.48 and 8.06 GHz, 24.4 %, 1.72 (tt); 2.53 and 5.78 GHz, −55.5 % missed, 1.57 (ss, with gear band runs); 4.25 and 11.09 GHz, −0.8 % missed with trap band runs and 10.4 % with gear band runs in the clean-clone CI run (not settled: the two methods differ by up to 0.5 % at a band's edge), 1.51 (ff) | as above | −40 °C | vco bench, rerun and CI run (schematic) |
+| lowest and highest frequency, least overlap, divider margin at −40 °C | 3.48 and 8.06 GHz, 24.4 %, 1.72 (tt); 2.53 and 5.78 GHz, −55.5 % missed, 1.57 (ss, with gear band runs); 4.25 and 11.09 GHz, about −2 % missed with bands 14 and 15 rerun at a 1 ps step (the CI run's 3 ps step gave 10.4 % with gear and an earlier rerun −0.8 % with trap: too coarse at 10 GHz), 1.51 (ff) | as above | −40 °C | vco bench, rerun and CI run (schematic) |
 | oscillator stops at vctrl = 0 and vdd | 0 at tt and ff at both temperatures and at ss 125 °C; 11 at ss −40 °C (bands 0 to 8, 10 and 11 stop at vdd), missed | 0 | all | vco bench (schematic) |
 | reset to lock flag, worst ratio | 10.77 µs (tt), 11.15 µs (ss) | at most 25 µs | tt, ss | model bench (model) |
 | bandwidth after trim over the six ratios | 4.59 to 17.9 MHz (tt), 11.9 to 16.9 MHz (ss), missed | 6 to 12 MHz | tt, ss | model bench (model) |

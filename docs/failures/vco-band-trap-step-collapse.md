@@ -18,5 +18,6 @@ integration at the same 3 ps step limit.
 against 43 s. Inside the window, gear's frequencies were within 0.08 % of trap's in both bands (band 8 at V_hi,
 0.462 V, 0.5 %); at 0.563 V, above the window, band 8 stopped under trap and ran at 2.68 GHz under gear, a point
 that lies at the edge of the ring's stop. A 0.5 % shift at a band's edge moves an overlap by several points: in
-the clean-clone CI run with gear, the least overlap at ff, -40 C was 10.4 %, where trap had given -0.8 %, so
-that margin stays open until a run at finer steps decides between the two methods.
+the clean-clone CI run with gear, the least overlap at ff, -40 C was 10.4 %, where trap had given -0.8 %. Bands
+14 and 15 rerun there with gear at a 1 ps step moved by 0.8 to 0.9 % at V_hi and gave about -2 %: at 10 GHz the
+3 ps step is some 32 steps a cycle, too coarse for either method, and the bench's pass there is not a result.
