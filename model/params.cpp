@@ -186,9 +186,10 @@ Params parse_params(std::istream& in, const std::string& name)
     auto by_vctrl = [](const auto& a, const auto& b) { return a.vctrl < b.vctrl; };
     for (int band = 0; band < band_count; ++band) {
         auto& points = params.vco[band];
-        if (points.size() < 9)
+        // at least the characterisation's seven: both rails, the three levels and V_mid +- 30 mV
+        if (points.size() < 7)
             fail(name, "band " + std::to_string(band) + " has " + std::to_string(points.size()) +
-                           " vco points, needs at least 9");
+                           " vco points, needs at least 7");
         std::sort(points.begin(), points.end(), by_vctrl);
         if (std::fabs(points.front().vctrl) > 1e-6 || std::fabs(points.back().vctrl - params.vdd) > 1e-6)
             fail(name, "band " + std::to_string(band) + " does not span vctrl 0 to vdd");

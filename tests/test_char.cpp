@@ -150,7 +150,7 @@ Waveform band_waveform(const ClockPlan& plan, double duty, double stop, double d
 void test_staircase()
 {
     std::vector<double> points = staircase_points(vdd, 0.227, 0.349, 0.471);
-    expect(points.size() >= 9, "at least 9 points");
+    expect(points.size() == 7, "the seven points that the rows read (" + text_of(points.size()) + ")");
     expect(points.front() == 0.0 && points.back() == vdd, "both rails");
     for (double level : {0.227, 0.349, 0.471, 0.319, 0.379})
         expect(std::any_of(points.begin(), points.end(), [&](double point) { return std::fabs(point - level) < 1e-9; }),
@@ -412,6 +412,18 @@ void test_assemble()
                                     "pre_rout_ohm 1058.2", "div_high_periods 1\n"})
         expect(params.find(line) != std::string::npos, std::string("parameter file holds '") + line + "'");
 
+    // one band refined with more points inside the window, the others on the seven points: all kept
+    std::string refined;
+    Figures refined_figures = assemble_text(record_text([](std::string t) {
+        for (double v : {0.257553667, 0.288301333, 0.409620333, 0.440191667})
+            t += "vco 8 " + text_of(v) + " " + text_of(3.4e9 * std::pow(1.049, 8) * (1.0 - 0.9 * v)) + "\n";
+        return t;
+    }), &refined);
+    expect(refined.find("vco 8 0.288301 ") != std::string::npos && refined.find("vco 7 0.288301 ") == std::string::npos,
+           "the refined band keeps its extra points");
+    expect_near(figure(refined_figures, "char_kvco_vmid_ghz_per_v"), figure(figures, "char_kvco_vmid_ghz_per_v"), 1e-6,
+                "same gain at V_mid from a refined band on a straight line");
+
     // the band nearest 5 GHz is found with the bands in either order
     std::string reversed;
     {
@@ -432,6 +444,14 @@ void test_assemble()
              std::istringstream lines(t);
              for (std::string line; std::getline(lines, line);)
                  if (line.rfind("vco 7 ", 0) != 0)
+                     out += line + "\n";
+             return out;
+         }},
+        {"band 4 without V_mid + 30 mV", [](std::string t) {
+             std::string out;
+             std::istringstream lines(t);
+             for (std::string line; std::getline(lines, line);)
+                 if (line.rfind("vco 4 0.379049 ", 0) != 0)
                      out += line + "\n";
              return out;
          }},
@@ -499,9 +519,9 @@ void test_assemble()
 void test_window()
 {
     std::string path = write_file("window.rec", record_text([](std::string t) {
-        // the slowest band stops at the upper rail and at the point between V_hi and the rail
+        // the slowest band stops at the upper rail and at a point between V_hi and the rail
         t = replace(t, "vco 0 0.7 ", "vco 0 0.7 0 #");
-        return replace(t, "vco 0 0.5853815 ", "vco 0 0.5853815 0 #");
+        return t + "vco 0 0.5853815 0\nvco_supply 0 0.5853815 1e-3\nvco_duty 0 0.5853815 50\n";
     }));
     std::ostringstream log;
     Figures figures = oscillator_window(read_records(path), vdd, 17.5, log);

@@ -88,18 +88,10 @@ std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, doub
     if (!(vdd > 0.0 && v_lo > 0.0 && v_mid - v_lo > 2 * near_mid && v_hi - v_mid > 2 * near_mid && v_hi < vdd))
         throw Error("levels " + number_text(v_lo) + ", " + number_text(v_mid) + ", " + number_text(v_hi) +
                     " V do not lie in order inside 0 to " + number_text(vdd) + " V with room around V_mid");
+    // The seven points that the oscillator rows and the logic's search and gain count read: both rails, the
+    // three levels and the points 30 mV either side of V_mid, from which the model reads the gain at V_mid
     if (max_step == 0.0)
-        return {0.0,
-                0.5 * v_lo,
-                v_lo,
-                0.5 * (v_lo + v_mid),
-                v_mid - near_mid,
-                v_mid,
-                v_mid + near_mid,
-                0.5 * (v_mid + v_hi),
-                v_hi,
-                0.5 * (v_hi + vdd),
-                vdd};
+        return {0.0, v_lo, v_mid - near_mid, v_mid, v_mid + near_mid, v_hi, vdd};
 
     // Split each side of the window into equal steps of at most max_step
     if (!(max_step >= 0.01 && max_step <= near_mid * 2))
@@ -492,10 +484,9 @@ std::map<int, Curve> checked_table(const Collected& collected, const Window& win
         if (found == curves.end())
             throw Error("band " + std::to_string(band) + " is missing from the oscillator table");
         const Curve& curve = found->second;
-        if (curve.size() < 9)
-            throw Error("band " + std::to_string(band) + " has " + std::to_string(curve.size()) +
-                        " points, fewer than 9");
-        for (double required : {0.0, window.v_lo, window.v_mid, window.v_hi, vdd})
+        // the points that the search, the gain count and the gain at V_mid read, with both rails
+        for (double required : {0.0, window.v_lo, window.v_mid - 0.03, window.v_mid, window.v_mid + 0.03,
+                                 window.v_hi, vdd})
             value_at(curve, required, band);
         for (const auto& [vctrl, freq] : curve)
             if (freq < 0.0)
