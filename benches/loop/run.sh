@@ -156,12 +156,13 @@ open_runs() { # open_runs BAND TRIM TSTOP START JUMP NAME:VCTRL...
   for run in "${pids[@]}"; do wait "$run" || { echo "error: an open-loop run failed" >&2; exit 1; }; done
 }
 
-# Block measurements of this corner for the model, Icp by code among them
+# Block measurements of this corner for the model, Icp by code among them; the bands on the seven points that the
+# logic's search and gain count read, the band chosen refined beside the preset search (refine_band)
 characterise_blocks() {
   mkdir -p "$dir/model"
   local start=$SECONDS
-  log "characterisation of the blocks for the model"
-  bash "$characterise" "$dir/model" > "$dir/model/characterise.log" 2>&1 \
+  log "characterisation of the blocks for the model, bands on the coarse staircase"
+  bash "$characterise" "$dir/model" coarse > "$dir/model/characterise.log" 2>&1 \
     || { echo "error: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/characterise.log" >&2; exit 1; }
   params=$dir/model/params.txt
   [ -s "$params" ] || { echo "error: the characterisation wrote no $params" >&2; exit 1; }
@@ -179,6 +180,15 @@ codes_from_model() {
   [ -n "$band" ] && [ -n "$trim" ] && [ -n "$v_start" ] \
     || { echo "error: es_model calibrate printed no band, trim or vctrl_lock_v" >&2; exit 1; }
   log "model calibration: band $band, trim $trim, lock vctrl $v_start V"
+}
+
+# The chosen band on the fine staircase, so that the model's dynamics read its gain at the lock point from the same
+# points as the model bench; the parameter file is written again with it
+refine_band() {
+  local start=$SECONDS
+  bash "$root/benches/model/refine.sh" "$dir/model" "$band" > "$dir/model/refine.log" 2>&1 \
+    || { echo "error: benches/model/refine.sh failed" >&2; tail -5 "$dir/model/refine.log" >&2; exit 1; }
+  echo $((SECONDS - start)) > "$dir/model/refine_seconds"
 }
 
 # Band by binary search on open-loop runs at V_mid; the trim follows from the measured Icp by code once the preset
@@ -204,6 +214,9 @@ vmid=$(number product vmid "$vdd" 0.5)
 characterise_blocks
 if [ -x "$model" ]; then
   codes_from_model
+  log "band $band on the fine staircase, beside the preset search"
+  refine_band &
+  refine_pid=$!
   operating_point op_start "$v_start" "$trim"
   source_of_codes=model
 else
@@ -335,6 +348,11 @@ bash flow/logic_power.sh "$fref" 0 "$dir/logic" 0 $ratio > "$dir/logic.txt" 2> "
 # it too starts in frequency lock; and from the transistor run's preset, where its tuning's offset adds a
 # frequency step
 if [ "$source_of_codes" = model ]; then
+  wait $refine_pid || { echo "error: the refinement of band $band failed" >&2; exit 1; }
+  log "band $band refined in $(cat "$dir/model/refine_seconds") s"
+  # The logic's calibration again on the refined table: the lock runs keep the codes of the first, and both print
+  "$model" calibrate "$params" --ratio $ratio > "$dir/model/calibrate_refined.txt" \
+    2> "$dir/model/calibrate_refined.log" || { echo "error: es_model calibrate on the refined table failed" >&2; exit 1; }
   "$model" linear "$params" --band "$band" --trim "$trim" --ratio $ratio > "$dir/model/linear.txt" \
     2> "$dir/model/linear.log" || { echo "error: es_model linear failed" >&2; exit 1; }
   v_model=$(figure vctrl_lock_v "$dir/model/linear.txt")
@@ -410,11 +428,16 @@ log "transistor run: $(cat "$dir/transistor/seconds") s, settling run: $(cat "$d
   fi
   echo "band = $band"
   echo "trim = $trim"
+  if [ "$source_of_codes" = model ]; then
+    echo "refined_band = $(figure band "$dir/model/calibrate_refined.txt")"
+    echo "refined_trim = $(figure trim "$dir/model/calibrate_refined.txt")"
+  fi
   echo "vctrl_preset_v = $vpre"
   echo "preset_error_mv = $error_mv"
   "$steps" product kvco_ghz_per_v "$slope" 1e-9
   echo "transistor_cycles = $cycles"
   echo "characterisation_s = $(cat "$dir/model/seconds")"
+  if [ "$source_of_codes" = model ]; then echo "refinement_s = $(cat "$dir/model/refine_seconds")"; fi
   echo "preset_search_s = $preset_seconds"
   echo "transistor_run_s = $(cat "$dir/transistor/seconds")"
   echo "settling_run_s = $(cat "$dir/settling/seconds")"

@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
 # Block characterisation for the loop model
 set -euo pipefail
-dir=${1:?usage: characterise.sh DIR (writes DIR/params.txt; run from the project root with the SIGNOFF_ variables)}
+usage="usage: characterise.sh DIR [coarse] (writes DIR/params.txt; run from the project root with the SIGNOFF_ variables)"
+dir=${1:?$usage}
+mode=${2:-fine}
+case $mode in fine|coarse) ;; *) echo "$usage" >&2; exit 2 ;; esac
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
 : "${SIGNOFF_RFAC:?}" "${SIGNOFF_CFAC:?}" "${SIGNOFF_CORNER:?}"
 work=$dir/char
@@ -12,19 +15,20 @@ start=$SECONDS
 bash benches/vco/setup.sh "$work"
 build/bin/es_char filter "$work/levels_ac.txt" > "$work/filter.rec"
 
-# Lay the staircase again with steps of at most 31 mV across the window: the tuning bends there (DR-9), and the
-# model reads the local gain at the lock point from them
-build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
-  --schedule "$work/schedule.txt" --max-step 0.031 | sed -n 's/^stop_s = //p' > "$work/stop.txt"
-[ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
+# Fine: lay the staircase again with steps of at most 31 mV across the window: the tuning bends there (DR-9), and
+# the model reads the local gain at the lock point from them. Coarse: the seven points that the logic's search and
+# gain count read, for a bench that refines only the band it runs in (benches/model/refine.sh)
+if [ "$mode" = fine ]; then
+  build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
+    --schedule "$work/schedule.txt" --max-step 0.031 | sed -n 's/^stop_s = //p' > "$work/stop.txt"
+  [ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
+fi
 
 # Run the divider's limit, the precharge, the PFD, the pump and the sixteen bands, four ngspice at a time
 echo "char: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, four ngspice at a time" >&2
 bash benches/common/pool.sh 4 benches/model/job.sh "$work" fmax precharge pfd pump $(printf 'band%d ' $(seq 15 -1 0))
 
 # Check every record and write the parameter file
-build/bin/es_char assemble "$work/levels.rec" "$work/filter.rec" "$work/fmax.rec" "$work/precharge.rec" \
-  "$work/pfd.rec" "$work/pump.rec" "$work"/band*.rec --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD" \
-  --temp "$SIGNOFF_TEMP" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC" --fref 250e6 --out "$dir/params.txt"
+bash benches/model/assemble.sh "$dir"
 echo "char_wall_s = $((SECONDS - start))"
 echo "char: parameters in $dir/params.txt after $((SECONDS - start)) s" >&2

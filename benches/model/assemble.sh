@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Parameter file for the model from the characterisation's records
+# A band refined on the fine staircase (DIR/char/fine/bandN.rec) replaces its coarse record.
+set -euo pipefail
+dir=${1:?usage: assemble.sh DIR (reads DIR/char, writes DIR/params.txt; run with the SIGNOFF_ variables)}
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_RFAC:?}" "${SIGNOFF_CFAC:?}" "${SIGNOFF_CORNER:?}"
+work=$dir/char
+
+bands=()
+for band in $(seq 0 15); do
+  if [ -f "$work/fine/band$band.rec" ]; then
+    bands+=("$work/fine/band$band.rec")
+  else
+    bands+=("$work/band$band.rec")
+  fi
+done
+build/bin/es_char assemble "$work/levels.rec" "$work/filter.rec" "$work/fmax.rec" "$work/precharge.rec" \
+  "$work/pfd.rec" "$work/pump.rec" "${bands[@]}" --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD" \
+  --temp "$SIGNOFF_TEMP" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC" --fref 250e6 --out "$dir/params.txt.part"
+# whole or not at all: a bench may read the file while a band is refined beside it
+mv "$dir/params.txt.part" "$dir/params.txt"
