@@ -76,5 +76,7 @@ Cw_clk clk_out vss {10f*wire}
 
 * Gear, not trap: at ss, -40 C trap's step collapsed to 0.06 ps where band 1 steps from 0.36 to 0.40 V (34 minutes
 * for one band); gear ran it in 65 s. Gear's frequencies were within 0.08 % of trap's inside the window in bands 1
-* and 8, but 0.5 % off at band 8's V_hi, enough to move a band overlap by several points
-.option method=gear klu
+* and 8, but 0.5 % off at band 8's V_hi, enough to move a band overlap by several points.
+* vntol and abstol as in the loop bench: on a 3 ns run of band 8 at tt they took a quarter of the Newton iterations
+* away and moved no frequency by more than 2e-5 of itself
+.option method=gear klu vntol=1e-5 abstol=1e-10
