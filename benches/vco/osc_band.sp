@@ -69,6 +69,11 @@ Cw_out ck_out vss {3f*wire}
 Cw_div ck_div vss {3f*wire}
 Cw_fdiv fdiv vss {3f*wire}
 Cw_clk clk_out vss {10f*wire}
+* es_pll's short-net estimates on the ring's outputs and the gate's output: without them the ring ran 0.2 %
+* faster here than in the whole loop at the same vctrl (band 7, tt)
+Cw_ckp ckp vss {0.15f*wire}
+Cw_ckn ckn vss {0.15f*wire}
+Cw_ckg ckg vss {0.15f*wire}
 
 * start-up kick
 * The divider's TSPC nodes have no DC operating point, so the run starts with uic from this kick.
