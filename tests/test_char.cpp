@@ -438,23 +438,17 @@ void test_assemble()
            "same band from records in reverse order");
 
     // each broken set must fail
+    auto without = [](const std::string& text, const std::string& start) {
+        std::string out;
+        std::istringstream lines(text);
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind(start, 0) != 0)
+                out += line + "\n";
+        return out;
+    };
     std::vector<std::pair<std::string, std::function<std::string(const std::string&)>>> broken = {
-        {"band 7 missing", [](std::string t) {
-             std::string out;
-             std::istringstream lines(t);
-             for (std::string line; std::getline(lines, line);)
-                 if (line.rfind("vco 7 ", 0) != 0)
-                     out += line + "\n";
-             return out;
-         }},
-        {"band 4 without V_mid + 30 mV", [](std::string t) {
-             std::string out;
-             std::istringstream lines(t);
-             for (std::string line; std::getline(lines, line);)
-                 if (line.rfind("vco 4 0.379049 ", 0) != 0)
-                     out += line + "\n";
-             return out;
-         }},
+        {"band 7 missing", [&](std::string t) { return without(t, "vco 7 "); }},
+        {"band 4 without V_mid + 30 mV", [&](std::string t) { return without(t, "vco 4 0.379049 "); }},
         {"stop inside the window", [](std::string t) { return replace(t, "vco 3 0.349049 ", "vco 3 0.349049 0 #"); }},
         {"up current of the wrong sign", [](std::string t) { return replace(t, "point 2 0.35 ", "point 2 0.35 -"); }},
         {"PFD reset given twice", [](std::string t) { return t + "pfd_reset_s 6e-11\n"; }},

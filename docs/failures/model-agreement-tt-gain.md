@@ -39,9 +39,24 @@ of them, where the 61 mV steps of the old table were up to 9.7 MHz off near V_lo
 levels against 11; es_char staircase --max-step). The model's tuning as a monotone cubic (Fritsch-Carlson
 slopes), so that the local gain is continuous and the lock point lies on the same curve (the chord had put it
 2.4 mV high), needs the linear view's lock vctrl solved on the same cubic: the one without the other starts the
-step off lock, as the third row shows, so both go in together. Still open: why the characterisation's ring runs
-0.2 % fast against the whole loop's, and a measured static phase offset (pump and PFD at zero phase error, at
-the lock vctrl and code) in the model.
+step off lock, as the third row shows, so both go in together. The 0.2 % was the band deck's missing wire
+estimates on the ring's nodes (failure note "Characterisation: the band deck's ring ran 0.2 % fast"): with them
+the loop bench at tt has the model lock 3.2 mV above the preset, not 7.0 mV, and agreement_pct moved only from
+33.0 to 32.2 (model correction 88.7 % against the transistor run's 72.4 %).
+
+The PFD deck of the characterisation was then run by hand at that run's code 0 with vctrl held at its preset
+(0.2985 V) and the pump's current saved: at zero phase offset the mean current is -1.3 nA, the leak alone, and
+with fb 30 ps late, 30 ps early and 60 ps late the charge per cycle is 37.0, 34.4 and 35.9 uA times the offset,
+within 5 % of the DC table's 35 uA. So the pump and PFD have neither the static offset that the test current
+stood for nor a dynamic gain above their DC current, and the settling run's -4.3 ps end is not a pump offset.
+In the model a test current of -35.5 nA still gives 20.5 % and -50 nA 15.6 %, but only as a stand-in for
+whatever makes the transistor loop faster. Still open: why the transistor run's loop gain stands some 25 %
+above the model's. The ring's response to a fast vctrl step was looked at next (band 7 at tt, vctrl from 0.2985
+to 0.3085 V in 20 ps through the band deck's 100 ohm, 1 ps step limit): the period moves from 199.910 to its
+new 200.899 ps within three periods, the first two 0.93 and 0.11 ps longer than that, so a step adds about
+0.1 ps of phase per mV at once on top of the static gain. For a 2.3 mV jump of vctrl from a 60 ps pump pulse
+that is some 0.24 ps, against the 1 ps a cycle by which the transistor run leads the model: too small alone.
+The cause stays open for the ring and pump redesign.
 
 **Hazard met.** Editing characterise.sh in place while a bench ran it made the running bash read the new text
 from its old offset, mid-line. A script that may be running is replaced by a rename, never rewritten.
