@@ -56,7 +56,15 @@ to 0.3085 V in 20 ps through the band deck's 100 ohm, 1 ps step limit): the peri
 new 200.899 ps within three periods, the first two 0.93 and 0.11 ps longer than that, so a step adds about
 0.1 ps of phase per mV at once on top of the static gain. For a 2.3 mV jump of vctrl from a 60 ps pump pulse
 that is some 0.24 ps, against the 1 ps a cycle by which the transistor run leads the model: too small alone.
-The cause stays open for the ring and pump redesign.
+
+The differences of the first four cycles (1.0, 1.4, 1.4 and 1.6 ps a cycle) are nearly constant, which reads
+more like a frequency offset of some 300 ppm between the model's start and the transistor run's than like a
+ratio of loop gains. The loop bench at ss with the same changes agrees with that: there the model locks
+0.77 mV above the preset, and the model started from the preset itself agrees within 6.5 %
+(agreement_at_preset_pct) where the model from its own lock point gives 36.6 %. At tt the same two give 94.5
+and 32.2 %, so neither start is right at both corners. The next step is to measure the transistor run's own
+frequency error over its first cycles, with the pump enabled as it is there and not held as in the preset
+runs. The cause stays open for the ring and pump redesign.
 
 **Hazard met.** Editing characterise.sh in place while a bench ran it made the running bash read the new text
 from its old offset, mid-line. A script that may be running is replaced by a rename, never rewritten.
