@@ -62,9 +62,13 @@ more like a frequency offset of some 300 ppm between the model's start and the t
 ratio of loop gains. The loop bench at ss with the same changes agrees with that: there the model locks
 0.77 mV above the preset, and the model started from the preset itself agrees within 6.5 %
 (agreement_at_preset_pct) where the model from its own lock point gives 36.6 %. At tt the same two give 94.5
-and 32.2 %, so neither start is right at both corners. The next step is to measure the transistor run's own
-frequency error over its first cycles, with the pump enabled as it is there and not held as in the preset
-runs. The cause stays open for the ring and pump redesign.
+and 32.2 %, so neither start is right at both corners. A scan of the model's start (vctrl and the C1 node
+together, es_model step and agree against the same two transistor runs) gives its best agreement, 4.3 % at tt
+and 6.5 % at ss, with the start some 0.7 mV below the model's own lock point at both corners, where the ring
+runs 350 ppm (tt) and 650 ppm (ss) fast; 1 mV either way moves the figure by 40 to 55 points. The transistor
+run's vctrl at the release stands 0.38 mV (tt) and 0.55 mV (ss) above its preset, and its open-loop runs put
+5 GHz at about 0.24 mV above the preset, so the transistor run does not start fast: the 0.7 mV stands for
+something the model lacks, not for the start state. The cause stays open for the ring and pump redesign.
 
 **Hazard met.** Editing characterise.sh in place while a bench ran it made the running bash read the new text
 from its old offset, mid-line. A script that may be running is replaced by a rename, never rewritten.
