@@ -2,6 +2,7 @@
 
 #include "steps.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -208,6 +209,29 @@ void test_preset()
     preset = steps::secant_preset(points, 5e9, 0.005);
     expect_near(preset.slope_hz_per_v, -2.6e9, 1, "slope from points 20 mV apart");
     expect_near(preset.last_error_mv, (ring_hz(0.3002) + 1e5 - 5e9) / -2.6e6, 1e-9, "error on the far slope");
+
+    // the loop bench at ff, -40 C: four points on a flat stretch below the target and a first step past it; the
+    // secant from the flat stretch would propose that step again, so the bracket takes over
+    points = {{0.302516, 4959370225}, {0.310516, 4952089191}, {0.318516, 4946114773}, {0.326516, 4940679370},
+              {0.2578742362, 5082060000}};
+    preset = steps::secant_preset(points, 5e9, 0.005);
+    double bracket_slope = (4959370225.0 - 5082060000.0) / (0.302516 - 0.2578742362);
+    expect_near(preset.vctrl, 0.2578742362 + (5e9 - 5082060000.0) / bracket_slope, 1e-9, "preset inside the bracket");
+    expect(preset.vctrl > 0.2578742362 && preset.vctrl < 0.302516, "preset between the points either side");
+    expect_near(preset.slope_hz_per_v, bracket_slope, 1, "slope of the bracket");
+    expect_near(preset.last_error_mv, 82.06e6 / bracket_slope * 1e3, 1e-6, "last point's error on the bracket's slope");
+    // the same points in the other order give the same preset
+    std::reverse(points.begin(), points.end());
+    expect_near(steps::secant_preset(points, 5e9, 0.005).vctrl, 0.2578742362 + (5e9 - 5082060000.0) / bracket_slope,
+                1e-9, "bracket with the points reversed");
+    // a secant that lands well inside the bracket stands: 0.3033 V from the two points above the target, where
+    // the bracket's line would give 0.3027 V
+    preset = steps::secant_preset({{0.30, 5.01e9}, {0.29, 5.04e9}, {0.33, 4.90e9}}, 5e9, 0.005);
+    expect_near(preset.vctrl, 0.30 + 0.01 / 3.0, 1e-9, "secant inside the bracket");
+    expect_near(preset.slope_hz_per_v, -3e9, 1, "secant's slope inside the bracket");
+    // a bracket whose slow point is faster than its fast point's vctrl allows is refused
+    expect_error([] { steps::secant_preset({{0.30, 4.95e9}, {0.31, 4.94e9}, {0.29, 4.96e9}, {0.32, 5.08e9}}, 5e9,
+                                           0.005); }, "bracket against the slope");
 
     Run done = run({"preset", scratch_file("points_a.txt", "0.28 5.052e9\n0.32 4.948e9\n0.30015 4.99961e9\n"),
                     "--target", "5e9", "--tolerance-mv", "0.2", "--spacing", "0.005"});

@@ -162,6 +162,30 @@ Preset secant_preset(const std::vector<Point>& points, double target_hz, double 
     preset.slope_hz_per_v = slope;
     preset.vctrl = a.vctrl + (target_hz - a.freq_hz) / slope;
     preset.last_error_mv = (points.back().freq_hz - target_hz) / slope * 1e3;
+
+    // Where points lie on both sides of the target, the preset lies between the closest two of them. A secant
+    // from a flat stretch of the tuning can throw it outside, onto a point already run, and would then propose
+    // the same step again; unless the secant lands in the middle 90 % of the bracket, the straight line between
+    // the bracketing points takes its place.
+    const Point* fast = nullptr;  // the slowest point above the target
+    const Point* slow = nullptr;  // the fastest point below it
+    for (const Point& point : points) {
+        if (point.freq_hz > target_hz && (!fast || point.freq_hz < fast->freq_hz))
+            fast = &point;
+        if (point.freq_hz < target_hz && (!slow || point.freq_hz > slow->freq_hz))
+            slow = &point;
+    }
+    double margin = fast && slow ? 0.05 * std::fabs(fast->vctrl - slow->vctrl) : 0.0;
+    if (fast && slow && !(preset.vctrl > std::min(fast->vctrl, slow->vctrl) + margin &&
+                          preset.vctrl < std::max(fast->vctrl, slow->vctrl) - margin)) {
+        double bracket_slope = (slow->freq_hz - fast->freq_hz) / (slow->vctrl - fast->vctrl);
+        if (!(bracket_slope < 0.0))
+            throw Error("preset: the ring is faster at " + format_number(slow->vctrl) + " V than at " +
+                        format_number(fast->vctrl) + " V, against the slope of the others");
+        preset.slope_hz_per_v = bracket_slope;
+        preset.vctrl = fast->vctrl + (target_hz - fast->freq_hz) / bracket_slope;
+        preset.last_error_mv = (points.back().freq_hz - target_hz) / bracket_slope * 1e3;
+    }
     return preset;
 }
 

@@ -157,7 +157,7 @@ open_runs() { # open_runs BAND TRIM TSTOP START JUMP NAME:VCTRL...
 }
 
 # Block measurements of this corner for the model, Icp by code among them; the bands on the seven points that the
-# logic's search and gain count read, the band chosen refined beside the preset search (refine_band)
+# logic's search and gain count read, the band chosen refined after it (codes_from_model)
 characterise_blocks() {
   mkdir -p "$dir/model"
   local start=$SECONDS
@@ -170,25 +170,41 @@ characterise_blocks() {
   log "characterisation: $(cat "$dir/model/seconds") s"
 }
 
-# Band, trim and lock vctrl from the logic's own search and gain count, through the model
-codes_from_model() {
-  "$model" calibrate "$params" --ratio $ratio > "$dir/model/calibrate.txt" 2> "$dir/model/calibrate.log" \
-    || { echo "error: es_model calibrate failed" >&2; tail -5 "$dir/model/calibrate.log" >&2; exit 1; }
-  band=$(figure band "$dir/model/calibrate.txt")
-  trim=$(figure trim "$dir/model/calibrate.txt")
-  v_start=$(figure vctrl_lock_v "$dir/model/calibrate.txt")
+# Band, trim and lock vctrl from the logic's own search and gain count, through the model: first on the coarse
+# table, then again with the chosen band on the fine staircase. The coarse table reads the codes at its own points,
+# but its lock vctrl can be 1 % off where the tuning bends inside the window (ff, -40 C: 45 MHz), too far for the
+# preset search to start from.
+calibrate() { # calibrate OUT
+  "$model" calibrate "$params" --ratio $ratio > "$1" 2> "${1%.txt}.log" \
+    || { echo "error: es_model calibrate failed" >&2; tail -5 "${1%.txt}.log" >&2; exit 1; }
+  band=$(figure band "$1")
+  trim=$(figure trim "$1")
+  v_start=$(figure vctrl_lock_v "$1")
   [ -n "$band" ] && [ -n "$trim" ] && [ -n "$v_start" ] \
     || { echo "error: es_model calibrate printed no band, trim or vctrl_lock_v" >&2; exit 1; }
-  log "model calibration: band $band, trim $trim, lock vctrl $v_start V"
+}
+codes_from_model() {
+  local start=$SECONDS refined=""
+  calibrate "$dir/model/calibrate_coarse.txt"
+  log "model calibration on the coarse table: band $band, trim $trim, lock vctrl $v_start V"
+  while [ "$band" != "$refined" ]; do
+    case " $refined_bands " in
+      *" $band "*) echo "error: the refined calibration came back to band $band" >&2; exit 1 ;;
+    esac
+    refine_band
+    refined=$band
+    refined_bands="$refined_bands $band"
+    calibrate "$dir/model/calibrate.txt"
+    log "model calibration with band $refined refined: band $band, trim $trim, lock vctrl $v_start V"
+  done
+  echo $((SECONDS - start)) > "$dir/model/refine_seconds"
 }
 
 # The chosen band on the fine staircase, so that the model's dynamics read its gain at the lock point from the same
 # points as the model bench; the parameter file is written again with it
 refine_band() {
-  local start=$SECONDS
-  bash "$root/benches/model/refine.sh" "$dir/model" "$band" > "$dir/model/refine.log" 2>&1 \
-    || { echo "error: benches/model/refine.sh failed" >&2; tail -5 "$dir/model/refine.log" >&2; exit 1; }
-  echo $((SECONDS - start)) > "$dir/model/refine_seconds"
+  bash "$root/benches/model/refine.sh" "$dir/model" "$band" > "$dir/model/refine_$band.log" 2>&1 \
+    || { echo "error: benches/model/refine.sh failed" >&2; tail -5 "$dir/model/refine_$band.log" >&2; exit 1; }
 }
 
 # Band by binary search on open-loop runs at V_mid; the trim follows from the measured Icp by code once the preset
@@ -213,10 +229,8 @@ codes_by_search() {
 vmid=$(number product vmid "$vdd" 0.5)
 characterise_blocks
 if [ -x "$model" ]; then
+  refined_bands=""
   codes_from_model
-  log "band $band on the fine staircase, beside the preset search"
-  refine_band &
-  refine_pid=$!
   operating_point op_start "$v_start" "$trim"
   source_of_codes=model
 else
@@ -348,11 +362,6 @@ bash flow/logic_power.sh "$fref" 0 "$dir/logic" 0 $ratio > "$dir/logic.txt" 2> "
 # it too starts in frequency lock; and from the transistor run's preset, where its tuning's offset adds a
 # frequency step
 if [ "$source_of_codes" = model ]; then
-  wait $refine_pid || { echo "error: the refinement of band $band failed" >&2; exit 1; }
-  log "band $band refined in $(cat "$dir/model/refine_seconds") s"
-  # The logic's calibration again on the refined table: the lock runs keep the codes of the first, and both print
-  "$model" calibrate "$params" --ratio $ratio > "$dir/model/calibrate_refined.txt" \
-    2> "$dir/model/calibrate_refined.log" || { echo "error: es_model calibrate on the refined table failed" >&2; exit 1; }
   "$model" linear "$params" --band "$band" --trim "$trim" --ratio $ratio > "$dir/model/linear.txt" \
     2> "$dir/model/linear.log" || { echo "error: es_model linear failed" >&2; exit 1; }
   v_model=$(figure vctrl_lock_v "$dir/model/linear.txt")
@@ -429,8 +438,9 @@ log "transistor run: $(cat "$dir/transistor/seconds") s, settling run: $(cat "$d
   echo "band = $band"
   echo "trim = $trim"
   if [ "$source_of_codes" = model ]; then
-    echo "refined_band = $(figure band "$dir/model/calibrate_refined.txt")"
-    echo "refined_trim = $(figure trim "$dir/model/calibrate_refined.txt")"
+    echo "coarse_band = $(figure band "$dir/model/calibrate_coarse.txt")"
+    echo "coarse_trim = $(figure trim "$dir/model/calibrate_coarse.txt")"
+    echo "coarse_vctrl_lock_v = $(figure vctrl_lock_v "$dir/model/calibrate_coarse.txt")"
   fi
   echo "vctrl_preset_v = $vpre"
   echo "preset_error_mv = $error_mv"

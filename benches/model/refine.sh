@@ -15,12 +15,17 @@ for file in levels.rec header.sp netlist.sp kit.sp; do
   [ -e "$work/$file" ] || { echo "refine: $work/$file is missing (run characterise.sh first)" >&2; exit 1; }
 done
 
-rm -rf "$fine"
-mkdir -p "$fine"
-for file in header.sp netlist.sp kit.sp; do ln -s "$(readlink -f "$work/$file")" "$fine/$file"; done
-build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$fine/staircase.sp" \
-  --schedule "$fine/schedule.txt" --max-step 0.031 | sed -n 's/^stop_s = //p' > "$fine/stop.txt"
-[ -s "$fine/stop.txt" ] || { echo "refine: no staircase" >&2; exit 1; }
+# The fine staircase once, for every band refined after it
+if [ ! -s "$fine/stop.txt" ]; then
+  rm -rf "$fine"
+  mkdir -p "$fine"
+  for file in header.sp netlist.sp kit.sp; do ln -s "$(readlink -f "$work/$file")" "$fine/$file"; done
+  build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$fine/staircase.sp" \
+    --schedule "$fine/schedule.txt" --max-step 0.031 | sed -n 's/^stop_s = //p' > "$fine/stop.txt.part"
+  [ -s "$fine/stop.txt.part" ] || { echo "refine: no staircase" >&2; exit 1; }
+  mv "$fine/stop.txt.part" "$fine/stop.txt"
+fi
+rm -f "$fine/band$band".*
 bash benches/vco/job.sh "$fine" "band$band"
 bash benches/model/assemble.sh "$dir"
 echo "refine: band $band on $(($(wc -l < "$fine/schedule.txt") - 1)) levels, parameters again, $((SECONDS - start)) s" >&2
