@@ -150,15 +150,24 @@ Waveform band_waveform(const ClockPlan& plan, double duty, double stop, double d
 void test_staircase()
 {
     std::vector<double> points = staircase_points(vdd, 0.227, 0.349, 0.471);
-    expect(points.size() == 7, "the seven points that the rows read (" + text_of(points.size()) + ")");
+    expect(points.size() == 11, "the oscillator bench's eleven points (" + text_of(points.size()) + ")");
     expect(points.front() == 0.0 && points.back() == vdd, "both rails");
-    for (double level : {0.227, 0.349, 0.471, 0.319, 0.379})
+    for (double level : {0.227, 0.349, 0.471, 0.319, 0.379, 0.41, 0.5855})
         expect(std::any_of(points.begin(), points.end(), [&](double point) { return std::fabs(point - level) < 1e-9; }),
                "point " + text_of(level) + " V in the staircase");
     for (size_t index = 1; index < points.size(); ++index)
         expect(points[index] > points[index - 1], "points rise");
     expect_throws([] { staircase_points(vdd, 0.471, 0.349, 0.227); }, "levels swapped");
     expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.75); }, "V_hi above the supply");
+
+    // The loop bench's coarse characterisation: the seven points that the logic and the gain at V_mid read
+    std::vector<double> read = read_points(vdd, 0.227, 0.349, 0.471);
+    std::vector<double> seven = {0.0, 0.227, 0.319, 0.349, 0.379, 0.471, vdd};
+    expect(read.size() == seven.size(), "seven read points (" + text_of(read.size()) + ")");
+    for (size_t index = 0; index < std::min(read.size(), seven.size()); ++index)
+        expect_near(read[index], seven[index], 1e-12, "read point " + text_of(index));
+    expect_throws([] { read_points(vdd, 0.471, 0.349, 0.227); }, "read points of swapped levels");
+    expect_throws([] { read_points(vdd, 0.227, 0.34, 0.36); }, "read points without room around V_mid");
 
     // The model's staircase: steps of at most 31 mV across the window, its levels and the rails kept
     std::vector<double> dense = staircase_points(vdd, 0.226806, 0.349049, 0.470763, 0.031);
@@ -513,9 +522,9 @@ void test_assemble()
 void test_window()
 {
     std::string path = write_file("window.rec", record_text([](std::string t) {
-        // the slowest band stops at the upper rail and at a point between V_hi and the rail
+        // the slowest band stops at the upper rail and at the point between V_hi and the rail
         t = replace(t, "vco 0 0.7 ", "vco 0 0.7 0 #");
-        return t + "vco 0 0.5853815 0\nvco_supply 0 0.5853815 1e-3\nvco_duty 0 0.5853815 50\n";
+        return replace(t, "vco 0 0.5853815 ", "vco 0 0.5853815 0 #");
     }));
     std::ostringstream log;
     Figures figures = oscillator_window(read_records(path), vdd, 17.5, log);
@@ -569,6 +578,24 @@ void test_records()
     std::string partial = write_file("partial_levels.rec", "level 0 0.226806 0.226806\nlevel 1 0.349049 0.34905\n");
     expect(run({"staircase", "--vdd", "0.7", "--levels", partial, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule.txt"}) == 1, "staircase without V_hi");
+    std::string three = write_file("three_levels.rec",
+                                   "level 0 0.226806 0.226806\nlevel 1 0.349049 0.34905\nlevel 2 0.470763 0.47076\n");
+    std::string seven_levels;
+    expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
+                scratch_folder + "/schedule_read.txt", "--points", "read"}, &seven_levels) == 0,
+           "staircase on the read points");
+    {
+        std::ifstream lines(scratch_folder + "/schedule_read.txt");
+        int levels = 0;
+        for (std::string line; std::getline(lines, line);)
+            levels += line.rfind("level ", 0) == 0;
+        expect(levels == 7, "seven levels on the read points (" + text_of(levels) + ")");
+    }
+    expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
+                scratch_folder + "/schedule_bad.txt", "--points", "some"}) == 1, "staircase on unknown points");
+    expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
+                scratch_folder + "/schedule_bad.txt", "--points", "read", "--max-step", "0.031"}) == 1,
+           "read points with a step limit");
     std::string schedule = write_file("schedule.txt", "level 0.35 1e-9 2e-9\n");
     std::string no_supply = write_file("no_supply.txt", "time v(ck_out) v(ck_div) v(fdiv)\n0 0 0 0\n3e-9 0.7 0.7 0\n");
     expect(run({"band", no_supply, "--schedule", schedule, "--band", "3", "--vdd", "0.7"}) == 1,

@@ -82,16 +82,42 @@ double window_mean(const std::vector<double>& time, const std::vector<double>& v
 
 // Staircase
 
-std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi, double max_step)
+namespace {
+
+const double near_mid = 0.03;
+
+void check_levels(double vdd, double v_lo, double v_mid, double v_hi)
 {
-    const double near_mid = 0.03;
     if (!(vdd > 0.0 && v_lo > 0.0 && v_mid - v_lo > 2 * near_mid && v_hi - v_mid > 2 * near_mid && v_hi < vdd))
         throw Error("levels " + number_text(v_lo) + ", " + number_text(v_mid) + ", " + number_text(v_hi) +
                     " V do not lie in order inside 0 to " + number_text(vdd) + " V with room around V_mid");
-    // The seven points that the oscillator rows and the logic's search and gain count read: both rails, the
-    // three levels and the points 30 mV either side of V_mid, from which the model reads the gain at V_mid
+}
+
+}  // namespace
+
+std::vector<double> read_points(double vdd, double v_lo, double v_mid, double v_hi)
+{
+    check_levels(vdd, v_lo, v_mid, v_hi);
+    return {0.0, v_lo, v_mid - near_mid, v_mid, v_mid + near_mid, v_hi, vdd};
+}
+
+std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi, double max_step)
+{
+    check_levels(vdd, v_lo, v_mid, v_hi);
+    // The oscillator bench's eleven: the steps into V_hi and the rails stay short, since a ring that dies there
+    // at ss, -40 C still swings for the 0.3 ns after a 100 mV step and reads as running
     if (max_step == 0.0)
-        return {0.0, v_lo, v_mid - near_mid, v_mid, v_mid + near_mid, v_hi, vdd};
+        return {0.0,
+                0.5 * v_lo,
+                v_lo,
+                0.5 * (v_lo + v_mid),
+                v_mid - near_mid,
+                v_mid,
+                v_mid + near_mid,
+                0.5 * (v_mid + v_hi),
+                v_hi,
+                0.5 * (v_hi + vdd),
+                vdd};
 
     // Split each side of the window into equal steps of at most max_step
     if (!(max_step >= 0.01 && max_step <= near_mid * 2))

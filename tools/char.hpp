@@ -28,8 +28,11 @@ struct Staircase {
     std::string pwl;  // source text, "PWL(t v t v ...)"
 };
 
-// max_step 0: the seven points that the rows read; else every step inside the window at most max_step
+// max_step 0: the oscillator bench's eleven points; else every step inside the window at most max_step
 std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi, double max_step = 0.0);
+// The seven points that the logic's search and gain count and the gain at V_mid read (both rails, the three
+// levels, V_mid +- 30 mV): the loop bench's characterisation, which refines its chosen band after them
+std::vector<double> read_points(double vdd, double v_lo, double v_mid, double v_hi);
 Staircase make_staircase(const std::vector<double>& points, double first_settle, double settle, double window,
                          double edge);
 std::vector<Level> read_schedule(const std::string& path);

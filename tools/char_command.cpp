@@ -151,11 +151,20 @@ void read_impedance(const std::string& path, std::vector<double>& freq, std::vec
 void command_staircase(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
     Arguments arguments = parse_arguments(
-        args, {"vdd", "levels", "pwl", "schedule", "first-settle", "settle", "window", "edge", "max-step"});
+        args, {"vdd", "levels", "pwl", "schedule", "first-settle", "settle", "window", "edge", "max-step", "points"});
     const std::string& levels = arguments.text("levels");
-    std::vector<double> points = staircase_points(arguments.number("vdd"), level_from(levels, 0),
-                                                  level_from(levels, 1), level_from(levels, 2),
-                                                  arguments.number("max-step", 0.0));
+    double vdd = arguments.number("vdd");
+    double v_lo = level_from(levels, 0);
+    double v_mid = level_from(levels, 1);
+    double v_hi = level_from(levels, 2);
+    std::string which = arguments.has("points") ? arguments.text("points") : "bench";
+    if (which != "bench" && which != "read")
+        throw Error("staircase: --points must be bench or read, not '" + which + "'");
+    if (which == "read" && arguments.number("max-step", 0.0) != 0.0)
+        throw Error("staircase: --points read takes no --max-step");
+    std::vector<double> points = which == "read" ? read_points(vdd, v_lo, v_mid, v_hi)
+                                                 : staircase_points(vdd, v_lo, v_mid, v_hi,
+                                                                    arguments.number("max-step", 0.0));
     Staircase staircase = make_staircase(points, arguments.number("first-settle", 0.6e-9),
                                          arguments.number("settle", 0.3e-9), arguments.number("window", 0.75e-9),
                                          arguments.number("edge", 20e-12));

@@ -17,7 +17,7 @@ deck_setup() {
 
 deck_run() {
   local deck=$1
-  nice -n 10 ngspice -b "$deck.sp" > "$deck.log" 2>&1 || { tail -20 "$deck.log" >&2; exit 1; }
+  nice -n "${ES_NICE:-10}" ngspice -b "$deck.sp" > "$deck.log" 2>&1 || { tail -20 "$deck.log" >&2; exit 1; }
   deck_log=$deck.log
 }
 

@@ -63,7 +63,7 @@ echo "run_end"
 .end
 EOF
   local t0=$SECONDS
-  if ! nice -n 10 ngspice -b "$dir/run.sp" > "$dir/run.log" 2>&1; then
+  if ! nice -n "${ES_NICE:-10}" ngspice -b "$dir/run.sp" > "$dir/run.log" 2>&1; then
     echo "error: ngspice failed at $fghz GHz, modulus $n (see $dir/run.log)" >&2; return 1
   fi
   grep -q '^run_end' "$dir/run.log" || { echo "error: run at $fghz GHz, modulus $n did not finish" >&2; return 1; }

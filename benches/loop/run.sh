@@ -17,6 +17,10 @@ for file in "$measure" "$steps" "$characterise" "$cosim" "$root/build/kit/asap7_
   [ -f "$file" ] || { echo "error: $file is missing (make all)" >&2; exit 1; }
 done
 
+# The loop bench is the sign-off's longest chain: its runs, its own characterisation's among them, go at the
+# ordinary priority, and the block runs of the benches beside it (ES_NICE unset: nice 10) yield to them
+export ES_NICE=0
+
 ratio=20
 fref=250e6
 period=4e-9
@@ -67,7 +71,7 @@ deck() {
 # Run one deck; fail on an ngspice error or a run cut short
 simulate() {
   local name=$1 tstop=$2 start=$SECONDS
-  ( cd "$dir/$name" && nice -n 10 ngspice -b deck.sp > run.log 2>&1 ) \
+  ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
     || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
   if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$dir/$name/run.log"; then
     echo "error: $name: $(grep -iE '^(error|fatal)|aborted|timestep too small' "$dir/$name/run.log" | head -1)" >&2
@@ -111,7 +115,7 @@ operating_point() { # operating_point NAME V K
     echo ".endc"
     echo ".end"
   } > "$dir/$name/deck.sp"
-  ( cd "$dir/$name" && nice -n 10 ngspice -b deck.sp > run.log 2>&1 ) \
+  ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
     || { echo "error: operating point $name failed" >&2; tail -5 "$dir/$name/run.log" >&2; exit 1; }
   "$steps" start-set "$dir/$name/op.txt" --pll "$dir/$name/start_pll.sp" --settle "$dir/$name/start_settle.sp" \
     > "$dir/$name/start.txt" 2> "$dir/$name/start.log" \

@@ -12,7 +12,7 @@ run_deck() {
   local deck=$1
   cp "$root/$2" "$work/$deck.sp"
   # a failed operating point leaves its old values printed: any abort fails the deck
-  if ! (cd "$work" && nice -n 10 ngspice -b "$deck.sp" > "$deck.log" 2>&1) || ! grep -q "^${deck}_done" "$work/$deck.log" ||
+  if ! (cd "$work" && nice -n "${ES_NICE:-10}" ngspice -b "$deck.sp" > "$deck.log" 2>&1) || ! grep -q "^${deck}_done" "$work/$deck.log" ||
      grep -qiE 'aborted|timestep too small|could not be simulated' "$work/$deck.log"; then
     echo "char: $deck: simulation failed (see $work/$deck.log)" >&2
     exit 1

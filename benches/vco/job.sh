@@ -39,7 +39,7 @@ quit
 .end
 DECK
     # Run it below the closed-loop runs in priority; ASAP7 can stop early with exit code 0
-    if ! nice -n 10 ngspice -b "$work/$job.sp" > "$work/$job.log" 2>&1 || ! grep -q '^band_done' "$work/$job.log" ||
+    if ! nice -n "${ES_NICE:-10}" ngspice -b "$work/$job.sp" > "$work/$job.log" 2>&1 || ! grep -q '^band_done' "$work/$job.log" ||
        grep -qiE 'aborted|timestep too small' "$work/$job.log"; then
       echo "osc: band $band: simulation failed (see $work/$job.log)" >&2
       exit 1

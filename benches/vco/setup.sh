@@ -18,7 +18,7 @@ bash benches/common/kitcells.sh "$SIGNOFF_NETLIST" BUFx2_ASAP7_75t_L INVx2_ASAP7
 
 # Run the precharge levels and the filter's .ac
 cp benches/lf/levels.sp "$work/levels.sp"
-if ! (cd "$work" && nice -n 10 ngspice -b levels.sp > levels.log 2>&1) || ! grep -q '^levels_done' "$work/levels.log" ||
+if ! (cd "$work" && nice -n "${ES_NICE:-10}" ngspice -b levels.sp > levels.log 2>&1) || ! grep -q '^levels_done' "$work/levels.log" ||
    grep -qiE 'aborted|timestep too small|could not be simulated' "$work/levels.log"; then
   echo "setup: precharge levels: simulation failed (see $work/levels.log)" >&2
   exit 1
