@@ -229,6 +229,14 @@ void test_preset()
     preset = steps::secant_preset({{0.30, 5.01e9}, {0.29, 5.04e9}, {0.33, 4.90e9}}, 5e9, 0.005);
     expect_near(preset.vctrl, 0.30 + 0.01 / 3.0, 1e-9, "secant inside the bracket");
     expect_near(preset.slope_hz_per_v, -3e9, 1, "secant's slope inside the bracket");
+    // the loop bench at ff, -40 C after its long run: the same vctrl run twice, once either side of the target;
+    // the secant from points 8 mV apart stands, with a finite slope
+    points = {{0.270768, 5028022070}, {0.278768, 5002461880}, {0.286768, 4983348245}, {0.294768, 4969658065},
+              {0.2797984183, 4999752406}, {0.2797984183, 5000177041}};
+    preset = steps::secant_preset(points, 5e9, 0.005);
+    expect(std::isfinite(preset.slope_hz_per_v) && preset.slope_hz_per_v < -1e9 && preset.slope_hz_per_v > -4e9,
+           "finite slope with a repeated vctrl (" + std::to_string(preset.slope_hz_per_v) + " Hz/V)");
+    expect_near(preset.vctrl, 0.2797984183, 0.2e-3, "preset at the repeated vctrl");
     // a bracket whose slow point is faster than its fast point's vctrl allows is refused
     expect_error([] { steps::secant_preset({{0.30, 4.95e9}, {0.31, 4.94e9}, {0.29, 4.96e9}, {0.32, 5.08e9}}, 5e9,
                                            0.005); }, "bracket against the slope");

@@ -166,7 +166,8 @@ Preset secant_preset(const std::vector<Point>& points, double target_hz, double 
     // Where points lie on both sides of the target, the preset lies between the closest two of them. A secant
     // from a flat stretch of the tuning can throw it outside, onto a point already run, and would then propose
     // the same step again; unless the secant lands in the middle 90 % of the bracket, the straight line between
-    // the bracketing points takes its place.
+    // the bracketing points takes its place. A bracket narrower than the spacing (a run repeated at the same
+    // vctrl, say) is left alone: the secant is then within the spacing of both its ends anyway.
     const Point* fast = nullptr;  // the slowest point above the target
     const Point* slow = nullptr;  // the fastest point below it
     for (const Point& point : points) {
@@ -175,8 +176,9 @@ Preset secant_preset(const std::vector<Point>& points, double target_hz, double 
         if (point.freq_hz < target_hz && (!slow || point.freq_hz > slow->freq_hz))
             slow = &point;
     }
-    double margin = fast && slow ? 0.05 * std::fabs(fast->vctrl - slow->vctrl) : 0.0;
-    if (fast && slow && !(preset.vctrl > std::min(fast->vctrl, slow->vctrl) + margin &&
+    bool bracket = fast && slow && std::fabs(fast->vctrl - slow->vctrl) >= spacing;
+    double margin = bracket ? 0.05 * std::fabs(fast->vctrl - slow->vctrl) : 0.0;
+    if (bracket && !(preset.vctrl > std::min(fast->vctrl, slow->vctrl) + margin &&
                           preset.vctrl < std::max(fast->vctrl, slow->vctrl) - margin)) {
         double bracket_slope = (slow->freq_hz - fast->freq_hz) / (slow->vctrl - fast->vctrl);
         if (!(bracket_slope < 0.0))
