@@ -19,3 +19,11 @@ refined too). The secant keeps to the bracket: where points lie on both sides of
 does not land inside the middle 90 % of the closest two, the straight line between those two gives the preset
 (es_steps test with this run's five points). The refinement now stands in the bench's chain before the preset
 search.
+
+**Shown by.** The loop bench rerun alone at ff (`signoff sim`, schematic): the coarse table put the lock at
+0.3145 V, the table with band 2 refined at 0.2828 V, and the first secant step after the four side-by-side runs
+found the preset at 0.2798 V, 0.11 mV from 5 GHz. The transistor run then gave a 73.6 % reduction, count error
+0 and 5.0009 GHz, the settling run 3.66 ps, and the model agreed within 20.0 %. That run still stopped while
+printing its figures: the long run repeated the preset's vctrl on the other side of 5 GHz, and the bracket of
+two points at one vctrl gave an infinite slope. A bracket narrower than the secant's 5 mV spacing is now left
+to the secant (es_steps test with that run's six points).
