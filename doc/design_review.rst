@@ -152,7 +152,11 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        through one zero crossing after cycle 10 to −17.2 ps at cycle 20 at tt, and from 60.0 ps to its least value
        of −20.5 ps at cycle 15 at ss. The replotted trace at tt is in the datasheet. On these runs the model's
        agreement is 34.2 % at tt and 45.7 % at ss, missed against 20 % (see the failure note "Loop: the model's
-       phase step at tt too slow" for the two causes found at tt). No figure at ff (see DR-1).
+       phase step at tt too slow" for the two causes found at tt). No figure at ff (see DR-1). In the clean-clone CI
+       run of 4d5cc11 the start check held at all three corners: dum 0.30, 0.45 and 0.42 mV from vctrl and pbu
+       0.03, 0.06 and 0.02 mV from its operating point at tt, ss and ff in the transistor run, and every lock row
+       was met (reduction 72.1, 70.2 and 73.6 %, count error 0, 5.0025, 5.0009 and 5.0009 GHz, settled 4.18, 1.29
+       and 3.66 ps); the agreement was 32.7, 36.9 and 20.004 %, still missed.
    * - DR-8
      - The pump current that gives a 5.5 MHz crossover spans 4.6 times over corners and temperatures (16 to 19 µA
        at tt 125 °C on the steep side of V_mid, 42 to 74 µA at −40 °C), while the trim spans 3.0 times from 32 µA,
@@ -192,7 +196,11 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        at ff. At ss, 125 °C every band oscillates over that window, which covers 2.77 to 6.18 GHz. At −40 °C the
        same bench measured the levels (0.217 to 0.481 V at tt, 0.198 to 0.462 V at ss and 0.234 to 0.500 V at ff)
        but gave no figure for the bands (see DR-1). V_lo at ss, −40 °C lies below the 0.22 V, and V_hi at ff, −40 °C
-       above the 0.48 V, that the lf rows ask at the corners.
+       above the 0.48 V, that the lf rows ask at the corners. In the clean-clone CI run of 4d5cc11, with the ring's
+       wire estimates of es_pll in the band deck, band 1 stops at V_hi (0.462 V) at ss, −40 °C, inside the window,
+       so the bench gives no window figure there; the other five points judged their own windows and met the
+       coverage and overlap rows, the overlap at ff, −40 °C (10.7 %) only on the 3 ps step that is too coarse there
+       (open items, osc_overlap).
    * - DR-11
      - The loop bench picks the trim from a nominal table (35 to 105 µA), the pump's netlist stated 33 to 100 µA
        and the pump bench measures 36.1 to 101.8 µA. The transistor run never uses the trim that the logic would
@@ -204,7 +212,9 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
      - Shown at tt and ss in the loop bench of the sign-off run. The logic's own search and gain count, run through
        the model on the same run's block measurements, chose band 7 and trim 0 at tt and band 12 and trim 0 at ss,
        and both lock runs used them. The pump current by code was measured in the same run (36.0 to 101.8 µA at tt
-       and 27.0 to 74.9 µA at ss, at vctrl = 0.35 V). No figure at ff (see DR-1).
+       and 27.0 to 74.9 µA at ss, at vctrl = 0.35 V). No figure at ff (see DR-1). In the clean-clone CI run of
+       4d5cc11 the calibration on the seven-point table, repeated with the chosen band refined, chose band 7 and
+       trim 0 at tt, band 12 and trim 0 at ss and band 2 and trim 2 at ff, and the lock runs used them.
    * - DR-12
      - The whole CI run took 68 minutes on 8 cores in one clean-clone run and 20.4 minutes in another on an idle
        machine (transistor runs of 2078 to 2447 s against 563 to 655 s). With the benches still to come and the
@@ -233,10 +243,16 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        otherwise idle 8-core machine, then took 3415 s (2819 s for the rows, 504 s for the faults): its benches ran
        side by side at a load of 17 to 20, the vco bench took 1142 to 2133 s a point (osc_wall_s), the model bench
        807 to 1321 s (model_wall_s) and the loop bench 1264 and 1484 s at ss and tt (bench_s), of which the
-       characterisation took 806 to 1034 s. Still missed: the sign-off's benches need several times the 240
-       core-minutes that 30 minutes on 8 cores give. Planned: the vco bench on the seven levels its rows read, the
-       loop bench's characterisation of every band at the precharge levels only with the fine staircase for the
-       chosen band, and the lf and refstop decks' step limits.
+       characterisation took 806 to 1034 s. Since then the loop bench characterises every band on the seven
+       points that the logic and the gain at V_mid read, refines the chosen band on the 31 mV staircase and takes
+       its codes and start from that refined table, the band runs take the loop bench's tolerances, and the loop
+       bench's runs go ahead of the other benches' block runs in priority. The whole .ci/run on a clean clone of
+       4d5cc11 then took 2276 s (38 minutes: 1810 s for the rows, 364 s for the faults) on an otherwise idle
+       8-core machine: the vco bench took 884 to 1121 s a point, the model bench about 575 s and the loop bench
+       677 to 903 s, of which 177 to 228 s characterisation and refinement. The loop bench at ff starts some 15
+       minutes in and ends the rows. The vco bench on seven levels was tried and reverted, since it read a
+       dying ring as running at ss, −40 °C (docs/failures/vco-seven-levels-ss-cold.md), and longer step limits
+       stopped the lf and settling runs (docs/failures/bench-step-limits.md). Still missed by some 6 minutes.
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge

@@ -26,41 +26,37 @@ Every control bit from the logic enters the analog part through a kit buffer (BU
 
 ## Results
 
-Each figure names the run that made it. Most come from the sign-off run of this release (`signoff run
-signoff/euphony.toml`, one wire load). That run found no operating point for the pump's characterisation deck at
-ff and for the lf bench at tt, and it stopped the vco bench at −40 °C at its 30-minute limit. Those decks now give
-every node a 1 GΩ path to ground and the bench has 60 minutes, and the figures marked "rerun" come from
-`signoff sim` runs of the single bench at that corner after the fix. "Schematic" means a transistor simulation of the hand-written netlists
-with estimated wire loads, since nothing is drawn or extracted. "Model" means the C++ model on the schematic
-block measurements of the same corner, which the model bench makes in the same run.
+Each figure names the run that made it. All come from the clean-clone CI run of commit 4d5cc11 (`signoff run
+signoff/euphony.toml`, one wire load, on 8 cores), unless the row says otherwise. "Schematic" means a transistor
+simulation of the hand-written netlists with estimated wire loads, since nothing is drawn or extracted. "Model"
+means the C++ model on the schematic block measurements of the same corner, which the model bench makes in the
+same run.
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
-| phase step the loop starts from | 60.3 ps (tt), 60.0 ps (ss) | at least 40 ps | tt, ss | loop bench transistor run (schematic) |
-| error reduction over the last 5 of 20 cycles | 71.6 % (tt), 65.9 % (ss) | at least 50 % | tt, ss | loop bench transistor run (schematic) |
-| oscillator cycles over the last 10 cycles less 200 | 0 (tt), 0 (ss) | 0 | tt, ss | loop bench transistor run (schematic) |
-| output frequency over the last 10 cycles | 5.0025 GHz (tt), 5.0008 GHz (ss) | 4.99 to 5.01 GHz | tt, ss | loop bench transistor run (schematic) |
+| phase step the loop starts from | 60.3 ps (tt), 60.1 ps (ss), 60.0 ps (ff) | at least 40 ps | all | loop bench transistor run (schematic) |
+| error reduction over the last 5 of 20 cycles | 72.1 % (tt), 70.2 % (ss), 73.6 % (ff) | at least 50 % | all | loop bench transistor run (schematic) |
+| oscillator cycles over the last 10 cycles less 200 | 0 (tt, ss, ff) | 0 | all | loop bench transistor run (schematic) |
+| output frequency over the last 10 cycles | 5.0025 GHz (tt), 5.0009 GHz (ss), 5.0009 GHz (ff) | 4.99 to 5.01 GHz | all | loop bench transistor run (schematic) |
 | supply power at 5.0 GHz | 1.21 mW (0.94 analog measured, 0.27 logic estimate) | at most 14 mW | tt | loop bench transistor run (schematic) |
-| pump state at the release, dum from vctrl and pbu from its operating point | 0.30 and 0.03 mV (tt), 0.45 and 0.06 mV (ss) | within 2 mV | tt, ss | loop bench transistor run (schematic) |
-| largest phase error over the last 5 of 100 cycles | 4.23 ps (tt), 1.05 ps (ss) | at most 10 ps | tt, ss | loop bench settling run (schematic) |
-| model against the transistor run after a phase step | 34.2 % (tt), 45.7 % (ss), missed | at most 20 % | tt, ss | loop bench (model against schematic) |
-| closed-loop rows at ff | step 60.0 ps, reduction 71.4 %, count error 0, 5.0008 GHz, settled 3.65 ps, dum 0.42 mV and pbu 0.02 mV at the release; model agreement 24.2 %, missed | as above | ff | loop bench, rerun (schematic; agreement model against schematic) |
-| lowest frequency in the lock window | 3.48 GHz (tt), 2.77 GHz (ss), 4.14 GHz (ff) | at most 4.37 GHz | 125 °C | vco bench (schematic) |
-| highest frequency in the lock window | 8.02 GHz (tt), 6.18 GHz (ss), 10.27 GHz (ff) | at least 5.5 GHz | 125 °C | vco bench (schematic) |
-| least band overlap | 65.0 % (tt), 76.7 % (ss), 47.9 % (ff) | at least 10 % | 125 °C | vco bench (schematic) |
-| divider margin over the oscillator's top | 1.82 (tt), 1.59 (ss), 1.66 (ff) | at least 1.1 | 125 °C | vco bench (schematic) |
-| lowest and highest frequency, least overlap, divider margin at −40 °C | 3.48 and 8.06 GHz, 24.4 %, 1.72 (tt); 2.53 and 5.78 GHz, −55.5 % missed, 1.57 (ss, with gear band runs); 4.25 and 11.09 GHz, about −2 % missed with bands 14 and 15 rerun at a 1 ps step (the CI run's 3 ps step gave 10.4 % with gear and an earlier rerun −0.8 % with trap: too coarse at 10 GHz), 1.51 (ff) | as above | −40 °C | vco bench, rerun and CI run (schematic) |
-| oscillator stops at vctrl = 0 and vdd | 0 at tt and ff at both temperatures and at ss 125 °C; 11 at ss −40 °C (bands 0 to 8, 10 and 11 stop at vdd), missed | 0 | all | vco bench (schematic) |
-| reset to lock flag, worst ratio | 10.77 µs (tt), 11.15 µs (ss) | at most 25 µs | tt, ss | model bench (model) |
-| bandwidth after trim over the six ratios | 4.59 to 17.9 MHz (tt), 11.9 to 16.9 MHz (ss), missed | 6 to 12 MHz | tt, ss | model bench (model) |
-| least phase margin | 54.7° (tt), 50.1° (ss), missed | at least 55° | tt, ss | model bench (model) |
-| peak down-spread, triangle period | 0.5007 %, 8191.4 cycles (tt), 0.5007 %, 8191.2 cycles (ss) | 0.45 to 0.55 %, 8110 to 8274 | tt, ss | model bench (model) |
-| losses of lock while spreading, bring-up cases passed | 0 and 4 (tt), 0 and 4 (ss) | 0, 4 | tt, ss | model bench (model) |
+| pump state at the release, dum from vctrl and pbu from its operating point | 0.30 and 0.03 mV (tt), 0.45 and 0.06 mV (ss), 0.42 and 0.02 mV (ff) | within 2 mV | all | loop bench transistor run (schematic) |
+| largest phase error over the last 5 of 100 cycles | 4.18 ps (tt), 1.29 ps (ss), 3.66 ps (ff) | at most 10 ps | all | loop bench settling run (schematic) |
+| model against the transistor run after a phase step | 32.7 % (tt), 36.9 % (ss), 20.004 % (ff), missed | at most 20 % | all | loop bench (model against schematic) |
+| lowest frequency in the lock window | 3.47 GHz (tt), 2.77 GHz (ss), 4.13 GHz (ff) | at most 4.37 GHz | 125 °C | vco bench (schematic) |
+| highest frequency in the lock window | 7.99 GHz (tt), 6.16 GHz (ss), 10.22 GHz (ff) | at least 5.5 GHz | 125 °C | vco bench (schematic) |
+| least band overlap | 65.4 % (tt), 76.8 % (ss), 48.8 % (ff) | at least 10 % | 125 °C | vco bench (schematic) |
+| divider margin over the oscillator's top | 1.83 (tt), 1.59 (ss), 1.68 (ff) | at least 1.1 | 125 °C | vco bench (schematic) |
+| lowest and highest frequency, least overlap, divider margin at −40 °C | 3.47 and 8.04 GHz, 27.7 %, 1.73 (tt); no figure at ss, where band 1 stops at V_hi inside the window (missed); 4.24 and 11.05 GHz, 10.7 % on the bench's 3 ps step but about −2 % with bands 14 and 15 rerun at a 1 ps step (missed), 1.52 (ff) | as above | −40 °C | vco bench, and a 1 ps rerun of two bands at ff in an earlier release (schematic) |
+| oscillator stops at vctrl = 0 and vdd | 0 at tt and ff at both temperatures and at ss 125 °C; no figure at ss −40 °C (see above; 11 stops before the band deck carried the ring's wire estimates), missed | 0 | all | vco bench (schematic) |
+| reset to lock flag, worst ratio | 11.15 µs (tt), 11.02 µs (ss), 10.77 µs (ff) | at most 25 µs | all | model bench (model) |
+| bandwidth after trim over the six ratios | 5.37 to 17.8 MHz (tt), 11.9 to 16.8 MHz (ss), 3.72 to 20.4 MHz (ff), missed | 6 to 12 MHz | all | model bench (model) |
+| least phase margin | 54.8° (tt), 50.2° (ss), 46.5° (ff), missed | at least 55° | all | model bench (model) |
+| peak down-spread, triangle period | 0.5007 % and 8191.4 cycles (tt), 0.5007 % and 8191.7 (ss), 0.5004 % and 8189.9 (ff) | 0.45 to 0.55 %, 8110 to 8274 | all | model bench (model) |
+| losses of lock while spreading, bring-up cases passed | 0 and 4 at each corner | 0, 4 | all | model bench (model) |
 | random jitter | no figure: the estimate from .noise and the impulse sensitivity function is not built | at most 5 ps | | model bench |
-| model rows at ff | reset to lock 10.77 µs, bandwidth 3.94 to 30.0 MHz (missed), phase margin 47.9° (missed), spread 0.5002 % over 8191.7 cycles with no loss of lock, 4 bring-up cases | as above | ff | model bench, rerun (model) |
 | logic cases passed around the model, failed checks | 6 of 7, 2 failed checks (gate closed 4.09 ns after a reference stops low, limit 4 ns), missed | at least 5 cases, 0 failed checks | tt | logic bench (model with the Verilated logic) |
 | logic outputs unknown after reset | 0 | 0 | | logic bench (Icarus) |
-| precharge error at the count window | 0.33 mV (tt, rerun), 5.75 mV (ss), missed; no figure at ff (no operating point) | at most 1 mV | tt, ss | lf bench (schematic) |
+| precharge error at the count window | 0.33 mV (tt), 4.97 mV (ss), missed; no figure at ff (no operating point) | at most 1 mV | tt, ss | lf bench (schematic) |
 | C1 movement with the reference stopped | 4.19 mV (tt), 1.95 mV (ss); no figure at ff (no operating point) | at most 20 mV | tt, ss | refstop bench (schematic) |
 
 The pump, buffer and flow benches are not built, so the reference spur, the gate's shortest phase and the
@@ -82,18 +78,19 @@ Run the closed loop at the typical corner (the main job):
 
     make loop
 
-In the sign-off run of this release the loop bench took 2214 s at tt, of which 1214 s were the block
-characterisation, 358 s the preset search, 636 s the transistor run and 573 s the settling run beside it.
+In the clean-clone CI run of commit 4d5cc11 the loop bench took 737 s at tt, of which 145 s were the block
+characterisation, 34 s the refinement of the chosen band, 90 s the preset search, 466 s the transistor run and
+276 s the settling run beside it.
 
 Pass the tests, which are the unit tests of the measurement programs, the model, the bring-up code and the logic,
 followed by the whole sign-off:
 
     make check
 
-The whole sign-off of this release took 4870 s (81 minutes) on 8 cores, with the machine loaded by the
-sign-off's own parallel benches and by development runs beside it. Of that, the benches took 3059 s and the
-faults check 1811 s. That run ended in SIGNOFF FAIL on the failures described under Results, which were mended
-afterwards and rerun bench by bench. The vco bench at −40 °C alone took 2170 s at tt in its rerun.
+The whole .ci/run on a clean clone of commit 4d5cc11 took 2276 s (38 minutes) on an otherwise idle 8-core
+machine: 1810 s for the rows and 364 s for the faults check, the rest for the build and the tests. It ended
+in SIGNOFF FAIL, since the vco bench gave no window figure at ss, −40 °C, where band 1 stops at V_hi; those rows
+are listed in `signoff/pending` since.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.

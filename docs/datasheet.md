@@ -407,51 +407,52 @@ its operating point (design review, case DR-7). The model finally runs the same 
 started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-The table gives the loop bench of the sign-off run. Its figures are schematic, except the agreement and the
-model's own lines, which compare the model on the same run's block measurements with the transistor run. At ff
-(−40 °C) the sign-off run's bench stopped before its lock runs, because the pump's characterisation found no
-operating point. After the fix the loop bench rerun alone at ff took band 2 and trim 2 from the model and met
-every lock row: a 60.0 ps step, 71.4 % reduction, count error 0, 5.0008 GHz, 3.65 ps settled, 1.76 mW, with
-dum 0.42 mV and pbu 0.02 mV from their operating point at the release. Its model agreement was 24.2 % (missed).
+The table gives the loop bench of the clean-clone CI run of commit 4d5cc11. Its figures are schematic, except
+the agreement and the model's own lines, which compare the model on the same run's block measurements with the
+transistor run. Since that commit the bench characterises every band on the seven points that the logic and the
+gain at V_mid read, refines the chosen band on the 31 mV staircase, and takes the band, the trim and the start of
+the preset search from the calibration on the refined table: the coarse table's lock vctrl was 32 mV off at ff,
+where the tuning bends inside the window (see the failure note "Loop: no preset at ff, −40 C from the coarse
+table's lock vctrl").
 
-| figure | tt | ss | limit | run |
-|---|---|---|---|---|
-| band, trim code | 7, 0 | 12, 0 | | logic through the model |
-| model's lock vctrl | 0.3052 V | 0.3115 V | | model, `es_model calibrate` |
-| preset vctrl, and its error after the long run | 0.2984 V, −0.07 mV | 0.3070 V, −0.20 mV | within 0.3 mV | long open-loop run |
-| oscillator gain at the preset | −2.82 GHz/V | −4.27 GHz/V | | open-loop runs |
-| dum from vctrl at the release | 0.30 mV | 0.45 mV | within 2 mV | transistor run |
-| pbu from its operating point at the release | 0.03 mV | 0.06 mV | within 2 mV | transistor run |
-| dum and pbu at the release | 0.21 mV, −0.02 mV | 0.16 mV, 0.03 mV | within 2 mV | settling run |
-| phase step at the start | 60.3 ps | 60.0 ps | at least 40 ps | transistor run |
-| error reduction, last 5 of 20 cycles against the start | 71.6 % | 65.9 % | at least 50 % | transistor run |
-| phase error at cycle 20 | −17.2 ps | −18.4 ps | | transistor run |
-| count error, last 10 cycles | 0 | 0 | 0 | transistor run |
-| output frequency, last 10 cycles | 5.0025 GHz | 5.0008 GHz | 4.99 to 5.01 GHz | transistor run |
-| supply power, analog measured and logic estimated | 1.21 mW (0.94 and 0.27) | 0.93 mW (0.66 and 0.27) | at most 14 mW at tt | transistor run |
-| largest error, last 5 of 100 cycles | 4.23 ps (trim 0) | 1.05 ps (trim 0) | at most 10 ps | settling run |
-| agreement of the model with the transistor run | 34.2 %, missed | 45.7 %, missed | at most 20 % | model against transistor run |
-| agreement with the model started at the transistor preset | 234 % | 192 % | | model against transistor run |
-| model's lock vctrl above the transistor preset | 6.8 mV | 4.4 mV | | model against open-loop runs |
-| wall time: characterisation, preset search, transistor run, settling run | 1214, 358, 636, 573 s | 1039, 245, 547, 542 s | | sign-off run |
-| wall time of the whole bench | 2214 s | 1836 s | | sign-off run |
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| band, trim code | 7, 0 | 12, 0 | 2, 2 | | logic through the model |
+| model's lock vctrl, coarse table and refined | 0.3099 V, 0.3017 V | 0.3080 V, 0.3080 V | 0.3145 V, 0.2828 V | | model, `es_model calibrate` |
+| preset vctrl | 0.2985 V | 0.3072 V | 0.2798 V | | open-loop runs and long run |
+| oscillator gain at the preset | −2.46 GHz/V | −4.25 GHz/V | −2.41 GHz/V | | open-loop runs |
+| dum from vctrl and pbu from its operating point at the release | 0.30 mV, 0.03 mV | 0.45 mV, 0.06 mV | 0.42 mV, 0.02 mV | within 2 mV | transistor run |
+| the same in the settling run | 0.21 mV, −0.02 mV | 0.16 mV, 0.03 mV | 0.42 mV, 0.02 mV | within 2 mV | settling run |
+| phase step at the start | 60.3 ps | 60.1 ps | 60.0 ps | at least 40 ps | transistor run |
+| error reduction, last 5 of 20 cycles against the start | 72.1 % | 70.2 % | 73.6 % | at least 50 % | transistor run |
+| largest phase error, last 5 of 20 cycles | 16.8 ps | 17.9 ps | 15.8 ps | | transistor run |
+| count error, last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
+| output frequency, last 10 cycles | 5.0025 GHz | 5.0009 GHz | 5.0009 GHz | 4.99 to 5.01 GHz | transistor run |
+| supply power, analog measured and logic estimated | 1.21 mW (0.94 and 0.27) | 0.93 mW (0.66 and 0.27) | 1.76 mW (1.49 and 0.27) | at most 14 mW at tt | transistor run |
+| largest error, last 5 of 100 cycles | 4.18 ps (trim 0) | 1.29 ps (trim 0) | 3.66 ps (trim 1) | at most 10 ps | settling run |
+| agreement of the model with the transistor run | 32.7 %, missed | 36.9 %, missed | 20.004 %, missed | at most 20 % | model against transistor run |
+| agreement with the model started at the transistor preset | 94.3 % | 6.5 % | 81.1 % | | model against transistor run |
+| model's lock vctrl above the transistor preset | 3.2 mV | 0.8 mV | 3.0 mV | | model against open-loop runs |
+| wall time: characterisation, refinement, preset search, transistor run, settling run | 145, 34, 90, 466, 276 s | 172, 32, 87, 384, 240 s | 186, 42, 147, 527, 253 s | | CI run |
+| wall time of the whole bench | 737 s | 677 s | 903 s | | CI run |
 
 The logic estimate is es_ctrl synthesised to the kit's cells (6439 cells) at 250 MHz, with the activity of a
 locked netlist run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's
 own parallel benches.
 
-The transistor run at tt falls from 60.3 ps through one zero crossing after cycle 10 and is still at −17.2 ps
-at cycle 20. At ss it reaches its least value of −20.5 ps at cycle 15 and turns back. The model, from the same
-codes, crosses zero only after cycle 14 at tt and ends at −6.6 ps. Two causes of this gap were found at tt (see
-the failure note "Loop: the model's phase step at tt too slow"). The characterisation's ring runs about 0.2 %
-faster than the whole loop's at the same vctrl, so the model locks higher on the curve (6.8 mV above the
-transistor preset at tt in this run), where the tuning is flatter. The model also lacks the static phase offset of the PFD and pump. The settling runs end on a steady
-offset of −4.2 ps at tt and +1.0 ps at ss, which is that static phase error. At both corners the logic chose
-code 0, the lowest, so the settling run could not take one code lower.
+The transistor runs fall from 60 ps through one zero crossing and still hold errors of 16 to 18 ps over their last
+five cycles; the model, from the same codes and its own lock point, crosses zero later and ends nearer zero (a
+reduction of 85.6 to 88.7 % against the transistor runs' 70.2 to 73.6 %). What was
+found about this gap is in the failure note "Loop: the model's phase step at tt too slow": the band deck's ring
+ran 0.2 % fast against the whole loop's because it lacked es_pll's wire estimates on the ring's outputs
+(mended); the PFD and pump at tt show neither a static offset nor a dynamic gain above their DC current; and a
+scan of the model's start finds its best agreement (4.3 % at tt, 6.5 % at ss) some 0.7 mV below its own lock
+point at both corners, which points to something of that size missing from the model rather than to the start
+state. At tt and ss the logic chose code 0, the lowest, so the settling run could not take one code lower.
 
 ![Phase error after a phase step at tt](plots/lock_tt.png)
 
 ![Oscillator tuning at tt](plots/tuning_tt.png)
 
-Both plots are made by `docs/plots/make_plots.sh` from the sign-off run's own files: the lock plot from the loop
+Both plots are made by `docs/plots/make_plots.sh` from the own files of a sign-off run before commit 4d5cc11: the lock plot from the loop
 bench at tt, and the tuning plot from the vco bench at tt, 125 °C (schematic).

@@ -18,3 +18,10 @@ these three. On the ring's own nodes they slow it by 0.19 % (band 7 at 0.319 V: 
 
 **Fix.** The band deck carries the same three capacitors, so the vco bench, the model bench and the loop
 bench's characterisation load the ring as es_pll does, and the wire factor scales them in the doubled run too.
+
+**Shown by.** The clean-clone CI run of 4d5cc11: the loop bench's model locked 3.2 mV above the transistor
+preset at tt, where it had been 6.8 to 7.0 mV, and the vco bench at ss, -40 C found band 1 stopped at V_hi
+(0.462 V), inside the window, and gave no window figure there. Band 1 was rerun by hand at that point: without the
+three capacitors it reads 2.63 GHz at V_hi, with them it stops, with the tighter tolerances or without. The ring
+at ss, -40 C has that little margin (failure note "es_vco: band 0 stops inside the lock window at ss"); the rows
+stand open for the ring redesign.
