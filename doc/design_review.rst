@@ -252,7 +252,9 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        677 to 903 s, of which 177 to 228 s characterisation and refinement. The loop bench at ff starts some 15
        minutes in and ends the rows. The vco bench on seven levels was tried and reverted, since it read a
        dying ring as running at ss, −40 °C (docs/failures/vco-seven-levels-ss-cold.md), and longer step limits
-       stopped the lf and settling runs (docs/failures/bench-step-limits.md). Still missed by some 6 minutes.
+       stopped the lf and settling runs (docs/failures/bench-step-limits.md). A second clean-clone run, of
+       7f96453 with the same figures, took 2501 s (1934 s for the rows, 447 s for the faults). Still missed: the
+       sign-off of one wire load takes 36 to 40 minutes against 30.
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge

@@ -89,8 +89,9 @@ followed by the whole sign-off:
 
 The whole .ci/run on a clean clone of commit 4d5cc11 took 2276 s (38 minutes) on an otherwise idle 8-core
 machine: 1810 s for the rows and 364 s for the faults check, the rest for the build and the tests. It ended
-in SIGNOFF FAIL, since the vco bench gave no window figure at ss, −40 °C, where band 1 stops at V_hi; those rows
-are listed in `signoff/pending` since.
+in SIGNOFF FAIL, since the vco bench gave no window figure at ss, −40 °C, where band 1 stops at V_hi. With those
+rows listed in `signoff/pending`, the whole .ci/run on a clean clone of commit 7f96453 ended in SIGNOFF OPEN with
+the same figures, in 2501 s (1934 s for the rows and 447 s for the faults check).
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
