@@ -584,18 +584,28 @@ void test_records()
     expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule_read.txt", "--points", "read"}, &seven_levels) == 0,
            "staircase on the read points");
-    {
-        std::ifstream lines(scratch_folder + "/schedule_read.txt");
+    auto levels_in = [](const std::string& path) {
+        std::ifstream lines(path);
         int levels = 0;
         for (std::string line; std::getline(lines, line);)
             levels += line.rfind("level ", 0) == 0;
-        expect(levels == 7, "seven levels on the read points (" + text_of(levels) + ")");
-    }
+        return levels;
+    };
+    int read_levels = levels_in(scratch_folder + "/schedule_read.txt");
+    expect(read_levels == 7, "seven levels on the read points (" + text_of(read_levels) + ")");
+    expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
+                scratch_folder + "/schedule_fine.txt", "--points", "fine"}) == 0,
+           "staircase on the model's fine points");
+    int fine_levels = levels_in(scratch_folder + "/schedule_fine.txt");
+    expect(fine_levels == 13, "13 levels on the fine points at the tt levels (" + text_of(fine_levels) + ")");
     expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule_bad.txt", "--points", "some"}) == 1, "staircase on unknown points");
     expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule_bad.txt", "--points", "read", "--max-step", "0.031"}) == 1,
            "read points with a step limit");
+    expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
+                scratch_folder + "/schedule_bad.txt", "--points", "fine", "--max-step", "0.015"}) == 1,
+           "fine points with a step limit");
     std::string schedule = write_file("schedule.txt", "level 0.35 1e-9 2e-9\n");
     std::string no_supply = write_file("no_supply.txt", "time v(ck_out) v(ck_div) v(fdiv)\n0 0 0 0\n3e-9 0.7 0.7 0\n");
     expect(run({"band", no_supply, "--schedule", schedule, "--band", "3", "--vdd", "0.7"}) == 1,

@@ -511,8 +511,7 @@ std::map<int, Curve> checked_table(const Collected& collected, const Window& win
             throw Error("band " + std::to_string(band) + " is missing from the oscillator table");
         const Curve& curve = found->second;
         // the points that the search, the gain count and the gain at V_mid read, with both rails
-        for (double required : {0.0, window.v_lo, window.v_mid - 0.03, window.v_mid, window.v_mid + 0.03,
-                                 window.v_hi, vdd})
+        for (double required : read_points(vdd, window.v_lo, window.v_mid, window.v_hi))
             value_at(curve, required, band);
         for (const auto& [vctrl, freq] : curve)
             if (freq < 0.0)

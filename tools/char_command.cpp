@@ -158,13 +158,14 @@ void command_staircase(const std::vector<std::string>& args, std::ostream& out, 
     double v_mid = level_from(levels, 1);
     double v_hi = level_from(levels, 2);
     std::string which = arguments.has("points") ? arguments.text("points") : "bench";
-    if (which != "bench" && which != "read")
-        throw Error("staircase: --points must be bench or read, not '" + which + "'");
-    if (which == "read" && arguments.number("max-step", 0.0) != 0.0)
-        throw Error("staircase: --points read takes no --max-step");
-    std::vector<double> points = which == "read" ? read_points(vdd, v_lo, v_mid, v_hi)
-                                                 : staircase_points(vdd, v_lo, v_mid, v_hi,
-                                                                    arguments.number("max-step", 0.0));
+    if (which != "bench" && which != "read" && which != "fine")
+        throw Error("staircase: --points must be bench, read or fine, not '" + which + "'");
+    if (which != "bench" && arguments.has("max-step"))
+        throw Error("staircase: --points " + which + " takes no --max-step");
+    std::vector<double> points =
+        which == "read"   ? read_points(vdd, v_lo, v_mid, v_hi)
+        : which == "fine" ? staircase_points(vdd, v_lo, v_mid, v_hi, model_max_step)
+                          : staircase_points(vdd, v_lo, v_mid, v_hi, arguments.number("max-step", 0.0));
     Staircase staircase = make_staircase(points, arguments.number("first-settle", 0.6e-9),
                                          arguments.number("settle", 0.3e-9), arguments.number("window", 0.75e-9),
                                          arguments.number("edge", 20e-12));

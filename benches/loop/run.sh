@@ -188,18 +188,15 @@ calibrate() { # calibrate OUT
     || { echo "error: es_model calibrate printed no band, trim or vctrl_lock_v" >&2; exit 1; }
 }
 codes_from_model() {
-  local start=$SECONDS refined=""
+  local start=$SECONDS refined=" "
   calibrate "$dir/model/calibrate_coarse.txt"
   log "model calibration on the coarse table: band $band, trim $trim, lock vctrl $v_start V"
-  while [ "$band" != "$refined" ]; do
-    case " $refined_bands " in
-      *" $band "*) echo "error: the refined calibration came back to band $band" >&2; exit 1 ;;
-    esac
+  # until the calibration chooses a band that is already refined
+  while [[ $refined != *" $band "* ]]; do
     refine_band
-    refined=$band
-    refined_bands="$refined_bands $band"
+    refined+="$band "
     calibrate "$dir/model/calibrate.txt"
-    log "model calibration with band $refined refined: band $band, trim $trim, lock vctrl $v_start V"
+    log "model calibration with band(s)${refined% } refined: band $band, trim $trim, lock vctrl $v_start V"
   done
   echo $((SECONDS - start)) > "$dir/model/refine_seconds"
 }
@@ -233,7 +230,6 @@ codes_by_search() {
 vmid=$(number product vmid "$vdd" 0.5)
 characterise_blocks
 if [ -x "$model" ]; then
-  refined_bands=""
   codes_from_model
   operating_point op_start "$v_start" "$trim"
   source_of_codes=model

@@ -16,6 +16,4 @@ for band in $(seq 0 15); do
 done
 build/bin/es_char assemble "$work/levels.rec" "$work/filter.rec" "$work/fmax.rec" "$work/precharge.rec" \
   "$work/pfd.rec" "$work/pump.rec" "${bands[@]}" --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD" \
-  --temp "$SIGNOFF_TEMP" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC" --fref 250e6 --out "$dir/params.txt.part"
-# whole or not at all: a bench may read the file while a band is refined beside it
-mv "$dir/params.txt.part" "$dir/params.txt"
+  --temp "$SIGNOFF_TEMP" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC" --fref 250e6 --out "$dir/params.txt"

@@ -18,9 +18,9 @@ build/bin/es_char filter "$work/levels_ac.txt" > "$work/filter.rec"
 # Fine: lay the staircase again with steps of at most 31 mV across the window: the tuning bends there (DR-9), and
 # the model reads the local gain at the lock point from them. Coarse: the seven points that the logic's search and
 # gain count read, for a bench that refines only the band it runs in (benches/model/refine.sh)
-if [ "$mode" = fine ]; then points=(--max-step 0.031); else points=(--points read); fi
+if [ "$mode" = fine ]; then points=fine; else points=read; fi
 build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
-  --schedule "$work/schedule.txt" "${points[@]}" | sed -n 's/^stop_s = //p' > "$work/stop.txt"
+  --schedule "$work/schedule.txt" --points "$points" | sed -n 's/^stop_s = //p' > "$work/stop.txt"
 [ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
 
 # Run the divider's limit, the precharge, the PFD, the pump and the sixteen bands, four ngspice at a time

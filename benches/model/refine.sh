@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # One band again on the fine staircase, after a coarse characterisation, and the parameter file again
-# The fine staircase has steps of at most 31 mV across the window, as the model bench's, so that the model reads
-# the gain at the lock point of the band that a bench runs in from the same points as there.
+# The fine staircase (es_char staircase --points fine) is the model bench's, so that the model reads the gain at
+# the lock point of the band that a bench runs in from the same points as there.
 set -euo pipefail
 dir=${1:?usage: refine.sh DIR BAND (after characterise.sh DIR coarse; run with the SIGNOFF_ variables)}
 band=${2:?usage: refine.sh DIR BAND}
@@ -21,9 +21,8 @@ if [ ! -s "$fine/stop.txt" ]; then
   mkdir -p "$fine"
   for file in header.sp netlist.sp kit.sp; do ln -s "$(readlink -f "$work/$file")" "$fine/$file"; done
   build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$fine/staircase.sp" \
-    --schedule "$fine/schedule.txt" --max-step 0.031 | sed -n 's/^stop_s = //p' > "$fine/stop.txt.part"
-  [ -s "$fine/stop.txt.part" ] || { echo "refine: no staircase" >&2; exit 1; }
-  mv "$fine/stop.txt.part" "$fine/stop.txt"
+    --schedule "$fine/schedule.txt" --points fine | sed -n 's/^stop_s = //p' > "$fine/stop.txt"
+  [ -s "$fine/stop.txt" ] || { echo "refine: no staircase" >&2; exit 1; }
 fi
 rm -f "$fine/band$band".*
 bash benches/vco/job.sh "$fine" "band$band"

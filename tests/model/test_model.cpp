@@ -298,17 +298,18 @@ void test_params_reader()
     check_throws<ParamsError>([&] { parse_text(without("vco 3 0.7 3.241350e+09")); },
                               "a band without its vdd point fails");
     // seven points a band are enough (the characterisation's coarse set), six are not
+    auto drop = [](std::string from, const std::string& line) {
+        size_t at = from.find(line + "\n");
+        if (at == std::string::npos)
+            throw std::logic_error("test file has no line '" + line + "'");
+        return from.erase(at, line.size() + 1);
+    };
     std::string seven = text;
     for (const char* line : {"vco 15 0.1 7.959325e+09", "vco 15 0.55 6.355580e+09", "vco 15 0.6 6.177387e+09",
-                             "vco 15 0.65 5.999193e+09"}) {
-        size_t at = seven.find(std::string(line) + "\n");
-        if (at == std::string::npos)
-            throw std::logic_error(std::string("test file has no line '") + line + "'");
-        seven.erase(at, std::string(line).size() + 1);
-    }
+                             "vco 15 0.65 5.999193e+09"})
+        seven = drop(seven, line);
     check(parse_text(seven).vco[15].size() == 7, "a band of seven points parses");
-    std::string six = seven;
-    six.erase(six.find("vco 15 0.3 7.246550e+09\n"), std::string("vco 15 0.3 7.246550e+09\n").size());
+    std::string six = drop(seven, "vco 15 0.3 7.246550e+09");
     check_throws<ParamsError>([&] { parse_text(six); }, "a band of six points fails");
     check_throws<ParamsError>([&] { parse_text(without("lf_r_ohm 7.2e3") + "lf_r_ohm 7.2e3x\n"); },
                               "a garbled number fails");
