@@ -409,9 +409,9 @@ the per-cycle phase error from the transistor run's, over the rms of the transis
 
 The table gives the loop bench of the clean-clone CI run of commit 4d5cc11. Its figures are schematic, except
 the agreement and the model's own lines, which compare the model on the same run's block measurements with the
-transistor run. Since that commit the bench characterises every band on the seven points that the logic and the
-gain at V_mid read, refines the chosen band on the 31 mV staircase, and takes the band, the trim and the start of
-the preset search from the calibration on the refined table: the coarse table's lock vctrl was 32 mV off at ff,
+transistor run. In that run the bench characterised every band on the seven points that the logic and the gain
+at V_mid read, refined the chosen band on the 31 mV staircase, and took the band, the trim and the start of the
+preset search from the calibration on the refined table: the coarse table's lock vctrl was 32 mV off at ff,
 where the tuning bends inside the window (see the failure note "Loop: no preset at ff, −40 C from the coarse
 table's lock vctrl").
 
