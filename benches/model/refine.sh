@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# One band again on the fine staircase, after a coarse characterisation, and the parameter file again
-# The fine staircase (es_char staircase --points fine) is the model bench's, so that the model reads the gain at
-# the lock point of the band that a bench runs in from the same points as there.
+# One band on the fine staircase
 set -euo pipefail
 dir=${1:?usage: refine.sh DIR BAND (after characterise.sh DIR coarse; run with the SIGNOFF_ variables)}
 band=${2:?usage: refine.sh DIR BAND}
@@ -15,7 +13,8 @@ for file in levels.rec header.sp netlist.sp kit.sp; do
   [ -e "$work/$file" ] || { echo "refine: $work/$file is missing (run characterise.sh first)" >&2; exit 1; }
 done
 
-# The fine staircase once, for every band refined after it
+# Lay the model bench's fine staircase once, for every band refined after it, so that the model reads the gain at
+# the lock point of the band that a bench runs in from the same points as the model bench
 if [ ! -s "$fine/stop.txt" ]; then
   rm -rf "$fine"
   mkdir -p "$fine"
@@ -24,6 +23,7 @@ if [ ! -s "$fine/stop.txt" ]; then
     --schedule "$fine/schedule.txt" --points fine | sed -n 's/^stop_s = //p' > "$fine/stop.txt"
   [ -s "$fine/stop.txt" ] || { echo "refine: no staircase" >&2; exit 1; }
 fi
+# Run the band on it and write the parameter file again
 rm -f "$fine/band$band".*
 bash benches/vco/job.sh "$fine" "band$band"
 bash benches/model/assemble.sh "$dir"
