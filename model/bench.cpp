@@ -4,7 +4,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <ostream>
+#include <stdexcept>
 #include <set>
 
 #include "commands.hpp"
@@ -58,6 +60,7 @@ std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<do
 {
     std::vector<LinearPoint> points;
     int failures = 0;
+    int uncounted = 0;
     for (double ratio : ratios) {
         // The band and code that the logic picks from a cold start
         Model model(params);
@@ -71,7 +74,7 @@ std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<do
             point.code = cal.trim;
             log << "bench: N = " << ratio << ": no lock for the linear view (state " << cal.state
                 << (cal.cal_range ? ", CAL_RANGE" : "") << (cal.cal_lock ? ", CAL_LOCK" : "") << ", band "
-                << cal.band << ", trim " << cal.trim << "): bw 0 MHz, pm 0 deg\n";
+                << cal.band << ", trim " << cal.trim << "): bw 0 MHz, pm 0 deg, no gain ratio\n";
             points.push_back(point);
             ++failures;
             continue;
@@ -81,11 +84,29 @@ std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<do
             << point.vctrl_lock << " V, Kvco " << point.kvco_hz_per_v / 1e9 << " GHz/V, Icp " << point.icp_a * 1e6
             << " uA, crossover " << point.crossover_hz / 1e6 << " MHz, bw " << point.bandwidth_hz / 1e6
             << " MHz, pm " << point.phase_margin_deg << " deg\n";
+
+        // Local gain over the counted gain; S read from the logic's own counts of this calibration (COUNT)
+        try {
+            add_counted_gain(params, point, cal.c_lo, cal.c_hi);
+            char line[200];
+            std::snprintf(line, sizeof line,
+                          ": band %d, code %d, vctrl %.4f V, c_lo %d, c_hi %d, local %.3f GHz/V, counted %.3f GHz/V, "
+                          "ratio %.3f\n",
+                          point.band, point.code, point.vctrl_lock, point.c_lo, point.c_hi,
+                          point.kvco_hz_per_v / 1e9, point.counted_hz_per_v / 1e9, point.gain_ratio);
+            log << "bench: N = " << ratio << line;
+        } catch (const std::runtime_error& error) {
+            log << "bench: N = " << ratio << ": no counted gain (" << error.what() << "), no gain ratio\n";
+            ++uncounted;
+        }
         points.push_back(point);
     }
     if (failures > 0)
         log << "bench: " << failures << " of " << ratios.size()
             << " ratios did not lock for the linear view: least bandwidth and margin read 0\n";
+    if (failures + uncounted > 0)
+        log << "bench: " << failures + uncounted << " of " << ratios.size()
+            << " ratios give no gain ratio: gain_ratio_min reads 0 and gain_ratio_max inf, so both fail\n";
     if (unlocked)
         *unlocked = failures;
     return points;

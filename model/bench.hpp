@@ -18,7 +18,8 @@ constexpr double cold_start_timeout_us = 60.0;
 // Cold starts over the ratios, spread off and on; worst_lock_us is the time-out when any start fails
 SweepResult cold_start_sweep(const Params& params, double from, double to, double step, std::ostream& log);
 
-// Linear view at the ratios; a ratio that does not lock reads zero bandwidth and margin, counted in unlocked
+// Linear view at the ratios, with the local gain over the gain that the trim counted; a ratio that does not
+// lock reads zero bandwidth and margin and no gain ratio, counted in unlocked
 std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<double>& ratios, std::ostream& log,
                                       int* unlocked = nullptr);
 

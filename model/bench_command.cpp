@@ -121,6 +121,8 @@ int command_bench(const Arguments& arguments, std::ostream& out, std::ostream& e
     print_figure(out, "bw_max_mhz", summary.bw_max_hz / 1e6);
     print_figure(out, "pm_min_deg", summary.pm_min_deg);
     print_figure(out, "linear_unlocked", linear_unlocked);
+    print_figure(out, "gain_ratio_min", summary.gain_ratio_min);
+    print_figure(out, "gain_ratio_max", summary.gain_ratio_max);
     print_figure(out, "spread_peak_pct", spread.peak_pct);
     print_figure(out, "spread_period_cycles", spread.period_cycles);
     print_figure(out, "spread_unlocks", spread.locked ? spread.unlocks : 1);

@@ -4,9 +4,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
+#include <string>
 
 #include "charge_pump.hpp"
+#include "es_regs.h"
 #include "vco.hpp"
 
 namespace es {
@@ -79,11 +82,15 @@ LinearSummary summarise(const std::vector<LinearPoint>& points)
 {
     if (points.empty())
         throw std::runtime_error("no points in the linear view");
-    LinearSummary summary{points.front().bandwidth_hz, points.front().bandwidth_hz, points.front().phase_margin_deg};
+    const double infinity = std::numeric_limits<double>::infinity();
+    LinearSummary summary{points.front().bandwidth_hz, points.front().bandwidth_hz, points.front().phase_margin_deg,
+                          infinity, -infinity};
     for (const LinearPoint& point : points) {
         summary.bw_min_hz = std::min(summary.bw_min_hz, point.bandwidth_hz);
         summary.bw_max_hz = std::max(summary.bw_max_hz, point.bandwidth_hz);
         summary.pm_min_deg = std::min(summary.pm_min_deg, point.phase_margin_deg);
+        summary.gain_ratio_min = std::min(summary.gain_ratio_min, point.counted ? point.gain_ratio : 0.0);
+        summary.gain_ratio_max = std::max(summary.gain_ratio_max, point.counted ? point.gain_ratio : infinity);
     }
     return summary;
 }
@@ -118,6 +125,39 @@ LinearPoint linear_point(const Params& params, int band, int code, double ratio)
     point.bandwidth_hz = loop.bandwidth_hz();
     point.phase_margin_deg = loop.phase_margin_deg();
     return point;
+}
+
+// K = M fref (c_hi - c_lo) / (W_g (V_hi - V_lo)) = -M fref S / (W_g (V_hi - V_lo)), with the logic's
+// S = c_lo - c_hi (es_seq's slope), positive while f falls with vctrl
+double counted_gain(const Params& params, int c_lo, int c_hi)
+{
+    // Check the counts: 11 bits, all ones when saturated
+    const int saturated = 0x7ff;
+    for (int count : {c_lo, c_hi})
+        if (count < 0 || count >= saturated)
+            throw std::runtime_error("gain count " + std::to_string(count) + " is missing or saturated");
+    if (c_lo == c_hi)
+        throw std::runtime_error("gain counts c_lo = c_hi = " + std::to_string(c_lo) + ": no slope");
+
+    // Check the precharge window
+    double v_lo = params.pre_level[0], v_hi = params.pre_level[2];
+    if (!(v_hi > v_lo))
+        throw std::runtime_error("precharge window V_lo " + std::to_string(v_lo) + " V to V_hi " +
+                                 std::to_string(v_hi) + " V is not rising");
+
+    // Turn the count difference into Hz/V
+    int slope = c_lo - c_hi;
+    double hz_per_count = ES_GAIN_MODULUS * params.fref_hz / ES_GAIN_WINDOW;
+    return -hz_per_count * slope / (v_hi - v_lo);
+}
+
+void add_counted_gain(const Params& params, LinearPoint& point, int c_lo, int c_hi)
+{
+    point.c_lo = c_lo;
+    point.c_hi = c_hi;
+    point.counted_hz_per_v = counted_gain(params, c_lo, c_hi);
+    point.gain_ratio = point.kvco_hz_per_v / point.counted_hz_per_v;
+    point.counted = true;
 }
 
 }  // namespace es

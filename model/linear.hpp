@@ -36,18 +36,35 @@ struct LinearPoint {
     double crossover_hz = 0.0;
     double bandwidth_hz = 0.0;
     double phase_margin_deg = 0.0;
+    // Gain that the trim counted and the local gain over it; counted is false without a lock
+    bool counted = false;
+    int c_lo = -1;
+    int c_hi = -1;
+    double counted_hz_per_v = 0.0;
+    double gain_ratio = 0.0;
 };
 
 // Lock point of a band: the vctrl where f(band, vctrl) = N fref; throws when the band cannot reach it
-// Extremes over the ratios
+// Extremes over the ratios; a point without a counted gain reads gain ratio 0 in the least and infinity in
+// the greatest, so that both fail
 struct LinearSummary {
     double bw_min_hz = 0.0;
     double bw_max_hz = 0.0;
     double pm_min_deg = 0.0;
+    double gain_ratio_min = 0.0;
+    double gain_ratio_max = 0.0;
 };
 LinearSummary summarise(const std::vector<LinearPoint>& points);
 
 double lock_vctrl(const Params& params, int band, double target_hz);
 LinearPoint linear_point(const Params& params, int band, int code, double ratio);
+
+// Gain that the trim counts: the chord of f over the precharge window, from the logic's counts c_lo at V_lo and
+// c_hi at V_hi, each at modulus 8 over W_g reference cycles. Throws on a count that is missing, saturated or
+// equal to the other, and on a window that is not V_lo < V_hi
+double counted_gain(const Params& params, int c_lo, int c_hi);
+
+// Counted gain of a point's calibration, and the local gain at its lock point over it
+void add_counted_gain(const Params& params, LinearPoint& point, int c_lo, int c_hi);
 
 }  // namespace es
