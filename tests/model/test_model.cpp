@@ -277,6 +277,67 @@ void test_linear()
     check(twice.crossover_hz() > 1.5 * loop.crossover_hz(), "twice the current moves the crossover up");
 }
 
+// Table of one band from knots (vctrl, GHz) joined by lines, over the test table's vctrl points
+std::vector<VcoPoint> bent_band(double f_mid_ghz, double slope_low, double slope_high)
+{
+    std::vector<VcoPoint> points;
+    for (double v : {0.0, 0.1, 0.225, 0.3, 0.35, 0.4, 0.475, 0.55, 0.6, 0.65, 0.7}) {
+        double slope = v < 0.35 ? slope_low : slope_high;
+        points.push_back({v, (f_mid_ghz + slope * (v - 0.35)) * 1e9});
+    }
+    return points;
+}
+
+void test_counted_gain()
+{
+    std::cout << "gain: local gain over the counted gain\n";
+    Params params = test_params();
+
+    // By hand: 8 x 250 MHz x (1216 - 1344) / (512 x (0.475 - 0.225) V) = -2.000 GHz/V
+    check_near(counted_gain(params, 1344, 1216), -2.0e9, 1e3, "counts 1344 at V_lo, 1216 at V_hi: -2.000 GHz/V");
+    check_near(counted_gain(params, 1216, 1344), 2.0e9, 1e3, "counts the other way round: +2.000 GHz/V");
+    Params narrow = params;
+    narrow.pre_level[2] = 0.35;
+    check_near(counted_gain(narrow, 1344, 1216), -4.0e9, 1e3, "half the window: twice the gain");
+
+    // Linear band: 5 GHz at 0.35 V, -2 GHz/V; 5.25 GHz at V_lo counts 1344, 4.75 GHz at V_hi 1216
+    params.vco[3] = bent_band(5.0, -2.0, -2.0);
+    LinearPoint line = linear_point(params, 3, 0, 20.0);
+    add_counted_gain(params, line, 1344, 1216);
+    check_near(line.vctrl_lock, 0.35, 1e-9, "linear band: lock at 0.35 V");
+    check_near(line.kvco_hz_per_v, -2.0e9, 1e3, "linear band: local gain -2 GHz/V");
+    check_near(line.gain_ratio, 1.0, 1e-3, "linear band: ratio 1.000");
+    check(line.counted && line.c_lo == 1344 && line.c_hi == 1216, "linear band: counts kept");
+
+    // Slope doubles across the window: -2 GHz/V below 0.35 V, -4 above; chord from 1344 to 1152 is -3 GHz/V
+    params.vco[3] = bent_band(5.0, -2.0, -4.0);
+    LinearPoint low = linear_point(params, 3, 0, 20.4);
+    LinearPoint high = linear_point(params, 3, 0, 19.2);
+    add_counted_gain(params, low, 1344, 1152);
+    add_counted_gain(params, high, 1344, 1152);
+    check_near(low.counted_hz_per_v, -3.0e9, 1e3, "bent band: counted gain -3 GHz/V");
+    check_near(low.vctrl_lock, 0.3, 1e-9, "bent band: 5.1 GHz locks at 0.3 V");
+    check_near(low.kvco_hz_per_v, -2.0e9, 1e3, "bent band: local gain -2 GHz/V at 0.3 V");
+    check_near(low.gain_ratio, 2.0 / 3.0, 1e-3, "bent band: ratio 0.667 on the shallow side");
+    check_near(high.vctrl_lock, 0.4, 1e-9, "bent band: 4.8 GHz locks at 0.4 V");
+    check_near(high.kvco_hz_per_v, -4.0e9, 1e3, "bent band: local gain -4 GHz/V at 0.4 V");
+    check_near(high.gain_ratio, 4.0 / 3.0, 1e-3, "bent band: ratio 1.333 on the steep side");
+
+    // Missing or garbled counts and window
+    check_throws<std::runtime_error>([&] { counted_gain(params, -1, 1216); }, "missing c_lo fails");
+    check_throws<std::runtime_error>([&] { counted_gain(params, 1344, -1); }, "missing c_hi fails");
+    check_throws<std::runtime_error>([&] { counted_gain(params, 2047, 1216); }, "saturated c_lo fails");
+    check_throws<std::runtime_error>([&] { counted_gain(params, 1344, 4000); }, "c_hi past 11 bits fails");
+    check_throws<std::runtime_error>([&] { counted_gain(params, 1300, 1300); }, "equal counts fail");
+    Params swapped = params;
+    std::swap(swapped.pre_level[0], swapped.pre_level[2]);
+    check_throws<std::runtime_error>([&] { counted_gain(swapped, 1344, 1216); }, "V_hi below V_lo fails");
+    LinearPoint kept = line;
+    kept.counted = false;
+    check_throws<std::runtime_error>([&] { add_counted_gain(params, kept, 1344, 1344); }, "a point with no slope fails");
+    check(!kept.counted, "a point that failed its count stays uncounted");
+}
+
 void test_params_reader()
 {
     std::cout << "params: reader\n";
@@ -433,6 +494,21 @@ void test_worst()
         check(sweep.worst_lock_us == 15.5 && sweep.worst_ratio == 21.0 && sweep.cal_range == 1 && sweep.locked == 2,
               "worst lock 15.5 us at N = 21, one CAL_RANGE");
     check_throws<std::runtime_error>([] { summarise({}); }, "an empty linear view fails");
+
+    // Gain ratios 0.9 and 1.2 in both orders; a point without a count fails both ends
+    LinearPoint shallow, steep, unlocked;
+    shallow.counted = steep.counted = true;
+    shallow.gain_ratio = 0.9;
+    steep.gain_ratio = 1.2;
+    for (const auto& points : {std::vector<LinearPoint>{shallow, steep}, std::vector<LinearPoint>{steep, shallow}}) {
+        LinearSummary summary = summarise(points);
+        check(summary.gain_ratio_min == 0.9 && summary.gain_ratio_max == 1.2, "gain ratio 0.9 to 1.2");
+    }
+    for (const auto& points : {std::vector<LinearPoint>{shallow, unlocked}, std::vector<LinearPoint>{unlocked, steep}}) {
+        LinearSummary summary = summarise(points);
+        check(summary.gain_ratio_min == 0.0 && std::isinf(summary.gain_ratio_max) && summary.gain_ratio_max > 0.0,
+              "a ratio without a count: least reads 0, greatest infinity");
+    }
 }
 
 // Figures of an es_model bench run on a parameter text; exit code in "exit"
@@ -493,6 +569,13 @@ void test_bench_failures()
     check_near(clean["lock_time_us"], 10.77, 0.05, "clean tables: lock time 10.77 us");
     check(clean["bw_min_mhz"] > 7.0 && clean["pm_min_deg"] > 60.0, "clean tables: bandwidth and margin of the loop");
     check(clean["dr1_cal_range"] == 0 && clean["dr1_no_lock"] == 0, "clean tables: no failed cold start");
+    check(clean.count("gain_ratio_min") && clean.count("gain_ratio_max"), "clean tables: gain ratio figures");
+    check_near(clean["gain_ratio_min"], 1.0, 0.03, "clean tables: least gain ratio 1 within the count's +-2");
+    check_near(clean["gain_ratio_max"], 1.0, 0.03, "clean tables: greatest gain ratio 1 within the count's +-2");
+    check(clean["gain_ratio_min"] <= clean["gain_ratio_max"], "clean tables: least gain ratio under the greatest");
+    check(log.find("bench: N = 20: band 7, code 1, vctrl 0.2605 V, c_lo 1302, c_hi 1148, local -2.412 GHz/V") !=
+              std::string::npos,
+          "clean tables: stderr gives the band, code, lock point, counts and gains at N = 20");
 
     // Band bits 2 and 3 swapped: codes 4 to 7 run bands 8 to 11 and the reverse
     std::string swapped = remap_bands(text, [](int band) { return (band & 3) | (band & 4) << 1 | (band & 8) >> 1; });
@@ -511,6 +594,12 @@ void test_bench_failures()
     check(order["lock_failures"] > 0 && order["lock_failures"] == order["dr1_cal_range"] + order["dr1_no_lock"],
           "bands out of order: lock_failures counts every failed cold start");
     check(order["linear_unlocked"] == 2, "bands out of order: N = 21.95 and 22 unlocked in the linear view");
+    std::string order_out = read_text("build/model/test/bench_band_order.out");
+    check(order.count("gain_ratio_min") && order["gain_ratio_min"] == 0.0 &&
+              order_out.find("\ngain_ratio_max = inf\n") != std::string::npos,
+          "bands out of order: gain_ratio_min reads 0 and gain_ratio_max inf");
+    check(log.find("ratios give no gain ratio: gain_ratio_min reads 0 and gain_ratio_max inf") != std::string::npos,
+          "bands out of order: stderr says why the gain ratios fail");
     check(clean["lock_failures"] == 0 && clean["linear_unlocked"] == 0, "clean tables: no failure counted");
 
     // Bands 9 to 15 no faster than band 8: the top ratios cannot lock
@@ -567,6 +656,7 @@ int main(int argc, char** argv)
     test_divider_timing();
     test_pfd_sign();
     test_linear();
+    test_counted_gain();
     test_params_reader();
     test_agreement();
     test_mash();
