@@ -343,6 +343,9 @@ The bench command runs these cases at the parameters' corner:
 - the linear view at N = 17.6, 17.95, 18.95, 20, 21.95 and 22 with the band and code that the logic chose
   (bw_min_mhz, bw_max_mhz, pm_min_deg, and the band, code, gain, Icp, bandwidth and margin at each ratio), and
   again at ratios that put the lock point near V_lo and V_hi (DR-9)
+- at the same six ratios, the local gain at the lock point over the gain that the trim counted
+  (gain_ratio_min, gain_ratio_max, DR-13), where a ratio that does not lock reads 0 in the least and infinity in
+  the greatest
 - a 0.5 % spread at N = 20 (spread_peak_pct, spread_period_cycles, spread_unlocks)
 - the design review's cases: N = 22 from the fast rail (DR-2), the gain count with its phase swept (DR-3) and
   the reference stopped high and low while locked (DR-6)
@@ -375,9 +378,17 @@ impulse sensitivity function is not built.
 | triangle period | 8191.4 cycles | 8191.2 cycles | 8110 to 8274 cycles |
 | losses of lock while spreading | 0 | 0 | 0 |
 | bring-up cases passed | 4 of 4 | 4 of 4 | 4 |
+| local gain at the lock point over the counted gain, least over the six ratios | 0.595 at N = 17.95, missed | not run | at least 0.85 |
+| local gain at the lock point over the counted gain, greatest over the six ratios | 1.885 at N = 17.6, missed | not run | at most 1.15 |
 | gate closed after a reference that stops low | 4.09 ns, missed | 4.12 ns, missed | one reference period (4 ns) |
 | random jitter, 10 kHz to 100 MHz | no figure | no figure | at most 5 ps |
 | wall time of the bench (characterisation) | 845 s (838 s) | 733 s (729 s) | |
+
+The gain ratio is the slope of the measured f(band, vctrl) at the lock vctrl divided by the chord
+8 fref (c_hi − c_lo) / (512 (V_hi − V_lo)) that the logic's own gain counts and the measured precharge window
+give. Its two rows come from a later run of the model bench alone at tt
+(`signoff sim signoff/euphony.toml model --corner tt`), from the model on that run's schematic block
+measurements, and have no run at ss yet.
 
 ![Cold start through the model at tt](plots/coldstart_tt.png)
 
