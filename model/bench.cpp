@@ -85,7 +85,7 @@ std::vector<LinearPoint> linear_sweep(const Params& params, const std::vector<do
             << " uA, crossover " << point.crossover_hz / 1e6 << " MHz, bw " << point.bandwidth_hz / 1e6
             << " MHz, pm " << point.phase_margin_deg << " deg\n";
 
-        // Local gain over the counted gain; S read from the logic's own counts of this calibration (COUNT)
+        // Divide the local gain by the counted gain, S read from the logic's COUNT of this calibration
         try {
             add_counted_gain(params, point, cal.c_lo, cal.c_hi);
             char line[200];
