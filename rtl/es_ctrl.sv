@@ -59,6 +59,7 @@ module es_ctrl
     logic        unlock_event_ref, cal_range_ref, cal_lock_ref;
     logic [10:0] c_lo_ref, c_hi_ref;
     logic [9:0]  search_count_ref;
+    logic        ratio_taken_ref;
 
     logic        hold_fb, slip_fb, lost_fb, pause_fb;
 
@@ -117,6 +118,17 @@ module es_ctrl
         .ack   (apply_ack_ref)
     );
 
+    // Pass the apply on to the fdiv domain once the sequencer has taken the ratio
+    // A ratio outside the band's window thus reaches the modulator only after the gate has closed.
+    logic apply_toggle_fb_ref;
+
+    always_ff @(posedge ref_clk or posedge rst_ref) begin
+        if (rst_ref)
+            apply_toggle_fb_ref <= 1'b0;
+        else if (ratio_taken_ref)
+            apply_toggle_fb_ref <= apply_ack_ref;
+    end
+
     // configuration into the fdiv domain
     logic        ssc_en_fb;
     logic [4:0]  nint_fb;
@@ -129,7 +141,7 @@ module es_ctrl
     ) apply_fb (
         .clk   (fdiv),
         .rst   (rst_fb),
-        .toggle(apply_toggle_p),
+        .toggle(apply_toggle_fb_ref),
         .held  ({ssc_en_p, nint_p, nfrac_p, step_p}),
         .data  ({ssc_en_fb, nint_fb, nfrac_fb, step_fb}),
         .ack   (apply_ack_fb)
@@ -208,7 +220,8 @@ module es_ctrl
         .cal_lock_ref      (cal_lock_ref),
         .c_lo_ref          (c_lo_ref),
         .c_hi_ref          (c_hi_ref),
-        .search_count_ref  (search_count_ref)
+        .search_count_ref  (search_count_ref),
+        .ratio_taken_ref   (ratio_taken_ref)
     );
 
     // missing-edge detector

@@ -61,7 +61,10 @@ module es_seq
     output logic        cal_lock_ref,
     output logic [10:0] c_lo_ref,
     output logic [10:0] c_hi_ref,
-    output logic [9:0]  search_count_ref
+    output logic [9:0]  search_count_ref,
+
+    // ratio handover to the fdiv domain
+    output logic        ratio_taken_ref
 );
 
     typedef enum logic [1:0] {
@@ -89,6 +92,7 @@ module es_seq
     logic [28:0] n_ref;
     logic [10:0] window_saturated_ref;
     logic        search_keep_last_ref;
+    logic [28:0] n_served_ref;
 
     // Ratio N in 5.24 fixed point
     assign n_ref = {nint_ref, nfrac_ref};
@@ -108,6 +112,19 @@ module es_seq
     assign target_low_ref = n_ref * SPREAD_LOW;
     assign target_above_ref = {c_lo_ref, 18'd0} < n_ref;
     assign target_below_ref = {c_hi_ref, 34'd0} > target_low_ref;
+
+    // Ratio change: a new N is kept only while T and 0.995 T stay inside the band's window
+    logic ratio_new_ref;
+    logic ratio_inside_ref;
+    logic leave_band_ref;
+    logic research_ref;
+    assign ratio_new_ref = n_ref != n_served_ref;
+    assign ratio_inside_ref = !target_above_ref && !target_below_ref;
+    assign leave_band_ref = start_ref && ratio_new_ref && !ratio_inside_ref && !lost_ref &&
+                            (state_ref == STATE_CLOSE || state_ref == STATE_WAIT_LOCK || state_ref == STATE_LOCKED);
+    assign research_ref = leave_band_ref || (start_ref && ratio_new_ref && (state_ref == STATE_SEARCH ||
+                                             state_ref == STATE_GAIN || state_ref == STATE_CHECK));
+    assign ratio_taken_ref = !ratio_new_ref;
 
     // Third of the window that T falls in, for the closing precharge
     logic [30:0] target_offset_ref;
@@ -163,6 +180,7 @@ module es_seq
             c_lo_ref          <= '0;
             c_hi_ref          <= '0;
             search_count_ref  <= '0;
+            n_served_ref      <= {NINT_RESET[4:0], NFRAC_RESET[23:0]};
         end else begin
             timer_ref <= timer_ref + 11'd1;
 
@@ -175,7 +193,24 @@ module es_seq
                 cal_range_ref <= 1'b0;
                 cal_lock_ref  <= 1'b0;
                 tries_ref     <= 1'b0;
+                n_served_ref  <= n_ref;
+            end else if (research_ref) begin
+                // A new ratio during the calibration, or outside the band's window: search again
+                // The band moves in the first settling cycle, after the gate has closed.
+                state_ref      <= STATE_SEARCH;
+                phase_ref      <= SETTLE;
+                timer_ref      <= '0;
+                search_bit_ref <= 2'd3;
+                gain_high_ref  <= 1'b0;
+                retried_ref    <= 1'b0;
+                tries_ref      <= 1'b0;
+                n_served_ref   <= n_ref;
             end else begin
+                // Take a new ratio before the search or inside the band's window; after HOLDOVER, CLOSE decides
+                if (state_ref != STATE_HOLDOVER && (ratio_inside_ref || state_ref == STATE_RESET ||
+                                                    state_ref == STATE_BIAS || state_ref == STATE_ERROR))
+                    n_served_ref <= n_ref;
+
                 case (state_ref)
                     STATE_RESET: begin
                         state_ref <= STATE_BIAS;
@@ -195,6 +230,8 @@ module es_seq
                     STATE_SEARCH, STATE_GAIN: begin
                         case (phase_ref)
                             SETTLE: begin
+                                if (state_ref == STATE_SEARCH && search_bit_ref == 2'd3)
+                                    band_ref <= 4'b1000;
                                 if (timer_ref == 11'(SETTLE_CYCLES - 1)) begin
                                     phase_ref        <= WINDOW;
                                     timer_ref        <= '0;
@@ -427,8 +464,8 @@ module es_seq
                     pre_ref            <= 1'b0;
                     en_ref             <= 1'b1;
                     pfd_rst_ref        <= 1'b0;
-                    gate_ref           <= 1'b1;
-                    lock_ref           <= locked_ref;
+                    gate_ref           <= !leave_band_ref;
+                    lock_ref           <= locked_ref && !leave_band_ref;
                     mash_run_ref       <= 1'b1;
                     arm_ref            <= 1'b1;
                     lockdet_enable_ref <= 1'b1;
