@@ -151,6 +151,7 @@ bool lock_rises(const LogicOutputs& before, const LogicOutputs& after) { return 
 bool lock_falls(const LogicOutputs& before, const LogicOutputs& after) { return before.lock && !after.lock; }
 bool pump_on(const LogicOutputs&, const LogicOutputs& after) { return after.en; }
 bool pump_off(const LogicOutputs& before, const LogicOutputs& after) { return before.en && !after.en; }
+bool band_moves(const LogicOutputs& before, const LogicOutputs& after) { return before.band != after.band; }
 bool pfd_held(const LogicOutputs& before, const LogicOutputs& after) { return !before.pfd_rst && after.pfd_rst; }
 
 // start and parameters
@@ -245,6 +246,7 @@ struct Figures {
     double relock_us = -1.0;
     double peak_pct = -1.0;
     double spread_step = -1.0;
+    double retarget_us = -1.0;
 };
 
 // One cold start at ratio n; the figures of the last run are kept
@@ -569,6 +571,173 @@ void spread_toggle(const Params& params, Case& test, Figures& figures)
                "lock held, LOL clear, state LOCKED");
 }
 
+// Ratio changes while locked
+
+// Time from `since` to `time` in ns, or "never"
+std::string ns_after(double time, double since)
+{
+    return time < 0.0 ? std::string("never") : text((time - since) * 1e9) + " ns after";
+}
+
+// NINT and NFRAC for ratio n, then CTRL rewritten as a configuration is applied
+void write_ratio(Model& model, double n)
+{
+    es_ratio words;
+    if (es_ratio_words(n * model.params().fref_hz, 0.0, &words) != ES_OK)
+        throw std::runtime_error("ratio " + text(n) + " outside the bring-up range");
+    model.write32(ES_NINT_OFFSET, ES_FIELD_SET(NINT, NINT, words.nint));
+    model.write32(ES_NFRAC_OFFSET, ES_FIELD_SET(NFRAC, NFRAC, words.nfrac));
+    model.write32(ES_CTRL_OFFSET, ES_CTRL_START_MASK | ES_CTRL_AUTO_RELOCK_MASK);
+}
+
+// Lock at N = 20, then a ratio outside the band's window: the gate closes and the logic recalibrates
+void ratio_step_run(const Params& params, Case& test, double n_new, Figures& figures)
+{
+    Model model(params);
+    Watch watch;
+    if (!lock_from_reset(model, test, watch))
+        return;
+    Loop& loop = model.loop();
+    loop.run_for(1e-6);
+    double old_target = ratio * params.fref_hz, new_target = n_new * params.fref_hz;
+    LogicOutputs before = loop.controls();
+    std::uint32_t count_before = model.read32(ES_COUNT_OFFSET);
+    char label[48];
+    std::snprintf(label, sizeof label, "N = %.6g to %.6g: ", ratio, n_new);
+    std::string side = label;
+
+    // Record the divider edges through the change
+    DividerRecord edges;
+    loop.on_fdiv_rise = [&](double t) { edges.push_back({t, loop.controls().p, loop.ring_cycles()}); };
+    double writes = model.time();
+    write_ratio(model, n_new);
+    double applied = model.time();
+    Watch after;
+    watch_for(model, after, 60e-6, [](const Watch& w) { return w.locked() && w.entries(ES_STATE_SEARCH) > 0; });
+    loop.on_fdiv_rise = nullptr;
+
+    // Time the gate against the first modulus off the old ratio
+    double moved = first_modulus_off(edges, writes, static_cast<int>(ratio));
+    double gate_fall = first_change(model, writes, gate_falls);
+    double lock_fall = first_change(model, writes, lock_falls);
+    double gate_open = first_change(model, writes, gate_rises);
+    double relock = first_change(model, writes, lock_rises);
+    test.check(gate_fall > 0.0 && moved > 0.0 && gate_fall <= moved,
+               side + "gate closed " + ns_after(gate_fall, applied) + " the CTRL write, before the divider's " +
+                   "first new modulus (" + ns_after(moved, applied) + ")");
+    test.check(lock_fall > 0.0 && lock_fall <= gate_fall, side + "lock flag fell with the gate");
+    double band_move = first_change(model, writes, band_moves);
+    double pump_stop = first_change(model, writes, pump_off);
+    test.check(gate_fall > 0.0 && band_move > gate_fall && pump_stop > gate_fall,
+               side + "band and pump change only after the gate closed (band " + ns_after(band_move, gate_fall) +
+                   ", pump " + ns_after(pump_stop, gate_fall) + " it)");
+
+    // Check the ring over every divider period that ended with the gate open after the writes
+    double open_until = gate_fall < 0.0 ? edges.back().time : gate_fall;
+    double worst = worst_drift(edges, writes, open_until, old_target);
+    test.check(worst < 0.001, side + "ring within " + text(100.0 * worst) +
+                                  " % of the old target while the gate was open, limit 0.1 %");
+
+    // Check the recalibration
+    double search = after.first(ES_STATE_SEARCH), gain = after.first(ES_STATE_GAIN, search);
+    double wait = after.first(ES_STATE_WAIT_LOCK, gain), locked = after.first(ES_STATE_LOCKED, wait);
+    test.check(search > 0.0 && gain > search && wait > gain && locked > wait && after.locked(),
+               side + "SEARCH, GAIN, WAIT_LOCK, then LOCKED with the lock flag (state " +
+                   std::to_string(after.state()) + ")");
+    double relock_us = relock < 0.0 ? -1.0 : (relock - applied) * 1e6;
+    figures.retarget_us = std::max(figures.retarget_us, relock_us);
+    test.check(relock > 0.0 && relock_us <= lock_limit_us,
+               side + "lock flag again " + text(relock_us) + " us after the write, limit " + text(lock_limit_us));
+    test.check(gate_open > 0.0 && gate_open >= relock - 1e-12, side + "gate reopens with the lock flag, not before");
+    test.check(!after.holdover && !after.ref_lost && !after.lol,
+               side + "no HOLDOVER, REF_LOST or LOL with the reference running");
+
+    // Check the new band and code against a cold start at the new ratio
+    std::uint32_t status = model.read32(ES_STATUS_OFFSET);
+    std::uint32_t count = model.read32(ES_COUNT_OFFSET);
+    int band = loop.controls().band, trim = loop.controls().trim;
+    std::vector<int> right = bands_holding(params, new_target);
+    std::string list;
+    for (int holding : right)
+        list += " " + std::to_string(holding);
+    test.check(band != before.band && std::find(right.begin(), right.end(), band) != right.end(),
+               side + "band " + std::to_string(before.band) + " to " + std::to_string(band) +
+                   ", which holds the new target (bands that do:" + list + ")");
+    test.check(ES_FIELD_GET(COUNT, C_LO, count) != ES_FIELD_GET(COUNT, C_LO, count_before) &&
+                   ES_FIELD_GET(COUNT, C_HI, count) != ES_FIELD_GET(COUNT, C_HI, count_before),
+               side + "new gain count: c_lo " + std::to_string(ES_FIELD_GET(COUNT, C_LO, count_before)) + " to " +
+                   std::to_string(ES_FIELD_GET(COUNT, C_LO, count)) + ", c_hi " +
+                   std::to_string(ES_FIELD_GET(COUNT, C_HI, count_before)) + " to " +
+                   std::to_string(ES_FIELD_GET(COUNT, C_HI, count)));
+    Model fresh(params);
+    Calibration cold = fresh.cold_start(n_new, 0.0);
+    test.check(cold.locked && band == cold.band && std::abs(trim - cold.trim) <= 1,
+               side + "band " + std::to_string(band) + ", trim " + std::to_string(before.trim) + " to " +
+                   std::to_string(trim) + ", against band " + std::to_string(cold.band) + ", trim " +
+                   std::to_string(cold.trim) + " from a cold start at the new ratio (trim +-1)");
+    test.check(static_cast<int>(ES_FIELD_GET(STATUS, BAND, status)) == band &&
+                   static_cast<int>(ES_FIELD_GET(STATUS, TRIM, status)) == trim,
+               side + "STATUS shows band " + std::to_string(band) + " and trim " + std::to_string(trim));
+
+    // Measure the ring at the new target
+    double freq = ring_frequency(model, 4e-6);
+    double error_ppm = (freq / new_target - 1.0) * 1e6;
+    test.check(std::fabs(error_ppm) < 100.0, side + "ring at " + text(freq / 1e9) + " GHz, " + text(error_ppm) +
+                                                 " ppm from the new N fref, limit 100");
+}
+
+// Up by 10 %, to 5.499 GHz as in the design review
+void ratio_step_up(const Params& params, Case& test, Figures& figures)
+{
+    ratio_step_run(params, test, 5.499e9 / params.fref_hz, figures);
+}
+
+// Down by 10 %, to 4.5 GHz
+void ratio_step_down(const Params& params, Case& test, Figures& figures)
+{
+    ratio_step_run(params, test, 0.9 * ratio, figures);
+}
+
+// A step of 1e-4 of N inside the band's window: lock, gate, band and code held
+void ratio_step_small(const Params& params, Case& test)
+{
+    Model model(params);
+    Watch watch;
+    if (!lock_from_reset(model, test, watch))
+        return;
+    Loop& loop = model.loop();
+    loop.run_for(1e-6);
+    double n_new = ratio * (1.0 + 1e-4);
+    LogicOutputs before = loop.controls();
+    std::uint32_t count_before = model.read32(ES_COUNT_OFFSET);
+
+    double writes = model.time();
+    write_ratio(model, n_new);
+    Watch after;
+    watch_for(model, after, 10e-6);
+
+    bool only_locked = !after.entered.empty();
+    for (const auto& [time, code] : after.entered)
+        only_locked = only_locked && code == ES_STATE_LOCKED;
+    test.check(only_locked && after.locked(), "LOCKED with the lock flag at every read for 10 us");
+    test.check(first_change(model, writes, lock_falls) < 0.0 && first_change(model, writes, gate_falls) < 0.0,
+               "lock flag never fell, gate never closed");
+    test.check(!after.lol && !after.holdover, "LOL clear, no HOLDOVER");
+    std::uint32_t count = model.read32(ES_COUNT_OFFSET);
+    test.check(loop.controls().band == before.band && loop.controls().trim == before.trim && count == count_before,
+               "band " + std::to_string(loop.controls().band) + ", trim " + std::to_string(loop.controls().trim) +
+                   " and the gain count kept (band " + std::to_string(before.band) + ", trim " +
+                   std::to_string(before.trim) + " before)");
+
+    // Measure the ring against both ratios
+    double freq = ring_frequency(model, 8e-6);
+    double new_ppm = (freq / (n_new * params.fref_hz) - 1.0) * 1e6;
+    double old_ppm = (freq / (ratio * params.fref_hz) - 1.0) * 1e6;
+    test.check(std::fabs(new_ppm) < 20.0, "ring at " + text(freq / 1e9) + " GHz, " + text(new_ppm) +
+                                              " ppm from the new N fref (" + text(old_ppm) +
+                                              " ppm from the old), limit 20");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -595,6 +764,9 @@ int main(int argc, char** argv)
         {"pause_in_gain", [&](Case& test) { pause_in_gain(params, test, figures); }},
         {"reference_lost", [&](Case& test) { reference_lost(params, test, figures); }},
         {"spread_toggle", [&](Case& test) { spread_toggle(params, test, figures); }},
+        {"ratio_step_up", [&](Case& test) { ratio_step_up(params, test, figures); }},
+        {"ratio_step_down", [&](Case& test) { ratio_step_down(params, test, figures); }},
+        {"ratio_step_small", [&](Case& test) { ratio_step_small(params, test); }},
     };
 
     // Run every case; a failed case stays in the count
@@ -623,5 +795,6 @@ int main(int argc, char** argv)
     std::cout << "reference_lost_relock_us = " << figures.relock_us << "\n";
     std::cout << "spread_peak_pct = " << figures.peak_pct << "\n";
     std::cout << "spread_largest_step = " << figures.spread_step << "\n";
+    std::cout << "ratio_step_relock_us = " << figures.retarget_us << "\n";
     return crashed ? 1 : 0;
 }

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <string>
 
 namespace es {
 
@@ -62,6 +63,50 @@ SpreadFigures spread_figures(const ModulusRecord& moduli, double on, double off,
     for (size_t i = means.size() - 4; i < means.size(); ++i)
         figures.tail += means[i].mean / 4.0;
     return figures;
+}
+
+namespace {
+
+// Refuse edges that do not rise in time
+void check_order(const DividerRecord& edges, const char* what)
+{
+    for (size_t i = 1; i < edges.size(); ++i)
+        if (!(edges[i].time > edges[i - 1].time))
+            throw RecordError(std::string(what) + ": divider edges out of order");
+}
+
+}  // namespace
+
+double first_modulus_off(const DividerRecord& edges, double after, int modulus)
+{
+    check_order(edges, "modulus record");
+    if (edges.empty() || edges.back().time <= after)
+        throw RecordError("modulus record: no edge after the change");
+    for (const DividerEdge& edge : edges)
+        if (edge.time > after && edge.p != modulus)
+            return edge.time;
+    return -1.0;
+}
+
+double worst_drift(const DividerRecord& edges, double after, double until, double target_hz)
+{
+    check_order(edges, "drift record");
+    if (!(until > after) || !(target_hz > 0.0))
+        throw RecordError("drift record: bad span or target");
+
+    // Take the ring's mean frequency over each divider period inside the span
+    double worst = 0.0;
+    int periods = 0;
+    for (size_t k = 1; k < edges.size(); ++k) {
+        if (edges[k - 1].time <= after || edges[k].time > until)
+            continue;
+        double freq = (edges[k].ring_cycles - edges[k - 1].ring_cycles) / (edges[k].time - edges[k - 1].time);
+        worst = std::max(worst, std::fabs(freq / target_hz - 1.0));
+        ++periods;
+    }
+    if (periods == 0)
+        throw RecordError("drift record: no divider period inside the span");
+    return worst;
 }
 
 }  // namespace es

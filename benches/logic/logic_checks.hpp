@@ -30,4 +30,19 @@ struct SpreadFigures {
 SpreadFigures spread_figures(const ModulusRecord& moduli, double on, double off, double ratio, size_t block,
                              size_t triangle);
 
+// Divider edge time, the modulus there and the ring's cycles so far
+struct DividerEdge {
+    double time;
+    int p;
+    double ring_cycles;
+};
+
+using DividerRecord = std::vector<DividerEdge>;
+
+// Time of the first edge after `after` whose modulus is not `modulus`; -1 if there is none
+double first_modulus_off(const DividerRecord& edges, double after, int modulus);
+
+// Largest |f / target - 1| of the ring over the divider periods that start after `after` and end by `until`
+double worst_drift(const DividerRecord& edges, double after, double until, double target_hz);
+
 }  // namespace es

@@ -177,6 +177,83 @@ void test_bad_records()
                  "edges out of order");
 }
 
+// Divider edges 4 ns apart with 20 ring cycles each, the ring at 5 GHz
+es::DividerRecord steady_edges(size_t count)
+{
+    es::DividerRecord edges;
+    for (size_t i = 0; i < count; ++i)
+        edges.push_back({static_cast<double>(i) * period, 20, 20.0 * static_cast<double>(i)});
+    return edges;
+}
+
+// Edge k and every later one moved so that period k runs at (1 + error) of 5 GHz
+void skew_period(es::DividerRecord& edges, size_t k, double error)
+{
+    double shift = period - period / (1.0 + error);
+    for (size_t i = k; i < edges.size(); ++i)
+        edges[i].time -= shift;
+}
+
+void test_drift()
+{
+    std::printf("test: ring drift over divider periods\n");
+    const double target = 5e9;
+    es::DividerRecord edges = steady_edges(40);
+    check_near(es::worst_drift(edges, 0.5 * period, 30.5 * period, target), 0.0, 1e-12, "drift steady", "drift");
+
+    // One fast period inside the span, then the same outside it on either side
+    es::DividerRecord fast = steady_edges(40);
+    skew_period(fast, 10, 0.05);
+    check_near(es::worst_drift(fast, 0.5 * period, 30.5 * period, target), 0.05, 1e-9, "drift fast", "drift");
+    check_near(es::worst_drift(fast, 10.5 * period, 30.5 * period, target), 0.0, 1e-9, "drift before the span",
+               "drift");
+    check_near(es::worst_drift(fast, 0.5 * period, 9.5 * period, target), 0.0, 1e-9, "drift after the span",
+               "drift");
+
+    // A slow and a fast period, in both orders: the larger error is taken
+    for (int order = 0; order < 2; ++order) {
+        es::DividerRecord mixed = steady_edges(40);
+        skew_period(mixed, 8, order == 0 ? -0.03 : 0.05);
+        skew_period(mixed, 20, order == 0 ? 0.05 : -0.03);
+        check_near(es::worst_drift(mixed, 0.5 * period, 35.0 * period, target), 0.05, 1e-9,
+                   order == 0 ? "drift slow then fast" : "drift fast then slow", "drift");
+    }
+
+    // A target twice too high reads as half the ring's frequency
+    check_near(es::worst_drift(edges, 0.5 * period, 30.5 * period, 2.0 * target), 0.5, 1e-12, "drift target x2",
+               "drift");
+}
+
+void test_first_modulus()
+{
+    std::printf("test: first modulus off the old ratio\n");
+    es::DividerRecord edges = steady_edges(40);
+    edges[3].p = 22;
+    edges[25].p = 18;
+    edges[26].p = 22;
+    check_near(es::first_modulus_off(edges, 10.5 * period, 20), 25.0 * period, 1e-15, "first modulus", "time");
+    check_near(es::first_modulus_off(edges, 26.5 * period, 20), -1.0, 0.0, "first modulus none", "time");
+}
+
+void test_bad_divider_records()
+{
+    std::printf("test: divider records that cannot give the figures\n");
+    es::DividerRecord empty;
+    check_throws([&] { es::worst_drift(empty, 0.0, 1e-6, 5e9); }, "drift empty record");
+    check_throws([&] { es::first_modulus_off(empty, 0.0, 20); }, "modulus empty record");
+
+    es::DividerRecord edges = steady_edges(40);
+    check_throws([&] { es::worst_drift(edges, 20.0 * period, 10.0 * period, 5e9); }, "drift span reversed");
+    check_throws([&] { es::worst_drift(edges, 0.0, 30.0 * period, 0.0); }, "drift zero target");
+    check_throws([&] { es::worst_drift(edges, 10.2 * period, 10.8 * period, 5e9); }, "drift no whole period");
+    check_throws([&] { es::first_modulus_off(edges, 50.0 * period, 20); }, "modulus record ends before the change");
+
+    es::DividerRecord shuffled = edges;
+    std::swap(shuffled[12], shuffled[13]);
+    check_throws([&] { es::worst_drift(shuffled, 0.0, 30.0 * period, 5e9); }, "drift edges out of order");
+    check_throws([&] { es::first_modulus_off(shuffled, 0.0, 20); }, "modulus edges out of order");
+}
+
 }  // namespace
 
 int main()
@@ -187,6 +264,9 @@ int main()
     test_stop_at_once();
     test_steps_both_orders();
     test_bad_records();
+    test_drift();
+    test_first_modulus();
+    test_bad_divider_records();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
