@@ -136,15 +136,38 @@ static uint32_t ctrl_word(int start, int auto_relock, int spread_on)
            ES_FIELD_SET(CTRL, SSC_EN, spread_on);
 }
 
+/* Read STATUS every ES_POLL_US until a final state, at most ES_POLL_LIMIT times */
+static es_status poll_final(const es_hw *hw)
+{
+    es_report report;
+    es_status status;
+    uint32_t poll;
+    int final;
+
+    for (poll = 0; poll < ES_POLL_LIMIT; poll++) {
+        hw->wait_us(hw->ctx, ES_POLL_US);
+        es_read_status(hw, &report);
+        status = classify(&report, &final);
+        if (final)
+            return status;
+    }
+    return ES_ERR_TIMEOUT;
+}
+
+/* Write the ratio and spread step of one target */
+static void write_ratio(const es_hw *hw, const es_ratio *ratio)
+{
+    hw->write32(hw->ctx, ES_NINT_OFFSET, ES_FIELD_SET(NINT, NINT, ratio->nint));
+    hw->write32(hw->ctx, ES_NFRAC_OFFSET, ES_FIELD_SET(NFRAC, NFRAC, ratio->nfrac));
+    hw->write32(hw->ctx, ES_SSC_STEP_OFFSET, ES_FIELD_SET(SSC_STEP, STEP, ratio->ssc_step));
+}
+
 /* bring-up */
 
 es_status es_bringup(const es_hw *hw, double target_hz, double spread_pct)
 {
     es_ratio ratio;
-    es_report report;
     es_status status;
-    uint32_t poll;
-    int final;
 
     status = es_ratio_words(target_hz, spread_pct, &ratio);
     if (status != ES_OK)
@@ -156,9 +179,7 @@ es_status es_bringup(const es_hw *hw, double target_hz, double spread_pct)
         return status;
 
     /* Write the data registers, then stop the sequencer so that it restarts from RESET */
-    hw->write32(hw->ctx, ES_NINT_OFFSET, ES_FIELD_SET(NINT, NINT, ratio.nint));
-    hw->write32(hw->ctx, ES_NFRAC_OFFSET, ES_FIELD_SET(NFRAC, NFRAC, ratio.nfrac));
-    hw->write32(hw->ctx, ES_SSC_STEP_OFFSET, ES_FIELD_SET(SSC_STEP, STEP, ratio.ssc_step));
+    write_ratio(hw, &ratio);
     hw->write32(hw->ctx, ES_CAL_OFFSET, ES_FIELD_SET(CAL, G, ES_CAL_G_RESET));
     hw->write32(hw->ctx, ES_CTRL_OFFSET, ctrl_word(0, 0, 0));
     status = wait_apply(hw);
@@ -168,16 +189,41 @@ es_status es_bringup(const es_hw *hw, double target_hz, double spread_pct)
     /* Clear a stale loss of lock, then start */
     hw->write32(hw->ctx, ES_STATUS_OFFSET, ES_FIELD_SET(STATUS, LOL, 1));
     hw->write32(hw->ctx, ES_CTRL_OFFSET, ctrl_word(1, 1, ratio.ssc_step != 0));
+    return poll_final(hw);
+}
 
-    /* Poll a bounded number of times */
-    for (poll = 0; poll < ES_POLL_LIMIT; poll++) {
-        hw->wait_us(hw->ctx, ES_POLL_US);
-        es_read_status(hw, &report);
-        status = classify(&report, &final);
-        if (final)
-            return status;
-    }
-    return ES_ERR_TIMEOUT;
+/* new target while locked */
+
+es_status es_retarget(const es_hw *hw, double target_hz, double spread_pct)
+{
+    es_ratio ratio;
+    es_status status;
+    uint32_t ctrl;
+
+    status = es_ratio_words(target_hz, spread_pct, &ratio);
+    if (status != ES_OK)
+        return status;
+
+    /* Only a locked loop is retargeted; es_bringup starts the others */
+    status = es_check(hw);
+    if (status != ES_OK)
+        return status;
+    status = wait_apply(hw);
+    if (status != ES_OK)
+        return status;
+
+    /* Rewrite CTRL with START kept, so that the logic applies its ratio rule */
+    write_ratio(hw, &ratio);
+    ctrl = hw->read32(hw->ctx, ES_CTRL_OFFSET);
+    ctrl &= ~ES_FIELD_SET(CTRL, SSC_EN, 1);
+    ctrl |= ES_FIELD_SET(CTRL, SSC_EN, ratio.ssc_step != 0);
+    hw->write32(hw->ctx, ES_CTRL_OFFSET, ctrl);
+
+    /* APPLY_BUSY clears once the sequencer has taken the ratio; the first poll comes 1 us later */
+    status = wait_apply(hw);
+    if (status != ES_OK)
+        return status;
+    return poll_final(hw);
 }
 
 /* spread while locked */

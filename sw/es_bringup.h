@@ -65,6 +65,12 @@ es_status es_bringup(const es_hw *hw, double target_hz, double spread_pct);
    turn it off before changing the depth. */
 es_status es_spread(const es_hw *hw, double spread_pct);
 
+/* New target while locked, with the spread as in es_bringup. The logic keeps band, trim and lock
+   when the new target lies inside the band's window, and otherwise closes the output gate and
+   recalibrates from SEARCH; either way STATUS is polled as in es_bringup. Unless the loop is
+   locked, nothing is written and es_check's status is returned. */
+es_status es_retarget(const es_hw *hw, double target_hz, double spread_pct);
+
 /* ES_OK while locked; ES_ERR_LOCK also while calibration is still under way */
 es_status es_check(const es_hw *hw);
 void es_read_status(const es_hw *hw, es_report *report);

@@ -258,6 +258,53 @@ void test_no_lock()
     check(!locked && lines.back().band == 15, "never locked, search ends at the fastest band");
 }
 
+// Lock flag fell after `since`
+bool lock_fell(const Model& model, double since)
+{
+    for (const ControlChange& change : model.changes())
+        if (change.time > since && change.previous.lock && !change.present.lock)
+            return true;
+    return false;
+}
+
+void test_retarget()
+{
+    std::cout << "trace: new targets through the bring-up code, tt parameters\n";
+    Model model(read_params(cases + "/tt.params"));
+    model.reset();
+    es_hw hw = model.hw();
+    check(es_bringup(&hw, 5.0e9, 0.0) == ES_OK, "locked at 5 GHz");
+    int band = model.loop().controls().band;
+    int trim = model.loop().controls().trim;
+
+    // Step 1e-4 inside the band's window: band, trim and lock kept
+    double since = model.time();
+    es_status kept = es_retarget(&hw, 5.0005e9, 0.0);
+    double kept_us = (model.time() - since) * 1e6;
+    char text[160];
+    std::snprintf(text, sizeof text, "5.0005 GHz: %s after %.2f us, band %d, trim %d", es_status_name(kept), kept_us,
+                  model.loop().controls().band, model.loop().controls().trim);
+    check(kept == ES_OK && kept_us < 3.0 && !lock_fell(model, since) && model.loop().controls().band == band &&
+              model.loop().controls().trim == trim,
+          std::string(text) + ": at the first poll, lock held, band and trim kept");
+
+    // Step 10 % out of the window: the gate closes and the logic recalibrates
+    since = model.time();
+    es_status moved = es_retarget(&hw, 5.499e9, 0.0);
+    double moved_us = (model.time() - since) * 1e6;
+    std::snprintf(text, sizeof text, "5.499 GHz: %s after %.2f us, band %d to %d", es_status_name(moved), moved_us,
+                  band, model.loop().controls().band);
+    check(moved == ES_OK && moved_us > 5.0 && moved_us < 25.0 && lock_fell(model, since) &&
+              model.loop().controls().band > band,
+          std::string(text) + ": lock fell, faster band, lock again within 25 us");
+
+    // Measure the ring at the new target
+    double cycles = model.loop().ring_cycles(), start = model.time();
+    model.loop().run_for(4e-6);
+    double freq = (model.loop().ring_cycles() - cycles) / (model.time() - start);
+    check_near(freq / 5.499e9 - 1.0, 0.0, 1e-4, "ring at 5.499 GHz within 100 ppm");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -268,6 +315,7 @@ int main(int argc, char** argv)
     test_times();
     test_failures();
     test_no_lock();
+    test_retarget();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

@@ -20,6 +20,8 @@ typedef struct fake_chip {
     uint32_t busy_reads;       /* reads showing APPLY_BUSY after each CTRL write */
     uint32_t busy_left;
     uint32_t always;           /* STATUS bits shown whatever the state */
+    int recalibrates;          /* a CTRL write while started runs the script again */
+    uint32_t next_outcome;     /* outcome from the next CTRL write on, when not 0 */
     int started;
     uint32_t start_us;
     uint32_t now_us;
@@ -70,8 +72,10 @@ static void fake_write(void *ctx, uint32_t offset, uint32_t value)
     /* CTRL applies the configuration */
     if (offset == ES_CTRL_OFFSET) {
         int start = (int)ES_FIELD_GET(CTRL, START, value);
-        if (start && !chip->started)
+        if (start && (!chip->started || chip->recalibrates))
             chip->start_us = chip->now_us;
+        if (chip->next_outcome != 0)
+            chip->outcome = chip->next_outcome;
         chip->started = start;
         chip->busy_left = chip->busy_reads;
     }
@@ -389,6 +393,86 @@ static void test_spread(void)
     check_word(chip.reg[ES_SSC_STEP_OFFSET / 4], 420, "spread fractional", "SSC_STEP");
 }
 
+/* Lock at 5 GHz, then the register log cleared */
+static void lock_then_log(fake_chip *chip, es_hw *hw, const char *test)
+{
+    power_up(chip);
+    *hw = attach(chip);
+    check_status(es_bringup(hw, 5.0e9, 0.0), ES_OK, test);
+    chip->write_count = 0;
+    chip->lol_cleared = 0;
+}
+
+static void test_retarget(void)
+{
+    fake_chip chip;
+    es_hw hw;
+    int i, nint_at, nfrac_at, step_at, ctrl_at, stops = 0;
+    uint32_t applied_us;
+
+    printf("test: retarget while locked, kept in the band\n");
+    lock_then_log(&chip, &hw, "retarget kept");
+    check_status(es_retarget(&hw, 4.9e9, 0.5), ES_OK, "retarget kept");
+    check_word(chip.reg[ES_NINT_OFFSET / 4], 19, "retarget kept", "NINT");
+    check_word(chip.reg[ES_NFRAC_OFFSET / 4], 10066330, "retarget kept", "NFRAC");
+    check_word(chip.reg[ES_SSC_STEP_OFFSET / 4], 401, "retarget kept", "SSC_STEP");
+    check_word(chip.reg[ES_CTRL_OFFSET / 4], ES_CTRL_START_MASK | ES_CTRL_AUTO_RELOCK_MASK | ES_CTRL_SSC_EN_MASK,
+               "retarget kept", "CTRL");
+
+    /* Data registers first, then one CTRL write with START kept, no stop and no LOL clear */
+    nint_at = last_write(&chip, ES_NINT_OFFSET);
+    nfrac_at = last_write(&chip, ES_NFRAC_OFFSET);
+    step_at = last_write(&chip, ES_SSC_STEP_OFFSET);
+    ctrl_at = last_write(&chip, ES_CTRL_OFFSET);
+    for (i = 0; i < chip.write_count && i < LOG_LENGTH; i++)
+        stops += chip.write_offset[i] == ES_CTRL_OFFSET && !(chip.write_value[i] & ES_CTRL_START_MASK);
+    check(nint_at >= 0 && nfrac_at >= 0 && step_at >= 0 && ctrl_at > nint_at && ctrl_at > nfrac_at &&
+              ctrl_at > step_at,
+          "retarget kept", "CTRL not written after the data registers");
+    check_word((uint32_t)stops, 0, "retarget kept", "CTRL writes without START");
+    check_word(chip.lol_cleared, 0, "retarget kept", "LOL clears");
+    check_word((uint32_t)last_write(&chip, ES_CAL_OFFSET) + 1u, 0, "retarget kept", "CAL writes");
+
+    printf("test: retarget while locked, recalibrated\n");
+    lock_then_log(&chip, &hw, "retarget recalibrated");
+    chip.recalibrates = 1;
+    applied_us = chip.now_us;
+    check_status(es_retarget(&hw, 5.5e9, 0.0), ES_OK, "retarget recalibrated");
+    check_word(chip.reg[ES_NINT_OFFSET / 4], 22, "retarget recalibrated", "NINT");
+    check_word(chip.reg[ES_CTRL_OFFSET / 4], ES_CTRL_START_MASK | ES_CTRL_AUTO_RELOCK_MASK, "retarget recalibrated",
+               "CTRL with spread off");
+    check(chip.now_us - chip.start_us == chip.outcome_us && chip.start_us >= applied_us, "retarget recalibrated",
+          "not polled until the new lock");
+
+    /* Each outcome of the recalibration maps as in es_bringup */
+    printf("test: retarget outcomes\n");
+    lock_then_log(&chip, &hw, "retarget range");
+    chip.recalibrates = 1;
+    chip.next_outcome = ES_FIELD_SET(STATUS, STATE, ES_STATE_ERROR) | ES_STATUS_CAL_RANGE_MASK;
+    check_status(es_retarget(&hw, 5.5e9, 0.0), ES_ERR_RANGE, "retarget range");
+    check(last_write(&chip, ES_CTRL_OFFSET) >= 0, "retarget range", "CTRL not written");
+    lock_then_log(&chip, &hw, "retarget never locks");
+    chip.recalibrates = 1;
+    chip.next_outcome = chip.calibrating;
+    applied_us = chip.now_us;
+    check_status(es_retarget(&hw, 4.4e9, 0.0), ES_ERR_TIMEOUT, "retarget never locks");
+    check(chip.now_us - applied_us <= ES_POLL_LIMIT * ES_POLL_US + 10u, "retarget never locks",
+          "waited without bound");
+
+    /* Refused before any write: out of range, not locked, no reference */
+    printf("test: retarget refused\n");
+    lock_then_log(&chip, &hw, "retarget refused");
+    check_status(es_retarget(&hw, 5.6e9, 0.0), ES_ERR_RANGE, "retarget out of range");
+    check_status(es_retarget(&hw, 5.0e9, 0.6), ES_ERR_RANGE, "retarget spread out of range");
+    check_status(es_retarget(&hw, nan(""), 0.0), ES_ERR_RANGE, "retarget NaN");
+    chip.outcome = ES_FIELD_SET(STATUS, STATE, ES_STATE_SEARCH);
+    check_status(es_retarget(&hw, 5.2e9, 0.0), ES_ERR_LOCK, "retarget unlocked");
+    chip.outcome = ES_FIELD_SET(STATUS, STATE, ES_STATE_LOCKED) | ES_STATUS_LOCK_MASK;
+    chip.always = ES_STATUS_REF_LOST_MASK;
+    check_status(es_retarget(&hw, 5.2e9, 0.0), ES_ERR_REF, "retarget without a reference");
+    check_word((uint32_t)chip.write_count, 0, "retarget refused", "writes");
+}
+
 static void test_report(void)
 {
     fake_chip chip;
@@ -421,6 +505,7 @@ int main(void)
     test_timeout();
     test_error_map();
     test_spread();
+    test_retarget();
     test_report();
 
     printf("%d passed, %d failed\n", passed, failed);
