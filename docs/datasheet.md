@@ -186,15 +186,26 @@ loop closes from the precharge level nearest the target.
 | SEARCH | 2 | trial code, from 8 | 1 | 01 | 0 | 1 | 0 | NINT | to GAIN after four steps of 32 + 256 + 4 cycles |
 | GAIN | 3 | chosen band | 1 | 00 (V_lo), then 10 (V_hi) | 0 | 1 | 0 | 8 | to CHECK after two counts of 32 + 512 + 4 cycles |
 | CHECK | 4 | chosen band | 1 | 01 | 0 | 1 | 0 | 8 | to CLOSE after the trim (8 cycles), to GAIN on the neighbouring band once, or to ERROR with CAL_RANGE |
-| CLOSE | 5 | chosen band | 1 | level nearest the target | 0 | 1 | 0 | modulator | to WAIT_LOCK after 32 cycles |
-| WAIT_LOCK | 6 | chosen band | 0 | 01 | 1 | 0 | 0 | modulator | to LOCKED when the lock detector agrees, after 1000 cycles to SEARCH and the second time to ERROR with CAL_LOCK, to HOLDOVER when the reference is lost |
-| LOCKED | 7 | chosen band | 0 | 01 | 1 | 0 | 1 | modulator, with spread | on loss of lock LOL is set, and with AUTO_RELOCK it goes to SEARCH, to HOLDOVER when the reference is lost |
+| CLOSE | 5 | chosen band | 1 | level nearest the target | 0 | 1 | 0 | modulator | to WAIT_LOCK after 32 cycles, to SEARCH for a new ratio outside the band's window |
+| WAIT_LOCK | 6 | chosen band | 0 | 01 | 1 | 0 | 0 | modulator | to LOCKED when the lock detector agrees, after 1000 cycles to SEARCH and the second time to ERROR with CAL_LOCK, to HOLDOVER when the reference is lost, to SEARCH for a new ratio outside the band's window |
+| LOCKED | 7 | chosen band | 0 | 01 | 1 | 0 | 1 | modulator, with spread | on loss of lock LOL is set, and with AUTO_RELOCK it goes to SEARCH, to HOLDOVER when the reference is lost, to SEARCH at once for a new ratio outside the band's window |
 | HOLDOVER | 8 | frozen | 0 | 01 | 0 | 1 | 0 | modulator, triangle frozen | to CLOSE after 64 cycles of a running reference, then straight to WAIT_LOCK |
 | ERROR | 9 | held | 1 | 01 | 0 | 1 | 0 | NINT | to RESET when START is cleared |
 
 Each output follows its state one reference cycle later, and the trim code holds its value outside CHECK. s is
 unused while pre = 0. In CLOSE from HOLDOVER, pre stays 0, because the filter still holds vctrl. The modulator
 takes over p one fdiv cycle after its release, and the triangle runs only while SSC_EN is set.
+
+While START is set, a new NINT or NFRAC that you apply with CTRL reaches the modulator only through the
+sequencer. In CLOSE, WAIT_LOCK and LOCKED it keeps the band, the trim code and the lock while the new target
+and 0.995 of it lie between the band's c_hi and c_lo, the same count check as in CHECK, and the loop then pulls
+the output to the new frequency with the gate open. Otherwise gate_en and the lock flag fall at once, the band
+and the pump follow one cycle later, the modulator takes the new ratio after that, and the sequencer calibrates
+again from SEARCH without setting LOL. A new ratio during SEARCH, GAIN or CHECK restarts the search, and one
+that arrives in HOLDOVER is checked in CLOSE. In the logic bench (model with the Verilated logic, tt test
+parameters) a step of 1e-4 of N kept the lock and the open gate, and steps of 10 % up and down from 5.0 GHz
+closed the gate before the divider took the new ratio and locked again in the new band 10.3 µs after the CTRL
+write.
 
 The lock detector counts fdiv cycles minus reference cycles. Lock is declared when that difference stays within
 one count over 8 windows of 32 reference cycles. Loss of lock is a move of 2 or more from the value at lock.
@@ -308,6 +319,13 @@ While the loop is locked, `es_spread(hw, pct)` turns the spread on at a new dept
 switches at the triangle's zero, so no frequency step reaches the output. The depth is taken when the spread
 turns on, so turn it off before you change the depth. `es_check(hw)` returns ES_OK while locked, and
 `es_read_status(hw, &report)` decodes STATUS into an `es_report`.
+
+While the loop is locked, `es_retarget(hw, target_hz, pct)` moves it to a new target without a restart. It
+checks the range as `es_bringup` does, writes NINT, NFRAC and SSC_STEP, and rewrites CTRL with START kept, so
+that the logic applies its rule for a new ratio (see Sequencer). It then polls STATUS as `es_bringup` does and
+returns the same status codes. A target inside the band's window returns ES_OK at the first poll, and one
+outside it returns once the loop has calibrated and locked again. Unless the loop is locked, it writes nothing
+and returns what es_check returns.
 
 The model bench runs the bring-up code through the model in four cases. A cold start at 5 GHz must return
 ES_OK. The spread is then turned on at 0.5 % and off again, and the lock must hold. The reference is removed
