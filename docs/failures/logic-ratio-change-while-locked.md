@@ -19,7 +19,7 @@ settling cycle, one cycle later. The fdiv domain takes a configuration only afte
 ratio, so the modulator sees a ratio outside the window only with the gate closed.
 
 **Shown by.** bash benches/logic/run.sh (same parameters): the gate closes 8.7 ns after the CTRL write, before
-the divider's first new modulus, band and pump move 4 ns later, the ring stays within 1e-10 of 5.0 GHz while
+the divider's first new modulus, band and pump move 4 ns later, the ring stays within 1.2e-10 % of 5.0 GHz while
 the gate is open, and both steps lock again in bands 9 and 5 10.3 µs after the write. A step of 1e-4 of N keeps
 LOCKED, lock flag, gate, band and code. 9 of 10 cases pass, with 2 failed checks, both the known reference_lost
 miss.
