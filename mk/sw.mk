@@ -38,7 +38,7 @@ $(BUILD)/bin/es_logic_bench: benches/logic/logic_bench.cpp benches/logic/logic_c
 	$(CXX) $(CXXFLAGS) -Imodel -Isw -o $@ benches/logic/logic_bench.cpp benches/logic/logic_checks.cpp \
 	  $(LOGIC_BENCH_OBJ) $(BUILD)/lib/libes_model.a $(ES_CTRL_LIBS) $(BUILD)/lib/libes_bringup.a -pthread -lm
 
-# the bench's own figures on records with known answers
+# the bench's own figures on records with known answers, and its --case option on the bench itself
 .PHONY: logic-bench-test
 TEST_TARGETS += logic-bench-test
 $(BUILD)/bin/test_logic_checks: tests/logic_bench/test_logic_checks.cpp benches/logic/logic_checks.cpp \
@@ -46,5 +46,5 @@ $(BUILD)/bin/test_logic_checks: tests/logic_bench/test_logic_checks.cpp benches/
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Ibenches/logic -o $@ tests/logic_bench/test_logic_checks.cpp benches/logic/logic_checks.cpp
 
-logic-bench-test: $(BUILD)/bin/test_logic_checks
-	$(BUILD)/bin/test_logic_checks
+logic-bench-test: $(BUILD)/bin/test_logic_checks $(BUILD)/bin/es_logic_bench
+	$(BUILD)/bin/test_logic_checks $(BUILD)/bin/es_logic_bench tests/cases/model/tt.params

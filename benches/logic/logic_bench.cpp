@@ -403,6 +403,21 @@ void cycle_slip(const Params& params, Case& test)
     slip_run(params, test, 0.003);
 }
 
+// Trim and gain count of a plain cold start at N = 20, as cold_start leaves them, for a case run alone
+Figures undisturbed_start(const Params& params, Case& test)
+{
+    Model model(params);
+    Watch watch;
+    Figures figures;
+    if (!lock_from_reset(model, test, watch))
+        return figures;
+    std::uint32_t count = model.read32(ES_COUNT_OFFSET);
+    figures.trim = model.loop().controls().trim;
+    figures.slope =
+        static_cast<int>(ES_FIELD_GET(COUNT, C_LO, count)) - static_cast<int>(ES_FIELD_GET(COUNT, C_HI, count));
+    return figures;
+}
+
 void pause_in_gain(const Params& params, Case& test, const Figures& undisturbed)
 {
     Model model(params);
@@ -742,11 +757,38 @@ void ratio_step_small(const Params& params, Case& test)
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::cerr << "usage: es_logic_bench PARAMS\n";
+    Params params;
+    Figures figures;
+    bool single = argc == 4 && std::string(argv[2]) == "--case";
+    std::string only = single ? argv[3] : "";
+    std::vector<std::pair<std::string, std::function<void(Case&)>>> cases = {
+        {"cold_start", [&](Case& test) { cold_start(params, test, figures); }},
+        {"calibration_range", [&](Case& test) { calibration_range(params, test); }},
+        {"lock_timeout", [&](Case& test) { lock_timeout(params, test); }},
+        {"cycle_slip", [&](Case& test) { cycle_slip(params, test); }},
+        {"pause_in_gain", [&](Case& test) {
+             pause_in_gain(params, test, single ? undisturbed_start(params, test) : figures);
+         }},
+        {"reference_lost", [&](Case& test) { reference_lost(params, test, figures); }},
+        {"spread_toggle", [&](Case& test) { spread_toggle(params, test, figures); }},
+        {"ratio_step_up", [&](Case& test) { ratio_step_up(params, test, figures); }},
+        {"ratio_step_down", [&](Case& test) { ratio_step_down(params, test, figures); }},
+        {"ratio_step_small", [&](Case& test) { ratio_step_small(params, test); }},
+    };
+
+    // Check the arguments: a parameter file, then --case NAME or nothing
+    bool known = !single;
+    for (const auto& entry : cases)
+        known = known || entry.first == only;
+    if ((argc != 2 && !single) || !known) {
+        if (single)
+            std::cerr << "logic: no case named '" << only << "'\n";
+        std::cerr << "usage: es_logic_bench PARAMS [--case NAME]\ncases:";
+        for (const auto& entry : cases)
+            std::cerr << " " << entry.first;
+        std::cerr << "\n";
         return 2;
     }
-    Params params;
     try {
         params = read_params(argv[1]);
     } catch (const std::exception& error) {
@@ -755,24 +797,13 @@ int main(int argc, char** argv)
     }
     std::cerr << "logic: parameters " << argv[1] << " (corner " << params.corner << ")\n";
 
-    Figures figures;
-    std::vector<std::pair<std::string, std::function<void(Case&)>>> cases = {
-        {"cold_start", [&](Case& test) { cold_start(params, test, figures); }},
-        {"calibration_range", [&](Case& test) { calibration_range(params, test); }},
-        {"lock_timeout", [&](Case& test) { lock_timeout(params, test); }},
-        {"cycle_slip", [&](Case& test) { cycle_slip(params, test); }},
-        {"pause_in_gain", [&](Case& test) { pause_in_gain(params, test, figures); }},
-        {"reference_lost", [&](Case& test) { reference_lost(params, test, figures); }},
-        {"spread_toggle", [&](Case& test) { spread_toggle(params, test, figures); }},
-        {"ratio_step_up", [&](Case& test) { ratio_step_up(params, test, figures); }},
-        {"ratio_step_down", [&](Case& test) { ratio_step_down(params, test, figures); }},
-        {"ratio_step_small", [&](Case& test) { ratio_step_small(params, test); }},
-    };
-
-    // Run every case; a failed case stays in the count
+    // Run every case, or the one named; a failed case stays in the count
     int passed = 0;
+    int run_count = 0;
     bool crashed = false;
     for (auto& [name, run] : cases) {
+        if (single && name != only)
+            continue;
         Case test(name);
         try {
             run(test);
@@ -782,11 +813,16 @@ int main(int argc, char** argv)
         }
         std::cerr << "logic: case " << name << (test.passed() ? " passed" : " FAILED") << "\n";
         passed += test.passed();
+        ++run_count;
     }
 
     std::cout << "failures = " << failures << "\n";
     std::cout << "cases_passed = " << passed << "\n";
-    std::cout << "cases_run = " << cases.size() << "\n";
+    std::cout << "cases_run = " << run_count << "\n";
+
+    // Judge a case run alone by itself; its figures stand only in a full run
+    if (single)
+        return passed == run_count ? 0 : 1;
     std::cout << "cold_start_lock_us = " << figures.lock_us << "\n";
     std::cout << "cold_start_band = " << figures.band << "\n";
     std::cout << "cold_start_trim = " << figures.trim << "\n";

@@ -2,10 +2,17 @@
 
 #include "logic_checks.hpp"
 
+#include <sys/wait.h>
+
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <functional>
+#include <sstream>
 #include <string>
+#include <vector>
 
 namespace {
 
@@ -254,10 +261,135 @@ void test_bad_divider_records()
     check_throws([&] { es::first_modulus_off(shuffled, 0.0, 20); }, "modulus edges out of order");
 }
 
+// The bench's --case option, on the bench itself
+
+struct BenchRun {
+    int exit = -1;
+    std::string out;
+    std::string err;
+};
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Run the bench with its arguments, each stream to a file
+BenchRun run_bench(const std::string& bench, const std::string& name, const std::string& arguments)
+{
+    std::string base = "build/logic_bench/test/" + name;
+    std::string command = bench + " " + arguments + " > " + base + ".out 2> " + base + ".err";
+    int status = std::system(command.c_str());
+    BenchRun run;
+    run.exit = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    run.out = read_text(base + ".out");
+    run.err = read_text(base + ".err");
+    return run;
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// Names after "cases:" in the usage text
+std::vector<std::string> listed_cases(const std::string& err)
+{
+    std::vector<std::string> names;
+    size_t at = err.find("\ncases:");
+    if (at == std::string::npos)
+        return names;
+    std::istringstream line(err.substr(at + 7, err.find('\n', at + 1) - at - 7));
+    std::string name;
+    while (line >> name)
+        names.push_back(name);
+    return names;
+}
+
+// Cases whose start line the progress shows
+std::vector<std::string> started(const std::string& err, const std::vector<std::string>& names)
+{
+    std::vector<std::string> seen;
+    for (const std::string& name : names)
+        if (has(err, "logic: case " + name + "\n"))
+            seen.push_back(name);
+    return seen;
+}
+
+void test_case_option(const std::string& bench, const std::string& params)
+{
+    std::printf("test: the bench's --case option\n");
+    if (!std::ifstream(bench).good() || !std::ifstream(params).good()) {
+        check(false, "case option", bench + " or " + params + " is missing (make logic-bench)");
+        return;
+    }
+    std::system("mkdir -p build/logic_bench/test");
+
+    // Refuse an unknown name and list the known ones
+    BenchRun unknown = run_bench(bench, "unknown", params + " --case no_such_case");
+    std::vector<std::string> names = listed_cases(unknown.err);
+    check(unknown.exit == 2, "case unknown", "exit " + std::to_string(unknown.exit) + ", expected 2");
+    check(has(unknown.err, "no case named 'no_such_case'"), "case unknown", "no message naming the case");
+    check(names.size() == 10 && std::find(names.begin(), names.end(), "cycle_slip") != names.end(),
+          "case unknown", std::to_string(names.size()) + " names listed, expected 10 with cycle_slip");
+    check(!has(unknown.out, "cases_passed") && !has(unknown.err, "logic: case "), "case unknown", "a case ran");
+
+    // Refuse bad arguments
+    for (const auto& [name, arguments] : std::vector<std::pair<std::string, std::string>>{
+             {"no_name", params + " --case"},
+             {"bad_flag", params + " --cases calibration_range"},
+             {"extra", params + " --case calibration_range calibration_range"},
+             {"empty_name", params + " --case ''"},
+             {"no_params", ""}}) {
+        BenchRun bad = run_bench(bench, name, arguments);
+        check(bad.exit == 2 && listed_cases(bad.err).size() == names.size() && !has(bad.out, "cases_passed"),
+              "case " + name, "exit " + std::to_string(bad.exit) + ", expected 2 with the names listed");
+    }
+
+    // Run a known case alone
+    BenchRun alone = run_bench(bench, "alone", params + " --case calibration_range");
+    std::vector<std::string> ran = started(alone.err, names);
+    check(alone.exit == 0, "case alone", "exit " + std::to_string(alone.exit) + ", expected 0");
+    check(ran.size() == 1 && ran[0] == "calibration_range" && has(alone.err, "logic: case calibration_range passed"),
+          "case alone", std::to_string(ran.size()) + " cases started, expected calibration_range alone");
+    check(alone.out == "failures = 0\ncases_passed = 1\ncases_run = 1\n", "case alone", "summary: " + alone.out);
+
+    // Fail a case alone: every band five times too slow, so no cold start locks
+    std::ifstream in(params);
+    std::ostringstream slow;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string record;
+        double band, vctrl, freq;
+        if (fields >> record >> band >> vctrl >> freq && record == "vco")
+            slow << "vco " << band << " " << vctrl << " " << freq / 5 << "\n";
+        else
+            slow << line << "\n";
+    }
+    std::ofstream("build/logic_bench/test/slow.params") << slow.str();
+    BenchRun failed_run = run_bench(bench, "failed", "build/logic_bench/test/slow.params --case cold_start");
+    ran = started(failed_run.err, names);
+    check(failed_run.exit == 1, "case failed", "exit " + std::to_string(failed_run.exit) + ", expected 1");
+    check(ran.size() == 1 && ran[0] == "cold_start" && has(failed_run.err, "logic: case cold_start FAILED"),
+          "case failed", std::to_string(ran.size()) + " cases started, expected cold_start alone, failed");
+    check(has(failed_run.out, "\ncases_passed = 0\ncases_run = 1\n") && !has(failed_run.out, "failures = 0\n"),
+          "case failed", "summary: " + failed_run.out);
+
+    // Run every case without the option, a failed one leaving the exit at 0
+    BenchRun every = run_bench(bench, "every", "build/logic_bench/test/slow.params");
+    check(every.exit == 0 && started(every.err, names).size() == names.size() &&
+              has(every.out, "\ncases_run = 10\n") && !has(every.out, "cases_passed = 10\n") &&
+              has(every.out, "\ncold_start_lock_us = "),
+          "case none", "exit " + std::to_string(every.exit) + ", every case and its figures expected: " + every.out);
+}
+
 }  // namespace
 
-int main()
+int main(int argc, char** argv)
 {
+    std::string bench = argc > 1 ? argv[1] : "build/bin/es_logic_bench";
+    std::string params = argc > 2 ? argv[2] : "tests/cases/model/tt.params";
     test_clean_triangle();
     test_double_step();
     test_start_at_peak();
@@ -267,6 +399,7 @@ int main()
     test_drift();
     test_first_modulus();
     test_bad_divider_records();
+    test_case_option(bench, params);
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
