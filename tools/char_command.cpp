@@ -166,8 +166,10 @@ void command_staircase(const std::vector<std::string>& args, std::ostream& out, 
         which == "read"   ? read_points(vdd, v_lo, v_mid, v_hi)
         : which == "fine" ? staircase_points(vdd, v_lo, v_mid, v_hi, model_max_step)
                           : staircase_points(vdd, v_lo, v_mid, v_hi, arguments.number("max-step", 0.0));
+    // Settle each level 0.5 ns: the tuning amplifier takes some 0.4 ns to leave saturation after the rail-side
+    // level at ss. The 0.75 ns window holds two periods of the slowest band at ss, -40 C.
     Staircase staircase = make_staircase(points, arguments.number("first-settle", 0.6e-9),
-                                         arguments.number("settle", 0.3e-9), arguments.number("window", 0.75e-9),
+                                         arguments.number("settle", 0.5e-9), arguments.number("window", 0.75e-9),
                                          arguments.number("edge", 20e-12));
 
     std::ofstream pwl(arguments.text("pwl"));

@@ -67,3 +67,5 @@ Cspine clk_out vss 30f
 
 * ring start-up kick
 .ic v(xpll.xvco.a0p)={vdd} v(xpll.xvco.a0n)=0
+* Start the tuning amplifiers' outputs near their operating point: from 0 V they slew for up to 3 ns at ss, -40 C.
+.ic v(xpll.xvco.xv2i.ga)=0.32 v(xpll.xvco.xv2i.gc)=0.32
