@@ -18,9 +18,9 @@ Np2   s2p   pd    vdd   vdd  pmos_lvt nfin=7 l=40n  $ t2 adds 7/8
 Ns2   nd    t2    s2p   vss  nmos_lvt nfin=4 l=20n  $ t2 switch, low side of the copy
 
 * current sources
-Nnd   nd    nd    vss   vss  nmos_lvt nfin=8 l=40n  $ down-source diode
-Ndn   sn    nd    vss   vss  nmos_lvt nfin=32 l=40n $ 4 x, 3.1 uA a fin at code 7 for 0.1 V headroom
-Nup   sp    pbu   vdd   vdd  pmos_lvt nfin=40 l=40n $ 2.5 uA a fin at code 7, gate set by the replica amplifier
+Nnd   nd    nd    vss   vss  nmos_lvt nfin=11 l=40n $ down-source diode; 11, not 8, for the trim's codes 1 to 6
+Ndn   sn    nd    vss   vss  nmos_lvt nfin=32 l=40n $ 32/11 x, 2.3 uA a fin at code 7 for 0.1 V headroom
+Nup   sp    pbu   vdd   vdd  pmos_lvt nfin=40 l=40n $ 1.9 uA a fin at code 7, gate set by the replica amplifier
 
 * replica leg
 Nrp   rsp   pbu   vdd   vdd  pmos_lvt nfin=10 l=40n $ 1/4 of Nup for the replica

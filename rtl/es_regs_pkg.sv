@@ -41,7 +41,7 @@ package es_regs_pkg;
 
     // CAL
     localparam logic [7:0] CAL_OFFSET = 8'h10;
-    localparam logic [31:0] CAL_RESET = 32'h00000110;
+    localparam logic [31:0] CAL_RESET = 32'h00000174;
     localparam logic [31:0] CAL_WRITE_MASK = 32'h000003FF;
     localparam int CAL_G_LSB = 0;
     localparam int CAL_G_WIDTH = 10;

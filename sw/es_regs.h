@@ -48,11 +48,11 @@
 
 /* CAL */
 #define ES_CAL_OFFSET 0x10u
-#define ES_CAL_RESET 0x00000110u
-#define ES_CAL_G_SHIFT 0u  /* rw: Gain target G in 8.2 fixed point (68.0) */
+#define ES_CAL_RESET 0x00000174u
+#define ES_CAL_G_SHIFT 0u  /* rw: Gain target G in 8.2 fixed point (93.0) */
 #define ES_CAL_G_WIDTH 10u
 #define ES_CAL_G_MASK 0x000003FFu
-#define ES_CAL_G_RESET 272u
+#define ES_CAL_G_RESET 372u
 
 /* STATUS */
 #define ES_STATUS_OFFSET 0x14u

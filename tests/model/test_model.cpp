@@ -573,7 +573,7 @@ void test_bench_failures()
     check_near(clean["gain_ratio_min"], 1.0, 0.03, "clean tables: least gain ratio 1 within the count's +-2");
     check_near(clean["gain_ratio_max"], 1.0, 0.03, "clean tables: greatest gain ratio 1 within the count's +-2");
     check(clean["gain_ratio_min"] <= clean["gain_ratio_max"], "clean tables: least gain ratio under the greatest");
-    check(log.find("bench: N = 20: band 7, code 1, vctrl 0.2605 V, c_lo 1302, c_hi 1148, local -2.412 GHz/V") !=
+    check(log.find("bench: N = 20: band 7, code 3, vctrl 0.2605 V, c_lo 1302, c_hi 1148, local -2.412 GHz/V") !=
               std::string::npos,
           "clean tables: stderr gives the band, code, lock point, counts and gains at N = 20");
 

@@ -283,7 +283,7 @@ module tb_es_ctrl_smoke;
                  c_hi, c_hi_expected, count[COUNT_SEARCH_LSB +: COUNT_SEARCH_WIDTH]);
         check("20.5: c_lo within 3 of the table", c_lo - c_lo_expected <= 3 && c_lo_expected - c_lo <= 3);
         check("20.5: c_hi within 3 of the table", c_hi - c_hi_expected <= 3 && c_hi_expected - c_hi <= 3);
-        check("20.5: trim from the counts", status[STATUS_TRIM_LSB +: 3] == 3'(expected_trim(c_lo, c_hi, 20.5, 68.0)));
+        check("20.5: trim from the counts", status[STATUS_TRIM_LSB +: 3] == 3'(expected_trim(c_lo, c_hi, 20.5, real'(CAL_RESET[CAL_G_LSB +: CAL_G_WIDTH]) / 4.0)));
         check("20.5: closed from V_lo", close_level == 2'b00);
         check("20.5: lock flag, gate open, pump on", lock && gate_en && en && !pfd_rst && !pre);
 

@@ -20,8 +20,11 @@ three levels while the logic searches the bands. The bias reference sets both th
 precharge step as V_x / R with the filter's resistor type, so the pump trim cancels the resistor's spread.
 
 The ring's three delay cells each have an NMOS input pair driven from the previous stage, a PMOS pair driven
-from two stages back, PMOS loads whose gates are at vctrl, a composite NMOS load (a source follower with a
-resistor in its gate, which looks inductive) and a cross-coupled NMOS pair. The band code b[3:0] is decoded
+from two stages back, PMOS loads whose current a V-to-I stage sets from vctrl, a composite NMOS load (a source
+follower with a resistor in its gate, which looks inductive) and a cross-coupled NMOS pair. The loads carry a
+fixed current plus one that falls linearly with vctrl, which keeps the ring on the part of its characteristic
+where the frequency is linear in the load current, so the oscillator's gain is nearly constant across the lock
+window. The band code b[3:0] is decoded
 into 15 thermometer fin groups. Two converters take the ring's swing to full CMOS levels, one for the divider
 and one for the output. The divider is an extended-range chain of 2/3 cells with a TSPC first cell and covers
 moduli 8 to 31. The output passes a glitch-free gate, which starts and stops only in a low phase of the
@@ -65,7 +68,9 @@ delay matched to up and dn.
 es_cp (up upb dn dnb t0 t1 t2 en icp vctrl) steers each current source between vctrl and a dummy node that a
 follower holds at vctrl. A replica leg and amplifier set the up source equal to the down source at the vctrl
 level. The trim scales icp in two mirror stages, by (5 + t0 + 2 t1) / 12 and then by 15/8 when t2 is set, so
-Icp spans 3.0 times in near-geometric steps of about 1.17. en = 0 steers both sources to the dummy node. The
+Icp spans 3.0 times in near-geometric steps of about 1.17, from 26 to 74 µA at tt. The output sources are 32/11 of
+the down-source diode, which with CAL.G at 93.0 puts the trim on codes 1 to 6 at every corner and ratio. en = 0
+steers both sources to the dummy node. The
 steering gates are transmission gates for the compliance range of 0.15 to 0.55 V.
 
 es_lf (vctrl pre s0 s1 ipre) is R (7.2 kΩ) in series with C1 (18 pF) from vctrl to vss, with C2 (0.9 pF)
@@ -79,14 +84,21 @@ ipre at tt. A 5 MΩ resistor starts it, and en = 0 turns it off.
 
 ### Oscillator
 
-es_vco (vctrl b0 b1 b2 b3 ckp ckn) is a differential ring of three es_vco_cell stages and the band decoder.
-The decoder sets fin group k (f1 to f15) for every band code up to 15 − k, so band 0 carries every group and
-band 15 none. ckp and ckn are the third stage's outputs.
+es_vco (vctrl b0 b1 b2 b3 ckp ckn) is a differential ring of three es_vco_cell stages, the tuning stage
+es_vco_v2i and the band decoder. The decoder sets fin group k (f1 to f15) for every band code up to 15 − k, so
+band 0 carries every group and band 15 none. ckp and ckn are the third stage's outputs.
 
-es_vco_cell (in1p in1n in2p in2n outp outn vctrl f1 … f15) has two delay paths: in1 from the previous stage and
-in2, the negative-skewed path, from the stage before that. vctrl sets the PMOS loads, and the frequency falls as
-vctrl rises. fk = 1 switches fin group k onto both outputs. The groups were sized on the vco bench for band steps
-of about 5 %.
+es_vco_v2i (vctrl vbp) sets the current of the ring's six PMOS loads through their common gate vbp. A diode
+equal to one load carries four times (vdd − vctrl) / r_tune (18.4 kΩ), from an amplifier that forces vctrl
+across r_tune, plus four times (vdd / 2) / r_centre (10.3 kΩ), from a second amplifier on a mid-supply divider.
+The diode carries 225 µA at V_lo and 176 µA at V_hi at tt (vbp 0.16 to 0.21 V). Both parts scale as vdd / R, which
+follows the ring's linear region over the corners. The amplifiers have complementary input pairs for vctrl from
+0.15 to 0.55 V and settle a vctrl step in about 0.3 ns, so the stage's pole lies above 1 GHz.
+
+es_vco_cell (in1p in1n in2p in2n outp outn vbp f1 … f15) has two delay paths: in1 from the previous stage and
+in2, the negative-skewed path, from the stage before that. vbp sets the PMOS loads (600 Ω degeneration), and the
+frequency falls as vctrl rises. fk = 1 switches fin group k onto both outputs, and 78 fixed fins on each output
+place every band inside the coverage window. The groups give band steps of about 4 %.
 
 es_vco_d2s (inp inn out) converts the ring's differential swing to a full-swing clock in phase with inp. One
 drives the divider and one the output gate, each with the same load.
@@ -260,7 +272,7 @@ The map is kept in one source, from which the C header `sw/es_regs.h` and the Sy
 | NINT | NINT | 4:0 | rw | 20 | integer part of N, 14 to 28 with the modulator |
 | NFRAC | NFRAC | 23:0 | rw | 0 | fractional part of N in units of 2^−24 |
 | SSC_STEP | STEP | 15:0 | rw | 0 | triangle step a cycle in units of 2^−24 |
-| CAL | G | 9:0 | rw | 272 | gain target in 8.2 fixed point (68.0) |
+| CAL | G | 9:0 | rw | 372 | gain target in 8.2 fixed point (93.0) |
 | STATUS | STATE | 3:0 | ro | 0 | sequencer state (see Sequencer) |
 | STATUS | LOCK | 4 | ro | 0 | lock flag |
 | STATUS | LOL | 5 | w1c | 0 | loss of lock seen since last cleared |
