@@ -15,9 +15,9 @@ start=$SECONDS
 bash benches/vco/setup.sh "$work"
 build/bin/es_char filter "$work/levels_ac.txt" > "$work/filter.rec"
 
-# Fine: lay the staircase again with steps of at most 31 mV across the window: the tuning bends there (DR-9), and
-# the model reads the local gain at the lock point from them. Coarse: the seven points that the logic's search and
-# gain count read, for a bench that refines only the band it runs in (benches/model/refine.sh)
+# Fine: lay the staircase again with steps of at most 31 mV across the window. Coarse: the seven points that the
+# logic's search and gain count read, which the model bench uses and which a bench refines for the band it runs in
+# (benches/model/refine.sh)
 if [ "$mode" = fine ]; then points=fine; else points=read; fi
 build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
   --schedule "$work/schedule.txt" --points "$points" | sed -n 's/^stop_s = //p' > "$work/stop.txt"
