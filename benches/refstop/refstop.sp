@@ -6,7 +6,8 @@
 .include netlist.sp
 .include kit.sp
 * Floating stack nodes of the off gates make the default tolerances stall the step control.
-.option method=trap abstol=1e-10 chgtol=1e-15
+* 1 GOhm on every node gives the kit buffers and the pump an operating point at tt; it sets only the start state
+.option method=trap abstol=1e-10 chgtol=1e-15 rshunt=1e9
 
 vdd   vdd   0 {vdd}
 

@@ -12,5 +12,6 @@ stage was not one of them.
 
 **Fix.** The down-source diode takes 11 fins instead of 8, so that the output sources and the replica leg carry
 8/11 of their former current while the amplifiers' tails keep theirs. The PFD, precharge and pump decks then
-converge at ff, -40 C, the mismatch at ff reads 1.1 %, and with CAL.G at 93.0 the trim chose codes 2 to 4 at tt,
-ss and ff (model bench, single runs at each corner).
+converge at ff, -40 C, the mismatch at ff reads 1.1 %, and with CAL.G at 93.0 the trim chose code 3 at tt and
+codes 2 and 3 at ff (model bench, single runs at each corner). With this pump the refstop deck lost its operating
+point at tt; it now gives every node 1 GOhm to ground, as the pump and PFD decks do, and reads 3.1 mV at tt.
