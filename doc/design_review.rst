@@ -6,26 +6,24 @@ They worked concrete cases through it by hand and by short calculations, and no 
 review. Its faults are DR-1 to DR-6. A second reading of the plan against the specification, also by hand, found
 R2-1 to R2-3 before the logic was built. The first closed loop was then reviewed in the same way, from its
 netlists, its benches and the waveforms and logs of its sign-off run, with short pump, PFD and filter decks and
-linear loop calculations to show each case. Its faults are DR-7 to DR-12. Every fault was checked against the
+linear loop calculations to show each case. Its faults are DR-7 to DR-12. The self-calibrating loop was reviewed
+from its sign-off run, with the model's own calibration and linear view fed the parameter files of that run, and
+its faults are DR-13 to DR-15. Every fault was checked against the
 numbers of the design it was found in, the design was changed or the change was planned, and no limit was eased.
 
 The table keeps each case once. The last column gives what the covering test shows now and names the run. The
-sign-off run is the whole ``signoff run signoff/euphony.toml`` of this release with one wire load, on 8 cores,
-and every block figure in it comes from the schematic. Its model bench runs the model on the block measurements
-of the same run at each corner. The logic bench closes its loops around the model with the tt parameter file of
-an earlier model bench run, kept with the tests. A case whose test has not run says so, and a fix that is not
-made yet is marked as planned.
+CI run is the clean-clone ``.ci/run`` of commit f68d044, the whole ``signoff run signoff/euphony.toml`` of this
+release with one wire load on 8 cores, after the ring's tuning was made linear (DR-13). A cell that says "the
+sign-off run" refers to the whole sign-off run of the first self-calibrating release, before that change, and
+a cell that gives another run names it. Every block figure comes from the schematic, and the model bench runs the
+model on the block measurements of the same run at each corner. The logic bench closes its loops around the model
+with the tt parameter file of a model bench run, kept with the tests. A case whose test has not run says so, and
+a fix that is not made yet is marked as planned.
 
-That sign-off run found no operating point for the pump's characterisation deck at ff and for the lf bench at
-tt, and it stopped the vco bench at −40 °C at its 30-minute limit, so several cells below say "no figure" for
-it. Those decks now give every node a 1 GΩ path to ground and the vco bench has 60 minutes. Each bench was then
-rerun alone at the corner it had missed (``signoff sim``, schematic): the model bench at ff gave a reset to lock
-of 10.77 µs, bandwidth 3.94 to 30.0 MHz and phase margin 47.9° (both missed), spread 0.5002 % over 8191.7
-cycles with no loss of lock and 4 bring-up cases; the loop bench at ff met every lock row (step 60.0 ps,
-reduction 71.4 %, count error 0, 5.0008 GHz, settled 3.65 ps) with dum 0.42 mV and pbu 0.02 mV from their
-operating point at the release and a model agreement of 24.2 % (missed); the lf bench at tt gave 0.33 mV with
-levels 0.227 and 0.471 V; the vco bench at −40 °C met every oscillator row at tt (24.4 % least overlap) and
-missed the overlap at ff (−0.8 % between bands 14 and 15).
+The sign-off run of the first self-calibrating release found no operating point for the pump's characterisation
+deck at ff and for the lf bench at tt, and it stopped the vco bench at −40 °C at its 30-minute limit, so several
+cells below say "no figure" for it. Those decks now give every node a 1 GΩ path to ground and the vco bench has
+60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -46,20 +44,14 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        corner's own precharge makes, and CHECK needs both the target and 0.995 of it inside the counts.
      - vco bench, osc_overlap at the six corner and temperature points, and the model cold-start sweep over N =
        17.6 to 22 at every corner, spread off and on
-     - vco bench, sign-off run, over the window that es_lf makes in the same run (DR-10): at 125 °C the least
-       overlap is 65.0 % at tt, 76.7 % at ss and 47.9 % at ff, met. At −40 °C the bench gave no figure at any
-       corner, because it had not finished its sixteen bands when its 30-minute limit stopped it; reruns of the
-       bench alone at −40 °C gave 24.4 % at tt (met), −0.8 % at ff between bands 14 and 15 and, with the band runs
-       on gear integration (534 s), −55.5 % at ss, where the low bands tune the wrong way above 0.30 V (missed;
-       the ring's rework is planned). The clean-clone CI run with gear band runs gave 10.4 % at ff, −40 °C, but
-       bands 14 and 15 rerun at a 1 ps step give about −2 % (missed): the bench's 3 ps step, some 32 steps a cycle
-       at 10 GHz, is too coarse there, and a finer step for the fast corner is planned. The model bench of
-       the sign-off run (model on schematic block measurements) made 442 cold starts over N = 17.6 to 22, spread off
-       and on, at tt and again at ss, with no CAL_RANGE and no failure to lock (dr1_cal_range 0, dr1_no_lock 0). It
-       gave no figure at ff, because the pump's characterisation finds no operating point at ff, −40 °C. In the
-       logic bench of the same run (model with the Verilated logic, tt parameters) the calibration_range case ends
-       in ERROR with CAL_RANGE and passes. In a development run of the directed testbench of es_ctrl (same run as
-       DR-6), a target above band 8's window locks in band 9.
+     - Met in the CI run. The vco bench, over the window that es_lf makes in the same run (DR-10), gives a least
+       overlap of 69.8 and 53.8 % at tt, 79.0 and 66.2 % at ss and 51.8 and 33.4 % at ff (−40 and 125 °C), and
+       band 0 at V_hi reaches 3.07 to 4.18 GHz and band 15 at V_lo 5.78 to 9.05 GHz at the six points. The
+       overlap at ff, −40 °C no longer sits near the bench's 3 ps step limit. The model bench of the same run made
+       442 cold starts over N = 17.6 to 22, spread off and on, at each corner, with no CAL_RANGE and no failure to
+       lock (dr1_cal_range 0, dr1_no_lock 0). In the logic bench the calibration_range case ends in ERROR with
+       CAL_RANGE and passes. Earlier, on the ring with vctrl on the load gates, band 1 stopped at V_hi at ss,
+       −40 °C and the overlap at ff, −40 °C was about −2 % at a 1 ps step.
    * - DR-2
      - At ss, N = 22 in band 15 the oscillator passes the divider's limit, edges are dropped, vctrl runs to the
        rail and WAIT_LOCK never exits.
@@ -68,12 +60,10 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        temperature. WAIT_LOCK has a time-out back to SEARCH, then ERROR with CAL_LOCK.
      - vco bench, div_margin at the six points, and a model case at ss, N = 22, started with vctrl at the fast
        rail
-     - vco bench, sign-off run: div_margin 1.82 at tt, 1.59 at ss and 1.66 at ff, all at 125 °C, met. No figure at
-       −40 °C (see DR-1). The model case (model bench, sign-off run): at N = 22 from the fast rail the loop locks
-       after 10.8 µs in band 9 at tt and in band 14 at ss, and after an upset to 0 V it locks again within 10.4 µs,
-       with no ring cycle dropped by the divider (dr2_lock_us, dr2_relock_us). No figure at ff (see DR-1). The logic
-       bench of the same run passes its lock_timeout case: with the ring drifting slow or fast, the first try times
-       out to SEARCH after 3.99 µs and the second ends in ERROR with CAL_LOCK.
+     - Met in the CI run: div_margin 2.11 and 2.25 at tt, 1.89 and 1.97 at ss and 1.88 and 2.06 at ff (−40 and
+       125 °C). The model case at N = 22 from the fast rail locks at every corner within the lock_time row's
+       10.77 µs. The logic bench of the same run passes its lock_timeout case: with the ring drifting slow or fast,
+       the first try times out to SEARCH and the second ends in ERROR with CAL_LOCK.
    * - DR-3
      - At ss and ff over N = 17.6 to 22 the trimmed bandwidth leaves 6 to 12 MHz, because the gain count is short
        and taken at the integer ratio.
@@ -81,11 +71,9 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
      - The gain is counted at modulus 8 with the modulator held (about 100 counts). The trim compares 8 S r^k with
        G N using the fractional N, and the crossover is centred in the window common to the three corners.
      - model bench, bandwidth and phase margin at N = 17.6, 17.95, 18.95, 20, 21.95 and 22 at every corner
-     - Missed in the model bench of the sign-off run. Over the six ratios the bandwidth is 4.59 to 17.9 MHz and the
-       least phase margin 54.7° at tt, and 11.9 to 16.9 MHz with 50.1° at ss, against 6 to 12 MHz and 55°. The count
-       itself holds: S moves by at most 2 counts as the count phase is swept, and no trim code changes (dr3_s_spread
-       2, dr3_code_changes 0, at tt and ss). The bandwidth misses because the tuning curve bends inside the window
-       (DR-9) and the trim stays at code 0 (DR-8). No figure at ff (see DR-1).
+     - Met in the CI run. Over the six ratios the bandwidth is 8.33 to 8.97 MHz at tt, 8.22 to 9.25 MHz at ss and
+       8.41 to 9.33 MHz at ff, with a least phase margin of 61.4°, 60.1° and 58.9°, against 6 to 12 MHz and 55°.
+       The count phase sweep moves S by at most 2 counts (dr3_s_spread).
    * - DR-4
      - In every SEARCH and GAIN step vctrl is still moving when the count starts, and at ss V_hi lies outside the
        pump's compliance, because a current-fed resistor string precharges 24 pF with a 0.25 to 0.43 µs time
@@ -113,7 +101,8 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        ss, met, each with the preset 1 mV high. The trim was not one code low at either corner, because the logic
        chose code 0, the lowest. No figure at ff, because the loop bench stopped in its characterisation (see DR-1).
        The transistor run (20 cycles) and the settling run took 636 and 573 s at tt and 547 and 542 s at ss, on 8
-       cores loaded by the sign-off's own parallel benches.
+       cores loaded by the sign-off's own parallel benches. In the CI run of f68d044, with the linear ring, the settling run started one code low (trim 2, 3 and 2) and
+       1 mV high and ended within 4.24 ps at tt, 0.55 ps at ss and 4.64 ps at ff, met.
    * - DR-6
      - When the reference stops, DN is held for about 70 ns, C1 moves 0.1 to 0.3 V and the open gate passes a slow
        clock. If the ring stops at a rail, REF_LOST never fires.
@@ -123,17 +112,16 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        with vctrl at either rail.
      - refstop bench (C1 moves under 20 mV before en falls), vco bench at vctrl = 0 and vdd, and a model
        reference-lost case (frequency held within 1 %, relock and gate reopened after the reference returns)
-     - refstop bench, sign-off run: the C1 node moves 4.19 mV at tt and 1.95 mV at ss before en falls, met. No
-       figure at ff, because the bench finds no operating point at −40 °C. vco bench at the rails, same run: at 125
-       °C no band stops at vctrl = 0 or vdd at any corner (osc_rail_stops 0), and at −40 °C there is no figure (see
-       DR-1). The model case (model bench, same run) holds the frequency within 0.44 % at tt and 0.65 % at ss and
-       locks again 1.42 µs after the reference returns, but misses the one reference period for closing the gate
-       when the reference stops low: 4.09 ns at tt and 4.12 ns at ss after the first missing edge, against 4 ns
-       (dr6_passed 0). A reference that stops high is caught in 2.00 ns. The logic bench's reference_lost case fails
-       on the same point (4.089 ns, 2 failed checks) and passes its other checks. In a development run the directed
-       testbench of es_ctrl (tb_es_ctrl_smoke in Icarus, behavioural oscillator, 29 of 29 checks) passes its looser
-       check: pump off, PFD reset and gate closed within 12 ns of the stop, HOLDOVER with REF_LOST, and relock
-       without a new search after the reference returns.
+     - refstop bench, CI run: the C1 node moves 3.12 mV at tt and 1.45 mV at ss before en falls, met. No figure
+       at ff, because the bench finds no operating point at −40 °C. vco bench at the rails, same run: no band stops
+       at vctrl = 0 or vdd at any corner or temperature (osc_rail_stops 0). The model case (model bench, same run)
+       holds the frequency within 0.50 % at tt, 0.48 % at ss and 0.74 % at ff and locks again 1.42 µs after the
+       reference returns, but misses the one reference period for closing the gate when the reference stops low:
+       4.15, 4.11 and 4.21 ns after the first missing edge, against 4 ns (dr6_passed 0). The logic bench's
+       reference_lost case fails on the same point (4.15 ns, 2 failed checks) and passes its other checks. In a
+       development run the directed testbench of es_ctrl (tb_es_ctrl_smoke in Icarus, behavioural oscillator)
+       passes its looser check: pump off, PFD reset and gate closed within 12 ns of the stop, HOLDOVER with
+       REF_LOST, and relock without a new search after the reference returns.
    * - DR-7
      - In both lock runs the pump sinks a false 3.4 fC a cycle at the release (about 94 ps of phantom phase error)
        for some 32 ns. The phase error dives from +50 to −30 ps by cycle 9 and creeps back with the R-C1 time
@@ -156,7 +144,9 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        run of 4d5cc11 the start check held at all three corners: dum 0.30, 0.45 and 0.42 mV from vctrl and pbu
        0.03, 0.06 and 0.02 mV from its operating point at tt, ss and ff in the transistor run, and every lock row
        was met (reduction 72.1, 70.2 and 73.6 %, count error 0, 5.0025, 5.0009 and 5.0009 GHz, settled 4.18, 1.29
-       and 3.66 ps); the agreement was 32.7, 36.9 and 20.004 %, still missed.
+       and 3.66 ps); the agreement was 32.7, 36.9 and 20.004 %, still missed. In the CI run of f68d044 the start check held at all three corners: dum 0.08, 0.58 and 0.06 mV from vctrl
+       and pbu 0.04, 0.05 and 0.02 mV from its operating point at tt, ss and ff in the transistor run, and every
+       lock row was met (reduction 73.5, 80.2 and 73.2 %, count error 0, settled 4.24, 0.55 and 4.64 ps).
    * - DR-8
      - The pump current that gives a 5.5 MHz crossover spans 4.6 times over corners and temperatures (16 to 19 µA
        at tt 125 °C on the steep side of V_mid, 42 to 74 µA at −40 °C), while the trim spans 3.0 times from 32 µA,
@@ -168,8 +158,10 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        range down with a wider geometric step within three bits (r about 1.25 spans 4.8 times).
      - model bench, bandwidth and phase margin at every corner, temperature end and ratio, with the chosen code
        printed at each, which must lie inside 1 to 6
-     - Not shown. The ring and the pump are as reviewed. In the model bench of the sign-off run the trim chose code
-       0 at all six ratios at tt and at ss, outside 1 to 6. No figure at ff (see DR-1).
+     - Met in the CI run. With the linear tuning (DR-13) the gain at the lock points is 2.2 to 2.6 GHz/V over
+       the corners, the pump's output is 8/11 of its former current and CAL.G is 93.0: the trim chose code 3 at
+       every ratio at tt, 4 at ss and 2 and 3 at ff, inside 1 to 6, and the bandwidth rows are met (DR-3). The
+       trim keeps its 3.0 span in steps of 1.17; the ring's gain no longer needs the wider step.
    * - DR-9
      - Within one band's window the local gain is 0.61 to 1.41 times the window's average (at tt 125 °C, 2.5
        against 5.5 GHz/V on either side of V_mid), because the tuning curve bends where the PMOS loads enter weak
@@ -180,10 +172,9 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        where the loop will settle, or both.
      - model bench, bandwidth with the lock point near V_lo and near V_hi (ratios chosen to put it there) at every
        corner
-     - Missed in the model bench of the sign-off run. With the lock point near V_lo and near V_hi the bandwidth is
-       7.50 to 16.9 MHz with a least phase margin of 55.7° at tt (seven ratios), and 14.6 to 16.9 MHz with 50.2° at
-       ss (six ratios) (dr9_bw_min_mhz, dr9_bw_max_mhz, dr9_pm_min_deg). The ring and the gain count are as
-       reviewed. No figure at ff (see DR-1).
+     - Met in the CI run, by the linear tuning of DR-13. With the lock point near V_lo and near V_hi the model
+       bench's ratios give bandwidths inside 6 to 12 MHz at every corner (dr9_bw_min_mhz, dr9_bw_max_mhz), and at
+       the six ratios the local gain lies within 0.977 to 1.042 of the counted gain.
    * - DR-10
      - At ss the vco bench judges coverage and overlap over 0.2075 to 0.4575 V, while the precharge makes 0.226 to
        0.435 V (16 % narrower). The band-0 stop at 125 °C was seen at 0.4575 V, outside the real window.
@@ -214,7 +205,8 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        and both lock runs used them. The pump current by code was measured in the same run (36.0 to 101.8 µA at tt
        and 27.0 to 74.9 µA at ss, at vctrl = 0.35 V). No figure at ff (see DR-1). In the clean-clone CI run of
        4d5cc11 the calibration on the seven-point table, repeated with the chosen band refined, chose band 7 and
-       trim 0 at tt, band 12 and trim 0 at ss and band 2 and trim 2 at ff, and the lock runs used them.
+       trim 0 at tt, band 12 and trim 0 at ss and band 2 and trim 2 at ff, and the lock runs used them. In the CI run of f68d044 the calibration chose band 7 and trim 3 at tt, band 11 and trim 4 at ss and band 3
+       and trim 3 at ff, and the lock runs used them.
    * - DR-12
      - The whole CI run took 68 minutes on 8 cores in one clean-clone run and 20.4 minutes in another on an idle
        machine (transistor runs of 2078 to 2447 s against 563 to 655 s). With the benches still to come and the
@@ -225,36 +217,65 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        load. The transistor run is no longer than its rows need (ten reference cycles started in lock, as the
        specification allows), independent open-loop runs go side by side, and each bench prints its wall time.
      - CI run on a clean clone, wall time printed for each bench
-     - Missed. The whole sign-off run of this release took 4870 s (81 minutes) on 8 cores, with the machine loaded
-       by the sign-off's own parallel benches and by development runs beside it, against the 30-minute aim. No run
-       on an idle machine or a clean clone was made. Of the 4870 s, the spec check took 3059 s and the faults check,
-       which reruns the model bench in a copy, 1811 s. The vco bench took 1283 s at tt, 1158 s at ss and 1653 s at
-       ff, all at 125 °C, and at −40 °C its 30-minute limit stopped it at every corner (osc_wall_s). The model bench
-       took 845 s at tt and 733 s at ss, almost all of it characterisation (838 and 729 s), and ran 1626 s at ff
-       before it stopped (model_wall_s, char_wall_s). The loop bench took 2214 s at tt and 1836 s at ss (bench_s).
-       Of these, the characterisation took 1214 and 1039 s, the preset search 358 and 245 s, the transistor run 636
-       and 547 s and the settling run beside it 573 and 542 s. At ff it ran 1363 s before it stopped. The lf and
-       refstop benches print no wall time, and their ngspice runs took 918 s (lf, ss) and 615 and 627 s (refstop, tt
-       and ss). The 20-cycle transistor run now takes 547 to 636 s, where the 40-cycle run of the previous sign-off
-       run took 2078 to 2447 s. The loop bench's characterisation, which repeats the model bench's at the same
-       corner, is now its longest step. Since then the band runs use gear integration, which ended the vco bench
-       at ss, −40 °C in 534 s alone on an idle machine, where trap's step collapsed and it took 2560 s (see
-       docs/failures/vco-band-trap-step-collapse.md). The whole .ci/run on a clean clone of that commit, on an
-       otherwise idle 8-core machine, then took 3415 s (2819 s for the rows, 504 s for the faults): its benches ran
-       side by side at a load of 17 to 20, the vco bench took 1142 to 2133 s a point (osc_wall_s), the model bench
-       807 to 1321 s (model_wall_s) and the loop bench 1264 and 1484 s at ss and tt (bench_s), of which the
-       characterisation took 806 to 1034 s. Since then the loop bench characterises every band on the seven
-       points that the logic and the gain at V_mid read, refines the chosen band on the 31 mV staircase and takes
-       its codes and start from that refined table, the band runs take the loop bench's tolerances, and the loop
-       bench's runs go ahead of the other benches' block runs in priority. The whole .ci/run on a clean clone of
-       4d5cc11 then took 2276 s (38 minutes: 1810 s for the rows, 364 s for the faults) on an otherwise idle
-       8-core machine: the vco bench took 884 to 1121 s a point, the model bench about 575 s and the loop bench
-       677 to 903 s, of which 177 to 228 s characterisation and refinement. The loop bench at ff starts some 15
-       minutes in and ends the rows. The vco bench on seven levels was tried and reverted, since it read a
-       dying ring as running at ss, −40 °C (docs/failures/vco-seven-levels-ss-cold.md), and longer step limits
-       stopped the lf and settling runs (docs/failures/bench-step-limits.md). A second clean-clone run, of
-       7f96453 with the same figures, took 2501 s (1934 s for the rows, 447 s for the faults). Still missed: the
-       sign-off of one wire load takes 36 to 40 minutes against 30.
+     - Superseded by DR-15, which bounds the CPU time instead of the wall time. The CI run took 2497 s (42
+       minutes) of wall time on an otherwise idle 8-core machine: 2071 s for the rows and 317 s for the faults
+       check. The vco bench took 1154 to 1274 s a point, the model bench 472 to 546 s and the loop bench 615 to
+       916 s, with the transistor run at 324 to 547 s. Each bench prints its wall time.
+   * - DR-13
+     - At tt with trim 0 at every ratio, N = 17.6 locks in band 4 at 0.278 V with a local gain of 4.85 GHz/V
+       (17.9 MHz) and N = 17.95 in band 5 at 0.328 V with 1.31 GHz/V (4.6 MHz), while the gain count sees the
+       window's chord, 2.73 GHz/V. Over the corners the local gain at the lock points spans 0.67 to 5.74 GHz/V,
+       so no code holds 6 to 12 MHz, band 1 stops at V_hi at ss, −40 °C, and the model's agreement moves 40 to 55
+       points for 1 mV of lock point. The PMOS loads gated straight by vctrl cross their threshold in the window.
+     - High
+     - es_vco_v2i sets the loads' current to (vdd / 2) / r_centre plus (vdd − vctrl) / r_tune, four times over,
+       through a diode equal to one load. The fixed part holds the loads on the part of the ring's characteristic
+       where the frequency is linear in their current, and both parts scale with vdd / R, which follows that part
+       over the corners. The loads' degeneration is 600 Ω, the band fins are 1.3 times their former size and 78
+       fixed fins a side place the bands. The pump's output is 8/11 of its former current and CAL.G is 93.0, so
+       the trim lands on codes 1 to 6. The attempts before this one each have a failure note on es_vco or es_vco_v2i.
+     - model bench: band, code, lock vctrl, local and counted gain and their ratio at the six ratios
+       (gain_ratio_min, gain_ratio_max, budget 0.85 to 1.15), bandwidth and phase margin; vco bench at the six
+       points with every band running at both rails
+     - Met in the clean-clone CI run of f68d044 (model on schematic block measurements). The local gain at the lock
+       point over the counted gain is 0.996 to 1.018 at tt, 0.977 to 1.039 at ss and 1.014 to 1.042 at ff over the
+       six ratios, against 0.85 to 1.15; the trim chose code 3 at tt, 4 at ss and 2 and 3 at ff, inside 1 to 6;
+       the bandwidth is 8.33 to 8.97, 8.22 to 9.25 and 8.41 to 9.33 MHz and the least phase margin 61.4°, 60.1°
+       and 58.9°. The vco bench of the same run met every oscillator row at all six points with every band running
+       at both rails: band 0 at V_hi 3.07 to 4.18 GHz, band 15 at V_lo 5.78 to 9.05 GHz, least overlap 33.4 % and
+       divider margin at least 1.88. The model's agreement in the loop bench moved from 32.7, 36.9 and 20.004 %
+       to 22.1 % (tt, still missed), 15.7 % (ss) and 14.9 % (ff).
+   * - DR-14
+     - Locked at 5.0 GHz at tt, NINT and NFRAC written for 5.499 GHz and CTRL rewritten hand the new ratio
+       straight to the modulator: the output slews 10 % with the gate open, the lock flag never falls and the loop
+       settles below V_lo with the old trim.
+     - Medium
+     - A ratio applied while started is checked by count against the chosen band's c_lo and c_hi, as CHECK does
+       for the target and 0.995 of it. Inside, band, code and lock are kept. Outside, the gate and the lock flag
+       fall at once and the sequencer restarts from SEARCH; the band moves one cycle later, and the divider takes
+       the new ratio only with the gate closed. es_retarget in the bring-up code follows the rule.
+     - logic bench: ratio_step_up (N = 20 to 21.996), ratio_step_down (20 to 18) and ratio_step_small (1e-4 of N)
+     - Passed in the logic bench (model with the Verilated logic on the tt parameters of the linear ring, CI run of
+       f68d044): in ratio_step_up and ratio_step_down the gate closes 8.7 ns after the CTRL write, before the
+       divider's first new modulus, the ring stays within 0.1 % of the old target while the gate is open, and the
+       loop relocks in the new band with a code counted anew (relock 10.3 µs); in ratio_step_small band, code and
+       lock are held and the gate never closes. 9 of 10 cases pass; the miss is reference_lost (R2 rows and the
+       open items).
+   * - DR-15
+     - The clean-clone .ci/run of 9aec3d4 took 36 min 57 s on 8 idle cores and 247 CPU-minutes. With the doubled
+       wire run and the pump, buffer and noise benches it needs some 600 CPU-minutes, past CI's 120 minutes on 4
+       cores. The ring is characterised three times a corner, and the faults check reruns the model bench at three
+       corners.
+     - Medium
+     - One wire load's sign-off within 120 CPU-minutes, each bench measuring the ring once, faults aimed at short
+       benches. Done so far: the model bench characterises the ring on the seven points that the logic reads, and
+       .ci/run prints its CPU time.
+     - user plus system time of .ci/run on a clean clone, in the README beside its wall time
+     - Missed in the CI run: 252 CPU-minutes (15069 s user and 76 s system for make check) and 2497 s of wall
+       time, against 120 CPU-minutes; the previous release took 247. The model bench on the seven read points
+       saved about as much as the linear ring's larger band runs cost. Left: the vco bench's eleven levels, the loop
+       bench's own characterisation of every band, and the band-bit fault's three model benches (open item
+       ci_time).
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge
@@ -265,11 +286,11 @@ missed the overlap at ff (−0.8 % between bands 14 and 15).
        running reference sets LOL and takes the loss-of-lock path (SEARCH with auto-relock). Only a reference that
        stays silent leads to HOLDOVER.
      - logic bench, a case with the ring held 0.3 % slow in LOCKED
-     - Passed in the logic bench of the sign-off run (model with the Verilated logic, tt parameters): the cycle_slip
-       case, with the ring 0.3 % slow and 0.3 % fast in LOCKED, sets LOL and leads to SEARCH, never to HOLDOVER. In
-       the faults check of the same run, the planted fault that takes a slip for a lost reference left 4 cases
-       passed, against at least 5, so the logic_cases row failed as it should. The directed testbench of es_ctrl
-       (same run as DR-6) also passes its slip checks.
+     - Passed in the logic bench of the CI run (model with the Verilated logic, tt parameters): the cycle_slip
+       case, with the ring 0.3 % slow and 0.3 % fast in LOCKED, sets LOL and leads to SEARCH, never to HOLDOVER.
+       With ten cases, the planted fault that takes a slip for a lost reference leaves 7 passing, above the
+       logic_cases bar of 5, so the fault now runs its own case (es_logic_bench --case cycle_slip), which fails
+       with it. The faults check of the CI run caught it.
    * - R2-2
      - The buffer bench toggles the gate against a clean 5.5 GHz source, so the converter's duty error is left
        out. At 47 % duty from es_vco_d2s the short phase is 85.5 ps, and 18 ps lost in the gate and buffer leaves

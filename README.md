@@ -6,16 +6,18 @@ a 250 MHz reference with fractional ratios of 17.6 to 22 and a triangular down-s
 blocks are hand-written SPICE, the logic is SystemVerilog, and the measurement programs are C++.
 
 The ring's delay cell sets the design apart. Each of its three stages has two delay paths (an NMOS pair driven
-from the previous stage and a PMOS pair driven from two stages back), PMOS loads tuned by vctrl, a composite
-NMOS load with inductive impedance and a cross-coupled NMOS pair. Fifteen load-fin groups of geometric size,
-decoded from the 4-bit band code, give 16 bands with nearly equal relative steps (4.6 to 5.3 % at tt).
+from the previous stage and a PMOS pair driven from two stages back), PMOS loads, a composite NMOS load with
+inductive impedance and a cross-coupled NMOS pair. A V-to-I stage (es_vco_v2i) sets the loads' current to a
+fixed part plus one that falls linearly with vctrl, which holds the ring where its frequency is linear in that
+current, so the oscillator's gain is nearly constant across the lock window at every corner. Fifteen load-fin
+groups of geometric size, decoded from the 4-bit band code, give 16 bands with nearly equal relative steps.
 
 ## Block diagram
 
 ```
  ref_in ─►[ref buf]─ref─►┌──────┐ lead/lag ┌─────────┐ vctrl ┌──────────────────────┐ ckp/ckn
  250 MHz                 │es_pfd│─────────►│ es_cp   │──┬───►│ es_vco: 3 x          │──┬─►[es_vco_d2s]─►[es_clkgate]─►[es_outbuf]─► clk_out
-            fdiv ───────►│  rst │          │ trim    │ ┌┴──┐ │ es_vco_cell          │  │                 ▲ gate_en
+            fdiv ───────►│  rst │          │ trim    │ ┌┴──┐ │ es_vco_cell, v2i     │  │                 ▲ gate_en
                  ▲       └──────┘          └─────────┘ │es_│ │ band[3:0] -> 15 fins │  └─►[es_vco_d2s]─► es_mmd (moduli 8..31)
                  │        es_bias ──icp──────►          │lf │◄─pre, s[1:0]          │                      │
                  │        (I = V_x / R) ──ipre─────────►└───┘ └──────────────────────┘                      │
@@ -26,7 +28,7 @@ Every control bit from the logic enters the analog part through a kit buffer (BU
 
 ## Results
 
-Each figure names the run that made it. All come from the clean-clone CI run of commit 4d5cc11 (`signoff run
+Each figure names the run that made it. All come from the clean-clone CI run of commit f68d044 (`signoff run
 signoff/euphony.toml`, one wire load, on 8 cores), unless the row says otherwise. "Schematic" means a transistor
 simulation of the hand-written netlists with estimated wire loads, since nothing is drawn or extracted. "Model"
 means the C++ model on the schematic block measurements of the same corner, which the model bench makes in the
@@ -34,30 +36,31 @@ same run.
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
-| phase step the loop starts from | 60.3 ps (tt), 60.1 ps (ss), 60.0 ps (ff) | at least 40 ps | all | loop bench transistor run (schematic) |
-| error reduction over the last 5 of 20 cycles | 72.1 % (tt), 70.2 % (ss), 73.6 % (ff) | at least 50 % | all | loop bench transistor run (schematic) |
+| phase step the loop starts from | 60.2 ps (tt, ss, ff) | at least 40 ps | all | loop bench transistor run (schematic) |
+| error reduction over the last 5 of 20 cycles | 73.5 % (tt), 80.2 % (ss), 73.2 % (ff) | at least 50 % | all | loop bench transistor run (schematic) |
 | oscillator cycles over the last 10 cycles less 200 | 0 (tt, ss, ff) | 0 | all | loop bench transistor run (schematic) |
-| output frequency over the last 10 cycles | 5.0025 GHz (tt), 5.0009 GHz (ss), 5.0009 GHz (ff) | 4.99 to 5.01 GHz | all | loop bench transistor run (schematic) |
-| supply power at 5.0 GHz | 1.21 mW (0.94 analog measured, 0.27 logic estimate) | at most 14 mW | tt | loop bench transistor run (schematic) |
-| pump state at the release, dum from vctrl and pbu from its operating point | 0.30 and 0.03 mV (tt), 0.45 and 0.06 mV (ss), 0.42 and 0.02 mV (ff) | within 2 mV | all | loop bench transistor run (schematic) |
-| largest phase error over the last 5 of 100 cycles | 4.18 ps (tt), 1.29 ps (ss), 3.66 ps (ff) | at most 10 ps | all | loop bench settling run (schematic) |
-| model against the transistor run after a phase step | 32.7 % (tt), 36.9 % (ss), 20.004 % (ff), missed | at most 20 % | all | loop bench (model against schematic) |
-| lowest frequency in the lock window | 3.47 GHz (tt), 2.77 GHz (ss), 4.13 GHz (ff) | at most 4.37 GHz | 125 °C | vco bench (schematic) |
-| highest frequency in the lock window | 7.99 GHz (tt), 6.16 GHz (ss), 10.22 GHz (ff) | at least 5.5 GHz | 125 °C | vco bench (schematic) |
-| least band overlap | 65.4 % (tt), 76.8 % (ss), 48.8 % (ff) | at least 10 % | 125 °C | vco bench (schematic) |
-| divider margin over the oscillator's top | 1.83 (tt), 1.59 (ss), 1.68 (ff) | at least 1.1 | 125 °C | vco bench (schematic) |
-| lowest and highest frequency, least overlap, divider margin at −40 °C | 3.47 and 8.04 GHz, 27.7 %, 1.73 (tt); no figure at ss, where band 1 stops at V_hi inside the window (missed); 4.24 and 11.05 GHz, 10.7 % on the bench's 3 ps step but about −2 % with bands 14 and 15 rerun at a 1 ps step (missed), 1.52 (ff) | as above | −40 °C | vco bench, and a 1 ps rerun of two bands at ff in an earlier release (schematic) |
-| oscillator stops at vctrl = 0 and vdd | 0 at tt and ff at both temperatures and at ss 125 °C; no figure at ss −40 °C (see above; 11 stops before the band deck carried the ring's wire estimates), missed | 0 | all | vco bench (schematic) |
-| reset to lock flag, worst ratio | 11.15 µs (tt), 11.02 µs (ss), 10.77 µs (ff) | at most 25 µs | all | model bench (model) |
-| bandwidth after trim over the six ratios | 5.37 to 17.8 MHz (tt), 11.9 to 16.8 MHz (ss), 3.72 to 20.4 MHz (ff), missed | 6 to 12 MHz | all | model bench (model) |
-| least phase margin | 54.8° (tt), 50.2° (ss), 46.5° (ff), missed | at least 55° | all | model bench (model) |
-| peak down-spread, triangle period | 0.5007 % and 8191.4 cycles (tt), 0.5007 % and 8191.7 (ss), 0.5004 % and 8189.9 (ff) | 0.45 to 0.55 %, 8110 to 8274 | all | model bench (model) |
+| output frequency over the last 10 cycles | 5.0026 GHz (tt), 5.0028 GHz (ss), 5.0024 GHz (ff) | 4.99 to 5.01 GHz | all | loop bench transistor run (schematic) |
+| supply power at 5.0 GHz | 1.95 mW (1.67 analog measured, 0.28 logic estimate) | at most 14 mW | tt | loop bench transistor run (schematic) |
+| pump state at the release, dum from vctrl and pbu from its operating point | 0.08 and 0.04 mV (tt), 0.58 and 0.05 mV (ss), 0.06 and 0.02 mV (ff) | within 2 mV | all | loop bench transistor run (schematic) |
+| largest phase error over the last 5 of 100 cycles | 4.24 ps (tt), 0.55 ps (ss), 4.64 ps (ff) | at most 10 ps | all | loop bench settling run (schematic) |
+| model against the transistor run after a phase step | 22.1 % (tt), missed; 15.7 % (ss), 14.9 % (ff) | at most 20 % | all | loop bench (model against schematic) |
+| lowest frequency in the lock window (band 0 at V_hi), −40 and 125 °C | 3.55 and 3.70 GHz (tt), 3.07 and 3.22 GHz (ss), 4.07 and 4.18 GHz (ff) | at most 4.37 GHz | all | vco bench (schematic) |
+| highest frequency in the lock window (band 15 at V_lo), −40 and 125 °C | 7.25 and 7.04 GHz (tt), 5.86 and 5.78 GHz (ss), 9.05 and 8.55 GHz (ff) | at least 5.5 GHz | all | vco bench (schematic) |
+| least band overlap, −40 and 125 °C | 69.8 and 53.8 % (tt), 79.0 and 66.2 % (ss), 51.8 and 33.4 % (ff) | at least 10 % | all | vco bench (schematic) |
+| divider margin over the oscillator's top, −40 and 125 °C | 2.11 and 2.25 (tt), 1.89 and 1.97 (ss), 1.88 and 2.06 (ff) | at least 1.1 | all | vco bench (schematic) |
+| oscillator stops at vctrl = 0 and vdd | 0 at every corner and both temperatures | 0 | all | vco bench (schematic) |
+| reset to lock flag, worst ratio | 10.77 µs (tt, ss, ff) | at most 25 µs | all | model bench (model) |
+| bandwidth after trim over the six ratios | 8.33 to 8.97 MHz (tt), 8.22 to 9.25 MHz (ss), 8.41 to 9.33 MHz (ff) | 6 to 12 MHz | all | model bench (model) |
+| least phase margin | 61.4° (tt), 60.1° (ss), 58.9° (ff) | at least 55° | all | model bench (model) |
+| trim code chosen at the six ratios | 3 (tt), 4 (ss), 2 and 3 (ff) | 1 to 6 | all | model bench (model) |
+| local gain at the lock point over the counted gain, six ratios | 0.996 to 1.018 (tt), 0.977 to 1.039 (ss), 1.014 to 1.042 (ff) | 0.85 to 1.15 | all | model bench (model) |
+| peak down-spread, triangle period | 0.5007 % and 8191.3 cycles (tt), 0.5005 % and 8192.6 (ss), 0.5008 % and 8191.2 (ff) | 0.45 to 0.55 %, 8110 to 8274 | all | model bench (model) |
 | losses of lock while spreading, bring-up cases passed | 0 and 4 at each corner | 0, 4 | all | model bench (model) |
 | random jitter | no figure: the estimate from .noise and the impulse sensitivity function is not built | at most 5 ps | | model bench |
-| logic cases passed around the model, failed checks | 6 of 7, 2 failed checks (gate closed 4.09 ns after a reference stops low, limit 4 ns), missed | at least 5 cases, 0 failed checks | tt | logic bench (model with the Verilated logic) |
+| logic cases passed around the model, failed checks | 9 of 10, 2 failed checks (gate closed 4.15 ns after a reference stops low, limit 4 ns), missed | at least 5 cases, 0 failed checks | tt | logic bench (model with the Verilated logic) |
 | logic outputs unknown after reset | 0 | 0 | | logic bench (Icarus) |
-| precharge error at the count window | 0.33 mV (tt), 4.97 mV (ss), missed; no figure at ff (no operating point) | at most 1 mV | tt, ss | lf bench (schematic) |
-| C1 movement with the reference stopped | 4.19 mV (tt), 1.95 mV (ss); no figure at ff (no operating point) | at most 20 mV | tt, ss | refstop bench (schematic) |
+| precharge error at the count window | 0.33 mV (tt), 5.21 mV (ss), missed; no figure at ff (no operating point) | at most 1 mV | tt, ss | lf bench (schematic) |
+| C1 movement with the reference stopped | 3.12 mV (tt), 1.45 mV (ss); no figure at ff (no operating point) | at most 20 mV | tt, ss | refstop bench (schematic) |
 
 The pump, buffer and flow benches are not built, so the reference spur, the gate's shortest phase and the
 logic's slack and routing have no figure.
@@ -78,20 +81,20 @@ Run the closed loop at the typical corner (the main job):
 
     make loop
 
-In the clean-clone CI run of commit 4d5cc11 the loop bench took 737 s at tt, of which 145 s were the block
-characterisation, 34 s the refinement of the chosen band, 90 s the preset search, 466 s the transistor run and
-276 s the settling run beside it.
+In the clean-clone CI run of commit f68d044 the loop bench took 722 s at tt, of which 154 s were the block
+characterisation, 51 s the refinement of the chosen band, 104 s the preset search, 411 s the transistor run and
+240 s the settling run beside it.
 
 Pass the tests, which are the unit tests of the measurement programs, the model, the bring-up code and the logic,
 followed by the whole sign-off:
 
     make check
 
-The whole .ci/run on a clean clone of commit 4d5cc11 took 2276 s (38 minutes) on an otherwise idle 8-core
-machine: 1810 s for the rows and 364 s for the faults check, the rest for the build and the tests. It ended
-in SIGNOFF FAIL, since the vco bench gave no window figure at ss, −40 °C, where band 1 stops at V_hi. With those
-rows listed in `signoff/pending`, the whole .ci/run on a clean clone of commit 7f96453 ended in SIGNOFF OPEN with
-the same figures, in 2501 s (1934 s for the rows and 447 s for the faults check).
+The whole .ci/run on a clean clone of commit f68d044 took 2497 s (42 minutes) of wall time and 252 CPU-minutes
+(15069 s user and 76 s system for `make check`, which .ci/run prints) on an otherwise idle 8-core machine: 2071 s
+for the rows and 317 s for the faults check, the rest for the build and the tests. It ended in SIGNOFF OPEN, with
+every failing item in `signoff/pending`. One wire load's sign-off is meant to stay within 120 CPU-minutes, so
+that both wire loads fit CI on 4 cores; that bound is still missed (open item ci_time).
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.

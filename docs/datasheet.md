@@ -138,16 +138,16 @@ sized for equal rise and fall into 30 fF and the 10 fF wire of clk_out.
 
 ### Block figures
 
-Every figure in this table is schematic and comes from the sign-off run of this release, except the last two
-rows, which come from development decks.
+Every figure in this table is schematic and comes from the clean-clone CI run of this release, except the last
+two rows, which come from development decks.
 
 | block | devices | first-cut figures | run |
 |---|---|---|---|
-| es_pfd | 38 | reset overlap 49.8 ps (up) and 55.0 ps (dn) at tt, 65.9 and 73.1 ps at ss, against 40 to 60 ps; 25.6 ps from the input edge to the pump switching at tt, 30.8 ps at ss | refstop bench and model bench characterisation, tt and ss |
-| es_cp | 81 | Icp 36.0, 56.0, 66.1 and 101.8 µA for codes 0, 3, 4 and 7 at vctrl = 0.35 V at tt, and 27.0 to 74.9 µA for codes 0 to 7 at ss; up/down mismatch over 0.15 to 0.55 V 2.80 % at tt and 21.5 % at ss, against 3 % | model bench characterisation, tt and ss |
-| es_lf | 57 | fitted R 7.20 kΩ, C1 18.0 pF, C2 0.900 pF and precharge levels 0.227, 0.349 and 0.471 V at tt; precharge time constant 19.8 ns at tt and 33.9 ns at ss; precharge error at the count window 0.33 mV at tt (lf bench rerun) and 5.75 mV at ss (missed, limit 1 mV), no figure at ff (no operating point in the lf bench) | model bench characterisation, tt and ss; lf bench, ss |
-| es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | model bench characterisation, tt |
-| es_vco (3 x es_vco_cell and the decoder) | 206 | 3.48 to 8.02 GHz over the lock window in 16 bands at tt, 2.77 to 6.18 GHz at ss and 4.14 to 10.27 GHz at ff, all at 125 °C; 0.68 mW from the supply at V_mid in band 7 (5.11 GHz) at tt, 125 °C; at −40 °C 3.48 to 8.06 GHz at tt and 4.25 to 11.09 GHz at ff (vco bench rerun at −40 °C) | vco bench |
+| es_pfd | 38 | reset overlap 49.8 ps (up) and 55.0 ps (dn) at tt, 65.9 and 73.1 ps at ss, against 40 to 60 ps; 25.6 ps from the input edge to the pump switching at tt, 30.8 ps at ss (earlier sign-off run; the PFD is unchanged) | refstop bench and model bench characterisation, tt and ss |
+| es_cp | 81 | Icp 26.5 to 75.2 µA for codes 0 to 7 at vctrl = 0.35 V at tt, 19.8 to 55.6 µA at ss and 35.5 to 101.6 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 % | model bench characterisation |
+| es_lf | 57 | precharge levels 0.227, 0.349 and 0.471 V at tt; precharge error at the count window 0.33 mV at tt and 5.21 mV at ss (missed, limit 1 mV), no figure at ff (no operating point in the lf bench) | lf bench |
+| es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | model bench characterisation |
+| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 240 | band 0 at V_hi to band 15 at V_lo: 3.55 to 7.25 GHz at tt, 3.07 to 5.86 GHz at ss and 4.07 to 9.05 GHz at ff at −40 °C, and 3.70 to 7.04, 3.22 to 5.78 and 4.18 to 8.55 GHz at 125 °C; least band overlap 33.4 % (ff, 125 °C); gain over the window 2.4 GHz/V in band 7 at tt; 1.45 mW with both converters near 5.0 GHz at tt, −40 °C | vco bench and model bench characterisation |
 | es_vco_d2s | 6 each | full-swing clock to the divider and the gate; duty cycle 52.3 % at V_mid in band 7, tt, 125 °C | vco bench |
 | es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly to 17.5 GHz at tt, 12.4 GHz at ss and 19.6 GHz at ff, all at 125 °C | vco bench |
 | es_clkgate | 32 | shortest output phase 88.7 ps at 5.5 GHz from a clean clock, worst of five corner and temperature points | benches/gate_dev (development decks) |
@@ -390,41 +390,34 @@ signoff sim signoff/euphony.toml model --corner tt
 It characterises the blocks on their transistor netlists at that corner, writes the parameter file and then
 runs `es_model bench` on it.
 
-The model bench of the sign-off run gave the figures below, each from the model on the schematic block
-measurements of its own corner. In that run the pump's characterisation found no operating point at ff
-(−40 °C). After the fix (1 GΩ node shunts in the pump deck) the model bench rerun at ff gave a reset to lock of
-10.77 µs, bandwidth 3.94 to 30.0 MHz, phase margin 47.9°, a 0.5002 % spread over 8191.7 cycles with no loss of
-lock and 4 bring-up cases (model, rerun of the single bench). The bench prints no random jitter yet, because the estimate from .noise and the
-impulse sensitivity function is not built.
+The model bench of the clean-clone CI run of this release gave the figures below, each from the model on the
+schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C). The bench prints no random
+jitter yet, because the estimate from .noise and the impulse sensitivity function is not built.
 
-| figure | tt | ss | limit |
-|---|---|---|---|
-| reset to lock flag, worst ratio | 10.77 µs | 11.15 µs | at most 25 µs |
-| cold starts that lock, N = 17.6 to 22 by 0.02, spread off and on | 442 of 442 | 442 of 442 | every one |
-| bandwidth after trim over the six ratios | 4.59 to 17.9 MHz, missed | 11.9 to 16.9 MHz, missed | 6 to 12 MHz |
-| least phase margin over the six ratios | 54.7°, missed | 50.1°, missed | at least 55° |
-| trim code chosen at the six ratios | 0 at each | 0 at each | |
-| peak down-spread | 0.5007 % | 0.5007 % | 0.45 to 0.55 % |
-| triangle period | 8191.4 cycles | 8191.2 cycles | 8110 to 8274 cycles |
-| losses of lock while spreading | 0 | 0 | 0 |
-| bring-up cases passed | 4 of 4 | 4 of 4 | 4 |
-| local gain at the lock point over the counted gain, least over the six ratios | 0.595 at N = 17.95, missed | not run | at least 0.85 |
-| local gain at the lock point over the counted gain, greatest over the six ratios | 1.885 at N = 17.6, missed | not run | at most 1.15 |
-| gate closed after a reference that stops low | 4.09 ns, missed | 4.12 ns, missed | one reference period (4 ns) |
-| random jitter, 10 kHz to 100 MHz | no figure | no figure | at most 5 ps |
-| wall time of the bench (characterisation) | 845 s (838 s) | 733 s (729 s) | |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| reset to lock flag, worst ratio | 10.77 µs | 10.77 µs | 10.77 µs | at most 25 µs |
+| cold starts that lock, N = 17.6 to 22 by 0.02, spread off and on | every one | every one | every one | every one |
+| bandwidth after trim over the six ratios | 8.33 to 8.97 MHz | 8.22 to 9.25 MHz | 8.41 to 9.33 MHz | 6 to 12 MHz |
+| least phase margin over the six ratios | 61.4° | 60.1° | 58.9° | at least 55° |
+| band and trim code at N = 17.6, 17.95, 18.95, 20, 21.95, 22 | bands 3 to 9, code 3 | bands 7 to 14, code 4 | bands 0 to 5, codes 2 and 3 | codes 1 to 6 |
+| local gain at the lock point over the counted gain, six ratios | 0.996 to 1.018 | 0.977 to 1.039 | 1.014 to 1.042 | 0.85 to 1.15 |
+| peak down-spread | 0.5007 % | 0.5005 % | 0.5008 % | 0.45 to 0.55 % |
+| triangle period | 8191.3 cycles | 8192.6 cycles | 8191.2 cycles | 8110 to 8274 cycles |
+| losses of lock while spreading | 0 | 0 | 0 | 0 |
+| bring-up cases passed | 4 of 4 | 4 of 4 | 4 of 4 | 4 |
+| random jitter, 10 kHz to 100 MHz | no figure | no figure | no figure | at most 5 ps |
+| wall time of the bench (characterisation) | 484 s (480 s) | 472 s (468 s) | 546 s (542 s) | |
 
 The gain ratio is the slope of the measured f(band, vctrl) at the lock vctrl divided by the chord
 8 fref (c_hi − c_lo) / (512 (V_hi − V_lo)) that the logic's own gain counts and the measured precharge window
-give. Its two rows come from a later run of the model bench alone at tt
-(`signoff sim signoff/euphony.toml model --corner tt`), from the model on that run's schematic block
-measurements, and have no run at ss yet.
+give. The trim counts that chord, so a ratio near 1 means the trim sets the bandwidth that the loop has.
 
 ![Cold start through the model at tt](plots/coldstart_tt.png)
 
-The plot is a cold start at N = 20 through the model on the tt parameter file of the sign-off run (schematic
-block measurements), made by `docs/plots/make_coldstart.sh` from `es_model trace`. The lock flag rises 10.77 µs
-after the reset is released, in band 7 with trim 0.
+The plot is a cold start at N = 20 through the model on the tt parameter file of the clean-clone CI run of commit
+f68d044 (schematic block measurements), made by `docs/plots/make_coldstart.sh` from `es_model trace`. The lock
+flag rises 10.77 µs after the reset is released, in band 7 with trim 3.
 
 ## Closed loop
 
@@ -448,52 +441,50 @@ its operating point (design review, case DR-7). The model finally runs the same 
 started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-The table gives the loop bench of the clean-clone CI run of commit 4d5cc11. Its figures are schematic, except
+The table gives the loop bench of the clean-clone CI run of commit f68d044. Its figures are schematic, except
 the agreement and the model's own lines, which compare the model on the same run's block measurements with the
-transistor run. In that run the bench characterised every band on the seven points that the logic and the gain
-at V_mid read, refined the chosen band on the 31 mV staircase, and took the band, the trim and the start of the
-preset search from the calibration on the refined table: the coarse table's lock vctrl was 32 mV off at ff,
-where the tuning bends inside the window (see the failure note "Loop: no preset at ff, −40 C from the coarse
-table's lock vctrl").
+transistor run. The bench characterised every band on the seven points that the logic reads, refined the chosen
+band on the 31 mV staircase, and took the band, the trim and the start of the preset search from the calibration
+on the refined table.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| band, trim code | 7, 0 | 12, 0 | 2, 2 | | logic through the model |
-| model's lock vctrl, coarse table and refined | 0.3099 V, 0.3017 V | 0.3080 V, 0.3080 V | 0.3145 V, 0.2828 V | | model, `es_model calibrate` |
-| preset vctrl | 0.2985 V | 0.3072 V | 0.2798 V | | open-loop runs and long run |
-| oscillator gain at the preset | −2.46 GHz/V | −4.25 GHz/V | −2.41 GHz/V | | open-loop runs |
-| dum from vctrl and pbu from its operating point at the release | 0.30 mV, 0.03 mV | 0.45 mV, 0.06 mV | 0.42 mV, 0.02 mV | within 2 mV | transistor run |
-| the same in the settling run | 0.21 mV, −0.02 mV | 0.16 mV, 0.03 mV | 0.42 mV, 0.02 mV | within 2 mV | settling run |
-| phase step at the start | 60.3 ps | 60.1 ps | 60.0 ps | at least 40 ps | transistor run |
-| error reduction, last 5 of 20 cycles against the start | 72.1 % | 70.2 % | 73.6 % | at least 50 % | transistor run |
-| largest phase error, last 5 of 20 cycles | 16.8 ps | 17.9 ps | 15.8 ps | | transistor run |
+| band, trim code | 7, 3 | 11, 4 | 3, 3 | | logic through the model |
+| model's lock vctrl, coarse table and refined | 0.3375 V, 0.3374 V | 0.2934 V, 0.2929 V | 0.3482 V, 0.3483 V | | model, `es_model calibrate` |
+| preset vctrl | 0.3373 V | 0.2943 V | 0.3489 V | | open-loop runs and long run |
+| oscillator gain at the preset | −2.42 GHz/V | −2.22 GHz/V | −2.30 GHz/V | | open-loop runs |
+| dum from vctrl and pbu from its operating point at the release | 0.08 mV, 0.04 mV | 0.58 mV, 0.05 mV | 0.06 mV, 0.02 mV | within 2 mV | transistor run |
+| the same in the settling run | 0.14 mV, 0.05 mV | 0.24 mV, 0.05 mV | 0.07 mV, 0.00 mV | within 2 mV | settling run |
+| phase step at the start | 60.2 ps | 60.2 ps | 60.2 ps | at least 40 ps | transistor run |
+| error reduction, last 5 of 20 cycles against the start | 73.5 % | 80.2 % | 73.2 % | at least 50 % | transistor run |
+| largest phase error, last 5 of 20 cycles | 16.0 ps | 11.9 ps | 16.1 ps | | transistor run |
 | count error, last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
-| output frequency, last 10 cycles | 5.0025 GHz | 5.0009 GHz | 5.0009 GHz | 4.99 to 5.01 GHz | transistor run |
-| supply power, analog measured and logic estimated | 1.21 mW (0.94 and 0.27) | 0.93 mW (0.66 and 0.27) | 1.76 mW (1.49 and 0.27) | at most 14 mW at tt | transistor run |
-| largest error, last 5 of 100 cycles | 4.18 ps (trim 0) | 1.29 ps (trim 0) | 3.66 ps (trim 1) | at most 10 ps | settling run |
-| agreement of the model with the transistor run | 32.7 %, missed | 36.9 %, missed | 20.004 %, missed | at most 20 % | model against transistor run |
-| agreement with the model started at the transistor preset | 94.3 % | 6.5 % | 81.1 % | | model against transistor run |
-| model's lock vctrl above the transistor preset | 3.2 mV | 0.8 mV | 3.0 mV | | model against open-loop runs |
-| wall time: characterisation, refinement, preset search, transistor run, settling run | 145, 34, 90, 466, 276 s | 172, 32, 87, 384, 240 s | 186, 42, 147, 527, 253 s | | CI run |
-| wall time of the whole bench | 737 s | 677 s | 903 s | | CI run |
+| output frequency, last 10 cycles | 5.0026 GHz | 5.0028 GHz | 5.0024 GHz | 4.99 to 5.01 GHz | transistor run |
+| supply power, analog measured and logic estimated | 1.95 mW (1.67 and 0.28) | 1.48 mW (1.20 and 0.28) | 2.72 mW (2.44 and 0.28) | at most 14 mW at tt | transistor run |
+| largest error, last 5 of 100 cycles | 4.24 ps (trim 2) | 0.55 ps (trim 3) | 4.64 ps (trim 2) | at most 10 ps | settling run |
+| agreement of the model with the transistor run | 22.1 %, missed | 15.7 % | 14.9 % | at most 20 % | model against transistor run |
+| agreement with the model started at the transistor preset | 15.8 % | 63.8 % | 33.5 % | | model against transistor run |
+| model's lock vctrl above the transistor preset | 0.18 mV | −1.41 mV | −0.61 mV | | model against open-loop runs |
+| wall time: characterisation, refinement, preset search, transistor run, settling run | 154, 51, 104, 411, 240 s | 148, 53, 88, 324, 235 s | 182, 52, 133, 547, 238 s | | CI run |
+| wall time of the whole bench | 722 s | 615 s | 916 s | | CI run |
 
-The logic estimate is es_ctrl synthesised to the kit's cells (6439 cells) at 250 MHz, with the activity of a
-locked netlist run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's
-own parallel benches.
+The logic estimate is es_ctrl synthesised to the kit's cells at 250 MHz, with the activity of a locked netlist
+run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's own parallel
+benches.
 
-The transistor runs fall from 60 ps through one zero crossing and still hold errors of 16 to 18 ps over their last
-five cycles; the model, from the same codes and its own lock point, crosses zero later and ends nearer zero (a
-reduction of 85.6 to 88.7 % against the transistor runs' 70.2 to 73.6 %). What was
-found about this gap is in the failure note "Loop: the model's phase step at tt too slow": the band deck's ring
-ran 0.2 % fast against the whole loop's because it lacked es_pll's wire estimates on the ring's outputs
-(mended); the PFD and pump at tt show neither a static offset nor a dynamic gain above their DC current; and a
-scan of the model's start finds its best agreement (4.3 % at tt, 6.5 % at ss) some 0.7 mV below its own lock
-point at both corners, which points to something of that size missing from the model rather than to the start
-state. At tt and ss the logic chose code 0, the lowest, so the settling run could not take one code lower.
+With the linear tuning the coarse table and the refined one agree on the lock point within 0.5 mV, and the model
+agrees with the transistor run within 15 to 16 % at ss and ff. At tt it misses by 2.1 points from its own lock
+point, and agrees within 15.8 % when started at the transistor preset, 0.18 mV away. The transistor runs fall
+from 60 ps through one zero crossing and hold 12 to 16 ps over their last five cycles, while the model ends
+nearer zero (a reduction of 82 to 90 % against 73 to 80 %); the failure note "Loop: the model's phase step at tt
+too slow" has what was found about that gap on the earlier ring.
 
 ![Phase error after a phase step at tt](plots/lock_tt.png)
 
 ![Oscillator tuning at tt](plots/tuning_tt.png)
 
-Both plots are made by `docs/plots/make_plots.sh` from the own files of a sign-off run before commit 4d5cc11: the lock plot from the loop
-bench at tt, and the tuning plot from the vco bench at tt, 125 °C (schematic).
+![Oscillator tuning at the six corner and temperature points](plots/tuning_corners.png)
+
+The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone CI run of commit f68d044:
+the lock plot from the loop bench at tt, the tuning plots from the vco bench at tt, 125 °C and at all six points,
+with each point's lock window from its own precharge (schematic).
