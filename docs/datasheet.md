@@ -91,9 +91,11 @@ band 0 carries every group and band 15 none. ckp and ckn are the third stage's o
 es_vco_v2i (vctrl vbp) sets the current of the ring's six PMOS loads through their common gate vbp. A diode
 equal to one load carries four times (vdd − vctrl) / r_tune (18.4 kΩ), from an amplifier that forces vctrl
 across r_tune, plus four times (vdd / 2) / r_centre (10.3 kΩ), from a second amplifier on a mid-supply divider.
-The diode carries 225 µA at V_lo and 176 µA at V_hi at tt (vbp 0.16 to 0.21 V). Both parts scale as vdd / R, which
+The diode carries 225 µA at V_lo and 176 µA at V_hi at tt, with vbp at 0.16 to 0.21 V (a development DC run of
+es_vco_v2i into six loads with their drains held at 0.35 V, schematic; the deck was not kept). Both parts scale as vdd / R, which
 follows the ring's linear region over the corners. The amplifiers have complementary input pairs for vctrl from
-0.15 to 0.55 V and settle a vctrl step in about 0.3 ns, so the stage's pole lies above 1 GHz.
+0.15 to 0.55 V and settle a 0.1 V vctrl step in about 0.3 ns at tt and ss, 125 °C (a development transient run
+into the same loads, schematic; not kept), so the stage's pole lies above 1 GHz.
 
 es_vco_cell (in1p in1n in2p in2n outp outn vbp f1 … f15) has two delay paths: in1 from the previous stage and
 in2, the negative-skewed path, from the stage before that. vbp sets the PMOS loads (600 Ω degeneration), and the
