@@ -33,8 +33,8 @@ std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, doub
 // The seven points that the logic's search and gain count and the gain at V_mid read (both rails, the three
 // levels, V_mid +- 30 mV): the loop bench's characterisation, which refines its chosen band after them
 std::vector<double> read_points(double vdd, double v_lo, double v_mid, double v_hi);
-// The model's staircase step across the window: the tuning bends there (DR-9), and the model reads the local gain
-// at the lock point from these points (es_char staircase --points fine)
+// The staircase step across the window of the loop bench's refinement of its chosen band (es_char staircase
+// --points fine)
 constexpr double model_max_step = 0.031;
 Staircase make_staircase(const std::vector<double>& points, double first_settle, double settle, double window,
                          double edge);

@@ -166,7 +166,7 @@ characterise_blocks() {
   mkdir -p "$dir/model"
   local start=$SECONDS
   log "characterisation of the blocks for the model, bands on the coarse staircase"
-  bash "$characterise" "$dir/model" coarse > "$dir/model/characterise.log" 2>&1 \
+  bash "$characterise" "$dir/model" > "$dir/model/characterise.log" 2>&1 \
     || { echo "error: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/characterise.log" >&2; exit 1; }
   params=$dir/model/params.txt
   [ -s "$params" ] || { echo "error: the characterisation wrote no $params" >&2; exit 1; }

@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
 # Block characterisation for the loop model
 set -euo pipefail
-usage="usage: characterise.sh DIR [coarse] (writes DIR/params.txt; run from the project root with the SIGNOFF_ variables)"
+usage="usage: characterise.sh DIR (writes DIR/params.txt; run from the project root with the SIGNOFF_ variables)"
 dir=${1:?$usage}
-mode=${2:-fine}
-case $mode in fine|coarse) ;; *) echo "$usage" >&2; exit 2 ;; esac
+[ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
 : "${SIGNOFF_RFAC:?}" "${SIGNOFF_CFAC:?}" "${SIGNOFF_CORNER:?}"
 work=$dir/char
@@ -15,12 +14,10 @@ start=$SECONDS
 bash benches/vco/setup.sh "$work"
 build/bin/es_char filter "$work/levels_ac.txt" > "$work/filter.rec"
 
-# Fine: lay the staircase again with steps of at most 31 mV across the window. Coarse: the seven points that the
-# logic's search and gain count read, which the model bench uses and which a bench refines for the band it runs in
-# (benches/model/refine.sh)
-if [ "$mode" = fine ]; then points=fine; else points=read; fi
+# Lay the staircase again on the seven points that the logic's search and gain count read; the tuning is straight
+# across the window, and a bench that needs finer steps refines the band it runs in (benches/model/refine.sh)
 build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
-  --schedule "$work/schedule.txt" --points "$points" | sed -n 's/^stop_s = //p' > "$work/stop.txt"
+  --schedule "$work/schedule.txt" --points read | sed -n 's/^stop_s = //p' > "$work/stop.txt"
 [ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
 
 # Run the divider's limit, the precharge, the PFD, the pump and the sixteen bands, four ngspice at a time

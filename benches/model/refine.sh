@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # One band on the fine staircase
 set -euo pipefail
-dir=${1:?usage: refine.sh DIR BAND (after characterise.sh DIR coarse; run with the SIGNOFF_ variables)}
+dir=${1:?usage: refine.sh DIR BAND (after characterise.sh DIR; run with the SIGNOFF_ variables)}
 band=${2:?usage: refine.sh DIR BAND}
 : "${SIGNOFF_VDD:?}"
 [[ $band =~ ^([0-9]|1[0-5])$ ]] || { echo "refine: band '$band' is not 0 to 15" >&2; exit 2; }

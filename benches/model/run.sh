@@ -6,9 +6,8 @@ model=build/bin/es_model
 [ -x "$model" ] || { echo "model: $model is missing (make all); the bench cannot run" >&2; exit 1; }
 start=$SECONDS
 
-# Measure the blocks at this corner, the ring on the seven points that the logic reads: its tuning is straight
-# across the window, so the model's local gain needs no finer steps
-bash benches/model/characterise.sh "$SIGNOFF_DIR" coarse > "$SIGNOFF_DIR/char.txt"
+# Measure the blocks at this corner
+bash benches/model/characterise.sh "$SIGNOFF_DIR" > "$SIGNOFF_DIR/char.txt"
 cat "$SIGNOFF_DIR/char.txt"
 
 # Run the model bench on them and pass its figures through
