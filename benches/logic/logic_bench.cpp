@@ -156,15 +156,27 @@ bool pfd_held(const LogicOutputs& before, const LogicOutputs& after) { return !b
 
 // start and parameters
 
-// Reset, the data registers for the ratio, CTRL last
-void start(Model& model, double n, double spread_pct)
+// Register words for ratio n; a ratio outside the bring-up range throws
+es_ratio ratio_words(const Model& model, double n, double spread_pct)
 {
     es_ratio words;
     if (es_ratio_words(n * model.params().fref_hz, spread_pct, &words) != ES_OK)
         throw std::runtime_error("ratio " + text(n) + " outside the bring-up range");
-    model.reset();
+    return words;
+}
+
+void write_nint_nfrac(Model& model, const es_ratio& words)
+{
     model.write32(ES_NINT_OFFSET, ES_FIELD_SET(NINT, NINT, words.nint));
     model.write32(ES_NFRAC_OFFSET, ES_FIELD_SET(NFRAC, NFRAC, words.nfrac));
+}
+
+// Reset, the data registers for the ratio, CTRL last
+void start(Model& model, double n, double spread_pct)
+{
+    es_ratio words = ratio_words(model, n, spread_pct);
+    model.reset();
+    write_nint_nfrac(model, words);
     model.write32(ES_SSC_STEP_OFFSET, ES_FIELD_SET(SSC_STEP, STEP, words.ssc_step));
     model.write32(ES_CAL_OFFSET, ES_CAL_RESET);
     model.write32(ES_CTRL_OFFSET, ES_CTRL_START_MASK | ES_CTRL_AUTO_RELOCK_MASK |
@@ -553,8 +565,7 @@ void spread_toggle(const Params& params, Case& test, Figures& figures)
     loop.run_for(2e-6);
 
     // Turn spread on, then off near the triangle's peak, 1.5 periods later
-    es_ratio words;
-    es_ratio_words(ratio * params.fref_hz, 0.5, &words);
+    es_ratio words = ratio_words(model, ratio, 0.5);
     double on = model.time();
     model.write32(ES_SSC_STEP_OFFSET, ES_FIELD_SET(SSC_STEP, STEP, words.ssc_step));
     model.write32(ES_CTRL_OFFSET, ES_CTRL_START_MASK | ES_CTRL_AUTO_RELOCK_MASK | ES_CTRL_SSC_EN_MASK);
@@ -597,11 +608,7 @@ std::string ns_after(double time, double since)
 // NINT and NFRAC for ratio n, then CTRL rewritten as a configuration is applied
 void write_ratio(Model& model, double n)
 {
-    es_ratio words;
-    if (es_ratio_words(n * model.params().fref_hz, 0.0, &words) != ES_OK)
-        throw std::runtime_error("ratio " + text(n) + " outside the bring-up range");
-    model.write32(ES_NINT_OFFSET, ES_FIELD_SET(NINT, NINT, words.nint));
-    model.write32(ES_NFRAC_OFFSET, ES_FIELD_SET(NFRAC, NFRAC, words.nfrac));
+    write_nint_nfrac(model, ratio_words(model, n, 0.0));
     model.write32(ES_CTRL_OFFSET, ES_CTRL_START_MASK | ES_CTRL_AUTO_RELOCK_MASK);
 }
 
