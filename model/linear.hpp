@@ -44,7 +44,6 @@ struct LinearPoint {
     double gain_ratio = 0.0;
 };
 
-// Lock point of a band: the vctrl where f(band, vctrl) = N fref; throws when the band cannot reach it
 // Extremes over the ratios; a point without a counted gain reads gain ratio 0 in the least and infinity in
 // the greatest, so that both fail
 struct LinearSummary {
@@ -56,6 +55,7 @@ struct LinearSummary {
 };
 LinearSummary summarise(const std::vector<LinearPoint>& points);
 
+// Lock point of a band: the vctrl where f(band, vctrl) = N fref; throws when the band cannot reach it
 double lock_vctrl(const Params& params, int band, double target_hz);
 LinearPoint linear_point(const Params& params, int band, int code, double ratio);
 
