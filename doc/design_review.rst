@@ -272,7 +272,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        .ci/run prints its CPU time.
      - user plus system time of .ci/run on a clean clone, in the README beside its wall time
      - Missed in the CI run: 252 CPU-minutes (15069 s user and 76 s system for make check) and 2497 s of wall
-       time, against 120 CPU-minutes; the previous release took 247. The model bench on the seven read points
+       time, against 120 CPU-minutes; the previous release took 247. A second clean-clone run, of 94c4ab8, gave
+       the same figures in 305 CPU-minutes and 3143 s. The model bench on the seven read points
        saved about as much as the linear ring's larger band runs cost. Left: the vco bench's eleven levels, the loop
        bench's own characterisation of every band, and the band-bit fault's three model benches (open item
        ci_time).

@@ -94,7 +94,10 @@ The whole .ci/run on a clean clone of commit f68d044 took 2497 s (42 minutes) of
 (15069 s user and 76 s system for `make check`, which .ci/run prints) on an otherwise idle 8-core machine: 2071 s
 for the rows and 317 s for the faults check, the rest for the build and the tests. It ended in SIGNOFF OPEN, with
 every failing item in `signoff/pending`. One wire load's sign-off is meant to stay within 120 CPU-minutes, so
-that both wire loads fit CI on 4 cores; that bound is still missed (open item ci_time).
+that both wire loads fit CI on 4 cores; that bound is still missed (open item ci_time). A second clean-clone
+run, of commit 94c4ab8 after the review's refactoring of the benches, gave the same figures in 3143 s and 305
+CPU-minutes (18198 s user and 90 s system), on the same machine: the CPU time itself moved by a fifth between
+the two runs.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
