@@ -22,7 +22,15 @@ int command_calibrate(const Arguments& arguments, std::ostream& out, std::ostrea
     double spread = arguments.number("spread", 0.0);
     err << "calibrate: corner " << params.corner << ", N " << ratio << ", spread " << spread << " %\n";
     Model model(params);
-    Calibration cal = model.cold_start(ratio, spread);
+    Calibration cal;
+    try {
+        cal = model.cold_start(ratio, spread);
+    } catch (const UnmeasuredBand& missing) {
+        // Name the band that a partial characterisation must add before the calibration can run whole
+        err << "calibrate: the search reads band " << missing.band << ", which is not characterised\n";
+        print_figure(out, "need_band", missing.band);
+        return 0;
+    }
 
     // Mean vctrl at the reference edges over the microsecond after the lock flag
     double vctrl = cal.vctrl_lock_v;

@@ -98,6 +98,8 @@ LinearSummary summarise(const std::vector<LinearPoint>& points)
 double lock_vctrl(const Params& params, int band, double target_hz)
 {
     // Scan the table for the piece that holds the target, then interpolate
+    if (!params.measured[band])
+        throw UnmeasuredBand(band);
     const auto& points = params.vco[band];
     for (size_t i = 1; i < points.size(); ++i) {
         double f0 = points[i - 1].freq_hz, f1 = points[i].freq_hz;

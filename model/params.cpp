@@ -71,6 +71,7 @@ Params parse_params(std::istream& in, const std::string& name)
     std::set<std::pair<int, double>> vco_seen;
     std::set<std::pair<int, double>> icp_seen;
     std::array<bool, 3> level_seen{};
+    std::array<bool, band_count> unmeasured{};
     const std::set<std::string> scalar_names = {
         "vdd", "temp", "rfac", "cfac", "fref_hz", "pump_leak_a", "pfd_reset_s", "pfd_delay_s", "div_delay_s",
         "div_fmax_hz", "div_high_periods", "lf_r_ohm", "lf_c1_f", "lf_c2_f", "pre_rout_ohm", "pre_tau_s"};
@@ -108,6 +109,12 @@ Params parse_params(std::istream& in, const std::string& name)
             if (!vco_seen.insert({band, vctrl}).second)
                 fail(where(name, number), "duplicate vco point, band " + std::to_string(band));
             params.vco[band].push_back({vctrl, freq});
+        } else if (key == "unmeasured") {
+            expect_fields(line, 2);
+            int band = to_whole(line, 1, 0, band_count - 1);
+            if (unmeasured[band])
+                fail(where(name, number), "duplicate unmeasured band " + std::to_string(band));
+            unmeasured[band] = true;
         } else if (key == "icp") {
             expect_fields(line, 5);
             int code = to_whole(line, 1, 0, trim_count - 1);
@@ -186,6 +193,13 @@ Params parse_params(std::istream& in, const std::string& name)
     auto by_vctrl = [](const auto& a, const auto& b) { return a.vctrl < b.vctrl; };
     for (int band = 0; band < band_count; ++band) {
         auto& points = params.vco[band];
+        // a band left out of a partial characterisation has no points; reading it is an error (see Vco)
+        params.measured[band] = !unmeasured[band];
+        if (unmeasured[band]) {
+            if (!points.empty())
+                fail(name, "band " + std::to_string(band) + " is named unmeasured but has vco points");
+            continue;
+        }
         // at least the characterisation's seven: both rails, the three levels and V_mid +- 30 mV
         if (points.size() < 7)
             fail(name, "band " + std::to_string(band) + " has " + std::to_string(points.size()) +

@@ -37,6 +37,7 @@ struct Params {
     double cfac = 0.0;
     double fref_hz = 0.0;
     std::array<std::vector<VcoPoint>, band_count> vco;
+    std::array<bool, band_count> measured{};  // false only for a band that an 'unmeasured' record names
     std::array<std::vector<PumpPoint>, trim_count> icp;
     double pump_leak_a = 0.0;
     double pfd_reset_s = 0.0;

@@ -7,7 +7,7 @@
 
 namespace es {
 
-Vco::Vco(const Params& params) : fmax_(params.div_fmax_hz)
+Vco::Vco(const Params& params) : measured_(params.measured), fmax_(params.div_fmax_hz)
 {
     for (int b = 0; b < band_count; ++b) {
         Band& band = bands_[b];
@@ -26,6 +26,13 @@ Vco::Vco(const Params& params) : fmax_(params.div_fmax_hz)
             band.freq.push_back(points[i].freq_hz);
         }
     }
+}
+
+const Vco::Band& Vco::table(int band) const
+{
+    if (!measured_[band])
+        throw UnmeasuredBand(band);
+    return bands_[band];
 }
 
 // Piece k: 0 below the first knot, n above the last (both flat), else between knots k-1 and k
@@ -54,8 +61,8 @@ bool Vco::piece_counted(const Band& band, int k) const
 
 double Vco::frequency(int band, double vctrl) const
 {
-    const Band& table = bands_[band];
-    return piece_frequency(table, piece(table, vctrl), vctrl);
+    const Band& points = table(band);
+    return piece_frequency(points, piece(points, vctrl), vctrl);
 }
 
 // Above its measured limit the divider counts nothing (see Divider)
@@ -75,7 +82,7 @@ double Vco::gain(int band, double vctrl) const
 // phase = integral of f(vctrl(t)) dt; on one piece f = f_k + s_k (vctrl - v_k), so the integral is exact
 Vco::Cycles Vco::integrate_span(const Trajectory& path, double t0, double t1, int k0, int k1, int depth) const
 {
-    const Band& table = bands_[band_];
+    const Band& table = this->table(band_);
     double span = t1 - t0;
     Cycles cycles;
     if (span <= 0.0)
@@ -107,7 +114,7 @@ Vco::Cycles Vco::integrate_span(const Trajectory& path, double t0, double t1, in
 
 Vco::Cycles Vco::integrate(const Trajectory& path, double t) const
 {
-    const Band& table = bands_[band_];
+    const Band& table = this->table(band_);
     return integrate_span(path, 0.0, t, piece(table, path.value(0.0)), piece(table, path.value(t)), 0);
 }
 

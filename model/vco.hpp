@@ -5,7 +5,20 @@
 #include "loop_filter.hpp"
 #include "params.hpp"
 
+#include <stdexcept>
+#include <string>
+
 namespace es {
+
+// A band that a partial characterisation left out was read: the caller may measure it and run again
+class UnmeasuredBand : public std::runtime_error {
+public:
+    explicit UnmeasuredBand(int band)
+        : std::runtime_error("band " + std::to_string(band) + " is not characterised"), band(band)
+    {
+    }
+    int band;
+};
 
 class Vco {
 public:
@@ -33,12 +46,14 @@ private:
         std::vector<double> vctrl;
         std::vector<double> freq;
     };
+    const Band& table(int band) const;
     int piece(const Band& band, double vctrl) const;
     double piece_frequency(const Band& band, int k, double vctrl) const;
     bool piece_counted(const Band& band, int k) const;
     Cycles integrate_span(const Trajectory& path, double t0, double t1, int k0, int k1, int depth) const;
 
     std::array<Band, band_count> bands_;
+    std::array<bool, band_count> measured_;
     double fmax_;
     int band_ = 0;
 };

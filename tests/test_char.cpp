@@ -382,7 +382,7 @@ Figures assemble_text(const std::string& text, std::string* params = nullptr)
     std::string path = write_file("records.txt", text);
     std::ostringstream file;
     std::ostringstream log;
-    Figures figures = assemble_parameters(read_records(path), tt_conditions(), file, log);
+    Figures figures = assemble_parameters(read_records(path), tt_conditions(), false, file, log);
     if (params)
         *params = file.str();
     return figures;
@@ -501,7 +501,7 @@ void test_assemble()
         }
     }
     std::ostringstream swapped_file, swapped_log;
-    assemble_parameters(read_records(write_file("swapped.rec", swapped_text)), tt_conditions(), swapped_file,
+    assemble_parameters(read_records(write_file("swapped.rec", swapped_text)), tt_conditions(), false, swapped_file,
                         swapped_log);
     expect(swapped_log.str().find("warning: band 8 is not faster than band 7 at V_mid") != std::string::npos,
            "bands out of order give a warning:\n" + swapped_log.str());
@@ -517,6 +517,36 @@ void test_assemble()
     command[1] = write_file("swapped_command.rec", swapped_text);
     std::filesystem::remove(out_path);
     expect(run(command) == 0 && std::filesystem::exists(out_path), "bands out of order still write the file");
+
+    // bands 0 and 8 alone: a partial file names the other fourteen unmeasured, a whole one fails
+    std::string two_bands;
+    {
+        std::istringstream lines(record_text(nullptr));
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("vco", 0) != 0 || line.rfind("vco 0 ", 0) == 0 || line.rfind("vco 8 ", 0) == 0 ||
+                line.rfind("vco_supply", 0) == 0 || line.rfind("vco_duty", 0) == 0)
+                two_bands += line + "\n";
+    }
+    std::ostringstream partial_file, partial_log;
+    Figures partial = assemble_parameters(read_records(write_file("two_bands.rec", two_bands)), tt_conditions(), true,
+                                          partial_file, partial_log);
+    std::string partial_text = partial_file.str();
+    expect(partial_text.find("unmeasured 3\n") != std::string::npos &&
+               partial_text.find("unmeasured 0\n") == std::string::npos &&
+               partial_text.find("unmeasured 8\n") == std::string::npos,
+           "a partial file names the missing bands unmeasured, the measured ones not");
+    expect(partial_text.find("vco 3 ") == std::string::npos && partial_text.find("vco 8 0.000000 ") != std::string::npos,
+           "a partial file holds the measured bands' points only");
+    expect(figure(partial, "char_band_5ghz") == 8, "the band nearest 5 GHz among those measured");
+    expect_throws([&] { assemble_text(two_bands); }, "a whole file with bands missing");
+    std::string two_path = write_file("two_bands_command.rec", two_bands);
+    command[1] = two_path;
+    std::filesystem::remove(out_path);
+    expect(run(command) == 1 && !std::filesystem::exists(out_path), "the command without --bands needs every band");
+    command.insert(command.end(), {"--bands", "measured"});
+    expect(run(command) == 0 && std::filesystem::exists(out_path), "--bands measured writes the partial file");
+    command.back() = "some";
+    expect(run(command) == 1, "--bands takes all or measured only");
 }
 
 void test_window()

@@ -502,11 +502,14 @@ double value_at(const Curve& curve, double vctrl, int band)
 }
 
 // the oscillator table: every band, the same points, rails and levels among them, oscillating in the window
-std::map<int, Curve> checked_table(const Collected& collected, const Window& window, double vdd, std::ostream& log)
+std::map<int, Curve> checked_table(const Collected& collected, const Window& window, double vdd, bool partial,
+                                   std::ostream& log)
 {
     std::map<int, Curve> curves = read_curves(collected, "vco");
     for (int band = 0; band < band_count; ++band) {
         auto found = curves.find(band);
+        if (found == curves.end() && partial)
+            continue;
         if (found == curves.end())
             throw Error("band " + std::to_string(band) + " is missing from the oscillator table");
         const Curve& curve = found->second;
@@ -532,11 +535,14 @@ std::map<int, Curve> checked_table(const Collected& collected, const Window& win
             previous = freq;
         }
         // Bands out of order are a measured result: write them, and let the model's calibration judge them
-        if (band > 0 && !(value_at(curve, window.v_mid, band) > value_at(curves[band - 1], window.v_mid, band - 1)))
+        if (band > 0 && curves.count(band - 1) &&
+            !(value_at(curve, window.v_mid, band) > value_at(curves.at(band - 1), window.v_mid, band - 1)))
             log << "char: warning: band " << band << " is not faster than band " << band - 1 << " at V_mid\n";
     }
-    log << "char: 16 bands oscillate over " << number_text(window.v_lo) << " to " << number_text(window.v_hi)
-        << " V\n";
+    if (curves.empty())
+        throw Error("no band in the oscillator table");
+    log << "char: " << curves.size() << " bands oscillate over " << number_text(window.v_lo) << " to "
+        << number_text(window.v_hi) << " V\n";
     return curves;
 }
 
@@ -560,12 +566,12 @@ int band_nearest(const std::map<int, Curve>& curves, double vctrl, double target
 
 // Parameter file
 
-Figures assemble_parameters(const std::vector<Record>& records, const Conditions& conditions, std::ostream& params,
-                            std::ostream& log)
+Figures assemble_parameters(const std::vector<Record>& records, const Conditions& conditions, bool partial,
+                            std::ostream& params, std::ostream& log)
 {
     Collected collected(records);
     Window window = read_window(collected, conditions.vdd);
-    std::map<int, Curve> curves = checked_table(collected, window, conditions.vdd, log);
+    std::map<int, Curve> curves = checked_table(collected, window, conditions.vdd, partial, log);
     Figures figures;
 
     // Pump: every code at every point, up into vctrl and down out of it
@@ -686,6 +692,9 @@ Figures assemble_parameters(const std::vector<Record>& records, const Conditions
             std::snprintf(line, sizeof line, "vco %d %s %.9g\n", band, voltage_text(vctrl).c_str(), freq);
             params << line;
         }
+    for (int band = 0; band < band_count; ++band)
+        if (!curves.count(band))
+            params << "unmeasured " << band << "\n";
     params << "# pump: code vctrl_v iup_a idn_a\n";
     for (const auto& [code, by_point] : pump)
         for (const auto& [point, currents] : by_point) {
@@ -708,7 +717,7 @@ Figures assemble_parameters(const std::vector<Record>& records, const Conditions
     params << "pre_rout_ohm " << number_text(tau / (c1 + c2)) << "\n";
 
     // Figures for the datasheet
-    const Curve& curve = curves[band_5g];
+    const Curve& curve = curves.at(band_5g);
     double below = value_at(curve, window.v_mid - 0.03, band_5g);
     double above = value_at(curve, window.v_mid + 0.03, band_5g);
     double kvco_window = std::fabs(value_at(curve, window.v_hi, band_5g) - value_at(curve, window.v_lo, band_5g)) /

@@ -113,8 +113,10 @@ struct Figures {
     void add(const std::string& name, double value) { list.push_back({name, value}); }
 };
 
-Figures assemble_parameters(const std::vector<Record>& records, const Conditions& conditions, std::ostream& params,
-                            std::ostream& log);
+// partial: bands without records are named unmeasured in the file, for a bench that characterises only the bands
+// that its calibration reads
+Figures assemble_parameters(const std::vector<Record>& records, const Conditions& conditions, bool partial,
+                            std::ostream& params, std::ostream& log);
 
 // oscillator bench figures over the measured precharge window
 Figures oscillator_window(const std::vector<Record>& records, double vdd, double divider_fmax_ghz,

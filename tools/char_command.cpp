@@ -253,11 +253,14 @@ void command_pfd(const std::vector<std::string>& args, std::ostream& out, std::o
 
 void command_assemble(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    Arguments arguments = parse_arguments(args, {"corner", "vdd", "temp", "rfac", "cfac", "fref", "out"});
+    Arguments arguments = parse_arguments(args, {"corner", "vdd", "temp", "rfac", "cfac", "fref", "out", "bands"});
     Conditions conditions{arguments.text("corner"), arguments.number("vdd"),  arguments.number("temp"),
                           arguments.number("rfac"),   arguments.number("cfac"), arguments.number("fref")};
+    std::string bands = arguments.has("bands") ? arguments.text("bands") : "all";
+    if (bands != "all" && bands != "measured")
+        throw Error("assemble: --bands must be all or measured, not '" + bands + "'");
     std::ostringstream params;
-    Figures figures = assemble_parameters(read_all(arguments), conditions, params, err);
+    Figures figures = assemble_parameters(read_all(arguments), conditions, bands == "measured", params, err);
 
     // write the file only once every check has passed
     std::ofstream file(arguments.text("out"));
@@ -365,6 +368,7 @@ const char* usage =
     "  settle    WAVE --sig NAME --from T --levels RECORDS --level S [--fraction F]\n"
     "  pfd       WAVE --vdd V --ref NAME --fb NAME --up NAME --dn NAME [--skip K]\n"
     "  assemble  RECORDS... --corner C --vdd V --temp T --rfac R --cfac C --fref F --out PARAMS\n"
+    "            [--bands all|measured]   (measured: bands without records are named unmeasured)\n"
     "  window    RECORDS... --vdd V --div-fmax-ghz F\n"
     "  divider   WAVE --modulus N --fin HZ --vdd V\n"
     "  reached   WAVE --stop T\n"

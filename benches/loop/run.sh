@@ -160,13 +160,14 @@ open_runs() { # open_runs BAND TRIM TSTOP START JUMP NAME:VCTRL...
   for run in "${pids[@]}"; do wait "$run" || { echo "error: an open-loop run failed" >&2; exit 1; }; done
 }
 
-# Block measurements of this corner for the model, Icp by code among them; the bands on the seven points that the
-# logic's search and gain count read, the band chosen refined after it (codes_from_model)
+# Block measurements of this corner for the model, Icp by code among them; of the bands only those that the logic's
+# search and gain count read, on their seven points: band 0, where the ring runs in reset, and band 8, the search's
+# first, then each band that the model's calibration asks for (codes_from_model)
 characterise_blocks() {
   mkdir -p "$dir/model"
   local start=$SECONDS
-  log "characterisation of the blocks for the model, bands on the coarse staircase"
-  bash "$characterise" "$dir/model" > "$dir/model/characterise.log" 2>&1 \
+  log "characterisation of the blocks for the model, bands 0 and 8"
+  bash "$characterise" "$dir/model" --bands 0 8 > "$dir/model/characterise.log" 2>&1 \
     || { echo "error: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/characterise.log" >&2; exit 1; }
   params=$dir/model/params.txt
   [ -s "$params" ] || { echo "error: the characterisation wrote no $params" >&2; exit 1; }
@@ -174,38 +175,32 @@ characterise_blocks() {
   log "characterisation: $(cat "$dir/model/seconds") s"
 }
 
-# Band, trim and lock vctrl from the logic's own search and gain count, through the model: first on the coarse
-# table, then again with the chosen band on the fine staircase. The coarse table reads the codes at its own points,
-# but its lock vctrl can be 1 % off where the tuning bends inside the window (ff, -40 C: 45 MHz), too far for the
-# preset search to start from.
+# Band, trim and lock vctrl from the logic's own search and gain count, through the model; a band that the search
+# reads and the characterisation has not run is run, and the calibration again, until it locks
 calibrate() { # calibrate OUT
   "$model" calibrate "$params" --ratio $ratio > "$1" 2> "${1%.txt}.log" \
     || { echo "error: es_model calibrate failed" >&2; tail -5 "${1%.txt}.log" >&2; exit 1; }
+  need=$(figure need_band "$1")
   band=$(figure band "$1")
   trim=$(figure trim "$1")
   v_start=$(figure vctrl_lock_v "$1")
-  [ -n "$band" ] && [ -n "$trim" ] && [ -n "$v_start" ] \
+  [ -n "$need" ] || { [ -n "$band" ] && [ -n "$trim" ] && [ -n "$v_start" ]; } \
     || { echo "error: es_model calibrate printed no band, trim or vctrl_lock_v" >&2; exit 1; }
 }
 codes_from_model() {
-  local start=$SECONDS refined=" "
-  calibrate "$dir/model/calibrate_coarse.txt"
-  log "model calibration on the coarse table: band $band, trim $trim, lock vctrl $v_start V"
-  # until the calibration chooses a band that is already refined
-  while [[ $refined != *" $band "* ]]; do
-    refine_band
-    refined+="$band "
+  local start=$SECONDS added=0
+  calibrate "$dir/model/calibrate.txt"
+  while [ -n "$need" ]; do
+    added=$((added + 1))
+    [ "$added" -le 14 ] || { echo "error: the calibration asked for more than the sixteen bands" >&2; exit 1; }
+    bash "$characterise" "$dir/model" --add "$need" > "$dir/model/add_$need.log" 2>&1 \
+      || { echo "error: band $need: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/add_$need.log" >&2; exit 1; }
+    log "band $need characterised for the search"
     calibrate "$dir/model/calibrate.txt"
-    log "model calibration with band(s)${refined% } refined: band $band, trim $trim, lock vctrl $v_start V"
   done
-  echo $((SECONDS - start)) > "$dir/model/refine_seconds"
-}
-
-# The chosen band on the fine staircase, so that the model's dynamics read its gain at the lock point from the same
-# points as the model bench; the parameter file is written again with it
-refine_band() {
-  bash "$root/benches/model/refine.sh" "$dir/model" "$band" > "$dir/model/refine_$band.log" 2>&1 \
-    || { echo "error: benches/model/refine.sh failed" >&2; tail -5 "$dir/model/refine_$band.log" >&2; exit 1; }
+  log "model calibration: band $band, trim $trim, lock vctrl $v_start V, $added band(s) added"
+  echo "$added" > "$dir/model/bands_added"
+  echo $((SECONDS - start)) > "$dir/model/search_seconds"
 }
 
 # Band by binary search on open-loop runs at V_mid; the trim follows from the measured Icp by code once the preset
@@ -437,17 +432,13 @@ log "transistor run: $(cat "$dir/transistor/seconds") s, settling run: $(cat "$d
   fi
   echo "band = $band"
   echo "trim = $trim"
-  if [ "$source_of_codes" = model ]; then
-    echo "coarse_band = $(figure band "$dir/model/calibrate_coarse.txt")"
-    echo "coarse_trim = $(figure trim "$dir/model/calibrate_coarse.txt")"
-    echo "coarse_vctrl_lock_v = $(figure vctrl_lock_v "$dir/model/calibrate_coarse.txt")"
-  fi
+  if [ "$source_of_codes" = model ]; then echo "bands_characterised = $((2 + $(cat "$dir/model/bands_added")))"; fi
   echo "vctrl_preset_v = $vpre"
   echo "preset_error_mv = $error_mv"
   "$steps" product kvco_ghz_per_v "$slope" 1e-9
   echo "transistor_cycles = $cycles"
   echo "characterisation_s = $(cat "$dir/model/seconds")"
-  if [ "$source_of_codes" = model ]; then echo "refinement_s = $(cat "$dir/model/refine_seconds")"; fi
+  if [ "$source_of_codes" = model ]; then echo "band_search_s = $(cat "$dir/model/search_seconds")"; fi
   echo "preset_search_s = $preset_seconds"
   echo "transistor_run_s = $(cat "$dir/transistor/seconds")"
   echo "settling_run_s = $(cat "$dir/settling/seconds")"

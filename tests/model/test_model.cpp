@@ -379,6 +379,35 @@ void test_params_reader()
     check_throws<ParamsError>([&] { parse_text(text + "div_delay_s 60e-12\n"); }, "a duplicate scalar fails");
     check_throws<ParamsError>([&] { parse_text(text + "vco 4 0.35 5e9\n"); }, "a duplicate vco point fails");
     check_throws<ParamsError>([] { read_params("/nonexistent/params.txt"); }, "a missing file fails");
+
+    // a band named unmeasured has no points, and reading it names it
+    std::string partial;
+    {
+        std::istringstream lines(text);
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("vco 3 ", 0) != 0)
+                partial += line + "\n";
+    }
+    check_throws<ParamsError>([&] { parse_text(partial); }, "a band with no points and no 'unmeasured' fails");
+    Params some = parse_text(partial + "unmeasured 3\n");
+    check(!some.measured[3] && some.measured[2] && some.measured[4], "only the band named is unmeasured");
+    check_throws<ParamsError>([&] { parse_text(text + "unmeasured 3\n"); }, "an unmeasured band with points fails");
+    check_throws<ParamsError>([&] { parse_text(partial + "unmeasured 3\nunmeasured 3\n"); },
+                              "a band named unmeasured twice fails");
+    Vco vco(some);
+    check_near(vco.frequency(4, 0.35), Vco(parse_text(text)).frequency(4, 0.35), 1e-3,
+               "a measured band reads as in the whole file");
+    bool named = false;
+    try {
+        vco.frequency(3, 0.35);
+    } catch (const UnmeasuredBand& missing) {
+        named = missing.band == 3;
+    }
+    check(named, "reading the unmeasured band throws with its number");
+    vco.set_band(3);
+    Trajectory flat;
+    flat.a = 0.35;
+    check_throws<UnmeasuredBand>([&] { vco.integrate(flat, 1e-9); }, "integrating in the unmeasured band throws");
 }
 
 void test_agreement()

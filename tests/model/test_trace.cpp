@@ -172,6 +172,55 @@ void test_cold_start()
     check_near(figure(result, "spread_floor_ghz"), 4.975, 1e-9, "spread_floor_ghz figure");
 }
 
+// Calibration on a partial characterisation: each run names the next band its search reads, until it locks
+void test_partial_calibration()
+{
+    std::cout << "calibrate: bands added one by one as the search reads them\n";
+    std::string params_path = cases + "/linear.params";
+    std::string whole;
+    {
+        std::ifstream in(params_path);
+        std::ostringstream text;
+        text << in.rdbuf();
+        whole = text.str();
+    }
+    Run full = run({"calibrate", params_path, "--ratio", "20"});
+    std::vector<int> kept;
+    Run partial;
+    for (int round = 0; round < 17; ++round) {
+        std::ostringstream text;
+        std::istringstream lines(whole);
+        for (std::string line; std::getline(lines, line);) {
+            std::istringstream words(line);
+            std::string key;
+            int band = -1;
+            words >> key >> band;
+            if (key != "vco" || std::find(kept.begin(), kept.end(), band) != kept.end())
+                text << line << "\n";
+        }
+        for (int band = 0; band < 16; ++band)
+            if (std::find(kept.begin(), kept.end(), band) == kept.end())
+                text << "unmeasured " << band << "\n";
+        std::string path = work + "/partial.params";
+        std::ofstream(path) << text.str();
+        partial = run({"calibrate", path, "--ratio", "20"});
+        if (partial.status != 0 || !partial.figures.count("need_band"))
+            break;
+        int next = static_cast<int>(partial.figures["need_band"]);
+        if (std::find(kept.begin(), kept.end(), next) != kept.end()) {
+            check(false, "band " + std::to_string(next) + " asked for twice");
+            return;
+        }
+        kept.push_back(next);
+    }
+    check(partial.status == 0 && !partial.figures.count("need_band"), "the partial calibration ends in a lock");
+    check(kept.size() >= 4 && kept.size() <= 6 && kept[0] == 0 && kept[1] == 8,
+          std::to_string(kept.size()) + " bands read: band 0 in reset, then the search from band 8");
+    check(figure(partial, "band") == figure(full, "band") && figure(partial, "trim") == figure(full, "trim"),
+          "the same band and trim as with every band");
+    check_near(figure(partial, "vctrl_lock_v"), figure(full, "vctrl_lock_v"), 1e-9, "the same lock vctrl");
+}
+
 void test_times()
 {
     std::cout << "trace: spread and stop times given\n";
@@ -312,6 +361,7 @@ int main(int argc, char** argv)
     cases = argc > 1 ? argv[1] : "tests/cases/model";
     std::filesystem::create_directories(work);
     test_cold_start();
+    test_partial_calibration();
     test_times();
     test_failures();
     test_no_lock();
