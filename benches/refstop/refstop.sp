@@ -1,7 +1,8 @@
 * refstop: reference lost while locked; C1 step before the pump is disabled, and rst holding up and dn low
-* The filter is precharged to V_mid, then the pump runs with ref and fb aligned at 250 MHz. The last
-* ref edge is at 169 ns; en falls at 177 ns, one period after the first missing edge. From 190 ns rst is
-* held high and the reference returns.
+* The filter starts from its precharged operating point at V_mid and stays precharged for 50 ns with the
+* detector running, then the pump runs with ref and fb aligned at 250 MHz. The last ref edge is at 69 ns; en
+* falls at 77 ns, one period after the first missing edge. From 90 ns rst is held high and the reference
+* returns.
 .include header.sp
 .include netlist.sp
 .include kit.sp
@@ -11,37 +12,25 @@
 
 vdd   vdd   0 {vdd}
 
-* clocks through kit buffers, 20 ps source edges; ref has no edges from 171 to 199 ns
-vref  refi  0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0 9n 0 
-+ 9.02n {vdd} 11n {vdd} 11.02n 0 13n 0 13.02n {vdd} 15n {vdd} 15.02n 0 17n 0 17.02n {vdd} 19n {vdd} 
-+ 19.02n 0 21n 0 21.02n {vdd} 23n {vdd} 23.02n 0 25n 0 25.02n {vdd} 27n {vdd} 27.02n 0 29n 0 
-+ 29.02n {vdd} 31n {vdd} 31.02n 0 33n 0 33.02n {vdd} 35n {vdd} 35.02n 0 37n 0 37.02n {vdd} 39n {vdd} 
-+ 39.02n 0 41n 0 41.02n {vdd} 43n {vdd} 43.02n 0 45n 0 45.02n {vdd} 47n {vdd} 47.02n 0 49n 0 
-+ 49.02n {vdd} 51n {vdd} 51.02n 0 53n 0 53.02n {vdd} 55n {vdd} 55.02n 0 57n 0 57.02n {vdd} 59n {vdd} 
-+ 59.02n 0 61n 0 61.02n {vdd} 63n {vdd} 63.02n 0 65n 0 65.02n {vdd} 67n {vdd} 67.02n 0 69n 0 
-+ 69.02n {vdd} 71n {vdd} 71.02n 0 73n 0 73.02n {vdd} 75n {vdd} 75.02n 0 77n 0 77.02n {vdd} 79n {vdd} 
-+ 79.02n 0 81n 0 81.02n {vdd} 83n {vdd} 83.02n 0 85n 0 85.02n {vdd} 87n {vdd} 87.02n 0 89n 0 
-+ 89.02n {vdd} 91n {vdd} 91.02n 0 93n 0 93.02n {vdd} 95n {vdd} 95.02n 0 97n 0 97.02n {vdd} 99n {vdd} 
-+ 99.02n 0 101n 0 101.02n {vdd} 103n {vdd} 103.02n 0 105n 0 105.02n {vdd} 107n {vdd} 107.02n 0 
-+ 109n 0 109.02n {vdd} 111n {vdd} 111.02n 0 113n 0 113.02n {vdd} 115n {vdd} 115.02n 0 117n 0 
-+ 117.02n {vdd} 119n {vdd} 119.02n 0 121n 0 121.02n {vdd} 123n {vdd} 123.02n 0 125n 0 125.02n {vdd} 
-+ 127n {vdd} 127.02n 0 129n 0 129.02n {vdd} 131n {vdd} 131.02n 0 133n 0 133.02n {vdd} 135n {vdd} 
-+ 135.02n 0 137n 0 137.02n {vdd} 139n {vdd} 139.02n 0 141n 0 141.02n {vdd} 143n {vdd} 143.02n 0 
-+ 145n 0 145.02n {vdd} 147n {vdd} 147.02n 0 149n 0 149.02n {vdd} 151n {vdd} 151.02n 0 153n 0 
-+ 153.02n {vdd} 155n {vdd} 155.02n 0 157n 0 157.02n {vdd} 159n {vdd} 159.02n 0 161n 0 161.02n {vdd} 
-+ 163n {vdd} 163.02n 0 165n 0 165.02n {vdd} 167n {vdd} 167.02n 0 169n 0 169.02n {vdd} 171n {vdd} 
-+ 171.02n 0 201n 0 201.02n {vdd} 203n {vdd} 203.02n 0 205n 0 205.02n {vdd} 207n {vdd} 207.02n 0 
-+ 209n 0 209.02n {vdd} 211n {vdd} 211.02n 0 213n 0 213.02n {vdd} 215n {vdd} 215.02n 0 217n 0 
-+ 217.02n {vdd} 219n {vdd} 219.02n 0 221n 0 221.02n {vdd} 223n {vdd} 223.02n 0 225n 0 225.02n {vdd} 
-+ 227n {vdd} 227.02n 0 229n 0 229.02n {vdd} 231n {vdd} 231.02n 0)
+* clocks through kit buffers, 20 ps source edges; ref has no edges from 71 to 99 ns
+vref  refi  0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0 9n 0 9.02n {vdd} 
++ 11n {vdd} 11.02n 0 13n 0 13.02n {vdd} 15n {vdd} 15.02n 0 17n 0 17.02n {vdd} 19n {vdd} 19.02n 0 21n 0 
++ 21.02n {vdd} 23n {vdd} 23.02n 0 25n 0 25.02n {vdd} 27n {vdd} 27.02n 0 29n 0 29.02n {vdd} 31n {vdd} 31.02n 0 
++ 33n 0 33.02n {vdd} 35n {vdd} 35.02n 0 37n 0 37.02n {vdd} 39n {vdd} 39.02n 0 41n 0 41.02n {vdd} 43n {vdd} 
++ 43.02n 0 45n 0 45.02n {vdd} 47n {vdd} 47.02n 0 49n 0 49.02n {vdd} 51n {vdd} 51.02n 0 53n 0 53.02n {vdd} 
++ 55n {vdd} 55.02n 0 57n 0 57.02n {vdd} 59n {vdd} 59.02n 0 61n 0 61.02n {vdd} 63n {vdd} 63.02n 0 65n 0 
++ 65.02n {vdd} 67n {vdd} 67.02n 0 69n 0 69.02n {vdd} 71n {vdd} 71.02n 0 101n 0 101.02n {vdd} 103n {vdd} 
++ 103.02n 0 105n 0 105.02n {vdd} 107n {vdd} 107.02n 0 109n 0 109.02n {vdd} 111n {vdd} 111.02n 0 113n 0 
++ 113.02n {vdd} 115n {vdd} 115.02n 0 117n 0 117.02n {vdd} 119n {vdd} 119.02n 0 121n 0 121.02n {vdd} 
++ 123n {vdd} 123.02n 0 125n 0 125.02n {vdd} 127n {vdd} 127.02n 0 129n 0 129.02n {vdd} 131n {vdd} 131.02n 0)
 xbr   0 vdd refi ref  BUFx2_ASAP7_75t_L
 vfb   fbi   0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 xbf   0 vdd fbi  fb   BUFx2_ASAP7_75t_L
 
 * controls through kit buffers
-vrst  rsti  0 pwl(0 0 190n 0 190.02n {vdd})
-ven   eni   0 pwl(0 0 152n 0 152.02n {vdd} 177n {vdd} 177.02n 0)
-vpre  prei  0 pwl(0 {vdd} 150n {vdd} 150.02n 0)
+vrst  rsti  0 pwl(0 0 90n 0 90.02n {vdd})
+ven   eni   0 pwl(0 0 52n 0 52.02n {vdd} 77n {vdd} 77.02n 0)
+vpre  prei  0 pwl(0 {vdd} 50n {vdd} 50.02n 0)
 vhi   hi    0 {vdd}
 vlo   lo    0 0
 xbrs  0 vdd rsti rst  BUFx2_ASAP7_75t_L
@@ -68,16 +57,16 @@ crst  rst   0 {2f*wire}
 cen   en    0 {2f*wire}
 cpre  pre   0 {2f*wire}
 
-.tran 1p 230n 0 4p
-.meas tran upw     trig v(up) val={vdd/2} rise=1 td=160n targ v(up) val={vdd/2} fall=1 td=160n
-.meas tran dnw     trig v(dn) val={vdd/2} rise=1 td=160n targ v(dn) val={vdd/2} fall=1 td=160n
-.meas tran c1_a    find v(xlf.c1n) at=172n
-.meas tran c1_b    find v(xlf.c1n) at=178n
-.meas tran vc_a    find v(vctrl) at=172n
-.meas tran vc_b    find v(vctrl) at=178n
-.meas tran c1_c    find v(xlf.c1n) at=189n
-.meas tran vc_lock find v(vctrl) at=168n
-.meas tran up_rst  max v(up) from=192n to=229n
-.meas tran dn_rst  max v(dn) from=192n to=229n
-.meas tran t_end   find time at=229n
+.tran 1p 130n 0 4p
+.meas tran upw     trig v(up) val={vdd/2} rise=1 td=60n targ v(up) val={vdd/2} fall=1 td=60n
+.meas tran dnw     trig v(dn) val={vdd/2} rise=1 td=60n targ v(dn) val={vdd/2} fall=1 td=60n
+.meas tran c1_a    find v(xlf.c1n) at=72n
+.meas tran c1_b    find v(xlf.c1n) at=78n
+.meas tran vc_a    find v(vctrl) at=72n
+.meas tran vc_b    find v(vctrl) at=78n
+.meas tran c1_c    find v(xlf.c1n) at=89n
+.meas tran vc_lock find v(vctrl) at=68n
+.meas tran up_rst  max v(up) from=92n to=129n
+.meas tran dn_rst  max v(dn) from=92n to=129n
+.meas tran t_end   find time at=129n
 .end

@@ -16,3 +16,11 @@ nodes that needed rshunt for an operating point at ff, -40 C.
 **Fix.** None: both runs keep their limits (10 ps and 4 ps). The time went instead into the band runs: the
 vco bench on the seven levels its rows read, the loop bench's characterisation on the same seven levels with
 the chosen band refined, and the loop bench's tolerances on every band run.
+
+**Tried again.** At tt, 25 C, on the linear ring's design (single runs of the decks of the clean-clone CI run of
+f68d044, schematic): the settling run with rshunt = 1 GOhm still stopped at 6.04 ns with a 10 or 20 ps limit,
+and with trap at 6 or 8 ps; gear ran it whole at a 10 ps limit in 116 s of CPU against 240 s, but its end error
+read 3.43 ps (3.48 ps with gear at 4 ps) against 4.24 ps with trap at 4 ps and 4.04 ps with trap at 2 ps, so gear
+moves the static phase error by about 0.7 ps whatever its step, and the run keeps trap at 4 ps. The lf deck with
+gear at 20 ps stopped at 350 ns, and the refstop deck with gear at 10 ps at its first edge. KLU alone took the lf
+run from 243 s to 226 s and the refstop run from 141 s to 131 s, too little to change the decks for.
