@@ -4,8 +4,9 @@
 # SIGNOFF_DIR (work folder); SIGNOFF_CORNER picks the start frequency (DIV_FSTART_GHZ overrides it).
 # Correct: every fdiv period from the third fdiv edge on (at least 3 periods) is the modulus times the ck
 # period within a quarter of a ck period. Moduli: 8 (extension on), 15 (swallow in the first three cells,
-# extension on), 28 (largest used in lock, extension off). Frequencies step by 3 %: one step up when the
-# start passes (then a lower bound), or down until all pass; about 3 to 4 CPU-minutes a corner.
+# extension on), 28 (largest used in lock, extension off). When the start passes, the figure is the start, a lower
+# bound (the start lies near twice the oscillator's top at every corner); otherwise frequencies step down by 3 % until all
+# pass. About 1.5 CPU-minutes a corner when the start passes.
 # DIV_JOBS (default 2) is the number of ngspice runs at a time.
 # Prints div_fmax_ghz; exits non-zero on a failed run, or when the lowest frequency tried fails.
 # Run from the project root.
@@ -26,7 +27,6 @@ case "${SIGNOFF_CORNER:-tt}" in
 esac
 start=${DIV_FSTART_GHZ:-$start}
 step=1.03
-max_up=1
 max_down=8
 moduli="28 8 15"
 steps_per_cycle=40
@@ -102,12 +102,7 @@ best=""
 v=$(try_freq "$(freq 0)") || exit 1
 if [ "$v" = pass ]; then
   best=$(freq 0)
-  for k in $(seq 1 $max_up); do
-    v=$(try_freq "$(freq "$k")") || exit 1
-    [ "$v" = pass ] || break
-    best=$(freq "$k")
-    [ "$k" -lt "$max_up" ] || echo "div fmax: passes at the top of the range searched; the figure is a lower bound" >&2
-  done
+  echo "div fmax: passes at the start; the figure is a lower bound" >&2
 else
   for k in $(seq 1 $max_down); do
     v=$(try_freq "$(freq "-$k")") || exit 1
