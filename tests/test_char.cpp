@@ -101,8 +101,8 @@ Waveform band_waveform(const ClockPlan& plan, double duty, double stop, double d
 {
     Waveform waveform;
     waveform.path = "synthetic band run";
-    waveform.names = {"time", "v(ck_out)", "v(ck_div)", "v(fdiv)", "i(vosc)"};
-    waveform.columns.assign(5, {});
+    waveform.names = {"time", "v(ck_out)", "v(ck_div)", "v(fdiv)", "i(vosc)", "v(ckp)", "v(ckn)"};
+    waveform.columns.assign(7, {});
     const double step = 1e-12;
     double phase = 0.0;
     size_t stretch = 0;
@@ -124,6 +124,8 @@ Waveform band_waveform(const ClockPlan& plan, double duty, double stop, double d
         waveform.columns[1].push_back(out);
         waveform.columns[2].push_back(out);
         waveform.columns[4].push_back(-1e-3);
+        waveform.columns[5].push_back(out);
+        waveform.columns[6].push_back(vdd - out);
     }
 
     // fdiv: high for one ck period, every fifth ck rise, after the delay
@@ -145,18 +147,52 @@ Waveform band_waveform(const ClockPlan& plan, double duty, double stop, double d
     return waveform;
 }
 
+// a ring of the given frequency whose differential swing (peak to peak) follows swing(t)
+Waveform ring_waveform(double freq, const std::function<double(double)>& swing, double stop)
+{
+    Waveform waveform;
+    waveform.path = "synthetic ring";
+    waveform.names = {"time", "v(ck_out)", "v(ck_div)", "v(fdiv)", "i(vosc)", "v(ckp)", "v(ckn)"};
+    waveform.columns.assign(7, {});
+    for (double t = 0.0; t <= stop + 0.5e-12; t += 1e-12) {
+        double wave = std::sin(2 * pi * freq * t);
+        double differential = 0.5 * swing(t) * wave;
+        double out = 0.5 * vdd * (1.0 + std::max(-1.0, std::min(1.0, 5.0 * wave)));
+        std::vector<double> row = {t, out, out, 0.0, -1e-3, 0.5 * vdd + 0.5 * differential,
+                                   0.5 * vdd - 0.5 * differential};
+        for (size_t column = 0; column < row.size(); ++column)
+            waveform.columns[column].push_back(row[column]);
+    }
+    return waveform;
+}
+
+std::string wave_text(const Waveform& waveform, const std::string& left_out)
+{
+    std::string text;
+    std::vector<size_t> kept;
+    for (size_t column = 0; column < waveform.names.size(); ++column)
+        if (waveform.names[column] != left_out) {
+            kept.push_back(column);
+            text += (text.empty() ? "" : " ") + waveform.names[column];
+        }
+    text += "\n";
+    for (size_t sample = 0; sample < waveform.columns[0].size(); sample += 2) {
+        for (size_t column : kept)
+            text += text_of(waveform.columns[column][sample]) + " ";
+        text += "\n";
+    }
+    return text;
+}
+
 // Tests
 
 void test_staircase()
 {
     std::vector<double> points = staircase_points(vdd, 0.227, 0.349, 0.471);
-    expect(points.size() == 11, "the oscillator bench's eleven points (" + text_of(points.size()) + ")");
-    expect(points.front() == 0.0 && points.back() == vdd, "both rails");
-    for (double level : {0.227, 0.349, 0.471, 0.319, 0.379, 0.41, 0.5855})
-        expect(std::any_of(points.begin(), points.end(), [&](double point) { return std::fabs(point - level) < 1e-9; }),
-               "point " + text_of(level) + " V in the staircase");
-    for (size_t index = 1; index < points.size(); ++index)
-        expect(points[index] > points[index - 1], "points rise");
+    std::vector<double> five = {0.0, 0.227, 0.349, 0.471, vdd};
+    expect(points.size() == five.size(), "the oscillator bench's five points (" + text_of(points.size()) + ")");
+    for (size_t index = 0; index < std::min(points.size(), five.size()); ++index)
+        expect_near(points[index], five[index], 1e-12, "bench point " + text_of(index));
     expect_throws([] { staircase_points(vdd, 0.471, 0.349, 0.227); }, "levels swapped");
     expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.75); }, "V_hi above the supply");
 
@@ -205,6 +241,9 @@ void test_band()
     expect_near(run.levels[0].freq_hz, 5e9, 5e6, "5 GHz level");
     expect_near(run.levels[1].freq_hz, 4e9, 4e6, "4 GHz level");
     expect(run.levels[2].freq_hz == 0.0, "a stopped ring reads 0");
+    expect_near(run.levels[0].swing_first_v, 2 * vdd, 1e-9, "rail-to-rail swing of ckp - ckn");
+    expect_near(run.levels[1].swing_ratio, 1.0, 1e-9, "steady clock's swing ratio");
+    expect(!run.levels[1].decaying && !run.levels[2].decaying, "neither a steady nor a stopped ring is decaying");
     expect_near(run.levels[0].duty_pct, 30.0, 1.0, "duty cycle");
     expect_near(run.levels[0].supply_a, 1e-3, 1e-9, "supply current, drawn from the supply");
     expect(!run.divider.empty(), "divider edges found");
@@ -216,6 +255,55 @@ void test_band()
     // a run that stops before its last level fails
     std::vector<Level> late = {{0.1, 0.8e-9, 1.9e-9}, {0.2, 6.5e-9, 7e-9}};
     expect_throws([&] { measure_band(waveform, late, vdd, 0.2e-9); }, "run shorter than the staircase");
+}
+
+void test_decay()
+{
+    // one level, 1.0 to 1.75 ns, of a 4 GHz ring: 1.5 periods in each half of the window
+    std::vector<Level> level = {{0.35, 1.0e-9, 1.75e-9}};
+    auto across = [](double t) { return std::max(0.0, std::min(1.0, (t - 1.0e-9) / 0.75e-9)); };
+
+    BandLevel steady = measure_band(ring_waveform(4e9, [](double) { return 0.8; }, 2e-9), level, vdd, 0.2e-9).levels[0];
+    expect_near(steady.freq_hz, 4e9, 4e6, "steady ring's frequency");
+    expect_near(steady.swing_first_v, 0.8, 1e-3, "steady swing");
+    expect_near(steady.swing_ratio, 1.0, 1e-3, "steady swing ratio");
+    expect(!steady.decaying, "steady ring reads as running");
+
+    // 30 % down over the window: the halves' peaks give 0.76 and 0.64 V
+    auto falling = [&](double t) { return 0.8 * (1.0 - 0.3 * across(t)); };
+    BandLevel dying = measure_band(ring_waveform(4e9, falling, 2e-9), level, vdd, 0.2e-9).levels[0];
+    expect(dying.freq_hz == 0.0 && dying.duty_pct == 0.0, "a swing falling 30 % reads as not oscillating");
+    expect(dying.decaying, "the falling swing is marked as decaying");
+    expect_near(dying.swing_first_v, 0.76, 2e-3, "first half of the falling swing");
+    expect_near(dying.swing_second_v, 0.64, 2e-3, "second half of the falling swing");
+    expect_near(dying.swing_ratio, 0.842, 5e-3, "falling swing ratio");
+
+    // 30 % up over the window: running, with the ratio above 1
+    auto growing = [&](double t) { return 0.8 * (1.0 + 0.3 * across(t)); };
+    BandLevel starting = measure_band(ring_waveform(4e9, growing, 2e-9), level, vdd, 0.2e-9).levels[0];
+    expect_near(starting.freq_hz, 4e9, 4e6, "growing ring's frequency");
+    expect(!starting.decaying && starting.swing_ratio > 1.1, "growing ring reads as running, ratio " +
+                                                                 text_of(starting.swing_ratio));
+
+    // the command logs a decaying level with both swings, and writes its ratio
+    std::string schedule = write_file("decay_schedule.txt", "level 0.35 1e-9 1.75e-9\n");
+    std::string dying_wave = write_file("dying.txt", wave_text(ring_waveform(4e9, falling, 2e-9), ""));
+    std::ostringstream out;
+    std::ostringstream log;
+    expect(run_command({"band", dying_wave, "--schedule", schedule, "--band", "4", "--vdd", "0.7"}, out, log) == 0,
+           "band command on a dying ring");
+    expect(log.str().find("band 4 at 0.35 V: not oscillating, the swing falls from 760.") != std::string::npos &&
+               log.str().find(" to 640.") != std::string::npos,
+           "log line of the dying ring:\n" + log.str());
+    expect(out.str().find("vco 4 0.35 0\n") != std::string::npos && out.str().find("vco_swing 4 0.35 0.84") != std::string::npos,
+           "records of the dying ring:\n" + out.str());
+
+    // a wave without either ring output fails
+    for (const char* missing : {"v(ckp)", "v(ckn)"}) {
+        std::string cut = write_file("without.txt", wave_text(ring_waveform(4e9, falling, 2e-9), missing));
+        expect(run({"band", cut, "--schedule", schedule, "--band", "4", "--vdd", "0.7"}) == 1,
+               std::string("band run without ") + missing);
+    }
 }
 
 std::vector<std::complex<double>> filter_impedance(const std::vector<double>& freq, double r, double c1, double c2)
@@ -349,17 +437,19 @@ void test_pfd()
 }
 
 // A record set that passes: f = f0 (1.049^band) (1 - 0.9 vctrl), Icp = 36 uA x 1.17^code
-std::string record_text(const std::function<std::string(const std::string&)>& edit)
+// on the characterisation's seven points unless given others
+std::string record_text(const std::function<std::string(const std::string&)>& edit,
+                        const std::vector<double>& points = read_points(vdd, 0.226806, 0.349049, 0.470763))
 {
     std::ostringstream text;
     text << "level 0 0.226806 0.226806\nlevel 1 0.349049 0.34905\nlevel 2 0.470763 0.470765\n";
-    std::vector<double> points = staircase_points(vdd, 0.226806, 0.349049, 0.470763);
     for (int band = 0; band < 16; ++band)
         for (double v : points) {
             double f = 3.4e9 * std::pow(1.049, band) * (1.0 - 0.9 * v);
             text << "vco " << band << " " << text_of(v) << " " << text_of(f) << "\n";
             text << "vco_supply " << band << " " << text_of(v) << " 1e-3\n";
             text << "vco_duty " << band << " " << text_of(v) << " 50\n";
+            text << "vco_swing " << band << " " << text_of(v) << " 1\n";
         }
     for (int band = 0; band < 16; ++band)
         text << "div_edge " << band << " 2.5e-11 1.02\n";
@@ -521,26 +611,60 @@ void test_assemble()
 
 void test_window()
 {
+    // the bench's five points; the slowest band stops at the upper rail
+    std::vector<double> five = staircase_points(vdd, 0.226806, 0.349049, 0.470763);
     std::string path = write_file("window.rec", record_text([](std::string t) {
-        // the slowest band stops at the upper rail and at the point between V_hi and the rail
-        t = replace(t, "vco 0 0.7 ", "vco 0 0.7 0 #");
-        return replace(t, "vco 0 0.5853815 ", "vco 0 0.5853815 0 #");
-    }));
+        return replace(t, "vco 0 0.7 ", "vco 0 0.7 0 #");
+    }, five));
     std::ostringstream log;
     Figures figures = oscillator_window(read_records(path), vdd, 17.5, log);
     expect(figure(figures, "osc_rail_stops") == 1, "one stop at a rail");
-    expect(figure(figures, "osc_outer_stops") == 1, "one stop outside the window off the rails");
     expect_near(figure(figures, "fmin_ghz"), 3.4 * (1 - 0.9 * 0.470763), 1e-6, "band 0 at V_hi");
     expect_near(figure(figures, "fmax_ghz"), 3.4 * std::pow(1.049, 15) * (1 - 0.9 * 0.226806), 1e-6,
                 "band 15 at V_lo");
     expect_near(figure(figures, "div_margin"), 17.5 / (3.4 * std::pow(1.049, 15)), 1e-6,
                 "divider over band 15 at vctrl 0");
     expect_near(figure(figures, "osc_power_mw"), 0.7, 1e-9, "power at V_mid");
+    expect_near(figure(figures, "osc_swing_ratio_min"), 1.0, 1e-12, "steady swings everywhere");
 
     std::string inside = write_file("inside.rec", record_text([](std::string t) {
         return replace(t, "vco 0 0.470763 ", "vco 0 0.470763 0 #");
-    }));
+    }, five));
     expect_throws([&] { oscillator_window(read_records(inside), vdd, 17.5, log); }, "stop inside the window");
+
+    // Measure two unequal decays, 3 and 6 % across the window, and give them to two bands in both orders
+    std::vector<Level> level = {{0.35, 1.0e-9, 1.75e-9}};
+    auto decay = [&](double fall) {
+        auto swing = [fall](double t) { return 0.8 * (1.0 - fall * std::max(0.0, std::min(1.0, (t - 1e-9) / 0.75e-9))); };
+        return measure_band(ring_waveform(4e9, swing, 2e-9), level, vdd, 0.2e-9).levels[0].swing_ratio;
+    };
+    double slight = decay(0.03);
+    double more = decay(0.06);
+    expect(more < slight && more > decay_ratio, "a 6 % fall (" + text_of(more) + ") lies between a 3 % fall (" +
+                                                    text_of(slight) + ") and the decay check");
+    for (bool swapped : {false, true}) {
+        double band3 = swapped ? more : slight;
+        double band11 = swapped ? slight : more;
+        std::string text = record_text([&](std::string t) {
+            t = replace(t, "vco_swing 3 0.349049 1", "vco_swing 3 0.349049 " + text_of(band3));
+            return replace(t, "vco_swing 11 0.226806 1", "vco_swing 11 0.226806 " + text_of(band11));
+        }, five);
+        std::ostringstream worst_log;
+        Figures worst = oscillator_window(read_records(write_file("worst.rec", text)), vdd, 17.5, worst_log);
+        expect_near(figure(worst, "osc_swing_ratio_min"), more, 1e-9, "least swing ratio, swapped " + text_of(swapped));
+        std::string named = swapped ? "in band 3 at vctrl 0.349049 V" : "in band 11 at vctrl 0.226806 V";
+        expect(worst_log.str().find(named) != std::string::npos, "log names the least ratio's point:\n" + worst_log.str());
+    }
+
+    // a running point below the decay check, or without its swing, fails
+    std::string low = write_file("low_swing.rec", record_text([](std::string t) {
+        return replace(t, "vco_swing 5 0.470763 1", "vco_swing 5 0.470763 0.9");
+    }, five));
+    expect_throws([&] { oscillator_window(read_records(low), vdd, 17.5, log); }, "frequency with a falling swing");
+    std::string unswung = write_file("no_swing.rec", record_text([](std::string t) {
+        return replace(t, "vco_swing 6 0.7 1\n", "");
+    }, five));
+    expect_throws([&] { oscillator_window(read_records(unswung), vdd, 17.5, log); }, "point without its swing");
 }
 
 void test_records()
@@ -594,6 +718,19 @@ void test_records()
     int read_levels = levels_in(scratch_folder + "/schedule_read.txt");
     expect(read_levels == 7, "seven levels on the read points (" + text_of(read_levels) + ")");
     expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
+                scratch_folder + "/schedule_bench.txt"}) == 0, "staircase on the bench's points");
+    expect(levels_in(scratch_folder + "/schedule_bench.txt") == 5, "five levels on the bench's points");
+
+    // The bench's levels settle 1.0 ns after the first, the read points 0.5 ns
+    auto second_from = [](const std::string& path) {
+        std::vector<Level> levels = read_schedule(path);
+        return levels.size() > 1 ? levels[1].from : 0.0;
+    };
+    expect_near(second_from(scratch_folder + "/schedule_bench.txt"), 1.35e-9 + 20e-12 + 1.0e-9, 1e-15,
+                "bench's second window");
+    expect_near(second_from(scratch_folder + "/schedule_read.txt"), 1.35e-9 + 20e-12 + 0.5e-9, 1e-15,
+                "read points' second window");
+    expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule_fine.txt", "--points", "fine"}) == 0,
            "staircase on the model's fine points");
     int fine_levels = levels_in(scratch_folder + "/schedule_fine.txt");
@@ -607,10 +744,12 @@ void test_records()
                 scratch_folder + "/schedule_bad.txt", "--points", "fine", "--max-step", "0.015"}) == 1,
            "fine points with a step limit");
     std::string schedule = write_file("schedule.txt", "level 0.35 1e-9 2e-9\n");
-    std::string no_supply = write_file("no_supply.txt", "time v(ck_out) v(ck_div) v(fdiv)\n0 0 0 0\n3e-9 0.7 0.7 0\n");
+    std::string no_supply = write_file("no_supply.txt", "time v(ck_out) v(ck_div) v(fdiv) v(ckp) v(ckn)\n"
+                                                         "0 0 0 0 0 0.7\n3e-9 0.7 0.7 0 0.7 0\n");
     expect(run({"band", no_supply, "--schedule", schedule, "--band", "3", "--vdd", "0.7"}) == 1,
            "band run without its supply current");
-    std::string garbled = write_file("garbled.txt", "time v(ck_out) v(ck_div) v(fdiv) i(vosc)\n0 0 0 0 0\n1e-9 0.7 x 0 0\n");
+    std::string garbled = write_file("garbled.txt", "time v(ck_out) v(ck_div) v(fdiv) i(vosc) v(ckp) v(ckn)\n"
+                                                     "0 0 0 0 0 0 0.7\n1e-9 0.7 x 0 0 0.7 0\n");
     expect(run({"band", garbled, "--schedule", schedule, "--band", "3", "--vdd", "0.7"}) == 1, "garbled band run");
     expect(run({"band", garbled, "--schedule", schedule, "--band", "16", "--vdd", "0.7"}) == 1, "band 16");
 
@@ -692,7 +831,7 @@ int main(int argc, char** argv)
     scratch_folder = name.data();
 
     std::vector<std::pair<std::string, std::function<void()>>> tests = {
-        {"staircase", test_staircase}, {"band", test_band},         {"filter", test_filter},
+        {"staircase", test_staircase}, {"band", test_band},         {"decay", test_decay},  {"filter", test_filter},
         {"settling", test_settling},   {"pfd", test_pfd},           {"assemble", test_assemble},
         {"window", test_window},       {"records", test_records},     {"single decks", test_single_decks},
     };

@@ -104,20 +104,10 @@ std::vector<double> read_points(double vdd, double v_lo, double v_mid, double v_
 std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi, double max_step)
 {
     check_levels(vdd, v_lo, v_mid, v_hi);
-    // The oscillator bench's eleven: the steps into V_hi and the rails stay short, since a ring that dies there
-    // at ss, -40 C still swings for the 0.3 ns after a 100 mV step and reads as running
+    // The oscillator bench's five: its rows read only the rails and the levels. A ring that dies after a long
+    // step still swings for a while, so the band run reads a falling swing as a stop (measure_band).
     if (max_step == 0.0)
-        return {0.0,
-                0.5 * v_lo,
-                v_lo,
-                0.5 * (v_lo + v_mid),
-                v_mid - near_mid,
-                v_mid,
-                v_mid + near_mid,
-                0.5 * (v_mid + v_hi),
-                v_hi,
-                0.5 * (v_hi + vdd),
-                vdd};
+        return {0.0, v_lo, v_mid, v_hi, vdd};
 
     // Split each side of the window into equal steps of at most max_step
     if (!(max_step >= 0.01 && max_step <= near_mid * 2))
@@ -179,6 +169,31 @@ std::vector<Level> read_schedule(const std::string& path)
 
 // One band's run
 
+// A level whose swing over the second half of its window is under 0.95 of the first half's is read as a dying
+// ring. Steady rings moved by at most 0.4 % between the halves in single band runs of the schematic (tt, 25 C band 8
+// at every level; ff, -40 C band 15 at vctrl = 0; ss, -40 C band 0 at V_hi and vdd; 3 to 5 ps steps), while a swing
+// that falls 30 % across the window gives about 0.84.
+const double decay_ratio = 0.95;
+
+namespace {
+
+// peak-to-peak of a sampled signal over [from, to]
+double window_swing(const std::vector<double>& time, const std::vector<double>& values, double from, double to)
+{
+    double low = std::numeric_limits<double>::infinity();
+    double high = -low;
+    for (size_t sample = 0; sample < time.size(); ++sample)
+        if (time[sample] >= from && time[sample] <= to) {
+            low = std::min(low, values[sample]);
+            high = std::max(high, values[sample]);
+        }
+    if (!(high >= low))
+        throw Error("no sample between " + number_text(from) + " and " + number_text(to) + " s");
+    return high - low;
+}
+
+}  // namespace
+
 BandRun measure_band(const Waveform& waveform, const std::vector<Level>& levels, double vdd, double divider_from)
 {
     const std::vector<double>& time = waveform.time();
@@ -186,6 +201,8 @@ BandRun measure_band(const Waveform& waveform, const std::vector<Level>& levels,
     const std::vector<double>& ck = waveform.signal("v(ck_div)");
     const std::vector<double>& fdiv = waveform.signal("v(fdiv)");
     const std::vector<double>& supply = waveform.signal("i(vosc)");
+    const std::vector<double>& ckp = waveform.signal("v(ckp)");
+    const std::vector<double>& ckn = waveform.signal("v(ckn)");
     if (time.back() < levels.back().to)
         throw Error(waveform.path + ": run ends at " + number_text(time.back()) + " s, before its last level at " +
                     number_text(levels.back().to) + " s");
@@ -193,10 +210,14 @@ BandRun measure_band(const Waveform& waveform, const std::vector<Level>& levels,
     measure::Threshold half = measure::threshold_at(0.5 * vdd);
     std::vector<double> rises = measure::find_crossings(time, out, half, measure::Edge::rising);
     std::vector<double> falls = measure::find_crossings(time, out, half, measure::Edge::falling);
+    std::vector<double> differential(time.size());
+    for (size_t sample = 0; sample < time.size(); ++sample)
+        differential[sample] = ckp[sample] - ckn[sample];
 
     BandRun run;
     for (const Level& level : levels) {
-        BandLevel result{level.vctrl, 0.0, -window_mean(time, supply, level.from, level.to), 0.0};
+        BandLevel result{level.vctrl, 0.0, -window_mean(time, supply, level.from, level.to), 0.0, 0.0, 0.0, 0.0,
+                         false};
         std::vector<double> up = in_window(rises, level.from, level.to);
         std::vector<double> down = in_window(falls, level.from, level.to);
 
@@ -212,6 +233,18 @@ BandRun measure_band(const Waveform& waveform, const std::vector<Level>& levels,
             }
             if (!duty.empty())
                 result.duty_pct = median(duty);
+        }
+
+        // Compare the ring's swing over the two halves of the window; a falling one is a dying ring
+        double middle = 0.5 * (level.from + level.to);
+        result.swing_first_v = window_swing(time, differential, level.from, middle);
+        result.swing_second_v = window_swing(time, differential, middle, level.to);
+        if (result.swing_first_v > 0.0)
+            result.swing_ratio = result.swing_second_v / result.swing_first_v;
+        if (result.freq_hz > 0.0 && !(result.swing_ratio >= decay_ratio)) {
+            result.decaying = true;
+            result.freq_hz = 0.0;
+            result.duty_pct = 0.0;
         }
         run.levels.push_back(result);
     }
@@ -746,9 +779,8 @@ Figures oscillator_window(const std::vector<Record>& records, double vdd, double
     std::map<int, Curve> table = read_curves(collected, "vco");
     Figures figures;
 
-    // Count the stops at the rails and elsewhere outside the window; a stop inside it fails
+    // Count the stops at the rails and log any other outside the window; a stop inside it fails
     int rail_stops = 0;
-    int outer_stops = 0;
     std::vector<measure::VcoPoint> points;
     for (const auto& [band, curve] : table)
         for (const auto& [vctrl, freq] : curve) {
@@ -763,7 +795,7 @@ Figures oscillator_window(const std::vector<Record>& records, double vdd, double
                             " V, inside the window");
             log << "osc: band " << band << " vctrl " << number_text(vctrl) << " V: no oscillation"
                 << (rail ? " at the rail\n" : "\n");
-            (rail ? rail_stops : outer_stops) += 1;
+            rail_stops += rail;
         }
     for (int band = 0; band < band_count; ++band) {
         if (!table.count(band))
@@ -771,6 +803,28 @@ Figures oscillator_window(const std::vector<Record>& records, double vdd, double
         for (double required : {window.v_lo, window.v_hi})
             value_at(table[band], required, band);
     }
+
+    // Find the least swing ratio among the running points, as the margin to the decay check
+    std::map<int, Curve> swing = read_curves(collected, "vco_swing");
+    double least_ratio = std::numeric_limits<double>::infinity();
+    const measure::VcoPoint* least = nullptr;
+    for (const measure::VcoPoint& point : points) {
+        if (!swing.count(point.band))
+            throw Error("band " + std::to_string(point.band) + " has no swing record");
+        double ratio = value_at(swing[point.band], point.vctrl, point.band);
+        if (!(ratio >= decay_ratio))
+            throw Error("band " + std::to_string(point.band) + " at vctrl " + number_text(point.vctrl) +
+                        " V has a frequency, but a swing ratio of " + number_text(ratio) + ", below the decay check's " +
+                        number_text(decay_ratio));
+        if (ratio < least_ratio) {
+            least_ratio = ratio;
+            least = &point;
+        }
+    }
+    if (!least)
+        throw Error("no band oscillates at any point");
+    log << "osc: least swing ratio " << number_text(least_ratio) << " in band " << least->band << " at vctrl "
+        << number_text(least->vctrl) << " V (read as not oscillating below " << number_text(decay_ratio) << ")\n";
 
     measure::VcoRange range = measure::measure_vco(points, window.v_lo, window.v_hi);
     for (size_t band = 0; band < range.bands.size(); ++band)
@@ -790,7 +844,7 @@ Figures oscillator_window(const std::vector<Record>& records, double vdd, double
     figures.add("div_fmax_ghz", divider_fmax_ghz);
     figures.add("div_margin", divider_fmax_ghz / range.osc_top_ghz);
     figures.add("osc_rail_stops", rail_stops);
-    figures.add("osc_outer_stops", outer_stops);
+    figures.add("osc_swing_ratio_min", least_ratio);
 
     // Power and duty cycle at V_mid in the band nearest 5 GHz
     int band = band_nearest(table, window.v_mid, 5e9);

@@ -28,7 +28,8 @@ struct Staircase {
     std::string pwl;  // source text, "PWL(t v t v ...)"
 };
 
-// max_step 0: the oscillator bench's eleven points; else every step inside the window at most max_step
+// max_step 0: the oscillator bench's five points (both rails and the three levels); else every step inside the
+// window at most max_step
 std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi, double max_step = 0.0);
 // The seven points that the logic's search and gain count and the gain at V_mid read (both rails, the three
 // levels, V_mid +- 30 mV): the loop bench's characterisation, which refines its chosen band after them
@@ -40,13 +41,21 @@ Staircase make_staircase(const std::vector<double>& points, double first_settle,
                          double edge);
 std::vector<Level> read_schedule(const std::string& path);
 
-// one band's run: frequency, supply current and duty cycle at each level; divider delay and high time
+// one band's run: frequency, supply current, duty cycle and the ring's swing at each level; divider delay and
+// high time
 struct BandLevel {
     double vctrl;
     double freq_hz;  // 0 where the ring does not oscillate
     double supply_a;
     double duty_pct;
+    double swing_first_v;   // peak-to-peak v(ckp) - v(ckn), first half of the window
+    double swing_second_v;  // second half
+    double swing_ratio;     // second over first, 0 without a first swing
+    bool decaying;          // edges in the window, but a swing that falls: read as not oscillating
 };
+
+// A level whose swing ratio lies below this is read as not oscillating
+extern const double decay_ratio;
 
 struct DividerEdge {
     double delay_s;

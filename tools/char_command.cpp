@@ -79,6 +79,13 @@ std::string text_of(double value)
     return buffer;
 }
 
+std::string ratio_text(double value)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.4f", value);
+    return buffer;
+}
+
 void print_figures(std::ostream& out, const Figures& figures)
 {
     for (const auto& [name, value] : figures.list)
@@ -167,9 +174,12 @@ void command_staircase(const std::vector<std::string>& args, std::ostream& out, 
         : which == "fine" ? staircase_points(vdd, v_lo, v_mid, v_hi, model_max_step)
                           : staircase_points(vdd, v_lo, v_mid, v_hi, arguments.number("max-step", 0.0));
     // Settle each level 0.5 ns: the tuning amplifier takes some 0.4 ns to leave saturation after the rail-side
-    // level at ss. The 0.75 ns window holds two periods of the slowest band at ss, -40 C.
+    // level at ss. The bench's five levels settle 1.0 ns, since their steps are twice as long and a ring that dies
+    // after one must have lost enough swing by the window for the decay check to see it. The 0.75 ns window holds
+    // two periods of the slowest band at ss, -40 C.
+    double settle = which == "bench" ? 1.0e-9 : 0.5e-9;
     Staircase staircase = make_staircase(points, arguments.number("first-settle", 0.6e-9),
-                                         arguments.number("settle", 0.5e-9), arguments.number("window", 0.75e-9),
+                                         arguments.number("settle", settle), arguments.number("window", 0.75e-9),
                                          arguments.number("edge", 20e-12));
 
     std::ofstream pwl(arguments.text("pwl"));
@@ -198,8 +208,18 @@ void command_band(const std::vector<std::string>& args, std::ostream& out, std::
         out << "vco " << b << " " << text_of(level.vctrl) << " " << text_of(level.freq_hz) << "\n";
         out << "vco_supply " << b << " " << text_of(level.vctrl) << " " << text_of(level.supply_a) << "\n";
         out << "vco_duty " << b << " " << text_of(level.vctrl) << " " << text_of(level.duty_pct) << "\n";
-        err << "es_char: band " << b << " at " << text_of(level.vctrl) << " V: " << text_of(level.freq_hz / 1e9)
-            << " GHz\n";
+        out << "vco_swing " << b << " " << text_of(level.vctrl) << " " << text_of(level.swing_ratio) << "\n";
+        char first[32];
+        char second[32];
+        std::snprintf(first, sizeof first, "%.1f", 1e3 * level.swing_first_v);
+        std::snprintf(second, sizeof second, "%.1f", 1e3 * level.swing_second_v);
+        err << "es_char: band " << b << " at " << text_of(level.vctrl) << " V: ";
+        if (level.decaying)
+            err << "not oscillating, the swing falls from " << first << " to " << second << " mV across the window (ratio "
+                << ratio_text(level.swing_ratio) << ", below " << ratio_text(decay_ratio) << ")\n";
+        else
+            err << text_of(level.freq_hz / 1e9) << " GHz, swing " << first << " then " << second << " mV (ratio "
+                << ratio_text(level.swing_ratio) << ")\n";
     }
     for (const DividerEdge& edge : run.divider)
         out << "div_edge " << b << " " << text_of(edge.delay_s) << " " << text_of(edge.high_periods) << "\n";
@@ -359,8 +379,8 @@ void command_reached(const std::vector<std::string>& args, std::ostream& out, st
 
 const char* usage =
     "usage: es_char COMMAND [FILES] [options]\n"
-    "  staircase --vdd V --levels RECORDS --pwl FILE --schedule FILE [--max-step V]\n"
-    "  band      WAVE --schedule FILE --band B --vdd V [--divider-from T]\n"
+    "  staircase --vdd V --levels RECORDS --pwl FILE --schedule FILE [--points bench|read|fine] [--max-step V]\n"
+    "  band      WAVE --schedule FILE --band B --vdd V [--divider-from T]   (WAVE with v(ckp) and v(ckn))\n"
     "  filter    AC_FILE\n"
     "  settle    WAVE --sig NAME --from T --levels RECORDS --level S [--fraction F]\n"
     "  pfd       WAVE --vdd V --ref NAME --fb NAME --up NAME --dn NAME [--skip K]\n"

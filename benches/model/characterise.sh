@@ -19,6 +19,8 @@ build/bin/es_char filter "$work/levels_ac.txt" > "$work/filter.rec"
 build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
   --schedule "$work/schedule.txt" --points read | sed -n 's/^stop_s = //p' > "$work/stop.txt"
 [ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
+# Keep the band runs at a 3 ps step: the model's table and gain come from them
+echo 3e-12 > "$work/step.txt"
 
 # Run the divider's limit, the precharge, the PFD, the pump and the sixteen bands, four ngspice at a time
 echo "char: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, four ngspice at a time" >&2

@@ -22,6 +22,7 @@ if [ ! -s "$fine/stop.txt" ]; then
   build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$fine/staircase.sp" \
     --schedule "$fine/schedule.txt" --points fine | sed -n 's/^stop_s = //p' > "$fine/stop.txt"
   [ -s "$fine/stop.txt" ] || { echo "refine: no staircase" >&2; exit 1; }
+  echo 3e-12 > "$fine/step.txt"
 fi
 # Run the band on it and write the parameter file again
 rm -f "$fine/band$band".*

@@ -18,6 +18,10 @@ case $job in
   band*)
     band=${job#band}
     stop=$(cat "$work/stop.txt")
+    # Take the maximum step that the bench chose (step.txt, in seconds, such as 4e-12)
+    [ -s "$work/step.txt" ] || { echo "osc: band $band: $work/step.txt is missing (its bench writes the step)" >&2; exit 1; }
+    step=$(cat "$work/step.txt")
+    [[ $step =~ ^[1-9]e-12$ ]] || { echo "osc: band $band: step '$step' in $work/step.txt is not 1e-12 to 9e-12 s" >&2; exit 1; }
     cat > "$work/$job.sp" <<DECK
 * es_vco band $band over the vctrl staircase
 .include $work/header.sp
@@ -31,8 +35,8 @@ case $job in
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 3p uic
-wrdata $work/$job.txt v(ck_out) v(ck_div) v(fdiv) i(vosc)
+tran 1p $stop 0 $step uic
+wrdata $work/$job.txt v(ck_out) v(ck_div) v(fdiv) i(vosc) v(ckp) v(ckn)
 echo "band_done"
 quit
 .endc

@@ -9,6 +9,11 @@ start=$SECONDS
 # Measure the precharge levels at this corner and temperature, and lay the staircase through them
 bash benches/vco/setup.sh "$work"
 
+# Run the bands at a 4 ps step: against 3 ps it moved band 8 at tt, 25 C by -0.14 % at vctrl = 0 and -0.04 % at
+# V_mid, and took 15 % less CPU there and 13 % less in band 15 at ff, -40 C, where 5 ps stopped (failure note
+# "Oscillator bench: a 5 ps step stops band 15 at ff, -40 C")
+echo 4e-12 > "$work/step.txt"
+
 # Run the divider's limit and the sixteen bands, two ngspice at a time: sign-off runs both temperatures at once
 echo "osc: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, two ngspice at a time" >&2
 bash benches/common/pool.sh 2 benches/vco/job.sh "$work" fmax $(printf 'band%d ' $(seq 15 -1 0))
