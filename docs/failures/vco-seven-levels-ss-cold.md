@@ -19,3 +19,11 @@ rail and V_lo, so that the steps into V_hi and the rails stay as short as before
 the loop bench's characterisation (es_char staircase --points read), which judges no oscillator row and refines
 its chosen band on the 31 mV staircase. Still open: a band run that tells a decaying swing from a steady one
 within the window, so that no staircase can read a dying ring as running.
+
+**Since.** The vco bench runs five levels (0, V_lo, V_mid, V_hi, vdd), each settled 1.0 ns after its step (the
+first 0.6 ns), at a 4 ps step. Its band measurement compares the ring's differential swing over the two halves of
+each window, and reads a level whose second-half swing is under 0.95 of the first half's as not oscillating. The
+vco bench at ss of 8d82b87 (both temperatures, schematic) read no level as decaying and no rail stop. Its least
+swing ratio was 0.9977 at -40 C and 0.9980 at 125 C. Its fmin and fmax lay within 0.2 %, and its overlap within
+0.13 points, of the clean-clone CI run of f68d044 on the eleven levels. The check has met no dying ring in a transistor run yet: its
+tests use synthetic swings.
