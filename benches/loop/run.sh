@@ -162,12 +162,14 @@ open_runs() { # open_runs BAND TRIM TSTOP START JUMP NAME:VCTRL...
 
 # Block measurements of this corner for the model, Icp by code among them; of the bands only those that the logic's
 # search and gain count read, on their seven points: band 0, where the ring runs in reset, and band 8, the search's
-# first, then each band that the model's calibration asks for (codes_from_model)
+# first, then each band that the model's calibration asks for (codes_from_model). Their step stays at 3 ps: the
+# model's lock point must match the transistor run's within a fraction of a mV, and 4 ps moves the ring by 0.04 %.
+char_step=3e-12
 characterise_blocks() {
   mkdir -p "$dir/model"
   local start=$SECONDS
   log "characterisation of the blocks for the model, bands 0 and 8"
-  bash "$characterise" "$dir/model" --bands 0 8 > "$dir/model/characterise.log" 2>&1 \
+  bash "$characterise" "$dir/model" --step "$char_step" --bands 0 8 > "$dir/model/characterise.log" 2>&1 \
     || { echo "error: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/characterise.log" >&2; exit 1; }
   params=$dir/model/params.txt
   [ -s "$params" ] || { echo "error: the characterisation wrote no $params" >&2; exit 1; }
@@ -193,7 +195,7 @@ codes_from_model() {
   while [ -n "$need" ]; do
     added=$((added + 1))
     [ "$added" -le 14 ] || { echo "error: the calibration asked for more than the sixteen bands" >&2; exit 1; }
-    bash "$characterise" "$dir/model" --add "$need" > "$dir/model/add_$need.log" 2>&1 \
+    bash "$characterise" "$dir/model" --step "$char_step" --add "$need" > "$dir/model/add_$need.log" 2>&1 \
       || { echo "error: band $need: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/add_$need.log" >&2; exit 1; }
     log "band $need characterised for the search"
     calibrate "$dir/model/calibrate.txt"

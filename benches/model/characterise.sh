@@ -1,11 +1,15 @@
 #!/usr/bin/env bash
 # Block characterisation for the loop model
 set -euo pipefail
-usage="usage: characterise.sh DIR [--bands B... | --add B...] (writes DIR/params.txt; run from the project root with
-the SIGNOFF_ variables). Without bands: all sixteen, a whole parameter file. --bands: the other blocks and bands B,
-a partial file whose other bands are named unmeasured. --add: bands B added to an earlier partial run."
+usage="usage: characterise.sh DIR --step S [--bands B... | --add B...] (writes DIR/params.txt; run from the project
+root with the SIGNOFF_ variables). S is the band runs' largest time step in seconds. Without bands: all sixteen, a
+whole parameter file. --bands: the other blocks and bands B, a partial file whose other bands are named
+unmeasured. --add: bands B added to an earlier partial run, at its step."
 dir=${1:?$usage}
 shift
+[ "${1:-}" = --step ] && [ -n "${2:-}" ] || { echo "$usage" >&2; exit 2; }
+step=$2
+shift 2
 mode=all
 bands=$(seq 15 -1 0)
 if [ $# -gt 0 ]; then
@@ -31,6 +35,8 @@ jobs=()
 if [ "$mode" = add ]; then
   [ -s "$work/stop.txt" ] && [ -s "$work/filter.rec" ] ||
     { echo "char: no earlier partial run in $work to add bands to" >&2; exit 1; }
+  [ "$(cat "$work/step.txt")" = "$step" ] ||
+    { echo "char: the earlier run's step is $(cat "$work/step.txt") s, not $step s" >&2; exit 1; }
   for band in $bands; do
     [ ! -e "$work/band$band.rec" ] || { echo "char: band $band is characterised already" >&2; exit 1; }
   done
@@ -44,6 +50,7 @@ else
   build/bin/es_char staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
     --schedule "$work/schedule.txt" --points read | sed -n 's/^stop_s = //p' > "$work/stop.txt"
   [ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
+  echo "$step" > "$work/step.txt"
   jobs=(fmax precharge pfd pump)
 fi
 
