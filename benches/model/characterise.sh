@@ -54,10 +54,11 @@ else
   jobs=(fmax precharge pfd pump)
 fi
 
-# Run the divider's limit, the precharge, the PFD, the pump and the bands, four ngspice at a time
+# Run the divider's limit, the precharge, the PFD, the pump and the bands, two ngspice at a time, since sign-off
+# runs eight bench jobs at once and ngspice runs beyond the cores cost CPU (see benches/vco/run.sh)
 for band in $bands; do jobs+=("band$band"); done
-echo "char: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, bands $(echo $bands), four ngspice at a time" >&2
-bash benches/common/pool.sh 4 benches/model/job.sh "$work" "${jobs[@]}"
+echo "char: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, bands $(echo $bands), two ngspice at a time" >&2
+bash benches/common/pool.sh 2 benches/model/job.sh "$work" "${jobs[@]}"
 
 # Check every record and write the parameter file
 bash benches/model/assemble.sh "$dir" "$([ "$mode" = all ] && echo all || echo measured)"

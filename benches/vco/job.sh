@@ -9,7 +9,7 @@ start=$SECONDS
 
 case $job in
   fmax)
-    # one divider run at a time, so that a pool of four stays at four ngspice
+    # one divider run at a time, so that a pool stays at its number of ngspice
     DIV_JOBS=1 SIGNOFF_DIR=$work bash benches/div/fmax.sh > "$work/fmax.out" 2> "$work/fmax.log" ||
       { echo "osc: divider: $(tail -1 "$work/fmax.log")" >&2; exit 1; }
     sed -n 's/^div_fmax_ghz = /div_fmax_ghz /p' "$work/fmax.out" > "$work/fmax.rec"

@@ -14,9 +14,11 @@ bash benches/vco/setup.sh "$work"
 # "Oscillator bench: a 5 ps step stops band 15 at ff, -40 C")
 echo 4e-12 > "$work/step.txt"
 
-# Run the divider's limit and the sixteen bands, two ngspice at a time: sign-off runs both temperatures at once
-echo "osc: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, two ngspice at a time" >&2
-bash benches/common/pool.sh 2 benches/vco/job.sh "$work" fmax $(printf 'band%d ' $(seq 15 -1 0))
+# Run the divider's limit and the sixteen bands one at a time: sign-off runs eight bench jobs at once, six of them
+# this bench's, and ngspice runs beyond the cores cost CPU (sixteen band runs side by side on 8 cores took 20.4 s of
+# CPU each, eight 17.2 s, one alone 17.0 s)
+echo "osc: $(($(wc -l < "$work/schedule.txt") - 1)) vctrl levels a band, one ngspice at a time" >&2
+bash benches/common/pool.sh 1 benches/vco/job.sh "$work" fmax $(printf 'band%d ' $(seq 15 -1 0))
 
 # Keep the tuning table (band vctrl freq_hz, 0 where the ring stops) for the tuning plot
 cat "$work"/band*.rec | sed -n 's/^vco //p' > "$SIGNOFF_DIR/osc_table.txt"
