@@ -1,14 +1,16 @@
 * lf: precharge levels, settling at the count window and drift after release
 * Sequence as the sequencer runs it: V_mid from the level where the idle filter rests, then V_lo,
 * then V_hi; each precharge lasts 300 ns and the count window opens 128 ns after pre rises.
-* The 10 ps step limit is needed: longer steps stall at the enable edge.
+* Gear with trtol = 1 runs at a 20 ps step limit; trap stalls at the enable edge above 10 ps, and gear with the
+* default trtol at the second precharge's edge. At tt the figures agreed with trap at 10 ps to 1 uV in 136 s of
+* CPU against 243 s.
 .include header.sp
 .include netlist.sp
 .include kit.sp
 * Floating stack nodes of the off gates make the default tolerances stall the step control.
 * The pump's self-cascoded amplifiers leave the operating point without a solution unless every node has a
 * path to ground: 1 GOhm gives one, as in the loop bench, and adds well under 0.1 uW to the off draw.
-.option method=trap abstol=1e-10 chgtol=1e-15 rshunt=1e9
+.option method=gear trtol=1 abstol=1e-10 chgtol=1e-15 rshunt=1e9
 
 * supplies, the filter's own supply separate for its draw
 vdd   vdd   0 {vdd}
@@ -49,7 +51,7 @@ cpre  pre   0 {2f*wire}
 cs0   s0    0 {2f*wire}
 cs1   s1    0 {2f*wire}
 
-.tran 0.1n 1200n 0 10p
+.tran 0.1n 1200n 0 20p
 .meas tran mid_fin   find v(vctrl) at=305n
 .meas tran mid_win   find v(vctrl) at=138n
 .meas tran mid_c1win find v(xlf.c1n) at=138n

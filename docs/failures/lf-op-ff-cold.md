@@ -14,3 +14,12 @@ try are a `.nodeset` of vctrl, the C1 node and the buffer outputs, or starting t
 uic and supplies ramped from 0 V.
 
 **Shown by.** Not yet shown. Both benches have no ff, -40 C figures.
+
+**Since.** The lf bench's log at ff, -40 C shows that source stepping did complete there: its run stopped at
+the first precharge edge, 10.04 ns, with "timestep too small" at the pre buffer's input node, as trap did at tt
+with a step limit above 10 ps (failure note "Benches: longer step limits stop the filter and settling runs").
+With gear and trtol = 1 at a 20 ps limit the lf bench runs at all three corners (single runs, schematic): at tt
+its figures equal trap's at 10 ps within 1 uV, at ss it gives the same 5.21 mV, and at ff it gives its first
+figures, a settling error of 0.002 mV, V_lo 0.2345 V and V_hi 0.4996 V, above the 0.48 V limit (open item). The
+refstop bench at ff is still a true operating-point failure (source stepping fails), and gear stops its
+transient at tt in the first 0.11 ns, so it keeps trap.
