@@ -12,8 +12,9 @@ its faults are DR-13 to DR-15. Every fault was checked against the
 numbers of the design it was found in, the design was changed or the change was planned, and no limit was eased.
 
 The table keeps each case once. The last column gives what the covering test shows now and names the run. The
-CI run is the clean-clone ``.ci/run`` of commit f68d044, the whole ``signoff run signoff/euphony.toml`` of this
-release with one wire load on 8 cores, after the ring's tuning was made linear (DR-13). A cell that says "the
+CI run is the clean-clone ``.ci/run`` of commit 6e4e445, the whole ``signoff run signoff/euphony.toml`` of this
+release with one wire load on 8 cores, after the ring's tuning was made linear (DR-13) and the sign-off's CPU
+time was cut (DR-15). A cell that says "the
 sign-off run" refers to the whole sign-off run of the first self-calibrating release, before that change, and
 a cell that gives another run names it. Every block figure comes from the schematic, and the model bench runs the
 model on the block measurements of the same run at each corner. The logic bench closes its loops around the model
@@ -45,9 +46,9 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
      - vco bench, osc_overlap at the six corner and temperature points, and the model cold-start sweep over N =
        17.6 to 22 at every corner, spread off and on
      - Met in the CI run. The vco bench, over the window that es_lf makes in the same run (DR-10), gives a least
-       overlap of 69.8 and 53.8 % at tt, 79.0 and 66.2 % at ss and 51.8 and 33.4 % at ff (−40 and 125 °C), and
-       band 0 at V_hi reaches 3.07 to 4.18 GHz and band 15 at V_lo 5.78 to 9.05 GHz at the six points. The
-       overlap at ff, −40 °C no longer sits near the bench's 3 ps step limit. The model bench of the same run made
+       overlap of 69.7 and 53.6 % at tt, 79.0 and 66.1 % at ss and 51.7 and 32.8 % at ff (−40 and 125 °C), and
+       band 0 at V_hi reaches 3.07 to 4.18 GHz and band 15 at V_lo 5.78 to 9.04 GHz at the six points. The
+       overlap at ff, −40 °C no longer sits near the bench's step limit (4 ps since DR-15). The model bench of the same run made
        442 cold starts over N = 17.6 to 22, spread off and on, at each corner, with no CAL_RANGE and no failure to
        lock (dr1_cal_range 0, dr1_no_lock 0). In the logic bench the calibration_range case ends in ERROR with
        CAL_RANGE and passes. Earlier, on the ring with vctrl on the load gates, band 1 stopped at V_hi at ss,
@@ -60,8 +61,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        temperature. WAIT_LOCK has a time-out back to SEARCH, then ERROR with CAL_LOCK.
      - vco bench, div_margin at the six points, and a model case at ss, N = 22, started with vctrl at the fast
        rail
-     - Met in the CI run: div_margin 2.11 and 2.25 at tt, 1.89 and 1.97 at ss and 1.88 and 2.06 at ff (−40 and
-       125 °C). The model case at N = 22 from the fast rail locks at every corner within the lock_time row's
+     - Met in the CI run: div_margin 2.05 and 2.19 at tt, 1.83 and 1.91 at ss and 1.83 and 2.01 at ff (−40 and
+       125 °C), each a lower bound, since the divider passes at the first frequency tried (17, 12 and 19 GHz). The model case at N = 22 from the fast rail locks at every corner within the lock_time row's
        10.77 µs. The logic bench of the same run passes its lock_timeout case: with the ring drifting slow or fast,
        the first try times out to SEARCH and the second ends in ERROR with CAL_LOCK.
    * - DR-3
@@ -71,8 +72,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
      - The gain is counted at modulus 8 with the modulator held (about 100 counts). The trim compares 8 S r^k with
        G N using the fractional N, and the crossover is centred in the window common to the three corners.
      - model bench, bandwidth and phase margin at N = 17.6, 17.95, 18.95, 20, 21.95 and 22 at every corner
-     - Met in the CI run. Over the six ratios the bandwidth is 8.33 to 8.97 MHz at tt, 8.22 to 9.25 MHz at ss and
-       8.41 to 9.33 MHz at ff, with a least phase margin of 61.4°, 60.1° and 58.9°, against 6 to 12 MHz and 55°.
+     - Met in the CI run. Over the six ratios the bandwidth is 8.30 to 8.95 MHz at tt, 8.17 to 9.19 MHz at ss and
+       8.40 to 9.27 MHz at ff, with a least phase margin of 61.4°, 60.2° and 58.9°, against 6 to 12 MHz and 55°.
        The count phase sweep moves S by at most 2 counts (dr3_s_spread).
    * - DR-4
      - In every SEARCH and GAIN step vctrl is still moving when the count starts, and at ss V_hi lies outside the
@@ -88,7 +89,9 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        (gmin and source stepping failed at the input of the pre buffer). At tt this is new: the previous sign-off
        run gave 0.33 mV there, before the pump's amplifiers were self-cascoded (DR-7). The characterisation in the
        model bench of the same run, which precharges the filter alone, measures a time constant of 19.8 ns at tt and
-       33.9 ns at ss into C1 + C2.
+       33.9 ns at ss into C1 + C2. In the CI run the lf bench runs at all three corners (gear at a 20 ps step since
+       DR-15): 0.33 mV at tt and 0.002 mV at ff, met, and 5.21 mV at ss, missed; V_lo 0.227, 0.226 and 0.234 V,
+       met; V_hi 0.471 and 0.435 V at tt and ss, met, and 0.4996 V at ff, missed against 0.48 V (open items).
    * - DR-5
      - A 40 ps step leaves 3 to 7 ps after 40 cycles, plus offsets, and a 100-cycle transistor run takes over 30
        minutes a corner.
@@ -101,8 +104,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        ss, met, each with the preset 1 mV high. The trim was not one code low at either corner, because the logic
        chose code 0, the lowest. No figure at ff, because the loop bench stopped in its characterisation (see DR-1).
        The transistor run (20 cycles) and the settling run took 636 and 573 s at tt and 547 and 542 s at ss, on 8
-       cores loaded by the sign-off's own parallel benches. In the CI run of f68d044, with the linear ring, the settling run started one code low (trim 2, 3 and 2) and
-       1 mV high and ended within 4.24 ps at tt, 0.55 ps at ss and 4.64 ps at ff, met.
+       cores loaded by the sign-off's own parallel benches. In the CI run, with the linear ring, the settling run started one code low (trim 2, 3 and 2) and
+       1 mV high and ended within 4.23 ps at tt, 0.59 ps at ss and 4.65 ps at ff, met.
    * - DR-6
      - When the reference stops, DN is held for about 70 ns, C1 moves 0.1 to 0.3 V and the open gate passes a slow
        clock. If the ring stops at a rail, REF_LOST never fires.
@@ -112,10 +115,11 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        with vctrl at either rail.
      - refstop bench (C1 moves under 20 mV before en falls), vco bench at vctrl = 0 and vdd, and a model
        reference-lost case (frequency held within 1 %, relock and gate reopened after the reference returns)
-     - refstop bench, CI run: the C1 node moves 3.12 mV at tt and 1.45 mV at ss before en falls, met. No figure
+     - refstop bench, CI run: the C1 node moves 3.12 mV at tt and 1.45 mV at ss before en falls, met (130 ns from
+       the precharged operating point since DR-15). No figure
        at ff, because the bench finds no operating point at −40 °C. vco bench at the rails, same run: no band stops
        at vctrl = 0 or vdd at any corner or temperature (osc_rail_stops 0). The model case (model bench, same run)
-       holds the frequency within 0.50 % at tt, 0.48 % at ss and 0.74 % at ff and locks again 1.42 µs after the
+       holds the frequency within 0.50 % at tt, 0.48 % at ss and 0.73 % at ff and locks again 1.42 µs after the
        reference returns, but misses the one reference period for closing the gate when the reference stops low:
        4.15, 4.11 and 4.21 ns after the first missing edge, against 4 ns (dr6_passed 0). The logic bench's
        reference_lost case fails on the same point (4.15 ns, 2 failed checks) and passes its other checks. In a
@@ -144,9 +148,9 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        run of 4d5cc11 the start check held at all three corners: dum 0.30, 0.45 and 0.42 mV from vctrl and pbu
        0.03, 0.06 and 0.02 mV from its operating point at tt, ss and ff in the transistor run, and every lock row
        was met (reduction 72.1, 70.2 and 73.6 %, count error 0, 5.0025, 5.0009 and 5.0009 GHz, settled 4.18, 1.29
-       and 3.66 ps); the agreement was 32.7, 36.9 and 20.004 %, still missed. In the CI run of f68d044 the start check held at all three corners: dum 0.08, 0.58 and 0.06 mV from vctrl
+       and 3.66 ps); the agreement was 32.7, 36.9 and 20.004 %, still missed. In the CI run the start check held at all three corners: dum 0.08, 0.58 and 0.06 mV from vctrl
        and pbu 0.04, 0.05 and 0.02 mV from its operating point at tt, ss and ff in the transistor run, and every
-       lock row was met (reduction 73.5, 80.2 and 73.2 %, count error 0, settled 4.24, 0.55 and 4.64 ps).
+       lock row was met (reduction 73.2, 80.7 and 72.2 %, count error 0, settled 4.23, 0.59 and 4.65 ps).
    * - DR-8
      - The pump current that gives a 5.5 MHz crossover spans 4.6 times over corners and temperatures (16 to 19 µA
        at tt 125 °C on the steep side of V_mid, 42 to 74 µA at −40 °C), while the trim spans 3.0 times from 32 µA,
@@ -173,8 +177,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
      - model bench, bandwidth with the lock point near V_lo and near V_hi (ratios chosen to put it there) at every
        corner
      - Met in the CI run, by the linear tuning of DR-13. With the lock point near V_lo and near V_hi the model
-       bench's ratios give bandwidths inside 6 to 12 MHz at every corner (dr9_bw_min_mhz, dr9_bw_max_mhz), and at
-       the six ratios the local gain lies within 0.977 to 1.042 of the counted gain.
+       bench's ratios give bandwidths of 8.17 to 9.27 MHz over the corners (dr9_bw_min_mhz, dr9_bw_max_mhz), and at
+       the six ratios the local gain lies within 0.987 to 1.036 of the counted gain.
    * - DR-10
      - At ss the vco bench judges coverage and overlap over 0.2075 to 0.4575 V, while the precharge makes 0.226 to
        0.435 V (16 % narrower). The band-0 stop at 125 °C was seen at 0.4575 V, outside the real window.
@@ -205,8 +209,9 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        and both lock runs used them. The pump current by code was measured in the same run (36.0 to 101.8 µA at tt
        and 27.0 to 74.9 µA at ss, at vctrl = 0.35 V). No figure at ff (see DR-1). In the clean-clone CI run of
        4d5cc11 the calibration on the seven-point table, repeated with the chosen band refined, chose band 7 and
-       trim 0 at tt, band 12 and trim 0 at ss and band 2 and trim 2 at ff, and the lock runs used them. In the CI run of f68d044 the calibration chose band 7 and trim 3 at tt, band 11 and trim 4 at ss and band 3
-       and trim 3 at ff, and the lock runs used them.
+       trim 0 at tt, band 12 and trim 0 at ss and band 2 and trim 2 at ff, and the lock runs used them. In the CI run the calibration chose band 7 and trim 3 at tt, band 11 and trim 4 at ss and band 3
+       and trim 3 at ff, and the lock runs used them; the loop bench characterised only the five bands that the
+       search read at each corner.
    * - DR-12
      - The whole CI run took 68 minutes on 8 cores in one clean-clone run and 20.4 minutes in another on an idle
        machine (transistor runs of 2078 to 2447 s against 563 to 655 s). With the benches still to come and the
@@ -217,10 +222,10 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        load. The transistor run is no longer than its rows need (ten reference cycles started in lock, as the
        specification allows), independent open-loop runs go side by side, and each bench prints its wall time.
      - CI run on a clean clone, wall time printed for each bench
-     - Superseded by DR-15, which bounds the CPU time instead of the wall time. The CI run took 2497 s (42
-       minutes) of wall time on an otherwise idle 8-core machine: 2071 s for the rows and 317 s for the faults
-       check. The vco bench took 1154 to 1274 s a point, the model bench 472 to 546 s and the loop bench 615 to
-       916 s, with the transistor run at 324 to 547 s. Each bench prints its wall time.
+     - Superseded by DR-15, which bounds the CPU time instead of the wall time. The CI run took 1602 s (27
+       minutes) of wall time on an otherwise idle 8-core machine: 1217 s for the rows and 288 s for the
+       faults check. The vco bench took 392 to 500 s a point, the model bench 278 to 467 s and the loop bench 567
+       to 823 s, with the transistor run at 327 to 522 s. Each bench prints its wall time.
    * - DR-13
      - At tt with trim 0 at every ratio, N = 17.6 locks in band 4 at 0.278 V with a local gain of 4.85 GHz/V
        (17.9 MHz) and N = 17.95 in band 5 at 0.328 V with 1.31 GHz/V (4.6 MHz), while the gain count sees the
@@ -237,14 +242,14 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
      - model bench: band, code, lock vctrl, local and counted gain and their ratio at the six ratios
        (gain_ratio_min, gain_ratio_max, budget 0.85 to 1.15), bandwidth and phase margin; vco bench at the six
        points with every band running at both rails
-     - Met in the clean-clone CI run of f68d044 (model on schematic block measurements). The local gain at the lock
-       point over the counted gain is 0.996 to 1.018 at tt, 0.977 to 1.039 at ss and 1.014 to 1.042 at ff over the
+     - Met in the CI run (model on schematic block measurements). The local gain at the lock
+       point over the counted gain is 1.004 to 1.020 at tt, 0.987 to 1.032 at ss and 1.007 to 1.036 at ff over the
        six ratios, against 0.85 to 1.15; the trim chose code 3 at tt, 4 at ss and 2 and 3 at ff, inside 1 to 6;
-       the bandwidth is 8.33 to 8.97, 8.22 to 9.25 and 8.41 to 9.33 MHz and the least phase margin 61.4°, 60.1°
+       the bandwidth is 8.30 to 8.95, 8.17 to 9.19 and 8.40 to 9.27 MHz and the least phase margin 61.4°, 60.2°
        and 58.9°. The vco bench of the same run met every oscillator row at all six points with every band running
-       at both rails: band 0 at V_hi 3.07 to 4.18 GHz, band 15 at V_lo 5.78 to 9.05 GHz, least overlap 33.4 % and
-       divider margin at least 1.88. The model's agreement in the loop bench moved from 32.7, 36.9 and 20.004 %
-       to 22.1 % (tt, still missed), 15.7 % (ss) and 14.9 % (ff).
+       at both rails: band 0 at V_hi 3.07 to 4.18 GHz, band 15 at V_lo 5.78 to 9.04 GHz, least overlap 32.8 % and
+       divider margin at least 1.83. The model's agreement in the loop bench moved from 32.7, 36.9 and 20.004 %
+       (CI run of 4d5cc11) to 22.8 % (tt, still missed), 10.9 % (ss) and 15.7 % (ff).
    * - DR-14
      - Locked at 5.0 GHz at tt, NINT and NFRAC written for 5.499 GHz and CTRL rewritten hand the new ratio
        straight to the modulator: the output slews 10 % with the gate open, the lock flag never falls and the loop
@@ -255,8 +260,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        fall at once and the sequencer restarts from SEARCH; the band moves one cycle later, and the divider takes
        the new ratio only with the gate closed. es_retarget in the bring-up code follows the rule.
      - logic bench: ratio_step_up (N = 20 to 21.996), ratio_step_down (20 to 18) and ratio_step_small (1e-4 of N)
-     - Passed in the logic bench (model with the Verilated logic on the tt parameters of the linear ring, CI run of
-       f68d044): in ratio_step_up and ratio_step_down the gate closes 8.7 ns after the CTRL write, before the
+     - Passed in the logic bench (model with the Verilated logic on the tt parameters of the linear ring, CI
+       run): in ratio_step_up and ratio_step_down the gate closes 8.7 ns after the CTRL write, before the
        divider's first new modulus, the ring stays within 0.1 % of the old target while the gate is open, and the
        loop relocks in the new band with a code counted anew (relock 10.3 µs); in ratio_step_small band, code and
        lock are held and the gate never closes. 9 of 10 cases pass; the miss is reference_lost (R2 rows and the
@@ -268,15 +273,19 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        corners.
      - Medium
      - One wire load's sign-off within 120 CPU-minutes, each bench measuring the ring once, faults aimed at short
-       benches. Done so far: the model bench characterises the ring on the seven points that the logic reads, and
-       .ci/run prints its CPU time.
+       benches. Done in the first attempt: the model bench characterises the ring on the seven points that the
+       logic reads, and .ci/run prints its CPU time. Done in the second: the vco bench on five levels with a
+       decay check and a 4 ps step, the model bench's bands at 4 ps, the loop bench's characterisation only of
+       the bands that the search reads, with no refinement, the divider's limit on one frequency, the lf bench on
+       gear at 20 ps, the refstop bench from the precharged operating point, and the block benches' own pools cut
+       to one or two ngspice, since sign-off already runs eight jobs at once.
      - user plus system time of .ci/run on a clean clone, in the README beside its wall time
-     - Missed in the CI run: 252 CPU-minutes (15069 s user and 76 s system for make check) and 2497 s of wall
-       time, against 120 CPU-minutes; the previous release took 247. A second clean-clone run, of 94c4ab8, gave
-       the same figures in 305 CPU-minutes and 3143 s. The model bench on the seven read points
-       saved about as much as the linear ring's larger band runs cost. Left: the vco bench's eleven levels, the loop
-       bench's own characterisation of every band, and the band-bit fault's three model benches (open item
-       ci_time).
+     - Missed in the CI run: 144 CPU-minutes (8611 s user and 55 s system for make check) and 1602 s of wall
+       time, against 120 CPU-minutes; the clean-clone run of f68d044, after the first attempt, took 252 and 2497 s.
+       The rows met and missed are the same; the oscillator and model figures moved by under 2 %. What is left, in CPU-minutes of single runs at one
+       corner times three: the loop bench's transistor runs (about 20) and settling runs (about 12), the vco
+       bench (about 35 for six points), the model bench (about 22) and the same again in the faults check, where
+       the band-bit fault reruns it at three corners (open item ci_time).
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge

@@ -140,18 +140,18 @@ sized for equal rise and fall into 30 fF and the 10 fF wire of clk_out.
 
 ### Block figures
 
-Every figure in this table is schematic and comes from the clean-clone CI run of this release, except the last
+Every figure in this table is schematic and comes from the clean-clone CI run of commit 6e4e445, except the last
 two rows, which come from development decks.
 
 | block | devices | first-cut figures | run |
 |---|---|---|---|
 | es_pfd | 38 | reset overlap 49.8 ps (up) and 55.0 ps (dn) at tt, 65.9 and 73.1 ps at ss, against 40 to 60 ps; 25.6 ps from the input edge to the pump switching at tt, 30.8 ps at ss (earlier sign-off run; the PFD is unchanged) | refstop bench and model bench characterisation, tt and ss |
 | es_cp | 81 | Icp 26.5 to 75.2 µA for codes 0 to 7 at vctrl = 0.35 V at tt, 19.8 to 55.6 µA at ss and 35.5 to 101.6 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 % | model bench characterisation |
-| es_lf | 57 | precharge levels 0.227, 0.349 and 0.471 V at tt; precharge error at the count window 0.33 mV at tt and 5.21 mV at ss (missed, limit 1 mV), no figure at ff (no operating point in the lf bench) | lf bench |
+| es_lf | 57 | precharge levels 0.227, 0.349 and 0.471 V at tt, 0.226 to 0.435 V at ss and 0.234 to 0.4996 V at ff (V_hi missed at ff, limit 0.48 V); precharge error at the count window 0.33 mV at tt, 5.21 mV at ss (missed, limit 1 mV) and 0.002 mV at ff | lf bench |
 | es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | model bench characterisation |
-| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 240 | band 0 at V_hi to band 15 at V_lo: 3.55 to 7.25 GHz at tt, 3.07 to 5.86 GHz at ss and 4.07 to 9.05 GHz at ff at −40 °C, and 3.70 to 7.04, 3.22 to 5.78 and 4.18 to 8.55 GHz at 125 °C; least band overlap 33.4 % (ff, 125 °C); gain over the window 2.4 GHz/V in band 7 at tt; 1.45 mW with both converters near 5.0 GHz at tt, −40 °C | vco bench and model bench characterisation |
+| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 240 | band 0 at V_hi to band 15 at V_lo: 3.55 to 7.25 GHz at tt, 3.07 to 5.86 GHz at ss and 4.07 to 9.04 GHz at ff at −40 °C, and 3.69 to 7.03, 3.22 to 5.78 and 4.18 to 8.53 GHz at 125 °C; least band overlap 32.8 % (ff, 125 °C); gain over the window 2.4 GHz/V in band 7 at tt; 1.45 mW with both converters near 5.0 GHz at tt, −40 °C; the swing over the second half of each window at least 0.9975 of the first half's | vco bench and model bench characterisation |
 | es_vco_d2s | 6 each | full-swing clock to the divider and the gate; duty cycle 52.3 % at V_mid in band 7, tt, 125 °C | vco bench |
-| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly to 17.5 GHz at tt, 12.4 GHz at ss and 19.6 GHz at ff, all at 125 °C | vco bench |
+| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds | vco bench |
 | es_clkgate | 32 | shortest output phase 88.7 ps at 5.5 GHz from a clean clock, worst of five corner and temperature points | benches/gate_dev (development decks) |
 | es_outbuf | 4 | 0.117 mW for gate and buffer at 5.0 GHz, tt | benches/gate_dev/power_tt.sp (development deck) |
 
@@ -389,10 +389,10 @@ The sign-off command runs the model bench at one corner:
 signoff sim signoff/euphony.toml model --corner tt
 ```
 
-It characterises the blocks on their transistor netlists at that corner, writes the parameter file and then
-runs `es_model bench` on it.
+It characterises the blocks on their transistor netlists at that corner, every band on the seven points that
+the logic reads at a 4 ps time step, writes the parameter file and then runs `es_model bench` on it.
 
-The model bench of the clean-clone CI run of this release gave the figures below, each from the model on the
+The model bench of the clean-clone CI run of commit 6e4e445 gave the figures below, each from the model on the
 schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C). The bench prints no random
 jitter yet, because the estimate from .noise and the impulse sensitivity function is not built.
 
@@ -400,16 +400,16 @@ jitter yet, because the estimate from .noise and the impulse sensitivity functio
 |---|---|---|---|---|
 | reset to lock flag, worst ratio | 10.77 µs | 10.77 µs | 10.77 µs | at most 25 µs |
 | cold starts that lock, N = 17.6 to 22 by 0.02, spread off and on | every one | every one | every one | every one |
-| bandwidth after trim over the six ratios | 8.33 to 8.97 MHz | 8.22 to 9.25 MHz | 8.41 to 9.33 MHz | 6 to 12 MHz |
-| least phase margin over the six ratios | 61.4° | 60.1° | 58.9° | at least 55° |
+| bandwidth after trim over the six ratios | 8.30 to 8.95 MHz | 8.17 to 9.19 MHz | 8.40 to 9.27 MHz | 6 to 12 MHz |
+| least phase margin over the six ratios | 61.4° | 60.2° | 58.9° | at least 55° |
 | band and trim code at N = 17.6, 17.95, 18.95, 20, 21.95, 22 | bands 3 to 9, code 3 | bands 7 to 14, code 4 | bands 0 to 5, codes 2 and 3 | codes 1 to 6 |
-| local gain at the lock point over the counted gain, six ratios | 0.996 to 1.018 | 0.977 to 1.039 | 1.014 to 1.042 | 0.85 to 1.15 |
+| local gain at the lock point over the counted gain, six ratios | 1.004 to 1.020 | 0.987 to 1.032 | 1.007 to 1.036 | 0.85 to 1.15 |
 | peak down-spread | 0.5007 % | 0.5005 % | 0.5008 % | 0.45 to 0.55 % |
 | triangle period | 8191.3 cycles | 8192.6 cycles | 8191.2 cycles | 8110 to 8274 cycles |
 | losses of lock while spreading | 0 | 0 | 0 | 0 |
 | bring-up cases passed | 4 of 4 | 4 of 4 | 4 of 4 | 4 |
 | random jitter, 10 kHz to 100 MHz | no figure | no figure | no figure | at most 5 ps |
-| wall time of the bench (characterisation) | 484 s (480 s) | 472 s (468 s) | 546 s (542 s) | |
+| wall time of the bench (characterisation) | 293 s (290 s) | 278 s (274 s) | 467 s (463 s) | |
 
 The gain ratio is the slope of the measured f(band, vctrl) at the lock vctrl divided by the chord
 8 fref (c_hi − c_lo) / (512 (V_hi − V_lo)) that the logic's own gain counts and the measured precharge window
@@ -418,15 +418,17 @@ give. The trim counts that chord, so a ratio near 1 means the trim sets the band
 ![Cold start through the model at tt](plots/coldstart_tt.png)
 
 The plot is a cold start at N = 20 through the model on the tt parameter file of the clean-clone CI run of commit
-f68d044 (schematic block measurements), made by `docs/plots/make_coldstart.sh` from `es_model trace`. The lock
+6e4e445 (schematic block measurements), made by `docs/plots/make_coldstart.sh` from `es_model trace`. The lock
 flag rises 10.77 µs after the reset is released, in band 7 with trim 3.
 
 ## Closed loop
 
 The loop bench checks the whole analog part on transistors around the codes that the logic would choose. At
-each corner it first measures the blocks for the model, as the model bench does, and runs the logic's own band
-search and gain count through the model at N = 20 (`es_model calibrate`). That gives the band, the trim code and
-the model's lock vctrl. The bench then solves the operating point of the reference buffer, the control buffers,
+each corner it first measures the blocks for the model, as the model bench does but with the bands at a 3 ps time
+step, and runs the logic's own band search and gain count through the model at N = 20 (`es_model calibrate`). It
+measures only the bands that the search reads: band 0, where the ring runs in reset, and band 8 with the other
+blocks, then each band that the calibration names (need_band) until it locks. That gives the band, the trim code
+and the model's lock vctrl. The bench then solves the operating point of the reference buffer, the control buffers,
 the PFD, the pump, the bias and the filter with vctrl held at that voltage and the pump at that code. Every node
 of this operating point, vdd and the sources included, is the start set of both lock runs, and only the ring and
 the divider start from uic. Four short open-loop runs of the whole analog part go side by side, secant steps
@@ -443,42 +445,41 @@ its operating point (design review, case DR-7). The model finally runs the same 
 started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-The table gives the loop bench of the clean-clone CI run of commit f68d044. Its figures are schematic, except
+The table gives the loop bench of the clean-clone CI run of commit 6e4e445. Its figures are schematic, except
 the agreement and the model's own lines, which compare the model on the same run's block measurements with the
-transistor run. The bench characterised every band on the seven points that the logic reads, refined the chosen
-band on the 31 mV staircase, and took the band, the trim and the start of the preset search from the calibration
-on the refined table.
+transistor run. At each corner the bench characterised five bands on the seven points that the logic reads and
+took the band, the trim and the start of the preset search from the calibration on them.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | band, trim code | 7, 3 | 11, 4 | 3, 3 | | logic through the model |
-| model's lock vctrl, coarse table and refined | 0.3375 V, 0.3374 V | 0.2934 V, 0.2929 V | 0.3482 V, 0.3483 V | | model, `es_model calibrate` |
-| preset vctrl | 0.3373 V | 0.2943 V | 0.3489 V | | open-loop runs and long run |
-| oscillator gain at the preset | −2.42 GHz/V | −2.22 GHz/V | −2.30 GHz/V | | open-loop runs |
+| bands characterised (0, 8 and those the search read) | 0, 8, 4, 6, 7 | 0, 8, 12, 10, 11 | 0, 8, 4, 2, 3 | | model, `es_model calibrate` |
+| model's lock vctrl | 0.3375 V | 0.2934 V | 0.3482 V | | model, `es_model calibrate` |
+| preset vctrl | 0.3372 V | 0.2943 V | 0.3488 V | | open-loop runs and long run |
+| oscillator gain at the preset | −2.45 GHz/V | −2.24 GHz/V | −2.30 GHz/V | | open-loop runs |
 | dum from vctrl and pbu from its operating point at the release | 0.08 mV, 0.04 mV | 0.58 mV, 0.05 mV | 0.06 mV, 0.02 mV | within 2 mV | transistor run |
 | the same in the settling run | 0.14 mV, 0.05 mV | 0.24 mV, 0.05 mV | 0.07 mV, 0.00 mV | within 2 mV | settling run |
-| phase step at the start | 60.2 ps | 60.2 ps | 60.2 ps | at least 40 ps | transistor run |
-| error reduction, last 5 of 20 cycles against the start | 73.5 % | 80.2 % | 73.2 % | at least 50 % | transistor run |
-| largest phase error, last 5 of 20 cycles | 16.0 ps | 11.9 ps | 16.1 ps | | transistor run |
+| phase step at the start | 60.2 ps | 60.2 ps | 60.1 ps | at least 40 ps | transistor run |
+| error reduction, last 5 of 20 cycles against the start | 73.2 % | 80.7 % | 72.2 % | at least 50 % | transistor run |
+| largest phase error, last 5 of 20 cycles | 16.1 ps | 11.6 ps | 16.7 ps | | transistor run |
 | count error, last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
-| output frequency, last 10 cycles | 5.0026 GHz | 5.0028 GHz | 5.0024 GHz | 4.99 to 5.01 GHz | transistor run |
+| output frequency, last 10 cycles | 5.0025 GHz | 5.0028 GHz | 5.0024 GHz | 4.99 to 5.01 GHz | transistor run |
 | supply power, analog measured and logic estimated | 1.95 mW (1.67 and 0.28) | 1.48 mW (1.20 and 0.28) | 2.72 mW (2.44 and 0.28) | at most 14 mW at tt | transistor run |
-| largest error, last 5 of 100 cycles | 4.24 ps (trim 2) | 0.55 ps (trim 3) | 4.64 ps (trim 2) | at most 10 ps | settling run |
-| agreement of the model with the transistor run | 22.1 %, missed | 15.7 % | 14.9 % | at most 20 % | model against transistor run |
-| agreement with the model started at the transistor preset | 15.8 % | 63.8 % | 33.5 % | | model against transistor run |
-| model's lock vctrl above the transistor preset | 0.18 mV | −1.41 mV | −0.61 mV | | model against open-loop runs |
-| wall time: characterisation, refinement, preset search, transistor run, settling run | 154, 51, 104, 411, 240 s | 148, 53, 88, 324, 235 s | 182, 52, 133, 547, 238 s | | CI run |
-| wall time of the whole bench | 722 s | 615 s | 916 s | | CI run |
+| largest error, last 5 of 100 cycles | 4.23 ps (trim 2) | 0.59 ps (trim 3) | 4.65 ps (trim 2) | at most 10 ps | settling run |
+| agreement of the model with the transistor run | 22.8 %, missed | 10.9 % | 15.7 % | at most 20 % | model against transistor run |
+| agreement with the model started at the transistor preset | 15.1 % | 43.9 % | 34.2 % | | model against transistor run |
+| model's lock vctrl above the transistor preset | 0.22 mV | −0.96 mV | −0.61 mV | | model against open-loop runs |
+| wall time: characterisation, further bands, preset search, transistor run, settling run | 98, 65, 86, 397, 227 s | 98, 63, 77, 327, 224 s | 104, 68, 128, 522, 228 s | | CI run |
+| wall time of the whole bench | 646 s | 567 s | 823 s | | CI run |
 
 The logic estimate is es_ctrl synthesised to the kit's cells at 250 MHz, with the activity of a locked netlist
 run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's own parallel
 benches.
 
-With the linear tuning the coarse table and the refined one agree on the lock point within 0.5 mV, and the model
-agrees with the transistor run within 15 to 16 % at ss and ff. At tt it misses by 2.1 points from its own lock
-point, and agrees within 15.8 % when started at the transistor preset, 0.18 mV away. The transistor runs fall
-from 60 ps through one zero crossing and hold 12 to 16 ps over their last five cycles, while the model ends
-nearer zero (a reduction of 82 to 90 % against 73 to 80 %); the failure note "Loop: the model's phase step at tt
+With the linear tuning the model agrees with the transistor run within 10.9 % at ss and 15.7 % at ff. At tt it
+misses by 2.8 points from its own lock point, and agrees within 15.1 % when started at the transistor preset,
+0.22 mV away. The transistor runs fall from 60 ps through one zero crossing and hold 12 to 17 ps over their last
+five cycles, while the model ends nearer zero (a reduction of 82 to 89 % against 72 to 81 %); the failure note "Loop: the model's phase step at tt
 too slow" has what was found about that gap on the earlier ring.
 
 ![Phase error after a phase step at tt](plots/lock_tt.png)
@@ -487,6 +488,8 @@ too slow" has what was found about that gap on the earlier ring.
 
 ![Oscillator tuning at the six corner and temperature points](plots/tuning_corners.png)
 
-The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone CI run of commit f68d044:
+The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone CI run of commit 6e4e445:
 the lock plot from the loop bench at tt, the tuning plots from the vco bench at tt, 125 °C and at all six points,
-with each point's lock window from its own precharge (schematic).
+with each point's lock window from its own precharge (schematic). The vco bench measures each band at five
+levels, vctrl = 0, V_lo, V_mid, V_hi and vdd, each after 1 ns of settling, at a 4 ps time step; a level whose
+swing falls by more than 5 % between the two halves of its window reads as stopped.

@@ -15,6 +15,9 @@ tolerances at ngspice's defaults it ran through in 18.1 s, but the same toleranc
 
 **Fix.** The vco bench runs its bands at a 4 ps step with the band deck's tolerances unchanged. At ff, -40 C band
 15 ran in 23.6 s against 27.0 s at 3 ps and band 13 in 20.7 s, and at tt, 25 C band 8 in 19.5 s against 23.0 s, its
-frequency -0.14 % at vctrl = 0 and -0.04 % at V_mid from 3 ps (single band runs of the schematic). The
-characterisation stays at 3 ps. Only bands 13 and 15 were run at ff, -40 C, so the clean-clone CI run is the first
-that runs every band at 4 ps at ff.
+frequency -0.14 % at vctrl = 0 and -0.04 % at V_mid from 3 ps (single band runs of the schematic). The model
+bench's characterisation runs at 4 ps too; the loop bench's stays at 3 ps, where the model's lock point must match
+the transistor run's.
+
+**Shown by.** The clean-clone CI run of 6e4e445 ran every band at 4 ps at all six points of the vco bench and
+at the model bench's three corners with no stop.

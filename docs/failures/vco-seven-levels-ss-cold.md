@@ -25,5 +25,6 @@ first 0.6 ns), at a 4 ps step. Its band measurement compares the ring's differen
 each window, and reads a level whose second-half swing is under 0.95 of the first half's as not oscillating. The
 vco bench at ss of 8d82b87 (both temperatures, schematic) read no level as decaying and no rail stop. Its least
 swing ratio was 0.9977 at -40 C and 0.9980 at 125 C. Its fmin and fmax lay within 0.2 %, and its overlap within
-0.13 points, of the clean-clone CI run of f68d044 on the eleven levels. The check has met no dying ring in a transistor run yet: its
-tests use synthetic swings.
+0.13 points, of the clean-clone CI run of f68d044 on the eleven levels. In the clean-clone CI run of 6e4e445 the
+least swing ratio over the six points was 0.9975, no level read as decaying, and no band stopped at a rail. The
+check has met no dying ring in a transistor run yet: its tests use synthetic swings.
