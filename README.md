@@ -99,7 +99,7 @@ that both wire loads fit CI on 4 cores; that bound is still missed (open item ci
 commit f68d044, before the benches were shortened, took 2497 s and 252 CPU-minutes. The same rows were met then,
 with the lf bench's ff rows unmeasured; the oscillator and model figures moved by under 2 %, the divider
 margin by the 3 % step it no longer tries, and the model's agreement from 22.1, 15.7 and 14.9 % to 22.8, 10.9 and
-15.7 %, since the loop bench now reads its lock point without the refined band.
+15.7 %; without the refined band the model's lock point at ss lies 0.48 mV higher than it did.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
