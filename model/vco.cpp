@@ -82,7 +82,7 @@ double Vco::gain(int band, double vctrl) const
 // phase = integral of f(vctrl(t)) dt; on one piece f = f_k + s_k (vctrl - v_k), so the integral is exact
 Vco::Cycles Vco::integrate_span(const Trajectory& path, double t0, double t1, int k0, int k1, int depth) const
 {
-    const Band& table = this->table(band_);
+    const Band& table = bands_[band_];  // integrate() checked that the band is measured
     double span = t1 - t0;
     Cycles cycles;
     if (span <= 0.0)

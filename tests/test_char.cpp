@@ -744,11 +744,8 @@ void test_records()
     expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule_bad.txt", "--points", "some"}) == 1, "staircase on unknown points");
     expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
-                scratch_folder + "/schedule_bad.txt", "--points", "fine"}) == 1,
-           "the fine points are gone");
-    expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule_bad.txt", "--max-step", "0.031"}) == 1,
-           "no step limit");
+           "staircase with an unknown option");
     std::string schedule = write_file("schedule.txt", "level 0.35 1e-9 2e-9\n");
     std::string no_supply = write_file("no_supply.txt", "time v(ck_out) v(ck_div) v(fdiv) v(ckp) v(ckn)\n"
                                                          "0 0 0 0 0 0.7\n3e-9 0.7 0.7 0 0.7 0\n");

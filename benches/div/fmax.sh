@@ -4,9 +4,9 @@
 # SIGNOFF_DIR (work folder); SIGNOFF_CORNER picks the start frequency (DIV_FSTART_GHZ overrides it).
 # Correct: every fdiv period from the third fdiv edge on (at least 3 periods) is the modulus times the ck
 # period within a quarter of a ck period. Moduli: 8 (extension on), 15 (swallow in the first three cells,
-# extension on), 28 (largest used in lock, extension off). When the start passes, the figure is the start, a lower
-# bound (the start lies near twice the oscillator's top at every corner); otherwise frequencies step down by 3 % until all
-# pass. About 1.5 CPU-minutes a corner when the start passes.
+# extension on), 28 (largest used in lock, extension off). When the start passes, the figure is the start, a
+# lower bound (the start lies near twice the oscillator's top at every corner); otherwise frequencies step down
+# by 3 % until all pass. About 1.5 CPU-minutes a corner when the start passes.
 # DIV_JOBS (default 2) is the number of ngspice runs at a time.
 # Prints div_fmax_ghz; exits non-zero on a failed run, or when the lowest frequency tried fails.
 # Run from the project root.
