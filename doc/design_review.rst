@@ -278,7 +278,10 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        decay check and a 4 ps step, the model bench's bands at 4 ps, the loop bench's characterisation only of
        the bands that the search reads, with no refinement, the divider's limit on one frequency, the lf bench on
        gear at 20 ps, the refstop bench from the precharged operating point, and the block benches' own pools cut
-       to one or two ngspice, since sign-off already runs eight jobs at once.
+       to one or two ngspice, since sign-off already runs eight jobs at once. In the third, not yet through a
+       clean-clone CI run: the pump deck on dc sweeps, the precharge deck and the lf bench at a 100 ps step limit
+       with points after each control edge, the vco bench on four levels, and the loop bench's characterisation
+       without the divider's limit, an estimated 22 CPU-minutes from single decks.
      - user plus system time of .ci/run on a clean clone, in the README beside its wall time
      - Missed in the CI run: 144 CPU-minutes (8611 s user and 55 s system for make check) and 1602 s of wall
        time, against 120 CPU-minutes; the clean-clone run of f68d044, after the first attempt, took 252 and 2497 s.

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -138,7 +139,9 @@ Params parse_params(std::istream& in, const std::string& name)
             if (scalars.count(key))
                 fail(where(name, number),
                      "duplicate record '" + key + "' (first at line " + std::to_string(scalar_line[key]) + ")");
-            scalars[key] = to_number(line, 1);
+            // a partial file may leave the divider's limit unmeasured: the divider then counts at every frequency
+            bool unlimited = key == "div_fmax_hz" && line.fields[1] == "unmeasured";
+            scalars[key] = unlimited ? std::numeric_limits<double>::infinity() : to_number(line, 1);
             scalar_line[key] = number;
         } else {
             fail(where(name, number), "unknown record '" + key + "'");
@@ -188,6 +191,8 @@ Params parse_params(std::istream& in, const std::string& name)
     for (int level = 0; level < 3; ++level)
         if (!level_seen[level])
             fail(name, "missing record 'pre_level " + std::to_string(level) + "'");
+    if (std::isinf(params.div_fmax_hz) && std::none_of(unmeasured.begin(), unmeasured.end(), [](bool u) { return u; }))
+        fail(name, "a whole file (no band unmeasured) must give the divider's limit, not 'div_fmax_hz unmeasured'");
 
     // Sort the tables and check their spans
     auto by_vctrl = [](const auto& a, const auto& b) { return a.vctrl < b.vctrl; };

@@ -43,7 +43,7 @@ struct Params {
     double pfd_reset_s = 0.0;
     double pfd_delay_s = 0.0;
     double div_delay_s = 0.0;
-    double div_fmax_hz = 0.0;
+    double div_fmax_hz = 0.0;  // infinite when a partial file leaves it unmeasured
     int div_high_periods = 0;
     double lf_r_ohm = 0.0;
     double lf_c1_f = 0.0;

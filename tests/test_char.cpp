@@ -189,10 +189,10 @@ std::string wave_text(const Waveform& waveform, const std::string& left_out)
 void test_staircase()
 {
     std::vector<double> points = staircase_points(vdd, 0.227, 0.349, 0.471);
-    std::vector<double> five = {0.0, 0.227, 0.349, 0.471, vdd};
-    expect(points.size() == five.size(), "the oscillator bench's five points (" + text_of(points.size()) + ")");
-    for (size_t index = 0; index < std::min(points.size(), five.size()); ++index)
-        expect_near(points[index], five[index], 1e-12, "bench point " + text_of(index));
+    std::vector<double> four = {0.0, 0.227, 0.471, vdd};
+    expect(points.size() == four.size(), "the oscillator bench's four points (" + text_of(points.size()) + ")");
+    for (size_t index = 0; index < std::min(points.size(), four.size()); ++index)
+        expect_near(points[index], four[index], 1e-12, "bench point " + text_of(index));
     expect_throws([] { staircase_points(vdd, 0.471, 0.349, 0.227); }, "levels swapped");
     expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.75); }, "V_hi above the supply");
 
@@ -610,6 +610,19 @@ void test_assemble()
            "a partial file holds the measured bands' points only");
     expect(figure(partial, "char_band_5ghz") == 8, "the band nearest 5 GHz among those measured");
     expect_throws([&] { assemble_text(two_bands); }, "a whole file with bands missing");
+
+    // a partial file may go without the divider's limit and names it unmeasured; a whole file may not
+    std::string no_divider = replace(two_bands, "div_fmax_ghz 17.5\n", "");
+    std::ostringstream open_file, open_log;
+    Figures open_figures = assemble_parameters(read_records(write_file("no_divider.rec", no_divider)), tt_conditions(),
+                                               true, open_file, open_log);
+    expect(open_file.str().find("div_fmax_hz unmeasured\n") != std::string::npos &&
+               std::none_of(open_figures.list.begin(), open_figures.list.end(),
+                            [](const auto& item) { return item.first == "div_fmax_ghz"; }),
+           "a partial file without the divider's limit names it unmeasured");
+    expect(partial_text.find("div_fmax_hz 1.75e+10\n") != std::string::npos, "a partial file with it keeps it");
+    expect_throws([&] { assemble_text(replace(record_text(nullptr), "div_fmax_ghz 17.5\n", "")); },
+                  "a whole file without the divider's limit");
     std::string two_path = write_file("two_bands_command.rec", two_bands);
     command[1] = two_path;
     std::filesystem::remove(out_path);
@@ -622,11 +635,11 @@ void test_assemble()
 
 void test_window()
 {
-    // the bench's five points; the slowest band stops at the upper rail
-    std::vector<double> five = staircase_points(vdd, 0.226806, 0.349049, 0.470763);
+    // the bench's four points; the slowest band stops at the upper rail
+    std::vector<double> four = staircase_points(vdd, 0.226806, 0.349049, 0.470763);
     std::string path = write_file("window.rec", record_text([](std::string t) {
         return replace(t, "vco 0 0.7 ", "vco 0 0.7 0 #");
-    }, five));
+    }, four));
     std::ostringstream log;
     Figures figures = oscillator_window(read_records(path), vdd, 17.5, log);
     expect(figure(figures, "osc_rail_stops") == 1, "one stop at a rail");
@@ -635,12 +648,12 @@ void test_window()
                 "band 15 at V_lo");
     expect_near(figure(figures, "div_margin"), 17.5 / (3.4 * std::pow(1.049, 15)), 1e-6,
                 "divider over band 15 at vctrl 0");
-    expect_near(figure(figures, "osc_power_mw"), 0.7, 1e-9, "power at V_mid");
+    expect_near(figure(figures, "osc_power_mw"), 0.7, 1e-9, "power at V_lo");
     expect_near(figure(figures, "osc_swing_ratio_min"), 1.0, 1e-12, "steady swings everywhere");
 
     std::string inside = write_file("inside.rec", record_text([](std::string t) {
         return replace(t, "vco 0 0.470763 ", "vco 0 0.470763 0 #");
-    }, five));
+    }, four));
     expect_throws([&] { oscillator_window(read_records(inside), vdd, 17.5, log); }, "stop inside the window");
 
     // Measure two unequal decays, 3 and 6 % across the window, and give them to two bands in both orders
@@ -657,24 +670,24 @@ void test_window()
         double band3 = swapped ? more : slight;
         double band11 = swapped ? slight : more;
         std::string text = record_text([&](std::string t) {
-            t = replace(t, "vco_swing 3 0.349049 1", "vco_swing 3 0.349049 " + text_of(band3));
+            t = replace(t, "vco_swing 3 0.470763 1", "vco_swing 3 0.470763 " + text_of(band3));
             return replace(t, "vco_swing 11 0.226806 1", "vco_swing 11 0.226806 " + text_of(band11));
-        }, five);
+        }, four);
         std::ostringstream worst_log;
         Figures worst = oscillator_window(read_records(write_file("worst.rec", text)), vdd, 17.5, worst_log);
         expect_near(figure(worst, "osc_swing_ratio_min"), more, 1e-9, "least swing ratio, swapped " + text_of(swapped));
-        std::string named = swapped ? "in band 3 at vctrl 0.349049 V" : "in band 11 at vctrl 0.226806 V";
+        std::string named = swapped ? "in band 3 at vctrl 0.470763 V" : "in band 11 at vctrl 0.226806 V";
         expect(worst_log.str().find(named) != std::string::npos, "log names the least ratio's point:\n" + worst_log.str());
     }
 
     // a running point below the decay check, or without its swing, fails
     std::string low = write_file("low_swing.rec", record_text([](std::string t) {
         return replace(t, "vco_swing 5 0.470763 1", "vco_swing 5 0.470763 0.9");
-    }, five));
+    }, four));
     expect_throws([&] { oscillator_window(read_records(low), vdd, 17.5, log); }, "frequency with a falling swing");
     std::string unswung = write_file("no_swing.rec", record_text([](std::string t) {
         return replace(t, "vco_swing 6 0.7 1\n", "");
-    }, five));
+    }, four));
     expect_throws([&] { oscillator_window(read_records(unswung), vdd, 17.5, log); }, "point without its swing");
 }
 
@@ -730,7 +743,7 @@ void test_records()
     expect(read_levels == 7, "seven levels on the read points (" + text_of(read_levels) + ")");
     expect(run({"staircase", "--vdd", "0.7", "--levels", three, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
                 scratch_folder + "/schedule_bench.txt"}) == 0, "staircase on the bench's points");
-    expect(levels_in(scratch_folder + "/schedule_bench.txt") == 5, "five levels on the bench's points");
+    expect(levels_in(scratch_folder + "/schedule_bench.txt") == 4, "four levels on the bench's points");
 
     // The bench's levels settle 1.0 ns after the first, the read points 0.5 ns
     auto second_from = [](const std::string& path) {

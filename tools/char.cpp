@@ -104,9 +104,9 @@ std::vector<double> read_points(double vdd, double v_lo, double v_mid, double v_
 std::vector<double> staircase_points(double vdd, double v_lo, double v_mid, double v_hi)
 {
     check_levels(vdd, v_lo, v_mid, v_hi);
-    // The oscillator bench's five: its rows read only the rails and the levels. A ring that dies after a long
-    // step still swings for a while, so the band run reads a falling swing as a stop (measure_band).
-    return {0.0, v_lo, v_mid, v_hi, vdd};
+    // The oscillator bench's four: its rows read only the rails and the window's ends. A ring that dies after a
+    // long step still swings for a while, so the band run reads a falling swing as a stop (measure_band).
+    return {0.0, v_lo, v_hi, vdd};
 }
 
 Staircase make_staircase(const std::vector<double>& points, double first_settle, double settle, double window,
@@ -640,7 +640,10 @@ Figures assemble_parameters(const std::vector<Record>& records, const Conditions
     // Scalars of the PFD, divider and filter
     double pfd_reset = collected.scalar("pfd_reset_s");
     double pfd_delay = collected.scalar("pfd_delay_s");
-    double fmax_ghz = collected.scalar("div_fmax_ghz");
+    // A partial file may go without the divider's limit: the oscillator bench's div_margin row holds it above the
+    // ring's top at every corner, and a partial file's own transistor run divides every frequency that it reaches
+    bool divider_measured = !partial || !collected.all("div_fmax_ghz", 1).empty();
+    double fmax_ghz = divider_measured ? collected.scalar("div_fmax_ghz") : 0.0;
     double r = collected.scalar("lf_r_ohm");
     double c1 = collected.scalar("lf_c1_f");
     double c2 = collected.scalar("lf_c2_f");
@@ -649,7 +652,7 @@ Figures assemble_parameters(const std::vector<Record>& records, const Conditions
     if (!(pfd_reset > 0.0 && pfd_reset < 1e-9 && pfd_delay > 0.0 && pfd_delay < 1e-9))
         throw Error("PFD reset " + number_text(pfd_reset) + " s or delay " + number_text(pfd_delay) +
                     " s lies outside 0 to 1 ns");
-    if (!(fmax_ghz > 0.0))
+    if (divider_measured && !(fmax_ghz > 0.0))
         throw Error("divider's highest input must be positive");
     if (!(r > 0.0 && c1 > c2 && c2 > 0.0))
         throw Error("filter R " + number_text(r) + " ohm, C1 " + number_text(c1) + " F, C2 " + number_text(c2) +
@@ -720,7 +723,7 @@ Figures assemble_parameters(const std::vector<Record>& records, const Conditions
     params << "pfd_reset_s " << number_text(pfd_reset) << "\n";
     params << "pfd_delay_s " << number_text(pfd_delay) << "\n";
     params << "div_delay_s " << number_text(div_delay) << "\n";
-    params << "div_fmax_hz " << number_text(fmax_ghz * 1e9) << "\n";
+    params << "div_fmax_hz " << (divider_measured ? number_text(fmax_ghz * 1e9) : "unmeasured") << "\n";
     params << "div_high_periods " << number_text(div_high_whole) << "\n";
     params << "lf_r_ohm " << number_text(r) << "\n";
     params << "lf_c1_f " << number_text(c1) << "\n";
@@ -752,7 +755,8 @@ Figures assemble_parameters(const std::vector<Record>& records, const Conditions
     figures.add("pfd_delay_ps", 1e12 * pfd_delay);
     figures.add("div_delay_ps", 1e12 * div_delay);
     figures.add("div_high_periods", div_high);
-    figures.add("div_fmax_ghz", fmax_ghz);
+    if (divider_measured)
+        figures.add("div_fmax_ghz", fmax_ghz);
     figures.add("lf_r_kohm", r / 1e3);
     figures.add("lf_c1_pf", c1 * 1e12);
     figures.add("lf_c2_pf", c2 * 1e12);
@@ -837,16 +841,16 @@ Figures oscillator_window(const std::vector<Record>& records, double vdd, double
     figures.add("osc_rail_stops", rail_stops);
     figures.add("osc_swing_ratio_min", least_ratio);
 
-    // Power and duty cycle at V_mid in the band nearest 5 GHz
-    int band = band_nearest(table, window.v_mid, 5e9);
+    // Power and duty cycle at V_lo, a measured point, in the band nearest 5 GHz there
+    int band = band_nearest(table, window.v_lo, 5e9);
     std::map<int, Curve> supply = read_curves(collected, "vco_supply");
     std::map<int, Curve> duty = read_curves(collected, "vco_duty");
     if (!supply.count(band) || !duty.count(band))
         throw Error("band " + std::to_string(band) + " has no supply or duty record");
     figures.add("osc_power_band", band);
-    figures.add("osc_power_freq_ghz", value_at(table[band], window.v_mid, band) / 1e9);
-    figures.add("osc_power_mw", 1e3 * vdd * value_at(supply[band], window.v_mid, band));
-    figures.add("osc_duty_pct", value_at(duty[band], window.v_mid, band));
+    figures.add("osc_power_freq_ghz", value_at(table[band], window.v_lo, band) / 1e9);
+    figures.add("osc_power_mw", 1e3 * vdd * value_at(supply[band], window.v_lo, band));
+    figures.add("osc_duty_pct", value_at(duty[band], window.v_lo, band));
     figures.add("osc_band0_vhi_ghz", value_at(table[0], window.v_hi, 0) / 1e9);
     figures.add("osc_band15_vlo_ghz", value_at(table[15], window.v_lo, 15) / 1e9);
     figures.add("osc_band15_v0_ghz", value_at(table[15], 0.0, 15) / 1e9);

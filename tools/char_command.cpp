@@ -170,7 +170,7 @@ void command_staircase(const std::vector<std::string>& args, std::ostream& out, 
     std::vector<double> points =
         which == "read" ? read_points(vdd, v_lo, v_mid, v_hi) : staircase_points(vdd, v_lo, v_mid, v_hi);
     // Settle each level 0.5 ns: the tuning amplifier takes some 0.4 ns to leave saturation after the rail-side
-    // level at ss. The bench's five levels settle 1.0 ns, since their steps are twice as long and a ring that dies
+    // level at ss. The bench's four levels settle 1.0 ns, since most of their steps are longer and a ring that dies
     // after one must have lost enough swing by the window for the decay check to see it. The 0.75 ns window holds
     // two periods of the slowest band at ss, -40 C.
     double settle = which == "bench" ? 1.0e-9 : 0.5e-9;

@@ -8,8 +8,10 @@ bands=${2:?$usage}
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_RFAC:?}" "${SIGNOFF_CFAC:?}" "${SIGNOFF_CORNER:?}"
 work=$dir/char
 
-# Check every record and write the parameter file; with 'measured', the bands not run are named unmeasured
-build/bin/es_char assemble "$work/levels.rec" "$work/filter.rec" "$work/fmax.rec" "$work/precharge.rec" \
-  "$work/pfd.rec" "$work/pump.rec" "$work"/band*.rec --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD" \
+# Check every record and write the parameter file; with 'measured', the bands and divider limit not run are named
+# unmeasured
+records=("$work/levels.rec" "$work/filter.rec" "$work/precharge.rec" "$work/pfd.rec" "$work/pump.rec")
+if [ "$bands" = all ] || [ -e "$work/fmax.rec" ]; then records+=("$work/fmax.rec"); fi
+build/bin/es_char assemble "${records[@]}" "$work"/band*.rec --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD" \
   --temp "$SIGNOFF_TEMP" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC" --fref 250e6 --bands "$bands" \
   --out "$dir/params.txt"

@@ -3,8 +3,8 @@
 set -euo pipefail
 usage="usage: characterise.sh DIR --step S [--bands B... | --add B...] (writes DIR/params.txt; run from the project
 root with the SIGNOFF_ variables). S is the band runs' largest time step in seconds. Without bands: all sixteen, a
-whole parameter file. --bands: the other blocks and bands B, a partial file whose other bands are named
-unmeasured. --add: bands B added to an earlier partial run, at its step."
+whole parameter file. --bands: the other blocks but the divider's limit, and bands B, a partial file whose other
+bands and divider limit are named unmeasured. --add: bands B added to an earlier partial run, at its step."
 dir=${1:?$usage}
 shift
 [ "${1:-}" = --step ] && [ -n "${2:-}" ] || { echo "$usage" >&2; exit 2; }
@@ -51,7 +51,9 @@ else
     --schedule "$work/schedule.txt" --points read | sed -n 's/^stop_s = //p' > "$work/stop.txt"
   [ -s "$work/stop.txt" ] || { echo "char: no staircase" >&2; exit 1; }
   echo "$step" > "$work/step.txt"
-  jobs=(fmax precharge pfd pump)
+  # A partial run leaves out the divider's limit: the oscillator bench's div_margin row holds it, and the bench
+  # that asks for a partial file runs the divider in its own transistor run
+  if [ "$mode" = all ]; then jobs=(fmax precharge pfd pump); else jobs=(precharge pfd pump); fi
 fi
 
 # Run the divider's limit, the precharge, the PFD, the pump and the bands, two ngspice at a time, since sign-off

@@ -37,6 +37,8 @@ xcp   up upb dn dnb t0 t1 t2 en icp vctrl vdd 0 es_cp
 vvc   vctrl 0 0.35
 
 .control
+* Sweep vctrl with dc, each point starting from the one before: 88 separate operating points took 31 s of CPU at tt
+* against 7.5 s, for the same currents within 1e-5 and leakage within 4e-4
 op
 let vhv = v(vdd)
 set vh = "$&vhv"
@@ -51,43 +53,78 @@ foreach b0 0 1
   alter vt0 dc = $&x0
   alter vt1 dc = $&x1
   alter vt2 dc = $&x2
-  foreach vc 0.15 0.25 0.35 0.45 0.55
-    alter vvc dc = $vc
-    alter vup dc = $vh
-    alter vupb dc = 0
-    alter vdn dc = 0
-    alter vdnb dc = $vh
-    op
-    let iu = i(vvc)
-    set iuv = "$&iu"
-    alter vup dc = 0
-    alter vupb dc = $vh
-    alter vdn dc = $vh
-    alter vdnb dc = 0
-    op
-    echo "point $k $vc $iuv $&i(vvc)"
-  end
+
+  * up on
+  alter vup dc = $vh
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $vh
+  dc vvc 0.15 0.55 0.1
+  let iu = vvc#branch
+  let a = iu[0]
+  set u0 = "$&a"
+  let a = iu[1]
+  set u1 = "$&a"
+  let a = iu[2]
+  set u2 = "$&a"
+  let a = iu[3]
+  set u3 = "$&a"
+  let a = iu[4]
+  set u4 = "$&a"
+
+  * down on
+  alter vup dc = 0
+  alter vupb dc = $vh
+  alter vdn dc = $vh
+  alter vdnb dc = 0
+  dc vvc 0.15 0.55 0.1
+  let id = vvc#branch
+  let a = id[0]
+  echo "point $k 0.15 $u0 $&a"
+  let a = id[1]
+  echo "point $k 0.25 $u1 $&a"
+  let a = id[2]
+  echo "point $k 0.35 $u2 $&a"
+  let a = id[3]
+  echo "point $k 0.45 $u3 $&a"
+  let a = id[4]
+  echo "point $k 0.55 $u4 $&a"
 end
 end
 end
+
+* idle: enabled, no pulse, code 3
 alter vdn dc = 0
 alter vdnb dc = $vh
 alter vt0 dc = $vh
 alter vt1 dc = $vh
 alter vt2 dc = 0
-foreach vc 0.15 0.35 0.55
-  alter vvc dc = $vc
-  op
-  echo "idle $vc $&i(vvc)"
-end
-let ivdd = -i(vdd)
-echo "supply $&ivdd"
+dc vvc 0.15 0.55 0.2
+let ii = vvc#branch
+let is = -vdd#branch
+let a = ii[0]
+echo "idle 0.15 $&a"
+let a = ii[1]
+echo "idle 0.35 $&a"
+let a = ii[2]
+echo "idle 0.55 $&a"
+let a = is[2]
+echo "supply $&a"
+
+* disabled
 alter ven dc = 0
-foreach vc 0.15 0.25 0.35 0.45 0.55
-  alter vvc dc = $vc
-  op
-  echo "leak $vc $&i(vvc)"
-end
+dc vvc 0.15 0.55 0.1
+let il = vvc#branch
+let a = il[0]
+echo "leak 0.15 $&a"
+let a = il[1]
+echo "leak 0.25 $&a"
+let a = il[2]
+echo "leak 0.35 $&a"
+let a = il[3]
+echo "leak 0.45 $&a"
+let a = il[4]
+echo "leak 0.55 $&a"
 echo "pump_done"
 .endc
 .end

@@ -1,7 +1,7 @@
 * es_vco tuning of one band over a vctrl staircase, loaded as in es_pll
 * The wrapper deck sets .param band, includes the corner header, the netlist, es_vco, es_mmd and the kit
-* cells, and the staircase source Vc (from vcs to 0) before this file. The vco bench's staircase has five levels
-* (0, V_lo, V_mid, V_hi, vdd), the characterisation's seven. The wrapper's .tran takes its maximum step from the
+* cells, and the staircase source Vc (from vcs to 0) before this file. The vco bench's staircase has four levels
+* (0, V_lo, V_hi, vdd), the characterisation's seven. The wrapper's .tran takes its maximum step from the
 * bench (step.txt) and saves ckp and ckn, so that a level whose swing falls reads as a stop.
 
 .param b0v={vdd*(band-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}

@@ -26,7 +26,7 @@ fi
 grep '^level ' "$work/levels.log" > "$work/levels.rec"
 echo "setup: precharge levels $(cut -d' ' -f3 "$work/levels.rec" | tr '\n' ' ')V" >&2
 
-# Write the staircase through 0, V_lo, V_mid, V_hi and vdd; the caller writes the band runs' step (step.txt)
+# Write the staircase through 0, V_lo, V_hi and vdd; the caller writes the band runs' step (step.txt)
 "$char" staircase --vdd "$SIGNOFF_VDD" --levels "$work/levels.rec" --pwl "$work/staircase.sp" \
   --schedule "$work/schedule.txt" | sed -n 's/^stop_s = //p' > "$work/stop.txt"
 [ -s "$work/stop.txt" ] || { echo "setup: no staircase" >&2; exit 1; }

@@ -408,6 +408,29 @@ void test_params_reader()
     Trajectory flat;
     flat.a = 0.35;
     check_throws<UnmeasuredBand>([&] { vco.integrate(flat, 1e-9); }, "integrating in the unmeasured band throws");
+
+    // a partial file may leave the divider's limit unmeasured, a whole file may not
+    std::string fmax_line = text.substr(text.find("div_fmax_hz "));
+    fmax_line = fmax_line.substr(0, fmax_line.find('\n') + 1);
+    auto unlimited = [&](const std::string& body) {
+        std::string edited = body;
+        edited.replace(edited.find(fmax_line), fmax_line.size(), "div_fmax_hz unmeasured\n");
+        return edited;
+    };
+    Params open_divider = parse_text(unlimited(partial) + "unmeasured 3\n");
+    check(std::isinf(open_divider.div_fmax_hz), "an unmeasured divider limit reads as no limit");
+    Vco open_vco(open_divider);
+    open_vco.set_band(15);
+    check_near(open_vco.counted_frequency(0.0), open_vco.frequency(15, 0.0), 1e-3,
+               "the ring's fastest point counts with no limit");
+    std::string low_limit = unlimited(partial) + "unmeasured 3\n";
+    low_limit.replace(low_limit.find("div_fmax_hz unmeasured"), 22, "div_fmax_hz 8e9");
+    Vco limited_vco(parse_text(low_limit));
+    limited_vco.set_band(15);
+    check_near(limited_vco.counted_frequency(0.0), 0.0, 1e-3, "the same point under an 8 GHz limit counts nothing");
+    check_throws<ParamsError>([&] { parse_text(unlimited(text)); }, "a whole file without the divider's limit fails");
+    check_throws<ParamsError>([&] { parse_text(unlimited(partial) + "unmeasured 3\n" + "div_fmax_hz 1e10\n"); },
+                              "an unmeasured limit given again fails");
 }
 
 void test_agreement()

@@ -490,6 +490,7 @@ too slow" has what was found about that gap on the earlier ring.
 
 The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone CI run of commit 6e4e445:
 the lock plot from the loop bench at tt, the tuning plots from the vco bench at tt, 125 °C and at all six points,
-with each point's lock window from its own precharge (schematic). The vco bench measures each band at five
+with each point's lock window from its own precharge (schematic). In that run the vco bench measured each band at five
 levels, vctrl = 0, V_lo, V_mid, V_hi and vdd, each after 1 ns of settling, at a 4 ps time step; a level whose
-swing falls by more than 5 % between the two halves of its window reads as stopped.
+swing falls by more than 5 % between the two halves of its window reads as stopped. The bench now leaves out
+V_mid, which none of its rows reads, and these plots have not been remade on its four levels yet.

@@ -24,3 +24,13 @@ read 3.43 ps (3.48 ps with gear at 4 ps) against 4.24 ps with trap at 4 ps and 4
 moves the static phase error by about 0.7 ps whatever its step, and the run keeps trap at 4 ps. The lf deck with
 gear at 20 ps stopped at 350 ns, and the refstop deck with gear at 10 ps at its first edge. KLU alone took the lf
 run from 243 s to 226 s and the refstop run from 141 s to 131 s, too little to change the decks for.
+
+**Since.** A limit raised alone stops the run at the first fast edge, but points written into each control
+source's PWL after its edge (every 5 or 10 ps for 0.3 ns) keep the steps short while the buffers switch, and
+let the limit rise elsewhere. The precharge deck of the characterisation now runs at a 100 ps limit, with pre_tau_s
+within 3e-5 of the 10 ps limit at tt, ss and ff, in 6 to 8 s of CPU against 45 s. The lf bench runs at 100 ps, with
+every level and settling error within 0.1 uV and the release drift within 3 uV of gear at 20 ps, in 28 to 33 s
+against 136 to 144 s (single decks of the clean-clone CI run of 6e4e445, schematic). The settling run did not
+gain: with points every 4 ps from 0.2 ns before to 0.4 ns after each reference edge and a 20 ps limit it took
+220 s against 227 s, since its step is held short by more than the limit, and its end error moved by 0.27 ps at
+tt. It keeps trap at 4 ps.
