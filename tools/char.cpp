@@ -640,8 +640,7 @@ Figures assemble_parameters(const std::vector<Record>& records, const Conditions
     // Scalars of the PFD, divider and filter
     double pfd_reset = collected.scalar("pfd_reset_s");
     double pfd_delay = collected.scalar("pfd_delay_s");
-    // A partial file may go without the divider's limit: the oscillator bench's div_margin row holds it above the
-    // ring's top at every corner, and a partial file's own transistor run divides every frequency that it reaches
+    // a partial file may go without the divider's limit (benches/model/characterise.sh gives the reason)
     bool divider_measured = !partial || !collected.all("div_fmax_ghz", 1).empty();
     double fmax_ghz = divider_measured ? collected.scalar("div_fmax_ghz") : 0.0;
     double r = collected.scalar("lf_r_ohm");

@@ -412,20 +412,19 @@ void test_params_reader()
     // a partial file may leave the divider's limit unmeasured, a whole file may not
     std::string fmax_line = text.substr(text.find("div_fmax_hz "));
     fmax_line = fmax_line.substr(0, fmax_line.find('\n') + 1);
-    auto unlimited = [&](const std::string& body) {
+    auto with_divider = [&](const std::string& body, const std::string& value) {
         std::string edited = body;
-        edited.replace(edited.find(fmax_line), fmax_line.size(), "div_fmax_hz unmeasured\n");
+        edited.replace(edited.find(fmax_line), fmax_line.size(), "div_fmax_hz " + value + "\n");
         return edited;
     };
+    auto unlimited = [&](const std::string& body) { return with_divider(body, "unmeasured"); };
     Params open_divider = parse_text(unlimited(partial) + "unmeasured 3\n");
     check(std::isinf(open_divider.div_fmax_hz), "an unmeasured divider limit reads as no limit");
     Vco open_vco(open_divider);
     open_vco.set_band(15);
     check_near(open_vco.counted_frequency(0.0), open_vco.frequency(15, 0.0), 1e-3,
                "the ring's fastest point counts with no limit");
-    std::string low_limit = unlimited(partial) + "unmeasured 3\n";
-    low_limit.replace(low_limit.find("div_fmax_hz unmeasured"), 22, "div_fmax_hz 8e9");
-    Vco limited_vco(parse_text(low_limit));
+    Vco limited_vco(parse_text(with_divider(partial, "8e9") + "unmeasured 3\n"));
     limited_vco.set_band(15);
     check_near(limited_vco.counted_frequency(0.0), 0.0, 1e-3, "the same point under an 8 GHz limit counts nothing");
     check_throws<ParamsError>([&] { parse_text(unlimited(text)); }, "a whole file without the divider's limit fails");
