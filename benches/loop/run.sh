@@ -160,50 +160,11 @@ open_runs() { # open_runs BAND TRIM TSTOP START JUMP NAME:VCTRL...
   for run in "${pids[@]}"; do wait "$run" || { echo "error: an open-loop run failed" >&2; exit 1; }; done
 }
 
-# Block measurements of this corner for the model, Icp by code among them; of the bands only those that the logic's
-# search and gain count read, on their seven points: band 0, where the ring runs in reset, and band 8, the search's
-# first, then each band that the model's calibration asks for (codes_from_model). Their step stays at 3 ps: the
-# model's lock point must match the transistor run's within a fraction of a mV, and 4 ps moves the ring by 0.04 %.
+# Block measurements of this corner for the model, Icp by code among them, and the band, trim and lock vctrl that
+# the logic's search and gain count choose (benches/common/codes.sh). The bands' step stays at 3 ps: the model's lock
+# point must match the transistor run's within a fraction of a mV, and 4 ps moves the ring by 0.04 %.
 char_step=3e-12
-characterise_blocks() {
-  mkdir -p "$dir/model"
-  local start=$SECONDS
-  log "characterisation of the blocks for the model, bands 0 and 8"
-  bash "$characterise" "$dir/model" --step "$char_step" --bands 0 8 > "$dir/model/characterise.log" 2>&1 \
-    || { echo "error: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/characterise.log" >&2; exit 1; }
-  params=$dir/model/params.txt
-  [ -s "$params" ] || { echo "error: the characterisation wrote no $params" >&2; exit 1; }
-  echo $((SECONDS - start)) > "$dir/model/seconds"
-  log "characterisation: $(cat "$dir/model/seconds") s"
-}
-
-# Band, trim and lock vctrl from the logic's own search and gain count, through the model; a band that the search
-# reads and the characterisation has not run is run, and the calibration again, until it locks
-calibrate() { # calibrate OUT
-  "$model" calibrate "$params" --ratio $ratio > "$1" 2> "${1%.txt}.log" \
-    || { echo "error: es_model calibrate failed" >&2; tail -5 "${1%.txt}.log" >&2; exit 1; }
-  need=$(figure need_band "$1")
-  band=$(figure band "$1")
-  trim=$(figure trim "$1")
-  v_start=$(figure vctrl_lock_v "$1")
-  [ -n "$need" ] || { [ -n "$band" ] && [ -n "$trim" ] && [ -n "$v_start" ]; } \
-    || { echo "error: es_model calibrate printed no band, trim or vctrl_lock_v" >&2; exit 1; }
-}
-codes_from_model() {
-  local start=$SECONDS added=0
-  calibrate "$dir/model/calibrate.txt"
-  while [ -n "$need" ]; do
-    added=$((added + 1))
-    [ "$added" -le 14 ] || { echo "error: the calibration asked for more than the sixteen bands" >&2; exit 1; }
-    bash "$characterise" "$dir/model" --step "$char_step" --add "$need" > "$dir/model/add_$need.log" 2>&1 \
-      || { echo "error: band $need: benches/model/characterise.sh failed" >&2; tail -5 "$dir/model/add_$need.log" >&2; exit 1; }
-    log "band $need characterised for the search"
-    calibrate "$dir/model/calibrate.txt"
-  done
-  log "model calibration: band $band, trim $trim, lock vctrl $v_start V, $added band(s) added"
-  echo "$added" > "$dir/model/bands_added"
-  echo $((SECONDS - start)) > "$dir/model/search_seconds"
-}
+source "$root/benches/common/codes.sh"
 
 # Band by binary search on open-loop runs at V_mid; the trim follows from the measured Icp by code once the preset
 # runs have measured the gain. Stands in only where the model is not built.
@@ -225,9 +186,9 @@ codes_by_search() {
 
 # Choose band and trim
 vmid=$(number product vmid "$vdd" 0.5)
-characterise_blocks
+codes_characterise "$dir/model" "$char_step"
 if [ -x "$model" ]; then
-  codes_from_model
+  codes_from_model "$dir/model" $ratio "$char_step"
   operating_point op_start "$v_start" "$trim"
   source_of_codes=model
 else

@@ -1,0 +1,53 @@
+# Band, trim and lock vctrl that the logic chooses at this corner (sourced, not run)
+# codes_characterise WORK STEP: block measurements for the model with bands 0 and 8 into WORK/params.txt
+# codes_from_model WORK RATIO STEP: the logic's search and gain count through the model; a band that the search reads
+#   and the characterisation has not run is run, and the calibration again, until it locks. Sets band, trim, v_start
+#   and params, and writes WORK/calibrate.txt, WORK/bands_added, WORK/seconds and WORK/search_seconds.
+# Band 0 is where the ring runs in reset, band 8 the search's first.
+
+codes_log() { echo "codes: $*" >&2; }
+codes_figure() { sed -n "s/^$1 = //p" "$2"; }
+
+codes_characterise() {
+  local work=$1 step=$2 start=$SECONDS root
+  root=$(pwd)
+  mkdir -p "$work"
+  codes_log "characterisation of the blocks for the model, bands 0 and 8, step $step s"
+  bash "$root/benches/model/characterise.sh" "$work" --step "$step" --bands 0 8 > "$work/characterise.log" 2>&1 \
+    || { echo "error: benches/model/characterise.sh failed" >&2; tail -5 "$work/characterise.log" >&2; exit 1; }
+  params=$work/params.txt
+  [ -s "$params" ] || { echo "error: the characterisation wrote no $params" >&2; exit 1; }
+  echo $((SECONDS - start)) > "$work/seconds"
+  codes_log "characterisation: $(cat "$work/seconds") s"
+}
+
+codes_calibrate() { # codes_calibrate OUT RATIO
+  local model
+  model=$(pwd)/build/bin/es_model
+  "$model" calibrate "$params" --ratio "$2" > "$1" 2> "${1%.txt}.log" \
+    || { echo "error: es_model calibrate failed" >&2; tail -5 "${1%.txt}.log" >&2; exit 1; }
+  need=$(codes_figure need_band "$1")
+  band=$(codes_figure band "$1")
+  trim=$(codes_figure trim "$1")
+  v_start=$(codes_figure vctrl_lock_v "$1")
+  [ -n "$need" ] || { [ -n "$band" ] && [ -n "$trim" ] && [ -n "$v_start" ]; } \
+    || { echo "error: es_model calibrate printed no band, trim or vctrl_lock_v" >&2; exit 1; }
+}
+
+codes_from_model() {
+  local work=$1 ratio=$2 step=$3 start=$SECONDS added=0 root
+  root=$(pwd)
+  params=$work/params.txt
+  codes_calibrate "$work/calibrate.txt" "$ratio"
+  while [ -n "$need" ]; do
+    added=$((added + 1))
+    [ "$added" -le 14 ] || { echo "error: the calibration asked for more than the sixteen bands" >&2; exit 1; }
+    bash "$root/benches/model/characterise.sh" "$work" --step "$step" --add "$need" > "$work/add_$need.log" 2>&1 \
+      || { echo "error: band $need: benches/model/characterise.sh failed" >&2; tail -5 "$work/add_$need.log" >&2; exit 1; }
+    codes_log "band $need characterised for the search"
+    codes_calibrate "$work/calibrate.txt" "$ratio"
+  done
+  codes_log "model calibration: band $band, trim $trim, lock vctrl $v_start V, $added band(s) added"
+  echo "$added" > "$work/bands_added"
+  echo $((SECONDS - start)) > "$work/search_seconds"
+}
