@@ -116,6 +116,7 @@ int command_agree(const Arguments& arguments, std::ostream& out, std::ostream& e
     print_figure(out, "agree_cycles", result.cycles);
     print_figure(out, "rms_transistor_ps", result.rms_transistor_ps);
     print_figure(out, "rms_difference_ps", result.rms_difference_ps);
+    print_figure(out, "correction_ratio", correction_ratio(model, transistor, 2, 8));
     return 0;
 }
 

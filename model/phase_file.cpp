@@ -82,4 +82,24 @@ Agreement agreement(const std::vector<PhaseCycle>& model, const std::vector<Phas
     return result;
 }
 
+double correction_ratio(const std::vector<PhaseCycle>& model, const std::vector<PhaseCycle>& transistor, int first,
+                        int last)
+{
+    auto error_at = [](const std::vector<PhaseCycle>& cycles, int index, const char* run) {
+        for (const PhaseCycle& cycle : cycles)
+            if (cycle.index == index)
+                return cycle.error_ps;
+        throw PhaseError(std::string(run) + " has no cycle " + std::to_string(index));
+    };
+    if (!(last > first))
+        throw PhaseError("the correction needs a last cycle after the first");
+    double model_correction = error_at(model, first, "the model") - error_at(model, last, "the model");
+    double transistor_correction =
+        error_at(transistor, first, "the transistor run") - error_at(transistor, last, "the transistor run");
+    if (model_correction == 0.0)
+        throw PhaseError("the model corrects no phase from cycle " + std::to_string(first) + " to " +
+                         std::to_string(last));
+    return transistor_correction / model_correction;
+}
+
 }  // namespace es

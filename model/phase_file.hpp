@@ -35,4 +35,9 @@ struct Agreement {
 
 Agreement agreement(const std::vector<PhaseCycle>& model, const std::vector<PhaseCycle>& transistor);
 
+// The transistor run's phase correction from cycle first to cycle last over the model's,
+// (e_tr[first] - e_tr[last]) / (e_model[first] - e_model[last]); above 1 where the transistors correct more
+double correction_ratio(const std::vector<PhaseCycle>& model, const std::vector<PhaseCycle>& transistor, int first,
+                        int last);
+
 }  // namespace es

@@ -801,14 +801,22 @@ void test_single_decks()
     std::string cut = write_file("lf_cut.log", "mid_fin = 0.35\n");
     expect_throws([&] { lf_figures(read_measures(cut), vdd); }, "lf log without its measures");
 
-    // refstop: movements are magnitudes
+    // refstop: movements are magnitudes, the held shift and frequency error keep their signs
     std::string refstop = write_file("refstop.log",
         "upw = 5e-11\ndnw = 5.2e-11\nc1_a = 0.35\nc1_b = 0.3542\nvc_a = 0.35\nvc_b = 0.345\nc1_c = 0.3542\n"
-        "vc_lock = 0.349\nup_rst = 0.001\ndn_rst = 0.002\nt_end = 2.29e-7\n");
-    Figures stop = refstop_figures(read_measures(refstop));
+        "c1_d = 0.3412\nvc_d = 0.3410\nvc_lock = 0.349\nup_rst = 0.001\ndn_rst = 0.002\nt_end = 2.29e-7\n");
+    Figures stop = refstop_figures(read_measures(refstop), -2.5e9, 5e9);
     expect_near(figure(stop, "refstop_c1_mv"), 4.2, 1e-6, "C1 step");
     expect_near(figure(stop, "refstop_vctrl_mv"), 5.0, 1e-6, "vctrl step, magnitude");
     expect_near(figure(stop, "pfd_dn_width_ps"), 52.0, 1e-6, "dn width");
+    expect_near(figure(stop, "refstop_c1_settled_mv"), 8.8, 1e-6, "settled C1 movement, magnitude");
+    expect_near(figure(stop, "refstop_held_shift_mv"), -9.0, 1e-6, "held vctrl shift, signed");
+    expect_near(figure(stop, "refstop_held_freq_pct"), 0.45, 1e-6, "vctrl down on a falling tuning: frequency up");
+    expect_throws([&] { refstop_figures(read_measures(refstop), -2.5e9, 0.0); }, "refstop without an output frequency");
+    std::string unsettled = write_file("refstop_unsettled.log",
+        "upw = 5e-11\ndnw = 5.2e-11\nc1_a = 0.35\nc1_b = 0.3542\nvc_a = 0.35\nvc_b = 0.345\nc1_c = 0.3542\n"
+        "vc_d = 0.3410\nvc_lock = 0.349\nup_rst = 0.001\ndn_rst = 0.002\nt_end = 2.29e-7\n");
+    expect_throws([&] { refstop_figures(read_measures(unsettled), -2.5e9, 5e9); }, "refstop without its settled C1");
 
     // pump: worst mismatch and leakage in either order
     std::string lines;

@@ -915,10 +915,12 @@ Figures lf_figures(const std::map<std::string, double>& measures, double vdd)
     return figures;
 }
 
-Figures refstop_figures(const std::map<std::string, double>& measures)
+Figures refstop_figures(const std::map<std::string, double>& measures, double kvco_hz_per_v, double fout_hz)
 {
     auto m = [&](const std::string& name) { return measured(measures, name); };
     m("t_end");
+    if (!(fout_hz > 0.0) || !std::isfinite(kvco_hz_per_v))
+        throw Error("refstop: the output frequency must be positive and the oscillator gain a number");
     Figures figures;
     figures.add("pfd_up_width_ps", 1e12 * m("upw"));
     figures.add("pfd_dn_width_ps", 1e12 * m("dnw"));
@@ -926,6 +928,12 @@ Figures refstop_figures(const std::map<std::string, double>& measures)
     figures.add("refstop_c1_mv", 1e3 * std::fabs(m("c1_b") - m("c1_a")));
     figures.add("refstop_vctrl_mv", 1e3 * std::fabs(m("vc_b") - m("vc_a")));
     figures.add("refstop_c1_hold_mv", 1e3 * std::fabs(m("c1_c") - m("c1_b")));
+
+    // Settled hold: C2's charge has moved into C1; the held vctrl against the C1 level before the missing edge
+    double held_shift = m("vc_d") - m("c1_a");
+    figures.add("refstop_c1_settled_mv", 1e3 * std::fabs(m("c1_d") - m("c1_a")));
+    figures.add("refstop_held_shift_mv", 1e3 * held_shift);
+    figures.add("refstop_held_freq_pct", 100.0 * kvco_hz_per_v * held_shift / fout_hz);
     figures.add("refstop_rst_up_v", m("up_rst"));
     figures.add("refstop_rst_dn_v", m("dn_rst"));
     return figures;

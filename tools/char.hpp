@@ -130,7 +130,8 @@ Figures oscillator_window(const std::vector<Record>& records, double vdd, double
 // single-deck benches: figures from the .meas results ('name = value' lines) or printed records of a log
 std::map<std::string, double> read_measures(const std::string& path);
 Figures lf_figures(const std::map<std::string, double>& measures, double vdd);
-Figures refstop_figures(const std::map<std::string, double>& measures);
+// Held frequency error from the settled vctrl, with the oscillator's local gain (signed, Hz/V) at fout
+Figures refstop_figures(const std::map<std::string, double>& measures, double kvco_hz_per_v, double fout_hz);
 Figures pump_figures(const std::vector<Record>& records);
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);

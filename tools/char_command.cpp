@@ -352,8 +352,9 @@ void command_lf(const std::vector<std::string>& args, std::ostream& out, std::os
 
 void command_refstop(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
 {
-    Arguments arguments = parse_arguments(args, {});
-    print_figures(out, refstop_figures(read_measures(arguments.file())));
+    Arguments arguments = parse_arguments(args, {"kvco", "fout"});
+    print_figures(out, refstop_figures(read_measures(arguments.file()), arguments.number("kvco"),
+                                       arguments.number("fout")));
 }
 
 void command_pump(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
@@ -389,7 +390,7 @@ const char* usage =
     "  divider   WAVE --modulus N --fin HZ --vdd V\n"
     "  reached   WAVE --stop T\n"
     "  lf        LOG --vdd V        (lf bench figures from its .meas results)\n"
-    "  refstop   LOG                (refstop bench figures from its .meas results)\n"
+    "  refstop   LOG --kvco HZ_PER_V --fout HZ   (refstop bench figures from its .meas results)\n"
     "  pump      RECORDS...         (pump bench figures from its point, idle and supply lines)\n"
     "  divider-plan --start-ghz F --ratio R --rung K --modulus N --steps-per-cycle S\n"
     "WAVE is ngspice wrdata output (wr_singlescale, wr_vecnames); RECORDS hold 'key value...' lines.\n";

@@ -389,6 +389,7 @@ log "transistor run: $(cat "$dir/transistor/seconds") s, settling run: $(cat "$d
   if [ "$source_of_codes" = model ]; then
     echo "agreement_pct = $(figure agreement_pct "$dir/model/agree_locked.txt")"
     echo "agreement_at_preset_pct = $(figure agreement_pct "$dir/model/agree_preset.txt")"
+    echo "correction_ratio = $(figure correction_ratio "$dir/model/agree_locked.txt")"
     "$steps" product model_vctrl_offset_mv "$(number sum d "$v_model" "$(number product m "$vpre" -1)")" 1000
     echo "model_correction_pct = $(figure correction_pct "$dir/model/phase_locked.txt")"
     echo "model_end_error_ps = $(figure end_error_ps "$dir/model/phase_locked.txt")"

@@ -2,10 +2,11 @@
 * The filter starts from its precharged operating point at V_mid and stays precharged for 50 ns with the
 * detector running, then the pump runs with ref and fb aligned at 250 MHz. The last ref edge is at 69 ns; en
 * falls at 77 ns, one period after the first missing edge. From 90 ns rst is held high and the reference
-* returns.
+* returns. The pump runs at the trim code that the logic chooses at this corner (codes.sp, bit_t0 to bit_t2).
 .include header.sp
 .include netlist.sp
 .include kit.sp
+.include codes.sp
 * Floating stack nodes of the off gates make the default tolerances stall the step control.
 * 1 GOhm on every node gives the kit buffers and the pump an operating point at tt; it sets only the start state
 .option method=trap abstol=1e-10 chgtol=1e-15 rshunt=1e9
@@ -38,9 +39,12 @@ xben  0 vdd eni  en   BUFx2_ASAP7_75t_L
 xbp   0 vdd prei pre  BUFx2_ASAP7_75t_L
 xbs0  0 vdd hi   s0   BUFx2_ASAP7_75t_L
 xbs1  0 vdd lo   s1   BUFx2_ASAP7_75t_L
-xbt0  0 vdd hi   t0   BUFx2_ASAP7_75t_L
-xbt1  0 vdd hi   t1   BUFx2_ASAP7_75t_L
-xbt2  0 vdd lo   t2   BUFx2_ASAP7_75t_L
+vt0   t0i   0 {vdd*bit_t0}
+vt1   t1i   0 {vdd*bit_t1}
+vt2   t2i   0 {vdd*bit_t2}
+xbt0  0 vdd t0i  t0   BUFx2_ASAP7_75t_L
+xbt1  0 vdd t1i  t1   BUFx2_ASAP7_75t_L
+xbt2  0 vdd t2i  t2   BUFx2_ASAP7_75t_L
 xbbe  0 vdd hi   ben  BUFx2_ASAP7_75t_L
 
 * loop front end: detector, pump, bias, filter
@@ -66,6 +70,9 @@ cpre  pre   0 {2f*wire}
 .meas tran vc_b    find v(vctrl) at=78n
 .meas tran c1_c    find v(xlf.c1n) at=89n
 .meas tran vc_lock find v(vctrl) at=68n
+* settled: C2's charge from the last pulse has moved into C1 (R C2 about 6 ns), and rst has held the PFD since 90 ns
+.meas tran c1_d    find v(xlf.c1n) at=125n
+.meas tran vc_d    find v(vctrl) at=125n
 .meas tran up_rst  max v(up) from=92n to=129n
 .meas tran dn_rst  max v(dn) from=92n to=129n
 .meas tran t_end   find time at=129n

@@ -448,6 +448,17 @@ void test_agreement()
     std::vector<PhaseCycle> short_model(model.begin(), model.begin() + 4);
     check_throws<PhaseError>([&] { agreement(short_model, transistor); }, "4 common cycles fail");
 
+    // Correction from cycle 2 to 8: the transistor run's 60 -> 30 ps against the model's 60 -> 40 ps
+    std::vector<PhaseCycle> fast, slow;
+    for (int i = 1; i <= 10; ++i) {
+        fast.push_back({i, i * 4e-9, 60.0 - 5.0 * (i - 2)});
+        slow.push_back({i, i * 4e-9, 60.0 - 10.0 / 3.0 * (i - 2)});
+    }
+    check_near(correction_ratio(slow, fast, 2, 8), 1.5, 1e-12, "transistors correct 30 ps, model 20 ps: 1.5");
+    check_near(correction_ratio(fast, slow, 2, 8), 2.0 / 3.0, 1e-12, "the runs swapped: 0.667");
+    check_throws<PhaseError>([&] { correction_ratio(short_model, transistor, 2, 8); }, "a missing cycle 8 fails");
+    check_throws<PhaseError>([&] { correction_ratio(transistor, transistor, 2, 2); }, "an empty span fails");
+
     // Files: written, read back, garbled, missing
     std::string directory = "build/model/test";
     std::string good = directory + "/good.txt", garbled = directory + "/garbled.txt";
