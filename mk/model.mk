@@ -2,7 +2,7 @@
 
 MODEL_CXXFLAGS := $(CXXFLAGS) -Imodel -Isw
 MODEL_OBJ      := $(BUILD)/model/obj
-MODEL_CORE     := params loop_filter vco charge_pump logic loop linear phase_file step_response spread calibration commands
+MODEL_CORE     := params loop_filter vco charge_pump logic loop linear noise phase_file step_response spread calibration commands
 MODEL_LOGIC    := es_ctrl_logic model bench review_cases bench_command bringup_cases trace
 MODEL_HEADERS  := $(wildcard model/*.hpp) sw/es_regs.h sw/es_bringup.h
 
@@ -42,6 +42,11 @@ $(BUILD)/bin/test_model: tests/model/test_model.cpp $(BUILD)/lib/libes_model.a $
 	mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(BUILD)/lib/libes_model.a
 
+# noise view tests, on the test parameters and the hand-written records
+$(BUILD)/bin/test_noise_view: tests/model/test_noise_view.cpp $(BUILD)/lib/libes_model.a $(MODEL_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(BUILD)/lib/libes_model.a
+
 # trace tests, through the Verilated logic and the bring-up code
 $(BUILD)/bin/test_trace: tests/model/test_trace.cpp $(addprefix $(MODEL_OBJ)/,$(addsuffix .o,$(MODEL_LOGIC))) \
                          $(BUILD)/lib/libes_model.a $(BUILD)/lib/libes_bringup.a $(ES_CTRL_MDIR)/libVes_ctrl.a \
@@ -50,6 +55,7 @@ $(BUILD)/bin/test_trace: tests/model/test_trace.cpp $(addprefix $(MODEL_OBJ)/,$(
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(filter %.o,$^) $(BUILD)/lib/libes_model.a $(ES_CTRL_LIBS) \
 	  $(BUILD)/lib/libes_bringup.a -pthread -lm
 
-model-test: $(BUILD)/bin/test_model $(BUILD)/bin/test_trace $(BUILD)/bin/es_model
+model-test: $(BUILD)/bin/test_model $(BUILD)/bin/test_noise_view $(BUILD)/bin/test_trace $(BUILD)/bin/es_model
 	$(BUILD)/bin/test_model tests/cases/model
+	$(BUILD)/bin/test_noise_view tests/cases/model tests/cases/noise
 	$(BUILD)/bin/test_trace tests/cases/model

@@ -3,12 +3,14 @@
 #include <algorithm>
 #include <cmath>
 #include <ctime>
+#include <fstream>
 #include <ostream>
 #include <stdexcept>
 
 #include "bench.hpp"
 #include "bringup_cases.hpp"
 #include "commands.hpp"
+#include "noise.hpp"
 #include "vco.hpp"
 
 namespace es {
@@ -71,6 +73,16 @@ int command_bench(const Arguments& arguments, std::ostream& out, std::ostream& e
     std::clock_t begin = std::clock();
     auto seconds = [begin] { return static_cast<double>(std::clock() - begin) / CLOCKS_PER_SEC; };
     err << "bench: corner " << params.corner << "\n";
+
+    // Read the noise records first, so that a bad file fails before the long runs
+    bool noise = arguments.has("noise");
+    NoiseRecords records;
+    if (noise)
+        records = read_noise(arguments.options.at("noise"));
+    else
+        err << "bench: no --noise records: no random jitter figures\n";
+    if (arguments.has("noise-out") && !noise)
+        throw std::runtime_error("bench: --noise-out needs --noise");
 
     // Lock time over the cold-start sweep, spread off and on (DR-1)
     SweepResult sweep = cold_start_sweep(params, 17.6, 22.0, step, err);
@@ -171,6 +183,30 @@ int command_bench(const Arguments& arguments, std::ostream& out, std::ostream& e
         print_figure(out, prefix + "_pm_deg", point.phase_margin_deg);
     }
     print_figure(out, "model_cpu_s", seconds());
+
+    // Random jitter by source at the N = 20 lock point, a model estimate from the block runs' noise
+    if (!noise)
+        return 0;
+    auto at_20 = std::find_if(points.begin(), points.end(), [](const LinearPoint& point) { return point.ratio == 20.0; });
+    if (at_20 == points.end() || at_20->bandwidth_hz <= 0.0) {
+        err << "bench: N = 20 did not lock for the linear view: no random jitter figures\n";
+        return 0;
+    }
+    std::ofstream spectra;
+    if (arguments.has("noise-out")) {
+        spectra.open(arguments.options.at("noise-out"));
+        if (!spectra)
+            throw std::runtime_error("bench: cannot write " + arguments.options.at("noise-out"));
+    }
+    NoiseFigures figures = noise_figures(params, *at_20, records, err, spectra.is_open() ? &spectra : nullptr);
+    if (spectra.is_open() && !spectra.flush())
+        throw std::runtime_error("bench: cannot write " + arguments.options.at("noise-out"));
+    print_figure(out, "rj_ps", figures.total_s * 1e12);
+    for (NoiseSource source : noise_sources())
+        print_figure(out, std::string("rj_") + noise_source_name(source) + "_ps",
+                     figures.source_s[static_cast<int>(source)] * 1e12);
+    print_figure(out, "tj_spread_ps", figures.spread_s * 1e12);
+    print_figure(out, "tj_mash_ps", figures.mash.simulated_s * 1e12);
     return 0;
 }
 

@@ -40,7 +40,7 @@ const char* usage =
     "       [--release S] [--preset V] [--out FILE]\n"
     "  agree [PARAMS] MODEL_PHASE TRANSISTOR_PHASE\n"
     "  linear PARAMS --band B --trim K --ratio N\n"
-    "  bench PARAMS [--sweep-step DN]\n"
+    "  bench PARAMS [--sweep-step DN] [--noise RECORDS [--noise-out SPECTRA]]\n"
     "  trace PARAMS --ratio N [--spread PCT] [--spread-at-us T] [--stop-us T] --out FILE\n"
     "Phase files hold 'cycle INDEX REF_TIME_S ERROR_PS' lines (fdiv edge minus ref edge), as es_measure phase\n"
     "writes them. Figures are printed as 'name = number', progress goes to stderr.\n";
@@ -218,7 +218,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
         else if (command == "calibrate")
             status = command_calibrate(parse_arguments(args, {"ratio", "spread"}), figures, err);
         else if (command == "bench")
-            status = command_bench(parse_arguments(args, {"sweep-step"}), figures, err);
+            status = command_bench(parse_arguments(args, {"sweep-step", "noise", "noise-out"}), figures, err);
         else if (command == "trace")
             status = command_trace(parse_arguments(args, {"ratio", "spread", "spread-at-us", "stop-us", "out"}),
                                    figures, err);

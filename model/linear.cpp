@@ -37,6 +37,17 @@ std::complex<double> LinearLoop::closed_loop(double f_hz) const
     return g / (1.0 + g);
 }
 
+std::complex<double> LinearLoop::error_transfer(double f_hz) const
+{
+    return 1.0 / (1.0 + open_loop(f_hz));
+}
+
+std::complex<double> LinearLoop::resistor_transfer(double f_hz) const
+{
+    const std::complex<double> s(0.0, 2.0 * pi * f_hz);
+    return c1_ / (c1_ + c2_) / (1.0 + s * r_ * c1_ * c2_ / (c1_ + c2_));
+}
+
 // |G| falls monotonically: bisect on log f
 double LinearLoop::crossover_hz() const
 {

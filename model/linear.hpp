@@ -18,9 +18,16 @@ public:
 
     std::complex<double> open_loop(double f_hz) const;
     std::complex<double> closed_loop(double f_hz) const;  // phase transfer, 1 at DC
+    std::complex<double> error_transfer(double f_hz) const;  // 1 - H, from the oscillator's own phase
+    // vctrl over a noise voltage in series with R, the pump's output open: C1 / (C1 + C2) / (1 + s R C1 C2 / (C1 + C2))
+    std::complex<double> resistor_transfer(double f_hz) const;
     double crossover_hz() const;
     double phase_margin_deg() const;
     double bandwidth_hz() const;
+
+    double icp_a() const { return icp_; }
+    double kvco_hz_per_v() const { return kvco_; }
+    double ratio() const { return ratio_; }
 
 private:
     double icp_, kvco_, ratio_, r_, c1_, c2_, tref_;
