@@ -11,9 +11,19 @@ start=$SECONDS
 bash benches/model/characterise.sh "$SIGNOFF_DIR" --step 4e-12 > "$SIGNOFF_DIR/char.txt"
 cat "$SIGNOFF_DIR/char.txt"
 
+# Run the noise view's block runs at the N = 20 lock point; when they fail, the bench runs without their records
+# and the jitter rows have no figure
+noise=()
+if bash benches/noise/run.sh "$SIGNOFF_DIR/noise" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/noise_run.txt"; then
+  cat "$SIGNOFF_DIR/noise_run.txt"
+  noise=(--noise "$SIGNOFF_DIR/noise/noise.txt" --noise-out "$SIGNOFF_DIR/noise_spectra.txt")
+else
+  echo "model: the noise runs failed, so rj_ps and tj_spread_ps have no figure" >&2
+fi
+
 # Run the model bench on them and pass its figures through
-echo "model: es_model bench on $SIGNOFF_DIR/params.txt" >&2
-"$model" bench "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/model.txt" ||
+echo "model: es_model bench on $SIGNOFF_DIR/params.txt ${noise[*]}" >&2
+"$model" bench "$SIGNOFF_DIR/params.txt" "${noise[@]}" > "$SIGNOFF_DIR/model.txt" ||
   { echo "model: es_model bench failed" >&2; cat "$SIGNOFF_DIR/model.txt" >&2; exit 1; }
 cat "$SIGNOFF_DIR/model.txt"
 echo "model_wall_s = $((SECONDS - start))"
