@@ -2,15 +2,16 @@
 .subckt es_vco vctrl b0 b1 b2 b3 ckp ckn vdd vss
 
 * tuning current
-* vctrl sets the loads' current through vbp, so the frequency is linear in vctrl across the lock window.
-Xv2i vctrl vbp vdd vss es_vco_v2i
+* vctrl sets the loads' tuned part through vbp, so the frequency is linear in vctrl across the lock window; vbf
+* sets their fixed part.
+Xv2i vctrl vbp vbf vdd vss es_vco_v2i
 
 * ring
 * The crossed inputs of stage 0 are the ring's inversion. in1 comes from the previous stage, in2 from the
 * one before.
-Xs0 ckn ckp a1n a1p a0p a0n vbp f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
-Xs1 a0p a0n ckn ckp a1p a1n vbp f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
-Xs2 a1p a1n a0p a0n ckp ckn vbp f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
+Xs0 ckn ckp a1n a1p a0p a0n vbp vbf f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
+Xs1 a0p a0n ckn ckp a1p a1n vbp vbf f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
+Xs2 a1p a1n a0p a0n ckp ckn vbp vbf f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss es_vco_cell
 
 * band decoder
 * low bits, b1|b0 and b1&b0
@@ -107,6 +108,7 @@ Npb_f1 f1 lo3 vdd vdd pmos_lvt nfin=1 l=20n $ minimum, f1 switches only with the
 
 * wire loads
 Cwvbp vbp vss {0.15f*wire}
+Cwvbf vbf vss {0.15f*wire}
 Cwa0p a0p vss {0.15f*wire}
 Cwa0n a0n vss {0.15f*wire}
 Cwa1p a1p vss {0.15f*wire}

@@ -1,6 +1,6 @@
 * Ring oscillator delay cell
-.subckt es_vco_cell in1p in1n in2p in2n outp outn vbp f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
-.param r_ind=4.5k r_deg=600
+.subckt es_vco_cell in1p in1n in2p in2n outp outn vbp vbf f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
+.param r_ind=4.5k r_fix=960 r_tun=800
 
 * input pair
 * Core devices are 53 nm long, above minimum, for flicker noise. That length sets the band 15 rate.
@@ -12,12 +12,17 @@ Nin2p outn in2p vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is e
 Nin2n outp in2n vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is even and latches if gm2 nears gm1
 
 * tuning loads
-* es_vco_v2i sets their current through vbp. They run at 140 to 300 uA each, where the ring's frequency is nearly
-* linear in the load current.
-Nldp outn vbp sldp vdd pmos_lvt nfin=64 l=60n $ copy of the replica diode in es_vco_v2i
-Nldn outp vbp sldn vdd pmos_lvt nfin=64 l=60n $ copy of the replica diode in es_vco_v2i
-Rldp vdd sldp {r_deg*rfac} $ degeneration, matched to the replica; 600 ohm leaves vbp 0.15 V of headroom
-Rldn vdd sldn {r_deg*rfac} $ degeneration, matched to the replica; 600 ohm leaves vbp 0.15 V of headroom
+* es_vco_v2i sets each load's fixed part through vbf and its tuned part through vbp, 136 to 293 uA in all over the
+* corners' lock windows, where the ring's frequency is nearly linear in the load current. The split, 40 and 24
+* fins, follows the two parts at the window's centre.
+Nlfp outn vbf slfp vdd pmos_lvt nfin=40 l=60n $ fixed part, copy of the fixed diode in es_vco_v2i
+Nlfn outp vbf slfn vdd pmos_lvt nfin=40 l=60n $ fixed part, copy of the fixed diode in es_vco_v2i
+Rlfp vdd slfp {r_fix*rfac} $ degeneration, 600 ohm x 64 / 40
+Rlfn vdd slfn {r_fix*rfac} $ degeneration, 600 ohm x 64 / 40
+Nltp outn vbp sltp vdd pmos_lvt nfin=24 l=60n $ tuned part, a quarter of the tuning diode in es_vco_v2i
+Nltn outp vbp sltn vdd pmos_lvt nfin=24 l=60n $ tuned part, a quarter of the tuning diode in es_vco_v2i
+Rltp vdd sltp {r_tun*rfac} $ degeneration; low, so that vbp leaves the v2i's copy saturated at V_lo
+Rltn vdd sltn {r_tun*rfac} $ degeneration; low, so that vbp leaves the v2i's copy saturated at V_lo
 
 * composite inductive load
 Nindp vdd gindp outn vss nmos_lvt nfin=5 l=53n $ holds the CM at the least load current (vctrl at vdd)
@@ -71,6 +76,8 @@ Nf15n outp f15 outp vss nmos_lvt nfin=64 l=20n $ on only in band 0
 * wire loads
 Cwgp gindp vss {0.15f*wire}
 Cwgn gindn vss {0.15f*wire}
-Cwsp sldp vss {0.15f*wire}
-Cwsn sldn vss {0.15f*wire}
+Cwfp slfp vss {0.15f*wire}
+Cwfn slfn vss {0.15f*wire}
+Cwtp sltp vss {0.15f*wire}
+Cwtn sltn vss {0.15f*wire}
 .ends es_vco_cell

@@ -1,42 +1,51 @@
 * Ring tuning current
-.subckt es_vco_v2i vctrl vbp vdd vss
-.param r_tune=18.4k r_centre=10.3k r_mid=10k r_tail=10k
+.subckt es_vco_v2i vctrl vbp vbf vdd vss
+.param r_tune=1.3k r_centre=9.8k r_mid=10k r_tail=10k r_filter=1meg c_filter=4p
 
-* The diode, and so each ring load, carries four times (vdd - vctrl) / r_tune plus (vdd / 2) / r_centre. The fixed
-* part holds the loads at 140 to 300 uA, where the ring's frequency is nearly linear in their current. Both parts
-* scale with vdd / R, which follows the ring's linear region over the corners. The copies sit at vbp, some 0.15 V
-* below the legs, and give about 5 % less than their legs, so r_tune and r_centre are set 8 and 4 % low.
+* Each ring load is two devices. Its tuned part, a quarter of the tuning diode's current (vdd - vctrl) / r_tune,
+* comes through vbp. Its fixed part, a copy of 4 (vdd / 2) / r_centre, comes through vbf, which is filtered far
+* below the loop's bandwidth, so that the six loads share only the tuning leg's noise. Both parts scale with
+* vdd / R, which follows the ring's linear region over the corners. The loads carry 136 to 293 uA over the
+* corners' lock windows.
 
 * mid-supply reference
 Rm1   vdd   vm    {r_mid*rfac}                        $ vdd / 2 for the centre leg; low, so vm starts at once
 Rm2   vm    vss   {r_mid*rfac}                        $ matched to Rm1
 
 * amplifier bias
-Rt    vdd   nb    {r_tail*rfac}                       $ 40 uA: both amplifiers leave saturation in 0.4 ns at ss
+Rt    vdd   nb    {r_tail*rfac}                       $ 29.7 uA at tt, 22.4 uA at ss 125 C
 Ntd   nb    nb    vss   vss  nmos_lvt nfin=4 l=40n    $ tail diode
 Ntc   pbx   nb    vss   vss  nmos_lvt nfin=4 l=40n    $ copy into the PMOS tail diode
 Ntpd  pbx   pbx   vdd   vdd  pmos_lvt nfin=4 l=40n    $ PMOS tail diode
 
 * tuning leg
-Rta   vdd   xa    {r_tune*rfac}                       $ (vdd - vctrl) / r_tune, 19 uA at V_mid
-Nsa   xa    ga    vss   vss  nmos_lvt nfin=16 l=80n   $ sinks the leg current; long for the copy's match
-Nca   vbp   ga    vss   vss  nmos_lvt nfin=64 l=80n   $ four times Nsa into the diode
-Nat   ta    nb    vss   vss  nmos_lvt nfin=4 l=40n    $ NMOS half tail
-Na1   aa    xa    ta    vss  nmos_lvt nfin=4 l=40n    $ NMOS half on xa, for vctrl above V_mid
-Na2   ga    vctrl ta    vss  nmos_lvt nfin=4 l=40n    $ NMOS half on vctrl, matched to Na1
-Nam1  aa    aa    vdd   vdd  pmos_lvt nfin=4 l=40n    $ mirror diode
-Nam2  ga    aa    vdd   vdd  pmos_lvt nfin=4 l=40n    $ mirror output
-Nbt   tb    pbx   vdd   vdd  pmos_lvt nfin=4 l=40n    $ PMOS half tail
-Nb1   ba    xa    tb    vdd  pmos_lvt nfin=4 l=40n    $ PMOS half on xa, for vctrl below V_mid
-Nb2   ga    vctrl tb    vdd  pmos_lvt nfin=4 l=40n    $ PMOS half on vctrl, matched to Nb1
-Nbm1  ba    ba    vss   vss  nmos_lvt nfin=4 l=40n    $ mirror diode
-Nbm2  ga    ba    vss   vss  nmos_lvt nfin=4 l=40n    $ mirror output
-Cga   ga    vss   {50f*cfac}                          $ dominant pole: settles in 0.3 ns, no overshoot at tt
+* The leg and its copy are 1:1 at four loads' scale, so the sinks reach each load with a gain of a quarter.
+Rta   vdd   xa    {r_tune*rfac}                       $ (vdd - vctrl) / r_tune, 280 uA at V_mid
+Nsa   xa    ga    ssa   vss  nmos_lvt nfin=192 l=80n  $ sinks the leg current; long for the copy's match
+Rsa   ssa   vss   {200*rfac}                          $ degeneration, for the sink's noise
+Nca   vbp   ga    sca   vss  nmos_lvt nfin=192 l=80n  $ 1:1 copy into the tuning diode
+Rca   sca   vss   {200*rfac}                          $ matched to Rsa; leaves Nca saturated at V_lo, ss
+Nat   ta    nb    vss   vss  nmos_lvt nfin=16 l=40n   $ NMOS half tail
+Na1   aa    xa    ta    vss  nmos_lvt nfin=16 l=40n   $ NMOS half on xa, for vctrl above V_mid; 16 fins for noise
+Na2   ga    vctrl ta    vss  nmos_lvt nfin=16 l=40n   $ NMOS half on vctrl, matched to Na1
+Nam1  aa    aa    vdd   vdd  pmos_lvt nfin=16 l=40n   $ mirror diode
+Nam2  ga    aa    vdd   vdd  pmos_lvt nfin=16 l=40n   $ mirror output
+Nbt   tb    pbx   vdd   vdd  pmos_lvt nfin=16 l=40n   $ PMOS half tail
+Nb1   ba    xa    tb    vdd  pmos_lvt nfin=16 l=40n   $ PMOS half on xa, for vctrl below V_mid
+Nb2   ga    vctrl tb    vdd  pmos_lvt nfin=16 l=40n   $ PMOS half on vctrl, matched to Nb1
+Nbm1  ba    ba    vss   vss  nmos_lvt nfin=16 l=40n   $ mirror diode
+Nbm2  ga    ba    vss   vss  nmos_lvt nfin=16 l=40n   $ mirror output
+Cga   ga    vss   {50f*cfac}                          $ dominant pole: vctrl to the loads flat to 1 GHz
+
+* tuning diode
+Npd   vbp   vbp   spd   vdd  pmos_lvt nfin=96 l=60n   $ four tuned loads: their shared noise halves
+Rpd   vdd   spd   {200*rfac}                          $ a quarter of the tuned loads' degeneration
 
 * centre leg
-Rtc   vdd   xc    {r_centre*rfac}                     $ (vdd / 2) / r_centre, 34 uA
+* Its noise reaches the loads only through the filter below.
+Rtc   vdd   xc    {r_centre*rfac}                     $ (vdd / 2) / r_centre, 36 uA
 Nsc   xc    gc    vss   vss  nmos_lvt nfin=48 l=80n   $ sinks the leg current, as Nsa
-Ncc   vbp   gc    vss   vss  nmos_lvt nfin=192 l=80n  $ four times Nsc into the diode
+Ncc   vbf0  gc    vss   vss  nmos_lvt nfin=192 l=80n  $ four times Nsc into the fixed diode
 Nct   tc    nb    vss   vss  nmos_lvt nfin=4 l=40n    $ NMOS half tail
 Nc1   ca    xc    tc    vss  nmos_lvt nfin=4 l=40n    $ NMOS half on xc
 Nc2   gc    vm    tc    vss  nmos_lvt nfin=4 l=40n    $ NMOS half on vm, matched to Nc1
@@ -49,11 +58,32 @@ Ndm1  da    da    vss   vss  nmos_lvt nfin=4 l=40n    $ mirror diode
 Ndm2  gc    da    vss   vss  nmos_lvt nfin=4 l=40n    $ mirror output
 Cgc   gc    vss   {50f*cfac}                          $ dominant pole, as Cga
 
-* load diode
-* Full size, not a scaled replica: a quarter-size diode let the ring's swing on vbp raise the loads' mean current
-* and compress the tuning.
-Npd   vbp   vbp   spd   vdd  pmos_lvt nfin=64 l=60n   $ one ring load
-Rpd   vdd   spd   {600*rfac}                          $ the loads' degeneration
+* fixed diode and filter
+* The filter's pole lies at 40 kHz. A gate node under 4 pF can't settle in the band runs, which start from 0 V, nor
+* within the 0.2 us before the band search: until the start-up timer runs out, Nw1 ties vbf to the fixed diode, Cf
+* is left off vbf and a replica charges it, so that closing Nwc moves vbf by under 1 mV. The timer runs out after
+* 0.12 us at ff and 0.29 us at ss, so transient runs from 0 V shorter than that see the filter open throughout.
+Npf   vbf0  vbf0  spf   vdd  pmos_lvt nfin=40 l=60n   $ one fixed load
+Rpf   vdd   spf   {960*rfac}                          $ the fixed loads' degeneration
+Rf    vbf0  vcf   {r_filter*rfac}                     $ the loads' gate leakage moves vbf 0.25 mV at tt, 0.6 mV at ss
+Cf    vcf   vdd   {c_filter*cfac}                     $ to vdd, so that vbf follows the loads' sources
+Nwc   vcf   run   vbf   vss  nmos_lvt nfin=96 l=20n   $ closes the filter; wide, since its channel noise is not filtered
+Nw1   vbf0  st    vbf   vss  nmos_lvt nfin=8 l=20n    $ ties vbf to the diode at start-up
+
+* filter precharge
+Ncr   vbr   gc    vss   vss  nmos_lvt nfin=192 l=80n  $ as Ncc
+Npr   vbr   vbr   spr   vdd  pmos_lvt nfin=40 l=60n   $ as Npf
+Rpr   vdd   spr   {960*rfac}                          $ as Rpf
+Nwr   vbr   st    vcf   vss  nmos_lvt nfin=8 l=20n    $ charges Cf at start-up, within 0.1 us
+
+* start-up timer
+Rpor  vdd   pr    {3meg*rfac}                         $ 0.2 us to the inverter's threshold at tt
+Cpor  pr    vss   {100f*cfac}                         $ starts at 0 V with the supply
+Nstp  st    pr    vdd   vdd  pmos_lvt nfin=1 l=80n    $ long: little current while pr passes the threshold
+Nstn  st    pr    vss   vss  nmos_lvt nfin=1 l=80n    $ long, as Nstp
+Cst   st    vdd   {5f*cfac}                           $ st rises with the supply, so run never pulses
+Nrnp  run   st    vdd   vdd  pmos_lvt nfin=1 l=20n    $ sharpens the timer's edge
+Nrnn  run   st    vss   vss  nmos_lvt nfin=1 l=20n    $ sharpens the timer's edge
 
 * wire loads
 Cw1   vm    vss   {0.15f*wire}
@@ -72,4 +102,14 @@ Cw13  da    vss   {0.15f*wire}
 Cw14  spd   vss   {0.15f*wire}
 Cw15  ga    vss   {0.15f*wire}
 Cw16  gc    vss   {0.15f*wire}
+Cw17  ssa   vss   {0.15f*wire}
+Cw18  sca   vss   {0.15f*wire}
+Cw19  vbf0  vss   {0.15f*wire}
+Cw20  spf   vss   {0.15f*wire}
+Cw21  vcf   vss   {0.15f*wire}
+Cw22  vbr   vss   {0.15f*wire}
+Cw23  spr   vss   {0.15f*wire}
+Cw24  pr    vss   {0.15f*wire}
+Cw25  st    vss   {0.15f*wire}
+Cw26  run   vss   {0.15f*wire}
 .ends es_vco_v2i

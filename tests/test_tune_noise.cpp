@@ -175,6 +175,22 @@ void test_table()
     expect_near(record_value(record, "tune_white_v2hz") / 4e-16, 1.0, 1e-5, "record white");
     expect_near(record_value(record, "tune_flicker_v2") / 1e-10, 1.0, 1e-5, "record flicker");
     expect(figures.find("tune_white_nv = 20\n") != std::string::npos, "white figure in nV/rtHz: " + figures);
+    expect(figures.find("tune_gain_ratio_100mhz = 1\n") != std::string::npos, "flat gain: " + figures);
+    expect_near(spectrum.gain.back(), 2.0, 1e-6, "gain from the input to the output");
+
+    // a gain that falls to 0.8 of its low-frequency value at 100 MHz
+    std::ostringstream falling_gain;
+    falling_gain << "frequency inoise_spectrum onoise_r.xv2i.ra onoise_r.xv2i.ra_thermal onoise_spectrum\n";
+    for (int k = 0; k <= 10; ++k) {
+        double f = 1e3 * std::pow(10.0, k / 2.0), gain = 2.0 - 0.4 * k / 10.0;
+        falling_gain << text_of(f) << " " << text_of(2e-8) << " " << text_of(2e-8 * gain) << " "
+                     << text_of(2e-8 * gain) << " " << text_of(2e-8 * gain) << "\n";
+    }
+    std::string gain_figures;
+    expect(run({"fit", write_file("falling_gain.txt", falling_gain.str()), "--instance", "xv2i", "--vctrl", "0.3",
+                "--from", "1e3", "--to", "1e8", "--record", scratch_folder + "/gain.rec"}, &gain_figures) == 0,
+           "fit with a falling gain");
+    expect(gain_figures.find("tune_gain_ratio_100mhz = 0.8\n") != std::string::npos, "gain ratio: " + gain_figures);
 
     // garbled, unbalanced and missing inputs fail and print nothing
     std::string nothing;

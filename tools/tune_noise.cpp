@@ -139,6 +139,7 @@ Spectrum referred_spectrum(const NoiseTable& table, const std::string& instance)
                   [](const Contribution& a, const Contribution& b) { return a.psd > b.psd; });
         spectrum.freq_hz.push_back(row.front());
         spectrum.psd.push_back(selected * scale);
+        spectrum.gain.push_back(total_out / total_in);
         spectrum.devices.push_back(devices);
     }
     return spectrum;
@@ -322,7 +323,7 @@ void command_level(const std::vector<std::string>& args, std::ostream& out, std:
 
 void command_fit(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    Arguments arguments = parse_arguments(args, {"instance", "vctrl", "from", "to", "record"}, 1);
+    Arguments arguments = parse_arguments(args, {"instance", "vctrl", "from", "to", "record", "spectrum"}, 1);
     NoiseTable table = read_noise_table(arguments.positional[0]);
     Spectrum spectrum = referred_spectrum(table, arguments.text("instance"));
     double f_low = arguments.number("from"), f_high = arguments.number("to"), vctrl = arguments.number("vctrl");
@@ -349,6 +350,17 @@ void command_fit(const std::vector<std::string>& args, std::ostream& out, std::o
     if (!record.flush())
         throw Error("cannot write " + arguments.text("record"));
 
+    // Keep the referred spectrum for plots when asked
+    if (arguments.options.count("spectrum")) {
+        std::ofstream table(arguments.text("spectrum"));
+        table << "frequency psd_v2hz fit_v2hz\n";
+        for (size_t i = 0; i < spectrum.freq_hz.size(); ++i)
+            table << text_of(spectrum.freq_hz[i]) << " " << text_of(spectrum.psd[i]) << " "
+                  << text_of(fit.white + fit.flicker / spectrum.freq_hz[i]) << "\n";
+        if (!table.flush())
+            throw Error("cannot write " + arguments.text("spectrum"));
+    }
+
     out << "tune_vctrl_v = " << text_of(vctrl) << "\n";
     out << "tune_white_v2hz = " << text_of(fit.white) << "\n";
     out << "tune_flicker_v2 = " << text_of(fit.flicker) << "\n";
@@ -356,15 +368,18 @@ void command_fit(const std::vector<std::string>& args, std::ostream& out, std::o
     out << "tune_noise_1mhz_nv = " << text_of(std::sqrt(spectrum.psd[row_near(spectrum, 1e6)]) * 1e9) << "\n";
     out << "tune_noise_10mhz_nv = " << text_of(std::sqrt(spectrum.psd[row_near(spectrum, 1e7)]) * 1e9) << "\n";
     out << "tune_fit_worst_ratio = " << text_of(fit.worst_ratio) << "\n";
+    out << "tune_gain_ratio_100mhz = "
+        << text_of(spectrum.gain[row_near(spectrum, 1e8)] / spectrum.gain[row_near(spectrum, f_low)]) << "\n";
 }
 
 const char* usage =
     "usage: es_tune_noise COMMAND ...\n"
     "  level WAVE --from T --positive P --negative N\n"
     "        mean of (P + N) / 2 over whole cycles of P - N after T (wrdata file with time first)\n"
-    "  fit NOISE --instance X --vctrl V --from F1 --to F2 --record FILE\n"
+    "  fit NOISE --instance X --vctrl V --from F1 --to F2 --record FILE [--spectrum FILE]\n"
     "        noise of instance X's devices referred to the input, fitted to W + F / f over F1 to F2;\n"
-    "        writes the tune record to FILE (NOISE: the noise1 plot by wrdata, with device columns)\n";
+    "        writes the tune record to FILE (NOISE: the noise1 plot by wrdata, with device columns), and the\n"
+    "        referred spectrum with its fit to the --spectrum file\n";
 
 }  // namespace
 

@@ -31,7 +31,8 @@ struct Contribution {
 // Noise of the devices inside one instance, referred to the input source
 struct Spectrum {
     std::vector<double> freq_hz;
-    std::vector<double> psd;  // V^2/Hz
+    std::vector<double> psd;   // V^2/Hz
+    std::vector<double> gain;  // output over input, onoise / inoise
     std::vector<std::vector<Contribution>> devices;  // at each frequency, largest first
 };
 

@@ -67,7 +67,11 @@ cat > "$dir/noise.sp" <<DECK
 .include $root/benches/noise/tune.sp
 .control
 op
-print v(vbp) i(vsense)
+print v(vbp) v(vbf) i(vsense)
+if v(xv2i.run) < v(xv2i.st)
+  echo "error: the start-up timer has not run out at the operating point, so the filter is open"
+  quit
+end
 noise v(sense) vc dec 10 1k 100meg 1
 setplot noise1
 set wr_singlescale
@@ -79,9 +83,10 @@ quit
 .end
 DECK
 run_deck noise
-echo "tune: operating point $(grep -E '^(v\(vbp\)|i\(vsense\)) = ' "$dir/noise.log" | tr '\n' ' ')" >&2
+echo "tune: operating point $(grep -E '^(v\(vbp\)|v\(vbf\)|i\(vsense\)) = ' "$dir/noise.log" | tr '\n' ' ')" >&2
 
 # Fit the stage's own noise and write the record
-"$tool" fit "$dir/noise.txt" --instance xv2i --vctrl "$vctrl" --from 1e3 --to 1e8 --record "$work/tune.rec"
+"$tool" fit "$dir/noise.txt" --instance xv2i --vctrl "$vctrl" --from 1e3 --to 1e8 --record "$work/tune.rec" \
+  --spectrum "$dir/spectrum.txt"
 echo "tune: $work/tune.rec written; CPU time of the script, then of its runs:" >&2
 times >&2
