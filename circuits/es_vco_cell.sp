@@ -12,7 +12,7 @@ Nin2p outn in2p vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is e
 Nin2n outp in2n vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is even and latches if gm2 nears gm1
 
 * tuning loads
-* es_vco_v2i sets each load's fixed part through vbf and its tuned part through vbp, 136 to 293 uA in all over the
+* es_vco_v2i sets each load's fixed part through vbf and its tuned part through vbp, 136 to 292 uA in all over the
 * corners' lock windows, where the ring's frequency is nearly linear in the load current. The split, 40 and 24
 * fins, follows the two parts at the window's centre.
 Nlfp outn vbf slfp vdd pmos_lvt nfin=40 l=60n $ fixed part, copy of the fixed diode in es_vco_v2i

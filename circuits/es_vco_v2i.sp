@@ -5,7 +5,7 @@
 * Each ring load is two devices. Its tuned part, a quarter of the tuning diode's current (vdd - vctrl) / r_tune,
 * comes through vbp. Its fixed part, a copy of 4 (vdd / 2) / r_centre, comes through vbf, which is filtered far
 * below the loop's bandwidth, so that the six loads share only the tuning leg's noise. Both parts scale with
-* vdd / R, which follows the ring's linear region over the corners. The loads carry 136 to 293 uA over the
+* vdd / R, which follows the ring's linear region over the corners. The loads carry 136 to 292 uA over the
 * corners' lock windows.
 
 * mid-supply reference

@@ -14,5 +14,7 @@ with 200 ohm each. vbp then stays at 0.19 V or more at 0.2 V at every corner, an
 r_tune (1.3 kOhm) and r_centre (9.8 kOhm) were then set so that the load current lies within 0.7 % (tt), 2.2 %
 (ss, 125 C) and 0.3 % (ff, -40 C) of the landed single-diode stage from 0.2 to 0.52 V.
 
-**Shown by.** The same DC sweep; the oscillator and model benches on the final sizing (see the design review's
-DR-16 entry in the project's review table).
+**Shown by.** The same DC sweep. On the final sizing the model bench counted gains within 0.997 to 1.011 (tt),
+0.944 to 1.040 (ss) and 1.003 to 1.046 (ff) of the local gain at the lock points (`signoff sim
+signoff/euphony.toml model --corner X`, schematic), and the oscillator bench met every row at the six corner and
+temperature points.
