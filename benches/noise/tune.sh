@@ -13,6 +13,7 @@ for file in "$tool" "$root/build/kit/asap7_L.sp" "$SIGNOFF_HEADER" "$SIGNOFF_NET
 done
 export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$root/build/spice}"
 dir=$work/tune
+# The ring level is read in a middle band: the band sets the fins, not the loads' current
 band=8
 rm -rf "$dir"
 rm -f "$work/tune.rec"
