@@ -17,6 +17,7 @@ include mk/sw.mk
 include mk/steps.mk
 include mk/char.mk
 include mk/frontend.mk
+include mk/tune.mk
 
 all: $(ALL_TARGETS)
 
