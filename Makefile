@@ -16,6 +16,7 @@ include mk/model.mk
 include mk/sw.mk
 include mk/steps.mk
 include mk/char.mk
+include mk/noise.mk
 
 all: $(ALL_TARGETS)
 

@@ -1,0 +1,13 @@
+// es_noise command
+
+#include "noise.hpp"
+
+#include <iostream>
+#include <string>
+#include <vector>
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    return noise::run_command(args, std::cout, std::cerr);
+}
