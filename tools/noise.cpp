@@ -1176,16 +1176,19 @@ void command_isf(const std::vector<std::string>& args, std::ostream& out, std::o
     Grid grid = fit_grid(crossings, kick_times, arguments.number("from"), arguments.number("settle"));
     std::vector<KickResult> results = read_shifts(grid, kicks);
     std::vector<IsfPoint> points = pair_kicks(results);
-    int order = arguments.has("order") ? arguments.whole("order") : 7;
+    int order = arguments.has("order") ? arguments.whole("order") : 6;
     Isf isf = fit_isf(points, order);
     write_file(arguments.text("isf"), [&](std::ostream& file) { write_isf(file, points); });
 
-    // Linearity: the part of the shifts even in q, against h
-    double even_square = 0.0, h_square = 0.0, worst_drift = 0.0, shift_square = 0.0;
-    for (const IsfPoint& point : points) {
-        even_square += point.even * point.even;
-        h_square += point.h * point.h;
-    }
+    // Linearity: the part of the shifts even in q. Each window of 1 ps steps delays the ring by up to some 25 fs,
+    // alike for +q and -q (read with empty kicks at ff, -40 C), so the even part's mean is that step effect and
+    // its spread over the cycle is what a kick too large would add.
+    double charge = std::fabs(results.front().charge);
+    double even_mean = 0.0, even_square = 0.0, worst_drift = 0.0, shift_square = 0.0;
+    for (const IsfPoint& point : points)
+        even_mean += point.even * charge / points.size();
+    for (const IsfPoint& point : points)
+        even_square += std::pow(point.even * charge - even_mean, 2) / points.size();
     for (const KickResult& result : results)
         shift_square += result.shift * result.shift / results.size();
     for (size_t window = 1; window < grid.drift.size(); ++window)
@@ -1193,7 +1196,7 @@ void command_isf(const std::vector<std::string>& args, std::ostream& out, std::o
     double stage_error = 0.0;
     for (int kind = 1; kind < node_count; ++kind)
         stage_error = std::max(stage_error, std::fabs(grid.offset[kind] / grid.period - nominal_offset(kind)));
-    double even_ratio = std::sqrt(even_square / h_square);
+    double even_ratio = std::sqrt(even_square / shift_square);
     err << "noise: " << results.size() << " kicks read on " << grid.crossings << " crossings, residual "
         << number_text(grid.residual_rms * 1e15) << " fs rms, shifts " << number_text(std::sqrt(shift_square) * 1e15)
         << " fs rms\n";
@@ -1205,15 +1208,16 @@ void command_isf(const std::vector<std::string>& args, std::ostream& out, std::o
     print_figure(out, "isf_h_rms_s_per_c", isf.rms());
     print_figure(out, "isf_h_mean_s_per_c", isf.mean());
     print_figure(out, "isf_fit_rms_s_per_c", isf.fit_rms);
+    print_figure(out, "isf_even_mean_s", even_mean);
     print_figure(out, "isf_even_ratio", even_ratio);
     print_figure(out, "isf_shift_rms_s", std::sqrt(shift_square));
     print_figure(out, "isf_drift_max_s", worst_drift);
     print_figure(out, "isf_residual_rms_s", grid.residual_rms);
     print_figure(out, "ring_stage_error_cycles", stage_error);
-    // Kicks this small and this well settled are the ISF's conditions; the limits are a tenth of the measured h
+    // Kicks this small and this well settled are the ISF's conditions; the limits are a tenth of the shifts
     if (even_ratio > 0.1)
-        throw Error("the shifts of +q and -q differ by " + number_text(100 * even_ratio) +
-                    " % of h: the kicks are not small enough to be linear");
+        throw Error("the part of the shifts even in q spreads by " + number_text(100 * even_ratio) +
+                    " % of the shifts over the cycle: the kicks are not small enough to be linear");
     if (worst_drift > 0.1 * std::sqrt(shift_square))
         throw Error("a window's phase still moves by " + number_text(worst_drift * 1e15) +
                     " fs after its kick: the kicks have not settled");
@@ -1281,7 +1285,7 @@ void command_sources(const std::vector<std::string>& args, std::ostream& out, st
 void command_ring(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
     Arguments arguments = parse_arguments(args, {"isf", "sources", "f0", "band", "vctrl", "kicks", "rec", "order"}, 0);
-    int order = arguments.has("order") ? arguments.whole("order") : 7;
+    int order = arguments.has("order") ? arguments.whole("order") : 6;
     Isf isf = fit_isf(read_isf(arguments.text("isf")), order);
     std::vector<Source> sources = read_sources(arguments.text("sources"));
     double f0 = arguments.number("f0");
@@ -1340,7 +1344,7 @@ void command_diffusion(const std::vector<std::string>& args, std::ostream& out, 
         parse_arguments(args, {"isf", "seed", "density", "step", "from", "settle", "lags", "order"}, 2);
     RingRecord noisy = read_ring(arguments.positional[0]);
     RingRecord clean = read_ring(arguments.positional[1]);
-    int order = arguments.has("order") ? arguments.whole("order") : 7;
+    int order = arguments.has("order") ? arguments.whole("order") : 6;
     Isf isf = fit_isf(read_isf(arguments.text("isf")), order);
     Injection injection{static_cast<unsigned long long>(arguments.whole("seed")), arguments.number("density"),
                         arguments.number("step"), arguments.number("from"),

@@ -22,15 +22,15 @@ dir=$(cd "$dir" && pwd)
 rm -f "$work/ring.rec"
 start=$SECONDS
 
-# kick plan: 20 pairs of +-0.5 fC, 3 cycles apart, read from 2 cycles after each kick
-pairs=20
+# kick plan: 16 pairs of +-0.5 fC, 3 cycles apart, read from 2 cycles after each kick
+pairs=16
 cycles=3
 charge=0.5e-15
 settle=2
 # the ring settles from its start within 1.5 ns; the first kick comes at 2 ns
 from=1.5e-9
 first=2e-9
-free_stop=3e-9
+free_stop=2.6e-9
 points=12
 
 log() { echo "ring: $*" >&2; }
