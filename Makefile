@@ -18,6 +18,7 @@ include mk/steps.mk
 include mk/char.mk
 include mk/frontend.mk
 include mk/tune.mk
+include mk/noise.mk
 
 all: $(ALL_TARGETS)
 
