@@ -22,6 +22,6 @@ $(BUILD)/bin/test_noise: tests/test_noise.cpp $(NOISE_SOURCES) $(NOISE_HEADERS)
 noise-test: $(BUILD)/bin/test_noise
 	$(BUILD)/bin/test_noise tests/cases/noise
 
-# Outside CI: seeded noise into the ring against the ISF's prediction, at tt (about 20 CPU-minutes)
+# Outside CI: seeded noise into the ring against the ISF's prediction, at tt (about 50 CPU-minutes, two ngspice)
 noise-check: all
 	bash benches/noise/check.sh $(BUILD)/noise-check

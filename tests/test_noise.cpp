@@ -504,6 +504,87 @@ void test_injection()
                    "a negative density");
 }
 
+// Figures of a command's output
+std::map<std::string, double> figures_of(const std::string& out)
+{
+    std::map<std::string, double> figures;
+    std::istringstream stream(out);
+    std::string line;
+    while (std::getline(stream, line)) {
+        size_t equals = line.find(" = ");
+        if (equals != std::string::npos)
+            figures[line.substr(0, equals)] = std::stod(line.substr(equals + 3));
+    }
+    return figures;
+}
+
+void test_diffusion_check()
+{
+    // A sinusoid driven by the injected samples through its known h, against a clean one: the command finds
+    // the ISF's own response in the run, and the density's prediction within the record's scatter
+    Sinusoid ring;
+    noise::Injection injection{3, 4e-22, 2e-12, 1e-9, 81e-9, false};
+    std::vector<double> samples = noise::injection_samples(injection);
+    auto current = [&](double time) {
+        double position = (time - injection.from) / injection.step;
+        if (position <= 0.0 || position >= samples.size() - 1.0)
+            return 0.0;
+        size_t k = static_cast<size_t>(position);
+        return samples[k] + (position - k) * (samples[k + 1] - samples[k]);
+    };
+    std::string paths[2];
+    for (int noisy = 0; noisy < 2; ++noisy) {
+        paths[noisy] = scratch_folder + (noisy ? "/noisy.txt" : "/clean.txt");
+        std::ofstream file(paths[noisy]);
+        file << "time";
+        for (const std::string& node : noise::ring_nodes)
+            file << " v(" << node << ")";
+        file << "\n";
+        double excess = 0.0, fine = 0.25e-12;
+        char line[512];
+        for (long k = 0; k * fine <= injection.stop; ++k) {
+            double time = k * fine;
+            double phase = ring.f0 * (time - excess);
+            if (noisy)
+                excess += sinusoid_h(ring, phase - std::floor(phase)) * current(time + 0.5 * fine) * fine;
+            if (k % 8 != 0)
+                continue;
+            double theta = 2 * pi * phase;
+            double pairs[3];
+            for (int pair = 0; pair < 3; ++pair)
+                pairs[pair] = 0.5 * ring.amplitude * std::sin(theta - 2 * pi * pair / 6.0);
+            std::snprintf(line, sizeof line, "%.15e %.12e %.12e %.12e %.12e %.12e %.12e\n", time,
+                          ring.common + pairs[0], ring.common - pairs[0], ring.common + pairs[1],
+                          ring.common - pairs[1], ring.common + pairs[2], ring.common - pairs[2]);
+            file << line;
+        }
+    }
+    std::string isf_path = scratch_folder + "/known_isf.txt";
+    {
+        std::vector<noise::IsfPoint> points;
+        for (int k = 0; k < 24; ++k)
+            points.push_back({k / 24.0, sinusoid_h(ring, k / 24.0), 0.0});
+        std::ofstream file(isf_path);
+        noise::write_isf(file, points);
+    }
+    auto check = [&](const std::string& density) {
+        Run result = run({"diffusion", paths[1], paths[0], "--isf", isf_path, "--seed", "3", "--density", density,
+                          "--step", "2e-12", "--from", "1e-9", "--settle", "2e-9", "--lags", "8"});
+        expect(result.code == 0, "diffusion failed:\n" + result.err);
+        return figures_of(result.out);
+    };
+    std::map<std::string, double> figures = check("4e-22");
+    expect_near(figures.at("check_ratio_samples"), 1.0, 0.03, "run against the ISF on the same samples");
+    expect_near(figures.at("check_increment_slope"), 1.0, 0.03, "increments of the run on the ISF's");
+    expect_near(figures.at("check_ratio"), 1.0, 0.2, "run against the density's prediction");
+    expect(figures.at("check_cycles") > 390, "some 400 cycles read");
+    // The same run claimed at twice the density reads half: a factor of 2 in the density shows
+    expect(check("8e-22").at("check_ratio") < 0.7, "a doubled density must read low");
+    expect_failure({"diffusion", paths[1], scratch_folder + "/no_clean.txt", "--isf", isf_path, "--seed", "3",
+                    "--density", "4e-22", "--step", "2e-12", "--from", "1e-9", "--settle", "2e-9", "--lags", "8"},
+                   "a missing clean run");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -530,6 +611,7 @@ int main(int argc, char** argv)
         {"known white and flicker coefficients", test_known_coefficients},
         {"factor-of-2 and 2 pi conventions", test_conventions},
         {"seeded injection", test_injection},
+        {"diffusion check on a driven sinusoid", test_diffusion_check},
     };
 
     int passed = 0, failed = 0;

@@ -124,8 +124,8 @@ std::string short_name(const std::string& node)
 // Nominal phase of a ring node's waveform after a0p's, from the ring's order (a sixth of a cycle a stage)
 double node_offset(const std::string& node)
 {
-    static const std::map<std::string, double> offsets = {{"a0p", 0.0},       {"a1p", 1.0 / 6}, {"ckp", 2.0 / 6},
-                                                          {"a0n", 3.0 / 6},   {"a1n", 4.0 / 6}, {"ckn", 5.0 / 6}};
+    static const std::map<std::string, double> offsets = {{"a0p", 0.0},     {"a1p", 1.0 / 6}, {"ckp", 2.0 / 6},
+                                                          {"a0n", 3.0 / 6}, {"a1n", 4.0 / 6}, {"ckn", 5.0 / 6}};
     auto found = offsets.find(short_name(node));
     if (found == offsets.end())
         throw Error("'" + node + "' is not a ring node");
@@ -293,10 +293,10 @@ Grid fit_grid(const std::vector<Crossing>& crossings, const std::vector<double>&
         }
         if (!renumbered)
             break;
-        // unknowns in units of the first period estimate: period, offsets of kinds 1..5, window intercepts
+        // unknowns in units of the present period estimate: period, offsets of kinds 1..5, window intercepts
         std::vector<std::vector<double>> rows;
         std::vector<double> target;
-        double unit = periods.empty() ? 1.0 : period;
+        double unit = period;
         for (const Used& crossing : used) {
             std::vector<double> row(unknowns, 0.0);
             row[0] = static_cast<double>(crossing.cycle);
@@ -799,7 +799,7 @@ RingNoise ring_noise(const Isf& isf, const std::vector<Source>& sources, double 
         throw Error("no sources of the kicked node " + ring_nodes.front());
     size_t points = by_node[kicked].size();
     for (auto& [node, list] : by_node) {
-        node_offset(node);
+        node_offset(node);  // throws for a node outside the ring
         std::sort(list.begin(), list.end(), [](const Source* a, const Source* b) { return a->point < b->point; });
         if (list.size() != points)
             throw Error("node " + node + " has " + std::to_string(list.size()) + " bias points, the kicked node " +
@@ -1378,10 +1378,11 @@ void command_diffusion(const std::vector<std::string>& args, std::ostream& out, 
     Diffusion from_samples = timing_diffusion(predicted, period, lags);
     double expected = predicted_diffusion(isf, injection.density, injection.step, 1.0 / period);
 
-    // Slope of the run's lag-1 increments on the ISF's
+    // Slope of the run's increments over the longest lag on the ISF's: over a cycle or two the ring has not
+    // settled from the latest samples, which the ISF takes as settled at once
     double product = 0.0, square = 0.0;
-    for (size_t n = 1; n < count; ++n) {
-        double run = measured[n] - measured[n - 1], model = predicted[n] - predicted[n - 1];
+    for (size_t n = lags; n < count; n += lags) {
+        double run = measured[n] - measured[n - lags], model = predicted[n] - predicted[n - lags];
         product += run * model;
         square += model * model;
     }

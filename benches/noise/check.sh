@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Ring's phase diffusion under an injected noise current against the ISF's prediction, at tt
-# usage: check.sh WORK   (from the project root; about 20 CPU-minutes, outside CI)
+# usage: check.sh WORK   (from the project root; about 50 CPU-minutes on two ngspice, outside CI)
 set -euo pipefail
 work=${1:?usage: check.sh WORK}
 root=$(pwd)

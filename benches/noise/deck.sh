@@ -2,6 +2,9 @@
 # transient_deck NAME STOP [INCLUDE]: the ring at $band and $vctrl in $dir, its six nodes and vbp written to NAME.txt
 # simulate NAME: runs it, failing on an ngspice error, a missing done line or a run cut short
 
+# ngspice's start-up file with the kit's OSDI models, where sign-off has not set its own
+export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$root/build/spice}"
+
 # Write a transient deck: the ring started from a push on a0p, trap, 2 ps largest step
 transient_deck() { # transient_deck NAME STOP [INCLUDE]
   local name=$1 stop=$2 extra=${3:-}

@@ -14,7 +14,6 @@ noise=$root/build/bin/es_noise
 for file in "$noise" "$root/build/kit/asap7_L.sp" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
   [ -f "$file" ] || { echo "ring: $file is missing (make all)" >&2; exit 1; }
 done
-export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$root/build/spice}"
 dir=$work/ring
 rm -rf "$dir"
 mkdir -p "$dir/noise"
