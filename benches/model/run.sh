@@ -12,13 +12,16 @@ bash benches/model/characterise.sh "$SIGNOFF_DIR" --step 4e-12 > "$SIGNOFF_DIR/c
 cat "$SIGNOFF_DIR/char.txt"
 
 # Run the noise view's block runs at the N = 20 lock point; when they fail, the bench runs without their records
-# and the jitter rows have no figure
+# and the jitter rows have no figure. Their log stays in the work folder: sign-off voids a whole bench that prints an
+# error line, and the other model rows must keep their figures
 noise=()
-if bash benches/noise/run.sh "$SIGNOFF_DIR/noise" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/noise_run.txt"; then
+if bash benches/noise/run.sh "$SIGNOFF_DIR/noise" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/noise_run.txt" \
+     2> "$SIGNOFF_DIR/noise_run.log"; then
   cat "$SIGNOFF_DIR/noise_run.txt"
   noise=(--noise "$SIGNOFF_DIR/noise/noise.txt" --noise-out "$SIGNOFF_DIR/noise_spectra.txt")
 else
-  echo "model: the noise runs failed, so rj_ps and tj_spread_ps have no figure" >&2
+  echo "model: the noise runs failed, so rj_ps and tj_spread_ps have no figure: $(grep -v '^noise: ' \
+    "$SIGNOFF_DIR/noise_run.log" | tail -1 | sed 's/^error: *//')" >&2
 fi
 
 # Run the model bench on them and pass its figures through

@@ -1,5 +1,5 @@
 # Shared steps of the ring's noise runs (sourced, not run)
-# transient_deck NAME STOP [INCLUDE]: the ring at $band and $vctrl in $dir, its six nodes and vbp written to NAME.txt
+# transient_deck NAME STOP [INCLUDE]: the ring at $band and $vctrl in $dir, its six nodes, vbp and vbf written to NAME.txt
 # simulate NAME: runs it, failing on an ngspice error, a missing done line or a run cut short
 
 # ngspice's start-up file with the kit's OSDI models, where sign-off has not set its own
@@ -25,7 +25,7 @@ transient_deck() { # transient_deck NAME STOP [INCLUDE]
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "tran 1p $stop 0 2p"
-    echo "wrdata $dir/$name.txt v(xvco.a0p) v(xvco.a0n) v(xvco.a1p) v(xvco.a1n) v(ckp) v(ckn) v(xvco.vbp)"
+    echo "wrdata $dir/$name.txt v(xvco.a0p) v(xvco.a0n) v(xvco.a1p) v(xvco.a1n) v(ckp) v(ckn) v(xvco.vbp) v(xvco.vbf)"
     echo "echo ${name}_done"
     echo "quit"
     echo ".endc"

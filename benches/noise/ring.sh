@@ -45,6 +45,11 @@ simulate free
 "$noise" cycle "$dir/free.txt" --from "$from" --points "$points" --bias "$dir/bias.txt" > "$dir/free.fig"
 log "free-running $(figure free_f0_hz "$dir/free.fig") Hz, $((SECONDS - start)) s"
 
+# Read the fixed loads' bias vbf, which the noise runs hold
+vbf=$("$root/build/bin/es_measure" level "$dir/free.txt" --sig "v(xvco.vbf)" --from "$from" 2> "$dir/vbf.log" \
+  | sed -n 's/^mean_v = //p')
+[ -n "$vbf" ] || { echo "ring: no level of vbf in the unkicked run (see $dir/vbf.log)" >&2; exit 1; }
+
 # Plan the kicks on its period, and write the kicked deck and the noise deck
 "$noise" kicks --bias "$dir/bias.txt" --start "$first" --pairs "$pairs" --cycles "$cycles" --charge "$charge" \
   --list "$dir/kicks.txt" --source "$dir/kicks.sp" > "$dir/kicks.fig"
@@ -58,8 +63,10 @@ transient_deck kick "$(figure stop_s "$dir/kicks.fig")" "$dir/kicks.sp"
   echo ".include \"$dir/kit.sp\""
   echo ".param band=$band vctl=$vctrl"
   echo ".include \"$root/benches/noise/ring_tb.sp\""
-  # vbp is held too: the tuning stage's noise on it is its own term
+  # vbp and vbf are held too: the tuning stage's noise on them is its own term. vbf is static, so its level over the
+  # unkicked run's last cycles holds it; a large capacitor there instead stalls the transient operating point.
   echo ".include \"$dir/holds.sp\""
+  echo "Vhold_vbf xvco.vbf 0 dc $vbf"
   echo ".end"
 } > "$dir/noise.sp"
 

@@ -68,7 +68,7 @@ delay matched to up and dn.
 es_cp (up upb dn dnb t0 t1 t2 en icp vctrl) steers each current source between vctrl and a dummy node that a
 follower holds at vctrl. A replica leg and amplifier set the up source equal to the down source at the vctrl
 level. The trim scales icp in two mirror stages, by (5 + t0 + 2 t1) / 12 and then by 15/8 when t2 is set, so
-Icp spans 3.0 times in near-geometric steps of about 1.17, from 26 to 74 µA at tt. The output sources are 32/11 of
+Icp spans 2.84 times in near-geometric steps of about 1.16, from 26.5 to 75.2 µA at tt. The output sources are 32/11 of
 the down-source diode, which with CAL.G at 93.0 puts the trim on codes 1 to 6 at every corner and ratio. en = 0
 steers both sources to the dummy node. The
 steering gates are transmission gates for the compliance range of 0.15 to 0.55 V.
