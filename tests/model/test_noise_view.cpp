@@ -302,8 +302,8 @@ void test_parser()
                              "text:7: record 'ring_kicks' needs one value, has 2");
     check_throws<NoiseError>([&] { parse_text(text + "pump_trim 3\n"); }, "a duplicate record",
                              "duplicate record 'pump_trim' (first at line");
-    check_throws<NoiseError>([&] { parse_text(spoil("pump_white_a2hz 8.07776e-23", "pump_white_a2hz -8.07776e-23")); },
-                             "a negative PSD", "pump_white_a2hz -8.07776e-23 is not");
+    check_throws<NoiseError>([&] { parse_text(spoil("pump_white_a2hz 8.0713e-23", "pump_white_a2hz -8.0713e-23")); },
+                             "a negative PSD", "pump_white_a2hz -8.0713e-23 is not");
     check_throws<NoiseError>([&] { parse_text(spoil("resistor_v2hz 1.18545e-16", "resistor_v2hz 0")); },
                              "a zero resistor noise", "resistor_v2hz 0 is not above 0");
     check_throws<NoiseError>([&] { parse_text(spoil("pump_trim 3", "pump_trim 8")); }, "trim 8", "pump_trim 8");
