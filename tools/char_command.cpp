@@ -1,7 +1,9 @@
 // es_char commands
 
 #include "char.hpp"
+#include "pump.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -376,6 +378,259 @@ void command_reached(const std::vector<std::string>& args, std::ostream& out, st
     out << "reached_s = " << text_of(last) << "\n";
 }
 
+// Pump bench
+
+// comma-separated numbers
+std::vector<double> number_list(const std::string& command, const std::string& name, const std::string& text)
+{
+    std::vector<double> values;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ',')) {
+        double value;
+        if (!measure::parse_double(item, value))
+            throw Error(command + ": --" + name + " item '" + item + "' is not a number");
+        values.push_back(value);
+    }
+    if (values.empty())
+        throw Error(command + ": --" + name + " is empty");
+    return values;
+}
+
+int whole_number(const Arguments& arguments, const std::string& name)
+{
+    double value = arguments.number(name);
+    if (value != std::floor(value) || std::fabs(value) > 1e9)
+        throw Error(arguments.command + ": --" + name + " must be a whole number");
+    return static_cast<int>(value);
+}
+
+void write_text(const std::string& path, const std::string& text, const std::string& command)
+{
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw Error(command + ": cannot write " + path);
+}
+
+void command_mismatch(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"out", "seed", "sigma-mv", "copy"});
+    MismatchOptions options;
+    if (arguments.has("seed")) {
+        int seed = whole_number(arguments, "seed");
+        if (seed < 0)
+            throw Error("mismatch: --seed must not be negative");
+        options.seeded = true;
+        options.seed = static_cast<std::uint64_t>(seed);
+        options.sigma_v = 1e-3 * arguments.number("sigma-mv");
+    } else if (arguments.has("sigma-mv")) {
+        throw Error("mismatch: --sigma-mv without --seed");
+    }
+    if (arguments.has("copy")) {
+        std::stringstream stream(arguments.text("copy"));
+        std::string item;
+        while (std::getline(stream, item, ',')) {
+            std::string::size_type equals = item.find('=');
+            if (equals == std::string::npos || equals == 0 || equals + 1 == item.size())
+                throw Error("mismatch: --copy takes CELL=NEW, not '" + item + "'");
+            options.copies.push_back({item.substr(0, equals), item.substr(equals + 1)});
+        }
+    }
+    std::ifstream file(arguments.file());
+    if (!file)
+        throw Error("mismatch: cannot open " + arguments.file());
+    std::stringstream text;
+    text << file.rdbuf();
+    MismatchSummary summary;
+    std::string result = apply_mismatch(text.str(), arguments.file(), options, summary);
+    write_text(arguments.text("out"), result, "mismatch");
+    if (options.seeded)
+        err << "es_char: seed " << options.seed << ": " << summary.devices << " devices, sigma "
+            << text_of(1e3 * options.sigma_v) << " mV / sqrt(nfin), largest " << text_of(1e3 * summary.largest_v)
+            << " mV\n";
+    else
+        err << "es_char: " << summary.devices << " devices, no mismatch\n";
+    out << "mismatch_devices = " << summary.devices << "\n";
+}
+
+void command_clocks(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments =
+        parse_arguments(args, {"vdd", "period", "first", "release", "edge", "offsets", "second", "out", "schedule"});
+    ClockPlan plan;
+    plan.vdd = arguments.number("vdd");
+    plan.period = arguments.number("period");
+    plan.first = arguments.number("first", plan.first);
+    plan.release = arguments.number("release", plan.release);
+    plan.edge = arguments.number("edge", plan.edge);
+    plan.offsets = number_list("clocks", "offsets", arguments.text("offsets"));
+    if (arguments.has("second"))
+        plan.second = number_list("clocks", "second", arguments.text("second"));
+    write_text(arguments.text("out"), clock_sources(plan), "clocks");
+    write_text(arguments.text("schedule"), clock_schedule(plan), "clocks");
+    // Stop once the last cycle's window has closed
+    double stop = plan.first + plan.offsets.size() * plan.period - 0.5 * plan.period + 0.1 * plan.period;
+    err << "es_char: " << plan.offsets.size() << " cycles" << (plan.second.empty() ? "" : " on two fb sources")
+        << ", stop at " << text_of(stop * 1e9) << " ns\n";
+    out << "stop_s = " << text_of(stop) << "\n";
+}
+
+void command_cycles(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(
+        args, {"schedule", "column", "ref", "fb", "current", "vdd", "period", "pair", "up", "dn", "index-from"});
+    CycleNames names{arguments.text("ref"), arguments.text("fb"), arguments.text("current"), "", "", "", ""};
+    if (arguments.has("pair")) {
+        std::string pair = arguments.text("pair");
+        std::string::size_type comma = pair.find(',');
+        if (comma == std::string::npos || comma == 0 || comma + 1 == pair.size())
+            throw Error("cycles: --pair takes two signal names, A,B");
+        names.first = pair.substr(0, comma);
+        names.second = pair.substr(comma + 1);
+    }
+    if (arguments.has("up") || arguments.has("dn")) {
+        names.up = arguments.text("up");
+        names.dn = arguments.text("dn");
+    }
+    int column = arguments.has("column") ? whole_number(arguments, "column") : 1;
+    std::vector<CycleExtras> extras;
+    std::vector<Cycle> cycles =
+        measure_cycles(measure::read_wrdata(arguments.file()), read_cycle_schedule(arguments.text("schedule"), column),
+                       names, arguments.number("vdd"), arguments.number("period"), &extras);
+    // Number the cycles after those of another run, so that both can be read together
+    int index_from = arguments.has("index-from") ? whole_number(arguments, "index-from") : 0;
+    if (index_from < 0)
+        throw Error("cycles: --index-from must not be negative");
+    char line[200];
+    for (size_t index = 0; index < cycles.size(); ++index) {
+        Cycle& cycle = cycles[index];
+        cycle.index += index_from;
+        std::snprintf(line, sizeof line, "cycle %d %.9e %.6e %.6e %.6e\n", cycle.index, cycle.ref_s, cycle.phase_s,
+                      cycle.charge_c, cycle.offset_s);
+        out << line;
+        if (!names.first.empty()) {
+            std::snprintf(line, sizeof line, "pair %d %.6e %.6e\n", cycle.index, extras[index].largest_difference_v,
+                          extras[index].start_difference_v);
+            out << line;
+        }
+        if (!names.up.empty()) {
+            std::snprintf(line, sizeof line, "width %d %.6e %.6e\n", cycle.index, extras[index].up_width_s,
+                          extras[index].dn_width_s);
+            out << line;
+        }
+        err << "es_char: cycle " << cycle.index << ": phase " << text_of(1e12 * cycle.phase_s) << " ps, charge "
+            << text_of(1e15 * cycle.charge_c) << " fC\n";
+    }
+}
+
+void command_zero(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"slope", "cycles", "tolerance"});
+    std::vector<Cycle> cycles = cycles_from_records(read_all(arguments));
+    if (arguments.has("cycles")) {
+        std::vector<Cycle> chosen;
+        for (double index : number_list("zero", "cycles", arguments.text("cycles"))) {
+            auto found = std::find_if(cycles.begin(), cycles.end(),
+                                      [&](const Cycle& cycle) { return cycle.index == index; });
+            if (found == cycles.end())
+                throw Error("zero: no cycle " + text_of(index));
+            chosen.push_back(*found);
+        }
+        cycles = chosen;
+    }
+    Zero zero{};
+    if (arguments.has("slope")) {
+        if (cycles.size() != 1)
+            throw Error("zero: --slope takes exactly one cycle, got " + std::to_string(cycles.size()));
+        zero = zero_charge(cycles.front(), arguments.number("slope"));
+    } else {
+        zero = zero_charge(cycles);
+    }
+    err << "es_char: zero charge at " << text_of(1e12 * zero.phase_s) << " ps ("
+        << (zero.bracketed ? "between two cycles" : "extrapolated") << ")\n";
+    out << "zero_phase_s = " << text_of(zero.phase_s) << "\n";
+    out << "zero_offset_s = " << text_of(zero.offset_s) << "\n";
+    out << "zero_slope_c_per_s = " << text_of(zero.slope_c_per_s) << "\n";
+    out << "zero_bracketed = " << (zero.bracketed ? 1 : 0) << "\n";
+    // The step from the cycle nearest zero charge, and whether it lies within the tolerance
+    const Cycle* nearest = &cycles.front();
+    for (const Cycle& cycle : cycles)
+        if (std::fabs(cycle.charge_c) < std::fabs(nearest->charge_c))
+            nearest = &cycle;
+    double step = zero.phase_s - nearest->phase_s;
+    out << "zero_step_s = " << text_of(step) << "\n";
+    if (arguments.has("tolerance"))
+        out << "zero_within = " << (std::fabs(step) <= arguments.number("tolerance") ? 1 : 0) << "\n";
+}
+
+void command_gain(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"icp-up", "icp-dn", "from", "to"});
+    Gain gain = dynamic_gain(cycles_from_records(read_all(arguments)), arguments.number("icp-up"),
+                             arguments.number("icp-dn"), arguments.number("from", 20e-12),
+                             arguments.number("to", 150e-12));
+    err << "es_char: dynamic gain over " << gain.up.points << " UP and " << gain.dn.points << " DN cycles\n";
+    out << "pump_gain_up = " << text_of(gain.gain_up) << "\n";
+    out << "pump_gain_dn = " << text_of(gain.gain_dn) << "\n";
+    out << "pump_intercept_up_fc = " << text_of(1e15 * gain.up.intercept) << "\n";
+    out << "pump_intercept_dn_fc = " << text_of(1e15 * gain.dn.intercept) << "\n";
+    out << "pump_gain_fit_fc = " << text_of(1e15 * std::max(gain.up.worst_residual, gain.dn.worst_residual)) << "\n";
+}
+
+void command_ripple(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"sig", "freq", "from", "cycles"});
+    int cycles = whole_number(arguments, "cycles");
+    measure::Waveform waveform = measure::read_wrdata(arguments.file());
+    Ripple ripple = fourier_component(waveform.time(), waveform.signal(arguments.text("sig")),
+                                      arguments.number("freq"), arguments.number("from"), cycles);
+    err << "es_char: " << cycles << " cycles of " << arguments.text("sig") << " from " << arguments.text("from")
+        << " s\n";
+    out << "ripple_uv = " << text_of(1e6 * ripple.amplitude) << "\n";
+    out << "ripple_mean_v = " << text_of(ripple.mean) << "\n";
+    out << "ripple_drift_uv_per_cycle = " << text_of(1e6 * ripple.drift_per_s / arguments.number("freq")) << "\n";
+}
+
+void command_spur(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {"kvco", "ripple", "fref"});
+    out << "spur_dbc = "
+        << text_of(spur_dbc(arguments.number("kvco"), arguments.number("ripple"), arguments.number("fref"))) << "\n";
+}
+
+void command_icp(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {"vmid", "code", "vctrl"});
+    PumpTable table = read_pump_table(read_all(arguments));
+    print_figures(out, pump_table_figures(table, arguments.number("vmid")));
+    if (arguments.has("code") || arguments.has("vctrl")) {
+        auto [up, down] = pump_current(table, whole_number(arguments, "code"), arguments.number("vctrl"));
+        out << "icp_up_a = " << text_of(up) << "\n";
+        out << "icp_dn_a = " << text_of(down) << "\n";
+    }
+}
+
+void command_worst(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {});
+    print_figures(out, worst_phase_error(read_all(arguments)));
+}
+
+void command_pulse(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {"icp-up", "icp-dn", "base", "up-cycle", "dn-cycle", "after"});
+    print_figures(out, pulse_figures(read_all(arguments), arguments.number("icp-up"), arguments.number("icp-dn"),
+                                     whole_number(arguments, "base"), whole_number(arguments, "up-cycle"),
+                                     whole_number(arguments, "dn-cycle"), whole_number(arguments, "after")));
+}
+
+void command_delvtrand(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {});
+    print_figures(out, delvtrand_figures(read_measures(arguments.file())));
+}
+
 const char* usage =
     "usage: es_char COMMAND [FILES] [options]\n"
     "  staircase --vdd V --levels RECORDS --pwl FILE --schedule FILE [--points bench|read]\n"
@@ -392,6 +647,20 @@ const char* usage =
     "  refstop   LOG                (refstop bench figures from its .meas results)\n"
     "  pump      RECORDS...         (pump bench figures from its point, idle and supply lines)\n"
     "  divider-plan --start-ghz F --ratio R --rung K --modulus N --steps-per-cycle S\n"
+    "pump bench:\n"
+    "  mismatch  NETLIST --out FILE [--seed N --sigma-mv S] [--copy CELL=NEW,...]\n"
+    "  clocks    --vdd V --period T --offsets S,... [--second S,...] [--first T --release T --edge T]\n"
+    "            --out FILE --schedule FILE\n"
+    "  cycles    WAVE --schedule FILE [--column 1|2] --ref NAME --fb NAME --current NAME --vdd V --period T\n"
+    "            [--pair A,B] [--up NAME --dn NAME] [--index-from K]\n"
+    "  zero      RECORDS [--cycles K,...] [--slope C_PER_S] [--tolerance S]\n"
+    "  gain      RECORDS --icp-up A --icp-dn A [--from S --to S]\n"
+    "  ripple    WAVE --sig NAME --freq F --from T --cycles N\n"
+    "  spur      --kvco HZ_PER_V --ripple V --fref F\n"
+    "  icp       RECORDS --vmid V [--code K --vctrl V]\n"
+    "  worst     RECORDS            ('spe_reset SEED S' and 'spe_trim SEED S' lines)\n"
+    "  pulse     RECORDS --icp-up A --icp-dn A --base K --up-cycle K --dn-cycle K --after N\n"
+    "  delvtrand LOG\n"
     "WAVE is ngspice wrdata output (wr_singlescale, wr_vecnames); RECORDS hold 'key value...' lines.\n";
 
 }  // namespace
@@ -437,6 +706,28 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             command_pump(args, held, err);
         else if (command == "reached")
             command_reached(args, held, err);
+        else if (command == "mismatch")
+            command_mismatch(args, held, err);
+        else if (command == "clocks")
+            command_clocks(args, held, err);
+        else if (command == "cycles")
+            command_cycles(args, held, err);
+        else if (command == "zero")
+            command_zero(args, held, err);
+        else if (command == "gain")
+            command_gain(args, held, err);
+        else if (command == "ripple")
+            command_ripple(args, held, err);
+        else if (command == "spur")
+            command_spur(args, held, err);
+        else if (command == "icp")
+            command_icp(args, held, err);
+        else if (command == "worst")
+            command_worst(args, held, err);
+        else if (command == "pulse")
+            command_pulse(args, held, err);
+        else if (command == "delvtrand")
+            command_delvtrand(args, held, err);
         else {
             err << "error: unknown command '" << command << "'\n" << usage;
             return 2;

@@ -1,0 +1,73 @@
+# Pump bench runs (sourced, not run)
+# pump_clocks NAME OFFSETS [SECOND]: clock sources and schedule of run NAME, the fb offsets comma-separated
+# pump_deck NAME NETLIST SAVES CODE [CODE]: one front end a code, the second on the second fb source
+# pump_run NAME: runs it, failing on an ngspice error or a run cut short
+# pump_cycles NAME FRONT [OPTIONS...]: charge and phase of each cycle of front end FRONT (0 or 1) into cycles_FRONT.rec
+
+pump_log() { echo "pump: $*" >&2; }
+pump_figure() { sed -n "s/^$1 = //p" "$2"; }
+
+pump_clocks() {
+  local name=$1 offsets=$2 second=${3:-} extra=()
+  mkdir -p "$dir/$name"
+  [ -z "$second" ] || extra=(--second "$second")
+  "$char" clocks --vdd "$vdd" --period "$period" --offsets "$offsets" "${extra[@]}" --out "$dir/$name/clocks.sp" \
+    --schedule "$dir/$name/schedule.txt" > "$dir/$name/clocks.txt" 2> "$dir/$name/clocks.log" \
+    || { echo "error: $name: $(tail -1 "$dir/$name/clocks.log")" >&2; exit 1; }
+  pump_figure stop_s "$dir/$name/clocks.txt" > "$dir/$name/stop"
+}
+
+pump_deck() {
+  local name=$1 netlist=$2 saves=$3 front code bit fb; shift 3
+  {
+    echo "* Euphony-Spread pump bench: $name"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$netlist\""
+    echo ".include \"$root/benches/pump/front.sp\""
+    echo ".include \"$dir/$name/clocks.sp\""
+    echo "vdd vdd 0 {vdd}"
+    front=0
+    for code in "$@"; do
+      for bit in 0 1 2; do echo "vt$bit$front t$bit$front 0 {vdd*$(( (code >> bit) & 1 ))}"; done
+      fb=fbi; [ "$front" = 0 ] || fb=fbi2
+      echo "x$front refi $fb rsti t0$front t1$front t2$front vc$front vdd pump_front"
+      # Start the filter at the lock point; the rest from the operating point with the detector held in reset
+      echo ".ic v(vc$front)=$v_start v(x$front.xlf.c1n)=$v_start"
+      front=$((front + 1))
+    done
+    # A 50 ps limit with trtol = 1 and reltol = 5e-4 gave the zero-charge phase within 0.2 ps and the charge's
+    # slope within 0.1 % of a 1 ps limit at tt and ff; the default tolerances stopped at ff, -40 C on the ref
+    # buffer's input after the first edge. Gmin stepping fails on these decks; source stepping alone takes a
+    # third of the time.
+    echo ".option method=trap trtol=1 reltol=5e-4 abstol=1e-10 chgtol=1e-15 rshunt=1e9 gminsteps=0"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "tran 1p $(cat "$dir/$name/stop") 0 50p"
+    echo "wrdata $dir/$name/wave.txt $saves"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$dir/$name/deck.sp"
+}
+
+pump_run() {
+  local name=$1 start=$SECONDS
+  ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
+    || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
+  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$dir/$name/run.log"; then
+    echo "error: $name: $(grep -iE '^(error|fatal)|aborted|timestep too small' "$dir/$name/run.log" | head -1)" >&2
+    exit 1
+  fi
+  "$char" reached "$dir/$name/wave.txt" --stop "$(cat "$dir/$name/stop")" > /dev/null 2> "$dir/$name/reached.log" \
+    || { echo "error: $name: $(tail -1 "$dir/$name/reached.log")" >&2; exit 1; }
+  echo $((SECONDS - start)) > "$dir/$name/seconds"
+}
+
+pump_cycles() {
+  local name=$1 front=$2; shift 2
+  "$char" cycles "$dir/$name/wave.txt" --schedule "$dir/$name/schedule.txt" --column $((front + 1)) \
+    --ref "v(x$front.ref)" --fb "v(x$front.fb)" --current "i(v.x$front.vprobe)" --vdd "$vdd" --period "$period" "$@" \
+    > "$dir/$name/cycles_$front.rec" 2> "$dir/$name/cycles_$front.log" \
+    || { echo "error: $name: $(tail -1 "$dir/$name/cycles_$front.log")" >&2; exit 1; }
+}
