@@ -471,6 +471,10 @@ void test_zero()
     expect(out.find("zero_within = 1") != std::string::npos, "within 10 ps of a cycle");
     expect(run({"zero", path, "--tolerance", "9e-12"}, &out) == 0 && out.find("zero_within = 0") != std::string::npos,
            "not within 9 ps of a cycle");
+    expect(run({"zero", path, "--max-step", "4e-12"}, &out) == 0 && out.find("zero_step_s = 4e-12") != std::string::npos,
+           "step cut");
+    expect(run({"zero", path, "--range", "2e-13"}, &out) == 0 && out.find("zero_offset_s = 2e-13") != std::string::npos,
+           "offset held in range");
     expect(run({"zero", path, "--slope", "-4e-5"}) == 1, "slope with two cycles");
     expect(run({"zero", path, "--cycles", "1", "--slope", "-4e-5"}, &out) == 0, "chosen cycle with a slope");
     expect(run({"zero", path, "--cycles", "5"}) == 1, "missing cycle");
@@ -495,11 +499,18 @@ void test_gain()
             charge += 5e-15;  // off the lines: must be left out
         cycles.push_back({index++, 0.0, phase, charge, phase});
     }
+    // The same lines about a zero-charge phase of -900 ps
+    std::vector<Cycle> moved = cycles;
+    for (Cycle& cycle : moved)
+        cycle.phase_s -= 900e-12;
     for (bool reversed : {false, true}) {
         std::vector<Cycle> order = cycles;
         if (reversed)
             std::reverse(order.begin(), order.end());
-        Gain gain = dynamic_gain(order, up, down, 20e-12, 150e-12);
+        Gain gain = dynamic_gain(order, up, down, 20e-12, 150e-12, 0.0);
+        Gain about = dynamic_gain(moved, up, down, 20e-12, 150e-12, -900e-12);
+        expect_near(about.gain_up, 0.98, 1e-9, "UP gain about the zero-charge phase");
+        expect_near(about.dn.intercept, -0.10e-15, 1e-24, "DN intercept at the zero-charge phase");
         expect_near(gain.gain_up, 0.98, 1e-9, "UP gain, fb ahead");
         expect_near(gain.gain_dn, 1.02, 1e-9, "DN gain, fb behind");
         expect_near(gain.up.intercept, -0.12e-15, 1e-24, "UP intercept");
@@ -507,8 +518,9 @@ void test_gain()
         expect(gain.up.points == 4 && gain.dn.points == 4, "four points a side");
     }
     std::vector<Cycle> one_side(cycles.begin(), cycles.begin() + 5);
-    expect_throws([&] { dynamic_gain(one_side, up, down, 20e-12, 150e-12); }, "no DN cycles");
-    expect_throws([&] { dynamic_gain(cycles, 0.0, down, 20e-12, 150e-12); }, "zero Icp");
+    expect_throws([&] { dynamic_gain(one_side, up, down, 20e-12, 150e-12, 0.0); }, "no DN cycles");
+    expect_throws([&] { dynamic_gain(moved, up, down, 20e-12, 150e-12, 0.0); }, "every error beyond 150 ps");
+    expect_throws([&] { dynamic_gain(cycles, 0.0, down, 20e-12, 150e-12, 0.0); }, "zero Icp");
     expect_throws([&] { fit_line({1.0}, {1.0}); }, "one point");
     expect_throws([&] { fit_line({1.0, 1.0}, {1.0, 2.0}); }, "one x");
 }
@@ -646,7 +658,8 @@ void test_pulse()
     std::string path = write_file("pulse.rec", records);
     Figures figures = pulse_figures(read_records(path), 75e-6, 74e-6, 0, 1, 4, 2);
     expect_near(figure(figures, "pulse_up_width_ps"), 400.0, 1e-6, "UP pulse width");
-    expect_near(figure(figures, "pulse_dn_width_ps"), 400.0, 1e-6, "DN pulse width");
+    expect_near(figure(figures, "pulse_dn_width_ps"), -400.0, 1e-6, "DN pulse width, up less down");
+    expect_near(figure(figures, "pulse_dn_charge_fc"), -29.6, 1e-6, "DN pulse's charge at Icp x width");
     // UP: 29.6 fC - 0.2 fC after, less 3 x 0.01 fC of base, against 75 uA x 400 ps = 30 fC
     expect_near(figure(figures, "pulse_excess_up_fc"), 29.6 - 0.2 + 0.01 - 3 * 0.01 - 30.0, 1e-9, "UP excess");
     expect_near(figure(figures, "pulse_excess_dn_fc"), -29.5 + 0.3 + 0.01 - 3 * 0.01 + 29.6, 1e-9, "DN excess");
@@ -654,7 +667,7 @@ void test_pulse()
     expect_near(figure(figures, "dum_pulse_mv"), 150.0, 1e-9, "largest dummy offset over both");
     expect_near(figure(figures, "dum_pulse_dn_mv"), 120.0, 1e-9, "largest dummy offset after DN");
     expect_throws([&] { pulse_figures(read_records(path), 75e-6, 74e-6, 0, 1, 4, 3); }, "cycles missing after DN");
-    expect_throws([&] { pulse_figures(read_records(path), 75e-6, 74e-6, 0, 2, 4, 2); }, "no longer UP pulse");
+    expect_throws([&] { pulse_figures(read_records(path), 75e-6, 74e-6, 0, 3, 4, 2); }, "no pulse in the cycle");
 }
 
 void test_delvtrand()

@@ -526,7 +526,7 @@ void command_cycles(const std::vector<std::string>& args, std::ostream& out, std
 
 void command_zero(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    Arguments arguments = parse_arguments(args, {"slope", "cycles", "tolerance"});
+    Arguments arguments = parse_arguments(args, {"slope", "cycles", "tolerance", "max-step", "range"});
     std::vector<Cycle> cycles = cycles_from_records(read_all(arguments));
     if (arguments.has("cycles")) {
         std::vector<Cycle> chosen;
@@ -547,18 +547,43 @@ void command_zero(const std::vector<std::string>& args, std::ostream& out, std::
     } else {
         zero = zero_charge(cycles);
     }
+    // The step from the cycle nearest zero charge, at most --max-step, and whether it lies within the tolerance
+    const Cycle* nearest = &cycles.front();
+    for (const Cycle& cycle : cycles)
+        if (std::fabs(cycle.charge_c) < std::fabs(nearest->charge_c))
+            nearest = &cycle;
+    double step = zero.phase_s - nearest->phase_s;
+    if (arguments.has("max-step")) {
+        double limit = arguments.number("max-step");
+        if (!(limit > 0.0))
+            throw Error("zero: --max-step must be positive");
+        if (std::fabs(step) > limit) {
+            double cut = std::copysign(limit, step) - step;
+            zero.phase_s += cut;
+            zero.offset_s += cut;
+            step += cut;
+            err << "es_char: step cut to " << text_of(1e12 * step) << " ps\n";
+        }
+    }
+    // Keep the next run's source offset inside the clocks' reach
+    if (arguments.has("range")) {
+        double range = arguments.number("range");
+        if (!(range > 0.0))
+            throw Error("zero: --range must be positive");
+        if (std::fabs(zero.offset_s) > range) {
+            double cut = std::copysign(range, zero.offset_s) - zero.offset_s;
+            zero.offset_s += cut;
+            zero.phase_s += cut;
+            step += cut;
+            err << "es_char: offset held at " << text_of(1e12 * zero.offset_s) << " ps\n";
+        }
+    }
     err << "es_char: zero charge at " << text_of(1e12 * zero.phase_s) << " ps ("
         << (zero.bracketed ? "between two cycles" : "extrapolated") << ")\n";
     out << "zero_phase_s = " << text_of(zero.phase_s) << "\n";
     out << "zero_offset_s = " << text_of(zero.offset_s) << "\n";
     out << "zero_slope_c_per_s = " << text_of(zero.slope_c_per_s) << "\n";
     out << "zero_bracketed = " << (zero.bracketed ? 1 : 0) << "\n";
-    // The step from the cycle nearest zero charge, and whether it lies within the tolerance
-    const Cycle* nearest = &cycles.front();
-    for (const Cycle& cycle : cycles)
-        if (std::fabs(cycle.charge_c) < std::fabs(nearest->charge_c))
-            nearest = &cycle;
-    double step = zero.phase_s - nearest->phase_s;
     out << "zero_step_s = " << text_of(step) << "\n";
     if (arguments.has("tolerance"))
         out << "zero_within = " << (std::fabs(step) <= arguments.number("tolerance") ? 1 : 0) << "\n";
@@ -566,10 +591,10 @@ void command_zero(const std::vector<std::string>& args, std::ostream& out, std::
 
 void command_gain(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    Arguments arguments = parse_arguments(args, {"icp-up", "icp-dn", "from", "to"});
+    Arguments arguments = parse_arguments(args, {"icp-up", "icp-dn", "from", "to", "zero"});
     Gain gain = dynamic_gain(cycles_from_records(read_all(arguments)), arguments.number("icp-up"),
                              arguments.number("icp-dn"), arguments.number("from", 20e-12),
-                             arguments.number("to", 150e-12));
+                             arguments.number("to", 150e-12), arguments.number("zero", 0.0));
     err << "es_char: dynamic gain over " << gain.up.points << " UP and " << gain.dn.points << " DN cycles\n";
     out << "pump_gain_up = " << text_of(gain.gain_up) << "\n";
     out << "pump_gain_dn = " << text_of(gain.gain_dn) << "\n";
@@ -653,8 +678,8 @@ const char* usage =
     "            --out FILE --schedule FILE\n"
     "  cycles    WAVE --schedule FILE [--column 1|2] --ref NAME --fb NAME --current NAME --vdd V --period T\n"
     "            [--pair A,B] [--up NAME --dn NAME] [--index-from K]\n"
-    "  zero      RECORDS [--cycles K,...] [--slope C_PER_S] [--tolerance S]\n"
-    "  gain      RECORDS --icp-up A --icp-dn A [--from S --to S]\n"
+    "  zero      RECORDS [--cycles K,...] [--slope C_PER_S] [--tolerance S] [--max-step S] [--range S]\n"
+    "  gain      RECORDS --icp-up A --icp-dn A [--from S --to S] [--zero S]   (phase error from S)\n"
     "  ripple    WAVE --sig NAME --freq F --from T --cycles N\n"
     "  spur      --kvco HZ_PER_V --ripple V --fref F\n"
     "  icp       RECORDS --vmid V [--code K --vctrl V]\n"

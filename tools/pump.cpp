@@ -582,7 +582,8 @@ Line fit_line(const std::vector<double>& x, const std::vector<double>& y)
     return line;
 }
 
-Gain dynamic_gain(const std::vector<Cycle>& cycles, double icp_up_a, double icp_dn_a, double from_s, double to_s)
+Gain dynamic_gain(const std::vector<Cycle>& cycles, double icp_up_a, double icp_dn_a, double from_s, double to_s,
+                  double zero_s)
 {
     if (!(icp_up_a > 0.0 && icp_dn_a > 0.0))
         throw Error("gain: Icp up and down must be positive");
@@ -590,14 +591,14 @@ Gain dynamic_gain(const std::vector<Cycle>& cycles, double icp_up_a, double icp_
         throw Error("gain: the phase range must be positive and rising");
     std::vector<double> up_x, up_y, dn_x, dn_y;
     for (const Cycle& cycle : cycles) {
-        double size = std::fabs(cycle.phase_s);
-        if (size < from_s || size > to_s)
+        double error = cycle.phase_s - zero_s;
+        if (std::fabs(error) < from_s || std::fabs(error) > to_s)
             continue;
-        if (cycle.phase_s < 0.0) {
-            up_x.push_back(cycle.phase_s);
+        if (error < 0.0) {
+            up_x.push_back(error);
             up_y.push_back(cycle.charge_c);
         } else {
-            dn_x.push_back(cycle.phase_s);
+            dn_x.push_back(error);
             dn_y.push_back(cycle.charge_c);
         }
     }
@@ -901,16 +902,19 @@ Figures pulse_figures(const std::vector<Record>& records, double icp_up_a, doubl
                               icp_dn_a * (width[index].second - width[base].second);
             excess += cycles[index].charge_c - cycles[base].charge_c - expected;
         }
-        double added = name == "up" ? width[start].first - width[base].first : width[start].second - width[base].second;
-        if (!(added > 0.0))
-            throw Error("pulse: cycle " + std::to_string(start) + " has no longer " + name + " pulse than the base");
-        double nominal = (name == "up" ? icp_up_a : icp_dn_a) * added;
+        // The pulse's charge at Icp x the widths it adds to the base cycle's; positive excess is more than that,
+        // in the pulse's own direction
+        double added_up = width[start].first - width[base].first;
+        double added_dn = width[start].second - width[base].second;
+        double nominal = icp_up_a * added_up - icp_dn_a * added_dn;
+        if (!(std::fabs(nominal) > 0.0))
+            throw Error("pulse: cycle " + std::to_string(start) + " adds no charge to the base cycle");
         largest = std::max(largest, worst);
         figures.add("dum_pulse_" + name + "_mv", 1e3 * worst);
-        figures.add("pulse_" + name + "_width_ps", 1e12 * added);
+        figures.add("pulse_" + name + "_width_ps", 1e12 * (added_up - added_dn));
         figures.add("pulse_" + name + "_charge_fc", 1e15 * nominal);
         figures.add("pulse_excess_" + name + "_fc", 1e15 * excess);
-        figures.add("pulse_excess_" + name + "_pct", 100.0 * excess / nominal * (name == "up" ? 1.0 : -1.0));
+        figures.add("pulse_excess_" + name + "_pct", 100.0 * excess / nominal);
     }
     figures.add("dum_pulse_mv", 1e3 * largest);
     return figures;

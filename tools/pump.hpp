@@ -110,8 +110,8 @@ struct Zero {
 Zero zero_charge(const std::vector<Cycle>& cycles);
 Zero zero_charge(const Cycle& cycle, double slope_c_per_s);
 
-// Dynamic gain: straight lines of charge against phase error on each side, |phase| within [from, to]; UP is fb
-// ahead of ref (negative phase), where the pump's up source charges vctrl
+// Dynamic gain: straight lines of charge against phase error on each side, the error counted from the zero-charge
+// phase and its size within [from, to]; UP is fb ahead (negative error), where the pump's up source charges vctrl
 struct Line {
     double slope;
     double intercept;
@@ -122,13 +122,14 @@ struct Line {
 Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
 
 struct Gain {
-    Line up;
+    Line up;  // charge against the error from the zero-charge phase
     Line dn;
     double gain_up;  // -slope / Icp up
     double gain_dn;  // -slope / Icp down
 };
 
-Gain dynamic_gain(const std::vector<Cycle>& cycles, double icp_up_a, double icp_dn_a, double from_s, double to_s);
+Gain dynamic_gain(const std::vector<Cycle>& cycles, double icp_up_a, double icp_dn_a, double from_s, double to_s,
+                  double zero_s);
 
 // Ripple: the amplitude at freq of a signal over whole cycles from 'from', fitted together with a level and a
 // straight-line trend

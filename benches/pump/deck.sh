@@ -55,6 +55,14 @@ pump_run() {
   local name=$1 start=$SECONDS
   ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
     || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
+  # A run that stops on its step is run again at a 4 ps limit: at a 50 ps limit Newton has stopped at ff, -40 C
+  # and in faulty designs on the ref buffer's input a few tens of ps after a ref edge
+  if grep -qi 'timestep too small' "$dir/$name/run.log"; then
+    pump_log "$name: $(grep -io 'timestep too small; time = [^,]*' "$dir/$name/run.log" | head -1), again at a 4 ps limit"
+    sed -i 's/^\(tran 1p [^ ]* 0\) 50p$/\1 4p/' "$dir/$name/deck.sp"
+    ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
+      || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
+  fi
   if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$dir/$name/run.log"; then
     echo "error: $name: $(grep -iE '^(error|fatal)|aborted|timestep too small' "$dir/$name/run.log" | head -1)" >&2
     exit 1

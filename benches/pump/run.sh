@@ -24,13 +24,21 @@ seeds=16
 near_ps=10         # the nominal zero-charge runs sit this far either side of the sources' alignment
 gain_ps="25 50 100 145"   # phase steps of the dynamic gain about the zero-charge offset, either sign
 pulse_ps=400       # the long pulse at code 7
-tolerance_ps=1     # the spur run's charge a cycle, over the slope, at most this far from zero
+tolerance_ps=1     # the spur run's zero-charge phase at most this far from its cycles at the offset
+spur_tries=4
 seed_ps=35         # each seed runs each code at its nominal zero-charge offset and this far either side
 refine_ps=0.5      # the worst seed's zero-charge phases at most this far from a measured cycle
 
 source "$root/benches/pump/deck.sh"
 number() { "$root/build/bin/es_steps" "$@" | sed -n 's/^[a-z_]* = //p'; }
 seconds_since() { echo $((SECONDS - $1)); }
+# CPU seconds, user and system, from the children's line of 'times' (run in this shell, not a subshell)
+cpu_seconds() { # cpu_seconds FILE
+  local fields
+  fields=$(tail -1 "$1" | sed 's/m/ /g; s/s//g')
+  set -- $fields
+  number sum c "$(number product u "$1" 60)" "$2" "$(number product s "$3" 60)" "$4"
+}
 
 # Netlist of every run: the sign-off cells, the kit buffer and its copy for fb
 bash benches/common/kitcells.sh "$SIGNOFF_NETLIST" BUFx2_ASAP7_75t_L > "$dir/kit.sp"
@@ -52,9 +60,10 @@ pump_log "delvtrand moves the current as a gate shift: $(pump_figure delvtrand_n
 # table of Icp by code. 4 ps band steps: the code and lock point need no finer ring.
 char_step=4e-12
 source "$root/benches/common/codes.sh"
+part_start=$SECONDS
 codes_characterise "$dir/model" "$char_step"
 codes_from_model "$dir/model" $ratio "$char_step"
-codes_seconds=$(seconds_since $bench_start)
+codes_seconds=$(seconds_since $part_start)
 v_mid=$(sed -n 's/^pre_level 1 //p' "$params")
 [ -n "$v_mid" ] || { echo "error: no V_mid (pre_level 1) in $params" >&2; exit 1; }
 
@@ -80,15 +89,16 @@ pump_log "zero-charge run: code 0 and $trim, fb -$near_ps and +$near_ps ps at th
 pump_run zero
 for front in 0 1; do
   pump_cycles zero $front
-  "$char" zero "$dir/zero/cycles_$front.rec" > "$dir/zero/zero_$front.txt"
+  "$char" zero "$dir/zero/cycles_$front.rec" --range 1.4e-9 > "$dir/zero/zero_$front.txt"
 done
 offset_reset=$(pump_figure zero_offset_s "$dir/zero/zero_0.txt")
 offset_trim=$(pump_figure zero_offset_s "$dir/zero/zero_1.txt")
 zero_seconds=$(seconds_since $part_start)
 pump_log "zero charge at $(pump_figure zero_phase_s "$dir/zero/zero_0.txt") s (code 0), $(pump_figure zero_phase_s "$dir/zero/zero_1.txt") s (code $trim) at the detector"
 
-# Spur and gain run at the trimmed code: six cycles at the zero-charge offset, whose last four give the ripple,
-# then the gain's phase steps; again from the corrected offset while the charge a cycle stays off zero
+# Spur and gain run at the trimmed code: six cycles at the offset, whose last four give the ripple, then the
+# gain's phase steps about it. The next offset, while the charge a cycle is off zero, comes from the run's own
+# cycles from the sixth on.
 spur_run() { # spur_run NAME OFFSET
   local name=$1 zero=$2 list step
   list=$zero,$zero,$zero,$zero,$zero,$zero
@@ -98,8 +108,8 @@ spur_run() { # spur_run NAME OFFSET
   pump_deck "$name" "$dir/nominal.sp" "v(x0.ref) v(x0.fb) i(v.x0.vprobe) v(vc0)" "$trim"
   pump_run "$name"
   pump_cycles "$name" 0
-  "$char" zero "$dir/$name/cycles_0.rec" --cycles 5 --slope "$(pump_figure zero_slope_c_per_s "$dir/zero/zero_1.txt")" \
-    --tolerance "$(number product t $tolerance_ps 1e-12)" > "$dir/$name/zero.txt"
+  "$char" zero "$dir/$name/cycles_0.rec" --cycles 5,6,7,8,9,10,11,12,13 \
+    --tolerance "$(number product t $tolerance_ps 1e-12)" --max-step 1e-9 --range 1.4e-9 > "$dir/$name/zero.txt"
 }
 
 # Long pulse at code 7, UP then DN, each followed by two cycles at the zero-charge offset
@@ -126,14 +136,16 @@ spur_run $spur "$offset_trim"
 tries=1
 while :; do
   residual=$(number product r "$(pump_figure zero_step_s "$dir/$spur/zero.txt")" 1e12)
-  pump_log "$spur: the charge a cycle is $residual ps from zero over the slope"
+  pump_log "$spur: the charge a cycle is $residual ps from zero"
   [ "$(pump_figure zero_within "$dir/$spur/zero.txt")" = 1 ] && break
+  # A design whose charge will not null still gets its ripple read, with the residual printed beside it
+  [ "$tries" -lt $spur_tries ] || { pump_log "the charge a cycle is still $residual ps from zero after $tries runs"; break; }
   tries=$((tries + 1))
-  [ "$tries" -le 3 ] || { echo "error: the spur run's charge a cycle is still $residual ps from zero after 3 runs" >&2; exit 1; }
   next=spur$tries
   spur_run $next "$(pump_figure zero_offset_s "$dir/$spur/zero.txt")"
   spur=$next
 done
+offset_trim=$(pump_figure zero_offset_s "$dir/$spur/zero.txt")
 wait $pulse_pid || { echo "error: the pulse run failed" >&2; exit 1; }
 spur_seconds=$(seconds_since $part_start)
 
@@ -143,7 +155,7 @@ from=$(number sum f "$(sed -n 's/^cycle 2 \([^ ]*\) .*/\1/p' "$dir/$spur/cycles_
 ripple_v=$(number product v "$(pump_figure ripple_uv "$dir/ripple.txt")" 1e-6)
 "$char" spur --kvco "$(number product k "$kvco_ghz" 1e9)" --ripple "$ripple_v" --fref $fref > "$dir/spur.txt"
 "$char" gain "$dir/$spur/cycles_0.rec" --icp-up "$icp_up" --icp-dn "$icp_dn" --from 20e-12 --to 150e-12 \
-  > "$dir/gain.txt"
+  --zero "$(sed -n 's/^cycle 5 [^ ]* \([^ ]*\) .*/\1/p' "$dir/$spur/cycles_0.rec")" > "$dir/gain.txt"
 
 # Mismatch seeds, two at a time, each code at three offsets about its nominal zero
 part_start=$SECONDS
@@ -190,6 +202,8 @@ done
 refine_seconds=$(seconds_since $part_start)
 
 # Figures
+times > "$dir/times.txt"
+bench_cpu=$(cpu_seconds "$dir/times.txt")
 {
   echo "band = $band"
   echo "trim = $trim"
@@ -219,4 +233,5 @@ refine_seconds=$(seconds_since $part_start)
   echo "mismatch_s = $mismatch_seconds"
   echo "refine_s = $refine_seconds"
   echo "bench_s = $((SECONDS - bench_start))"
+  echo "bench_cpu_s = $bench_cpu"
 } | tee "$dir/figures.txt"
