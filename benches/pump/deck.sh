@@ -35,10 +35,9 @@ pump_deck() {
       echo ".ic v(vc$front)=$v_start v(x$front.xlf.c1n)=$v_start"
       front=$((front + 1))
     done
-    # A 50 ps limit with trtol = 1 and reltol = 5e-4 gave the zero-charge phase within 0.2 ps and the charge's
-    # slope within 0.1 % of a 1 ps limit at tt and ff; the default tolerances stopped at ff, -40 C on the ref
-    # buffer's input after the first edge. Gmin stepping fails on these decks; source stepping alone takes a
-    # third of the time.
+    # A 50 ps limit with trtol = 1 and reltol = 5e-4 put the zero-charge phase within 0.4 ps of a 1 ps limit at
+    # tt; the default tolerances stopped at ff, -40 C on the ref buffer's input after the first edge. Gmin
+    # stepping fails on these decks, and source stepping alone takes a third of the time.
     echo ".option method=trap trtol=1 reltol=5e-4 abstol=1e-10 chgtol=1e-15 rshunt=1e9 gminsteps=0"
     echo ".control"
     echo "set wr_singlescale"
@@ -58,7 +57,7 @@ pump_run() {
   # A run that stops on its step is run again at a 4 ps limit: at a 50 ps limit Newton has stopped at ff, -40 C
   # and in faulty designs on the ref buffer's input a few tens of ps after a ref edge
   if grep -qi 'timestep too small' "$dir/$name/run.log"; then
-    pump_log "$name: $(grep -io 'timestep too small; time = [^,]*' "$dir/$name/run.log" | head -1), again at a 4 ps limit"
+    pump_log "$name: stopped on its step at $(grep -io 'too small; time = [^,]*' "$dir/$name/run.log" | head -1 | sed 's/.*= //') s, run again at a 4 ps limit"
     sed -i 's/^\(tran 1p [^ ]* 0\) 50p$/\1 4p/' "$dir/$name/deck.sp"
     ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
       || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }

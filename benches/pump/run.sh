@@ -186,7 +186,7 @@ while :; do
     pump_cycles $name $front --index-from $((2 + refines))
     cat "$dir/$name/cycles_$front.rec" >> "$dir/$worst/cycles_$front.rec"
     "$char" zero "$dir/$worst/cycles_$front.rec" --tolerance "$(number product t $refine_ps 1e-12)" \
-      > "$dir/$worst/zero_$front.txt"
+      --max-step 1e-9 --range 1.4e-9 > "$dir/$worst/zero_$front.txt"
     [ "$(pump_figure zero_within "$dir/$worst/zero_$front.txt")" = 1 ] || within=0
   done
   pump_log "$worst, refinement $refines: zero charge at $(pump_figure zero_phase_s "$dir/$worst/zero_0.txt") s (code 0), $(pump_figure zero_phase_s "$dir/$worst/zero_1.txt") s (code $trim)"

@@ -27,7 +27,8 @@ pump_run "$name"
 for front in 0 1; do
   pump_cycles "$name" "$front" --pair "v(x$front.xcp.dum),v(vc$front)"
   kind=$([ "$front" = 0 ] && echo reset || echo trim)
-  "$char" zero "$dir/$name/cycles_$front.rec" > "$dir/$name/zero_$front.txt" 2> "$dir/$name/zero_$front.log" \
+  "$char" zero "$dir/$name/cycles_$front.rec" --max-step 1e-9 --range 1.4e-9 > "$dir/$name/zero_$front.txt" \
+    2> "$dir/$name/zero_$front.log" \
     || { echo "error: $name: $(tail -1 "$dir/$name/zero_$front.log")" >&2; exit 1; }
   echo "spe_$kind $seed $(pump_figure zero_phase_s "$dir/$name/zero_$front.txt")" >> "$dir/$name/spe.rec"
   # the dummy node's idle offset from vctrl before the first cycle's pulses
