@@ -24,7 +24,7 @@ vprobe out vctrl 0
 * bias, filter and the next stage on vctrl
 xbias  vdd icp ipre vdd 0 es_bias
 xlf    vctrl pre s0 s1 ipre vdd 0 es_lf
-xv2i   vctrl vbp vdd 0 es_vco_v2i
+xv2i   vctrl vbp vbf vdd 0 es_vco_v2i
 
 * long nets as in es_pll
 cwvc   vctrl 0 {5f*wire}
