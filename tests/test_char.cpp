@@ -809,26 +809,6 @@ void test_single_decks()
     expect_near(figure(stop, "refstop_c1_mv"), 4.2, 1e-6, "C1 step");
     expect_near(figure(stop, "refstop_vctrl_mv"), 5.0, 1e-6, "vctrl step, magnitude");
     expect_near(figure(stop, "pfd_dn_width_ps"), 52.0, 1e-6, "dn width");
-
-    // pump: worst mismatch and leakage in either order
-    std::string lines;
-    for (int code = 0; code < 8; ++code)
-        for (double v : {0.15, 0.25, 0.35, 0.45, 0.55}) {
-            double i = 36e-6 * std::pow(1.17, code) * (v == 0.15 || v == 0.55 ? 0.97 : 1.0);
-            double down = i * (code == 0 && v == 0.15 ? 1.04 : 1.0);
-            lines += "point " + std::to_string(code) + " " + text_of(v) + " " + text_of(i) + " " + text_of(-down) + "\n";
-        }
-    for (const std::string& order : {std::string("idle 0.15 2e-11\nidle 0.55 -7e-11\n"),
-                                     std::string("idle 0.55 -7e-11\nidle 0.15 2e-11\n")}) {
-        Figures pump = pump_figures(read_records(write_file("pump.rec", lines + order + "supply 1.2e-4\n")));
-        expect_near(figure(pump, "pump_leak_na"), 0.07, 1e-9, "largest idle leakage");
-        expect_near(figure(pump, "icp_k0_ua"), 36.0, 1e-6, "code 0 at 0.35 V");
-        expect_near(figure(pump, "icp_span"), std::pow(1.17, 7), 1e-6, "span");
-        expect_near(figure(pump, "pump_mismatch_pct"), 100.0 * 0.04 / 1.02, 1e-6, "worst mismatch");
-        expect_near(figure(pump, "icp_edge_drop_pct"), 3.0, 1e-6, "drop at the compliance edge");
-    }
-    expect_throws([&] { pump_figures(read_records(write_file("pump_short.rec", "point 0 0.35 1e-5 -1e-5\nidle 0.35 0\nsupply 1e-4\n"))); },
-                  "pump with missing codes");
 }
 
 }  // namespace

@@ -131,7 +131,6 @@ Figures oscillator_window(const std::vector<Record>& records, double vdd, double
 std::map<std::string, double> read_measures(const std::string& path);
 Figures lf_figures(const std::map<std::string, double>& measures, double vdd);
 Figures refstop_figures(const std::map<std::string, double>& measures);
-Figures pump_figures(const std::vector<Record>& records);
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 

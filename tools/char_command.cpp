@@ -358,12 +358,6 @@ void command_refstop(const std::vector<std::string>& args, std::ostream& out, st
     print_figures(out, refstop_figures(read_measures(arguments.file())));
 }
 
-void command_pump(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
-{
-    Arguments arguments = parse_arguments(args, {});
-    print_figures(out, pump_figures(read_all(arguments)));
-}
-
 // a transient that ngspice cut short still exits 0 on ASAP7
 void command_reached(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
@@ -670,7 +664,7 @@ const char* usage =
     "  reached   WAVE --stop T\n"
     "  lf        LOG --vdd V        (lf bench figures from its .meas results)\n"
     "  refstop   LOG                (refstop bench figures from its .meas results)\n"
-    "  pump      RECORDS...         (pump bench figures from its point, idle and supply lines)\n"
+
     "  divider-plan --start-ghz F --ratio R --rung K --modulus N --steps-per-cycle S\n"
     "pump bench:\n"
     "  mismatch  NETLIST --out FILE [--seed N --sigma-mv S] [--copy CELL=NEW,...]\n"
@@ -727,8 +721,6 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             command_lf(args, held, err);
         else if (command == "refstop")
             command_refstop(args, held, err);
-        else if (command == "pump")
-            command_pump(args, held, err);
         else if (command == "reached")
             command_reached(args, held, err);
         else if (command == "mismatch")

@@ -51,19 +51,26 @@ pump_deck() {
 }
 
 pump_run() {
-  local name=$1 start=$SECONDS
+  local name=$1 start=$SECONDS retry
   ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
     || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
-  # A run that stops on its step is run again at a 4 ps limit: at a 50 ps limit Newton has stopped at ff, -40 C
-  # and in faulty designs on the ref buffer's input a few tens of ps after a ref edge
-  if grep -qi 'timestep too small' "$dir/$name/run.log"; then
-    pump_log "$name: stopped on its step at $(grep -io 'too small; time = [^,]*' "$dir/$name/run.log" | head -1 | sed 's/.*= //') s, run again at a 4 ps limit"
-    sed -i 's/^\(tran 1p [^ ]* 0\) 50p$/\1 4p/' "$dir/$name/deck.sp"
+  # A run that stops on its step is run again: with gmin stepping where its operating point failed (source
+  # stepping alone failed for some seeds at ff, -40 C), else at a 4 ps limit (at 50 ps Newton stopped on the ref
+  # buffer's input a few tens of ps after a ref edge for some seeds at ff and in faulty designs)
+  for retry in 1 2; do
+    grep -qi 'too small' "$dir/$name/run.log" || break
+    if grep -qiE 'op failed|initial timepoint' "$dir/$name/run.log" && grep -q ' gminsteps=0$' "$dir/$name/deck.sp"; then
+      pump_log "$name: no operating point by source stepping, run again with gmin stepping"
+      sed -i 's/ gminsteps=0$//' "$dir/$name/deck.sp"
+    else
+      pump_log "$name: stopped on its step$(grep -io 'too small; time = [^,]*' "$dir/$name/run.log" | head -1 | sed 's/.*= / at /;s/$/ s/'), run again at a 4 ps limit"
+      sed -i 's/^\(tran 1p [^ ]* 0\) 50p$/\1 4p/' "$dir/$name/deck.sp"
+    fi
     ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
       || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
-  fi
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$dir/$name/run.log"; then
-    echo "error: $name: $(grep -iE '^(error|fatal)|aborted|timestep too small' "$dir/$name/run.log" | head -1)" >&2
+  done
+  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|too small' "$dir/$name/run.log"; then
+    echo "error: $name: the run stopped: $(grep -iE '^(error|fatal)|aborted' "$dir/$name/run.log" | head -1 | sed 's/[Tt]imestep too small/step limit/')" >&2
     exit 1
   fi
   "$char" reached "$dir/$name/wave.txt" --stop "$(cat "$dir/$name/stop")" > /dev/null 2> "$dir/$name/reached.log" \
