@@ -8,7 +8,9 @@ load; ref and fb from PWL sources at 250 MHz):
   1 kOhm source resistance). Points written every 10 ps after each source edge did not stop it at ff.
 - Gear at 50 ps ran at ff but read 10 % more charge a cycle than trap at 1 ps.
 - With trtol = 1 and reltol = 5e-4 at 50 ps the nominal runs went through at every corner, but runs of a
-  faulty pump with 0.4 to 1 ns between ref and fb stopped the same way at tt.
+  faulty pump with 0.4 to 1 ns between ref and fb stopped the same way at tt, and at ff, -40 C 5 of the 16
+  mismatch seeds and one refinement stopped 55 ps after the first ref edge; 4 of those seeds had no operating
+  point by source stepping alone.
 - A seed's zero-charge phase from one cycle at the nominal zero and the nominal slope read -31.6 ps at seed 11,
   where the phase lies near -96 ps.
 
@@ -24,4 +26,6 @@ is refined by single cycles until its zero lies within 0.5 ps of a measured cycl
 
 **Shown by.** The nominal zero-charge run at tt (two codes, two cycles) against a 1 ps limit with the default
 tolerances: zero-charge phase -7.19 against -7.58 ps at code 0 and -3.12 against -3.42 ps at code 3, slope within
-0.9 %, in 5.2 s of CPU against 66 s. The faulty pump's stopped runs went through at 4 ps in 25 and 50 s.
+0.9 %, in 5.2 s of CPU against 66 s. A faulty pump's stopped runs went through at 4 ps in 25 and 50 s, and the
+pump bench ran whole at tt, ss and ff; the retries at 4 ps take the bench at ff to 806 s of CPU against 368 s at
+tt.
