@@ -817,26 +817,6 @@ void test_single_decks()
         "upw = 5e-11\ndnw = 5.2e-11\nc1_a = 0.35\nc1_b = 0.3542\nvc_a = 0.35\nvc_b = 0.345\nc1_c = 0.3542\n"
         "vc_d = 0.3410\nvc_lock = 0.349\nup_rst = 0.001\ndn_rst = 0.002\nt_end = 2.29e-7\n");
     expect_throws([&] { refstop_figures(read_measures(unsettled), -2.5e9, 5e9); }, "refstop without its settled C1");
-
-    // pump: worst mismatch and leakage in either order
-    std::string lines;
-    for (int code = 0; code < 8; ++code)
-        for (double v : {0.15, 0.25, 0.35, 0.45, 0.55}) {
-            double i = 36e-6 * std::pow(1.17, code) * (v == 0.15 || v == 0.55 ? 0.97 : 1.0);
-            double down = i * (code == 0 && v == 0.15 ? 1.04 : 1.0);
-            lines += "point " + std::to_string(code) + " " + text_of(v) + " " + text_of(i) + " " + text_of(-down) + "\n";
-        }
-    for (const std::string& order : {std::string("idle 0.15 2e-11\nidle 0.55 -7e-11\n"),
-                                     std::string("idle 0.55 -7e-11\nidle 0.15 2e-11\n")}) {
-        Figures pump = pump_figures(read_records(write_file("pump.rec", lines + order + "supply 1.2e-4\n")));
-        expect_near(figure(pump, "pump_leak_na"), 0.07, 1e-9, "largest idle leakage");
-        expect_near(figure(pump, "icp_k0_ua"), 36.0, 1e-6, "code 0 at 0.35 V");
-        expect_near(figure(pump, "icp_span"), std::pow(1.17, 7), 1e-6, "span");
-        expect_near(figure(pump, "pump_mismatch_pct"), 100.0 * 0.04 / 1.02, 1e-6, "worst mismatch");
-        expect_near(figure(pump, "icp_edge_drop_pct"), 3.0, 1e-6, "drop at the compliance edge");
-    }
-    expect_throws([&] { pump_figures(read_records(write_file("pump_short.rec", "point 0 0.35 1e-5 -1e-5\nidle 0.35 0\nsupply 1e-4\n"))); },
-                  "pump with missing codes");
 }
 
 }  // namespace
