@@ -67,6 +67,9 @@ transient_deck kick "$(figure stop_s "$dir/kicks.fig")" "$dir/kicks.sp"
   # unkicked run's last cycles holds it; a large capacitor there instead stalls the transient operating point.
   echo ".include \"$dir/holds.sp\""
   echo "Vhold_vbf xvco.vbf 0 dc $vbf"
+  # 1 GOhm on every node gives the band bits' kit buffers and the tuning stage's start-up switches an operating
+  # point at ff, -40 C; its noise current is some 60 dB under the ring nodes' own
+  echo ".option rshunt=1e9"
   echo ".end"
 } > "$dir/noise.sp"
 
