@@ -63,9 +63,12 @@ Cgc   gc    vss   {50f*cfac}                          $ dominant pole, as Cga
 * within the 0.2 us before the band search: until the start-up timer runs out, Nw1 ties vbf to the fixed diode, Cf
 * is left off vbf and a replica charges it, so that closing Nwc moves vbf by under 1 mV. The timer runs out after
 * 0.12 us at ff and 0.29 us at ss, so transient runs from 0 V shorter than that see the filter open throughout.
+* Nwf keeps Rf off the diode until then: while Cf charged, Rf's current pulled the fixed part by up to 0.3 % and the
+* ring drifted over the first tens of ns.
 Npf   vbf0  vbf0  spf   vdd  pmos_lvt nfin=40 l=60n   $ one fixed load
 Rpf   vdd   spf   {960*rfac}                          $ the fixed loads' degeneration
-Rf    vbf0  vcf   {r_filter*rfac}                     $ the loads' gate leakage moves vbf 0.25 mV at tt, 0.6 mV at ss
+Nwf   vbf0  run   rfx   vss  nmos_lvt nfin=8 l=20n    $ joins the filter to the diode once the timer has run out
+Rf    rfx   vcf   {r_filter*rfac}                     $ the loads' gate leakage moves vbf 0.25 mV at tt, 0.6 mV at ss
 Cf    vcf   vdd   {c_filter*cfac}                     $ to vdd, so that vbf follows the loads' sources
 Nwc   vcf   run   vbf   vss  nmos_lvt nfin=96 l=20n   $ closes the filter; wide, since its channel noise is not filtered
 Nw1   vbf0  st    vbf   vss  nmos_lvt nfin=8 l=20n    $ ties vbf to the diode at start-up
@@ -112,4 +115,5 @@ Cw23  spr   vss   {0.15f*wire}
 Cw24  pr    vss   {0.15f*wire}
 Cw25  st    vss   {0.15f*wire}
 Cw26  run   vss   {0.15f*wire}
+Cw27  rfx   vss   {0.15f*wire}
 .ends es_vco_v2i

@@ -8,7 +8,9 @@ R2-1 to R2-3 before the logic was built. The first closed loop was then reviewed
 netlists, its benches and the waveforms and logs of its sign-off run, with short pump, PFD and filter decks and
 linear loop calculations to show each case. Its faults are DR-7 to DR-12. The self-calibrating loop was reviewed
 from its sign-off run, with the model's own calibration and linear view fed the parameter files of that run, and
-its faults are DR-13 to DR-15. Every fault was checked against the
+its faults are DR-13 to DR-15. The linear ring tuning was reviewed from the sign-off run of dfbb53a with short .op
+and .noise decks, and its faults are DR-16 to DR-18; their rows cite the clean-clone CI run of 151345e and the
+single bench runs named in them. Every fault was checked against the
 numbers of the design it was found in, the design was changed or the change was planned, and no limit was eased.
 
 The table keeps each case once. The last column gives what the covering test shows now and names the run. The
@@ -289,6 +291,51 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        corner times three: the loop bench's transistor runs (about 20) and settling runs (about 12), the vco
        bench (about 35 for six points), the model bench (about 22) and the same again in the faults check, where
        the band-bit fault reruns it at three corners (open item ci_time).
+   * - DR-16
+     - At N = 20 with spread off, es_vco_v2i with its six loads is 80 nV/√Hz referred to vctrl at tt, 98 at ss
+       and 66 at ff, flat from 100 kHz to 100 MHz, which through the landed loop alone gives 3.7 to 4.3 ps of
+       the 5 ps row. The diode carried four times each leg, so the legs' devices reached the loads with a current
+       gain of 4, and the fixed part was as noisy as the tuning part. The noise view had no term for the stage.
+     - High
+     - Each load is split. Its tuned part comes from a tuning leg copied 1:1 through degenerated 192-fin devices
+       into a diode four tuned loads wide, so the leg reaches each load with a gain of a quarter. Its fixed part
+       comes through vbf, filtered by 1 MΩ and 4 pF (40 kHz), with a start-up timer that ties vbf to the fixed
+       diode and lets a replica charge the capacitor for the first 0.12 to 0.29 µs. The noise view has a line for
+       the stage. Two attempts before this one failed (failure notes on the 1:1 copies alone, the first split's
+       compression and the filter's start), and the split then stopped the loop bench's preset at ss and ff until
+       the decks started ga and gc at the split stage's operating point and Nwf kept the filter resistor off the
+       fixed diode during start-up (failure note on the preset after the split).
+     - model bench at every corner: rj_ps with a line per source, the tuning stage's at most 1.5 ps
+     - Met in the CI run of 151345e (model estimate on schematic .noise with the BSIM-CMG default noise
+       parameters): the stage gives 12.6, 16.3 and 10.7 nV/√Hz white at tt, ss and ff, and 0.78 and 0.94 ps at tt
+       and ss; rj_ps is 2.04 and 2.67 ps there, inside the 5 ps row and the 4 ps stretch row. ff had no figure in
+       that run (the ring's noise runs found no operating point until 1 GΩ went on every node); ring.sh and
+       tune.sh at ff alone then gave the ring's L(1 MHz) −86.3 dBc/Hz and the stage 10.7 nV/√Hz. The oscillator
+       rows held at all six points (least overlap 27.9 % at ff, 125 °C), and the bandwidth (7.70 to 10.14 MHz),
+       phase margin (at least 58.7°) and gain ratio (0.944 to 1.046) at every corner. LOOP_SSFF
+   * - DR-17
+     - From cycle 2 on the transistor run corrected 12 to 15 % more phase each cycle than the model at tt, while the
+       model's gain at the lock point was within 0.8 % of the transistor's and its Icp came from a DC sweep.
+     - Medium
+     - The pump bench measures the charge per cycle against phase error over 25 to 145 ps of either sign at the
+       trimmed code, over Icp times the width, and the loop bench prints the transistor run's phase correction
+       from cycle 2 to 8 over the model's (correction_ratio).
+     - pump bench, pump_gain_up and pump_gain_dn; loop bench, correction_ratio and agreement_pct
+     - The dynamic gain is 0.985 and 0.991 at tt and 0.985 and 0.990 at ss (pump bench, CI run of 151345e), and
+       0.981 and 0.979 at ff (the bench run alone), so the charge per pulse is 1 to 2 % below Icp times the width
+       and does not explain the excess; the model keeps the DC Icp. With the split tuning stage the loop bench at
+       tt gave a correction ratio of 0.98 and an agreement of 3.76 %, met (CI run of 151345e). AGREE_SSFF
+   * - DR-18
+     - The refstop bench read the C1 movement only until en fell, at trim 3 at every corner. After en falls C2's
+       charge from the last pulse moves into C1, and at ss the logic chooses code 4.
+     - Low
+     - The refstop bench takes the logic's band and trim from a partial characterisation and the model's
+       calibration at N = 20, and also prints the settled C1 movement at 125 ns and the held frequency's error
+       from the oscillator's local gain.
+     - refstop bench at every corner, refstop_c1_mv, refstop_c1_settled_mv and refstop_held_freq_pct
+     - In the CI run of 151345e: at tt (trim 3) 3.12 mV before en falls, 8.45 mV settled, the held frequency 0.39 %
+       high; at ss (trim 4) 1.71, 6.16 mV and 0.29 %. ff has no operating point in this bench (open item
+       refstop_c1). The datasheet states the held frequency's error.
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge

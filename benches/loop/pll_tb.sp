@@ -68,4 +68,6 @@ Cspine clk_out vss 30f
 * ring start-up kick
 .ic v(xpll.xvco.a0p)={vdd} v(xpll.xvco.a0n)=0
 * Start the tuning amplifiers' outputs near their operating point: from 0 V they slew for up to 3 ns at ss, -40 C.
-.ic v(xpll.xvco.xv2i.ga)=0.32 v(xpll.xvco.xv2i.gc)=0.32
+* At the lock points of N = 20 ga lies at 0.373 to 0.395 V and gc at 0.269 to 0.303 V over the corners (es_vco_v2i's
+* operating point); from 0.32 V the loads' current drifted for tens of ns and the loop bench's preset missed at ss and ff.
+.ic v(xpll.xvco.xv2i.ga)=0.384 v(xpll.xvco.xv2i.gc)=0.286

@@ -41,6 +41,6 @@ Cw_ckn ckn vss {0.15f*wire}
 
 * start-up kick and the tuning amplifiers' outputs near their operating point, as in the band runs
 .ic v(xvco.a0p)={vdd} v(xvco.a0n)=0
-.ic v(xvco.xv2i.ga)=0.32 v(xvco.xv2i.gc)=0.32
+.ic v(xvco.xv2i.ga)=0.384 v(xvco.xv2i.gc)=0.286
 
 .option method=gear vntol=1e-5 abstol=1e-10

@@ -81,7 +81,9 @@ Cw_ckg ckg vss {0.15f*wire}
 * The divider's TSPC nodes have no DC operating point, so the run starts with uic from this kick.
 .ic v(xvco.a0p)={vdd} v(xvco.a0n)=0
 * Start the tuning amplifiers' outputs near their operating point: from 0 V they slew for up to 3 ns at ss, -40 C.
-.ic v(xvco.xv2i.ga)=0.32 v(xvco.xv2i.gc)=0.32
+* At the lock points of N = 20 ga lies at 0.373 to 0.395 V and gc at 0.269 to 0.303 V over the corners (es_vco_v2i's
+* operating point); from 0.32 V the loads' current drifted for tens of ns and the loop bench's preset missed at ss and ff.
+.ic v(xvco.xv2i.ga)=0.384 v(xvco.xv2i.gc)=0.286
 
 * Gear, not trap: at ss, -40 C trap's step collapsed to 0.06 ps where band 1 steps from 0.36 to 0.40 V (34 minutes
 * for one band); gear ran it in 65 s. Gear's frequencies were within 0.08 % of trap's inside the window in bands 1

@@ -28,43 +28,45 @@ Every control bit from the logic enters the analog part through a kit buffer (BU
 
 ## Results
 
-Each figure names the run that made it. All come from the clean-clone CI run of commit 6e4e445 (`signoff run
-signoff/euphony.toml`, one wire load, on 8 cores), unless the row says otherwise. "Schematic" means a transistor
-simulation of the hand-written netlists with estimated wire loads, since nothing is drawn or extracted. "Model"
-means the C++ model on the schematic block measurements of the same corner, which the model bench makes in the
-same run.
+Each figure names the run that made it. "Schematic" means a transistor simulation of the hand-written netlists
+with estimated wire loads, since nothing is drawn or extracted. "Model" means the C++ model on the schematic block
+measurements of the same corner, which the model bench makes in the same run. "CI run" is the clean-clone
+`.ci/run` of commit 151345e (one wire load, 8 cores), which was stopped in its faults check after the rows had run;
+its loop bench stopped at ss and ff on its preset, which the next commits mend (see below).
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
-| phase step the loop starts from | 60.2 ps (tt, ss), 60.1 ps (ff) | at least 40 ps | all | loop bench transistor run (schematic) |
-| error reduction over the last 5 of 20 cycles | 73.2 % (tt), 80.7 % (ss), 72.2 % (ff) | at least 50 % | all | loop bench transistor run (schematic) |
-| oscillator cycles over the last 10 cycles less 200 | 0 (tt, ss, ff) | 0 | all | loop bench transistor run (schematic) |
-| output frequency over the last 10 cycles | 5.0025 GHz (tt), 5.0028 GHz (ss), 5.0024 GHz (ff) | 4.99 to 5.01 GHz | all | loop bench transistor run (schematic) |
-| supply power at 5.0 GHz | 1.95 mW (1.67 analog measured, 0.28 logic estimate) | at most 14 mW | tt | loop bench transistor run (schematic) |
-| pump state at the release, dum from vctrl and pbu from its operating point | 0.08 and 0.04 mV (tt), 0.58 and 0.05 mV (ss), 0.06 and 0.02 mV (ff) | within 2 mV | all | loop bench transistor run (schematic) |
-| largest phase error over the last 5 of 100 cycles | 4.23 ps (tt), 0.59 ps (ss), 4.65 ps (ff) | at most 10 ps | all | loop bench settling run (schematic) |
-| model against the transistor run after a phase step | 22.8 % (tt), missed; 10.9 % (ss), 15.7 % (ff) | at most 20 % | all | loop bench (model against schematic) |
-| lowest frequency in the lock window (band 0 at V_hi), −40 and 125 °C | 3.55 and 3.69 GHz (tt), 3.07 and 3.22 GHz (ss), 4.07 and 4.18 GHz (ff) | at most 4.37 GHz | all | vco bench (schematic) |
-| highest frequency in the lock window (band 15 at V_lo), −40 and 125 °C | 7.25 and 7.03 GHz (tt), 5.86 and 5.78 GHz (ss), 9.04 and 8.53 GHz (ff) | at least 5.5 GHz | all | vco bench (schematic) |
-| least band overlap, −40 and 125 °C | 69.7 and 53.6 % (tt), 79.0 and 66.1 % (ss), 51.7 and 32.8 % (ff) | at least 10 % | all | vco bench (schematic) |
-| divider margin over the oscillator's top, −40 and 125 °C, lower bounds | 2.05 and 2.19 (tt), 1.83 and 1.91 (ss), 1.83 and 2.01 (ff) | at least 1.1 | all | vco bench (schematic) |
-| oscillator stops at vctrl = 0 and vdd | 0 at every corner and both temperatures | 0 | all | vco bench (schematic) |
-| reset to lock flag, worst ratio | 10.77 µs (tt, ss, ff) | at most 25 µs | all | model bench (model) |
-| bandwidth after trim over the six ratios | 8.30 to 8.95 MHz (tt), 8.17 to 9.19 MHz (ss), 8.40 to 9.27 MHz (ff) | 6 to 12 MHz | all | model bench (model) |
-| least phase margin | 61.4° (tt), 60.2° (ss), 58.9° (ff) | at least 55° | all | model bench (model) |
-| trim code chosen at the six ratios | 3 (tt), 4 (ss), 2 and 3 (ff) | 1 to 6 | all | model bench (model) |
-| local gain at the lock point over the counted gain, six ratios | 1.004 to 1.020 (tt), 0.987 to 1.032 (ss), 1.007 to 1.036 (ff) | 0.85 to 1.15 | all | model bench (model) |
-| peak down-spread, triangle period | 0.5007 % and 8191.3 cycles (tt), 0.5005 % and 8192.6 (ss), 0.5008 % and 8191.2 (ff) | 0.45 to 0.55 %, 8110 to 8274 | all | model bench (model) |
-| losses of lock while spreading, bring-up cases passed | 0 and 4 at each corner | 0, 4 | all | model bench (model) |
-| random jitter | no figure: the estimate from .noise and the impulse sensitivity function is not built | at most 5 ps | | model bench |
-| logic cases passed around the model, failed checks | 9 of 10, 2 failed checks (gate closed 4.15 ns after a reference stops low, limit 4 ns), missed | at least 5 cases, 0 failed checks | tt | logic bench (model with the Verilated logic) |
-| logic outputs unknown after reset | 0 | 0 | | logic bench (Icarus) |
-| precharge error at the count window | 0.33 mV (tt), 5.21 mV (ss), missed; 0.002 mV (ff) | at most 1 mV | all | lf bench (schematic) |
-| precharge levels V_lo and V_hi | 0.227 and 0.471 V (tt), 0.226 and 0.435 V (ss), 0.234 and 0.4996 V (ff), V_hi missed at ff | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench (schematic) |
-| C1 movement with the reference stopped | 3.12 mV (tt), 1.45 mV (ss); no figure at ff (no operating point) | at most 20 mV | tt, ss | refstop bench (schematic) |
+| random jitter, 10 kHz to 100 MHz, 5.0 GHz, spread off | 2.04 ps (tt), 2.67 ps (ss); ff no figure in the CI run | at most 5 ps (stretch 4) | all | model bench, CI run (model estimate from schematic .noise and impulse sensitivity, BSIM-CMG default noise parameters) |
+| the tuning stage's share of it | 0.78 ps (tt), 0.94 ps (ss) | at most 1.5 ps (review budget) | tt, ss | model bench, CI run (model estimate) |
+| jitter with 0.5 % spread and the modulator's quantisation | 3.91 ps (tt), 3.73 ps (ss) | informative | tt, ss | model bench, CI run (model estimate) |
+| reference spur, spread off, after trim | −95.2 dBc (tt), −94.6 dBc (ss); −93.6 dBc (ff, bench run alone) | at most −32 dBc | all | pump bench (schematic) |
+| static phase error, worst of 16 mismatch seeds | 92.7 ps (tt), 87.4 ps (ss); 106.1 ps (ff, bench run alone), missed | at most 10 ps (stretch) | all | pump bench (schematic) |
+| lowest frequency in the lock window, −40 and 125 °C | 3.55 and 3.68 GHz (tt), 3.06 and 3.20 GHz (ss), 4.07 and 4.17 GHz (ff) | at most 4.37 GHz | all | vco bench, CI run (schematic) |
+| highest frequency in the lock window, −40 and 125 °C | 7.17 and 6.99 GHz (tt), 5.81 and 5.75 GHz (ss), 8.94 and 8.49 GHz (ff) | at least 5.5 GHz | all | vco bench, CI run (schematic) |
+| least band overlap, −40 and 125 °C | 65.3 and 52.0 % (tt), 78.1 and 66.6 % (ss), 40.8 and 27.9 % (ff) | at least 10 % | all | vco bench, CI run (schematic) |
+| divider margin over the oscillator's top, lower bounds | 2.24 and 2.32 (tt), 1.98 and 2.01 (ss), 2.00 and 2.13 (ff) | at least 1.1 | all | vco bench, CI run (schematic) |
+| reset to lock flag, worst ratio | 10.77 µs at every corner | at most 25 µs | all | model bench, CI run (model) |
+| bandwidth after trim over the six ratios | 7.70 to 8.51 MHz (tt), 8.00 to 10.14 MHz (ss), 8.16 to 8.75 MHz (ff) | 6 to 12 MHz | all | model bench, CI run (model) |
+| least phase margin | 61.5° (tt), 59.2° (ss), 58.7° (ff) | at least 55° | all | model bench, CI run (model) |
+| local gain at the lock point over the counted gain | 0.997 to 1.011 (tt), 0.944 to 1.040 (ss), 1.003 to 1.046 (ff) | 0.85 to 1.15 | all | model bench, CI run (model) |
+| transistor run at tt: start step, correction, count error, output frequency | 60.3 ps, 88.2 %, 0, 5.0025 GHz | at least 40 ps, 50 %, 0, 4.99 to 5.01 GHz | tt | loop bench, CI run (schematic) |
+| supply power at 5.0 GHz | 2.43 mW | at most 14 mW | tt | loop bench, CI run (schematic, logic estimated) |
+| settling run, last 5 of 100 cycles | 4.23 ps | at most 10 ps | tt | loop bench, CI run (schematic) |
+| model against the transistor run after a phase step | 3.76 % (tt) | at most 20 % | tt | loop bench, CI run (model against schematic) |
+| C1 movement with the reference stopped, before en falls and settled | 3.12 and 8.45 mV (tt, trim 3), 1.71 and 6.16 mV (ss, trim 4); ff no operating point | at most 20 mV (before en falls) | tt, ss | refstop bench, CI run (schematic) |
+| held frequency after the reference stops | 0.39 % high (tt), 0.29 % high (ss) | | tt, ss | refstop bench, CI run (schematic) |
+| logic cases passed, failed checks | 9 of 10, 2 failed checks (a reference that stops low is caught after 4.14 ns against 4 ns), missed | at least 5, 0 | tt | logic bench (model with the Verilated logic) |
+| precharge error at the count window | 0.33 mV (tt), 5.21 mV (ss, missed), 0.002 mV (ff) | at most 1 mV | all | lf bench, CI run (schematic) |
+| precharge levels V_lo and V_hi | 0.227 and 0.471 V (tt), 0.226 and 0.435 V (ss), 0.234 and 0.4996 V (ff, V_hi missed) | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench, CI run (schematic) |
 
-The pump, buffer and flow benches are not built, so the reference spur, the gate's shortest phase and the
-logic's slack and routing have no figure.
+The buffer and flow benches are not built, so the gate's shortest phase and the logic's slack and routing have no
+figure.
+
+After the CI run two things were mended and each was run alone (schematic). The ring's noise runs found no
+operating point at ff, −40 °C; with 1 GΩ on every node ring.sh at ff gave L(1 MHz) −86.3 dBc/Hz free-running. The
+loop bench's preset search missed by 0.74 mV at ss and 0.55 mV at ff, because the split tuning stage started from
+amplifier outputs far from its operating point; the decks now start them there, and the filter resistor stays off
+the fixed diode until the start-up timer runs out. LOOP_README
 
 Only the rows of the sign-off are binding. The open items, with their reasons and best figures so far, are
 listed in `signoff/pending` and printed at the end of every CI run.
@@ -101,6 +103,14 @@ with the lf bench's ff rows unmeasured; the oscillator and model figures moved b
 margin by the 3 % step it no longer tries, and the model's agreement from 22.1, 15.7 and 14.9 % to 22.8, 10.9 and
 15.7 %; without the refined band the model's lock point at ss lies 0.48 mV higher than it did.
 
+The clean-clone CI run of commit 151345e, with the pump bench, the noise view and the refstop bench at the logic's
+code added, ran its rows in 1534 s of wall time on 8 cores and was then stopped in its faults check, so it gives no
+whole CPU figure. The new benches' CPU time a corner, from that run and single runs: the noise view adds about 2.5
+minutes to the model bench (its aim is 5), the pump bench takes 5.6 to 6.4 minutes at tt and ss and 13.5 at ff,
+where five mismatch seeds are run again at a finer step (aim 5), and the refstop bench 3.5 minutes more than
+before for the logic's code. `make noise-check` is the check of the impulse sensitivity against an injected noise
+current, outside CI (about 52 CPU-minutes).
+
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
 
@@ -109,11 +119,11 @@ Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_R
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, ports in the order of the architecture; es_pll wires the whole analog part |
-| benches/ | plain ngspice decks and their drivers: vco, loop, model, logic, lf, refstop, and development benches |
+| benches/ | plain ngspice decks and their drivers: vco, loop, model, pump, logic, lf, refstop, the noise view's block runs (noise/) and development benches |
 | rtl/ | es_ctrl and its modules (sequencer, lock and missing-edge detectors, monitors, triangle, registers), es_mash, and the wrapper that ngspice's d_cosim runs |
 | model/ | the C++ loop model around the Verilated es_ctrl, its linear view and the bring-up cases |
 | sw/ | C bring-up code and the generated register header |
-| tools/ | es_measure, es_steps, es_char and es_regmap: measurements, the benches' numeric steps, the block characterisation and the register generator |
+| tools/ | es_measure, es_steps, es_char and es_regmap: measurements, the benches' numeric steps, the block characterisation, the pump bench's steps (es_char mismatch, zero, ripple, spur and more) and the register generator; es_noise, es_tune_noise and es_frontend: the noise view's impulse sensitivity, .noise fits and edge jitter |
 | tests/ | unit tests, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | flow/ | synthesis and power estimate of the logic |
 | signoff/ | the configuration, the locked limits and the open items |

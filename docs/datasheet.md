@@ -82,24 +82,84 @@ es_bias (en icp ipre) is a self-biased reference whose current is V_x / R_b, wit
 a weak-inversion NMOS and R_b (24 kΩ) of the filter's resistor type. It sources 20 µA into icp and 20 µA into
 ipre at tt. A 5 MΩ resistor starts it, and en = 0 turns it off.
 
+### Pump bench
+
+The pump bench measures the pump with the PFD, the bias and the filter at the band, trim and lock vctrl that the
+logic chooses at N = 20, found through a partial characterisation and the model's calibration
+(benches/common/codes.sh). ref and fb reach the PFD through kit buffers with real edges, and vctrl is loaded by the
+tuning stage's input and its 5 fF wire.
+
+- Icp by code over vctrl from 0.15 to 0.55 V comes from the characterisation's DC sweep.
+- The reference spur is read in lock with spread off. fb is offset until the net charge per cycle is zero, the
+  250 MHz component V1 of vctrl is taken over whole cycles, and with the oscillator's local gain at the lock
+  point from the same run's band table, the sideband of the narrowband FM is 20 log10(Kvco V1 / (2 fref)).
+- The static phase error is the fb offset at which the net charge per cycle is zero, at the reset code (0) and
+  at the trimmed code, over 16 fixed seeds. Every device of the PFD, pump, bias, filter and kit buffers gets
+  delvtrand = 15 mV / sqrt(nfin) times a seeded normal draw (a subcircuit's devices share one draw across its
+  instances). The bench checks first that delvtrand moves a device's current exactly as the same gate shift does.
+- The dynamic gain is the slope of the charge per cycle against phase error over 25 to 145 ps of either sign at
+  the trimmed code, over Icp times the width.
+- A 400 ps pulse at code 7, UP and then DN, gives the dummy node's largest distance from vctrl.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| band, trim at N = 20 | 7, 3 | 11, 4 | 3, 3 | |
+| Icp over codes 0 to 7 at V_mid | 26.4 to 75.2 µA | 19.7 to 55.2 µA | 35.7 to 102.1 µA | |
+| largest up/down mismatch over codes and 0.15 to 0.55 V | 2.87 % | 8.86 % | 1.14 % | |
+| reference spur, spread off, after trim | −95.2 dBc | −94.6 dBc | −93.6 dBc | at most −32 dBc |
+| ripple at 250 MHz on vctrl | 3.8 µV | 4.3 µV | 4.5 µV | |
+| static phase error, worst of 16 seeds (code 0 and trimmed code) | 92.7 ps (−92.7 and −60.8 ps) | 87.4 ps (−87.4 and −65.4 ps) | 106.1 ps (−106.1 and −66.2 ps) | at most 10 ps (stretch) |
+| one sigma over the seeds, code 0 and trimmed code | 27.5 and 19.5 ps | 26.9 and 20.6 ps | about 30 and 20 ps | |
+| dummy node's idle offset from vctrl, worst seed | 69.6 mV | 95.1 mV | not read | |
+| dynamic gain, UP and DN | 0.985 and 0.991 | 0.985 and 0.990 | 0.981 and 0.979 | |
+| dummy node from vctrl through a 400 ps pulse at code 7 | 155 mV | 100 mV | 240 mV | |
+| charge of that pulse beyond Icp times width, UP and DN | −1.4 and −0.9 % | −1.3 and −0.7 % | −1.8 and −1.3 % | |
+| CPU time of the bench | 6.4 min | 6.1 min | 13.5 min | |
+
+The tt and ss columns are the pump bench of the clean-clone CI run of commit 151345e (schematic). In that run the
+bench stopped at ff on operating points that source stepping did not find for three seeds; the ff column is the
+bench run alone after those runs were retried with gmin stepping, on the tuning stage before the split (lock
+vctrl 0.348 V). The spur lies some 60 dB
+inside its row at every corner. The static phase error under mismatch misses its stretch row by a factor of nine.
+Under mismatch the idle difference of the up and down sources flows into the dummy follower, whose output
+resistance puts dum tens of mV from vctrl, and each pulse first spends charge moving its source node from dum's
+level to vctrl's (failure note "es_cp: static phase error under mismatch from the dummy node's offset"). Without
+mismatch the zero-charge offset was −7.2 ps at code 0 and −3.1 ps at code 3 (tt, a development run of the bench at the earlier lock point, 0.337 V). The dynamic gain lies within 2 %
+of 1 at every corner, so the model keeps Icp from the DC sweep.
+
 ### Oscillator
 
 es_vco (vctrl b0 b1 b2 b3 ckp ckn) is a differential ring of three es_vco_cell stages, the tuning stage
 es_vco_v2i and the band decoder. The decoder sets fin group k (f1 to f15) for every band code up to 15 − k, so
 band 0 carries every group and band 15 none. ckp and ckn are the third stage's outputs.
 
-es_vco_v2i (vctrl vbp) sets the current of the ring's six PMOS loads through their common gate vbp. A diode
-equal to one load carries four times (vdd − vctrl) / r_tune (18.4 kΩ), from an amplifier that forces vctrl
-across r_tune, plus four times (vdd / 2) / r_centre (10.3 kΩ), from a second amplifier on a mid-supply divider.
-The diode carries 225 µA at V_lo and 176 µA at V_hi at tt, with vbp at 0.16 to 0.21 V (a development DC run of
-es_vco_v2i into six loads with their drains held at 0.35 V, schematic; the deck was not kept). Both parts scale as vdd / R, which
-follows the ring's linear region over the corners. The amplifiers have complementary input pairs for vctrl from
-0.15 to 0.55 V and settle a 0.1 V vctrl step in about 0.3 ns at tt and ss, 125 °C (a development transient run
-into the same loads, schematic; not kept), so the stage's pole lies above 1 GHz.
+es_vco_v2i (vctrl vbp vbf) sets the current of the ring's six PMOS loads. Each load is two devices. Its tuned
+part (24 fins, 800 Ω degeneration) is gated by vbp from a tuning diode that carries (vdd − vctrl) / r_tune
+(1.3 kΩ), forced across r_tune by an amplifier with complementary input pairs and copied 1:1 through degenerated
+192-fin devices. The tuning diode is four tuned loads wide, so each load gets a quarter of the leg's current and
+the leg's noise reaches it with a current gain of a quarter. Its fixed part (40 fins, 960 Ω) is gated by vbf, a
+copy of 4 (vdd / 2) / r_centre (9.8 kΩ) filtered by 1 MΩ and 4 pF (a pole at 40 kHz), so that the six loads share
+only the tuning leg's noise. Both parts scale as vdd / R, which follows the ring's linear region over the corners,
+and the loads carry 136 to 292 µA over the three corners' lock windows.
 
-es_vco_cell (in1p in1n in2p in2n outp outn vbp f1 … f15) has two delay paths: in1 from the previous stage and
-in2, the negative-skewed path, from the stage before that. vbp sets the PMOS loads (600 Ω degeneration), and the
-frequency falls as vctrl rises. fk = 1 switches fin group k onto both outputs, and 78 fixed fins on each output
+A 4 pF filter could not settle before the band search, which starts about 0.3 µs after reset. A start-up timer
+(3 MΩ into 100 fF) therefore ties vbf straight to the fixed diode for the first 0.12 µs (ff) to 0.29 µs (ss)
+after the supply comes up, while a replica of the fixed diode charges the capacitor. When the timer runs out, the
+capacitor is switched onto vbf, which then moves by under 1 mV. vbf settles within 2 ns from 0 V (development
+transient runs, schematic). If the supply ramps more slowly than the timer, the start-up switch never ties vbf to the
+fixed diode, and vbf settles through the filter's 4 µs time constant after the supply settles, so you should then
+hold the loop's reset for 20 µs (read from the timer's design, not simulated). The loads' gate leakage through the 1 MΩ filter resistor moves vbf by 0.25 mV
+at tt and 0.6 mV at ss. The path from vctrl to the loads is flat to 7.7 GHz at tt, 3.0 GHz at ss and 17.7 GHz at
+ff (−3 dB, .noise deck's transfer, schematic).
+
+The stage's noise referred to vctrl, which all six loads share, is 12.6 nV/√Hz white at tt, 16.3 at ss and 10.7 at
+ff, against 76.7, 92.7 and 64.5 before the split (benches/noise/tune.sh at each corner's lock point, schematic,
+.noise with the BSIM-CMG default noise parameters, since the kit's model cards carry none). The noise view below
+gives what that costs in jitter.
+
+es_vco_cell (in1p in1n in2p in2n outp outn vbp vbf f1 … f15) has two delay paths: in1 from the previous stage
+and in2, the negative-skewed path, from the stage before that. vbp and vbf set the two parts of each PMOS load,
+and the frequency falls as vctrl rises. fk = 1 switches fin group k onto both outputs, and 78 fixed fins on each output
 place every band inside the coverage window. The groups give band steps of about 4 %.
 
 es_vco_d2s (inp inn out) converts the ring's differential swing to a full-swing clock in phase with inp. One
@@ -358,7 +418,7 @@ record a line. `make all` builds the program `build/bin/es_model` with the rest 
 
 | command | what it does |
 |---|---|
-| `es_model bench PARAMS [--sweep-step DN]` | runs the model bench's cases and prints its figures (below) |
+| `es_model bench PARAMS [--sweep-step DN] [--noise FILE [--noise-out SPECTRA]]` | runs the model bench's cases and prints its figures (below), with the noise records the random jitter by source |
 | `es_model calibrate PARAMS --ratio N [--spread PCT]` | runs a cold start through the logic and prints band, trim, c_lo, c_hi, the locked vctrl (vctrl_lock_v) and lock_time_us |
 | `es_model step PARAMS --band B --trim K --ratio N --vctrl V --vc1 V --step-ps X --cycles C [--out FILE]` | runs the closed loop with the codes forced from a given filter state and phase step, writes the PFD phase error of each cycle and prints start_error_ps, end_error_ps and correction_pct |
 | `es_model agree [PARAMS] MODEL_PHASE TRANSISTOR_PHASE` | prints agreement_pct, 100 rms(e_tr − e_model) / rms(e_tr) over the cycles that both phase files hold |
@@ -392,9 +452,8 @@ signoff sim signoff/euphony.toml model --corner tt
 It characterises the blocks on their transistor netlists at that corner, every band on the seven points that
 the logic reads at a 4 ps time step, writes the parameter file and then runs `es_model bench` on it.
 
-The model bench of the clean-clone CI run of commit 6e4e445 gave the figures below, each from the model on the
-schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C). The bench prints no random
-jitter yet, because the estimate from .noise and the impulse sensitivity function is not built.
+The model bench of the clean-clone CI run of commit 151345e gave the figures below, each from the model on the
+schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -414,6 +473,63 @@ jitter yet, because the estimate from .noise and the impulse sensitivity functio
 The gain ratio is the slope of the measured f(band, vctrl) at the lock vctrl divided by the chord
 8 fref (c_hi − c_lo) / (512 (V_hi − V_lo)) that the logic's own gain counts and the measured precharge window
 give. The trim counts that chord, so a ratio near 1 means the trim sets the bandwidth that the loop has.
+
+### Random jitter
+
+ngspice's devices are silent in a transient and it has no periodic noise analysis, so the random jitter is an
+estimate from simulated sensitivities and device noise. Every noise figure uses the BSIM-CMG default noise
+parameters, since the kit's model cards carry none. The model bench runs the noise view at each corner after
+the characterisation, at the lock point that the logic chooses at N = 20 (`es_model calibrate`), with three
+block runs (benches/noise/):
+
+- ring.sh: 16 pairs of ±0.5 fC charge kicks into one ring node in one transient give the impulse sensitivity
+  (the time shift per charge over the cycle, read three cycles after each kick against a common period), and
+  .noise at 12 bias points of the cycle, with the six ring nodes, vbp and vbf held, gives each point's white and
+  flicker noise current. Together they give the free-running phase noise of the ring's own devices.
+- tune.sh: .noise of es_vco_v2i into the ring's loads, the part that all six loads share, referred to vctrl.
+- frontend.sh: .noise of the pump's output with UP and DN both on and the bias's share of it, weighted in the
+  model by the on-time (the reset overlap over the reference period), the filter resistor's 4kTR, and the edge
+  jitter of the PFD and the divider's output from the noise at their switching threshold over the edge's slope.
+  The reference floor is stated, −150 dBc/Hz at 250 MHz, and not simulated.
+
+`es_model bench PARAMS --noise FILE --noise-out SPECTRA` shapes each source with the loop's linear view at that
+lock point: the ring and the tuning stage through 1 − H, the pump, bias, resistor, edges and reference through
+N H. It integrates 10 kHz to 100 MHz at 5.0 GHz with spread off, and prints rj_ps with a line for each source.
+tj_spread_ps adds the MASH 1-1-1 quantisation with a 0.5 % spread on, from the logic's modulator and triangle
+replayed bit for bit.
+
+| source, ps rms | tt | ss | ff |
+|---|---|---|---|
+| ring devices, by impulse sensitivity | 1.79 | 2.39 | 1.29 |
+| tuning stage es_vco_v2i | 0.78 | 0.94 | 0.61 |
+| pump, on-time weighted | 0.34 | 0.42 | 0.27 |
+| bias | 0.015 | 0.076 | 0.005 |
+| filter resistor | 0.45 | 0.54 | 0.33 |
+| PFD and divider edges | 0.14 | 0.18 | 0.12 |
+| reference floor (stated) | 0.10 | 0.09 | 0.10 |
+| random jitter, root sum of squares (limit 5, stretch 4) | 2.04 | 2.67 | 1.49 |
+| with the modulator's quantisation and 0.5 % spread on | 3.91 | 3.73 | 4.66 |
+
+The tt and ss columns are the model bench of the clean-clone CI run of commit 151345e (model estimate on
+schematic .noise and impulse sensitivities of the same corner). In that run the ring's noise runs found no
+operating point at ff; the ff column is es_model bench on that run's ff parameters and front-end record with the
+ring and tuning-stage records of ring.sh and tune.sh run alone at ff after 1 GΩ went on every node of the ring's
+noise runs. The ring's own devices give −83.9 dBc/Hz at 1 MHz free-running at tt
+(ring.sh in a single model bench run at tt of the same design). The worst corner is ss, with 2.67 ps, so both the
+5 ps row and the 4 ps stretch row are met.
+
+![Phase noise by source at ss](plots/noise_ss.png)
+
+The plot is made by `docs/plots/make_noise_plot.sh` from the spectra that the same CI run's model bench wrote at
+ss.
+
+`make noise-check` checks the impulse sensitivity outside CI. It injects a seeded white current of
+4e-22 A²/Hz into one ring node, a sample every 2 ps, over 995 cycles at tt, and compares the growth of the
+timing variance against a run with no current with what the measured sensitivity predicts for that density. In
+its one run (about 52 CPU-minutes, band 7 at 0.3375 V, on the ring before the tuning stage was split into a tuned
+and a fixed part; the ring cell's delay devices are the same) the measured diffusion was 2.72e-16 s²/s, ±0.36e-16
+between quarters of the record, against 2.42e-16 predicted, a ratio of 1.12. Applied to the very samples that were
+injected, the sensitivity gives a ratio of 0.991. It has not been rerun on the split stage.
 
 ![Cold start through the model at tt](plots/coldstart_tt.png)
 
