@@ -274,7 +274,9 @@ simulate settling "$tstop_s" &
 settling_pid=$!
 
 # Long open-loop run at the preset from the transistor run's start set: checks the preset, gives the fdiv edges
-cp "$dir/points.txt" "$dir/long_points.txt"
+# Seed its secant with the four wide runs alone: the short runs near the target read the ring some 0.5 mV faster
+# than a long run at ss, and beside them the secant stalled on the long runs' own error
+head -4 "$dir/points.txt" > "$dir/long_points.txt"
 long=0
 while :; do
   long=$((long + 1))
