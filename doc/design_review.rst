@@ -312,7 +312,7 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        that run (the ring's noise runs found no operating point until 1 GΩ went on every node); ring.sh and
        tune.sh at ff alone then gave the ring's L(1 MHz) −86.3 dBc/Hz and the stage 10.7 nV/√Hz. The oscillator
        rows held at all six points (least overlap 27.9 % at ff, 125 °C), and the bandwidth (7.70 to 10.14 MHz),
-       phase margin (at least 58.7°) and gain ratio (0.944 to 1.046) at every corner. LOOP_SSFF
+       phase margin (at least 58.7°) and gain ratio (0.944 to 1.046) at every corner. The loop bench, run alone at ss and ff after the start-up mends, met every lock row there (correction 89.4 and 76.2 %, settled error 0.64 and 4.63 ps).
    * - DR-17
      - From cycle 2 on the transistor run corrected 12 to 15 % more phase each cycle than the model at tt, while the
        model's gain at the lock point was within 0.8 % of the transistor's and its Icp came from a DC sweep.
@@ -324,7 +324,7 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
      - The dynamic gain is 0.985 and 0.991 at tt and 0.985 and 0.990 at ss (pump bench, CI run of 151345e), and
        0.981 and 0.979 at ff (the bench run alone), so the charge per pulse is 1 to 2 % below Icp times the width
        and does not explain the excess; the model keeps the DC Icp. With the split tuning stage the loop bench at
-       tt gave a correction ratio of 0.98 and an agreement of 3.76 %, met (CI run of 151345e). AGREE_SSFF
+       tt gave a correction ratio of 0.98 and an agreement of 3.76 %, met (CI run of 151345e). Run alone at ss and ff after the start-up mends, the loop bench gave correction ratios of 1.03 and 1.04 and agreements of 3.34 and 9.08 %, so the agreement row is met at every corner and has left the open items.
    * - DR-18
      - The refstop bench read the C1 movement only until en fell, at trim 3 at every corner. After en falls C2's
        charge from the last pulse moves into C1, and at ss the logic chooses code 4.

@@ -52,7 +52,7 @@ its loop bench stopped at ss and ff on its preset, which the next commits mend (
 | transistor run at tt: start step, correction, count error, output frequency | 60.3 ps, 88.2 %, 0, 5.0025 GHz | at least 40 ps, 50 %, 0, 4.99 to 5.01 GHz | tt | loop bench, CI run (schematic) |
 | supply power at 5.0 GHz | 2.43 mW | at most 14 mW | tt | loop bench, CI run (schematic, logic estimated) |
 | settling run, last 5 of 100 cycles | 4.23 ps | at most 10 ps | tt | loop bench, CI run (schematic) |
-| model against the transistor run after a phase step | 3.76 % (tt) | at most 20 % | tt | loop bench, CI run (model against schematic) |
+| model against the transistor run after a phase step | 3.76 % (tt, CI run), 3.34 % (ss) and 9.08 % (ff, each bench run alone after the mends below) | at most 20 % | all | loop bench (model against schematic) |
 | C1 movement with the reference stopped, before en falls and settled | 3.12 and 8.45 mV (tt, trim 3), 1.71 and 6.16 mV (ss, trim 4); ff no operating point | at most 20 mV (before en falls) | tt, ss | refstop bench, CI run (schematic) |
 | held frequency after the reference stops | 0.39 % high (tt), 0.29 % high (ss) | | tt, ss | refstop bench, CI run (schematic) |
 | logic cases passed, failed checks | 9 of 10, 2 failed checks (a reference that stops low is caught after 4.14 ns against 4 ns), missed | at least 5, 0 | tt | logic bench (model with the Verilated logic) |
@@ -66,7 +66,7 @@ After the CI run two things were mended and each was run alone (schematic). The 
 operating point at ff, −40 °C; with 1 GΩ on every node ring.sh at ff gave L(1 MHz) −86.3 dBc/Hz free-running. The
 loop bench's preset search missed by 0.74 mV at ss and 0.55 mV at ff, because the split tuning stage started from
 amplifier outputs far from its operating point; the decks now start them there, and the filter resistor stays off
-the fixed diode until the start-up timer runs out. LOOP_README
+the fixed diode until the start-up timer runs out. On the mended design the loop bench, run alone at ss and at ff, met every lock row there: start step 60.0 and 60.1 ps, correction 89.4 and 76.2 %, count error 0, 5.0026 and 5.0027 GHz, settled error 0.64 and 4.63 ps, and the model agreed within 3.34 and 9.08 % (correction ratio 1.03 and 1.04); it was not rerun at tt.
 
 Only the rows of the sign-off are binding. The open items, with their reasons and best figures so far, are
 listed in `signoff/pending` and printed at the end of every CI run.

@@ -13,7 +13,9 @@ runs. The filter resistor added to it: until the timer ran out, Rf joined the fi
 the replica was still charging, and its current pulled the fixed part by up to 0.3 %.
 
 **Fix.** ga and gc start at 0.384 and 0.286 V in the loop, band and level decks, and Nwf keeps Rf off the fixed
-diode until the timer runs out.
+diode until the timer runs out. With these the long run at ff came within 0.22 mV, but at ss the short runs near
+the target still read the ring 0.56 mV faster than the long run, and the long runs' secant, which took those short
+runs in, stalled on the long runs' own error. The long runs' secant now starts from the four wide runs alone.
 
 **Shown by.** The loop bench at ss and ff, each run alone on the fixed design (results in the review table's
 DR-16 row).
