@@ -200,8 +200,10 @@ sized for equal rise and fall into 30 fF and the 10 fF wire of clk_out.
 
 ### Block figures
 
-Every figure in this table is schematic and comes from the clean-clone CI run of commit 6e4e445, except the last
-two rows, which come from development decks.
+Every figure in this table is schematic and comes from the clean-clone CI run of commit 6e4e445, before the
+tuning stage was split, except the last two rows, which come from development decks. The oscillator's figures after
+the split are in the README and the Oscillator section (the vco bench gave 2.12 mW at tt, −40 °C in the CI run of
+151345e).
 
 | block | devices | first-cut figures | run |
 |---|---|---|---|
@@ -561,7 +563,9 @@ its operating point (design review, case DR-7). The model finally runs the same 
 started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-The table gives the loop bench of the clean-clone CI run of commit 6e4e445. Its figures are schematic, except
+The table gives the loop bench of the clean-clone CI run of commit 6e4e445, before the tuning stage was split
+(DR-16); the README gives the loop figures of the later runs, in which the model agrees within 3.76 % at tt, 3.34 %
+at ss and 9.08 % at ff. Its figures are schematic, except
 the agreement and the model's own lines, which compare the model on the same run's block measurements with the
 transistor run. At each corner the bench characterised five bands on the seven points that the logic reads and
 took the band, the trim and the start of the preset search from the calibration on them.
