@@ -36,7 +36,7 @@ its loop bench stopped at ss and ff on its preset, which the next commits mend (
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
-| random jitter, 10 kHz to 100 MHz, 5.0 GHz, spread off | 2.04 ps (tt), 2.67 ps (ss); ff no figure in the CI run | at most 5 ps (stretch 4) | all | model bench, CI run (model estimate from schematic .noise and impulse sensitivity, BSIM-CMG default noise parameters) |
+| random jitter, 10 kHz to 100 MHz, 5.0 GHz, spread off | 2.04 ps (tt), 2.67 ps (ss); 1.50 ps (ff, model bench run alone after the mends below, every other model row met there too) | at most 5 ps (stretch 4) | all | model bench, CI run (model estimate from schematic .noise and impulse sensitivity, BSIM-CMG default noise parameters) |
 | the tuning stage's share of it | 0.78 ps (tt), 0.94 ps (ss) | at most 1.5 ps (review budget) | tt, ss | model bench, CI run (model estimate) |
 | jitter with 0.5 % spread and the modulator's quantisation | 3.91 ps (tt), 3.73 ps (ss) | informative | tt, ss | model bench, CI run (model estimate) |
 | reference spur, spread off, after trim | −95.2 dBc (tt), −94.6 dBc (ss); −93.6 dBc (ff, bench run alone) | at most −32 dBc | all | pump bench (schematic) |
