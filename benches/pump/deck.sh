@@ -54,17 +54,26 @@ pump_run() {
   local name=$1 start=$SECONDS retry
   ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
     || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
-  # A run that stops on its step is run again: with gmin stepping where its operating point failed (source
-  # stepping alone failed for some seeds at ff, -40 C), else at a 4 ps limit (at 50 ps Newton stopped on the ref
-  # buffer's input a few tens of ps after a ref edge for some seeds at ff and in faulty designs)
-  for retry in 1 2; do
+  # A run that stops on its step is run again: where its operating point failed, first with gmin stepping (source
+  # stepping alone failed for some seeds at ff, -40 C), then with source stepping and 100 MOhm in place of 1 GOhm
+  # on every node (both failed for a seed of a faulty pump at ff, -40 C; 100 MOhm draws at most 7 nA from a node,
+  # and such a run says so in the bench's log); where it stopped later, at a 4 ps limit (at 50 ps
+  # Newton stopped on the ref buffer's input a few tens of ps after a ref edge for some seeds at ff and in faulty
+  # designs)
+  for retry in 1 2 3; do
     grep -qi 'too small' "$dir/$name/run.log" || break
-    if grep -qiE 'op failed|initial timepoint' "$dir/$name/run.log" && grep -q ' gminsteps=0$' "$dir/$name/deck.sp"; then
+    if grep -qiE 'op failed|initial timepoint' "$dir/$name/run.log" && grep -q ' gminsteps=0$' "$dir/$name/deck.sp" &&
+       grep -q ' rshunt=1e9\( \|$\)' "$dir/$name/deck.sp"; then
       pump_log "$name: no operating point by source stepping, run again with gmin stepping"
       sed -i 's/ gminsteps=0$//' "$dir/$name/deck.sp"
-    else
+    elif grep -qiE 'op failed|initial timepoint' "$dir/$name/run.log" && grep -q ' rshunt=1e9\( \|$\)' "$dir/$name/deck.sp"; then
+      pump_log "$name: no operating point by gmin stepping either, run again by source stepping with 100 MOhm on every node"
+      sed -i 's/ rshunt=1e9\( .*\)\?$/ rshunt=1e8 gminsteps=0/' "$dir/$name/deck.sp"
+    elif grep -q '^tran 1p [^ ]* 0 50p$' "$dir/$name/deck.sp"; then
       pump_log "$name: stopped on its step$(grep -io 'too small; time = [^,]*' "$dir/$name/run.log" | head -1 | sed 's/.*= / at /;s/$/ s/'), run again at a 4 ps limit"
       sed -i 's/^\(tran 1p [^ ]* 0\) 50p$/\1 4p/' "$dir/$name/deck.sp"
+    else
+      break
     fi
     ( cd "$dir/$name" && nice -n "${ES_NICE:-10}" ngspice -b deck.sp > run.log 2>&1 ) \
       || { echo "error: ngspice failed in $name" >&2; tail -20 "$dir/$name/run.log" >&2; exit 1; }
