@@ -19,6 +19,7 @@ include mk/char.mk
 include mk/frontend.mk
 include mk/tune.mk
 include mk/noise.mk
+include mk/crossings.mk
 
 all: $(ALL_TARGETS)
 

@@ -1,0 +1,7 @@
+* c1
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1 
+.temp -40
+.param vdd=0.665
+.param rfac=1.2
+.param cfac=0.8

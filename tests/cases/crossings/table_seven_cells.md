@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| first row | at most 1 | 0.5 | mV | c1 | 0.5 | met on the schematic |
