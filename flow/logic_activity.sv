@@ -13,6 +13,7 @@ module logic_activity;
 
     logic        ref_clk = 1'b0;
     logic        fdiv = 1'b0;
+    logic        fdiv_half = 1'b0;
     logic        pclk = 1'b0;
     logic        presetn = 1'b0;
     logic        psel = 1'b0;
@@ -41,8 +42,8 @@ module logic_activity;
 
     // Testbench stand-in for the oscillator, divider and loop, so that the netlist reaches LOCKED
     // Open loop: fdiv = f(band, vctrl) / p with f = 3.4 GHz x 1.049^band x (1 + 0.3 (0.35 - vctrl)) and
-    // vctrl at the precharge level, high for one oscillator period. Pump on and PFD released: an ideal
-    // loop, fdiv a fixed 150 ps after each reference edge.
+    // vctrl at the precharge level, high for one oscillator period, and the tap p / 2 periods after it.
+    // Pump on and PFD released: an ideal loop, fdiv a fixed 150 ps after each reference edge.
     real vctrl = 0.35;
     always @* begin
         if (pre)
@@ -55,18 +56,26 @@ module logic_activity;
 
     always begin
         real high_ps;
+        int  modulus;
         if (en === 1'b1 && pfd_rst === 1'b0) begin
             @(posedge ref_clk);
             #150;
             fdiv = 1'b1;
+            fdiv_half = 1'b0;
             #200;
             fdiv = 1'b0;
+            #(period_ps / 2 - 200);
+            fdiv_half = 1'b1;
         end else begin
             high_ps = 1.0e12 / frequency(band === 4'bx ? 4'd8 : band, vctrl);
+            modulus = (p === 5'bx) ? 20 : int'(p);
             fdiv = 1'b1;
+            fdiv_half = 1'b0;
             #(high_ps);
             fdiv = 1'b0;
-            #((((p === 5'bx) ? 20 : int'(p)) - 1) * high_ps);
+            #((modulus / 2 - 1) * high_ps);
+            fdiv_half = 1'b1;
+            #((modulus - modulus / 2) * high_ps);
         end
     end
 

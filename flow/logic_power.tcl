@@ -12,11 +12,13 @@ foreach lib [split $::env(LOGIC_LIBS)] {
 read_verilog $out/es_ctrl_netlist.v
 link_design es_ctrl
 
-# Clocks in the library's ps: reference and fdiv at the locked rate, APB at 100 MHz
+# Clocks in the library's ps: reference, fdiv and its half-cycle tap at the locked rate, APB at 100 MHz
 create_clock -name ref_clk -period $period_ps [get_ports ref_clk]
 create_clock -name fdiv -period $period_ps [get_ports fdiv]
+create_clock -name fdiv_half -period $period_ps -waveform [list [expr {$period_ps / 2}] $period_ps] \
+    [get_ports fdiv_half]
 create_clock -name pclk -period 10000 [get_ports pclk]
-set_clock_groups -asynchronous -group ref_clk -group fdiv -group pclk
+set_clock_groups -asynchronous -group ref_clk -group fdiv -group fdiv_half -group pclk
 
 # Annotate the nets from the simulation, then the bus inputs from the arguments
 read_vcd -scope logic_activity/dut $out/activity.vcd

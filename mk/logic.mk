@@ -8,8 +8,8 @@ TEST_TARGETS += rtl-test cosim-smoke regs-check rtl-lint rtl-reset rtl-smoke
 
 # es_ctrl and its blocks; the generated package comes first
 LOGIC_RTL := rtl/es_regs_pkg.sv rtl/es_sync2.sv rtl/es_reset_sync.sv rtl/es_apply.sv rtl/es_gray.sv \
-             rtl/es_monitor.sv rtl/es_triangle.sv rtl/es_missing_edge.sv rtl/es_lockdet.sv rtl/es_seq.sv \
-             rtl/es_regs.sv rtl/es_mash.sv rtl/es_ctrl.sv
+             rtl/es_monitor.sv rtl/es_triangle.sv rtl/es_edge_sample.sv rtl/es_missing_edge.sv \
+             rtl/es_lockdet.sv rtl/es_seq.sv rtl/es_regs.sv rtl/es_mash.sv rtl/es_ctrl.sv
 VERILATOR_FLAGS := --no-timing -Wall --top-module es_ctrl --prefix Ves_ctrl
 
 # Register map generator

@@ -7,6 +7,7 @@ module es_ctrl
 (
     input  logic        ref_clk,
     input  logic        fdiv,
+    input  logic        fdiv_half,
     input  logic        pclk,
     input  logic        presetn,
 
@@ -35,11 +36,12 @@ module es_ctrl
     localparam logic [4:0] NINT_DEFAULT = NINT_RESET[4:0];
 
     // domain resets
-    logic rst_ref, rst_fb, rst_p;
+    logic rst_ref, rst_fb, rst_fh, rst_p;
 
-    es_reset_sync reset_ref (.clk(ref_clk), .presetn(presetn), .rst(rst_ref));
-    es_reset_sync reset_fb  (.clk(fdiv),    .presetn(presetn), .rst(rst_fb));
-    es_reset_sync reset_p   (.clk(pclk),    .presetn(presetn), .rst(rst_p));
+    es_reset_sync reset_ref (.clk(ref_clk),   .presetn(presetn), .rst(rst_ref));
+    es_reset_sync reset_fb  (.clk(fdiv),      .presetn(presetn), .rst(rst_fb));
+    es_reset_sync reset_fh  (.clk(fdiv_half), .presetn(presetn), .rst(rst_fh));
+    es_reset_sync reset_p   (.clk(pclk),      .presetn(presetn), .rst(rst_p));
 
     // registers
     logic        apply_toggle_p, start_p, auto_relock_p, ssc_en_p;
@@ -61,7 +63,7 @@ module es_ctrl
     logic [9:0]  search_count_ref;
     logic        ratio_taken_ref;
 
-    logic        hold_fb, slip_fb, lost_fb, pause_fb;
+    logic        hold_fb, hold_fh, slip_fb, lost_fb, pause_fb;
 
     es_regs regs (
         .pclk            (pclk),
@@ -230,10 +232,13 @@ module es_ctrl
         .rst_ref      (rst_ref),
         .fdiv         (fdiv),
         .rst_fb       (rst_fb),
+        .fdiv_half    (fdiv_half),
+        .rst_fh       (rst_fh),
         .arm_ref      (arm_ref),
         .release_ref  (release_ref),
         .pause_arm_ref(pause_arm_ref),
         .hold_fb      (hold_fb),
+        .hold_fh      (hold_fh),
         .slip_fb      (slip_fb),
         .lost_fb      (lost_fb),
         .pause_fb     (pause_fb)
@@ -326,15 +331,18 @@ module es_ctrl
         .stopped_p(osc_stopped_p)
     );
 
-    // Outputs; the fdiv-domain hold acts without a reference clock
+    // Outputs; the detector's holds act without a reference clock
+    logic hold;
+
+    assign hold    = hold_fb || hold_fh;
     assign band    = band_ref;
     assign trim    = trim_ref;
     assign pre     = pre_ref;
     assign s       = s_ref;
-    assign en      = en_ref && !hold_fb;
-    assign pfd_rst = pfd_rst_ref || hold_fb;
-    assign gate_en = gate_ref && !hold_fb;
+    assign en      = en_ref && !hold;
+    assign pfd_rst = pfd_rst_ref || hold;
+    assign gate_en = gate_ref && !hold;
     assign p       = p_fb;
-    assign lock    = lock_ref && !hold_fb;
+    assign lock    = lock_ref && !hold;
 
 endmodule

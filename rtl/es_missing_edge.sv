@@ -7,10 +7,13 @@ module es_missing_edge (
     input  logic rst_ref,
     input  logic fdiv,
     input  logic rst_fb,
+    input  logic fdiv_half,
+    input  logic rst_fh,
     input  logic arm_ref,
     input  logic release_ref,
     input  logic pause_arm_ref,
     output logic hold_fb,
+    output logic hold_fh,
     output logic slip_fb,
     output logic lost_fb,
     output logic pause_fb
@@ -24,27 +27,20 @@ module es_missing_edge (
         RELEASE
     } watch_t;
 
-    logic [1:0] edges_ref;
-    logic [1:0] sample_fb;
     logic       changed_fb;
     logic       arm_fb;
     logic       armed_fb;
     logic       release_fb;
     logic       pause_arm_fb;
+    logic       miss_fb;
     logic       seen_fb;
     logic [1:0] periods_fb;
     logic [2:0] quiet_fb;
     watch_t     watch_fb;
-
-    // Count falling reference edges in a 2-bit Gray code
-    // A single toggle aliases to "no edge" when fdiv runs at exactly half the reference, as it can in
-    // SEARCH; modulo 4 it takes fdiv at a quarter of the reference, below any band's reach.
-    always_ff @(negedge ref_clk or posedge rst_ref) begin
-        if (rst_ref)
-            edges_ref <= 2'b00;
-        else
-            edges_ref <= {edges_ref[0], ~edges_ref[1]};
-    end
+    logic       rose_fh;
+    logic       arm_fh;
+    logic       armed_fh;
+    logic       taken_fh;
 
     // Levels from the ref domain
     es_sync2 #(.WIDTH(3)) sync_levels (
@@ -54,20 +50,56 @@ module es_missing_edge (
         .q  ({arm_fb, release_fb, pause_arm_fb})
     );
 
-    // Sample the edge code on each fdiv edge
-    // The one crossing without two flops: in lock the falling reference edge lies half a period
-    // from the fdiv edge, and a second flop would let the pump run one more period on a stopped
-    // reference. Out of lock a late sample can only raise a hold that the watch then releases.
-    assign changed_fb = edges_ref != sample_fb;
+    // Falling reference edges, sampled on each fdiv edge
+    es_edge_sample #(.FALLING(1'b1)) falling_edges (
+        .ref_clk(ref_clk),
+        .rst_ref(rst_ref),
+        .clk    (fdiv),
+        .rst    (rst_fb),
+        .changed(changed_fb)
+    );
 
-    always_ff @(posedge fdiv or posedge rst_fb) begin
-        if (rst_fb)
-            sample_fb <= 2'b00;
-        else
-            sample_fb <= edges_ref;
+    // Rising reference edges, sampled on the divider's half-cycle tap
+    // In lock fdiv rises with the reference, so a missing rising edge shows here half a period after it.
+    es_edge_sample #(.FALLING(1'b0)) rising_edges (
+        .ref_clk(ref_clk),
+        .rst_ref(rst_ref),
+        .clk    (fdiv_half),
+        .rst    (rst_fh),
+        .changed(rose_fh)
+    );
+
+    es_sync2 #(.WIDTH(2)) sync_half (
+        .clk(fdiv_half),
+        .rst(rst_fh),
+        .d  ({arm_ref, hold_fb}),
+        .q  ({arm_fh, taken_fh})
+    );
+
+    // Hold at the first tap edge without a rising reference edge
+    // The flag stays up until the watch below holds too, so that the hold has no gap between the two.
+    always_ff @(posedge fdiv_half or posedge rst_fh) begin
+        if (rst_fh) begin
+            armed_fh <= 1'b0;
+            hold_fh  <= 1'b0;
+        end else begin
+            armed_fh <= arm_fh;
+            if (!arm_fh || taken_fh)
+                hold_fh <= 1'b0;
+            else if (armed_fh && !rose_fh)
+                hold_fh <= 1'b1;
+        end
     end
 
-    // Hold at the first fdiv edge without a reference edge, then watch four periods
+    es_sync2 sync_miss (
+        .clk(fdiv),
+        .rst(rst_fb),
+        .d  (hold_fh),
+        .q  (miss_fb)
+    );
+
+    // Hold at the first fdiv edge without a falling reference edge, or on a miss at the tap, then watch
+    // four periods
     always_ff @(posedge fdiv or posedge rst_fb) begin
         if (rst_fb) begin
             watch_fb   <= IDLE;
@@ -87,7 +119,7 @@ module es_missing_edge (
             end else begin
                 case (watch_fb)
                     IDLE: begin
-                        if (armed_fb && !changed_fb) begin
+                        if (armed_fb && (!changed_fb || miss_fb)) begin
                             watch_fb   <= WATCH;
                             hold_fb    <= 1'b1;
                             seen_fb    <= 1'b0;

@@ -16,8 +16,8 @@ if [[ $# -gt 0 ]]; then
     design=("$@")
 else
     design=(rtl/es_regs_pkg.sv rtl/es_sync2.sv rtl/es_reset_sync.sv rtl/es_apply.sv rtl/es_gray.sv
-            rtl/es_monitor.sv rtl/es_triangle.sv rtl/es_missing_edge.sv rtl/es_lockdet.sv rtl/es_seq.sv
-            rtl/es_regs.sv rtl/es_mash.sv rtl/es_ctrl.sv)
+            rtl/es_monitor.sv rtl/es_triangle.sv rtl/es_edge_sample.sv rtl/es_missing_edge.sv
+            rtl/es_lockdet.sv rtl/es_seq.sv rtl/es_regs.sv rtl/es_mash.sv rtl/es_ctrl.sv)
 fi
 mkdir -p "$out_dir"
 

@@ -8,6 +8,7 @@ module tb_es_ctrl_reset;
 
     logic        ref_clk = 1'b0;
     logic        fdiv = 1'b0;
+    logic        fdiv_half;
     logic        pclk = 1'b0;
     logic        presetn = 1'b1;
     logic        psel = 1'b0;
@@ -40,6 +41,9 @@ module tb_es_ctrl_reset;
     always #2.0 ref_clk = ~ref_clk;
     always #5.0 pclk = ~pclk;
     always #1.9 if (fdiv_running) fdiv = ~fdiv;
+
+    // Divider tap, half a division cycle after fdiv
+    assign fdiv_half = ~fdiv;
 
     // Count output bits that are X or Z
     function automatic int unknown_bits();

@@ -16,6 +16,7 @@ module tb_es_ctrl_smoke;
 
     logic        ref_clk = 1'b0;
     logic        fdiv = 1'b0;
+    logic        fdiv_half = 1'b0;
     logic        pclk = 1'b0;
     logic        presetn = 1'b0;
     logic        psel = 1'b0;
@@ -71,10 +72,11 @@ module tb_es_ctrl_smoke;
         return table_scale * F0 * (STEP ** code) * (1.0 + KV * (V_MID - v));
     endfunction
 
-    // Divider output: a stand-in for the oscillator and es_mmd
-    // Open loop, fdiv runs at f / p, high for one oscillator period. With the pump enabled and the
-    // PFD released the loop is taken as ideal: fdiv follows the reference with a fixed delay, as in
-    // lock, when the band can reach the target. A slip request adds one extra fdiv edge.
+    // Divider outputs: a stand-in for the oscillator and es_mmd
+    // Open loop, fdiv runs at f / p, high for one oscillator period, and the tap rises p / 2 oscillator
+    // periods after it. With the pump enabled and the PFD released the loop is taken as ideal: fdiv
+    // follows the reference with a fixed delay, as in lock, when the band can reach the target. A slip
+    // request adds one extra fdiv edge.
     real  ratio = 20.0;
     logic closed;
     assign closed = en && !pfd_rst && loop_closes
@@ -95,28 +97,39 @@ module tb_es_ctrl_smoke;
             end
             vctrl = V_MID + (1.0 - ratio * FREF / frequency(band, V_MID)) / KV;
             fdiv = 1'b1;
+            fdiv_half = 1'b0;
             #200;
             fdiv = 1'b0;
             if (slip_request) begin
-                #1500;
+                #650;
+                fdiv_half = 1'b1;
+                #850;
                 fdiv = 1'b1;
+                fdiv_half = 1'b0;
                 #200;
                 fdiv = 1'b0;
                 slip_request = 1'b0;
-                #2100;
+                #950;
+                fdiv_half = 1'b1;
+                #1150;
             end else begin
-                #3800;
+                #1800;
+                fdiv_half = 1'b1;
+                #2000;
             end
         end else begin
             aligned = 1'b0;
             fdiv = 1'b1;
+            fdiv_half = 1'b0;
             #50;
             modulus = int'(p);
             high_ps = 1.0e12 / frequency(band, vctrl);
             period_ps = modulus * high_ps;
             #(high_ps - 50.0);
             fdiv = 1'b0;
-            #(period_ps - high_ps);
+            #((modulus / 2 - 1) * high_ps);
+            fdiv_half = 1'b1;
+            #(period_ps - (modulus / 2) * high_ps);
         end
     end
 
@@ -243,6 +256,37 @@ module tb_es_ctrl_smoke;
         watching = 1'b0;
     endtask
 
+    // Stop the reference for 1 us at one level: pump off and gate shut within a reference period of the
+    // first missing edge, then HOLDOVER and a relock on the held band
+    task automatic reference_stop(input logic high);
+        logic [31:0] status;
+        real         taken_us;
+        realtime     missing;
+        string       level = high ? "stop high" : "stop low";
+        $display("smoke: reference stopped %s", high ? "high" : "low");
+        if (high)
+            @(posedge ref_clk);
+        else
+            @(negedge ref_clk);
+        ref_running = 1'b0;
+        missing = $realtime + 2000;
+        while (en && $realtime < missing + 12000)
+            #10;
+        $display("smoke: pump off %0.0f ps after the first missing edge", $realtime - missing);
+        check({level, ": pump off within 4 ns of the first missing edge"}, !en && $realtime <= missing + 4000);
+        check({level, ": PFD reset, gate shut, no lock flag"}, pfd_rst && !gate_en && !lock);
+        #500000;
+        apb_read(STATUS_OFFSET, status);
+        check({level, ": HOLDOVER and REF_LOST in STATUS"}, status[STATUS_HOLDOVER_LSB] && status[STATUS_REF_LOST_LSB]);
+        check({level, ": band held"}, band == 4'd8 && !pre);
+        #500000;
+        ref_running = 1'b1;
+        wait_state(STATE_LOCKED, STATE_ERROR, 10.0, taken_us, status);
+        check({level, ": relocked after the reference returned"}, state_of(status) == STATE_LOCKED && lock && gate_en);
+        check({level, ": no new search"}, searches == 1);
+        check({level, ": no loss of lock flagged"}, !status[STATUS_LOL_LSB]);
+    endtask
+
     // Expected search result: the highest band at or below the target at V_mid
     function automatic int expected_band(input real n);
         int best = 0;
@@ -287,22 +331,9 @@ module tb_es_ctrl_smoke;
         check("20.5: closed from V_lo", close_level == 2'b00);
         check("20.5: lock flag, gate open, pump on", lock && gate_en && en && !pfd_rst && !pre);
 
-        // Stop the reference for 1 us: pump off and gate shut at once, then HOLDOVER and relock
-        $display("smoke: reference stopped");
-        @(posedge ref_clk);
-        ref_running = 1'b0;
-        #12000;
-        check("stop: pump off, PFD reset, gate shut within 12 ns", !en && pfd_rst && !gate_en && !lock);
-        #500000;
-        apb_read(STATUS_OFFSET, status);
-        check("stop: HOLDOVER and REF_LOST in STATUS", status[STATUS_HOLDOVER_LSB] && status[STATUS_REF_LOST_LSB]);
-        check("stop: band held", band == 4'd8 && !pre);
-        #500000;
-        ref_running = 1'b1;
-        wait_state(STATE_LOCKED, STATE_ERROR, 10.0, taken_us, status);
-        check("stop: relocked after the reference returned", state_of(status) == STATE_LOCKED && lock && gate_en);
-        check("stop: no new search", searches == 1);
-        check("stop: no loss of lock flagged", !status[STATUS_LOL_LSB]);
+        // Stop the reference high, then low
+        reference_stop(1'b1);
+        reference_stop(1'b0);
 
         // Slip with the reference running, no auto relock: LOL, gate stays open
         $display("smoke: cycle slip");
