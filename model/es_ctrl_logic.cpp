@@ -24,6 +24,7 @@ void EsCtrl::evaluate(const LogicInputs& inputs)
 {
     top_->ref_clk = inputs.ref_clk;
     top_->fdiv = inputs.fdiv;
+    top_->fdiv_half = inputs.fdiv_half;
     top_->pclk = inputs.pclk;
     top_->presetn = inputs.presetn;
     top_->psel = inputs.psel;

@@ -11,6 +11,7 @@ namespace es {
 struct LogicInputs {
     bool ref_clk = false;
     bool fdiv = false;
+    bool fdiv_half = false;
     bool pclk = false;
     bool presetn = false;
     bool psel = false;

@@ -122,10 +122,17 @@ void Loop::run_until(double t_stop)
 
 void Loop::divider_target()
 {
-    if (divider.reach_target())
+    switch (divider.reach_target()) {
+    case Divider::Edge::fdiv_rise:
         when_[fdiv_rise] = now_ + divider.delay();
-    else
+        break;
+    case Divider::Edge::fdiv_fall:
         when_[fdiv_fall] = now_ + divider.delay();
+        break;
+    case Divider::Edge::half_rise:
+        when_[half_rise] = now_ + divider.delay();
+        break;
+    }
 }
 
 void Loop::process(Slot slot)
@@ -165,6 +172,7 @@ void Loop::process(Slot slot)
         break;
     case fdiv_rise:
         inputs_.fdiv = true;
+        inputs_.fdiv_half = false;
         if (!pfd.held())
             when_[pfd_lag] = now_ + pfd.delay();
         if (on_fdiv_rise)
@@ -173,6 +181,14 @@ void Loop::process(Slot slot)
         break;
     case fdiv_fall:
         inputs_.fdiv = false;
+        if (on_fdiv_fall)
+            on_fdiv_fall(now_);
+        evaluate_logic();
+        break;
+    case half_rise:
+        inputs_.fdiv_half = true;
+        if (on_half_rise)
+            on_half_rise(now_);
         evaluate_logic();
         break;
     case pump_tick:

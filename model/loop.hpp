@@ -44,6 +44,8 @@ public:
     const LogicOutputs& controls() const { return logic_.outputs(); }
     std::function<void(double)> on_ref_rise;
     std::function<void(double)> on_fdiv_rise;
+    std::function<void(double)> on_fdiv_fall;
+    std::function<void(double)> on_half_rise;
     std::function<void(double, const LogicOutputs&, const LogicOutputs&)> on_controls;
 
     double ref_period() const { return ref_period_; }
@@ -56,7 +58,18 @@ public:
     Divider divider;
 
 private:
-    enum Slot { ref_edge, pclk_edge, pfd_lead, pfd_lag, pfd_clear, fdiv_rise, fdiv_fall, pump_tick, slot_count };
+    enum Slot {
+        ref_edge,
+        pclk_edge,
+        pfd_lead,
+        pfd_lag,
+        pfd_clear,
+        fdiv_rise,
+        fdiv_fall,
+        half_rise,
+        pump_tick,
+        slot_count
+    };
     static constexpr double never = std::numeric_limits<double>::infinity();
 
     void advance(double dt, const Vco::Cycles& cycles);

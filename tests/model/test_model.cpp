@@ -222,12 +222,34 @@ void test_divider_timing()
     // A modulus written after an fdiv edge sets the cycle after the next one
     Divider divider(params);
     divider.start(0.0, 20);
-    divider.reach_target();  // end of the high time
+    check(divider.reach_target() == Divider::Edge::fdiv_fall, "the high time ends first");
     divider.set_modulus_input(17);
+    check_near(divider.next_target(), 10.0, 0.0, "the tap rises after half the running cycle");
+    check(divider.reach_target() == Divider::Edge::half_rise, "then the tap");
     check_near(divider.next_target(), 20.0, 0.0, "the running cycle keeps its modulus");
-    divider.reach_target();  // boundary at 20
+    check(divider.reach_target() == Divider::Edge::fdiv_rise, "then the boundary");
+    divider.reach_target();
+    check_near(divider.next_target(), 28.0, 0.0, "the tap of an odd modulus after 8 of its 17 cycles");
     divider.reach_target();
     check_near(divider.next_target(), 37.0, 0.0, "the next cycle takes the new modulus");
+
+    // The tap half a period after each fdiv edge, the fall between them
+    ForcedCodes tapped(band, 3, 20.0);
+    tapped.hold_pfd(true);
+    Loop tap_loop(params, tapped);
+    tap_loop.set_filter(vctrl, vctrl);
+    std::vector<double> rises, halves, falls;
+    tap_loop.on_fdiv_rise = [&rises](double time) { rises.push_back(time); };
+    tap_loop.on_half_rise = [&halves](double time) { halves.push_back(time); };
+    tap_loop.on_fdiv_fall = [&falls](double time) { falls.push_back(time); };
+    tap_loop.run_until(12.2e-9);
+    check(rises.size() == 3 && halves.size() == 3 && falls.size() == 3, "three of each edge in 12.2 ns");
+    for (size_t k = 0; k < halves.size() && k < falls.size(); ++k) {
+        check_near(halves[k], (k + 0.5) * 4e-9 + params.div_delay_s, 1e-15,
+                   "tap edge " + std::to_string(k + 1) + " at 4 ns (k + 1/2) + div_delay");
+        check_near(falls[k], k * 4e-9 + params.div_high_periods * 0.2e-9 + params.div_delay_s, 1e-15,
+                   "fdiv fall " + std::to_string(k + 1) + " after the high time");
+    }
 }
 
 void test_pfd_sign()
