@@ -254,6 +254,8 @@ struct Figures {
     int trim = -1;
     int slope = -1;
     double gate_ns = -1.0;
+    double gate_high_ns = -1.0;
+    double gate_low_ns = -1.0;
     double held_pct = -1.0;
     double relock_us = -1.0;
     double peak_pct = -1.0;
@@ -501,6 +503,7 @@ void reference_outage(const Params& params, Case& test, bool stop_high, Figures&
     double pfd = first_change(model, stop_at, pfd_held);
     double gate_ns = gate < 0.0 ? -1.0 : (gate - missing) * 1e9;
     figures.gate_ns = std::max(figures.gate_ns, gate_ns);
+    (stop_high ? figures.gate_high_ns : figures.gate_low_ns) = gate_ns;
     test.check(gate > 0.0 && gate - missing <= period, level + "gate closed " + text(gate_ns) +
                                                            " ns after the first missing edge, limit " +
                                                            text(period * 1e9));
@@ -834,6 +837,8 @@ int main(int argc, char** argv)
     std::cout << "cold_start_band = " << figures.band << "\n";
     std::cout << "cold_start_trim = " << figures.trim << "\n";
     std::cout << "reference_lost_gate_ns = " << figures.gate_ns << "\n";
+    std::cout << "reference_lost_gate_high_ns = " << figures.gate_high_ns << "\n";
+    std::cout << "reference_lost_gate_low_ns = " << figures.gate_low_ns << "\n";
     std::cout << "reference_lost_held_pct = " << figures.held_pct << "\n";
     std::cout << "reference_lost_relock_us = " << figures.relock_us << "\n";
     std::cout << "spread_peak_pct = " << figures.peak_pct << "\n";

@@ -10,9 +10,21 @@ The frequency while held is within 0.50 % (limit 1 %), and the codes are held in
 edge. In lock the fdiv edge falls on the reference's rising edge, so a missing rising edge can only be
 seen at the next fdiv edge, one period later, and fdiv trails the reference by 0.15 ns at the logic's
 input in the model. Any detector sampled on the fdiv edge alone has this worst case at one of the two
-phases at which a reference can stop. Sampling the rising edges half a period after each fdiv edge, as
-well as the falling edges on it, would bound both phases by half a period, but es_ctrl has no clock
-half a division cycle after fdiv.
+phases at which a reference can stop.
 
-**Fix.** Not made. It needs a half-cycle tap from the divider into es_ctrl, or a statement of the
-limit that allows for the detector's sampling point. The check stays in the bench as a listed miss.
+**Fix.** es_ctrl takes a second divider output, fdiv_half, which rises about half a division cycle after
+fdiv. The detector also counts rising reference edges and samples that count on fdiv_half (es_edge_sample
+serves both counts). A tap edge that finds no new rising edge raises the hold at once, and the hold stays
+up until the fdiv-domain watch has taken it over, so the two never leave a gap. With the tap at half the
+cycle and a reference of even duty, the tap sees a rising edge cross its sampling point exactly when fdiv
+sees a falling edge cross, so acquisition and lock meet no new false holds. The model's divider makes the
+tap p / 2 oscillator periods into each cycle, and the logic bench and es_ctrl's testbenches drive it.
+
+**Shown by.** `es_logic_bench tests/cases/model/tt.params`: the gate closes, the pump turns off and the
+PFD is reset 2.04 ns after the first missing edge of a reference that stops low and 2.00 ns after one that
+stops high, the frequency is held within 0.22 %, and all 10 cases pass. `es_model bench` on the same
+parameters gives dr6_passed = 1 with 2.04 ns and, apart from the DR-6 case, the same figures as before.
+tests/rtl/run_ctrl.sh tb_es_ctrl_smoke checks both levels against one period: 2.16 ns each, where the
+earlier logic gave 4.16 ns when the reference stopped low. With the tap moved by hand to 0.3 and 0.7 of the
+cycle, every logic bench case still passed (stopped low 1.21 and 2.87 ns), and the model's lock time moved
+from 10.77 to 12.05 and 11.15 us because the tap then adds false holds during acquisition.
