@@ -8,8 +8,13 @@
 .include kit.sp
 .include codes.sp
 * Floating stack nodes of the off gates make the default tolerances stall the step control.
-* 1 GOhm on every node gives the kit buffers and the pump an operating point at tt; it sets only the start state
+* 1 GOhm on every node stays through the transient; it moves the C1 and vctrl figures by under 0.05 mV (tt, ff)
 .option method=trap abstol=1e-10 chgtol=1e-15 rshunt=1e9
+
+* The detector starts idle, as after a reset. With ref, fb and rst low its latches have no single DC state:
+* the operating point fell to the metastable point of the reset loop (up = dn = 0.37 V at tt), and at ff, -40 C
+* every stepping method went to nan.
+.ic v(up)=0 v(dn)=0
 
 vdd   vdd   0 {vdd}
 

@@ -23,3 +23,7 @@ its figures equal trap's at 10 ps within 1 uV, at ss it gives the same 5.21 mV, 
 figures, a settling error of 0.002 mV, V_lo 0.2345 V and V_hi 0.4996 V, above the 0.48 V limit (open item). The
 refstop bench at ff is still a true operating-point failure (source stepping fails), and gear stops its
 transient at tt in the first 0.11 ns, so it keeps trap.
+
+**Refstop mended.** The refstop bench's failure came from the detector's undefined start state, not from the
+buffers; its deck now starts the detector idle (failure note "Refstop: no operating point at ff, -40 C from
+the detector's undefined state").
