@@ -41,9 +41,9 @@ $(BUILD)/bin/es_measure: tools/es_measure.cpp tools/measure.cpp tools/measure.hp
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/es_measure.cpp tools/measure.cpp
 
-$(BUILD)/bin/test_measure: tests/test_measure.cpp tools/measure.cpp tools/measure.hpp
+$(BUILD)/bin/test_measure: tests/test_measure.cpp tests/check.hpp tools/measure.cpp tools/measure.hpp
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_measure.cpp tools/measure.cpp
+	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_measure.cpp tools/measure.cpp
 
 # unit tests: measurement programs, modulator, modulator inside ngspice
 test: $(BUILD)/bin/test_measure all

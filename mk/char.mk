@@ -10,18 +10,18 @@ $(BUILD)/bin/es_char: tools/es_char.cpp $(CHAR_SOURCES) $(CHAR_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/es_char.cpp $(CHAR_SOURCES)
 
-$(BUILD)/bin/test_char: tests/test_char.cpp $(CHAR_SOURCES) $(CHAR_HEADERS)
+$(BUILD)/bin/test_char: tests/test_char.cpp tests/check.hpp $(CHAR_SOURCES) $(CHAR_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_char.cpp $(CHAR_SOURCES)
+	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_char.cpp $(CHAR_SOURCES)
 
 .PHONY: char-test
 char-test: $(BUILD)/bin/test_char
 	$(BUILD)/bin/test_char tests/cases/char
 
 # pump bench measurements
-$(BUILD)/bin/test_pump: tests/test_pump.cpp $(CHAR_SOURCES) $(CHAR_HEADERS)
+$(BUILD)/bin/test_pump: tests/test_pump.cpp tests/check.hpp $(CHAR_SOURCES) $(CHAR_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_pump.cpp $(CHAR_SOURCES)
+	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_pump.cpp $(CHAR_SOURCES)
 
 TEST_TARGETS += pump-test
 

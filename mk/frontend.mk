@@ -10,9 +10,9 @@ $(BUILD)/bin/es_frontend: tools/es_frontend.cpp $(FRONTEND_SOURCES) $(FRONTEND_H
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/es_frontend.cpp $(FRONTEND_SOURCES)
 
-$(BUILD)/bin/test_frontend: tests/test_frontend.cpp $(FRONTEND_SOURCES) $(FRONTEND_HEADERS)
+$(BUILD)/bin/test_frontend: tests/test_frontend.cpp tests/check.hpp $(FRONTEND_SOURCES) $(FRONTEND_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_frontend.cpp $(FRONTEND_SOURCES)
+	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_frontend.cpp $(FRONTEND_SOURCES)
 
 .PHONY: frontend-test
 frontend-test: $(BUILD)/bin/test_frontend $(BUILD)/bin/es_frontend

@@ -38,21 +38,21 @@ $(BUILD)/bin/es_model: $(MODEL_OBJ)/es_model.o $(addprefix $(MODEL_OBJ)/,$(addsu
 	  -pthread -lm
 
 # unit tests on the core, with the test parameters
-$(BUILD)/bin/test_model: tests/model/test_model.cpp $(BUILD)/lib/libes_model.a $(MODEL_HEADERS)
+$(BUILD)/bin/test_model: tests/model/test_model.cpp tests/check.hpp $(BUILD)/lib/libes_model.a $(MODEL_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(BUILD)/lib/libes_model.a
+	$(CXX) $(MODEL_CXXFLAGS) -Itests -o $@ $< $(BUILD)/lib/libes_model.a
 
 # noise view tests, on the test parameters and the hand-written records
-$(BUILD)/bin/test_noise_view: tests/model/test_noise_view.cpp $(BUILD)/lib/libes_model.a $(MODEL_HEADERS)
+$(BUILD)/bin/test_noise_view: tests/model/test_noise_view.cpp tests/check.hpp $(BUILD)/lib/libes_model.a $(MODEL_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(BUILD)/lib/libes_model.a
+	$(CXX) $(MODEL_CXXFLAGS) -Itests -o $@ $< $(BUILD)/lib/libes_model.a
 
 # trace tests, through the Verilated logic and the bring-up code
-$(BUILD)/bin/test_trace: tests/model/test_trace.cpp $(addprefix $(MODEL_OBJ)/,$(addsuffix .o,$(MODEL_LOGIC))) \
+$(BUILD)/bin/test_trace: tests/model/test_trace.cpp tests/check.hpp $(addprefix $(MODEL_OBJ)/,$(addsuffix .o,$(MODEL_LOGIC))) \
                          $(BUILD)/lib/libes_model.a $(BUILD)/lib/libes_bringup.a $(ES_CTRL_MDIR)/libVes_ctrl.a \
                          $(MODEL_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(filter %.o,$^) $(BUILD)/lib/libes_model.a $(ES_CTRL_LIBS) \
+	$(CXX) $(MODEL_CXXFLAGS) -Itests -o $@ $< $(filter %.o,$^) $(BUILD)/lib/libes_model.a $(ES_CTRL_LIBS) \
 	  $(BUILD)/lib/libes_bringup.a -pthread -lm
 
 model-test: $(BUILD)/bin/test_model $(BUILD)/bin/test_noise_view $(BUILD)/bin/test_trace $(BUILD)/bin/es_model

@@ -14,9 +14,9 @@ $(BUILD)/bin/es_noise: tools/es_noise.cpp $(NOISE_SOURCES) $(NOISE_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/es_noise.cpp $(NOISE_SOURCES)
 
-$(BUILD)/bin/test_noise: tests/test_noise.cpp $(NOISE_SOURCES) $(NOISE_HEADERS)
+$(BUILD)/bin/test_noise: tests/test_noise.cpp tests/check.hpp $(NOISE_SOURCES) $(NOISE_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_noise.cpp $(NOISE_SOURCES)
+	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_noise.cpp $(NOISE_SOURCES)
 
 # known ISF and coefficients, conventions, failures on bad input
 noise-test: $(BUILD)/bin/test_noise

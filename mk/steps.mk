@@ -14,9 +14,9 @@ $(BUILD)/bin/es_steps: tools/es_steps.cpp $(STEPS_SOURCES) $(STEPS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/es_steps.cpp $(STEPS_SOURCES)
 
-$(BUILD)/bin/test_steps: tests/test_steps.cpp $(STEPS_SOURCES) $(STEPS_HEADERS)
+$(BUILD)/bin/test_steps: tests/test_steps.cpp tests/check.hpp $(STEPS_SOURCES) $(STEPS_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_steps.cpp $(STEPS_SOURCES)
+	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_steps.cpp $(STEPS_SOURCES)
 
 # known answers, worst picks in both orders, failures on bad input
 steps-test: $(BUILD)/bin/test_steps

@@ -10,9 +10,9 @@ $(BUILD)/bin/es_tune_noise: tools/es_tune_noise.cpp $(TUNE_SOURCES) $(TUNE_HEADE
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/es_tune_noise.cpp $(TUNE_SOURCES)
 
-$(BUILD)/bin/test_tune_noise: tests/test_tune_noise.cpp $(TUNE_SOURCES) $(TUNE_HEADERS)
+$(BUILD)/bin/test_tune_noise: tests/test_tune_noise.cpp tests/check.hpp $(TUNE_SOURCES) $(TUNE_HEADERS)
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ tests/test_tune_noise.cpp $(TUNE_SOURCES)
+	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_tune_noise.cpp $(TUNE_SOURCES)
 
 # known answers, a factor of 2 and a swapped part, failures on bad input
 .PHONY: tune-test

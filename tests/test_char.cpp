@@ -1,5 +1,6 @@
 // es_char tests
 
+#include "check.hpp"
 #include "char.hpp"
 
 #include <algorithm>
@@ -18,63 +19,16 @@
 
 namespace {
 
+using namespace checks;
 using namespace characterisation;
 
 const double pi = 3.14159265358979323846;
 const double vdd = 0.7;
 std::string cases_folder = "tests/cases/char";
-std::string scratch_folder;
-
-class Failure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-std::string text_of(double value)
-{
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition)
-        throw Failure(what);
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(value - expected) <= tolerance))
-        throw Failure(what + ": got " + text_of(value) + ", expected " + text_of(expected) + " +- " +
-                      text_of(tolerance));
-}
-
-void expect_throws(const std::function<void()>& action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const Error&) {
-        return;
-    }
-    throw Failure(what + ": no error raised");
-}
-
-std::string write_file(const std::string& name, const std::string& text)
-{
-    std::string path = scratch_folder + "/" + name;
-    std::ofstream(path) << text;
-    return path;
-}
 
 int run(const std::vector<std::string>& args, std::string* out = nullptr)
 {
-    std::ostringstream output;
-    std::ostringstream errors;
-    int code = run_command(args, output, errors);
-    if (out)
-        *out = output.str();
-    return code;
+    return run_tool(run_command, args, out);
 }
 
 // Synthetic signals
@@ -193,8 +147,8 @@ void test_staircase()
     expect(points.size() == four.size(), "the oscillator bench's four points (" + text_of(points.size()) + ")");
     for (size_t index = 0; index < std::min(points.size(), four.size()); ++index)
         expect_near(points[index], four[index], 1e-12, "bench point " + text_of(index));
-    expect_throws([] { staircase_points(vdd, 0.471, 0.349, 0.227); }, "levels swapped");
-    expect_throws([] { staircase_points(vdd, 0.227, 0.349, 0.75); }, "V_hi above the supply");
+    expect_throws<Error>([] { staircase_points(vdd, 0.471, 0.349, 0.227); }, "levels swapped");
+    expect_throws<Error>([] { staircase_points(vdd, 0.227, 0.349, 0.75); }, "V_hi above the supply");
 
     // The loop bench's coarse characterisation: the seven points that the logic and the gain at V_mid read
     std::vector<double> read = read_points(vdd, 0.227, 0.349, 0.471);
@@ -202,8 +156,8 @@ void test_staircase()
     expect(read.size() == seven.size(), "seven read points (" + text_of(read.size()) + ")");
     for (size_t index = 0; index < std::min(read.size(), seven.size()); ++index)
         expect_near(read[index], seven[index], 1e-12, "read point " + text_of(index));
-    expect_throws([] { read_points(vdd, 0.471, 0.349, 0.227); }, "read points of swapped levels");
-    expect_throws([] { read_points(vdd, 0.227, 0.34, 0.36); }, "read points without room around V_mid");
+    expect_throws<Error>([] { read_points(vdd, 0.471, 0.349, 0.227); }, "read points of swapped levels");
+    expect_throws<Error>([] { read_points(vdd, 0.227, 0.34, 0.36); }, "read points without room around V_mid");
 
     Staircase staircase = make_staircase({0.0, 0.35, 0.7}, 0.6e-9, 0.3e-9, 0.75e-9, 20e-12);
     expect_near(staircase.levels[0].from, 0.6e-9, 1e-15, "first window opens after its settling");
@@ -235,7 +189,7 @@ void test_band()
 
     // a run that stops before its last level fails
     std::vector<Level> late = {{0.1, 0.8e-9, 1.9e-9}, {0.2, 6.5e-9, 7e-9}};
-    expect_throws([&] { measure_band(waveform, late, vdd, 0.2e-9); }, "run shorter than the staircase");
+    expect_throws<Error>([&] { measure_band(waveform, late, vdd, 0.2e-9); }, "run shorter than the staircase");
 }
 
 void test_decay()
@@ -331,9 +285,9 @@ void test_filter()
 
     // a plain resistor is no R-C1-C2
     std::vector<std::complex<double>> resistor(freq.size(), {1e3, 0.0});
-    expect_throws([&] { fit_filter(freq, resistor); }, "plain resistor");
-    expect_throws([&] { fit_filter({1e4, 1e5}, filter_impedance({1e4, 1e5}, 7.2e3, 18e-12, 0.9e-12)); },
-                  "too few frequencies");
+    expect_throws<Error>([&] { fit_filter(freq, resistor); }, "plain resistor");
+    expect_throws<Error>([&] { fit_filter({1e4, 1e5}, filter_impedance({1e4, 1e5}, 7.2e3, 18e-12, 0.9e-12)); },
+                         "too few frequencies");
 
     // the filter's own .ac at tt
     std::string out;
@@ -367,7 +321,7 @@ void test_settling()
         Settling settling = measure_settling(time, values, 2e-9, final_v, 0.01);
         expect_near(settling.tau_s, 15e-9, 0.1e-9, "time constant, step sign " + text_of(sign));
         expect_near(settling.step_v, sign * 0.12, 1e-6, "step, sign " + text_of(sign));
-        expect_throws([&] { measure_settling(time, values, 2e-9, final_v + 0.05, 0.01); }, "never settles");
+        expect_throws<Error>([&] { measure_settling(time, values, 2e-9, final_v + 0.05, 0.01); }, "never settles");
     }
 }
 
@@ -412,9 +366,9 @@ void test_pfd()
     PfdTiming swapped = measure_pfd(pfd_waveform(30e-12, 25e-12, 50e-12, true), "v(ref)", "v(fb)", "v(up)",
                                     "v(dn)", vdd, 2);
     expect_near(swapped.reset_s, 50e-12, 1e-12, "both-on width, sides swapped");
-    expect_throws([] { measure_pfd(pfd_waveform(25e-12, 30e-12, 50e-12, false), "v(ref)", "v(fb)", "v(up)", "v(dn)",
-                                   vdd, 2); },
-                  "dn never rises");
+    expect_throws<Error>([] { measure_pfd(pfd_waveform(25e-12, 30e-12, 50e-12, false), "v(ref)", "v(fb)", "v(up)",
+                                          "v(dn)", vdd, 2); },
+                         "dn never rises");
 }
 
 // A record set that passes: f = f0 (1.049^band) (1 - 0.9 vctrl), Icp = 36 uA x 1.17^code
@@ -541,7 +495,7 @@ void test_assemble()
         {"garbled value", [](std::string t) { return replace(t, "pfd_delay_s 2.6e-11", "pfd_delay_s 26ps"); }},
     };
     for (const auto& [what, edit] : broken)
-        expect_throws([&] { assemble_text(record_text(edit)); }, what);
+        expect_throws<Error>([&] { assemble_text(record_text(edit)); }, what);
 
     // the command writes no file when a check fails
     std::string good = write_file("good.rec", record_text(nullptr));
@@ -609,7 +563,7 @@ void test_assemble()
     expect(partial_text.find("vco 3 ") == std::string::npos && partial_text.find("vco 8 0.000000 ") != std::string::npos,
            "a partial file holds the measured bands' points only");
     expect(figure(partial, "char_band_5ghz") == 8, "the band nearest 5 GHz among those measured");
-    expect_throws([&] { assemble_text(two_bands); }, "a whole file with bands missing");
+    expect_throws<Error>([&] { assemble_text(two_bands); }, "a whole file with bands missing");
 
     // a partial file may go without the divider's limit and names it unmeasured; a whole file may not
     std::string no_divider = replace(two_bands, "div_fmax_ghz 17.5\n", "");
@@ -621,8 +575,8 @@ void test_assemble()
                             [](const auto& item) { return item.first == "div_fmax_ghz"; }),
            "a partial file without the divider's limit names it unmeasured");
     expect(partial_text.find("div_fmax_hz 1.75e+10\n") != std::string::npos, "a partial file with it keeps it");
-    expect_throws([&] { assemble_text(replace(record_text(nullptr), "div_fmax_ghz 17.5\n", "")); },
-                  "a whole file without the divider's limit");
+    expect_throws<Error>([&] { assemble_text(replace(record_text(nullptr), "div_fmax_ghz 17.5\n", "")); },
+                         "a whole file without the divider's limit");
     std::string two_path = write_file("two_bands_command.rec", two_bands);
     command[1] = two_path;
     std::filesystem::remove(out_path);
@@ -654,7 +608,7 @@ void test_window()
     std::string inside = write_file("inside.rec", record_text([](std::string t) {
         return replace(t, "vco 0 0.470763 ", "vco 0 0.470763 0 #");
     }, four));
-    expect_throws([&] { oscillator_window(read_records(inside), vdd, 17.5, log); }, "stop inside the window");
+    expect_throws<Error>([&] { oscillator_window(read_records(inside), vdd, 17.5, log); }, "stop inside the window");
 
     // Measure two unequal decays, 3 and 6 % across the window, and give them to two bands in both orders
     std::vector<Level> level = {{0.35, 1.0e-9, 1.75e-9}};
@@ -684,17 +638,18 @@ void test_window()
     std::string low = write_file("low_swing.rec", record_text([](std::string t) {
         return replace(t, "vco_swing 5 0.470763 1", "vco_swing 5 0.470763 0.9");
     }, four));
-    expect_throws([&] { oscillator_window(read_records(low), vdd, 17.5, log); }, "frequency with a falling swing");
+    expect_throws<Error>([&] { oscillator_window(read_records(low), vdd, 17.5, log); },
+                         "frequency with a falling swing");
     std::string unswung = write_file("no_swing.rec", record_text([](std::string t) {
         return replace(t, "vco_swing 6 0.7 1\n", "");
     }, four));
-    expect_throws([&] { oscillator_window(read_records(unswung), vdd, 17.5, log); }, "point without its swing");
+    expect_throws<Error>([&] { oscillator_window(read_records(unswung), vdd, 17.5, log); }, "point without its swing");
 }
 
 void test_records()
 {
-    expect_throws([] { read_records(cases_folder + "/garbled.rec"); }, "garbled records");
-    expect_throws([] { read_records(scratch_folder + "/none.rec"); }, "missing records");
+    expect_throws<Error>([] { read_records(cases_folder + "/garbled.rec"); }, "garbled records");
+    expect_throws<Error>([] { read_records(scratch_folder + "/none.rec"); }, "missing records");
     std::vector<Record> records = read_records(cases_folder + "/levels.rec");
     expect(records.size() == 3 && records[2].values[1] == 0.470763, "tt levels read");
     expect(run({"nonsense"}) == 2, "unknown command");
@@ -799,7 +754,7 @@ void test_single_decks()
     expect_near(figure(first, "lf_on_uw"), 140.0, 1e-6, "power while on");
     expect_near(figure(first, "lf_vlo_v"), 0.227, 1e-12, "V_lo");
     std::string cut = write_file("lf_cut.log", "mid_fin = 0.35\n");
-    expect_throws([&] { lf_figures(read_measures(cut), vdd); }, "lf log without its measures");
+    expect_throws<Error>([&] { lf_figures(read_measures(cut), vdd); }, "lf log without its measures");
 
     // refstop: movements are magnitudes, the held shift and frequency error keep their signs
     std::string refstop = write_file("refstop.log",
@@ -812,12 +767,27 @@ void test_single_decks()
     expect_near(figure(stop, "refstop_c1_settled_mv"), 8.8, 1e-6, "settled C1 movement, magnitude");
     expect_near(figure(stop, "refstop_held_shift_mv"), -9.0, 1e-6, "held vctrl shift, signed");
     expect_near(figure(stop, "refstop_held_freq_pct"), 0.45, 1e-6, "vctrl down on a falling tuning: frequency up");
-    expect_throws([&] { refstop_figures(read_measures(refstop), -2.5e9, 0.0); }, "refstop without an output frequency");
+    expect_throws<Error>([&] { refstop_figures(read_measures(refstop), -2.5e9, 0.0); },
+                         "refstop without an output frequency");
     std::string unsettled = write_file("refstop_unsettled.log",
         "upw = 5e-11\ndnw = 5.2e-11\nc1_a = 0.35\nc1_b = 0.3542\nvc_a = 0.35\nvc_b = 0.345\nc1_c = 0.3542\n"
         "vc_d = 0.3410\nvc_lock = 0.349\nup_rst = 0.001\ndn_rst = 0.002\nt_end = 2.29e-7\n");
-    expect_throws([&] { refstop_figures(read_measures(unsettled), -2.5e9, 5e9); }, "refstop without its settled C1");
+    expect_throws<Error>([&] { refstop_figures(read_measures(unsettled), -2.5e9, 5e9); },
+                         "refstop without its settled C1");
 }
+
+const std::vector<Test> tests = {
+    {"staircase", test_staircase},
+    {"band", test_band},
+    {"decay", test_decay},
+    {"filter", test_filter},
+    {"settling", test_settling},
+    {"pfd", test_pfd},
+    {"assemble", test_assemble},
+    {"window", test_window},
+    {"records", test_records},
+    {"single decks", test_single_decks},
+};
 
 }  // namespace
 
@@ -825,31 +795,6 @@ int main(int argc, char** argv)
 {
     if (argc > 1)
         cases_folder = argv[1];
-    scratch_folder = (std::filesystem::temp_directory_path() / "test_char_XXXXXX").string();
-    std::vector<char> name(scratch_folder.begin(), scratch_folder.end());
-    name.push_back('\0');
-    if (!mkdtemp(name.data())) {
-        std::cerr << "test_char: cannot make a scratch folder\n";
-        return 1;
-    }
-    scratch_folder = name.data();
-
-    std::vector<std::pair<std::string, std::function<void()>>> tests = {
-        {"staircase", test_staircase}, {"band", test_band},         {"decay", test_decay},  {"filter", test_filter},
-        {"settling", test_settling},   {"pfd", test_pfd},           {"assemble", test_assemble},
-        {"window", test_window},       {"records", test_records},     {"single decks", test_single_decks},
-    };
-    int failures = 0;
-    for (const auto& [name_of_test, test] : tests) {
-        try {
-            test();
-            std::cout << "test_char: " << name_of_test << " passed\n";
-        } catch (const std::exception& error) {
-            ++failures;
-            std::cout << "test_char: " << name_of_test << " FAILED: " << error.what() << "\n";
-        }
-    }
-    std::filesystem::remove_all(scratch_folder);
-    std::cout << "test_char: " << tests.size() - failures << " of " << tests.size() << " passed\n";
-    return failures == 0 ? 0 : 1;
+    Scratch scratch("test_char_XXXXXX");
+    return run_all(tests, "test_char") == 0 ? 0 : 1;
 }

@@ -9,7 +9,7 @@
 
 namespace {
 
-using namespace check;
+using namespace checks;
 using crossings::Error;
 
 std::string cases = "tests/cases/crossings";

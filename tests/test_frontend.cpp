@@ -1,5 +1,6 @@
 // es_frontend tests
 
+#include "check.hpp"
 #include "frontend.hpp"
 
 #include <cmath>
@@ -14,37 +15,12 @@
 
 namespace {
 
+using namespace checks;
 using namespace frontend;
 
 const double pi = 3.14159265358979323846;
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases/frontend";
 const std::string scratch = "build/frontend/test";
-
-void check(bool ok, const std::string& what)
-{
-    std::cout << (ok ? "  pass: " : "  FAIL: ") << what << "\n";
-    (ok ? passed : failed)++;
-}
-
-void check_relative(double value, double expected, double fraction, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, " (%.9g, expected %.9g within %.2g)", value, expected, fraction);
-    check(std::fabs(value - expected) <= std::fabs(expected) * fraction, what + text);
-}
-
-void check_fails(const std::function<void()>& action, const std::string& what, const std::string& says)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        check(std::string(error.what()).find(says) != std::string::npos, what + " (" + error.what() + ")");
-        return;
-    }
-    check(false, what + ": no error");
-}
 
 // Records of one es_frontend run: exit status and 'name value' lines
 struct Run {
@@ -105,10 +81,11 @@ void test_fit()
         above = above && bound.white + bound.flicker / f[i] >= bumped[i] * (1.0 - 1e-12);
     check(above, "a 10 % bump: the form lies nowhere below the spectrum");
     check(bound.white < 8e-23 * 1.11 && bound.white > 8e-23 * 1.05, "a 10 % bump: white raised by 5 to 11 %");
-    check_fails([&] { fit_white_flicker(f, s, 2e8, 1e9); }, "a range with no points", "fewer than three points");
+    check_throws<std::exception>([&] { fit_white_flicker(f, s, 2e8, 1e9); },
+                                 "a range with no points", "fewer than three points");
     std::vector<double> negative = s;
     negative[3] = -1e-22;
-    check_fails([&] { fit_white_flicker(f, negative, 1e3, 1e8); }, "a negative power", "not positive");
+    check_throws<std::exception>([&] { fit_white_flicker(f, negative, 1e3, 1e8); }, "a negative power", "not positive");
 }
 
 void test_integral()
@@ -120,7 +97,8 @@ void test_integral()
     check_relative(integrate_power(f, flat, 1e6, 1e9), 2e-15 * (1e9 - 1e6), 1e-12, "flat: S (f2 - f1)");
     check_relative(integrate_power(f, flat, 3e6, 5e8), 2e-15 * (5e8 - 3e6), 1e-12, "flat, limits inside pieces");
     check_relative(integrate_power(f, falling, 2e6, 1e9), 1e-3 * (1.0 / 2e6 - 1.0 / 1e9), 1e-9, "1 / f^2: exact");
-    check_fails([&] { integrate_power(f, flat, 1e5, 1e9); }, "a limit outside the sweep", "leaves the sweep");
+    check_throws<std::exception>([&] { integrate_power(f, flat, 1e5, 1e9); },
+                                 "a limit outside the sweep", "leaves the sweep");
 }
 
 void test_edges()
@@ -132,10 +110,12 @@ void test_edges()
     check_relative(up.slope, 0.7 / 20e-12, 1e-9, "rising ramp of 20 ps: 35 mV/ps");
     check_relative(up.rise_time, 16e-12, 1e-9, "rising ramp of 20 ps: 16 ps from 10 to 90 %");
     check_relative(up.time, 110e-12, 1e-9, "rising ramp: half the supply at 110 ps");
-    check_fails([&] { measure_edge(rise.time(), rise.signal("v(node)"), 0.7, measure::Edge::falling, 0.0); },
-                "a rising ramp read for a falling edge", "no falling edge");
-    check_fails([&] { measure_edge(rise.time(), rise.signal("v(node)"), 0.7, measure::Edge::rising, 200e-12); },
-                "an edge before the start", "no rising edge");
+    check_throws<std::exception>([&] { measure_edge(rise.time(), rise.signal("v(node)"), 0.7, measure::Edge::falling,
+                                                    0.0); },
+                                 "a rising ramp read for a falling edge", "no falling edge");
+    check_throws<std::exception>([&] { measure_edge(rise.time(), rise.signal("v(node)"), 0.7, measure::Edge::rising,
+                                                    200e-12); },
+                                 "an edge before the start", "no rising edge");
 
     write_ramp(scratch + "/fall.txt", 150e-12, 40e-12, false);
     measure::Waveform fall = measure::read_wrdata(scratch + "/fall.txt");
@@ -160,9 +140,11 @@ void test_spectra()
     check(devices.size() == 4, "four devices, their parts left out (" + std::to_string(devices.size()) + ")");
     check_device_sum(spectra, 1e-6);
     check(true, "the devices add up to the whole output noise");
-    check_fails([] { read_spectra(cases + "/garbled_spectra.txt"); }, "a garbled value", "line 3: '1.0e-9x'");
-    check_fails([] { read_spectra(cases + "/none.txt"); }, "a missing file", "cannot open");
-    check_fails([] { read_spectra(cases + "/hold_off.log"); }, "a file without a frequency column", "not frequency");
+    check_throws<std::exception>([] { read_spectra(cases + "/garbled_spectra.txt"); },
+                                 "a garbled value", "line 3: '1.0e-9x'");
+    check_throws<std::exception>([] { read_spectra(cases + "/none.txt"); }, "a missing file", "cannot open");
+    check_throws<std::exception>([] { read_spectra(cases + "/hold_off.log"); },
+                                 "a file without a frequency column", "not frequency");
 }
 
 void test_commands()
@@ -218,6 +200,5 @@ int main(int argc, char** argv)
     test_edges();
     test_spectra();
     test_commands();
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return report();
 }

@@ -1,5 +1,6 @@
 // es_measure tests
 
+#include "check.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -19,38 +20,11 @@
 
 namespace {
 
+using namespace checks;
+
 const double pi = 3.14159265358979323846;
 const double vdd = 0.7;
-
-std::string scratch_folder;
 std::string cases_folder = "tests/cases/measure";
-
-// checks
-
-class Failure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-std::string text_of(double value)
-{
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.12g", value);
-    return buffer;
-}
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition)
-        throw Failure(what);
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(value - expected) <= tolerance))
-        throw Failure(what + ": got " + text_of(value) + ", expected " + text_of(expected) + " +- " +
-                      text_of(tolerance));
-}
 
 // command runs
 
@@ -423,9 +397,9 @@ void test_count()
         {5.02e9, 20.0, 200.8, 1},
     };
     for (const Case& known : cases) {
-        std::string label = text_of(known.osc_frequency / 1e9) + " GHz";
+        std::string label = text_of(known.osc_frequency / 1e9, 12) + " GHz";
         std::string path = write_count_case("count.txt", known.osc_frequency, ref_edges);
-        Run result = run_ok({"count", path, "--ref", "v(ref)", "--osc", "v(ckp)", "--ratio", text_of(known.ratio)});
+        Run result = run_ok({"count", path, "--ref", "v(ref)", "--osc", "v(ckp)", "--ratio", text_of(known.ratio, 12)});
         expect_near(figure(result, "cycles"), known.cycles, 0.01, "cycles at " + label);
         expect_near(figure(result, "count_error"), known.count_error, 0, "count_error at " + label);
         expect_near(figure(result, "fout_ghz"), known.osc_frequency / 1e9, 1e-5, "fout_ghz at " + label);
@@ -732,52 +706,29 @@ void test_ngspice_file()
     expect_near(std::stod(falling.lines.front()), 0.61e-9, 1e-15, "first falling edge of the pulse");
 }
 
+const std::vector<Test> tests = {
+    {"freq of a 5 GHz sine", test_freq_sine},
+    {"freq through ringing", test_freq_ringing},
+    {"edges rising and falling", test_edges_rising_and_falling},
+    {"phase of fb lagging and leading by 37 ps", test_phase_lag_and_lead},
+    {"phase end error early, late and negative", test_phase_worst_end_error},
+    {"phase failures", test_phase_failures},
+    {"count of 200 cycles", test_count},
+    {"power of known V and I", test_power},
+    {"level of a ramp", test_level},
+    {"vco band edges and overlap", test_vco},
+    {"vco bands out of order", test_vco_order},
+    {"vco table failures", test_vco_failures},
+    {"malformed input fails", test_input_failures},
+    {"ngspice wrdata file", test_ngspice_file},
+};
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     if (argc > 1)
         cases_folder = argv[1];
-
-    std::string pattern = (std::filesystem::temp_directory_path() / "es_measure_test.XXXXXX").string();
-    std::vector<char> buffer(pattern.begin(), pattern.end());
-    buffer.push_back('\0');
-    if (!mkdtemp(buffer.data())) {
-        std::cerr << "error: cannot make a scratch folder from " << pattern << "\n";
-        return 1;
-    }
-    scratch_folder = buffer.data();
-
-    const std::vector<std::pair<std::string, std::function<void()>>> tests = {
-        {"freq of a 5 GHz sine", test_freq_sine},
-        {"freq through ringing", test_freq_ringing},
-        {"edges rising and falling", test_edges_rising_and_falling},
-        {"phase of fb lagging and leading by 37 ps", test_phase_lag_and_lead},
-        {"phase end error early, late and negative", test_phase_worst_end_error},
-        {"phase failures", test_phase_failures},
-        {"count of 200 cycles", test_count},
-        {"power of known V and I", test_power},
-        {"level of a ramp", test_level},
-        {"vco band edges and overlap", test_vco},
-        {"vco bands out of order", test_vco_order},
-        {"vco table failures", test_vco_failures},
-        {"malformed input fails", test_input_failures},
-        {"ngspice wrdata file", test_ngspice_file},
-    };
-
-    int passed = 0, failed = 0;
-    for (const auto& [name, test] : tests) {
-        try {
-            test();
-            std::cout << "pass  " << name << std::endl;
-            ++passed;
-        } catch (const std::exception& error) {
-            std::cout << "FAIL  " << name << ": " << error.what() << std::endl;
-            ++failed;
-        }
-    }
-
-    std::filesystem::remove_all(scratch_folder);
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    Scratch scratch("es_measure_test.XXXXXX");
+    return run_all(tests) == 0 ? 0 : 1;
 }

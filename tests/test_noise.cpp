@@ -1,5 +1,6 @@
 // es_noise tests
 
+#include "check.hpp"
 #include "noise.hpp"
 
 #include <cmath>
@@ -20,48 +21,11 @@
 
 namespace {
 
+using namespace checks;
+using noise::Error;
 using noise::pi;
 
 std::string cases_folder;
-std::string scratch_folder;
-
-// checks
-
-class Failure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-std::string text_of(double value)
-{
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.12g", value);
-    return buffer;
-}
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition)
-        throw Failure(what);
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(value - expected) <= tolerance))
-        throw Failure(what + ": got " + text_of(value) + ", expected " + text_of(expected) + " +- " +
-                      text_of(tolerance));
-}
-
-template <typename Action>
-void expect_error(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const noise::Error&) {
-        return;
-    }
-    throw Failure(what + ": no error");
-}
 
 struct Run {
     int code;
@@ -180,7 +144,7 @@ void test_kick_charge()
             std::fabs(points[p].first - points[p - 1].first) < 2e-12)
             expect_near(points[p].first - points[p - 1].first, 1e-12, 1e-18, "1 ps points near the kicks");
     expect(kicks.front().time >= plan.start, "no kick before the start");
-    expect_error([&] { noise::plan_kicks({200e-12, 1e-9, 2e-9, 3, 1, 0.5e-15}); }, "kicks a cycle apart");
+    expect_throws<Error>([&] { noise::plan_kicks({200e-12, 1e-9, 2e-9, 3, 1, 0.5e-15}); }, "kicks a cycle apart");
 }
 
 void test_sinusoid_isf()
@@ -216,7 +180,7 @@ void test_sinusoid_isf()
     for (double x : {0.3, 1.2, 2.5, 4.0}) {
         double phase = (x + pi / 2) / (2 * pi);
         expect_near(-2 * pi * ring.f0 * ring.capacitance * ring.amplitude * isf.at(phase), -std::sin(x), 0.01,
-                    "Gamma at " + text_of(x));
+                    "Gamma at " + text_of(x, 12));
     }
     expect(result.out.find("ring_kicks = 24") != std::string::npos, "24 kicks reported:\n" + result.out);
 
@@ -244,7 +208,7 @@ void test_sinusoid_isf()
         double worst = 0.0;
         for (const noise::IsfPoint& point : noise::read_isf(out_path))
             worst = std::max(worst, std::fabs(point.h - sinusoid_h(ring, point.phase)));
-        expect(worst > 0.3 * peak, "a doubled charge must miss the known h (worst " + text_of(worst) + ")");
+        expect(worst > 0.3 * peak, "a doubled charge must miss the known h (worst " + text_of(worst, 12) + ")");
     }
 }
 
@@ -275,13 +239,13 @@ void test_bias_cycle()
     expect(text.find("wrdata out/noise_11_ckp.txt noise49.onoise_spectrum") != std::string::npos,
            "the last run reads plot noise49:\n" + text.substr(text.size() - 300));
     expect(text.find(".option klu") == std::string::npos && text.find(" klu") == std::string::npos, "no KLU");
-    expect_error([&] { noise::write_holds(holds, cycle, {"xvco.vbp"}, {1e3, 1e9, 3}, "out"); }, "vbp sensed");
+    expect_throws<Error>([&] { noise::write_holds(holds, cycle, {"xvco.vbp"}, {1e3, 1e9, 3}, "out"); }, "vbp sensed");
 
     noise::BiasCycle read = noise::read_bias(case_file("bias_good.txt"));
     expect(read.phase.size() == 2 && read.volts[1][2] == 0.613512, "bias file read");
-    expect_error([] { noise::read_bias(case_file("bias_no_origin.txt")); }, "bias file without an origin");
-    expect_error([] { noise::read_bias(case_file("bias_short_row.txt")); }, "bias row of six voltages");
-    expect_error([] { noise::read_bias(case_file("no_such_bias.txt")); }, "missing bias file");
+    expect_throws<Error>([] { noise::read_bias(case_file("bias_no_origin.txt")); }, "bias file without an origin");
+    expect_throws<Error>([] { noise::read_bias(case_file("bias_short_row.txt")); }, "bias row of six voltages");
+    expect_throws<Error>([] { noise::read_bias(case_file("no_such_bias.txt")); }, "missing bias file");
     expect_failure({"cycle", scratch_folder + "/none.txt", "--from", "1e-9", "--points", "12", "--bias", bias},
                    "a missing waveform");
 }
@@ -301,16 +265,18 @@ void test_spectra()
     expect(std::fabs(noise::calibration_error(noise::read_spectrum(case_file("calibration_power.txt")), 1e3, 25)) >
                0.9,
            "the calibration catches a density squared twice");
-    expect_error([] { noise::read_spectrum(case_file("spectrum_garbled.txt")); }, "garbled spectrum");
-    expect_error([] { noise::read_spectrum(case_file("spectrum_time.txt")); }, "a transient file for a spectrum");
-    expect_error([] { noise::fit_white_flicker(noise::read_spectrum(case_file("spectrum_short.txt")), 1e3, 1e9); },
-                 "three frequencies");
-    expect_error([] { noise::read_spectrum(case_file("no_such_spectrum.txt")); }, "missing spectrum");
+    expect_throws<Error>([] { noise::read_spectrum(case_file("spectrum_garbled.txt")); }, "garbled spectrum");
+    expect_throws<Error>([] { noise::read_spectrum(case_file("spectrum_time.txt")); },
+                         "a transient file for a spectrum");
+    expect_throws<Error>([] { noise::fit_white_flicker(noise::read_spectrum(case_file("spectrum_short.txt")),
+                                                       1e3, 1e9); },
+                         "three frequencies");
+    expect_throws<Error>([] { noise::read_spectrum(case_file("no_such_spectrum.txt")); }, "missing spectrum");
     noise::Spectrum bent = spectrum;
     for (size_t k = 0; k < bent.freq.size(); ++k)
         if (bent.freq[k] > 1e7)
             bent.density[k] *= 3;
-    expect_error([&] { noise::fit_white_flicker(bent, 1e3, 1e9); }, "a spectrum that W + K / f cannot follow");
+    expect_throws<Error>([&] { noise::fit_white_flicker(bent, 1e3, 1e9); }, "a spectrum that W + K / f cannot follow");
 
     // The command: calibration first, then every point's spectrum
     std::string folder = scratch_folder + "/spectra";
@@ -330,7 +296,7 @@ void test_spectra()
     expect_failure({"sources", folder, "--bias", case_file("bias_good.txt"), "--sense", "a0p", "--temp", "25",
                     "--out", scratch_folder + "/sources.txt"},
                    "a calibration off by its square");
-    expect_error([] { noise::read_sources(case_file("sources_negative.txt")); }, "a negative W");
+    expect_throws<Error>([] { noise::read_sources(case_file("sources_negative.txt")); }, "a negative W");
 }
 
 std::vector<noise::Source> flat_sources(const std::string& node, int points, double white, double flicker)
@@ -376,16 +342,18 @@ void test_known_coefficients()
 
     // L(f) = S_phi / 2
     expect_near(noise::phase_noise_dbc(2e4, 0.0, 1e6), 10 * std::log10(1e-8), 1e-9, "L from A");
-    expect_error([&] { noise::ring_noise(isf, flat_sources("a1n", 12, white, flicker), f0); }, "no kicked node");
+    expect_throws<Error>([&] { noise::ring_noise(isf, flat_sources("a1n", 12, white, flicker), f0); },
+                         "no kicked node");
     std::vector<noise::Source> gap = flat_sources("a0p", 12, white, flicker);
     gap.erase(gap.begin() + 5);
-    expect_error([&] { noise::ring_noise(isf, gap, f0); }, "a bias point missing");
-    expect_error([] { noise::read_isf(case_file("isf_garbled.txt")); }, "garbled ISF file");
+    expect_throws<Error>([&] { noise::ring_noise(isf, gap, f0); }, "a bias point missing");
+    expect_throws<Error>([] { noise::read_isf(case_file("isf_garbled.txt")); }, "garbled ISF file");
     std::vector<noise::KickResult> unpaired;
     for (const noise::Kick& kick : noise::read_kicks(case_file("kicks_unpaired.txt")))
         unpaired.push_back({kick.phase, kick.charge, 1e-13});
-    expect_error([&] { noise::pair_kicks(unpaired); }, "two +q kicks");
-    expect_error([] { noise::pair_kicks({{0.1, 5e-16, 1e-13}, {0.4, -5e-16, -1e-13}}); }, "a pair at two phases");
+    expect_throws<Error>([&] { noise::pair_kicks(unpaired); }, "two +q kicks");
+    expect_throws<Error>([] { noise::pair_kicks({{0.1, 5e-16, 1e-13}, {0.4, -5e-16, -1e-13}}); },
+                         "a pair at two phases");
 }
 
 // One-sided PSD of a series up to a bin, by Welch's method with a Hann window
@@ -468,7 +436,8 @@ void test_conventions()
     for (size_t n = 0; n < excess.size(); ++n)
         doubled[n] = std::sqrt(2.0) * excess[n];
     expect_near(noise::timing_diffusion(doubled, period, 8).rate / diffusion.rate, 2.0, 1e-9, "doubled density");
-    expect_error([&] { noise::timing_diffusion(std::vector<double>(20, 0.0), period, 8); }, "too short a record");
+    expect_throws<Error>([&] { noise::timing_diffusion(std::vector<double>(20, 0.0), period, 8); },
+                         "too short a record");
 }
 
 void test_injection()
@@ -585,6 +554,17 @@ void test_diffusion_check()
                    "a missing clean run");
 }
 
+const std::vector<Test> tests = {
+    {"kick charge and grid", test_kick_charge},
+    {"ISF of a kicked sinusoid", test_sinusoid_isf},
+    {"bias points and holding sources", test_bias_cycle},
+    {"noise spectra and calibration", test_spectra},
+    {"known white and flicker coefficients", test_known_coefficients},
+    {"factor-of-2 and 2 pi conventions", test_conventions},
+    {"seeded injection", test_injection},
+    {"diffusion check on a driven sinusoid", test_diffusion_check},
+};
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -594,39 +574,6 @@ int main(int argc, char** argv)
         return 2;
     }
     cases_folder = argv[1];
-    std::string pattern = (std::filesystem::temp_directory_path() / "es_noise_test.XXXXXX").string();
-    std::vector<char> buffer(pattern.begin(), pattern.end());
-    buffer.push_back('\0');
-    if (!mkdtemp(buffer.data())) {
-        std::cerr << "error: cannot make a scratch folder from " << pattern << "\n";
-        return 1;
-    }
-    scratch_folder = buffer.data();
-
-    const std::vector<std::pair<std::string, std::function<void()>>> tests = {
-        {"kick charge and grid", test_kick_charge},
-        {"ISF of a kicked sinusoid", test_sinusoid_isf},
-        {"bias points and holding sources", test_bias_cycle},
-        {"noise spectra and calibration", test_spectra},
-        {"known white and flicker coefficients", test_known_coefficients},
-        {"factor-of-2 and 2 pi conventions", test_conventions},
-        {"seeded injection", test_injection},
-        {"diffusion check on a driven sinusoid", test_diffusion_check},
-    };
-
-    int passed = 0, failed = 0;
-    for (const auto& [name, test] : tests) {
-        try {
-            test();
-            std::cout << "pass  " << name << std::endl;
-            ++passed;
-        } catch (const std::exception& error) {
-            std::cout << "FAIL  " << name << ": " << error.what() << std::endl;
-            ++failed;
-        }
-    }
-
-    std::filesystem::remove_all(scratch_folder);
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    Scratch scratch("es_noise_test.XXXXXX");
+    return run_all(tests) == 0 ? 0 : 1;
 }

@@ -1,5 +1,6 @@
 // Pump bench measurement tests
 
+#include "check.hpp"
 #include "pump.hpp"
 
 #include <cmath>
@@ -17,52 +18,10 @@
 
 namespace {
 
+using namespace checks;
 using namespace characterisation;
 
 const double pi = 3.14159265358979323846;
-std::string scratch_folder;
-
-class Failure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-std::string text_of(double value)
-{
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition)
-        throw Failure(what);
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(value - expected) <= tolerance))
-        throw Failure(what + ": got " + text_of(value) + ", expected " + text_of(expected) + " +- " +
-                      text_of(tolerance));
-}
-
-void expect_throws(const std::function<void()>& action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const Error&) {
-        return;
-    }
-    throw Failure(what + ": no error raised");
-}
-
-std::string write_file(const std::string& name, const std::string& text)
-{
-    std::string path = scratch_folder + "/" + name;
-    std::ofstream(path) << text;
-    return path;
-}
 
 double figure(const Figures& figures, const std::string& name)
 {
@@ -74,12 +33,7 @@ double figure(const Figures& figures, const std::string& name)
 
 int run(const std::vector<std::string>& args, std::string* out = nullptr)
 {
-    std::ostringstream output;
-    std::ostringstream errors;
-    int code = run_command(args, output, errors);
-    if (out)
-        *out = output.str();
-    return code;
+    return run_tool(run_command, args, out);
 }
 
 // delvtrand values of a netlist's device lines, in order
@@ -223,7 +177,7 @@ void test_mismatch()
 
     // Garbled input fails
     auto fails = [&](const std::string& text, const std::string& what) {
-        expect_throws([&] { apply_mismatch(text, "garbled", options, again); }, what);
+        expect_throws<Error>([&] { apply_mismatch(text, "garbled", options, again); }, what);
     };
     fails("Nn y a vss vss nmos_lvt l=20n\n", "device without nfin");
     fails("Nn y a vss vss nmos_lvt nfin=2.5 l=20n\n", "fractional nfin");
@@ -236,10 +190,10 @@ void test_mismatch()
     fails("", "empty netlist");
     MismatchOptions missing;
     missing.copies.push_back({"none", "none_copy"});
-    expect_throws([&] { apply_mismatch(netlist, "test", missing, again); }, "copy of a missing subcircuit");
+    expect_throws<Error>([&] { apply_mismatch(netlist, "test", missing, again); }, "copy of a missing subcircuit");
     MismatchOptions clash;
     clash.copies.push_back({"inv", "buf"});
-    expect_throws([&] { apply_mismatch(netlist, "test", clash, again); }, "copy onto an existing name");
+    expect_throws<Error>([&] { apply_mismatch(netlist, "test", clash, again); }, "copy onto an existing name");
 
     // Command: the netlist written, an unreadable one fails
     std::string path = write_file("cells.sp", netlist);
@@ -286,18 +240,18 @@ void test_clocks()
 
     ClockPlan bad = plan;
     bad.second = {0.0};
-    expect_throws([&] { clock_sources(bad); }, "second source with another cycle count");
+    expect_throws<Error>([&] { clock_sources(bad); }, "second source with another cycle count");
     bad = plan;
     bad.offsets = {-2.3e-9, 0.0};
-    expect_throws([&] { clock_sources(bad); }, "edge before the release");
+    expect_throws<Error>([&] { clock_sources(bad); }, "edge before the release");
     bad = plan;
     bad.offsets = {0.0, -2.99e-9};
-    expect_throws([&] { clock_sources(bad); }, "edges out of order");
+    expect_throws<Error>([&] { clock_sources(bad); }, "edges out of order");
     bad.offsets.clear();
-    expect_throws([&] { clock_sources(bad); }, "no cycles");
-    expect_throws([&] { read_cycle_schedule(write_file("bad_schedule.txt", "cycle 1 2.5e-9 0\n"), 1); },
-                  "schedule out of order");
-    expect_throws([&] { read_cycle_schedule(schedule, 3); }, "schedule column 3");
+    expect_throws<Error>([&] { clock_sources(bad); }, "no cycles");
+    expect_throws<Error>([&] { read_cycle_schedule(write_file("bad_schedule.txt", "cycle 1 2.5e-9 0\n"), 1); },
+                         "schedule out of order");
+    expect_throws<Error>([&] { read_cycle_schedule(schedule, 3); }, "schedule column 3");
 }
 
 // A run of cycles: ref edges at the schedule plus 20 ps, fb edges offset, and the pump's current as an up pulse
@@ -382,23 +336,28 @@ void test_cycles()
     // A schedule beyond the run, a missing edge and a missing signal fail
     std::vector<ScheduledCycle> longer = plan.schedule;
     longer.push_back({3, 2.5e-9 + 3 * period, 0.0});
-    expect_throws([&] { measure_cycles(waveform, longer, names, 0.7, period, nullptr); }, "cycle beyond the run");
+    expect_throws<Error>([&] { measure_cycles(waveform, longer, names, 0.7, period, nullptr); },
+                         "cycle beyond the run");
     std::vector<ScheduledCycle> shifted = plan.schedule;
     shifted[1].ref_s += 1.5e-9;
-    expect_throws([&] { measure_cycles(waveform, shifted, names, 0.7, period, nullptr); }, "ref edge not found");
+    expect_throws<Error>([&] { measure_cycles(waveform, shifted, names, 0.7, period, nullptr); }, "ref edge not found");
     CycleNames wrong = names;
     wrong.current = "i(none)";
-    expect_throws([&] { measure_cycles(waveform, plan.schedule, wrong, 0.7, period, nullptr); }, "missing signal");
+    expect_throws<Error>([&] { measure_cycles(waveform, plan.schedule, wrong, 0.7, period, nullptr); },
+                         "missing signal");
 
     // Records round trip; garbled records fail
     std::string records = "cycle 0 2.52e-9 -1e-12 4e-17 0\ncycle 1 6.52e-9 1e-12 -4e-17 0\n";
     std::vector<Cycle> read = cycles_from_records(read_records(write_file("cycles.rec", records)));
     expect(read.size() == 2 && read[1].charge_c == -4e-17, "records read back");
-    expect_throws([&] { cycles_from_records(read_records(write_file("c1.rec", "cycle 0 1 2 3\n"))); }, "short record");
-    expect_throws([&] { cycles_from_records(read_records(write_file("c2.rec", records + "cycle 1 1 2 3 4\n"))); },
-                  "repeated index");
-    expect_throws([&] { read_records(write_file("c3.rec", "cycle 0 2.5e-9 x 1 0\n")); }, "garbled number");
-    expect_throws([&] { cycles_from_records(read_records(write_file("c4.rec", "width 0 1 2\n"))); }, "no cycles");
+    expect_throws<Error>([&] { cycles_from_records(read_records(write_file("c1.rec", "cycle 0 1 2 3\n"))); },
+                         "short record");
+    expect_throws<Error>([&] { cycles_from_records(read_records(write_file("c2.rec",
+                                                                           records + "cycle 1 1 2 3 4\n"))); },
+                         "repeated index");
+    expect_throws<Error>([&] { read_records(write_file("c3.rec", "cycle 0 2.5e-9 x 1 0\n")); }, "garbled number");
+    expect_throws<Error>([&] { cycles_from_records(read_records(write_file("c4.rec", "width 0 1 2\n"))); },
+                         "no cycles");
 
     // Commands on a missing or garbled waveform fail
     std::string garbled = write_file("garbled.txt", "time v(ref)\n0 0\n1e-9 x\n");
@@ -452,12 +411,12 @@ void test_zero()
     expect_near(step.phase_s, zero, 1e-18, "Newton step to the zero");
     expect_near(step.offset_s, zero + 3e-12, 1e-18, "Newton step at the source");
 
-    expect_throws([&] { zero_charge(linear_cycles({1e-12}, zero, slope, skew)); }, "one cycle without a slope");
-    expect_throws([&] { zero_charge(linear_cycles({1e-12, 1e-12}, zero, slope, skew)); }, "same phase twice");
+    expect_throws<Error>([&] { zero_charge(linear_cycles({1e-12}, zero, slope, skew)); }, "one cycle without a slope");
+    expect_throws<Error>([&] { zero_charge(linear_cycles({1e-12, 1e-12}, zero, slope, skew)); }, "same phase twice");
     std::vector<Cycle> flat = linear_cycles({1e-12, 5e-12}, zero, slope, skew);
     flat[1].charge_c = flat[0].charge_c;
-    expect_throws([&] { zero_charge(flat); }, "flat charge");
-    expect_throws([&] { zero_charge(flat[0], 0.0); }, "zero slope");
+    expect_throws<Error>([&] { zero_charge(flat); }, "flat charge");
+    expect_throws<Error>([&] { zero_charge(flat[0], 0.0); }, "zero slope");
 
     // Command: the step to the zero and the tolerance
     std::string records;
@@ -518,11 +477,11 @@ void test_gain()
         expect(gain.up.points == 4 && gain.dn.points == 4, "four points a side");
     }
     std::vector<Cycle> one_side(cycles.begin(), cycles.begin() + 5);
-    expect_throws([&] { dynamic_gain(one_side, up, down, 20e-12, 150e-12, 0.0); }, "no DN cycles");
-    expect_throws([&] { dynamic_gain(moved, up, down, 20e-12, 150e-12, 0.0); }, "every error beyond 150 ps");
-    expect_throws([&] { dynamic_gain(cycles, 0.0, down, 20e-12, 150e-12, 0.0); }, "zero Icp");
-    expect_throws([&] { fit_line({1.0}, {1.0}); }, "one point");
-    expect_throws([&] { fit_line({1.0, 1.0}, {1.0, 2.0}); }, "one x");
+    expect_throws<Error>([&] { dynamic_gain(one_side, up, down, 20e-12, 150e-12, 0.0); }, "no DN cycles");
+    expect_throws<Error>([&] { dynamic_gain(moved, up, down, 20e-12, 150e-12, 0.0); }, "every error beyond 150 ps");
+    expect_throws<Error>([&] { dynamic_gain(cycles, 0.0, down, 20e-12, 150e-12, 0.0); }, "zero Icp");
+    expect_throws<Error>([&] { fit_line({1.0}, {1.0}); }, "one point");
+    expect_throws<Error>([&] { fit_line({1.0, 1.0}, {1.0, 2.0}); }, "one x");
 }
 
 void test_ripple()
@@ -554,9 +513,9 @@ void test_ripple()
     expect_near(fourier_component(time, half, freq, 5.3e-9, 4).amplitude, 0.5 * amplitude, 0.001 * amplitude,
                 "half amplitude");
 
-    expect_throws([&] { fourier_component(time, values, freq, 20e-9, 4); }, "window beyond the run");
-    expect_throws([&] { fourier_component(time, values, freq, 5e-9, 0); }, "no whole cycle");
-    expect_throws([&] { fourier_component({0.0}, {0.0}, freq, 0.0, 1); }, "one sample");
+    expect_throws<Error>([&] { fourier_component(time, values, freq, 20e-9, 4); }, "window beyond the run");
+    expect_throws<Error>([&] { fourier_component(time, values, freq, 5e-9, 0); }, "no whole cycle");
+    expect_throws<Error>([&] { fourier_component({0.0}, {0.0}, freq, 0.0, 1); }, "one sample");
 }
 
 void test_spur()
@@ -581,7 +540,7 @@ void test_spur()
         expect_near(formula, measured, 0.02, "spur against the FM sideband at beta " + text_of(beta));
     }
     expect_near(spur_dbc(-2.5e9, 1e-3, 250e6), 20.0 * std::log10(0.005), 1e-9, "gain's sign does not matter");
-    expect_throws([&] { spur_dbc(2.5e9, 0.0, 250e6); }, "no ripple");
+    expect_throws<Error>([&] { spur_dbc(2.5e9, 0.0, 250e6); }, "no ripple");
     std::string out;
     expect(run({"spur", "--kvco", "2.5e9", "--ripple", "1e-3", "--fref", "250e6"}, &out) == 0 &&
                out == "spur_dbc = -46.0205999\n",
@@ -607,12 +566,14 @@ void test_pump_table()
     expect_near(figure(figures, "icp_span"), std::pow(1.16, 7), 1e-6, "span");
     expect_near(figure(figures, "icp_mismatch_pct"), 100.0 * 0.04 / 1.02, 1e-6, "worst mismatch");
     expect(figure(figures, "icp_mismatch_code") == 2, "worst mismatch's code");
-    expect_throws([&] { pump_current(table, 3, 0.6); }, "vctrl outside the table");
-    expect_throws([&] { pump_current(table, 8, 0.3); }, "code outside the table");
-    expect_throws([&] { read_pump_table(read_records(write_file("pump_short.rec", "point 0 0.35 1e-5 -1e-5\n"))); },
-                  "codes missing");
-    expect_throws([&] { read_pump_table(read_records(write_file("pump_sign.rec", "point 0 0.35 1e-5 1e-5\n"))); },
-                  "down current of the wrong sign");
+    expect_throws<Error>([&] { pump_current(table, 3, 0.6); }, "vctrl outside the table");
+    expect_throws<Error>([&] { pump_current(table, 8, 0.3); }, "code outside the table");
+    expect_throws<Error>([&] { read_pump_table(read_records(write_file("pump_short.rec",
+                                                                       "point 0 0.35 1e-5 -1e-5\n"))); },
+                         "codes missing");
+    expect_throws<Error>([&] { read_pump_table(read_records(write_file("pump_sign.rec",
+                                                                       "point 0 0.35 1e-5 1e-5\n"))); },
+                         "down current of the wrong sign");
 }
 
 void test_worst()
@@ -637,12 +598,13 @@ void test_worst()
         expect(figure(worst, "spe_seed") == 2 && figure(worst, "spe_at_trim") == 0, "at reset, seed 2");
         expect_near(figure(worst, "spe_dum_offset_mv"), 44.0, 1e-9, "largest dummy offset");
     }
-    expect_throws([&] { worst_phase_error(read_records(write_file("w1.rec", "spe_reset 1 1e-12\nspe_trim 1 1e-12\n"))); },
-                  "one seed");
-    expect_throws([&] { worst_phase_error(read_records(write_file("w2.rec", lines + "spe_reset 1 2e-12\n"))); },
-                  "seed twice");
-    expect_throws([&] { worst_phase_error(read_records(write_file("w3.rec", lines + "spe_other 4 2e-12\n"))); },
-                  "unknown key");
+    expect_throws<Error>([&] { worst_phase_error(read_records(write_file("w1.rec",
+                                                                         "spe_reset 1 1e-12\nspe_trim 1 1e-12\n"))); },
+                         "one seed");
+    expect_throws<Error>([&] { worst_phase_error(read_records(write_file("w2.rec", lines + "spe_reset 1 2e-12\n"))); },
+                         "seed twice");
+    expect_throws<Error>([&] { worst_phase_error(read_records(write_file("w3.rec", lines + "spe_other 4 2e-12\n"))); },
+                         "unknown key");
 }
 
 void test_pulse()
@@ -666,8 +628,9 @@ void test_pulse()
     expect(figure(figures, "pulse_excess_dn_pct") < 0.0, "DN moves less than Icp x width");
     expect_near(figure(figures, "dum_pulse_mv"), 150.0, 1e-9, "largest dummy offset over both");
     expect_near(figure(figures, "dum_pulse_dn_mv"), 120.0, 1e-9, "largest dummy offset after DN");
-    expect_throws([&] { pulse_figures(read_records(path), 75e-6, 74e-6, 0, 1, 4, 3); }, "cycles missing after DN");
-    expect_throws([&] { pulse_figures(read_records(path), 75e-6, 74e-6, 0, 3, 4, 2); }, "no pulse in the cycle");
+    expect_throws<Error>([&] { pulse_figures(read_records(path), 75e-6, 74e-6, 0, 1, 4, 3); },
+                         "cycles missing after DN");
+    expect_throws<Error>([&] { pulse_figures(read_records(path), 75e-6, 74e-6, 0, 3, 4, 2); }, "no pulse in the cycle");
 }
 
 void test_delvtrand()
@@ -680,45 +643,34 @@ void test_delvtrand()
     expect_near(figure(figures, "delvtrand_pmos_shift_pct"), 100.0 * 0.84 / 4.28, 1e-9, "pmos current shift");
     std::map<std::string, double> ignored = taken;
     ignored["n_delvtrand"] = taken["n_plain"];
-    expect_throws([&] { delvtrand_figures(ignored); }, "offset ignored by the model");
+    expect_throws<Error>([&] { delvtrand_figures(ignored); }, "offset ignored by the model");
     std::map<std::string, double> half = taken;
     half["p_delvtrand"] = -4.70e-6;
-    expect_throws([&] { delvtrand_figures(half); }, "half the shift");
+    expect_throws<Error>([&] { delvtrand_figures(half); }, "half the shift");
     std::map<std::string, double> missing = taken;
     missing.erase("p_gate");
-    expect_throws([&] { delvtrand_figures(missing); }, "missing value");
+    expect_throws<Error>([&] { delvtrand_figures(missing); }, "missing value");
 }
+
+const std::vector<Test> tests = {
+    {"normal source", test_normal_source},
+    {"mismatch", test_mismatch},
+    {"clocks", test_clocks},
+    {"cycles", test_cycles},
+    {"zero", test_zero},
+    {"gain", test_gain},
+    {"ripple", test_ripple},
+    {"spur", test_spur},
+    {"pump table", test_pump_table},
+    {"worst", test_worst},
+    {"pulse", test_pulse},
+    {"delvtrand", test_delvtrand},
+};
 
 }  // namespace
 
 int main()
 {
-    scratch_folder = (std::filesystem::temp_directory_path() / "test_pump_XXXXXX").string();
-    std::vector<char> name(scratch_folder.begin(), scratch_folder.end());
-    name.push_back('\0');
-    if (!mkdtemp(name.data())) {
-        std::cerr << "test_pump: cannot make a scratch folder\n";
-        return 1;
-    }
-    scratch_folder = name.data();
-
-    std::vector<std::pair<std::string, std::function<void()>>> tests = {
-        {"normal source", test_normal_source}, {"mismatch", test_mismatch}, {"clocks", test_clocks},
-        {"cycles", test_cycles},               {"zero", test_zero},         {"gain", test_gain},
-        {"ripple", test_ripple},               {"spur", test_spur},         {"pump table", test_pump_table},
-        {"worst", test_worst},                 {"pulse", test_pulse},       {"delvtrand", test_delvtrand},
-    };
-    int failures = 0;
-    for (const auto& [name_of_test, test] : tests) {
-        try {
-            test();
-            std::cout << "test_pump: " << name_of_test << " passed\n";
-        } catch (const std::exception& error) {
-            ++failures;
-            std::cout << "test_pump: " << name_of_test << " FAILED: " << error.what() << "\n";
-        }
-    }
-    std::filesystem::remove_all(scratch_folder);
-    std::cout << "test_pump: " << tests.size() - failures << " of " << tests.size() << " passed\n";
-    return failures == 0 ? 0 : 1;
+    Scratch scratch("test_pump_XXXXXX");
+    return run_all(tests, "test_pump") == 0 ? 0 : 1;
 }

@@ -1,5 +1,6 @@
 // es_steps tests
 
+#include "check.hpp"
 #include "steps.hpp"
 
 #include <algorithm>
@@ -19,47 +20,10 @@
 
 namespace {
 
+using namespace checks;
+using steps::Error;
+
 const double pi = 3.14159265358979323846;
-
-std::string scratch_folder;
-
-// checks
-
-class Failure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-std::string text_of(double value)
-{
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.12g", value);
-    return buffer;
-}
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition)
-        throw Failure(what);
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(value - expected) <= tolerance))
-        throw Failure(what + ": got " + text_of(value) + ", expected " + text_of(expected) + " +- " +
-                      text_of(tolerance));
-}
-
-template <typename Action>
-void expect_error(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const steps::Error&) {
-        return;
-    }
-    throw Failure(what + ": no error");
-}
 
 // command runs
 
@@ -104,16 +68,6 @@ void expect_failure(const std::vector<std::string>& args, const std::string& rea
     expect(result.code != 0, args.front() + " should fail (" + reason + ") but exited 0");
     expect(result.err.find("error: ") != std::string::npos, "no 'error: ' line for " + reason);
     expect(result.out.empty(), "figures printed although " + reason + ":\n" + result.out);
-}
-
-std::string scratch_file(const std::string& name, const std::string& text)
-{
-    std::string path = scratch_folder + "/" + name;
-    std::ofstream file(path);
-    file << text;
-    if (!file)
-        throw Failure("cannot write " + path);
-    return path;
 }
 
 // A ring that slows by 2.6 GHz/V through 5 GHz at 0.3 V
@@ -171,16 +125,16 @@ void test_band_nearer()
 
 void test_band_command()
 {
-    Run next = run({"band", scratch_file("bands_a.txt", "8 4.8e9\n"), "--target", "5e9"});
+    Run next = run({"band", write_file("bands_a.txt", "8 4.8e9\n"), "--target", "5e9"});
     expect(next.code == 0, "band with one point: " + next.err);
     expect_near(figure(next, "next"), 12, 0, "band after 8 below the target");
     expect(next.figures.count("band") == 0, "no band before the search ends");
-    expect_failure({"band", scratch_file("bands_b.txt", "8 4.8e9 extra\n"), "--target", "5e9"}, "three fields");
-    expect_failure({"band", scratch_file("bands_c.txt", "8 fast\n"), "--target", "5e9"}, "a word for a number");
-    expect_failure({"band", scratch_file("bands_d.txt", "16 5e9\n"), "--target", "5e9"}, "band 16");
-    expect_failure({"band", scratch_file("bands_e.txt", "8 5e9\n8 5.1e9\n"), "--target", "5e9"}, "band twice");
+    expect_failure({"band", write_file("bands_b.txt", "8 4.8e9 extra\n"), "--target", "5e9"}, "three fields");
+    expect_failure({"band", write_file("bands_c.txt", "8 fast\n"), "--target", "5e9"}, "a word for a number");
+    expect_failure({"band", write_file("bands_d.txt", "16 5e9\n"), "--target", "5e9"}, "band 16");
+    expect_failure({"band", write_file("bands_e.txt", "8 5e9\n8 5.1e9\n"), "--target", "5e9"}, "band twice");
     expect_failure({"band", scratch_folder + "/none.txt", "--target", "5e9"}, "a missing file");
-    expect_failure({"band", scratch_file("bands_f.txt", "# nothing\n"), "--target", "5e9"}, "an empty file");
+    expect_failure({"band", write_file("bands_f.txt", "# nothing\n"), "--target", "5e9"}, "an empty file");
 }
 
 void test_preset()
@@ -200,9 +154,9 @@ void test_preset()
     expect_near(steps::secant_preset(points, 5e9, 0.005).last_error_mv, -0.2, 1e-6, "error of a point 0.2 mV low");
 
     // a ring that speeds up as vctrl rises is refused
-    expect_error([] { steps::secant_preset({{0.28, 4.9e9}, {0.32, 5.1e9}}, 5e9, 0.005); }, "rising slope");
-    expect_error([] { steps::secant_preset({{0.28, 4.9e9}}, 5e9, 0.005); }, "one point");
-    expect_error([] { steps::secant_preset({{0.28, 4.9e9}, {0.28, 5.1e9}}, 5e9, 0.005); }, "same vctrl twice");
+    expect_throws<Error>([] { steps::secant_preset({{0.28, 4.9e9}, {0.32, 5.1e9}}, 5e9, 0.005); }, "rising slope");
+    expect_throws<Error>([] { steps::secant_preset({{0.28, 4.9e9}}, 5e9, 0.005); }, "one point");
+    expect_throws<Error>([] { steps::secant_preset({{0.28, 4.9e9}, {0.28, 5.1e9}}, 5e9, 0.005); }, "same vctrl twice");
 
     // a point 0.1 mV from the nearest, with 100 kHz of error, stays out of the slope
     points = {{0.28, ring_hz(0.28)}, {0.3001, ring_hz(0.3001)}, {0.3002, ring_hz(0.3002) + 1e5}};
@@ -238,16 +192,17 @@ void test_preset()
            "finite slope with a repeated vctrl (" + std::to_string(preset.slope_hz_per_v) + " Hz/V)");
     expect_near(preset.vctrl, 0.2797984183, 0.2e-3, "preset at the repeated vctrl");
     // a bracket whose slow point is faster than its fast point's vctrl allows is refused
-    expect_error([] { steps::secant_preset({{0.30, 4.95e9}, {0.31, 4.94e9}, {0.29, 4.96e9}, {0.32, 5.08e9}}, 5e9,
-                                           0.005); }, "bracket against the slope");
+    expect_throws<Error>([] { steps::secant_preset({{0.30, 4.95e9}, {0.31, 4.94e9}, {0.29, 4.96e9}, {0.32, 5.08e9}},
+                                                   5e9, 0.005); },
+                         "bracket against the slope");
 
-    Run done = run({"preset", scratch_file("points_a.txt", "0.28 5.052e9\n0.32 4.948e9\n0.30015 4.99961e9\n"),
+    Run done = run({"preset", write_file("points_a.txt", "0.28 5.052e9\n0.32 4.948e9\n0.30015 4.99961e9\n"),
                     "--target", "5e9", "--tolerance-mv", "0.2", "--spacing", "0.005"});
     expect_near(figure(done, "done"), 1, 0, "0.15 mV is within 0.2 mV");
-    Run again = run({"preset", scratch_file("points_b.txt", "0.28 5.052e9\n0.32 4.948e9\n0.3003 4.99922e9\n"),
+    Run again = run({"preset", write_file("points_b.txt", "0.28 5.052e9\n0.32 4.948e9\n0.3003 4.99922e9\n"),
                      "--target", "5e9", "--tolerance-mv", "0.2", "--spacing", "0.005"});
     expect_near(figure(again, "done"), 0, 0, "0.3 mV is outside 0.2 mV");
-    expect_failure({"preset", scratch_file("points_c.txt", "0.28 5.052e9\n0.32\n"), "--target", "5e9",
+    expect_failure({"preset", write_file("points_c.txt", "0.28 5.052e9\n0.32\n"), "--target", "5e9",
                     "--tolerance-mv", "0.2", "--spacing", "0.005"},
                    "a short row");
 }
@@ -274,13 +229,13 @@ void test_fit()
     expect_near(table.freq_hz[2], 4.95e9 / 20, 1, "the first of two near points is kept, other order");
 
     // a steep line that runs below zero before vdd is refused
-    expect_error([] { steps::fit_oscillator({{0.3, 5e9}, {0.31, 4e9}}, 20, 0.7, 0.005); }, "negative end");
-    expect_error([] { steps::fit_oscillator({{0.3, 5e9}, {0.301, 4.99e9}}, 20, 0.7, 0.005); }, "too close");
+    expect_throws<Error>([] { steps::fit_oscillator({{0.3, 5e9}, {0.31, 4e9}}, 20, 0.7, 0.005); }, "negative end");
+    expect_throws<Error>([] { steps::fit_oscillator({{0.3, 5e9}, {0.301, 4.99e9}}, 20, 0.7, 0.005); }, "too close");
 
-    Run fit = run({"fit", scratch_file("fit.txt", "0.28 5.052e9\n0.32 4.948e9\n"), "--ratio", "20", "--vdd", "0.7",
+    Run fit = run({"fit", write_file("fit.txt", "0.28 5.052e9\n0.32 4.948e9\n"), "--ratio", "20", "--vdd", "0.7",
                    "--spacing", "0.005"});
     expect(fit.code == 0 && fit.out.find("cntl_array=[0.000000000e+00 2.8") == 0, "fit line: " + fit.out);
-    expect_failure({"fit", scratch_file("fit_b.txt", "0.28 5.052e9\n0.32 x\n"), "--ratio", "20", "--vdd", "0.7",
+    expect_failure({"fit", write_file("fit_b.txt", "0.28 5.052e9\n0.32 x\n"), "--ratio", "20", "--vdd", "0.7",
                     "--spacing", "0.005"},
                    "a garbled point");
 }
@@ -296,7 +251,7 @@ void test_trim()
                           10e-6 * (code + 1));
             table += line;
         }
-    std::string path = scratch_file("params.txt", table);
+    std::string path = write_file("params.txt", table);
     std::vector<steps::PumpCurrent> currents = steps::read_pump_currents(path);
     steps::Trim trim = steps::choose_trim(currents, 0.3, -2.6e9, 20, 5.5e6, 7.2e3);
     expect_near(trim.wanted_a, 2 * pi * 20 * 5.5e6 / (2.6e9 * 7.2e3), 1e-12, "wanted Icp");
@@ -306,10 +261,10 @@ void test_trim()
 
     // a missing code fails
     std::string partial = table.substr(0, table.find("icp 7"));
-    expect_error([&] { steps::choose_trim(steps::read_pump_currents(scratch_file("partial.txt", partial)), 0.3,
-                                          -2.6e9, 20, 5.5e6, 7.2e3); },
-                 "missing code 7");
-    expect_failure({"trim", scratch_file("bad_icp.txt", "icp 3 0.35 40e-6\n"), "--vctrl", "0.3", "--kvco",
+    expect_throws<Error>([&] { steps::choose_trim(steps::read_pump_currents(write_file("partial.txt", partial)), 0.3,
+                                                  -2.6e9, 20, 5.5e6, 7.2e3); },
+                         "missing code 7");
+    expect_failure({"trim", write_file("bad_icp.txt", "icp 3 0.35 40e-6\n"), "--vctrl", "0.3", "--kvco",
                     "-2.6e9", "--ratio", "20", "--crossover", "5.5e6", "--r", "7.2e3"},
                    "a short icp record");
     Run command = run({"trim", path, "--vctrl", "0.3", "--kvco", "-2.6e9", "--ratio", "20", "--crossover", "5.5e6",
@@ -343,25 +298,25 @@ void test_timing()
     expect_near(lag.reference_start - timing.reference_start, 120e-12, 1e-16, "sign of the step");
 
     // fdiv at twice the reference rate, or ending early, fails
-    expect_error([&] { steps::step_timing(edge_train(1.3e-9, 2e-9, 8), source, reference, 8e-9, 60e-12, 4e-9,
-                                          20e-12, 20); },
-                 "fdiv at twice the rate");
-    expect_error([&] { steps::step_timing(edge_train(1.3e-9, 4e-9, 2), source, reference, 8e-9, 60e-12, 4e-9,
-                                          20e-12, 20); },
-                 "no fdiv edge after the release");
-    expect_error([&] { steps::step_timing(fdiv, source, {}, 8e-9, 60e-12, 4e-9, 20e-12, 20); }, "no reference");
+    expect_throws<Error>([&] { steps::step_timing(edge_train(1.3e-9, 2e-9, 8), source, reference, 8e-9, 60e-12, 4e-9,
+                                                  20e-12, 20); },
+                         "fdiv at twice the rate");
+    expect_throws<Error>([&] { steps::step_timing(edge_train(1.3e-9, 4e-9, 2), source, reference, 8e-9, 60e-12, 4e-9,
+                                                  20e-12, 20); },
+                         "no fdiv edge after the release");
+    expect_throws<Error>([&] { steps::step_timing(fdiv, source, {}, 8e-9, 60e-12, 4e-9, 20e-12, 20); }, "no reference");
 
-    Run buffer = run({"buffer", "--source", scratch_file("source_b.txt", "0.51e-9\n4.51e-9\n"), "--reference",
-                      scratch_file("reference_b.txt", "0.535e-9\n4.545e-9\n"), "--before", "8e-9", "--period",
+    Run buffer = run({"buffer", "--source", write_file("source_b.txt", "0.51e-9\n4.51e-9\n"), "--reference",
+                      write_file("reference_b.txt", "0.535e-9\n4.545e-9\n"), "--before", "8e-9", "--period",
                       "4e-9"});
     expect_near(figure(buffer, "buffer_s"), 35e-12, 1e-16, "buffer delay of the last pair");
 
-    Run command = run({"timing", "--fdiv", scratch_file("fdiv.txt", "1.3e-9\n5.3e-9\n9.3e-9\n13.3e-9\n"),
-                       "--source", scratch_file("source.txt", "0.51e-9\n4.51e-9\n"), "--reference",
-                       scratch_file("reference.txt", "0.535e-9\n4.535e-9\n"), "--release", "8e-9", "--step-ps", "60",
+    Run command = run({"timing", "--fdiv", write_file("fdiv.txt", "1.3e-9\n5.3e-9\n9.3e-9\n13.3e-9\n"),
+                       "--source", write_file("source.txt", "0.51e-9\n4.51e-9\n"), "--reference",
+                       write_file("reference.txt", "0.535e-9\n4.535e-9\n"), "--release", "8e-9", "--step-ps", "60",
                        "--period", "4e-9", "--rise", "20e-12", "--cycles", "20"});
     expect_near(figure(command, "release_s"), 11.3e-9, 1e-16, "timing command release");
-    expect_failure({"timing", "--fdiv", scratch_file("fdiv_bad.txt", "1.3e-9\n5.3e-9\n4.3e-9\n"), "--source",
+    expect_failure({"timing", "--fdiv", write_file("fdiv_bad.txt", "1.3e-9\n5.3e-9\n4.3e-9\n"), "--source",
                     scratch_folder + "/source.txt", "--reference", scratch_folder + "/reference.txt", "--release",
                     "8e-9", "--step-ps", "60", "--period", "4e-9", "--rise", "20e-12", "--cycles", "20"},
                    "edges out of order");
@@ -396,7 +351,7 @@ const char* operating_point =
 
 void test_start_set()
 {
-    steps::StartSet set = steps::start_set(steps::read_operating_point(scratch_file("op.txt", operating_point)));
+    steps::StartSet set = steps::start_set(steps::read_operating_point(write_file("op.txt", operating_point)));
     std::map<std::string, double> pll(set.pll.begin(), set.pll.end());
     std::map<std::string, double> settle(set.settle.begin(), set.settle.end());
     expect_near(set.pbu_v, 0.37623208305, 1e-12, "pbu at the operating point");
@@ -415,14 +370,14 @@ void test_start_set()
 
     // missing supply, garbled line, twice the same node
     std::string text = operating_point;
-    expect_error([&] { steps::start_set(steps::read_operating_point(
-                           scratch_file("op_b.txt", text.substr(text.find("vctrl")))));
-                 },
-                 "no vdd");
-    expect_error([&] { steps::read_operating_point(scratch_file("op_c.txt", text + "xcp.sp 0.3\n")); },
-                 "no equals sign");
-    expect_error([&] { steps::read_operating_point(scratch_file("op_d.txt", text + "vdd = 0.7\n")); },
-                 "vdd twice");
+    expect_throws<Error>([&] { steps::start_set(steps::read_operating_point(
+                                   write_file("op_b.txt", text.substr(text.find("vctrl")))));
+                         },
+                         "no vdd");
+    expect_throws<Error>([&] { steps::read_operating_point(write_file("op_c.txt", text + "xcp.sp 0.3\n")); },
+                         "no equals sign");
+    expect_throws<Error>([&] { steps::read_operating_point(write_file("op_d.txt", text + "vdd = 0.7\n")); },
+                         "vdd twice");
     Run command = run({"start-set", scratch_folder + "/op.txt", "--pll", scratch_folder + "/pll.sp", "--settle",
                        scratch_folder + "/settle.sp"});
     expect_near(figure(command, "pbu_dc_v"), 0.37623208305, 1e-9, "start-set command");
@@ -448,7 +403,7 @@ void test_start_state()
                        " 0.0e+00 3.000e-01 3.100e-01 4.000e-01\n"
                        " 6.0e-09 3.000e-01 3.010e-01 3.770e-01\n"
                        " 1.0e-08 3.000e-01 3.000e-01 3.760e-01\n";
-    std::string path = scratch_file("wave.txt", wave);
+    std::string path = write_file("wave.txt", wave);
     Run ok = run({"start", path, "--at", "8e-9", "--vctrl", "v(vctrl)", "--dum", "v(dum)", "--pbu", "v(pbu)",
                   "--pbu-dc", "0.3762", "--limit-mv", "2"});
     expect_near(figure(ok, "start_dum_mv"), 0.5, 1e-6, "dum at 8 ns");
@@ -469,7 +424,7 @@ void test_start_state()
 
 void test_push_and_sum()
 {
-    std::string path = scratch_file("push.txt", " time v(vctrl)\n 0 0.294\n 2e-11 0.3005\n 4e-11 0.3004\n");
+    std::string path = write_file("push.txt", " time v(vctrl)\n 0 0.294\n 2e-11 0.3005\n 4e-11 0.3004\n");
     Run push = run({"push", path, "--sig", "v(vctrl)", "--at", "2e-11", "--initial", "0.294"});
     expect_near(figure(push, "push_v"), 0.0065, 1e-12, "push of vctrl");
     expect_near(figure(run({"reached", path, "--stop", "4e-11"}), "end_s"), 4e-11, 1e-20, "run reached its stop");
@@ -483,46 +438,24 @@ void test_push_and_sum()
     expect_failure({"nokit"}, "an unknown command");
 }
 
+const std::vector<Test> tests = {
+    {"band by binary search", test_band_search},
+    {"band nearer of two", test_band_nearer},
+    {"band command and bad input", test_band_command},
+    {"preset by secant", test_preset},
+    {"fitted oscillator table", test_fit},
+    {"trim from the pump table", test_trim},
+    {"phase-step timing", test_timing},
+    {"settling-run timing", test_settle_timing},
+    {"start set from an operating point", test_start_set},
+    {"start state at the release", test_start_state},
+    {"push and sum", test_push_and_sum},
+};
+
 }  // namespace
 
 int main()
 {
-    std::string pattern = (std::filesystem::temp_directory_path() / "es_steps_test.XXXXXX").string();
-    std::vector<char> buffer(pattern.begin(), pattern.end());
-    buffer.push_back('\0');
-    if (!mkdtemp(buffer.data())) {
-        std::cerr << "error: cannot make a scratch folder from " << pattern << "\n";
-        return 1;
-    }
-    scratch_folder = buffer.data();
-
-    const std::vector<std::pair<std::string, std::function<void()>>> tests = {
-        {"band by binary search", test_band_search},
-        {"band nearer of two", test_band_nearer},
-        {"band command and bad input", test_band_command},
-        {"preset by secant", test_preset},
-        {"fitted oscillator table", test_fit},
-        {"trim from the pump table", test_trim},
-        {"phase-step timing", test_timing},
-        {"settling-run timing", test_settle_timing},
-        {"start set from an operating point", test_start_set},
-        {"start state at the release", test_start_state},
-        {"push and sum", test_push_and_sum},
-    };
-
-    int passed = 0, failed = 0;
-    for (const auto& [name, test] : tests) {
-        try {
-            test();
-            std::cout << "pass  " << name << std::endl;
-            ++passed;
-        } catch (const std::exception& error) {
-            std::cout << "FAIL  " << name << ": " << error.what() << std::endl;
-            ++failed;
-        }
-    }
-
-    std::filesystem::remove_all(scratch_folder);
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    Scratch scratch("es_steps_test.XXXXXX");
+    return run_all(tests) == 0 ? 0 : 1;
 }

@@ -1,5 +1,6 @@
 // es_tune_noise tests
 
+#include "check.hpp"
 #include "tune_noise.hpp"
 
 #include <cmath>
@@ -17,62 +18,15 @@
 
 namespace {
 
+using namespace checks;
 using namespace tune_noise;
 
 const double pi = 3.14159265358979323846;
 std::string cases_folder = "tests/cases/tune";
-std::string scratch_folder;
-
-class Failure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-std::string text_of(double value)
-{
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition)
-        throw Failure(what);
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(value - expected) <= tolerance))
-        throw Failure(what + ": got " + text_of(value) + ", expected " + text_of(expected) + " +- " +
-                      text_of(tolerance));
-}
-
-void expect_throws(const std::function<void()>& action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const Error&) {
-        return;
-    }
-    throw Failure(what + ": no error raised");
-}
-
-std::string write_file(const std::string& name, const std::string& text)
-{
-    std::string path = scratch_folder + "/" + name;
-    std::ofstream(path) << text;
-    return path;
-}
 
 int run(const std::vector<std::string>& args, std::string* out = nullptr)
 {
-    std::ostringstream output;
-    std::ostringstream errors;
-    int code = run_command(args, output, errors);
-    if (out)
-        *out = output.str();
-    return code;
+    return run_tool(run_command, args, out);
 }
 
 // S = white + flicker / f on a log grid
@@ -138,14 +92,14 @@ void test_fit()
     expect_near(fit.white / 1e-15, 1.0, 1e-9, "points outside the band left out");
 
     // too few points, a band that the spectrum does not cover, a negative or missing value
-    expect_throws([] { fit_white_flicker(synthetic(1e-15, 1e-9, 1e3, 1e8, 1), 1e3, 1e8); }, "six points");
-    expect_throws([] { fit_white_flicker(synthetic(1e-15, 1e-9, 1e4, 1e8, 10), 1e3, 1e8); }, "band not covered");
-    expect_throws([] { fit_white_flicker(synthetic(1e-15, 1e-9, 1e3, 1e8, 10), 1e8, 1e3); }, "band reversed");
+    expect_throws<Error>([] { fit_white_flicker(synthetic(1e-15, 1e-9, 1e3, 1e8, 1), 1e3, 1e8); }, "six points");
+    expect_throws<Error>([] { fit_white_flicker(synthetic(1e-15, 1e-9, 1e4, 1e8, 10), 1e3, 1e8); }, "band not covered");
+    expect_throws<Error>([] { fit_white_flicker(synthetic(1e-15, 1e-9, 1e3, 1e8, 10), 1e8, 1e3); }, "band reversed");
     Spectrum bad = synthetic(1e-15, 1e-9, 1e3, 1e8, 10);
     bad.psd[20] = -1e-16;
-    expect_throws([&] { fit_white_flicker(bad, 1e3, 1e8); }, "negative noise");
+    expect_throws<Error>([&] { fit_white_flicker(bad, 1e3, 1e8); }, "negative noise");
     bad.psd[20] = std::nan("");
-    expect_throws([&] { fit_white_flicker(bad, 1e3, 1e8); }, "missing noise");
+    expect_throws<Error>([&] { fit_white_flicker(bad, 1e3, 1e8); }, "missing noise");
 }
 
 void test_table()
@@ -207,9 +161,9 @@ void test_table()
     expect(!std::filesystem::exists(scratch_folder + "/x.rec"), "no record from a failed fit");
     std::string no_input = write_file("no_input.txt", "frequency onoise_spectrum onoise_r.x.r onoise_r.x.r_thermal\n"
                                                       "1e3 1e-8 1e-8 1e-8\n1e4 1e-8 1e-8 1e-8\n");
-    expect_throws([&] { referred_spectrum(read_noise_table(no_input), "x"); }, "no inoise column");
+    expect_throws<Error>([&] { referred_spectrum(read_noise_table(no_input), "x"); }, "no inoise column");
     std::string falling = write_file("falling.txt", "frequency inoise_spectrum onoise_spectrum\n1e4 1 1\n1e3 1 1\n");
-    expect_throws([&] { read_noise_table(falling); }, "frequency not rising");
+    expect_throws<Error>([&] { read_noise_table(falling); }, "frequency not rising");
 }
 
 // wrdata waveform: time p n
@@ -241,8 +195,8 @@ void test_level()
     expect_near(swapped.mean_v, 0.35, 2e-4, "outputs swapped");
 
     // too few cycles, a missing column or file
-    expect_throws([&] { ring_level(measure::read_wrdata(path), "p", "n", 1.8e-9); }, "two cycles left");
-    expect_throws([&] { ring_level(measure::read_wrdata(path), "p", "q", 0.0); }, "missing column");
+    expect_throws<Error>([&] { ring_level(measure::read_wrdata(path), "p", "n", 1.8e-9); }, "two cycles left");
+    expect_throws<Error>([&] { ring_level(measure::read_wrdata(path), "p", "q", 0.0); }, "missing column");
     std::string out;
     expect(run({"level", scratch_folder + "/none.txt", "--from", "0", "--positive", "p", "--negative", "n"}, &out) == 1 &&
                out.empty(), "missing waveform fails");
@@ -250,34 +204,18 @@ void test_level()
     expect(out.find("ring_mean_v = 0.35") == 0, "level figure printed: " + out);
 }
 
+const std::vector<Test> tests = {
+    {"fit", test_fit},
+    {"table", test_table},
+    {"level", test_level},
+};
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     if (argc > 1)
         cases_folder = argv[1];
-    scratch_folder = (std::filesystem::temp_directory_path() / "test_tune_noise_XXXXXX").string();
-    std::vector<char> name(scratch_folder.begin(), scratch_folder.end());
-    name.push_back('\0');
-    if (!mkdtemp(name.data())) {
-        std::cerr << "test_tune_noise: cannot make a scratch folder\n";
-        return 1;
-    }
-    scratch_folder = name.data();
-
-    std::vector<std::pair<std::string, std::function<void()>>> tests = {
-        {"fit", test_fit}, {"table", test_table}, {"level", test_level}};
-    int failures = 0;
-    for (const auto& [name_of_test, test] : tests) {
-        try {
-            test();
-            std::cout << "test_tune_noise: " << name_of_test << " passed\n";
-        } catch (const std::exception& error) {
-            ++failures;
-            std::cout << "test_tune_noise: " << name_of_test << " FAILED: " << error.what() << "\n";
-        }
-    }
-    std::filesystem::remove_all(scratch_folder);
-    std::cout << "test_tune_noise: " << tests.size() - failures << " of " << tests.size() << " passed\n";
-    return failures == 0 ? 0 : 1;
+    Scratch scratch("test_tune_noise_XXXXXX");
+    return run_all(tests, "test_tune_noise") == 0 ? 0 : 1;
 }

@@ -12,10 +12,9 @@
 #include <string>
 #include <vector>
 
-#include <sys/wait.h>
-
 #include "calibration.hpp"
 #include "charge_pump.hpp"
+#include "check.hpp"
 #include "linear.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
@@ -30,45 +29,9 @@ using namespace es;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
+using namespace checks;
+
 std::string cases;
-
-void check(bool ok, const std::string& what)
-{
-    std::cout << (ok ? "  pass: " : "  FAIL: ") << what << "\n";
-    (ok ? passed : failed)++;
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, " (%.9g, expected %.9g +- %.3g)", value, expected, tolerance);
-    check(std::fabs(value - expected) <= tolerance, what + text);
-}
-
-template <typename Error>
-void check_throws(const std::function<void()>& action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        check(true, what + " (" + error.what() + ")");
-        return;
-    } catch (const std::exception& error) {
-        check(false, what + ": wrong error: " + error.what());
-        return;
-    }
-    check(false, what + ": no error");
-}
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 Params parse_text(const std::string& text)
 {
@@ -578,21 +541,7 @@ std::map<std::string, double> run_bench(const std::string& name, const std::stri
 {
     std::string base = "build/model/test/" + name;
     std::ofstream(base + ".params") << text;
-    std::string command = "build/bin/es_model bench " + base + ".params --sweep-step 0.2 > " + base + ".out 2> " +
-                          base + ".err";
-    int status = std::system(command.c_str());
-    std::map<std::string, double> figures;
-    figures["exit"] = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    std::istringstream lines(read_text(base + ".out"));
-    std::string line, figure, equals;
-    double value;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        if (fields >> figure >> equals >> value && equals == "=")
-            figures[figure] = value;
-    }
-    log = read_text(base + ".err");
-    return figures;
+    return run_program("build/bin/es_model bench " + base + ".params --sweep-step 0.2", base, log);
 }
 
 // Parameter text with each vco record's band changed by a map
@@ -725,6 +674,5 @@ int main(int argc, char** argv)
     test_spread();
     test_worst();
     test_bench_failures();
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return report();
 }

@@ -12,8 +12,7 @@
 #include <string>
 #include <vector>
 
-#include <sys/wait.h>
-
+#include "check.hpp"
 #include "linear.hpp"
 #include "noise.hpp"
 #include "params.hpp"
@@ -22,53 +21,11 @@ using namespace es;
 
 namespace {
 
+using namespace checks;
+
 const double pi = 3.14159265358979323846;
-int passed = 0;
-int failed = 0;
 std::string cases;
 std::string noise_cases;
-
-void check(bool ok, const std::string& what)
-{
-    std::cout << (ok ? "  pass: " : "  FAIL: ") << what << "\n";
-    (ok ? passed : failed)++;
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, " (%.9g, expected %.9g +- %.3g)", value, expected, tolerance);
-    check(std::fabs(value - expected) <= tolerance, what + text);
-}
-
-void check_relative(double value, double expected, double fraction, const std::string& what)
-{
-    check_near(value, expected, std::fabs(expected) * fraction, what);
-}
-
-template <typename Error>
-void check_throws(const std::function<void()>& action, const std::string& what, const std::string& says = "")
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        bool right = says.empty() || std::string(error.what()).find(says) != std::string::npos;
-        check(right, what + " (" + error.what() + ")");
-        return;
-    } catch (const std::exception& error) {
-        check(false, what + ": wrong error: " + error.what());
-        return;
-    }
-    check(false, what + ": no error");
-}
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 NoiseRecords parse_text(const std::string& text)
 {
@@ -363,22 +320,8 @@ void test_modulator()
 // Figures of one es_model bench run
 std::map<std::string, double> run_bench(const std::string& name, const std::string& options, std::string& log)
 {
-    std::string base = "build/model/test/" + name;
-    std::string command = "build/bin/es_model bench " + cases + "/tt.params --sweep-step 0.2 " + options + " > " +
-                          base + ".out 2> " + base + ".err";
-    int status = std::system(command.c_str());
-    std::map<std::string, double> figures;
-    figures["exit"] = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    std::istringstream lines(read_text(base + ".out"));
-    std::string line, figure, equals;
-    double value;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        if (fields >> figure >> equals >> value && equals == "=")
-            figures[figure] = value;
-    }
-    log = read_text(base + ".err");
-    return figures;
+    return run_program("build/bin/es_model bench " + cases + "/tt.params --sweep-step 0.2 " + options,
+                       "build/model/test/" + name, log);
 }
 
 void test_bench()
@@ -447,6 +390,5 @@ int main(int argc, char** argv)
     test_parser();
     test_modulator();
     test_bench();
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return report();
 }

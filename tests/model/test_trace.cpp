@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "check.hpp"
 #include "commands.hpp"
 #include "es_regs.h"
 #include "model.hpp"
@@ -21,23 +22,10 @@ using namespace es;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
+using namespace checks;
+
 std::string cases;
 const std::string work = "build/model/test/trace";
-
-void check(bool ok, const std::string& what)
-{
-    std::cout << (ok ? "  pass: " : "  FAIL: ") << what << "\n";
-    (ok ? passed : failed)++;
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, " (%.9g, expected %.9g +- %.3g)", value, expected, tolerance);
-    check(std::fabs(value - expected) <= tolerance, what + text);
-}
 
 struct Run {
     int status = -1;
@@ -366,6 +354,5 @@ int main(int argc, char** argv)
     test_failures();
     test_no_lock();
     test_retarget();
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return report();
 }
