@@ -37,11 +37,11 @@ $(BUILD)/kit/asap7_L.sp: $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
 
 # measurement programs
 tools: $(BUILD)/bin/es_measure
-$(BUILD)/bin/es_measure: tools/es_measure.cpp tools/measure.cpp tools/measure.hpp
+$(BUILD)/bin/es_measure: tools/es_measure.cpp tools/measure.cpp tools/measure.hpp tools/command.hpp
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/es_measure.cpp tools/measure.cpp
 
-$(BUILD)/bin/test_measure: tests/test_measure.cpp tests/check.hpp tools/measure.cpp tools/measure.hpp
+$(BUILD)/bin/test_measure: tests/test_measure.cpp tests/check.hpp tools/measure.cpp tools/measure.hpp tools/command.hpp
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_measure.cpp tools/measure.cpp
 

@@ -1,7 +1,7 @@
 # Block characterisation: es_char and its tests
 
 CHAR_SOURCES := tools/char.cpp tools/char_command.cpp tools/pump.cpp tools/measure.cpp
-CHAR_HEADERS := tools/char.hpp tools/pump.hpp tools/measure.hpp
+CHAR_HEADERS := tools/char.hpp tools/pump.hpp tools/measure.hpp tools/command.hpp
 
 ALL_TARGETS  += $(BUILD)/bin/es_char
 TEST_TARGETS += char-test

@@ -1,7 +1,7 @@
 # Front-end noise records: es_frontend and its tests
 
 FRONTEND_SOURCES := tools/frontend.cpp tools/measure.cpp
-FRONTEND_HEADERS := tools/frontend.hpp tools/measure.hpp
+FRONTEND_HEADERS := tools/frontend.hpp tools/measure.hpp tools/command.hpp
 
 ALL_TARGETS  += $(BUILD)/bin/es_frontend
 TEST_TARGETS += frontend-test

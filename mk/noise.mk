@@ -1,7 +1,7 @@
 # Ring noise: es_noise, its tests and the diffusion check
 
 NOISE_SOURCES := tools/noise.cpp tools/measure.cpp
-NOISE_HEADERS := tools/noise.hpp tools/measure.hpp
+NOISE_HEADERS := tools/noise.hpp tools/measure.hpp tools/command.hpp
 
 .PHONY: noise noise-test noise-check
 

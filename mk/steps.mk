@@ -6,7 +6,7 @@ ALL_TARGETS  += steps
 TEST_TARGETS += steps-test
 
 STEPS_SOURCES := tools/steps.cpp tools/measure.cpp
-STEPS_HEADERS := tools/steps.hpp tools/measure.hpp
+STEPS_HEADERS := tools/steps.hpp tools/measure.hpp tools/command.hpp
 
 # loop bench steps: band, preset, fit, trim, timing, start state
 steps: $(BUILD)/bin/es_steps

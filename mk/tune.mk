@@ -1,7 +1,7 @@
 # Tuning stage noise: es_tune_noise and its tests
 
 TUNE_SOURCES := tools/tune_noise.cpp tools/measure.cpp
-TUNE_HEADERS := tools/tune_noise.hpp tools/measure.hpp
+TUNE_HEADERS := tools/tune_noise.hpp tools/measure.hpp tools/command.hpp
 
 ALL_TARGETS  += $(BUILD)/bin/es_tune_noise
 TEST_TARGETS += tune-test

@@ -1,6 +1,7 @@
 // es_char commands
 
 #include "char.hpp"
+#include "command.hpp"
 #include "pump.hpp"
 
 #include <algorithm>
@@ -686,75 +687,35 @@ const char* usage =
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty()) {
-        err << "error: no command given\n" << usage;
-        return 2;
-    }
-    if (args.front() == "-h" || args.front() == "--help") {
-        out << usage;
-        return 0;
-    }
-
-    // hold the output back until the command has succeeded
-    std::ostringstream held;
-    try {
-        const std::string& command = args.front();
-        if (command == "staircase")
-            command_staircase(args, held, err);
-        else if (command == "band")
-            command_band(args, held, err);
-        else if (command == "filter")
-            command_filter(args, held, err);
-        else if (command == "settle")
-            command_settle(args, held, err);
-        else if (command == "pfd")
-            command_pfd(args, held, err);
-        else if (command == "assemble")
-            command_assemble(args, held, err);
-        else if (command == "window")
-            command_window(args, held, err);
-        else if (command == "divider")
-            command_divider(args, held, err);
-        else if (command == "divider-plan")
-            command_divider_plan(args, held, err);
-        else if (command == "lf")
-            command_lf(args, held, err);
-        else if (command == "refstop")
-            command_refstop(args, held, err);
-        else if (command == "reached")
-            command_reached(args, held, err);
-        else if (command == "mismatch")
-            command_mismatch(args, held, err);
-        else if (command == "clocks")
-            command_clocks(args, held, err);
-        else if (command == "cycles")
-            command_cycles(args, held, err);
-        else if (command == "zero")
-            command_zero(args, held, err);
-        else if (command == "gain")
-            command_gain(args, held, err);
-        else if (command == "ripple")
-            command_ripple(args, held, err);
-        else if (command == "spur")
-            command_spur(args, held, err);
-        else if (command == "icp")
-            command_icp(args, held, err);
-        else if (command == "worst")
-            command_worst(args, held, err);
-        else if (command == "pulse")
-            command_pulse(args, held, err);
-        else if (command == "delvtrand")
-            command_delvtrand(args, held, err);
-        else {
-            err << "error: unknown command '" << command << "'\n" << usage;
-            return 2;
-        }
-    } catch (const std::exception& error) {
-        err << "error: " << error.what() << "\n";
-        return 1;
-    }
-    out << held.str();
-    return 0;
+    static const command::Frame frame = {
+        usage,
+        {
+            {"staircase", command_staircase},
+            {"band", command_band},
+            {"filter", command_filter},
+            {"settle", command_settle},
+            {"pfd", command_pfd},
+            {"assemble", command_assemble},
+            {"window", command_window},
+            {"divider", command_divider},
+            {"divider-plan", command_divider_plan},
+            {"lf", command_lf},
+            {"refstop", command_refstop},
+            {"reached", command_reached},
+            {"mismatch", command_mismatch},
+            {"clocks", command_clocks},
+            {"cycles", command_cycles},
+            {"zero", command_zero},
+            {"gain", command_gain},
+            {"ripple", command_ripple},
+            {"spur", command_spur},
+            {"icp", command_icp},
+            {"worst", command_worst},
+            {"pulse", command_pulse},
+            {"delvtrand", command_delvtrand},
+        },
+    };
+    return command::run(frame, args, out, err);
 }
 
 }  // namespace characterisation

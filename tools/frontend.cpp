@@ -2,6 +2,8 @@
 
 #include "frontend.hpp"
 
+#include "command.hpp"
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
@@ -479,37 +481,17 @@ const char* usage =
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty()) {
-        err << "error: no command given\n" << usage;
-        return 2;
-    }
-    if (args.front() == "-h" || args.front() == "--help") {
-        out << usage;
-        return 0;
-    }
-
-    // Hold the records back until the command has succeeded
-    std::ostringstream held;
-    try {
-        const std::string& command = args.front();
-        if (command == "pump")
-            command_pump(args, held, err);
-        else if (command == "resistor")
-            command_resistor(args, held, err);
-        else if (command == "jitter")
-            command_jitter(args, held, err);
-        else if (command == "thresholds")
-            command_thresholds(args, held, err);
-        else {
-            err << "error: unknown command '" << command << "'\n" << usage;
-            return 2;
-        }
-    } catch (const std::exception& error) {
-        err << "es_frontend " << args.front() << ": error: " << error.what() << "\n";
-        return 1;
-    }
-    out << held.str();
-    return 0;
+    static const command::Frame frame = {
+        usage,
+        {
+            {"pump", command_pump},
+            {"resistor", command_resistor},
+            {"jitter", command_jitter},
+            {"thresholds", command_thresholds},
+        },
+        "es_frontend",
+    };
+    return command::run(frame, args, out, err);
 }
 
 }  // namespace frontend

@@ -2,6 +2,8 @@
 
 #include "measure.hpp"
 
+#include "command.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <cerrno>
@@ -704,43 +706,19 @@ const char* usage =
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty()) {
-        err << "error: no command given\n" << usage;
-        return 2;
-    }
-    if (args.front() == "-h" || args.front() == "--help") {
-        out << usage;
-        return 0;
-    }
-
-    // hold the figures back until the measurement has succeeded
-    std::ostringstream figures;
-    try {
-        const std::string& command = args.front();
-        if (command == "freq")
-            command_freq(args, figures, err);
-        else if (command == "edges")
-            command_edges(args, figures, err);
-        else if (command == "phase")
-            command_phase(args, figures, err);
-        else if (command == "count")
-            command_count(args, figures, err);
-        else if (command == "power")
-            command_power(args, figures, err);
-        else if (command == "level")
-            command_level(args, figures, err);
-        else if (command == "vco")
-            command_vco(args, figures, err);
-        else {
-            err << "error: unknown command '" << command << "'\n" << usage;
-            return 2;
-        }
-    } catch (const std::exception& error) {
-        err << "error: " << error.what() << "\n";
-        return 1;
-    }
-    out << figures.str();
-    return 0;
+    static const command::Frame frame = {
+        usage,
+        {
+            {"freq", command_freq},
+            {"edges", command_edges},
+            {"phase", command_phase},
+            {"count", command_count},
+            {"power", command_power},
+            {"level", command_level},
+            {"vco", command_vco},
+        },
+    };
+    return command::run(frame, args, out, err);
 }
 
 }  // namespace measure

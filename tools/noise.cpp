@@ -2,6 +2,7 @@
 
 #include "noise.hpp"
 
+#include "command.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -1415,45 +1416,20 @@ const char* usage =
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty()) {
-        err << "error: no command given\n" << usage;
-        return 2;
-    }
-    if (args.front() == "-h" || args.front() == "--help") {
-        out << usage;
-        return 0;
-    }
-
-    // hold the figures back until the step has succeeded
-    std::ostringstream figures;
-    try {
-        const std::string& command = args.front();
-        if (command == "cycle")
-            command_cycle(args, figures, err);
-        else if (command == "kicks")
-            command_kicks(args, figures, err);
-        else if (command == "isf")
-            command_isf(args, figures, err);
-        else if (command == "holds")
-            command_holds(args, figures, err);
-        else if (command == "sources")
-            command_sources(args, figures, err);
-        else if (command == "ring")
-            command_ring(args, figures, err);
-        else if (command == "inject")
-            command_inject(args, figures, err);
-        else if (command == "diffusion")
-            command_diffusion(args, figures, err);
-        else {
-            err << "error: unknown command '" << command << "'\n" << usage;
-            return 2;
-        }
-    } catch (const std::exception& error) {
-        err << "error: " << error.what() << "\n";
-        return 1;
-    }
-    out << figures.str();
-    return 0;
+    static const command::Frame frame = {
+        usage,
+        {
+            {"cycle", command_cycle},
+            {"kicks", command_kicks},
+            {"isf", command_isf},
+            {"holds", command_holds},
+            {"sources", command_sources},
+            {"ring", command_ring},
+            {"inject", command_inject},
+            {"diffusion", command_diffusion},
+        },
+    };
+    return command::run(frame, args, out, err);
 }
 
 }  // namespace noise

@@ -2,6 +2,7 @@
 
 #include "steps.hpp"
 
+#include "command.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -762,53 +763,25 @@ const char* usage =
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty()) {
-        err << "error: no command given\n" << usage;
-        return 2;
-    }
-    if (args.front() == "-h" || args.front() == "--help") {
-        out << usage;
-        return 0;
-    }
-
-    // hold the figures back until the step has succeeded
-    std::ostringstream figures;
-    try {
-        const std::string& command = args.front();
-        if (command == "band")
-            command_band(args, figures, err);
-        else if (command == "preset")
-            command_preset(args, figures, err);
-        else if (command == "fit")
-            command_fit(args, figures, err);
-        else if (command == "trim")
-            command_trim(args, figures, err);
-        else if (command == "timing")
-            command_timing(args, figures, err);
-        else if (command == "settle-timing")
-            command_settle_timing(args, figures, err);
-        else if (command == "start-set")
-            command_start_set(args, figures, err);
-        else if (command == "start")
-            command_start(args, figures, err);
-        else if (command == "reached")
-            command_reached(args, figures, err);
-        else if (command == "push")
-            command_push(args, figures, err);
-        else if (command == "sum" || command == "product")
-            command_combine(args, figures, err);
-        else if (command == "buffer")
-            command_buffer(args, figures, err);
-        else {
-            err << "error: unknown command '" << command << "'\n" << usage;
-            return 2;
-        }
-    } catch (const std::exception& error) {
-        err << "error: " << error.what() << "\n";
-        return 1;
-    }
-    out << figures.str();
-    return 0;
+    static const command::Frame frame = {
+        usage,
+        {
+            {"band", command_band},
+            {"preset", command_preset},
+            {"fit", command_fit},
+            {"trim", command_trim},
+            {"timing", command_timing},
+            {"settle-timing", command_settle_timing},
+            {"start-set", command_start_set},
+            {"start", command_start},
+            {"reached", command_reached},
+            {"push", command_push},
+            {"sum", command_combine},
+            {"product", command_combine},
+            {"buffer", command_buffer},
+        },
+    };
+    return command::run(frame, args, out, err);
 }
 
 }  // namespace steps

@@ -2,6 +2,8 @@
 
 #include "tune_noise.hpp"
 
+#include "command.hpp"
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
@@ -385,32 +387,16 @@ const char* usage =
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty()) {
-        err << "error: no command given\n" << usage;
-        return 2;
-    }
-    if (args.front() == "-h" || args.front() == "--help") {
-        out << usage;
-        return 0;
-    }
-
-    // hold the output back until the command has succeeded
-    std::ostringstream held;
-    try {
-        if (args.front() == "level")
-            command_level(args, held, err);
-        else if (args.front() == "fit")
-            command_fit(args, held, err);
-        else {
-            err << "error: unknown command " << args.front() << "\n" << usage;
-            return 2;
-        }
-    } catch (const std::exception& error) {
-        err << "error: " << error.what() << "\n";
-        return 1;
-    }
-    out << held.str();
-    return 0;
+    static const command::Frame frame = {
+        usage,
+        {
+            {"level", command_level},
+            {"fit", command_fit},
+        },
+        nullptr,
+        false,  // an unknown command named without quotes
+    };
+    return command::run(frame, args, out, err);
 }
 
 }  // namespace tune_noise
