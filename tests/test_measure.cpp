@@ -10,6 +10,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <iterator>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -642,6 +643,260 @@ void test_vco_failures()
     expect_failure({"vco", plain, "--vlo", "0.475", "--vhi", "0.225"}, "--vlo above --vhi");
 }
 
+// gated clock
+
+// A 5.5 GHz clock, high 95 ps and low 86.82 ps at the level, and sixteen enables 6 1/16 periods apart, high for
+// 3 periods. The gate passes clock cycle n, 30 ps late, where the enable was high at the rising edge of cycle n - 1.
+// Enable k (and disable k, three periods later) lands (0.3 + (k - 1) / 16) of a period after a rising clock edge.
+struct GateCase {
+    double period = 1.0 / 5.5e9;
+    double high = 95e-12;
+    double clock_first = 0.1e-9;
+    double enable_first = 0.1e-9 + 5.3 / 5.5e9;
+    double enable_period = (6.0 + 1.0 / 16.0) / 5.5e9;
+    int toggles = 16;
+    double delay = 30e-12;
+    double stop = 0.0;
+    std::vector<std::pair<double, double>> pulses;  // output high intervals at the level
+    std::vector<std::pair<double, double>> runts;   // time and peak of a triangle of 40 ps base
+
+    bool disables_still = false;  // every disable at the clock phase of the first
+
+    double rise(int toggle) const { return enable_first + (toggle - 1) * enable_period; }
+    double fall(int toggle) const
+    {
+        return disables_still ? enable_first + (3.0 + 6.0 * (toggle - 1)) * period : rise(toggle) + 3.0 * period;
+    }
+
+    void build()
+    {
+        stop = fall(toggles) + 3.0 * period + 20e-12;
+        pulses.clear();
+        for (int cycle = 1; clock_first + cycle * period + delay + high + 20e-12 < stop; ++cycle) {
+            double sample = clock_first + (cycle - 1) * period;
+            bool open = false;
+            for (int toggle = 1; toggle <= toggles; ++toggle)
+                open = open || (sample > rise(toggle) && sample < fall(toggle));
+            double start = clock_first + cycle * period + delay;
+            if (open)
+                pulses.push_back({start, start + high});
+        }
+    }
+
+    // the index of the first output pulse that starts after an instant
+    size_t pulse_after(double instant) const
+    {
+        for (size_t index = 0; index < pulses.size(); ++index)
+            if (pulses[index].first > instant)
+                return index;
+        throw Failure("no output pulse after " + text_of(instant));
+    }
+
+    std::string write(const std::string& name) const
+    {
+        std::vector<double> times = sample_times(stop, 1e-12);
+        std::vector<double> clock_edges;
+        for (double edge = clock_first; edge < stop; edge += period)
+            clock_edges.push_back(edge);
+        std::vector<std::pair<double, double>> enable_corners = {{0.0, 0.0}};
+        for (int toggle = 1; toggle <= toggles; ++toggle) {
+            enable_corners.push_back({rise(toggle) - 0.5 * transition, 0.0});
+            enable_corners.push_back({rise(toggle) + 0.5 * transition, vdd});
+            enable_corners.push_back({fall(toggle) - 0.5 * transition, vdd});
+            enable_corners.push_back({fall(toggle) + 0.5 * transition, 0.0});
+        }
+
+        // output: 20 ps edges about each interval's ends, runts added on top
+        std::vector<std::pair<double, double>> corners = {{0.0, 0.0}};
+        for (const auto& [start, end] : pulses) {
+            corners.push_back({start - 0.5 * transition, 0.0});
+            corners.push_back({start + 0.5 * transition, vdd});
+            corners.push_back({end - 0.5 * transition, vdd});
+            corners.push_back({end + 0.5 * transition, 0.0});
+        }
+        std::vector<double> out = piecewise_linear(times, corners);
+        for (const auto& [peak_time, peak] : runts) {
+            std::vector<double> bump = piecewise_linear(
+                times, {{peak_time - 20e-12, 0.0}, {peak_time, peak}, {peak_time + 20e-12, 0.0}});
+            for (size_t sample = 0; sample < out.size(); ++sample)
+                out[sample] += bump[sample];
+        }
+
+        std::string path = scratch_path(name);
+        write_wrdata(path, {"time", "v(ck_out)", "v(gate_en)", "v(clk_out)"},
+                     {times, piecewise_linear(times, pulse_corners(clock_edges, high - transition)),
+                      piecewise_linear(times, enable_corners), out});
+        return path;
+    }
+};
+
+std::vector<std::string> gate_args(const std::string& path)
+{
+    return {"gate", path, "--ck", "v(ck_out)", "--en", "v(gate_en)", "--out", "v(clk_out)", "--from", "0.9n",
+            "--toggles", "16"};
+}
+
+std::vector<std::string> with(std::vector<std::string> args, const std::vector<std::string>& more)
+{
+    args.insert(args.end(), more.begin(), more.end());
+    return args;
+}
+
+void test_gate_known()
+{
+    GateCase clean;
+    clean.build();
+    std::string path = clean.write("gate_clean.txt");
+    Run result = run_ok(with(gate_args(path), {"--target-hz", "5.5e9", "--tolerance-pct", "0.01"}));
+    expect_near(figure(result, "min_high_ps"), 95.0, 0.05, "min_high_ps of whole pulses");
+    expect_near(figure(result, "min_low_ps"), 1e12 / 5.5e9 - 95.0, 0.05, "min_low_ps of whole pulses");
+    expect_near(figure(result, "min_phase_ps"), 1e12 / 5.5e9 - 95.0, 0.05, "min_phase_ps, the low phase");
+    expect_near(figure(result, "glitches"), 0, 0, "glitches of whole pulses");
+    expect_near(figure(result, "runts"), 0, 0, "runts of whole pulses");
+    expect_near(figure(result, "pulses"), static_cast<double>(clean.pulses.size()), 0, "pulses");
+    expect_near(figure(result, "clock_ghz"), 5.5, 1e-6, "clock_ghz");
+    expect_near(figure(result, "enable_gap_deg"), 22.5, 0.05, "enable_gap_deg of sixteen even steps");
+    expect_near(figure(result, "disable_gap_deg"), 22.5, 0.05, "disable_gap_deg of sixteen even steps");
+}
+
+void test_gate_worst_in_both_orders()
+{
+    // a high phase cut at disable 5, and a low phase at enable 12 cut by an early rise, each shorter in turn
+    struct Order {
+        double cut_high;
+        double cut_low;
+        int toggle;
+        int disable;
+        double phase_deg;
+        double shortest;
+    };
+    for (const Order& order : {Order{40e-12, 60e-12, 5, 1, 198.0, 40.0}, Order{60e-12, 30e-12, 12, 0, 355.5, 30.0}}) {
+        GateCase cut;
+        cut.build();
+        size_t last = cut.pulse_after(cut.fall(5) + cut.period) - 1;
+        cut.pulses[last].second = cut.pulses[last].first + order.cut_high;
+        size_t second = cut.pulse_after(cut.rise(12)) + 1;
+        cut.pulses[second].first = cut.pulses[second - 1].second + order.cut_low;
+        std::string label = text_of(order.shortest) + " ps at toggle " + std::to_string(order.toggle);
+        Run result = run_ok(gate_args(cut.write("gate_cut.txt")));
+        expect_near(figure(result, "min_phase_ps"), order.shortest, 0.05, "min_phase_ps, " + label);
+        expect_near(figure(result, "min_high_ps"), order.cut_high * 1e12, 0.05, "min_high_ps, " + label);
+        expect_near(figure(result, "min_low_ps"), order.cut_low * 1e12, 0.05, "min_low_ps, " + label);
+        expect_near(figure(result, "worst_toggle"), order.toggle, 0, "worst_toggle, " + label);
+        expect_near(figure(result, "worst_disable"), order.disable, 0, "worst_disable, " + label);
+        expect_near(figure(result, "worst_phase_deg"), order.phase_deg, 0.1, "worst_phase_deg, " + label);
+        // the 30 and 40 ps phases lie under a quarter period, the 60 ps ones above it
+        expect_near(figure(result, "glitches"), 1, 0, "glitches, " + label);
+    }
+}
+
+void test_gate_runt()
+{
+    // a runt to 0.3 V, under the level, while the gate is closed after disable 8
+    GateCase runt;
+    runt.build();
+    runt.runts.push_back({runt.fall(8) + 2.5 * runt.period, 0.3});
+    Run result = run_ok(gate_args(runt.write("gate_runt.txt")));
+    expect_near(figure(result, "runts"), 1, 0, "runts");
+    expect_near(figure(result, "glitches"), 1, 0, "glitches with a runt");
+    expect_near(figure(result, "min_phase_ps"), 0.0, 0, "min_phase_ps with a runt");
+    expect_near(figure(result, "worst_toggle"), 8, 0, "worst_toggle of the runt");
+    expect_near(figure(result, "worst_disable"), 1, 0, "worst_disable of the runt");
+    expect_near(figure(result, "min_low_ps"), 1e12 / 5.5e9 - 95.0, 0.05, "min_low_ps beside the runt");
+
+    // a bump of a tenth of the swing is no runt
+    GateCase bump;
+    bump.build();
+    bump.runts.push_back({bump.fall(8) + 2.5 * bump.period, 0.07});
+    Run quiet = run_ok(gate_args(bump.write("gate_bump.txt")));
+    expect_near(figure(quiet, "runts"), 0, 0, "runts of a small bump");
+    expect_near(figure(quiet, "min_phase_ps"), 1e12 / 5.5e9 - 95.0, 0.05, "min_phase_ps beside a small bump");
+}
+
+void test_gate_failures()
+{
+    GateCase clean;
+    clean.build();
+    std::string path = clean.write("gate_good.txt");
+    run_ok(gate_args(path));
+
+    // a clock at half the target
+    GateCase slow;
+    slow.period *= 2.0;
+    slow.high *= 2.0;
+    slow.enable_first = slow.clock_first + 5.3 * slow.period;
+    slow.enable_period = (6.0 + 1.0 / 16.0) * slow.period;
+    slow.build();
+    std::string slow_path = slow.write("gate_slow.txt");
+    Run half = run_ok(gate_args(slow_path));
+    expect_near(figure(half, "min_low_ps"), 2e12 / 5.5e9 - 190.0, 0.05, "min_low_ps at half the frequency");
+    expect_failure(with(gate_args(slow_path), {"--target-hz", "5.5e9"}), "a clock at half the target");
+
+    // every enable at the same phase of the clock
+    GateCase still;
+    still.enable_period = 6.0 * still.period;
+    still.build();
+    expect_failure(gate_args(still.write("gate_still.txt")), "enables at one phase");
+
+    // enables spread over the period, but every disable at one phase
+    GateCase late;
+    late.disables_still = true;
+    late.build();
+    expect_failure(gate_args(late.write("gate_late.txt")), "disables at one phase");
+
+    // fifteen toggles where sixteen are asked for
+    GateCase fifteen;
+    fifteen.toggles = 15;
+    fifteen.build();
+    expect_failure(gate_args(fifteen.write("gate_fifteen.txt")), "15 toggles");
+
+    // an enable that passes nothing, and a disable that leaves the output high
+    GateCase shut = clean;
+    size_t first = shut.pulse_after(shut.rise(3));
+    size_t after = shut.pulse_after(shut.fall(3));
+    shut.pulses.erase(shut.pulses.begin() + first, shut.pulses.begin() + after);
+    expect_failure(gate_args(shut.write("gate_shut.txt")), "an enable that passes no pulse");
+
+    GateCase stuck = clean;
+    size_t stuck_pulse = stuck.pulse_after(stuck.fall(7) + stuck.period) - 1;
+    stuck.pulses[stuck_pulse].second = stuck.rise(8) + 0.5 * stuck.period;
+    stuck.pulses.erase(stuck.pulses.begin() + stuck_pulse + 1,
+                       stuck.pulses.begin() + stuck.pulse_after(stuck.rise(8) + 0.5 * stuck.period));
+    expect_failure(gate_args(stuck.write("gate_stuck.txt")), "a disable that leaves the output high");
+
+    // the output high where the gate is closed, or moving before the first enable
+    GateCase early = clean;
+    early.pulses.insert(early.pulses.begin(), {0.5e-9, 0.6e-9});
+    run_ok(gate_args(early.write("gate_early.txt")));
+    expect_failure(with(gate_args(scratch_path("gate_early.txt")), {"--from", "0.55n"}), "the output high at --from");
+    early.pulses.front() = {0.95e-9, 1.0e-9};
+    expect_failure(gate_args(early.write("gate_early2.txt")), "an output pulse before the first enable");
+
+    // a record that ends at the last disable
+    GateCase cut_short = clean;
+    cut_short.stop = cut_short.fall(16) + 0.5 * cut_short.period;
+    expect_failure(gate_args(cut_short.write("gate_short.txt")), "a record that ends at the last disable");
+
+    expect_failure({"gate", scratch_path("gate_absent.txt"), "--ck", "v(ck_out)", "--en", "v(gate_en)", "--out",
+                    "v(clk_out)", "--from", "0.9n", "--toggles", "16"},
+                   "a missing file");
+    expect_failure({"gate", path, "--ck", "v(ck_out)", "--en", "v(en)", "--out", "v(clk_out)", "--from", "0.9n",
+                    "--toggles", "16"},
+                   "a missing enable column");
+    expect_failure({"gate", path, "--ck", "v(ck_out)", "--en", "v(gate_en)", "--out", "v(clk_out)", "--from", "0.9n"},
+                   "no --toggles");
+    expect_failure({"gate", path, "--ck", "v(ck_out)", "--en", "v(gate_en)", "--out", "v(clk_out)", "--toggles", "16"},
+                   "no --from");
+    expect_failure(with(gate_args(path), {"--max-gap-deg", "20"}), "a gap of 22.5 deg against 20");
+
+    std::ifstream good(path);
+    std::string text((std::istreambuf_iterator<char>(good)), std::istreambuf_iterator<char>());
+    size_t row = text.find('\n', text.size() / 2);
+    text.replace(row + 1, 3, " 9x");
+    write_text(scratch_path("gate_garbled.txt"), text);
+    expect_failure(gate_args(scratch_path("gate_garbled.txt")), "a garbled row");
+}
+
 // malformed input
 
 void test_input_failures()
@@ -761,6 +1016,10 @@ int main(int argc, char** argv)
         {"vco band edges and overlap", test_vco},
         {"vco bands out of order", test_vco_order},
         {"vco table failures", test_vco_failures},
+        {"gate of whole pulses at 5.5 GHz", test_gate_known},
+        {"gate worst phase in both orders", test_gate_worst_in_both_orders},
+        {"gate runt", test_gate_runt},
+        {"gate failures", test_gate_failures},
         {"malformed input fails", test_input_failures},
         {"ngspice wrdata file", test_ngspice_file},
     };

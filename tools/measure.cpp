@@ -472,6 +472,227 @@ VcoRange measure_vco(const std::vector<VcoPoint>& points, double v_lo, double v_
     return range;
 }
 
+// Gated clock
+
+namespace {
+
+struct Crossing {
+    double time;
+    bool rising;
+};
+
+// Every crossing of the level either way, with no hysteresis, so that a glitch through the level is two
+std::vector<Crossing> level_crossings(const std::vector<double>& time, const std::vector<double>& values,
+                                      double level, size_t first)
+{
+    std::vector<Crossing> crossings;
+    bool above = values[first] >= level;
+    for (size_t sample = first + 1; sample < values.size(); ++sample) {
+        bool now = values[sample] >= level;
+        if (now == above)
+            continue;
+        double fraction = (level - values[sample - 1]) / (values[sample] - values[sample - 1]);
+        crossings.push_back({time[sample - 1] + fraction * (time[sample] - time[sample - 1]), now});
+        above = now;
+    }
+    return crossings;
+}
+
+// Runts: from a rail zone (a fifth of the swing), into the middle and back to the same rail without crossing the level
+std::vector<double> find_runts(const std::vector<double>& time, const std::vector<double>& values, double level,
+                               size_t first)
+{
+    auto [low, high] = std::minmax_element(values.begin() + first, values.end());
+    double low_rail = *low + 0.2 * (*high - *low);
+    double high_rail = *low + 0.8 * (*high - *low);
+    enum Zone { low_zone, middle, high_zone };
+    auto zone_of = [&](double value) { return value < low_rail ? low_zone : value > high_rail ? high_zone : middle; };
+
+    std::vector<double> runts;
+    Zone rail = values[first] >= level ? high_zone : low_zone;
+    bool away = zone_of(values[first]) == middle;
+    bool crossed = false;
+    double peak_time = time[first];
+    double peak_distance = 0.0;
+    for (size_t sample = first; sample < values.size(); ++sample) {
+        double value = values[sample];
+        if ((value >= level) != (rail == high_zone))
+            crossed = true;
+        Zone zone = zone_of(value);
+        if (zone == middle) {
+            away = true;
+            double distance = std::fabs(value - (rail == high_zone ? *high : *low));
+            if (distance > peak_distance) {
+                peak_distance = distance;
+                peak_time = time[sample];
+            }
+            continue;
+        }
+        if (zone == rail && away && !crossed)
+            runts.push_back(peak_time);
+        rail = zone;
+        away = false;
+        crossed = false;
+        peak_distance = 0.0;
+    }
+    return runts;
+}
+
+double clock_phase_deg(const std::vector<double>& clock_edges, double instant)
+{
+    auto next = std::upper_bound(clock_edges.begin(), clock_edges.end(), instant);
+    if (next == clock_edges.begin() || next == clock_edges.end())
+        throw Error("the enable edge at " + format_number(instant) + " s has no rising clock edge on both sides");
+    double previous = *(next - 1);
+    return 360.0 * (instant - previous) / (*next - previous);
+}
+
+// widest gap between phases around the circle
+double widest_gap_deg(std::vector<double> phases)
+{
+    if (phases.empty())
+        throw Error("gate: no clock phases");
+    std::sort(phases.begin(), phases.end());
+    double widest = 360.0 - phases.back() + phases.front();
+    for (size_t index = 1; index < phases.size(); ++index)
+        widest = std::max(widest, phases[index] - phases[index - 1]);
+    return widest;
+}
+
+}  // namespace
+
+Gate measure_gate(const GateSignals& signals, double level, double from, int toggles)
+{
+    const std::vector<double>& time = signals.time;
+    if (toggles < 1)
+        throw Error("gate: --toggles must be at least 1");
+    if (!(from >= time.front() && from < time.back()))
+        throw Error("gate: --from " + format_number(from) + " s is outside the record (" +
+                    format_number(time.front()) + " to " + format_number(time.back()) + " s)");
+    size_t first = std::lower_bound(time.begin(), time.end(), from) - time.begin();
+
+    // enable edges: exactly the toggles, rising and falling in turn, from a low start
+    if (value_at(time, signals.enable, from) >= level)
+        throw Error("gate: the enable is high at --from " + format_number(from) + " s");
+    std::vector<double> rises, falls;
+    for (double edge : find_crossings(time, signals.enable, threshold_at(level), Edge::rising))
+        if (edge >= from)
+            rises.push_back(edge);
+    for (double edge : find_crossings(time, signals.enable, threshold_at(level), Edge::falling))
+        if (edge >= from)
+            falls.push_back(edge);
+    if (rises.size() != static_cast<size_t>(toggles) || falls.size() != static_cast<size_t>(toggles))
+        throw Error("gate: " + std::to_string(rises.size()) + " enables and " + std::to_string(falls.size()) +
+                    " disables after --from, expected " + std::to_string(toggles) + " of each");
+    std::vector<double> edges;
+    for (int toggle = 0; toggle < toggles; ++toggle) {
+        if (!(rises[toggle] < falls[toggle]) || (toggle > 0 && !(falls[toggle - 1] < rises[toggle])))
+            throw Error("gate: enables and disables do not alternate at " + format_number(rises[toggle]) + " s");
+        edges.push_back(rises[toggle]);
+        edges.push_back(falls[toggle]);
+    }
+
+    // clock: its frequency after --from, and the phase of each enable edge within its cycle
+    std::vector<double> clock_edges = find_crossings(time, signals.clock, threshold_at(level), Edge::rising);
+    auto counted = std::lower_bound(clock_edges.begin(), clock_edges.end(), from);
+    if (clock_edges.end() - counted < 3)
+        throw Error("gate: " + std::to_string(clock_edges.end() - counted) +
+                    " rising clock edges after --from, need 3");
+    Gate gate;
+    gate.clock_hz = static_cast<double>(clock_edges.end() - counted - 1) / (clock_edges.back() - *counted);
+    double period = 1.0 / gate.clock_hz;
+    if (time.back() - edges.back() < 2.0 * period)
+        throw Error("gate: the record ends " + format_ps(time.back() - edges.back()) +
+                    " after the last disable, under two clock periods");
+
+    // windows: each toggle holds the output phases that start between its edge and the next
+    for (size_t edge = 0; edge < edges.size(); ++edge) {
+        bool enable = edge % 2 == 0;
+        gate.toggles.push_back({static_cast<int>(edge / 2) + 1, enable, edges[edge],
+                                clock_phase_deg(clock_edges, edges[edge]), infinity, 0, 0});
+    }
+    auto window_of = [&edges](double instant) {
+        return static_cast<size_t>(std::upper_bound(edges.begin(), edges.end(), instant) - edges.begin()) - 1;
+    };
+
+    // output phases between successive crossings
+    if (signals.out[first] >= level)
+        throw Error("gate: the output is high at --from " + format_number(from) + " s, with the gate closed");
+    std::vector<Crossing> crossings = level_crossings(time, signals.out, level, first);
+    if (!crossings.empty() && crossings.front().time < edges.front())
+        throw Error("gate: the output crosses the level at " + format_number(crossings.front().time) +
+                    " s, before the first enable");
+    gate.min_high = infinity;
+    gate.min_low = infinity;
+    gate.pulses = 0;
+    gate.glitches = 0;
+    size_t worst_window = 0;
+    double shortest = infinity;
+    for (size_t index = 1; index < crossings.size(); ++index) {
+        double width = crossings[index].time - crossings[index - 1].time;
+        bool high = crossings[index - 1].rising;
+        GateToggle& toggle = gate.toggles[window_of(crossings[index - 1].time)];
+        if (high) {
+            gate.min_high = std::min(gate.min_high, width);
+            ++toggle.pulses;
+            ++gate.pulses;
+        } else {
+            gate.min_low = std::min(gate.min_low, width);
+        }
+        if (width < 0.25 * period) {
+            ++toggle.glitches;
+            ++gate.glitches;
+        }
+        toggle.shortest = std::min(toggle.shortest, width);
+        if (width < shortest) {
+            shortest = width;
+            worst_window = window_of(crossings[index - 1].time);
+        }
+    }
+    if (!(gate.min_high < infinity) || !(gate.min_low < infinity))
+        throw Error("gate: the output has no whole high and low phase");
+    gate.min_phase = std::min(gate.min_high, gate.min_low);
+    gate.worst = static_cast<int>(worst_window);
+
+    // A runt that turns back before the level reads as a phase of zero width: a receiver with another threshold
+    // takes it for a pulse
+    std::vector<double> runts = find_runts(time, signals.out, level, first);
+    gate.runts = static_cast<int>(runts.size());
+    for (double runt : runts) {
+        if (runt < edges.front())
+            throw Error("gate: the output has a runt at " + format_number(runt) + " s, before the first enable");
+        GateToggle& toggle = gate.toggles[window_of(runt)];
+        ++toggle.glitches;
+        ++gate.glitches;
+        if (gate.min_phase > 0.0) {
+            gate.min_phase = 0.0;
+            gate.worst = static_cast<int>(window_of(runt));
+        }
+        toggle.shortest = 0.0;
+    }
+
+    // each enable opens the gate, and each disable has closed it by the next enable or the record's end
+    for (size_t window = 0; window < gate.toggles.size(); ++window) {
+        const GateToggle& toggle = gate.toggles[window];
+        if (toggle.enable && toggle.pulses == 0)
+            throw Error("gate: enable " + std::to_string(toggle.index) + " at " + format_number(toggle.time) +
+                        " s passes no pulse before the disable");
+        if (!toggle.enable) {
+            double end = window + 1 < edges.size() ? edges[window + 1] : time.back();
+            if (value_at(time, signals.out, end) >= level)
+                throw Error("gate: the output is high at " + format_number(end) + " s, after disable " +
+                            std::to_string(toggle.index));
+        }
+    }
+
+    std::vector<double> enable_phases, disable_phases;
+    for (const GateToggle& toggle : gate.toggles)
+        (toggle.enable ? enable_phases : disable_phases).push_back(toggle.phase_deg);
+    gate.enable_gap_deg = widest_gap_deg(enable_phases);
+    gate.disable_gap_deg = widest_gap_deg(disable_phases);
+    return gate;
+}
+
 // Command line
 
 namespace {
@@ -687,6 +908,58 @@ void command_vco(const std::vector<std::string>& args, std::ostream& out, std::o
     }
 }
 
+void command_gate(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(
+        args, {"ck", "en", "out", "level", "from", "toggles", "max-gap-deg", "target-hz", "tolerance-pct"}, {});
+    Waveform waveform = read_wrdata(arguments.file());
+    const std::vector<double>& out_values = waveform.signal(arguments.text("out"));
+    double level = arguments.has("level") ? arguments.number("level") : midpoint_threshold(out_values).level;
+    arguments.text("toggles");
+    int toggles = arguments.whole("toggles", 0);
+    Gate gate = measure_gate({waveform.time(), waveform.signal(arguments.text("ck")),
+                              waveform.signal(arguments.text("en")), out_values},
+                             level, arguments.number("from"), toggles);
+
+    for (const GateToggle& toggle : gate.toggles) {
+        char line[160];
+        std::snprintf(line, sizeof line, "es_measure: %s %2d at %.4f ns, clock phase %5.1f deg: %d pulses, "
+                                         "shortest phase %.2f ps, %d glitches\n",
+                      toggle.enable ? "enable " : "disable", toggle.index, toggle.time * 1e9, toggle.phase_deg,
+                      toggle.pulses, toggle.shortest * 1e12, toggle.glitches);
+        err << line;
+    }
+
+    // the enables must spread over the clock period, and the clock must run at the target
+    double max_gap = arguments.number("max-gap-deg", 45.0);
+    if (gate.enable_gap_deg > max_gap || gate.disable_gap_deg > max_gap)
+        throw Error("gate: the enables leave " + format_number(gate.enable_gap_deg) + " deg and the disables " +
+                    format_number(gate.disable_gap_deg) + " deg of the clock period untried (at most " +
+                    format_number(max_gap) + ")");
+    if (arguments.has("target-hz")) {
+        double target = arguments.number("target-hz");
+        double tolerance = arguments.number("tolerance-pct", 0.5);
+        double error_pct = 100.0 * (gate.clock_hz / target - 1.0);
+        if (!(std::fabs(error_pct) <= tolerance))
+            throw Error("gate: the clock runs at " + format_number(gate.clock_hz) + " Hz, " +
+                        format_number(error_pct) + " % from the target " + format_number(target) + " Hz");
+    }
+
+    const GateToggle& worst = gate.toggles[gate.worst];
+    print_figure(out, "min_phase_ps", gate.min_phase * 1e12);
+    print_figure(out, "min_high_ps", gate.min_high * 1e12);
+    print_figure(out, "min_low_ps", gate.min_low * 1e12);
+    print_figure(out, "worst_toggle", worst.index);
+    print_figure(out, "worst_disable", worst.enable ? 0 : 1);
+    print_figure(out, "worst_phase_deg", worst.phase_deg);
+    print_figure(out, "glitches", gate.glitches);
+    print_figure(out, "runts", gate.runts);
+    print_figure(out, "pulses", gate.pulses);
+    print_figure(out, "clock_ghz", gate.clock_hz / 1e9);
+    print_figure(out, "enable_gap_deg", gate.enable_gap_deg);
+    print_figure(out, "disable_gap_deg", gate.disable_gap_deg);
+}
+
 const char* usage =
     "usage: es_measure COMMAND FILE [options]\n"
     "  freq  FILE --sig NAME [--level V] [--from T] [--to T]\n"
@@ -696,6 +969,8 @@ const char* usage =
     "  power FILE --v NAME --i NAME [--from T] [--to T]\n"
     "  level FILE --sig NAME (--at T | [--from T] [--to T])\n"
     "  vco   TABLE --vlo V --vhi V [--div-fmax-ghz F]\n"
+    "  gate  FILE --ck NAME --en NAME --out NAME --from T --toggles N [--level V] [--max-gap-deg D]\n"
+    "        [--target-hz F [--tolerance-pct P]]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames set.\n"
     "The level defaults to the midpoint of each signal's range, the hysteresis (--hyst V)\n"
     "to 10 % of the level. TABLE holds lines 'band vctrl freq_hz', bands 0 to 15.\n";
@@ -731,6 +1006,8 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             command_level(args, figures, err);
         else if (command == "vco")
             command_vco(args, figures, err);
+        else if (command == "gate")
+            command_gate(args, figures, err);
         else {
             err << "error: unknown command '" << command << "'\n" << usage;
             return 2;

@@ -111,6 +111,40 @@ constexpr int band_count = 16;
 
 VcoRange measure_vco(const std::vector<VcoPoint>& points, double v_lo, double v_hi);
 
+// Gated clock: every output phase through a train of gate enables and disables
+struct GateToggle {
+    int index;             // 1 to the number of toggles
+    bool enable;           // false: disable
+    double time;           // enable crossing its level
+    double phase_deg;      // after the last rising clock edge, in degrees of that clock period
+    double shortest;       // shortest output phase that starts in this toggle's window, infinity if none
+    int pulses;            // output high phases that start in the window
+    int glitches;
+};
+
+struct Gate {
+    std::vector<GateToggle> toggles;  // enable 1, disable 1, enable 2, ...
+    double min_high;
+    double min_low;
+    double min_phase;  // zero where a runt was seen
+    int worst;         // toggle of the shortest phase
+    int pulses;
+    int glitches;      // phases under a quarter period, and runts
+    int runts;         // swings past a fifth of the swing from a rail that turn back before the level
+    double clock_hz;
+    double enable_gap_deg;   // widest gap between the enables' clock phases, around the period
+    double disable_gap_deg;
+};
+
+struct GateSignals {
+    const std::vector<double>& time;
+    const std::vector<double>& clock;
+    const std::vector<double>& enable;
+    const std::vector<double>& out;
+};
+
+Gate measure_gate(const GateSignals& signals, double level, double from, int toggles);
+
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
 }  // namespace measure

@@ -1,7 +1,0 @@
-* es_clkgate and es_outbuf, shortest output phase at 7.5 GHz (oscillator top), tt 0.70 V 25 C
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rfac=1 cfac=1
-.param tck={1/7.5g} td_en=0 en_step={tck/16}
-.temp 25
-.include benches/gate_dev/gate_bench.inc
-.end
