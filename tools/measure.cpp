@@ -973,7 +973,8 @@ const char* usage =
     "        [--target-hz F [--tolerance-pct P]]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames set.\n"
     "The level defaults to the midpoint of each signal's range, the hysteresis (--hyst V)\n"
-    "to 10 % of the level. TABLE holds lines 'band vctrl freq_hz', bands 0 to 15.\n";
+    "to 10 % of the level; gate takes the midpoint of the output's range for all three signals.\n"
+    "TABLE holds lines 'band vctrl freq_hz', bands 0 to 15.\n";
 
 }  // namespace
 
