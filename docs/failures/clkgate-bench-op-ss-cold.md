@@ -21,3 +21,6 @@ buffers of es_pll) may need the same option there.
 
 **Shown by.** benches/gate_dev/gate_ss_cold.sp with the option runs to its stop time and prints every figure;
 the figures are in the block report.
+
+The development decks later became the buffer bench, which drives the gate from the ring and starts every run
+from `uic`, so it needs no operating point. It runs at the three sign-off corners, not at ss -40 C.

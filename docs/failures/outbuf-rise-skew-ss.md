@@ -15,3 +15,7 @@ and ff 125 C, with 20-80 % edges of 20 ps at tt and 30 ps at ss.
 
 **Shown by.** benches/gate_dev/gate_ss.sp after the change gives a shortest high phase of 91.66 ps and a
 shortest low phase of 89.85 ps over 191 gated pulses (transistor simulation, ss 0.665 V, 125 C).
+
+The development decks later became the buffer bench. Driven from the ring through es_vco_d2s at 5.5 GHz, the
+shortest phase is the low phase, 82.7 ps at ss 125 C (buffer bench, schematic): the converter's low phase is
+85.2 ps there, and the gate and buffer take 2.5 ps more of it.
