@@ -359,9 +359,12 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
      - The buffer bench drives es_clkgate from es_vco through es_vco_d2s, set to 5.5 GHz by band and vctrl at each
        corner, and measures the same 16 gate phases.
      - buffer bench, gate_pulse
-     - Not run. The buffer bench is not built. es_clkgate and es_outbuf alone gave 88.7 ps at worst from a clean
-       5.5 GHz source (development decks at five corner and temperature points, schematic), a figure that leaves
-       out the converter's duty error.
+     - Met. The buffer bench runs the ring through es_vco_d2s at 5.5 GHz (band and vctrl set at each corner) and
+       gives a shortest phase at clk_out of 82.5 ps at tt, 82.7 ps at ss and 83.3 ps at ff, against 70 ps, with
+       no glitch or runt over the 16 enables and 16 disables (single runs of the buffer bench, schematic). The
+       converter's duty error is in it, but its short phase is the low one, 85.2 to 86.3 ps rather than the 47 %
+       duty assumed here, and the gate and buffer take 2.5 to 3 ps of it. With the gate's latch clocked on the
+       wrong phase in a copy, the bench gave 28.0 ps with 16 glitches at tt and the row missed.
    * - R2-3
      - A reference pause of 1 µs during GAIN adds about 625 fdiv counts to a window timed in reference cycles. The
        span reads about 725 instead of 100, CHECK still passes and the trim takes the lowest current, so the

@@ -198,6 +198,17 @@ of ck.
 es_outbuf (in out) is a non-inverting two-stage tapered inverter chain from the gate to the clock spine input,
 sized for equal rise and fall into 30 fF and the 10 fF wire of clk_out.
 
+The buffer bench (benches/buffer/) runs the ring itself, set to 5.5 GHz by the logic's band search at V_mid and a
+secant on vctrl, through es_vco_d2s into the gate, the buffer and the spine load. It toggles gate_en through a kit
+buffer 16 times, each enable and each disable 1/16 of the clock period later in the cycle than the one before. The
+shortest high or low phase at clk_out was 82.5 ps at tt, 82.7 ps at ss and 83.3 ps at ff against the 70 ps row,
+with no glitch or runt (single runs of the buffer bench at each corner, schematic). No enable or disable shortens
+a phase: the shortest one is the clock's own low phase, which es_vco_d2s makes 85.2 to 86.3 ps long and the gate
+and buffer shorten by 2.5 to 3 ps. The figure below shows the enable and disable that gave the shortest phase at
+tt.
+
+![Gate enable and disable at 5.5 GHz, tt](plots/gate_tt.png)
+
 ### Block figures
 
 Every figure in this table is schematic and comes from the clean-clone CI run of commit 6e4e445, before the
@@ -214,8 +225,8 @@ the split are in the README and the Oscillator section (the vco bench gave 2.12 
 | es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 240 | band 0 at V_hi to band 15 at V_lo: 3.55 to 7.25 GHz at tt, 3.07 to 5.86 GHz at ss and 4.07 to 9.04 GHz at ff at −40 °C, and 3.69 to 7.03, 3.22 to 5.78 and 4.18 to 8.53 GHz at 125 °C; least band overlap 32.8 % (ff, 125 °C); gain over the window 2.4 GHz/V in band 7 at tt; 1.45 mW with both converters near 5.0 GHz at tt, −40 °C; the swing over the second half of each window at least 0.9975 of the first half's | vco bench and model bench characterisation |
 | es_vco_d2s | 6 each | full-swing clock to the divider and the gate; duty cycle 52.3 % at V_mid in band 7, tt, 125 °C | vco bench |
 | es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds | vco bench |
-| es_clkgate | 32 | shortest output phase 88.7 ps at 5.5 GHz from a clean clock, worst of five corner and temperature points | benches/gate_dev (development decks) |
-| es_outbuf | 4 | 0.117 mW for gate and buffer at 5.0 GHz, tt | benches/gate_dev/power_tt.sp (development deck) |
+| es_clkgate | 32 | shortest output phase through 16 enables and 16 disables at 5.5 GHz from the ring through es_vco_d2s: 82.5 ps at tt, 82.7 ps at ss, 83.3 ps at ff | buffer bench, single runs at each corner |
+| es_outbuf | 4 | 0.134 mW for gate and buffer with the gate open at 5.5 GHz at tt (0.119 at ss, 0.126 at ff) into 30 fF and 10 fF of wire | buffer bench, single runs at each corner |
 
 ## Logic
 
