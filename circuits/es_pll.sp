@@ -1,5 +1,5 @@
 * Euphony-Spread analog part
-.subckt es_pll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv vdd vss
+.subckt es_pll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv fdivh vdd vss
 
 * reference buffer
 Xrefbuf vss vdd ref_in ref BUFx2_ASAP7_75t_L
@@ -39,7 +39,7 @@ Xd2sdiv ckp ckn ckdiv vdd vss es_vco_d2s
 Xd2sout ckp ckn ckout vdd vss es_vco_d2s
 
 * divider
-Xmmd ckdiv p0i p1i p2i p3i p4i fdiv vdd vss es_mmd
+Xmmd ckdiv p0i p1i p2i p3i p4i fdiv fdivh vdd vss es_mmd
 
 * gate and output
 Xgate ckout gatei ckg vdd vss es_clkgate
@@ -51,6 +51,7 @@ Cwckdiv ckdiv vss {3f*wire}
 Cwckout ckout vss {3f*wire}
 Cwref ref vss {5f*wire}
 Cwfdiv fdiv vss {3f*wire}
+Cwfdivh fdivh vss {3f*wire}
 Cwclk clk_out vss {10f*wire}
 Cwb0 b0i vss {2f*wire}
 Cwb1 b1i vss {2f*wire}

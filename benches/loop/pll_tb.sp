@@ -53,9 +53,10 @@ Amash [drst dfdiv dhigh dlow dhigh dlow dlow
 Amash_out [dp4 dp3 dp2 dp1 dp0] [p4 p3 p2 p1 p0] mash_dac
 .model mash_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 
-* the analog part and the spine input it drives
-Xpll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv vdd vss es_pll
+* the analog part, the spine input it drives and the logic's kit buffer on the divider's half-cycle tap
+Xpll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv fdivh vdd vss es_pll
 Cspine clk_out vss 30f
+Xfdivh vss vdd fdivh fdivh_logic BUFx2_ASAP7_75t_L
 
 * start state of the sources that the operating point does not hold; the rest comes from the start set
 .ic v(b0s)={vdd*bit_b0} v(b0)={vdd*bit_b0} v(b1s)={vdd*bit_b1} v(b1)={vdd*bit_b1}

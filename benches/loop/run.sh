@@ -37,8 +37,8 @@ figure() { sed -n "s/^$1 = //p" "$2"; }
 number() { "$steps" "$@" | sed -n 's/^[a-z_]* = //p'; }
 
 # Kit cells used by the parents and the benches
-cells=$(cat circuits/es_pll.sp circuits/es_vco.sp circuits/es_mmd.sp benches/loop/settle_tb.sp \
-  | grep -o '[A-Za-z0-9]*_ASAP7_75t_L' | sort -u)
+cells=$(cat circuits/es_pll.sp circuits/es_vco.sp circuits/es_mmd.sp benches/loop/pll_tb.sp \
+  benches/loop/settle_tb.sp | grep -o '[A-Za-z0-9]*_ASAP7_75t_L' | sort -u)
 bash benches/common/kitcells.sh "$SIGNOFF_NETLIST" $cells > "$dir/kit.sp"
 
 # Write one run's deck: deck NAME BODY TSTOP START PARAMS...; START is the start set, signals to save in $saves

@@ -34,7 +34,7 @@ Xvco vctrl b0 b1 b2 b3 ckp ckn vdd_osc vss es_vco
 Xd2s_out ckp ckn ck_out vdd_osc vss es_vco_d2s
 Xd2s_div ckp ckn ck_div vdd_osc vss es_vco_d2s
 
-* divider tap load: es_mmd at modulus 20, its fdiv into the logic's kit buffer
+* divider tap load: es_mmd at modulus 20, its fdiv and fdivh each into a logic kit buffer
 Vp0 p0s 0 0
 Vp1 p1s 0 0
 Vp2 p2s 0 {vdd}
@@ -45,8 +45,9 @@ Xbp1 vss vdd_kit p1s p1 BUFx2_ASAP7_75t_L
 Xbp2 vss vdd_kit p2s p2 BUFx2_ASAP7_75t_L
 Xbp3 vss vdd_kit p3s p3 BUFx2_ASAP7_75t_L
 Xbp4 vss vdd_kit p4s p4 BUFx2_ASAP7_75t_L
-Xmmd ck_div p0 p1 p2 p3 p4 fdiv vdd_load vss es_mmd
+Xmmd ck_div p0 p1 p2 p3 p4 fdiv fdivh vdd_load vss es_mmd
 Xfdiv vss vdd_kit fdiv fdiv_logic BUFx2_ASAP7_75t_L
+Xfdivh vss vdd_kit fdivh fdivh_logic BUFx2_ASAP7_75t_L
 
 * output tap load: es_clkgate open, es_outbuf into the spine's 30 fF
 Vgate gates 0 {vdd}
@@ -70,6 +71,7 @@ Cw_gate gate_en vss {2f*wire}
 Cw_out ck_out vss {3f*wire}
 Cw_div ck_div vss {3f*wire}
 Cw_fdiv fdiv vss {3f*wire}
+Cw_fdivh fdivh vss {3f*wire}
 Cw_clk clk_out vss {10f*wire}
 * es_pll's short-net estimates on the ring's outputs and the gate's output: without them the ring ran 0.2 %
 * faster here than in the whole loop at the same vctrl (band 7, tt)
