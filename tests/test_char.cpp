@@ -79,6 +79,56 @@ int run(const std::vector<std::string>& args, std::string* out = nullptr)
 
 // Synthetic signals
 
+// piecewise-linear signal
+struct Pwl {
+    std::vector<std::pair<double, double>> points;
+
+    double at(double time) const
+    {
+        if (points.empty() || time <= points.front().first)
+            return points.empty() ? 0.0 : points.front().second;
+        for (size_t k = 1; k < points.size(); ++k)
+            if (time <= points[k].first) {
+                const auto& [t0, v0] = points[k - 1];
+                const auto& [t1, v1] = points[k];
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0);
+            }
+        return points.back().second;
+    }
+};
+
+// a pulse from 0 to the peak with 2 ps edges; pulses are added in time order
+void add_pulse(Pwl& signal, double rise, double fall, double peak)
+{
+    for (auto point : std::vector<std::pair<double, double>>{
+             {rise - 1e-12, 0.0}, {rise + 1e-12, peak}, {fall - 1e-12, peak}, {fall + 1e-12, 0.0}})
+        signal.points.push_back(point);
+}
+
+// fdiv high for one input period from each start
+Pwl fdiv_pwl(const std::vector<double>& starts, double period)
+{
+    Pwl fdiv;
+    for (double start : starts)
+        add_pulse(fdiv, start, start + period, vdd);
+    return fdiv;
+}
+
+// wrdata text with v(fdiv) and v(fdivh), a row at every corner of either
+std::string divider_text(const Pwl& fdiv, const Pwl& tap)
+{
+    std::vector<double> times = {0.0};
+    for (const Pwl* signal : {&fdiv, &tap})
+        for (const auto& point : signal->points)
+            times.push_back(point.first);
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end()), times.end());
+    std::string text = "time v(fdiv) v(fdivh)\n";
+    for (double time : times)
+        text += text_of(time) + " " + text_of(fdiv.at(time)) + " " + text_of(tap.at(time)) + "\n";
+    return text;
+}
+
 // a clock of the given frequency per window, rail to rail with 10 ps edges and the given duty cycle
 struct ClockPlan {
     std::vector<double> until;  // end of each stretch
@@ -708,20 +758,43 @@ void test_records()
     expect(run({"divider-plan", "--start-ghz", "17", "--ratio", "1.03", "--rung", "0.5", "--modulus", "28",
                 "--steps-per-cycle", "40"}) == 1, "half a rung");
 
-    // fdiv every 20 input periods at 10 GHz, then one period of 21
-    std::string divided = "time v(fdiv)\n";
+    // fdiv every 20 input periods at 10 GHz, then one period of 21; the tap 11 periods into each
+    std::vector<double> starts;
     double t = 0.0;
     for (int edge = 0; edge < 8; ++edge) {
         t += (edge == 6 ? 21 : 20) * 0.1e-9;
-        divided += text_of(t - 1e-12) + " 0\n" + text_of(t + 1e-12) + " 0.7\n" + text_of(t + 0.05e-9) + " 0.7\n" +
-                   text_of(t + 0.05e-9 + 2e-12) + " 0\n";
+        starts.push_back(t);
     }
-    std::string divider_wave = write_file("divider.txt", divided);
+    Pwl tap;
+    for (double start : starts)
+        add_pulse(tap, start + 1.1e-9, start + 1.5e-9, vdd);
+    std::string divider_wave = write_file("divider.txt", divider_text(fdiv_pwl(starts, 0.1e-9), tap));
     expect(run({"divider", divider_wave, "--modulus", "20", "--fin", "10e9", "--vdd", "0.7"}, &out) == 0 &&
-               out.find("div_wrong = 1\n") != std::string::npos && out.find("div_pass = 0\n") != std::string::npos,
-           "one period of 21 fails the divider");
+               out.find("div_wrong = 1\n") != std::string::npos && out.find("div_pass = 0\n") != std::string::npos &&
+               out.find("div_tap_glitches = 0\n") != std::string::npos,
+           "one period of 21 fails the divider, and its tap is clean");
     expect(run({"divider", divider_wave, "--modulus", "21", "--fin", "10e9", "--vdd", "0.7"}, &out) == 0 &&
                out.find("div_wrong = 4\n") != std::string::npos, "at modulus 21 the periods of 20 are wrong");
+    std::vector<double> even(starts.begin(), starts.begin() + 6);
+    std::string even_wave = write_file("divider_even.txt", divider_text(fdiv_pwl(even, 0.1e-9), tap));
+    expect(run({"divider", even_wave, "--modulus", "20", "--fin", "10e9", "--vdd", "0.7"}, &out) == 0 &&
+               out.find("div_pass = 1\n") != std::string::npos,
+           "even periods and a clean tap pass the divider");
+    Pwl short_tap;
+    for (size_t edge = 0; edge < even.size(); ++edge)
+        if (edge != 3)
+            add_pulse(short_tap, even[edge] + 1.1e-9, even[edge] + 1.5e-9, vdd);
+    std::string missed = write_file("divider_missed.txt", divider_text(fdiv_pwl(even, 0.1e-9), short_tap));
+    expect(run({"divider", missed, "--modulus", "20", "--fin", "10e9", "--vdd", "0.7"}, &out) == 0 &&
+               out.find("div_tap_glitches = 1\n") != std::string::npos &&
+               out.find("div_pass = 0\n") != std::string::npos,
+           "a cycle without its tap edge fails the divider");
+    expect(run({"divider", missed, "--modulus", "8", "--fin", "10e9", "--vdd", "0.7"}, &out) == 0 &&
+               out.find("div_tap_glitches = 2\n") != std::string::npos,
+           "at modulus 8 each tap edge is a glitch (2 of the 3 cycles checked have one)");
+    std::string untapped = write_file("divider_untapped.txt", "time v(fdiv)\n0 0\n1e-9 0\n");
+    expect(run({"divider", untapped, "--modulus", "20", "--fin", "10e9", "--vdd", "0.7"}) == 1,
+           "a run without v(fdivh) fails the divider");
 
     std::string partial = write_file("partial_levels.rec", "level 0 0.226806 0.226806\nlevel 1 0.349049 0.34905\n");
     expect(run({"staircase", "--vdd", "0.7", "--levels", partial, "--pwl", scratch_folder + "/pwl.sp", "--schedule",
@@ -772,6 +845,124 @@ void test_records()
     std::string wave = write_file("short.txt", "time v(fdiv)\n0 0\n1e-9 0.7\n");
     expect(run({"reached", wave, "--stop", "2e-9"}) == 1, "run cut short");
     expect(run({"reached", wave, "--stop", "1e-9"}) == 0, "run complete");
+}
+
+void test_tap()
+{
+    // cycles of 20 periods at 10 GHz from 1 ns on
+    const double period = 0.1e-9;
+    std::vector<double> starts;
+    for (int edge = 0; edge < 6; ++edge)
+        starts.push_back(1e-9 + edge * 20 * period);
+    auto cycles_of = [&](const Pwl& tap, const std::vector<int>& moduli) {
+        Waveform waveform = measure::read_wrdata(write_file("tap.txt", divider_text(fdiv_pwl(starts, period), tap)));
+        std::vector<double> bounds(starts.begin(), starts.begin() + moduli.size() + 1);
+        return tap_cycles(waveform.time(), waveform.signal("v(fdivh)"), vdd, bounds, moduli);
+    };
+    std::vector<int> five(5, 20);
+
+    // the tap 11 periods after each fdiv rise: 0.55 of the cycle, from its rising edge
+    Pwl placed;
+    for (double start : starts)
+        add_pulse(placed, start + 11 * period, start + 15 * period, vdd);
+    std::vector<TapCycle> cycles = cycles_of(placed, five);
+    expect(cycles.size() == 5, "five cycles");
+    for (const TapCycle& cycle : cycles) {
+        expect_near(cycle.fraction, 0.55, 1e-9, "tap at 11 of 20 periods");
+        expect(cycle.clean && cycle.rises == 1, "one clean rise a cycle");
+    }
+    TapFigures figures = tap_figures(cycles);
+    expect(figures.cycles == 5 && figures.glitches == 0, "five clean cycles");
+    expect_near(figures.min_fraction, 0.55, 1e-9, "least place");
+    expect_near(figures.max_fraction, 0.55, 1e-9, "greatest place");
+
+    // unequal places in both orders
+    for (bool rising : {true, false}) {
+        Pwl spread;
+        for (size_t edge = 0; edge < 5; ++edge) {
+            int periods = (edge % 2 == 0) == rising ? 8 : 12;
+            add_pulse(spread, starts[edge] + periods * period, starts[edge] + (periods + 4) * period, vdd);
+        }
+        TapFigures both = tap_figures(cycles_of(spread, five));
+        std::string order = rising ? "low first" : "high first";
+        expect_near(both.min_fraction, 0.4, 1e-9, "least of 0.4 and 0.6, " + order);
+        expect_near(both.max_fraction, 0.6, 1e-9, "greatest of 0.4 and 0.6, " + order);
+    }
+
+    // a double pulse, a missing pulse, a runt to 0.6 of the supply, a dip to 0.6 while high, then a clean cycle
+    Pwl flawed;
+    add_pulse(flawed, starts[0] + 6 * period, starts[0] + 8 * period, vdd);
+    add_pulse(flawed, starts[0] + 11 * period, starts[0] + 15 * period, vdd);
+    add_pulse(flawed, starts[2] + 11 * period, starts[2] + 15 * period, 0.6 * vdd);
+    add_pulse(flawed, starts[3] + 11 * period, starts[3] + 13 * period, vdd);
+    flawed.points.pop_back();
+    for (auto point : std::vector<std::pair<double, double>>{{starts[3] + 13 * period + 1e-12, 0.6 * vdd},
+                                                             {starts[3] + 14 * period, 0.6 * vdd},
+                                                             {starts[3] + 14 * period + 2e-12, vdd},
+                                                             {starts[3] + 15 * period, vdd},
+                                                             {starts[3] + 15 * period + 2e-12, 0.0}})
+        flawed.points.push_back(point);
+    add_pulse(flawed, starts[4] + 11 * period, starts[4] + 15 * period, vdd);
+    cycles = cycles_of(flawed, five);
+    expect(!cycles[0].clean && cycles[0].rises == 2, "a double pulse is a glitch");
+    expect_near(cycles[0].fraction, 0.3, 1e-9, "a double pulse is placed at its first rise");
+    expect(!cycles[1].clean && cycles[1].fraction < 0.0, "a cycle without a tap edge is a glitch");
+    expect(!cycles[2].clean && cycles[2].rises == 1, "a runt that crosses half the supply is a glitch");
+    expect(!cycles[3].clean && cycles[3].rises == 1, "a dip that stays above half the supply is a glitch");
+    expect(cycles[4].clean, "the clean cycle after them");
+    expect(tap_figures(cycles).glitches == 4, "four glitches");
+
+    // modulus 8: no tap edge expected
+    std::vector<int> eights(5, 8);
+    std::vector<TapCycle> tapped_eights = cycles_of(placed, eights);
+    expect(std::none_of(tapped_eights.begin(), tapped_eights.end(), [](const TapCycle& cycle) { return cycle.clean; }),
+           "a tap edge at modulus 8 is a glitch");
+    std::vector<TapCycle> silent = cycles_of(Pwl{{{0.0, 0.0}}}, eights);
+    expect(std::all_of(silent.begin(), silent.end(), [](const TapCycle& cycle) { return cycle.clean; }),
+           "no tap edge at modulus 8 is clean");
+    expect_throws([&] { tap_figures(silent); }, "no cycle with a tap edge to place");
+    expect_throws([&] { cycles_of(placed, {}); }, "no cycles");
+    Waveform waveform = measure::read_wrdata(write_file("tap.txt", divider_text(fdiv_pwl(starts, period), placed)));
+    expect_throws([&] { tap_cycles(waveform.time(), waveform.signal("v(fdivh)"), vdd, starts, {20, 20, 20, 20}); },
+                  "six rises for four cycles, one too many");
+
+    // plan: rises at 1.0, 2.4 and 3.8 ns of a run at 14, then 20 and 16
+    TapPlan plan = plan_tap_run({1.0e-9, 2.4e-9, 3.8e-9}, {14, 20, 16}, 10e9, vdd);
+    expect_near(plan.first_rise_s, 3.8e-9, 1e-18, "the third rise is the first planned one");
+    expect_near(plan.stop_s, 3.8e-9 + 50 * period + 2 * period, 1e-18, "stop two periods after the last cycle");
+    expect(plan.sources.find("Vp2 pg2 0 PWL(0 0.700000 4.1e-09 0.700000 4.12e-09 0.700000 5.5e-09 0.700000 "
+                             "5.52e-09 0.000000)") != std::string::npos,
+           "bit 2 of 14, 20, 16 switched 3 periods after each planned rise:\n" + plan.sources);
+    expect(plan.sources.find("Vp4 pg4 0 PWL(0 0.000000 4.1e-09 0.000000 4.12e-09 0.700000 ") != std::string::npos,
+           "bit 4 rises for 20");
+    expect_throws([] { plan_tap_run({1.0e-9, 2.4e-9}, {14, 20}, 10e9, vdd); }, "two rises only");
+    expect_throws([] { plan_tap_run({1.0e-9, 2.4e-9, 3.9e-9}, {14, 20}, 10e9, vdd); }, "a run not yet at 14");
+    expect_throws([] { plan_tap_run({1.0e-9, 2.4e-9, 3.8e-9}, {14, 12}, 10e9, vdd); }, "modulus 12 in a plan");
+    expect_throws([] { plan_tap_run({1.0e-9, 2.4e-9, 3.8e-9}, {14}, 10e9, vdd); }, "one modulus");
+
+    // the tap command on a planned run, and its failures
+    std::vector<double> run_starts = {0.4e-9, 1.8e-9, 3.2e-9, 5.2e-9, 7.8e-9};
+    Pwl run_tap;
+    for (size_t edge = 0; edge + 1 < run_starts.size(); ++edge)
+        add_pulse(run_tap, run_starts[edge] + 0.5 * (run_starts[edge + 1] - run_starts[edge]),
+                  run_starts[edge + 1] - 0.2e-9, vdd);
+    std::string wave = write_file("tap_run.txt", divider_text(fdiv_pwl(run_starts, period), run_tap));
+    auto tap_with = [&](const std::string& plan_text, std::string* out) {
+        return run({"tap", wave, "--plan", write_file("tap_plan.rec", plan_text), "--fin", "10e9", "--vdd", "0.7"},
+                   out);
+    };
+    std::string out;
+    expect(tap_with("tap_first_rise_s 1.8e-9\ntap_moduli 14 20 26\n", &out) == 0 &&
+               out.find("div_tap_min_frac = 0.5000\n") != std::string::npos &&
+               out.find("div_tap_glitches = 0\n") != std::string::npos &&
+               out.find("div_tap_cycles = 3\n") != std::string::npos,
+           "tap command on three planned cycles:\n" + out);
+    expect(tap_with("tap_first_rise_s 1.8e-9\ntap_moduli 14 21 26\n", nullptr) == 1, "a cycle off its plan fails");
+    expect(tap_with("tap_first_rise_s 2.5e-9\ntap_moduli 14 20 26\n", nullptr) == 1, "no rise at the planned start");
+    expect(tap_with("tap_first_rise_s 1.8e-9\ntap_moduli 14 20 26 20\n", nullptr) == 1, "a run too short for its plan");
+    expect(tap_with("tap_first_rise_s 1.8e-9\n", nullptr) == 1, "a plan without moduli");
+    expect(tap_with("tap_moduli 14 20\nstart here\n", nullptr) == 1, "a garbled plan");
+    expect(tap_with("tap_first_rise_s 1.8e-9\ntap_moduli 14 20.5\n", nullptr) == 1, "a modulus that is not whole");
 }
 
 void test_single_decks()
@@ -838,6 +1029,7 @@ int main(int argc, char** argv)
         {"staircase", test_staircase}, {"band", test_band},         {"decay", test_decay},  {"filter", test_filter},
         {"settling", test_settling},   {"pfd", test_pfd},           {"assemble", test_assemble},
         {"window", test_window},       {"records", test_records},     {"single decks", test_single_decks},
+        {"tap", test_tap},
     };
     int failures = 0;
     for (const auto& [name_of_test, test] : tests) {

@@ -939,4 +939,112 @@ Figures refstop_figures(const std::map<std::string, double>& measures, double kv
     return figures;
 }
 
+// Divider's half-cycle tap
+
+int tap_rises_expected(int modulus)
+{
+    return modulus >= 12 ? 1 : 0;
+}
+
+std::vector<TapCycle> tap_cycles(const std::vector<double>& time, const std::vector<double>& tap, double vdd,
+                                 const std::vector<double>& fdiv_rises, const std::vector<int>& moduli)
+{
+    if (moduli.empty())
+        throw Error("tap: no cycles");
+    if (fdiv_rises.size() != moduli.size() + 1)
+        throw Error("tap: " + std::to_string(moduli.size()) + " cycles need " + std::to_string(moduli.size() + 1) +
+                    " fdiv rises, not " + std::to_string(fdiv_rises.size()));
+    if (!(vdd > 0.0))
+        throw Error("tap: the supply must be positive");
+    std::vector<std::vector<double>> rises;
+    for (double share : {0.1, 0.5, 0.9})
+        rises.push_back(measure::find_crossings(time, tap, {share * vdd, 0.05 * vdd}, measure::Edge::rising));
+    auto count_in = [](const std::vector<double>& edges, double from, double to) {
+        return static_cast<int>(std::count_if(edges.begin(), edges.end(),
+                                              [&](double edge) { return edge > from && edge <= to; }));
+    };
+
+    std::vector<TapCycle> cycles;
+    for (size_t index = 0; index < moduli.size(); ++index) {
+        double from = fdiv_rises[index];
+        double to = fdiv_rises[index + 1];
+        if (!(to > from))
+            throw Error("tap: fdiv rises out of order at " + number_text(from) + " s");
+        TapCycle cycle{moduli[index], from, to - from, count_in(rises[1], from, to), true, -1.0};
+        int expected = tap_rises_expected(cycle.modulus);
+        for (const std::vector<double>& level : rises)
+            if (count_in(level, from, to) != expected)
+                cycle.clean = false;
+        auto first = std::find_if(rises[1].begin(), rises[1].end(), [&](double edge) { return edge > from; });
+        if (first != rises[1].end() && *first <= to)
+            cycle.fraction = (*first - from) / (to - from);
+        cycles.push_back(cycle);
+    }
+    return cycles;
+}
+
+TapFigures tap_figures(const std::vector<TapCycle>& cycles)
+{
+    TapFigures figures{static_cast<int>(cycles.size()), 0, std::numeric_limits<double>::infinity(),
+                       -std::numeric_limits<double>::infinity()};
+    for (const TapCycle& cycle : cycles) {
+        if (!cycle.clean)
+            ++figures.glitches;
+        if (tap_rises_expected(cycle.modulus) == 1 && cycle.fraction >= 0.0) {
+            figures.min_fraction = std::min(figures.min_fraction, cycle.fraction);
+            figures.max_fraction = std::max(figures.max_fraction, cycle.fraction);
+        }
+    }
+    if (!std::isfinite(figures.min_fraction))
+        throw Error("tap: no cycle with a tap edge to place");
+    return figures;
+}
+
+TapPlan plan_tap_run(const std::vector<double>& fdiv_rises, const std::vector<int>& moduli, double fin_hz,
+                     double vdd)
+{
+    if (moduli.size() < 2)
+        throw Error("tap plan: needs at least two moduli");
+    for (int modulus : moduli)
+        if (modulus < 14 || modulus > 31)
+            throw Error("tap plan: modulus " + std::to_string(modulus) + " is outside 14 to 31");
+    if (!(fin_hz > 0.0) || !(vdd > 0.0))
+        throw Error("tap plan: the input frequency and the supply must be positive");
+    double period = 1.0 / fin_hz;
+    if (fdiv_rises.size() < 3)
+        throw Error("tap plan: the run at the first modulus has " + std::to_string(fdiv_rises.size()) +
+                    " fdiv rises, fewer than 3");
+    double settled = (fdiv_rises[2] - fdiv_rises[1]) / period;
+    if (std::fabs(settled - moduli.front()) > 0.25)
+        throw Error("tap plan: the run at modulus " + std::to_string(moduli.front()) + " has a cycle of " +
+                    number_text(settled) + " input periods before its third fdiv rise");
+
+    // p changes 3 input periods after each fdiv rise, in a ramp of 20 ps, for the cycle after the next
+    const double after = 3.0 * period;
+    const double ramp = 20e-12;
+    TapPlan plan{fdiv_rises[2], moduli, 0.0, ""};
+    std::vector<std::string> points(5);
+    auto bit = [&](int modulus, int index) { return voltage_text(((modulus >> index) & 1) ? vdd : 0.0); };
+    auto instant = [](double value) {
+        char buffer[64];
+        std::snprintf(buffer, sizeof buffer, "%.12g", value);
+        return std::string(buffer);
+    };
+    for (int index = 0; index < 5; ++index)
+        points[index] = "0 " + bit(moduli.front(), index);
+    double rise = plan.first_rise_s;
+    for (size_t cycle = 0; cycle + 1 < moduli.size(); ++cycle) {
+        for (int index = 0; index < 5; ++index)
+            points[index] += " " + instant(rise + after) + " " + bit(moduli[cycle], index) + " " +
+                             instant(rise + after + ramp) + " " + bit(moduli[cycle + 1], index);
+        rise += moduli[cycle] * period;
+    }
+    rise += moduli.back() * period;
+    plan.stop_s = rise + 2.0 * period;
+    for (int index = 0; index < 5; ++index)
+        plan.sources += "Vp" + std::to_string(index) + " pg" + std::to_string(index) + " 0 PWL(" + points[index] +
+                        ")\n";
+    return plan;
+}
+
 }  // namespace characterisation

@@ -65,6 +65,45 @@ struct BandRun {
 
 BandRun measure_band(const Waveform& waveform, const std::vector<Level>& levels, double vdd, double divider_from);
 
+// Divider's half-cycle tap, one division cycle from an fdiv rise to the next. The tap rises once a cycle from
+// modulus 12 on and stays low below. clean: as many rises at 0.1, 0.5 and 0.9 of the supply as expected, each
+// counted after the tap has been 0.05 of the supply on the other side, so that a dip or a runt pulse shows.
+struct TapCycle {
+    int modulus;
+    double start_s;
+    double length_s;
+    int rises;         // at half the supply
+    bool clean;
+    double fraction;   // first rise at half the supply after the cycle's start, over the cycle; -1 without one
+};
+
+int tap_rises_expected(int modulus);
+std::vector<TapCycle> tap_cycles(const std::vector<double>& time, const std::vector<double>& tap, double vdd,
+                                 const std::vector<double>& fdiv_rises, const std::vector<int>& moduli);
+
+struct TapFigures {
+    int cycles;
+    int glitches;         // cycles that are not clean
+    double min_fraction;  // over the cycles with a rise that expect one
+    double max_fraction;
+};
+
+TapFigures tap_figures(const std::vector<TapCycle>& cycles);
+
+// The tap run's modulus sequence. The p bits change a set time after each planned fdiv rise, where the logic
+// writes them, and the run before the first change is that of a run at the first modulus alone, whose fdiv
+// rises are given (the third is the first planned one). Moduli 14 to 31 only: p then may change up to 7 input
+// periods after fdiv.
+struct TapPlan {
+    double first_rise_s;
+    std::vector<int> moduli;
+    double stop_s;
+    std::string sources;  // Vp0..Vp4 from nodes pg0..pg4, PWL
+};
+
+TapPlan plan_tap_run(const std::vector<double>& fdiv_rises, const std::vector<int>& moduli, double fin_hz,
+                     double vdd);
+
 // filter impedance at vctrl: Z = 1 / (j w C2 + 1 / (R + 1 / (j w C1)))
 struct FilterFit {
     double r_ohm;

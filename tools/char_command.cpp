@@ -157,6 +157,13 @@ void read_impedance(const std::string& path, std::vector<double>& freq, std::vec
         throw Error(path + ": empty file");
 }
 
+// fdiv rising edges at half the supply
+std::vector<double> fdiv_rises(const measure::Waveform& waveform, double vdd)
+{
+    return measure::find_crossings(waveform.time(), waveform.signal("v(fdiv)"), measure::threshold_at(0.5 * vdd),
+                                   measure::Edge::rising);
+}
+
 void command_staircase(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
     Arguments arguments = parse_arguments(
@@ -296,18 +303,19 @@ void command_window(const std::vector<std::string>& args, std::ostream& out, std
                                          arguments.number("div-fmax-ghz"), err));
 }
 
-// divider verdict: from the third fdiv edge on, every period is the modulus within a quarter of a ck period
+// divider verdict: from the third fdiv edge on, every period is the modulus within a quarter of a ck period, and
+// the half-cycle tap fdivh is clean in each
 void command_divider(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
     Arguments arguments = parse_arguments(args, {"modulus", "fin", "vdd"});
     double modulus = arguments.number("modulus");
     double fin = arguments.number("fin");
-    if (modulus != std::floor(modulus) || modulus < 2 || !(fin > 0.0))
-        throw Error("divider: --modulus must be a whole number of at least 2 and --fin positive");
+    double vdd = arguments.number("vdd");
+    if (modulus != std::floor(modulus) || modulus < 2 || modulus > 31 || !(fin > 0.0) || !(vdd > 0.0))
+        throw Error("divider: --modulus must be a whole number of 2 to 31, --fin and --vdd positive");
     measure::Waveform waveform = measure::read_wrdata(arguments.file());
-    std::vector<double> edges =
-        measure::find_crossings(waveform.time(), waveform.signal("v(fdiv)"),
-                                measure::threshold_at(0.5 * arguments.number("vdd")), measure::Edge::rising);
+    std::vector<double> edges = fdiv_rises(waveform, vdd);
+    const std::vector<double>& tap = waveform.signal("v(fdivh)");
     int periods = 0;
     int wrong = 0;
     for (size_t edge = 3; edge < edges.size(); ++edge) {
@@ -316,10 +324,18 @@ void command_divider(const std::vector<std::string>& args, std::ostream& out, st
         if (std::fabs(length - modulus) > 0.25)
             ++wrong;
     }
-    err << "es_char: divider " << periods << " periods, " << wrong << " wrong\n";
+    int glitches = 0;
+    if (periods > 0) {
+        std::vector<double> bounds(edges.begin() + 2, edges.end());
+        std::vector<int> moduli(bounds.size() - 1, static_cast<int>(modulus));
+        for (const TapCycle& cycle : tap_cycles(waveform.time(), tap, vdd, bounds, moduli))
+            glitches += cycle.clean ? 0 : 1;
+    }
+    err << "es_char: divider " << periods << " periods, " << wrong << " wrong, " << glitches << " tap glitches\n";
     out << "div_periods = " << periods << "\n";
     out << "div_wrong = " << wrong << "\n";
-    out << "div_pass = " << (periods >= 3 && wrong == 0 ? 1 : 0) << "\n";
+    out << "div_tap_glitches = " << glitches << "\n";
+    out << "div_pass = " << (periods >= 3 && wrong == 0 && glitches == 0 ? 1 : 0) << "\n";
 }
 
 // one divider run: input period, stop time of 5.2 moduli and 24 periods, time step; and the frequency ladder
@@ -406,6 +422,91 @@ void write_text(const std::string& path, const std::string& text, const std::str
     file << text;
     if (!file)
         throw Error(command + ": cannot write " + path);
+}
+
+// Divider's half-cycle tap
+
+// the tap run's p sources and plan, from a run at the first modulus alone
+void command_tap_plan(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"moduli", "fin", "vdd", "sources", "plan"});
+    std::vector<int> moduli;
+    for (double value : number_list("tap-plan", "moduli", arguments.text("moduli"))) {
+        if (value != std::floor(value))
+            throw Error("tap-plan: modulus " + text_of(value) + " is not whole");
+        moduli.push_back(static_cast<int>(value));
+    }
+    double vdd = arguments.number("vdd");
+    measure::Waveform waveform = measure::read_wrdata(arguments.file());
+    TapPlan plan = plan_tap_run(fdiv_rises(waveform, vdd), moduli, arguments.number("fin"), vdd);
+    write_text(arguments.text("sources"), "* p bits of the tap run, written by es_char\n" + plan.sources, "tap-plan");
+    std::string list;
+    for (int modulus : plan.moduli)
+        list += " " + std::to_string(modulus);
+    write_text(arguments.text("plan"), "tap_first_rise_s " + text_of(plan.first_rise_s) + "\ntap_moduli" + list + "\n",
+               "tap-plan");
+    err << "es_char: tap run of " << plan.moduli.size() << " cycles:" << list << "\n";
+    out << "stop_s = " << text_of(plan.stop_s) << "\n";
+}
+
+// the tap's place in each planned cycle and its glitches; a cycle of another length than planned fails
+void command_tap(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    Arguments arguments = parse_arguments(args, {"plan", "fin", "vdd"});
+    double fin = arguments.number("fin");
+    double vdd = arguments.number("vdd");
+    if (!(fin > 0.0) || !(vdd > 0.0))
+        throw Error("tap: --fin and --vdd must be positive");
+    double first = -1.0;
+    std::vector<int> moduli;
+    for (const Record& record : read_records(arguments.text("plan"))) {
+        if (record.key == "tap_first_rise_s" && record.values.size() == 1)
+            first = record.values[0];
+        else if (record.key == "tap_moduli" && !record.values.empty())
+            for (double value : record.values) {
+                if (value != std::floor(value) || value < 2 || value > 31)
+                    throw Error(record.where + ": modulus " + text_of(value) + " is not a whole 2 to 31");
+                moduli.push_back(static_cast<int>(value));
+            }
+        else
+            throw Error(record.where + ": expected 'tap_first_rise_s T' or 'tap_moduli N...'");
+    }
+    if (first < 0.0 || moduli.empty())
+        throw Error("tap: " + arguments.text("plan") + " lacks tap_first_rise_s or tap_moduli");
+
+    measure::Waveform waveform = measure::read_wrdata(arguments.file());
+    std::vector<double> edges = fdiv_rises(waveform, vdd);
+    auto start = std::find_if(edges.begin(), edges.end(), [&](double edge) { return edge > first - 0.5 / fin; });
+    if (start == edges.end() || std::fabs(*start - first) > 0.5 / fin)
+        throw Error("tap: no fdiv rise within half an input period of the planned " + text_of(first) + " s");
+    if (edges.end() - start < static_cast<long>(moduli.size()) + 1)
+        throw Error("tap: the run ends after " + std::to_string(edges.end() - start - 1) + " of " +
+                    std::to_string(moduli.size()) + " planned cycles");
+    std::vector<double> bounds(start, start + moduli.size() + 1);
+    for (size_t cycle = 0; cycle < moduli.size(); ++cycle) {
+        double length = (bounds[cycle + 1] - bounds[cycle]) * fin;
+        if (std::fabs(length - moduli[cycle]) > 0.25)
+            throw Error("tap: planned cycle " + std::to_string(cycle) + " is " + text_of(length) +
+                        " input periods, not " + std::to_string(moduli[cycle]) + ": the divider missed its modulus");
+    }
+
+    std::vector<TapCycle> cycles = tap_cycles(waveform.time(), waveform.signal("v(fdivh)"), vdd, bounds, moduli);
+    std::map<int, std::pair<double, double>> by_modulus;
+    for (const TapCycle& cycle : cycles) {
+        if (cycle.fraction < 0.0)
+            continue;
+        auto place = by_modulus.insert({cycle.modulus, {cycle.fraction, cycle.fraction}}).first;
+        place->second.first = std::min(place->second.first, cycle.fraction);
+        place->second.second = std::max(place->second.second, cycle.fraction);
+    }
+    for (const auto& [modulus, range] : by_modulus)
+        err << "es_char: tap at modulus " << modulus << ": " << ratio_text(range.first) << " to "
+            << ratio_text(range.second) << " of the cycle\n";
+    TapFigures figures = tap_figures(cycles);
+    out << "div_tap_cycles = " << figures.cycles << "\n";
+    out << "div_tap_min_frac = " << ratio_text(figures.min_fraction) << "\n";
+    out << "div_tap_max_frac = " << ratio_text(figures.max_fraction) << "\n";
+    out << "div_tap_glitches = " << figures.glitches << "\n";
 }
 
 void command_mismatch(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -661,7 +762,9 @@ const char* usage =
     "  assemble  RECORDS... --corner C --vdd V --temp T --rfac R --cfac C --fref F --out PARAMS\n"
     "            [--bands all|measured]   (measured: bands without records are named unmeasured)\n"
     "  window    RECORDS... --vdd V --div-fmax-ghz F\n"
-    "  divider   WAVE --modulus N --fin HZ --vdd V\n"
+    "  divider   WAVE --modulus N --fin HZ --vdd V   (WAVE with v(fdiv) and v(fdivh))\n"
+    "  tap-plan  WAVE --moduli N,... --fin HZ --vdd V --sources FILE --plan FILE   (WAVE: the first modulus alone)\n"
+    "  tap       WAVE --plan FILE --fin HZ --vdd V   (WAVE with v(fdiv) and v(fdivh))\n"
     "  reached   WAVE --stop T\n"
     "  lf        LOG --vdd V        (lf bench figures from its .meas results)\n"
     "  refstop   LOG --kvco HZ_PER_V --fout HZ   (refstop bench figures from its .meas results)\n"
@@ -715,6 +818,10 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             command_window(args, held, err);
         else if (command == "divider")
             command_divider(args, held, err);
+        else if (command == "tap-plan")
+            command_tap_plan(args, held, err);
+        else if (command == "tap")
+            command_tap(args, held, err);
         else if (command == "divider-plan")
             command_divider_plan(args, held, err);
         else if (command == "lf")

@@ -54,6 +54,8 @@ else
   # A partial run leaves out the divider's limit: the oscillator bench's div_margin row holds it, and the bench
   # that asks for a partial file runs the divider in its own transistor run
   if [ "$mode" = all ]; then jobs=(fmax precharge pfd pump); else jobs=(precharge pfd pump); fi
+  # The model reads the divider's highest input only: leave its half-cycle tap run to the oscillator bench
+  export DIV_TAP=0
 fi
 
 # Run the divider's limit, the precharge, the PFD, the pump and the bands, two ngspice at a time, since sign-off

@@ -14,6 +14,11 @@ case $job in
       { echo "osc: divider: $(tail -1 "$work/fmax.log")" >&2; exit 1; }
     sed -n 's/^div_fmax_ghz = /div_fmax_ghz /p' "$work/fmax.out" > "$work/fmax.rec"
     [ -s "$work/fmax.rec" ] || { echo "osc: divider: no div_fmax_ghz" >&2; exit 1; }
+    # Keep the half-cycle tap's figures for the bench to print, unless the tap run was left out
+    if [ "${DIV_TAP:-1}" != 0 ]; then
+      grep -E '^div_tap_(min_frac|max_frac|glitches) = ' "$work/fmax.out" > "$work/tap.txt" || true
+      [ "$(wc -l < "$work/tap.txt")" = 3 ] || { echo "osc: divider: no tap figures" >&2; exit 1; }
+    fi
     echo "osc: divider's highest correct input $(cut -d' ' -f2 "$work/fmax.rec") GHz, $((SECONDS - start)) s" >&2 ;;
   band*)
     band=${job#band}

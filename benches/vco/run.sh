@@ -26,4 +26,6 @@ cat "$work"/band*.rec | sed -n 's/^vco //p' > "$SIGNOFF_DIR/osc_table.txt"
 # Judge coverage, overlap and margin over the measured window
 build/bin/es_char window "$work/levels.rec" "$work"/band*.rec --vdd "$SIGNOFF_VDD" \
   --div-fmax-ghz "$(cut -d' ' -f2 "$work/fmax.rec")"
+# Print the divider's half-cycle tap: its least and greatest place in the cycle at 5.5 GHz, and its glitches
+cat "$work/tap.txt"
 echo "osc_wall_s = $((SECONDS - start))"
