@@ -223,17 +223,25 @@ void test_divider_timing()
     Divider divider(params);
     divider.start(0.0, 20);
     check(divider.reach_target() == Divider::Edge::fdiv_fall, "the high time ends first");
-    divider.set_modulus_input(17);
-    check_near(divider.next_target(), 10.0, 0.0, "the tap rises after half the running cycle");
+    divider.set_modulus_input(26);
+    check_near(divider.next_target(), 11.0, 0.0, "the tap rises 9 cycles before the end of a cycle of 20");
     check(divider.reach_target() == Divider::Edge::half_rise, "then the tap");
     check_near(divider.next_target(), 20.0, 0.0, "the running cycle keeps its modulus");
     check(divider.reach_target() == Divider::Edge::fdiv_rise, "then the boundary");
+    divider.set_modulus_input(8);
     divider.reach_target();
-    check_near(divider.next_target(), 28.0, 0.0, "the tap of an odd modulus after 8 of its 17 cycles");
+    check_near(divider.next_target(), 31.0, 0.0, "the tap of a cycle of 26 rises 15 cycles before its end");
     divider.reach_target();
-    check_near(divider.next_target(), 37.0, 0.0, "the next cycle takes the new modulus");
+    check_near(divider.next_target(), 46.0, 0.0, "the next cycle takes the new modulus");
+    check(divider.reach_target() == Divider::Edge::fdiv_rise, "then the boundary");
+    divider.reach_target();
+    check_near(divider.next_target(), 54.0, 0.0, "a cycle of 8 has no tap edge");
+    check(divider.reach_target() == Divider::Edge::fdiv_rise, "only the boundary");
+    check(Divider::tap_periods(23) == 14 && Divider::tap_periods(24) == 9 && Divider::tap_periods(12) == 3 &&
+              Divider::has_tap(12) && !Divider::has_tap(11),
+          "the tap's cycles at the cells' range changes");
 
-    // The tap half a period after each fdiv edge, the fall between them
+    // The tap 11 of 20 cycles after each fdiv edge, the fall between them
     ForcedCodes tapped(band, 3, 20.0);
     tapped.hold_pfd(true);
     Loop tap_loop(params, tapped);
@@ -245,8 +253,8 @@ void test_divider_timing()
     tap_loop.run_until(12.2e-9);
     check(rises.size() == 3 && halves.size() == 3 && falls.size() == 3, "three of each edge in 12.2 ns");
     for (size_t k = 0; k < halves.size() && k < falls.size(); ++k) {
-        check_near(halves[k], (k + 0.5) * 4e-9 + params.div_delay_s, 1e-15,
-                   "tap edge " + std::to_string(k + 1) + " at 4 ns (k + 1/2) + div_delay");
+        check_near(halves[k], (k + 11.0 / 20.0) * 4e-9 + params.div_delay_s, 1e-15,
+                   "tap edge " + std::to_string(k + 1) + " at 4 ns (k + 11/20) + div_delay");
         check_near(falls[k], k * 4e-9 + params.div_high_periods * 0.2e-9 + params.div_delay_s, 1e-15,
                    "fdiv fall " + std::to_string(k + 1) + " after the high time");
     }
