@@ -1,6 +1,6 @@
 * Loop filter with precharge
 .subckt es_lf vctrl pre s0 s1 ipre vdd vss
-.param rz=7.2k c1=18p c2=0.9p rdiv=12.8k
+.param rz=7.2k c1=18p c2=0.9p r_step=11.5k r_top=267k r_ref=61.5k r_bot=200k
 
 * filter
 Rz    vctrl c1n   {rz*rfac}
@@ -14,18 +14,18 @@ Ni1   preb  pre   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static control in
 Ni2   preb  pre   vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, static control inverter
 Ni3   s1b   s1    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static control inverter
 Ni4   s1b   s1    vdd   vdd  pmos_lvt nfin=1 l=20n  $ minimum, static control inverter
-Nk1   snk   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ snk = nor(preb, s1, s0), s = -1
-Nk2   snk   s1    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
-Nk3   snk   s0    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nk1   slo   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ slo = nor(preb, s1, s0), s = -1
+Nk2   slo   s1    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nk3   slo   s0    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
 Nk4   kx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n  $ x2 of Nk1, three-high series stack
 Nk5   kx2   s1    kx1   vdd  pmos_lvt nfin=2 l=20n  $ as Nk4, three-high series stack
-Nk6   snk   s0    kx2   vdd  pmos_lvt nfin=2 l=20n  $ as Nk4, three-high series stack
-Nq1   src   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ src = nor(preb, s1b, s0), s = +1
-Nq2   src   s1b   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
-Nq3   src   s0    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nk6   slo   s0    kx2   vdd  pmos_lvt nfin=2 l=20n  $ as Nk4, three-high series stack
+Nq1   shi   preb  vss   vss  nmos_lvt nfin=1 l=20n  $ shi = nor(preb, s1b, s0), s = +1
+Nq2   shi   s1b   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
+Nq3   shi   s0    vss   vss  nmos_lvt nfin=1 l=20n  $ minimum, static level decode
 Nq4   qx1   preb  vdd   vdd  pmos_lvt nfin=2 l=20n  $ x2 of Nq1, three-high series stack
 Nq5   qx2   s1b   qx1   vdd  pmos_lvt nfin=2 l=20n  $ as Nq4, three-high series stack
-Nq6   src   s0    qx2   vdd  pmos_lvt nfin=2 l=20n  $ as Nq4, three-high series stack
+Nq6   shi   s0    qx2   vdd  pmos_lvt nfin=2 l=20n  $ as Nq4, three-high series stack
 No1   on    s1    ox1   vss  nmos_lvt nfin=2 l=80n  $ on = not(s1 s0 + preb), long for a slow enable edge
 No2   ox1   s0    vss   vss  nmos_lvt nfin=2 l=80n  $ series with No1; long for slow edge
 No3   on    preb  vss   vss  nmos_lvt nfin=1 l=80n  $ long; one fin matches the No1-No2 stack
@@ -35,18 +35,41 @@ No6   on    preb  ox2   vdd  pmos_lvt nfin=2 l=80n  $ long; series with No4 or N
 No7   onb   on    vss   vss  nmos_lvt nfin=2 l=80n  $ long onb inverter, slow enable edge
 No8   onb   on    vdd   vdd  pmos_lvt nfin=2 l=80n  $ as No7, slow enable edge
 
-* target divider and step
-Ndt   mt    onb   vdd   vdd  pmos_lvt nfin=8 l=20n  $ switch, 100 ohm against 12.8 k
-Rdt   mt    m     {rdiv*rfac}
-Rdb   m     mb    {rdiv*rfac}
-Ndb   mb    on    vss   vss  nmos_lvt nfin=6 l=20n  $ switch, matched to Ndt
+* mid level
+* V_mid = 0.15 vdd + 0.65 V_d, V_d a diode at 5 uA: 0.35 V when cold, where the step is widest, and 0.33 V when
+* hot, moving 0.2 V a volt of supply. vdd / 2 put V_hi above the pump's range at ff.
+Nrn   rnx   ipre  vss   vss  nmos_lvt nfin=2 l=40n  $ 5 uA copy of ipre
+Nrns  rp    on    rnx   vss  nmos_lvt nfin=2 l=20n  $ min-length switch, opens when on = 0
+Nrp   rp    rp    vdd   vdd  pmos_lvt nfin=2 l=40n  $ folds the copy up
+Nrq   rd    rp    vdd   vdd  pmos_lvt nfin=2 l=40n  $ 1:1 to Nrp, feeds the diode
+Nrd   rd    rd    vss   vss  nmos_lvt nfin=1 l=40n  $ reference diode, moderate inversion
+Nmt   mt    onb   vdd   vdd  pmos_lvt nfin=4 l=20n  $ switch, under 1 % of 267 k
+Rmt   mt    m     {r_top*rfac}
+Rmd   rd    m     {r_ref*rfac}
+Rmb   m     mb    {r_bot*rfac}
+Nmb   mb    on    vss   vss  nmos_lvt nfin=2 l=20n  $ switch, under 1 % of 200 k
+
+* step
+* The step current runs through R_step between C1 and the feedback input, from a source into one and out of a
+* sink at the other: C1 rests at V_mid + s ipre R_step / 2, and neither the mid-level divider nor the output
+* switches carry it. The step is 0.11 V at tt and 0.09 to 0.12 V over the corners: one over 0.13 V when cold would
+* not fit between the pump's 0.22 and 0.48 V.
 Nip   ipre  ipre  vss   vss  nmos_lvt nfin=8 l=40n  $ terminates ipre, 2.5 uA a fin
-Nsk   skx   ipre  vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current
-Nsks  m     snk   skx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch for the sink step
-Nsr   srx   ipre  vss   vss  nmos_lvt nfin=8 l=40n  $ 1:1 step current, folded up
-Nsrs  pi    src   srx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch for the source step
-Npi   pi    pi    vdd   vdd  pmos_lvt nfin=8 l=40n  $ diode, folds the step current up
-Npo   m     pi    vdd   vdd  pmos_lvt nfin=8 l=40n  $ 1:1 to Npi, sources the step
+Nka   kax   ipre  vss   vss  nmos_lvt nfin=4 l=40n  $ 10 uA, sinks from the feedback for s = +1
+Nkas  fb    shi   kax   vss  nmos_lvt nfin=4 l=20n  $ min-length switch
+Nkb   kbx   ipre  vss   vss  nmos_lvt nfin=4 l=40n  $ 10 uA, sinks from C1 for s = -1
+Nkbs  c1n   slo   kbx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch
+Nfa   fax   ipre  vss   vss  nmos_lvt nfin=4 l=40n  $ 10 uA into the fold for s = -1
+Nfas  pia   slo   fax   vss  nmos_lvt nfin=4 l=20n  $ min-length switch
+Npia  pia   pia   vdd   vdd  pmos_lvt nfin=4 l=40n  $ fold diode
+Npoa  fb    pia   vdd   vdd  pmos_lvt nfin=4 l=40n  $ 1:1, sources into the feedback for s = -1
+Npua  pia   slo   vdd   vdd  pmos_lvt nfin=1 l=20n  $ holds the fold off, else Npoa leaks into the feedback
+Nfb   fbx   ipre  vss   vss  nmos_lvt nfin=4 l=40n  $ 10 uA into the fold for s = +1
+Nfbs  pib   shi   fbx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch
+Npib  pib   pib   vdd   vdd  pmos_lvt nfin=4 l=40n  $ fold diode
+Npob  c1n   pib   vdd   vdd  pmos_lvt nfin=4 l=40n  $ 1:1, sources into C1 for s = +1
+Npub  pib   shi   vdd   vdd  pmos_lvt nfin=1 l=20n  $ holds the fold off, else Npob leaks into C1
+Rs    c1n   fb    {r_step*rfac}
 
 * buffer bias
 Ntn   tnx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 6 fins at 2.5 uA: 15 uA tail
@@ -57,23 +80,23 @@ Nbpd  bp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ PMOS tail diode, 1:1 to Nt
 Ntp   tp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ 15 uA PMOS tail, matched to Nbpd
 
 * class-AB buffer
-Nn1   pa    m     tn    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on the target, matched to Nn2
-Nn2   pb    c1n   tn    vss  nmos_lvt nfin=4 l=20n  $ NMOS half on c1n, matched to Nn1
-Np1   na    m     tp    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on the target, matched to Np2
-Np2   nbb   c1n   tp    vdd  pmos_lvt nfin=4 l=20n  $ PMOS half on c1n, matched to Np1
-Npa   pa    pa    vdd   vdd  pmos_lvt nfin=2 l=20n  $ carries Nn1 + Np2
+Nn1   pa    m     tn    vss  nmos_lvt nfin=16 l=20n $ NMOS half on the target; weak inversion leaves the tail its headroom
+Nn2   pb    fb    tn    vss  nmos_lvt nfin=16 l=20n $ NMOS half on the feedback, matched to Nn1
+Np1   na    m     tp    vdd  pmos_lvt nfin=16 l=20n $ PMOS half on the target, as Nn1
+Np2   nbb   fb    tp    vdd  pmos_lvt nfin=16 l=20n $ PMOS half on the feedback, matched to Np1
+Npa   pa    pa    vdd   vdd  pmos_lvt nfin=4 l=40n  $ carries Nn1 + Np2; long, as Nop
 Npb   pb    pb    vdd   vdd  pmos_lvt nfin=2 l=20n  $ diode for Nn2, 1:1 to Npb2
 Npb2  na    pb    vdd   vdd  pmos_lvt nfin=2 l=20n  $ adds Nn2 to the sink side
-Nna   na    na    vss   vss  nmos_lvt nfin=2 l=20n  $ carries Np1 + Nn2
+Nna   na    na    vss   vss  nmos_lvt nfin=4 l=40n  $ carries Np1 + Nn2; long, as Non
 Nnb   nbb   nbb   vss   vss  nmos_lvt nfin=2 l=20n  $ diode for Np2, 1:1 to Nnb2
 Nnb2  pa    nbb   vss   vss  nmos_lvt nfin=2 l=20n  $ adds Np2 to the source side
-Nop   out   pa    vdd   vdd  pmos_lvt nfin=12 l=20n $ x6: 90 uA quiescent, 180 uA slew mid-range
-Non   out   na    vss   vss  nmos_lvt nfin=12 l=20n $ x6
+Nop   out   pa    vdd   vdd  pmos_lvt nfin=32 l=40n $ x8: 120 uA quiescent; long for the gain that sets the step
+Non   out   na    vss   vss  nmos_lvt nfin=32 l=40n $ x8, as Nop
 Npof  pa    on    vdd   vdd  pmos_lvt nfin=1 l=20n  $ output off when pre = 0
 Nnof  na    onb   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum; as Npof, turns Non off
 
 * output switches, loop at C1
-Nw1   out   on    c1n   vss  nmos_lvt nfin=16 l=20n $ 200 ohm into 21.6 pF at ss
+Nw1   out   on    c1n   vss  nmos_lvt nfin=16 l=20n $ 0.3 k at ff to 0.6 k at ss, inside the loop
 Nw2   out   onb   c1n   vdd  pmos_lvt nfin=16 l=20n $ PMOS half of the C1 switch, as Nw1
 Nw3   out   on    vctrl vss  nmos_lvt nfin=4 l=20n  $ quarter of Nw1: C2 is C1/20
 Nw4   out   onb   vctrl vdd  pmos_lvt nfin=4 l=20n  $ PMOS half of the vctrl switch, as Nw3
@@ -82,30 +105,37 @@ Nw4   out   onb   vctrl vdd  pmos_lvt nfin=4 l=20n  $ PMOS half of the vctrl swi
 Cw1   c1n   vss  {0.15f*wire}
 Cw2   preb  vss  {0.15f*wire}
 Cw3   s1b   vss  {0.15f*wire}
-Cw4   snk   vss  {0.15f*wire}
+Cw4   slo   vss  {0.15f*wire}
 Cw5   kx1   vss  {0.15f*wire}
 Cw6   kx2   vss  {0.15f*wire}
-Cw7   src   vss  {0.15f*wire}
+Cw7   shi   vss  {0.15f*wire}
 Cw8   qx1   vss  {0.15f*wire}
 Cw9   qx2   vss  {0.15f*wire}
 Cw10  on    vss  {0.15f*wire}
 Cw11  ox1   vss  {0.15f*wire}
 Cw12  ox2   vss  {0.15f*wire}
 Cw13  onb   vss  {0.15f*wire}
-Cw14  mt    vss  {0.15f*wire}
-Cw15  m     vss  {0.15f*wire}
-Cw16  mb    vss  {0.15f*wire}
-Cw18  skx   vss  {0.15f*wire}
-Cw19  srx   vss  {0.15f*wire}
-Cw20  pi    vss  {0.15f*wire}
-Cw21  tnx   vss  {0.15f*wire}
-Cw22  tn    vss  {0.15f*wire}
-Cw23  bpx   vss  {0.15f*wire}
-Cw24  bp    vss  {0.15f*wire}
-Cw25  tp    vss  {0.15f*wire}
-Cw26  pa    vss  {0.15f*wire}
-Cw27  pb    vss  {0.15f*wire}
-Cw28  na    vss  {0.15f*wire}
-Cw29  nbb   vss  {0.15f*wire}
-Cw30  out   vss  {0.15f*wire}
+Cw14  rnx   vss  {0.15f*wire}
+Cw15  rp    vss  {0.15f*wire}
+Cw16  rd    vss  {0.15f*wire}
+Cw17  mt    vss  {0.15f*wire}
+Cw18  m     vss  {0.15f*wire}
+Cw19  mb    vss  {0.15f*wire}
+Cw20  kax   vss  {0.15f*wire}
+Cw21  fb    vss  {0.15f*wire}
+Cw22  kbx   vss  {0.15f*wire}
+Cw23  fax   vss  {0.15f*wire}
+Cw24  pia   vss  {0.15f*wire}
+Cw25  fbx   vss  {0.15f*wire}
+Cw26  pib   vss  {0.15f*wire}
+Cw27  tnx   vss  {0.15f*wire}
+Cw28  tn    vss  {0.15f*wire}
+Cw29  bpx   vss  {0.15f*wire}
+Cw30  bp    vss  {0.15f*wire}
+Cw31  tp    vss  {0.15f*wire}
+Cw32  pa    vss  {0.15f*wire}
+Cw33  pb    vss  {0.15f*wire}
+Cw34  na    vss  {0.15f*wire}
+Cw35  nbb   vss  {0.15f*wire}
+Cw36  out   vss  {0.15f*wire}
 .ends es_lf
