@@ -42,12 +42,13 @@ The bring-up code does all of this through the registers and returns one status.
 | clk_out | out | output clock into the spine input (30 fF placed by you, and 10 fF of wire carried inside) |
 | b0..b3 | in | band code, 0 slowest |
 | t0..t2 | in | pump trim code, Icp rising by about 1.17 a step |
-| pre, s0, s1 | in | precharge enable and level (s1 s0 = 00, 01, 10 for V_mid − 0.125, V_mid, V_mid + 0.125 V, 11 off) |
+| pre, s0, s1 | in | precharge enable and level (s1 s0 = 00, 01, 10 for V_lo, V_mid and V_hi, about V_mid ∓ 0.11 V; 11 off) |
 | en | in | pump enable (0 steers both sources to the dummy node and holds vctrl) |
 | rst | in | holds both PFD outputs low |
 | gate_en | in | output gate enable, asynchronous |
 | p0..p4 | in | divider modulus, sampled once a division cycle (see Divider for when it may change) |
 | fdiv | out | divided clock to the logic and the PFD, high for one oscillator period a division cycle |
+| fdivh | out | half-cycle tap to the logic's missing-edge detector, rising once a division cycle at 0.37 to 0.63 of it for moduli 14 to 28 (see Divider) |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
 Every control input enters through a kit buffer (BUFx2_ASAP7_75t_L) inside es_pll. The bias reference inside
@@ -74,9 +75,15 @@ steers both sources to the dummy node. The
 steering gates are transmission gates for the compliance range of 0.15 to 0.55 V.
 
 es_lf (vctrl pre s0 s1 ipre) is R (7.2 kΩ) in series with C1 (18 pF) from vctrl to vss, with C2 (0.9 pF)
-across. While pre = 1 a class-AB unity-gain buffer drives the C1 node and vctrl to vdd / 2 + s × ipre × R_step,
-with R_step = 6.4 kΩ (the two 12.8 kΩ divider resistors in parallel) and s = −1, 0, +1 for s1 s0 = 00, 01,
-10. The buffer senses the C1 node. With pre = 0 or s1 s0 = 11 the buffer and its switches are off.
+across. While pre = 1 a class-AB unity-gain buffer drives the C1 node and vctrl to V_mid + s × (ipre / 2) ×
+R_step, with s = −1, 0, +1 for s1 s0 = 00, 01, 10 and R_step = 11.5 kΩ of the filter's resistor type. V_mid is
+0.15 vdd plus 0.65 of a diode's voltage at 5 µA from ipre, about 0.35 V when cold and 0.33 V when hot, so it
+moves 0.2 V for a volt of supply where vdd / 2 would move 0.5 and put V_hi above the pump's range at ff. The step
+current runs through R_step between C1 and the buffer's feedback input, so neither the V_mid divider nor the
+output switches carry it, and the step is 0.09 to 0.12 V over the corners. The buffer's inputs are 16-fin pairs
+in weak inversion and its output stage mirrors them eight times, so the C1 node settles within 1 mV before the
+count window at every corner and at both temperature ends (lf bench). With pre = 0 or s1 s0 = 11 the buffer and
+its switches are off.
 
 es_bias (en icp ipre) is a self-biased reference whose current is V_x / R_b, with V_x the gate-source voltage of
 a weak-inversion NMOS and R_b (24 kΩ) of the filter's resistor type. It sources 20 µA into icp and 20 µA into
@@ -167,7 +174,7 @@ drives the divider and one the output gate, each with the same load.
 
 ### Divider
 
-es_mmd (ck p0 p1 p2 p3 p4 fdiv) divides by p[4:0] read as a binary number, 8 to 31. It is an extended-range
+es_mmd (ck p0 p1 p2 p3 p4 fdiv fdivh) divides by p[4:0] read as a binary number, 8 to 31. It is an extended-range
 chain of 2/3 cells: es_div23_tspc at the oscillator rate, two es_div23 and es_mmd_ext. fdiv is the first cell's
 modulus output, buffered. It is high for one oscillator period a division cycle and rises on the oscillator
 edge where the first cell takes p0.
@@ -182,9 +189,19 @@ once a division cycle when modin is high and p = 1. Its state is two TSPC flip-f
 p only on the edge where m rises, and m is its modulus output to the cell before it, high for one ck period.
 The cells need no reset, because every state leads into the count.
 
-es_mmd_ext (ck ld p3 p4 modout) is the last cell. It takes p4 on the rising edge of ld, the modulus output of the
-cell before it, once a division cycle. With p4 = 1 it is a plain last cell with modin high. With p4 = 0 it is
-held with its modulus output high, so that the cell before it ends the chain and the modulus is 8 to 15.
+es_mmd_ext (ck ld p3 p4 modout ckprev half) is the last cell. It takes p4 on the rising edge of ld, the modulus
+output of the cell before it, once a division cycle. With p4 = 1 it is a plain last cell with modin high. With
+p4 = 0 it is held with its modulus output high, so that the cell before it ends the chain and the modulus is 8 to
+15.
+
+es_mmd_ext also makes the half-cycle tap fdivh for the logic's missing-edge detector. Every edge in the chain
+lies a fixed number of oscillator periods before the next fdiv rise, so the tap is the OR of two TSPC flip-flops:
+one clocked on the falling edge of the second cell's output (ckprev) rises 9 periods before fdiv in cycles of 12
+to 23, and one clocked on the third cell's output rises 15 periods before fdiv in cycles of 24 to 31. fdivh
+therefore rises once a division cycle, at 0.374 to 0.627 of it over moduli 14 to 28 at 5.5 GHz at tt, ss and
+ff, with no glitch while the modulus steps by −3 to +4 each cycle (divider bench run alone at each corner,
+schematic; the vco bench's div_tap rows hold it at both temperature ends). Under modulus 12 it stays low; the
+logic arms the detector only with the loop closed, where the modulus is 14 to 26.
 
 Every stage is rated to 1.1 times the oscillator's highest frequency at every corner and temperature
 (div_margin).
@@ -230,9 +247,10 @@ the split are in the README and the Oscillator section (the vco bench gave 2.12 
 
 ## Logic
 
-The logic (`rtl/`, top es_ctrl) runs in three asynchronous clock domains: the reference (ref_clk, 250 MHz
-after the reference buffer), the divider output (fdiv) and the APB clock (pclk, 100 MHz). presetn resets all
-three at once, and each domain leaves reset through its own synchroniser. The sequencer, the band search, the
+The logic (`rtl/`, top es_ctrl) runs in four asynchronous clock domains: the reference (ref_clk, 250 MHz
+after the reference buffer), the divider output (fdiv), the divider's half-cycle tap (fdiv_half) and the APB
+clock (pclk, 100 MHz). presetn resets all four at once, and each domain leaves reset through its own
+synchroniser. The sequencer, the band search, the
 gain count, the trim and the lock detector run on the reference. The modulator, the triangle and the
 missing-edge detector run on fdiv, and the register block and the clock monitors on pclk.
 
@@ -240,6 +258,7 @@ missing-edge detector run on fdiv, and the register block and the clock monitors
 |---|---|---|---|
 | ref_clk | in | 1 | reference, from es_pll's reference buffer |
 | fdiv | in | 1 | divider output from es_pll, whose rising edge is the timing edge |
+| fdiv_half | in | 1 | the divider's half-cycle tap (es_pll's fdivh), for the missing-edge detector |
 | pclk, presetn | in | 1 | APB clock, and reset (active low, asynchronous assert) |
 | psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 8, 32 | APB request, byte address |
 | prdata, pready, pslverr | out | 32, 1, 1 | APB response (pready is always 1) |
@@ -302,10 +321,12 @@ detector agrees again.
 ### Reference loss and cycle slips
 
 While the loop is closed, the missing-edge detector samples on each fdiv edge a 2-bit Gray count of the falling
-reference edges. At the first fdiv edge that finds no new reference edge, it turns the pump off, resets the PFD
-and closes the gate without waiting for the reference domain. Because only falling edges are counted, a
-reference that stops low is seen one period later than one that stops high. The detector then watches four
-more fdiv periods. If the reference
+reference edges, and on each rise of the divider's half-cycle tap fdivh a count of the rising reference edges.
+At the first sample that finds no new edge, it turns the pump off, resets the PFD and closes the gate without
+waiting for the reference domain. The tap rises near the middle of the cycle, so a reference that stops low is
+seen as soon as one that stops high: in the logic bench (model with the Verilated logic, tt test parameters) the
+gate closes 2.25 ns after the first missing edge of a reference that stops low and 2.00 ns after one that stops
+high, within the reference period of 4 ns. The detector then watches four more fdiv periods. If the reference
 is running, the event is a cycle slip and takes the loss-of-lock path. Only a reference that stays silent leads
 to HOLDOVER, where the codes and the filter's voltage are held until the reference returns.
 

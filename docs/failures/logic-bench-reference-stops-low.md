@@ -17,8 +17,9 @@ fdiv. The detector also counts rising reference edges and samples that count on 
 serves both counts). A tap edge that finds no new rising edge raises the hold at once, and the hold stays
 up until the fdiv-domain watch has taken it over, so the two never leave a gap. With the tap at half the
 cycle and a reference of even duty, the tap sees a rising edge cross its sampling point exactly when fdiv
-sees a falling edge cross, so acquisition and lock meet no new false holds. The model's divider makes the
-tap p / 2 oscillator periods into each cycle, and the logic bench and es_ctrl's testbenches drive it.
+sees a falling edge cross, so acquisition and lock meet no new false holds. es_mmd_ext makes the tap (port
+fdivh of es_mmd and es_pll) 9 oscillator periods before fdiv in cycles of 12 to 23 and 15 in cycles of 24 to
+31, and the model's divider follows it; the logic bench and es_ctrl's testbenches drive it.
 
 **Shown by.** `es_logic_bench tests/cases/model/tt.params`: the gate closes, the pump turns off and the
 PFD is reset 2.04 ns after the first missing edge of a reference that stops low and 2.00 ns after one that
@@ -28,3 +29,6 @@ tests/rtl/run_ctrl.sh tb_es_ctrl_smoke checks both levels against one period: 2.
 earlier logic gave 4.16 ns when the reference stopped low. With the tap moved by hand to 0.3 and 0.7 of the
 cycle, every logic bench case still passed (stopped low 1.21 and 2.87 ns), and the model's lock time moved
 from 10.77 to 12.05 and 11.15 us because the tap then adds false holds during acquisition.
+
+With the model's tap placed as es_mmd_ext makes it (the divider's failure note on the last cell's output), the
+logic bench gives 2.25 ns when the reference stops low and 2.00 ns when it stops high, all 10 cases passing.
