@@ -334,8 +334,13 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        from the oscillator's local gain.
      - refstop bench at every corner, refstop_c1_mv, refstop_c1_settled_mv and refstop_held_freq_pct
      - In the CI run of 151345e: at tt (trim 3) 3.12 mV before en falls, 8.45 mV settled, the held frequency 0.39 %
-       high; at ss (trim 4) 1.71, 6.16 mV and 0.29 %. ff has no operating point in this bench (open item
-       refstop_c1). The datasheet states the held frequency's error.
+       high; at ss (trim 4) 1.71, 6.16 mV and 0.29 %. At ff the bench found no operating point, because with
+       ref, fb and rst low the PFD's latches have several DC solutions; the deck now starts the detector idle
+       (.ic on up and dn), and the refstop bench run alone at ff gives 7.13 mV before en falls, 14.06 mV settled
+       and 0.60 % high (trim 3), with tt unchanged. The missing-edge detector now also samples the rising
+       reference edges on the divider's half-cycle tap (fdivh of es_mmd, 0.37 to 0.63 of the cycle, divider bench
+       alone at each corner): the logic bench closes the gate 2.25 ns after a reference stops low and 2.00 ns
+       after one stops high, within one period. The datasheet states the held frequency's error.
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge
