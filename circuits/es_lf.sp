@@ -72,12 +72,12 @@ Npub  pib   shi   vdd   vdd  pmos_lvt nfin=1 l=20n  $ holds the fold off, else N
 Rs    c1n   fb    {r_step*rfac}
 
 * buffer bias
-Ntn   tnx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 6 fins at 2.5 uA: 15 uA tail
+Ntn   tnx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 6 fins of ipre's 2.5 uA: 12 uA tail at tt, 9 uA at ss
 Ntns  tn    on    tnx   vss  nmos_lvt nfin=4 l=20n  $ min-length tail switch, opens when on = 0
-Nbp   bpx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ 15 uA into the PMOS tail diode
+Nbp   bpx   ipre  vss   vss  nmos_lvt nfin=6 l=40n  $ as Ntn, into the PMOS tail diode
 Nbps  bp    on    bpx   vss  nmos_lvt nfin=4 l=20n  $ min-length switch, opens when on = 0
 Nbpd  bp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ PMOS tail diode, 1:1 to Ntp
-Ntp   tp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ 15 uA PMOS tail, matched to Nbpd
+Ntp   tp    bp    vdd   vdd  pmos_lvt nfin=6 l=40n  $ PMOS tail, matched to Nbpd
 
 * class-AB buffer
 Nn1   pa    m     tn    vss  nmos_lvt nfin=16 l=20n $ NMOS half on the target; weak inversion leaves the tail its headroom
@@ -90,7 +90,7 @@ Npb2  na    pb    vdd   vdd  pmos_lvt nfin=2 l=20n  $ adds Nn2 to the sink side
 Nna   na    na    vss   vss  nmos_lvt nfin=4 l=40n  $ carries Np1 + Nn2; long, as Non
 Nnb   nbb   nbb   vss   vss  nmos_lvt nfin=2 l=20n  $ diode for Np2, 1:1 to Nnb2
 Nnb2  pa    nbb   vss   vss  nmos_lvt nfin=2 l=20n  $ adds Np2 to the source side
-Nop   out   pa    vdd   vdd  pmos_lvt nfin=32 l=40n $ x8: 120 uA quiescent; long for the gain that sets the step
+Nop   out   pa    vdd   vdd  pmos_lvt nfin=32 l=40n $ x8: 100 uA quiescent at tt, 76 uA at ss; long for gain
 Non   out   na    vss   vss  nmos_lvt nfin=32 l=40n $ x8, as Nop
 Npof  pa    on    vdd   vdd  pmos_lvt nfin=1 l=20n  $ output off when pre = 0
 Nnof  na    onb   vss   vss  nmos_lvt nfin=1 l=20n  $ minimum; as Npof, turns Non off

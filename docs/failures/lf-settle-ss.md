@@ -11,7 +11,7 @@ precharge slewed at about 4 mV/ns and then settled with a time constant of 29 ns
 levels also missed the target node by 8 to 9 mV at V_lo and V_hi, a loop gain of about 12.
 
 **Fix.** The input devices have 16 fins, so they run in weak inversion and leave each tail more
-headroom, and the output mirror is x8 with 32-fin, 40 nm devices (120 uA quiescent at tt). The
+headroom, and the output mirror is x8 with 32-fin, 40 nm devices (100 uA quiescent at tt). The
 attempts on the way are in the notes on the feedback taken before the output switch, the tails'
 headroom and the x6 mirror.
 
