@@ -17,7 +17,7 @@ std::string cases = "tests/cases/crossings";
 std::string record(const std::vector<std::string>& corners)
 {
     std::ostringstream out;
-    crossings::write_record(out, cases + "/root", corners, {"b1", "b2"});
+    crossings::write_record(out, cases + "/root", corners, {"b1", "b2"}, "commit 0000000");
     return out.str();
 }
 
@@ -85,7 +85,11 @@ const std::vector<Test> tests = {
          expect(crossings::run_command({cases + "/root", "--corners", "c1"}, out, err) == 1, "no benches");
          expect(crossings::run_command({cases + "/root", "--corners", "c1,c3", "--benches", "b1"}, out, err) == 1,
                 "a corner not run");
-         expect(crossings::run_command({cases + "/root", "--corners", "c1,c2", "--benches", "b1,b2"}, out, err) == 0,
+         expect(crossings::run_command({cases + "/root", "--corners", "c1,c2", "--benches", "b1,b2"}, out, err) == 1,
+                "no commit named");
+         expect(crossings::run_command({cases + "/root", "--corners", "c1,c2", "--benches", "b1,b2", "--made-from",
+                                        "commit 0000000"},
+                                       out, err) == 0,
                 "all runs present");
      }},
 };

@@ -45,8 +45,9 @@ Run read_run(const std::string& root, const std::string& corner, const std::stri
 bool row_missed(const Row& row);
 int misses(const Run& run);
 
+// made_from names the commit that the runs simulated
 void write_record(std::ostream& out, const std::string& root, const std::vector<std::string>& corners,
-                  const std::vector<std::string>& benches);
+                  const std::vector<std::string>& benches, const std::string& made_from);
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 

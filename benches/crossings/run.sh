@@ -8,6 +8,7 @@ corners=${*:-ss_cold ff_hot_low ff_rc_high ss_rc_low}
 # stage, the output tap and the divider; buffer holds es_clkgate and es_outbuf
 benches="lf pump vco buffer"
 mkdir -p "$out"
+made_from="commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- circuits benches tools || echo ', with uncommitted changes to its circuits, benches or tools')"
 
 # Run one bench at one crossing and keep its exit code: a failed run is a result too
 run_one() {
@@ -37,6 +38,6 @@ done | xargs -P 4 -L 1 bash -c 'run_one "$0" "$1"'
 
 # Write the record from every run, failures too
 build/bin/es_crossings "$out" --corners "$(echo $corners | tr ' ' ,)" --benches "$(echo $benches | tr ' ' ,)" \
-  > docs/crossings.md.new
+  --made-from "$made_from" > docs/crossings.md.new
 mv docs/crossings.md.new docs/crossings.md
 echo "crossings: docs/crossings.md written" >&2
