@@ -93,7 +93,12 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        model bench of the same run, which precharges the filter alone, measures a time constant of 19.8 ns at tt and
        33.9 ns at ss into C1 + C2. In the CI run the lf bench runs at all three corners (gear at a 20 ps step since
        DR-15): 0.33 mV at tt and 0.002 mV at ff, met, and 5.21 mV at ss, missed; V_lo 0.227, 0.226 and 0.234 V,
-       met; V_hi 0.471 and 0.435 V at tt and ss, met, and 0.4996 V at ff, missed against 0.48 V (open items).
+       met; V_hi 0.471 and 0.435 V at tt and ss, met, and 0.4996 V at ff, missed against 0.48 V. es_lf was then
+       changed: V_mid comes from 0.15 vdd and a diode in place of vdd / 2, the step runs through R_step between
+       C1 and the buffer's feedback input, and the buffer's inputs run in weak inversion with an eight-fold output
+       mirror. The lf bench, now at both temperature ends of every corner, met every row in single runs: at worst
+       0.09 mV (ss, 125 °C), V_lo 0.226 V (tt, −40 °C) and V_hi 0.473 V (ff, −40 °C). At the crossing of fast
+       devices with R and C 20 % high V_lo falls to 0.213 V (docs/crossings.md, open items).
    * - DR-5
      - A 40 ps step leaves 3 to 7 ps after 40 cycles, plus offsets, and a 100-cycle transistor run takes over 30
        minutes a corner.

@@ -111,6 +111,13 @@ where five mismatch seeds are run again at a finer step (aim 5), and the refstop
 before for the logic's code. `make noise-check` is the check of the impulse sensitivity against an injected noise
 current, outside CI (about 52 CPU-minutes).
 
+`make crossings` runs each block's shortest bench (lf, pump, vco and buffer) once at four crossings of the
+specification's ranges that its three corners leave out: slow devices cold, fast devices hot at the low supply,
+and the resistors' and capacitors' spread of ±20 % against fast and slow devices. It took 28 minutes of wall time
+on 8 cores, beside one loop bench run, and writes docs/crossings.md, failures too. Its run on commit 6f0b4d9 met every row at three
+of the crossings; with fast devices and R and C 20 % high it missed V_lo (0.213 V against 0.22 V) and the band
+overlap (−25.3 % against 10 %), which stand in the open items.
+
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
 
@@ -119,11 +126,11 @@ Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_R
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, ports in the order of the architecture; es_pll wires the whole analog part |
-| benches/ | plain ngspice decks and their drivers: vco, loop, model, pump, logic, lf, refstop, the noise view's block runs (noise/) and development benches |
+| benches/ | plain ngspice decks and their drivers: vco, div, loop, model, pump, buffer, logic, lf, refstop, the noise view's block runs (noise/) and the crossings outside CI (crossings/) |
 | rtl/ | es_ctrl and its modules (sequencer, lock and missing-edge detectors, monitors, triangle, registers), es_mash, and the wrapper that ngspice's d_cosim runs |
 | model/ | the C++ loop model around the Verilated es_ctrl, its linear view and the bring-up cases |
 | sw/ | C bring-up code and the generated register header |
-| tools/ | es_measure, es_steps, es_char and es_regmap: measurements, the benches' numeric steps, the block characterisation, the pump bench's steps (es_char mismatch, zero, ripple, spur and more) and the register generator; es_noise, es_tune_noise and es_frontend: the noise view's impulse sensitivity, .noise fits and edge jitter |
+| tools/ | es_measure, es_steps, es_char and es_regmap: measurements (the gate's shortest phase among them), the benches' numeric steps, the block characterisation, the pump bench's steps (es_char mismatch, zero, ripple, spur and more), the divider's tap and the register generator; es_noise, es_tune_noise and es_frontend: the noise view's impulse sensitivity, .noise fits and edge jitter; es_crossings: the record of the crossing runs; command.hpp, the frame that every tool's commands share |
 | tests/ | unit tests, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | flow/ | synthesis and power estimate of the logic |
 | signoff/ | the configuration, the locked limits and the open items |
