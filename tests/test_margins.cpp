@@ -261,6 +261,17 @@ const std::vector<Test> tests = {
               })
              expect(holds(text, line), "the report holds: " + line + "\n--- report ---\n" + text);
      }},
+    {"values as Python's csv module writes them: CRLF line ends, a quoted field",
+     [] {
+         const auto all = rows();
+         std::string values;
+         for (char c : replaced(first_values(), "late,tt,", "late,\"tt, \"\"x\"\"\","))
+             values += c == '\n' ? std::string("\r\n") : std::string(1, c);
+         const auto run = margins::read_run(make_run("crlf", first_report(), values), all);
+         expect(run.values.at("late").size() == 1 && run.values.at("late")[0].where == "tt, \"x\"", "quoted where");
+         expect_near(run.values.at("late")[0].figures.at(0), 0.6, 0, "late's value");
+         expect(run.values.at("f_low")[1].where == "tt temp=125", "no carriage return in a field");
+     }},
     {"a garbled report, a missing report or values table fail",
      [] {
          const auto all = rows();
