@@ -244,9 +244,15 @@ const std::vector<Test> tests = {
      [] {
          const auto all = rows();
          const auto first = margins::read_run(
-             make_run("swapped1", replaced(second_report(), "fixture-wires2", "fixture-wires1"), second_values()), all);
+             make_run("swapped1",
+                      replaced(replaced(second_report(), "fixture-wires2", "fixture-wires1"), "wires_x2", "wires_x1"),
+                      second_values()),
+             all);
          const auto second = margins::read_run(
-             make_run("swapped2", replaced(first_report(), "fixture-wires1", "fixture-wires2"), first_values()), all);
+             make_run("swapped2",
+                      replaced(replaced(first_report(), "fixture-wires1", "fixture-wires2"), "wires_x1", "wires_x2"),
+                      first_values()),
+             all);
          std::ostringstream out;
          const auto summary = margins::write_report(out, all, first, second, "config.toml");
          const std::string text = out.str();
@@ -299,6 +305,8 @@ const std::vector<Test> tests = {
                                  "{\"name\": \"run\", \"status\": \"error\", \"text\": \"crash\"}, "
                                  "{\"name\": \"f_low\", \"status\": \"pass\""),
                         first_values(), "a spec check that could not run");
+         expect_refused("other_wires", replaced(first_report(), "wires_x1.sp", "wires_x2.sp"), first_values(),
+                        "a run named for one wire load and simulated with another");
          expect_refused("no_factor", replaced(first_report(), "fixture-wires1", "fixture"), first_values(),
                         "a name without its wire factor");
          expect_refused("status", replaced(first_report(), "\"status\": \"pass\", \"text\": \"-90",

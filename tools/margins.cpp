@@ -745,10 +745,14 @@ Run read_report(const std::string& folder, const std::vector<Row>& rows)
         run.items[name] = item;
     }
 
-    // Keep the inputs, to compare the two runs
+    // Keep the inputs, to compare the two runs, and check the wire file against the name
+    static const std::regex wire_file(R"((^|/)wires_x([0-9]+(\.[0-9]+)?)\.sp$)");
     if (report.has("inputs"))
-        for (const auto& member : report.at("inputs").members)
+        for (const auto& member : report.at("inputs").members) {
             run.inputs[member.first] = member.second.as_string("the hash of input " + member.first);
+            if (std::regex_search(member.first, match, wire_file) && std::stod(match[2].str()) != run.wires)
+                throw Error(path + ": the run " + run.name + " was simulated with " + member.first);
+        }
 
     read_values((fs::path(folder) / "spec" / "values.csv").string(), rows, run);
     return run;
