@@ -59,7 +59,7 @@ struct Run {
     double wires = 0;                                  // the wire factor that the run's name ends in
     std::map<std::string, Item> items;                 // by row
     std::map<std::string, std::vector<Point>> values;  // by row, points in the file's order
-    std::set<std::string> netlists;                    // schematic, configured or layout
+    std::map<std::string, std::set<std::string>> netlists;  // by row: schematic, configured or layout
     std::map<std::string, std::string> inputs;         // path and its hash
 };
 
