@@ -14,10 +14,11 @@ $(BUILD)/bin/test_margins: tests/test_margins.cpp tests/check.hpp $(MARGINS_SOUR
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_margins.cpp $(MARGINS_SOURCES)
 
-# known margins of a max and a min row, worst picks in both orders, a row missing in one run, garbled and missing reports
+# known margins of a max and a min row, worst picks in both orders, a row missing in one run, garbled and missing
+# reports, and a whole run's report as sign-off wrote it
 .PHONY: margins-test margins
 margins-test: $(BUILD)/bin/test_margins
-	$(BUILD)/bin/test_margins tests/cases/margins
+	$(BUILD)/bin/test_margins tests/cases/margins tests/fixtures/margins
 
 # the report of the runs at one and two times the wire load (signoff run signoff/euphony.toml -D wires=2); writes docs/margins.md
 margins: $(BUILD)/bin/es_margins

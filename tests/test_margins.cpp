@@ -17,6 +17,7 @@ using margins::Error;
 using margins::State;
 
 std::string cases = "tests/cases/margins";
+std::string fixtures = "tests/fixtures/margins";
 
 std::vector<margins::Row> rows()
 {
@@ -222,16 +223,16 @@ const std::vector<Test> tests = {
              "| overlap | tt | at least 10 | % | 30 (worst of 2) | +20 | +200 % | 22 (worst of 2) | +12 | +120 % | -8 |",
              "| overlap | ss | at least 10 | % | 25 | +15 | +150 % | 8 | -2 **missed** | -20 % | -17 (now missed) |",
              "| spur | tt | at most -32 | dBc | -90 | +58 |  | -80 | +48 |  | -10 |",
-             "| stops | tt | at most 0 | points | 0 | +0 |  | 1 | -1 **missed** |  | -1 (now missed) |",
+             "| stops | tt | at most 0 | points | 0 | 0 |  | 1 | -1 **missed** |  | -1 (now missed) |",
              "| f_lock | tt | 4.99 to 5.01 | GHz | 5.0025 | +0.0075 | +0.15 % | 4.995 | +0.005 | +0.1 % | -0.0025 |",
              "| gone | tt | at least 1.1 | ratio | 2.2 | +1.1 | +100 % | no value |  |  | **value at 1x only** |",
              "| jitter_stretch (stretch) | tt | at most 4 | ps | 4.5 | -0.5 **missed** | -12.5 % | 4.2 | -0.2 "
              "**missed** | -5 % | +0.3 |",
              "| spread (stretch) | tt | no limit | ps | 3.9 | no limit |  | 3.7 | no limit |  | no limit |",
              "| late | tt | at most 0.7 | cycle | 0.6 | +0.1 | +14.3 % | 0.55 | +0.15 | +21.4 % | +0.05 |",
-             "- overlap: met at 1x, **missed** at 2x",
-             "- stops: met at 1x, **missed**, open item at 2x",
-             "- gone: met at 1x, **no value** at 2x",
+             "| overlap | met | **missed** |",
+             "| stops | met | **missed**, open item |",
+             "| gone | met | **no value** |",
              "- gone at 2x: 1 of 1 runs gave no value",
              "| overlap | at least 10 | % | 25 (ss) | +15 | 8 (ss) | -2 **missed** | -17 (now missed) | met | "
              "**missed** | schematic | transistors: least band overlap |",
@@ -267,7 +268,7 @@ const std::vector<Test> tests = {
                   "| f_low | tt temp=-40 | at most 4 | GHz | 3.8 | +0.2 | +5 % | 3.5 | +0.5 | +12.5 % | +0.3 |",
                   "| overlap | ss | at least 10 | % | 8 | -2 **missed** | -20 % | 25 | +15 | +150 % | +17 (now met) |",
                   "| gone | tt | at least 1.1 | ratio | no value |  |  | 2.2 | +1.1 | +100 % | **value at 2x only** |",
-                  "- gone: **no value** at 1x, met at 2x",
+                  "| gone | **no value** | met |",
                   "- gone at 1x: 1 of 1 runs gave no value",
               })
              expect(holds(text, line), "the report holds: " + line + "\n--- report ---\n" + text);
@@ -282,6 +283,48 @@ const std::vector<Test> tests = {
          expect(run.values.at("late").size() == 1 && run.values.at("late")[0].where == "tt, \"x\"", "quoted where");
          expect_near(run.values.at("late")[0].figures.at(0), 0.6, 0, "late's value");
          expect(run.values.at("f_low")[1].where == "tt temp=125", "no carriage return in a field");
+     }},
+    {"a whole run's report as sign-off wrote it, against the project's configuration",
+     [] {
+         // The clean-clone run of commit 2b5e730 at one wire load, its report and values.csv as written
+         const auto all = margins::read_rows("signoff/euphony.toml");
+         const auto run = margins::read_run(fixtures + "/euphony-wires1", all);
+         expect(run.name == "euphony-wires1" && run.wires == 1 && run.verdict == "OPEN", "name, factor, verdict");
+         expect(run.values.at("osc_low").size() == 6 && run.values.at("power").size() == 1, "points of two rows");
+         for (const auto& one : all) {
+             const auto judged = margins::judge(one, run);
+             if (one.name.rfind("flow_", 0) == 0)
+                 expect(judged.state == State::no_value && judged.open, one.name + ": no value, open item");
+             else if (one.name == "static_phase_error")
+                 expect(judged.state == State::missed, "the stretch row of the static phase error missed");
+             else if (one.name == "jitter_spread")
+                 expect(judged.state == State::measured, "jitter with spread measured, no limit");
+             else
+                 expect(judged.state == State::met, one.name + " met");
+         }
+         const auto& osc_low = row(all, "osc_low");
+         const auto& figures = run.values.at("osc_low")[5].figures;
+         expect(run.values.at("osc_low")[5].where == "ff temp=125", "osc_low's sixth point");
+         expect_near(margins::margin(osc_low, figures[0]), 4.37 - 4.25271013, 1e-12, "osc_low's worst margin");
+         expect_near(margins::margin(row(all, "lf_low_level"), run.values.at("lf_low_level")[0].figures[0]),
+                     0.2264687 - 0.22, 1e-12, "V_lo's worst margin");
+
+         // Compare the run with itself under the doubled wire load's name: nothing moves
+         const auto copy = margins::read_run(
+             make_run("euphony-wires2",
+                      replaced(replaced(read_text(fixtures + "/euphony-wires1/report.json"), "\"euphony-wires1\"",
+                                        "\"euphony-wires2\""),
+                               "wires_x1.sp", "wires_x2.sp"),
+                      read_text(fixtures + "/euphony-wires1/spec/values.csv")),
+             all);
+         std::ostringstream out;
+         const auto summary = margins::write_report(out, all, run, copy, "signoff/euphony.toml");
+         expect(summary.missed_first == 3 && summary.missed_second == 3 && summary.shrank == 0 &&
+                    summary.one_run_only == 0,
+                "the three flow rows missed in both, nothing shrank");
+         expect(holds(out.str(), "| osc_low | ff temp=125 | at most 4.37 | GHz | 4.2527 | +0.11729 | +2.68 % | 4.2527 | "
+                                 "+0.11729 | +2.68 % | 0 |"),
+                "osc_low at ff, 125 C");
      }},
     {"a garbled report, a missing report or values table fail",
      [] {
@@ -371,6 +414,8 @@ int main(int argc, char** argv)
 {
     if (argc > 1)
         cases = argv[1];
+    if (argc > 2)
+        fixtures = argv[2];
     Scratch scratch("test_margins_XXXXXX");
     return run_all(tests, "test_margins") == 0 ? 0 : 1;
 }

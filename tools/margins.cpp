@@ -511,7 +511,7 @@ Cells cells_of(const Row& row, const std::vector<double>& figures)
         return cells;
     }
     cells.margin_value = margin(row, cells.worst);
-    cells.margin = signed_text(cells.margin_value);
+    cells.margin = cells.margin_value == 0 ? "0" : signed_text(cells.margin_value);
     const double limit = bound(row, cells.worst);
     if (share_means(row, limit))
         cells.share = signed_text(100 * cells.margin_value / std::fabs(limit), 3) + " %";
@@ -909,8 +909,8 @@ Summary write_report(std::ostream& out, const std::vector<Row>& rows, const Run&
             worst_point(row, second).cells.margin_value < worst_point(row, first).cells.margin_value)
             summary.shrank++;
         if (row_missed(row, judged_first[i]) || row_missed(row, judged_second[i]) || valued_first != valued_second)
-            flagged.push_back("- " + row.name + ": " + state_text(judged_first[i]) + " at " + one + ", " +
-                              state_text(judged_second[i]) + " at " + two);
+            flagged.push_back("| " + row.name + " | " + state_text(judged_first[i]) + " | " +
+                              state_text(judged_second[i]) + " |");
     }
     for (const auto& row : rows) {
         std::set<std::string> wheres;
@@ -928,6 +928,8 @@ Summary write_report(std::ostream& out, const std::vector<Row>& rows, const Run&
     out << "## Rows missed in either run\n\n";
     if (flagged.empty())
         out << "None.\n";
+    else
+        out << "| Row | " << one << " | " << two << " |\n|---|---|---|\n";
     for (const auto& line : flagged)
         out << line << "\n";
 
