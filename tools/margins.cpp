@@ -678,7 +678,9 @@ Run read_run(const std::string& folder, const std::vector<Row>& rows)
     try {
         return read_report(folder, rows);
     } catch (const json::Error& error) {
-        throw Error(path + ": " + error.what());
+        // Name the file once: the reader names it where it could not read or parse it
+        const std::string what = error.what();
+        throw Error(starts_with(what, path) ? what : path + ": " + what);
     }
 }
 
