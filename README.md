@@ -97,7 +97,7 @@ development run of the logic's flow on two threads: 2507 s for the rows and 1028
 for the build and the tests. It ended in SIGNOFF OPEN, with every failing item in `signoff/pending`; the three
 faults were caught. One wire load's sign-off is meant to stay within 120 CPU-minutes, so that both wire loads fit
 CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144 CPU-minutes (6e4e445)
-and 250 (d5523ca, stopped by a fault's run at ff). Since 6e4e445 the pump bench (5 to 14 CPU-minutes a corner),
+and 250 (d5523ca, whose faults check failed). Since 6e4e445 the pump bench (5 to 14 CPU-minutes a corner),
 the noise view (about 2.5 a corner), the refstop bench at the logic's code (3.5 a corner), the buffer bench (about
 2 a corner), the lf bench at both temperature ends, the divider's tap in the vco bench (about 3.3 at each of its
 six points) and the pump fault (the pump bench at three corners again) were added.
@@ -112,6 +112,10 @@ on 8 cores, beside one loop bench run, and writes docs/crossings.md, failures to
 of the crossings; with fast devices and R and C 20 % high it missed V_lo (0.213 V against 0.22 V) and the band
 overlap (−25.3 % against 10 %), which stand in the open items.
 
+`make margins` writes docs/margins.md from the reports of the sign-off at one and at two times the wire loads
+(`signoff run signoff/euphony.toml` and `signoff run signoff/euphony.toml -D wires=2`): every row at every corner
+with its margin in each run and how it moved. The doubled run has not been made yet, so the page does not exist.
+
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
 
@@ -124,7 +128,7 @@ Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_R
 | rtl/ | es_ctrl and its modules (sequencer, lock and missing-edge detectors, monitors, triangle, registers), es_mash, and the wrapper that ngspice's d_cosim runs |
 | model/ | the C++ loop model around the Verilated es_ctrl, its linear view and the bring-up cases |
 | sw/ | C bring-up code and the generated register header |
-| tools/ | es_measure, es_steps, es_char and es_regmap: measurements (the gate's shortest phase among them), the benches' numeric steps, the block characterisation, the pump bench's steps (es_char mismatch, zero, ripple, spur and more), the divider's tap and the register generator; es_noise, es_tune_noise and es_frontend: the noise view's impulse sensitivity, .noise fits and edge jitter; es_crossings: the record of the crossing runs; command.hpp, the frame that every tool's commands share |
+| tools/ | es_measure, es_steps, es_char and es_regmap: measurements (the gate's shortest phase among them), the benches' numeric steps, the block characterisation, the pump bench's steps (es_char mismatch, zero, ripple, spur and more), the divider's tap and the register generator; es_noise, es_tune_noise and es_frontend: the noise view's impulse sensitivity, .noise fits and edge jitter; es_crossings: the record of the crossing runs; es_margins: the margins at one and two times the wire load; command.hpp, the frame that every tool's commands share |
 | tests/ | unit tests, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | flow/ | synthesis and power estimate of the logic |
 | signoff/ | the configuration, the locked limits and the open items |
