@@ -228,21 +228,19 @@ tt.
 
 ### Block figures
 
-Every figure in this table is schematic and comes from the clean-clone CI run of commit 6e4e445, before the
-tuning stage was split, except the last two rows, which come from development decks. The oscillator's figures after
-the split are in the README and the Oscillator section (the vco bench gave 2.12 mW at tt, −40 °C in the CI run of
-151345e).
+Every figure in this table is schematic and comes from the clean-clone CI run of commit 2b5e730 unless its row
+names another run.
 
-| block | devices | first-cut figures | run |
+| block | devices | figures | run |
 |---|---|---|---|
-| es_pfd | 38 | reset overlap 49.8 ps (up) and 55.0 ps (dn) at tt, 65.9 and 73.1 ps at ss, against 40 to 60 ps; 25.6 ps from the input edge to the pump switching at tt, 30.8 ps at ss (earlier sign-off run; the PFD is unchanged) | refstop bench and model bench characterisation, tt and ss |
-| es_cp | 81 | Icp 26.5 to 75.2 µA for codes 0 to 7 at vctrl = 0.35 V at tt, 19.8 to 55.6 µA at ss and 35.5 to 101.6 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 % | model bench characterisation |
-| es_lf | 57 | precharge levels 0.227, 0.349 and 0.471 V at tt, 0.226 to 0.435 V at ss and 0.234 to 0.4996 V at ff (V_hi missed at ff, limit 0.48 V); precharge error at the count window 0.33 mV at tt, 5.21 mV at ss (missed, limit 1 mV) and 0.002 mV at ff | lf bench |
-| es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | model bench characterisation |
-| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 240 | band 0 at V_hi to band 15 at V_lo: 3.55 to 7.25 GHz at tt, 3.07 to 5.86 GHz at ss and 4.07 to 9.04 GHz at ff at −40 °C, and 3.69 to 7.03, 3.22 to 5.78 and 4.18 to 8.53 GHz at 125 °C; least band overlap 32.8 % (ff, 125 °C); gain over the window 2.4 GHz/V in band 7 at tt; 1.45 mW with both converters near 5.0 GHz at tt, −40 °C; the swing over the second half of each window at least 0.9975 of the first half's | vco bench and model bench characterisation |
-| es_vco_d2s | 6 each | full-swing clock to the divider and the gate; duty cycle 52.3 % at V_mid in band 7, tt, 125 °C | vco bench |
-| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 141 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds | vco bench |
-| es_clkgate | 32 | shortest output phase through 16 enables and 16 disables at 5.5 GHz from the ring through es_vco_d2s: 82.5 ps at tt, 82.7 ps at ss, 83.3 ps at ff | buffer bench, single runs at each corner |
+| es_pfd | 38 | reset time 49.7 ps at tt, 65.9 ps at ss and 39.2 ps at ff; 25.6, 30.8 and 22.3 ps from the input edge to the pump switching | model bench characterisation |
+| es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.0 µA at ss and 35.5 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur −92.9, −92.7 and −91.2 dBc after trim | pump bench |
+| es_lf | 70 | precharge levels V_lo and V_hi 0.226 to 0.471 V at tt, 0.227 to 0.471 V at ss and 0.228 to 0.473 V at ff over both temperature ends, against 0.22 and 0.48 V; precharge error at the count window at most 0.09 mV (ss, 125 °C), against 1 mV | lf bench |
+| es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | pump bench |
+| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 257 | band 0 at V_hi to band 15 at V_lo: 3.57 to 7.15 GHz at tt, 3.05 to 5.74 GHz at ss and 4.12 to 8.97 GHz at ff at −40 °C, and 3.74 to 7.04, 3.23 to 5.75 and 4.25 to 8.57 GHz at 125 °C; least band overlap 23.3 % (ff, 125 °C); 2.10 mW with both converters near 5.0 GHz at tt, −40 °C | vco bench |
+| es_vco_d2s | 6 each | full-swing clock to the divider and the gate; its low phase at 5.5 GHz is 85.2 to 86.3 ps, the shorter one | buffer bench, single runs at each corner |
+| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 179 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds; half-cycle tap at 0.374 to 0.627 of the cycle over moduli 14 to 28, no glitch | vco bench |
+| es_clkgate | 32 | shortest output phase through 16 enables and 16 disables at 5.5 GHz from the ring through es_vco_d2s: 82.5 ps at tt, 82.7 ps at ss, 83.3 ps at ff | buffer bench |
 | es_outbuf | 4 | 0.134 mW for gate and buffer with the gate open at 5.5 GHz at tt (0.119 at ss, 0.126 at ff) into 30 fF and 10 fF of wire | buffer bench, single runs at each corner |
 
 ## Logic
