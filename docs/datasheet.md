@@ -110,23 +110,20 @@ tuning stage's input and its 5 fF wire.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band, trim at N = 20 | 7, 3 | 11, 4 | 3, 3 | |
-| Icp over codes 0 to 7 at V_mid | 26.4 to 75.2 µA | 19.7 to 55.2 µA | 35.7 to 102.1 µA | |
+| band, trim at N = 20 | 7, 4 | 11, 5 | 3, 4 | |
+| Icp over codes 0 to 7 at V_mid | 26.4 to 75.0 µA | 19.7 to 55.0 µA | 35.5 to 101.7 µA | |
 | largest up/down mismatch over codes and 0.15 to 0.55 V | 2.87 % | 8.86 % | 1.14 % | |
-| reference spur, spread off, after trim | −95.2 dBc | −94.6 dBc | −93.6 dBc | at most −32 dBc |
-| ripple at 250 MHz on vctrl | 3.8 µV | 4.3 µV | 4.5 µV | |
-| static phase error, worst of 16 seeds (code 0 and trimmed code) | 92.7 ps (−92.7 and −60.8 ps) | 87.4 ps (−87.4 and −65.4 ps) | 106.1 ps (−106.1 and −66.2 ps) | at most 10 ps (stretch) |
-| one sigma over the seeds, code 0 and trimmed code | 27.5 and 19.5 ps | 26.9 and 20.6 ps | about 30 and 20 ps | |
-| dummy node's idle offset from vctrl, worst seed | 69.6 mV | 95.1 mV | not read | |
-| dynamic gain, UP and DN | 0.985 and 0.991 | 0.985 and 0.990 | 0.981 and 0.979 | |
-| dummy node from vctrl through a 400 ps pulse at code 7 | 155 mV | 100 mV | 240 mV | |
-| charge of that pulse beyond Icp times width, UP and DN | −1.4 and −0.9 % | −1.3 and −0.7 % | −1.8 and −1.3 % | |
-| CPU time of the bench | 6.4 min | 6.1 min | 13.5 min | |
+| reference spur, spread off, after trim | −92.9 dBc | −92.7 dBc | −91.2 dBc | at most −32 dBc |
+| ripple at 250 MHz on vctrl | 4.9 µV | 5.4 µV | 6.5 µV | |
+| static phase error, worst of 16 seeds (code 0 and trimmed code) | 85.3 ps (−85.3 and −64.2 ps) | 78.0 ps (−78.0 and −46.8 ps) | 94.4 ps (−94.4 and −80.0 ps) | at most 10 ps (stretch) |
+| one sigma over the seeds, code 0 and trimmed code | 26.1 and 19.6 ps | 25.2 and 16.2 ps | 27.5 and 22.7 ps | |
+| dummy node's idle offset from vctrl, worst seed | 109.0 mV | 101.7 mV | 162.4 mV | |
+| dynamic gain, UP and DN | 0.986 and 0.988 | 0.984 and 0.993 | 0.985 and 0.980 | |
+| dummy node from vctrl through a 400 ps pulse at code 7 | 154 mV | 100 mV | 239 mV | |
+| charge of that pulse beyond Icp times width, UP and DN | −1.5 and −1.0 % | −1.2 and −0.6 % | −1.6 and −1.2 % | |
+| CPU time of the bench | 6.1 min | 6.8 min | 10.8 min | |
 
-The tt and ss columns are the pump bench of the clean-clone CI run of commit 151345e (schematic). In that run the
-bench stopped at ff on operating points that source stepping did not find for three seeds; the ff column is the
-bench run alone after those runs were retried with gmin stepping, on the tuning stage before the split (lock
-vctrl 0.348 V). The spur lies some 60 dB
+Every column is the pump bench of the clean-clone CI run of commit 2b5e730 (schematic). The spur lies some 60 dB
 inside its row at every corner. The static phase error under mismatch misses its stretch row by a factor of nine.
 Under mismatch the idle difference of the up and down sources flows into the dummy follower, whose output
 resistance puts dum tens of mV from vctrl, and each pulse first spends charge moving its source node from dum's
@@ -484,23 +481,23 @@ signoff sim signoff/euphony.toml model --corner tt
 It characterises the blocks on their transistor netlists at that corner, every band on the seven points that
 the logic reads at a 4 ps time step, writes the parameter file and then runs `es_model bench` on it.
 
-The model bench of the clean-clone CI run of commit 151345e gave the figures below, each from the model on the
+The model bench of the clean-clone CI run of commit 2b5e730 gave the figures below, each from the model on the
 schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | reset to lock flag, worst ratio | 10.77 µs | 10.77 µs | 10.77 µs | at most 25 µs |
 | cold starts that lock, N = 17.6 to 22 by 0.02, spread off and on | every one | every one | every one | every one |
-| bandwidth after trim over the six ratios | 8.30 to 8.95 MHz | 8.17 to 9.19 MHz | 8.40 to 9.27 MHz | 6 to 12 MHz |
-| least phase margin over the six ratios | 61.4° | 60.2° | 58.9° | at least 55° |
-| band and trim code at N = 17.6, 17.95, 18.95, 20, 21.95, 22 | bands 3 to 9, code 3 | bands 7 to 14, code 4 | bands 0 to 5, codes 2 and 3 | codes 1 to 6 |
-| local gain at the lock point over the counted gain, six ratios | 1.004 to 1.020 | 0.987 to 1.032 | 1.007 to 1.036 | 0.85 to 1.15 |
-| peak down-spread | 0.5007 % | 0.5005 % | 0.5008 % | 0.45 to 0.55 % |
-| triangle period | 8191.3 cycles | 8192.6 cycles | 8191.2 cycles | 8110 to 8274 cycles |
+| bandwidth after trim over the six ratios | 8.33 to 9.98 MHz | 8.42 to 9.65 MHz | 8.57 to 10.07 MHz | 6 to 12 MHz |
+| least phase margin over the six ratios | 60.9° | 59.7° | 59.0° | at least 55° |
+| band and trim code at N = 17.6, 17.95, 18.95, 20, 21.95, 22 | bands 3 to 9, codes 3 and 4 | bands 7 to 14, codes 4 and 5 | bands 0 to 5, codes 3 and 4 | codes 1 to 6 |
+| local gain at the lock point over the counted gain, six ratios | 0.995 to 1.037 | 0.945 to 1.019 | 1.001 to 1.031 | 0.85 to 1.15 |
+| peak down-spread | 0.5008 % | 0.5006 % | 0.5008 % | 0.45 to 0.55 % |
+| triangle period | 8191.2 cycles | 8192.4 cycles | 8191.1 cycles | 8110 to 8274 cycles |
 | losses of lock while spreading | 0 | 0 | 0 | 0 |
 | bring-up cases passed | 4 of 4 | 4 of 4 | 4 of 4 | 4 |
-| random jitter, 10 kHz to 100 MHz | no figure | no figure | no figure | at most 5 ps |
-| wall time of the bench (characterisation) | 293 s (290 s) | 278 s (274 s) | 467 s (463 s) | |
+| random jitter, 10 kHz to 100 MHz (model estimate, see below) | 1.90 ps | 2.51 ps | 1.39 ps | at most 5 ps |
+| wall time of the bench (characterisation, noise view) | 650 s (509 s, 136 s) | 602 s (466 s) | 589 s (458 s) | |
 
 The gain ratio is the slope of the measured f(band, vctrl) at the lock vctrl divided by the chord
 8 fref (c_hi − c_lo) / (512 (V_hi − V_lo)) that the logic's own gain counts and the measured precharge window
@@ -532,22 +529,19 @@ replayed bit for bit.
 
 | source, ps rms | tt | ss | ff |
 |---|---|---|---|
-| ring devices, by impulse sensitivity | 1.79 | 2.39 | 1.29 |
-| tuning stage es_vco_v2i | 0.78 | 0.94 | 0.61 |
-| pump, on-time weighted | 0.34 | 0.42 | 0.27 |
-| bias | 0.015 | 0.076 | 0.005 |
-| filter resistor | 0.45 | 0.54 | 0.33 |
-| PFD and divider edges | 0.14 | 0.18 | 0.12 |
-| reference floor (stated) | 0.10 | 0.09 | 0.10 |
-| random jitter, root sum of squares (limit 5, stretch 4) | 2.04 | 2.67 | 1.49 |
-| with the modulator's quantisation and 0.5 % spread on | 3.91 | 3.73 | 4.66 |
+| ring devices, by impulse sensitivity | 1.67 | 2.26 | 1.21 |
+| tuning stage es_vco_v2i | 0.72 | 0.86 | 0.55 |
+| pump, on-time weighted | 0.33 | 0.41 | 0.26 |
+| bias | 0.019 | 0.087 | 0.006 |
+| filter resistor | 0.42 | 0.50 | 0.30 |
+| PFD and divider edges | 0.15 | 0.19 | 0.13 |
+| reference floor (stated) | 0.10 | 0.10 | 0.11 |
+| random jitter, root sum of squares (limit 5, stretch 4) | 1.90 | 2.51 | 1.39 |
+| with the modulator's quantisation and 0.5 % spread on | 4.40 | 3.93 | 5.33 |
 
-The tt and ss columns are the model bench of the clean-clone CI run of commit 151345e (model estimate on
-schematic .noise and impulse sensitivities of the same corner). In that run the ring's noise runs found no
-operating point at ff; the ff column is es_model bench on that run's ff parameters and front-end record with the
-ring and tuning-stage records of ring.sh and tune.sh run alone at ff after 1 GΩ went on every node of the ring's
-noise runs. The ring's own devices give −83.9 dBc/Hz at 1 MHz free-running at tt
-(ring.sh in a single model bench run at tt of the same design). The worst corner is ss, with 2.67 ps, so both the
+Every column is the model bench of the clean-clone CI run of commit 2b5e730 (model estimate on schematic .noise
+and impulse sensitivities of the same corner). In an earlier model bench run at tt, alone, on the same ring
+and tuning stage, ring.sh gave −83.9 dBc/Hz at 1 MHz free-running for the ring's own devices. The worst corner is ss, with 2.51 ps, so both the
 5 ps row and the 4 ps stretch row are met.
 
 ![Phase noise by source at ss](plots/noise_ss.png)
