@@ -587,34 +587,30 @@ its operating point (design review, case DR-7). The model finally runs the same 
 started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-The table gives the loop bench of the clean-clone CI run of commit 6e4e445, before the tuning stage was split
-(DR-16); the README gives the loop figures of the later runs, in which the model agrees within 3.76 % at tt, 3.34 %
-at ss and 9.08 % at ff. Its figures are schematic, except
-the agreement and the model's own lines, which compare the model on the same run's block measurements with the
+The table gives the loop bench of the clean-clone CI run of commit 2b5e730. Its figures are schematic, except the
+agreement and the model's own lines, which compare the model on the same run's block measurements with the
 transistor run. At each corner the bench characterised five bands on the seven points that the logic reads and
 took the band, the trim and the start of the preset search from the calibration on them.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| band, trim code | 7, 3 | 11, 4 | 3, 3 | | logic through the model |
+| band, trim code | 7, 4 | 11, 5 | 3, 4 | | logic through the model |
 | bands characterised (0, 8 and those the search read) | 0, 8, 4, 6, 7 | 0, 8, 12, 10, 11 | 0, 8, 4, 2, 3 | | model, `es_model calibrate` |
-| model's lock vctrl | 0.3375 V | 0.2934 V | 0.3482 V | | model, `es_model calibrate` |
-| preset vctrl | 0.3372 V | 0.2943 V | 0.3488 V | | open-loop runs and long run |
-| oscillator gain at the preset | −2.45 GHz/V | −2.24 GHz/V | −2.30 GHz/V | | open-loop runs |
-| dum from vctrl and pbu from its operating point at the release | 0.08 mV, 0.04 mV | 0.58 mV, 0.05 mV | 0.06 mV, 0.02 mV | within 2 mV | transistor run |
-| the same in the settling run | 0.14 mV, 0.05 mV | 0.24 mV, 0.05 mV | 0.07 mV, 0.00 mV | within 2 mV | settling run |
-| phase step at the start | 60.2 ps | 60.2 ps | 60.1 ps | at least 40 ps | transistor run |
-| error reduction, last 5 of 20 cycles against the start | 73.2 % | 80.7 % | 72.2 % | at least 50 % | transistor run |
-| largest phase error, last 5 of 20 cycles | 16.1 ps | 11.6 ps | 16.7 ps | | transistor run |
+| model's lock vctrl | 0.3294 V | 0.2875 V | 0.3388 V | | model, `es_model calibrate` |
+| preset vctrl | 0.3296 V | 0.2898 V | 0.3399 V | | open-loop runs and long run |
+| oscillator gain at the preset | −2.35 GHz/V | −2.48 GHz/V | −2.20 GHz/V | | open-loop runs |
+| dum from vctrl and pbu from its operating point at the release | 0.13 mV, 0.03 mV | 0.56 mV, 0.03 mV | 0.12 mV, 0.01 mV | within 2 mV | transistor run |
+| phase step at the start | 60.3 ps | 60.0 ps | 60.0 ps | at least 40 ps | transistor run |
+| error reduction, last 5 of 20 cycles against the start | 81.3 % | 89.0 % | 76.5 % | at least 50 % | transistor run |
+| largest phase error, last 5 of 20 cycles | 11.3 ps | 6.6 ps | 14.1 ps | | transistor run |
 | count error, last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
-| output frequency, last 10 cycles | 5.0025 GHz | 5.0028 GHz | 5.0024 GHz | 4.99 to 5.01 GHz | transistor run |
-| supply power, analog measured and logic estimated | 1.95 mW (1.67 and 0.28) | 1.48 mW (1.20 and 0.28) | 2.72 mW (2.44 and 0.28) | at most 14 mW at tt | transistor run |
-| largest error, last 5 of 100 cycles | 4.23 ps (trim 2) | 0.59 ps (trim 3) | 4.65 ps (trim 2) | at most 10 ps | settling run |
-| agreement of the model with the transistor run | 22.8 %, missed | 10.9 % | 15.7 % | at most 20 % | model against transistor run |
-| agreement with the model started at the transistor preset | 15.1 % | 43.9 % | 34.2 % | | model against transistor run |
-| model's lock vctrl above the transistor preset | 0.22 mV | −0.96 mV | −0.61 mV | | model against open-loop runs |
-| wall time: characterisation, further bands, preset search, transistor run, settling run | 98, 65, 86, 397, 227 s | 98, 63, 77, 327, 224 s | 104, 68, 128, 522, 228 s | | CI run |
-| wall time of the whole bench | 646 s | 567 s | 823 s | | CI run |
+| output frequency, last 10 cycles | 5.0020 GHz | 5.0020 GHz | 5.0021 GHz | 4.99 to 5.01 GHz | transistor run |
+| supply power, analog measured and logic estimated | 2.44 mW (2.15 and 0.29) | 1.87 mW (1.59 and 0.29) | 3.41 mW (3.12 and 0.29) | at most 14 mW at tt | transistor run |
+| largest error, last 5 of 100 cycles, started one trim code low | 2.86 ps (trim 3) | 3.18 ps (trim 4) | 4.24 ps (trim 3) | at most 10 ps | settling run |
+| agreement of the model with the transistor run | 7.32 % | 1.72 % | 8.24 % | at most 20 % | model against transistor run |
+| transistor's per-cycle correction over the model's, cycles 2 to 8 | 1.05 | 1.02 | 1.04 | | model against transistor run |
+| wall time: characterisation, band search, preset search, transistor run, settling run | 57, 114, 196, 711, 389 s | 52, 112, 271, 587, 391 s | 77, 130, 242, 866, 355 s | | CI run |
+| wall time of the whole bench | 1081 s | 1025 s | 1316 s | | CI run |
 
 The logic estimate is es_ctrl synthesised to the kit's cells at 250 MHz, with the activity of a locked netlist
 run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's own parallel
