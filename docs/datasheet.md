@@ -616,11 +616,10 @@ The logic estimate is es_ctrl synthesised to the kit's cells at 250 MHz, with th
 run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's own parallel
 benches.
 
-With the linear tuning the model agrees with the transistor run within 10.9 % at ss and 15.7 % at ff. At tt it
-misses by 2.8 points from its own lock point, and agrees within 15.1 % when started at the transistor preset,
-0.22 mV away. The transistor runs fall from 60 ps through one zero crossing and hold 12 to 17 ps over their last
-five cycles, while the model ends nearer zero (a reduction of 82 to 89 % against 72 to 81 %); the failure note "Loop: the model's phase step at tt
-too slow" has what was found about that gap on the earlier ring.
+The model agrees with the transistor run within 7.32 % at tt, 1.72 % at ss and 8.24 % at ff. Over cycles 2 to 8 the
+transistor loop corrects 2 to 5 % more phase each cycle than the model, against 12 to 15 % before the pump's
+dynamic gain was measured and the tuning stage split (DR-17). The transistor run at tt falls from 60 ps through
+zero and ends at −11.3 ps after 20 cycles, while the model ends at −8.3 ps.
 
 ![Phase error after a phase step at tt](plots/lock_tt.png)
 
@@ -628,9 +627,8 @@ too slow" has what was found about that gap on the earlier ring.
 
 ![Oscillator tuning at the six corner and temperature points](plots/tuning_corners.png)
 
-The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone CI run of commit 6e4e445:
+The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone CI run of commit 2b5e730:
 the lock plot from the loop bench at tt, the tuning plots from the vco bench at tt, 125 °C and at all six points,
-with each point's lock window from its own precharge (schematic). In that run the vco bench measured each band at five
-levels, vctrl = 0, V_lo, V_mid, V_hi and vdd, each after 1 ns of settling, at a 4 ps time step; a level whose
-swing falls by more than 5 % between the two halves of its window reads as stopped. The bench now leaves out
-V_mid, which none of its rows reads, and these plots have not been remade on its four levels yet.
+with each point's lock window from its own precharge (schematic). The vco bench measures each band at vctrl = 0,
+V_lo, V_hi and vdd, each after 1 ns of settling, at a 4 ps time step; a level whose swing falls by more than 5 %
+between the two halves of its window reads as stopped.
