@@ -20,6 +20,7 @@ include mk/frontend.mk
 include mk/tune.mk
 include mk/noise.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 all: $(ALL_TARGETS)
 

@@ -1,0 +1,140 @@
+// es_flow_figures tests
+
+#include "check.hpp"
+#include "flow_figures.hpp"
+
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using namespace checks;
+using flow_figures::Error;
+
+std::string cases = "tests/cases/flow";
+const std::vector<std::string> slow_fast = {"slow", "fast"};
+
+// Run the command on a timing read-out and a router report and log; give its output
+int command(const std::string& timing, const std::string& drc, const std::string& log, std::string& out)
+{
+    std::ostringstream output, errors;
+    int code = flow_figures::run_command({"--timing", cases + "/" + timing, "--corners", "slow,fast", "--drc",
+                                          cases + "/" + drc, "--route-log", cases + "/" + log},
+                                         output, errors);
+    out = output.str();
+    return code;
+}
+
+const std::vector<Test> tests = {
+    {"a read-out keeps each corner's slacks in ps, in the order named",
+     [] {
+         const auto timing = flow_figures::read_timing(cases + "/timing_met.txt", {"fast", "slow"});
+         expect(timing.corners.size() == 2 && timing.corners[0].corner == "fast", "fast first");
+         expect_near(timing.corners[0].setup_ps, 740.333, 1e-9, "fast setup");
+         expect_near(timing.corners[0].hold_ps, 15.6053, 1e-9, "fast hold");
+         expect_near(timing.corners[1].setup_ps, 84.8328, 1e-9, "slow setup");
+         expect_near(timing.corners[1].hold_ps, 30.3004, 1e-9, "slow hold");
+         expect(timing.cells == 8823 && timing.constraint_problems == 0, "cells and problems");
+         expect_near(timing.core_area_um2, 2186.87, 1e-9, "core area");
+     }},
+    {"the worst is the least slack of either corner, setup and hold apart, in both orders",
+     [] {
+         const auto met = flow_figures::worst_of(flow_figures::read_timing(cases + "/timing_met.txt", slow_fast));
+         expect_near(met.setup_ps, 84.8328, 1e-9, "setup from slow");
+         expect(met.setup_corner == "slow" && met.hold_corner == "fast", "corners " + met.setup_corner + ", " +
+                                                                         met.hold_corner);
+         expect_near(met.hold_ps, 15.6053, 1e-9, "hold from fast");
+         const auto swapped =
+             flow_figures::worst_of(flow_figures::read_timing(cases + "/timing_swapped.txt", slow_fast));
+         expect_near(swapped.setup_ps, -37.5, 1e-9, "negative setup from fast");
+         expect_near(swapped.hold_ps, 4.25, 1e-9, "hold from slow");
+         expect(swapped.setup_corner == "fast" && swapped.hold_corner == "slow", "swapped corners");
+         const auto reversed =
+             flow_figures::worst_of(flow_figures::read_timing(cases + "/timing_swapped.txt", {"fast", "slow"}));
+         expect_near(reversed.setup_ps, -37.5, 1e-9, "same worst with the corners named the other way");
+         expect_near(reversed.hold_ps, 4.25, 1e-9, "same hold with the corners named the other way");
+     }},
+    {"a missing, garbled or incomplete read-out fails",
+     [] {
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/no_such_file.txt", slow_fast); }, "missing");
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/timing_one_corner.txt", slow_fast); },
+                              "fast corner missing");
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/timing_met.txt", {"slow"}); },
+                              "a corner not named");
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/timing_met.txt", {"slow", "typical"}); },
+                              "a named corner not there");
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/timing_garbled_slack.txt", slow_fast); },
+                              "slack 84.8x");
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/timing_unknown_key.txt", slow_fast); },
+                              "unknown key");
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/timing_no_path.txt", slow_fast); },
+                              "infinite slack");
+         expect_throws<Error>([] { flow_figures::read_timing(cases + "/timing_no_area.txt", slow_fast); },
+                              "no core area");
+     }},
+    {"route violations count the report's entries and agree with the router's last count",
+     [] {
+         expect(flow_figures::read_route_violations(cases + "/drc_clean.rpt", cases + "/route_clean.log") == 0,
+                "clean after 1655 in the first iteration");
+         expect(flow_figures::read_route_violations(cases + "/drc_two.rpt", cases + "/route_two.log") == 2,
+                "two entries");
+     }},
+    {"a missing or garbled router report or log fails",
+     [] {
+         expect_throws<Error>(
+             [] { flow_figures::read_route_violations(cases + "/no_such.rpt", cases + "/route_clean.log"); },
+             "missing report");
+         expect_throws<Error>(
+             [] { flow_figures::read_route_violations(cases + "/drc_garbled.rpt", cases + "/route_two.log"); },
+             "garbled report");
+         expect_throws<Error>(
+             [] { flow_figures::read_route_violations(cases + "/drc_clean.rpt", cases + "/route_unfinished.log"); },
+             "no count in the log");
+         expect_throws<Error>(
+             [] { flow_figures::read_route_violations(cases + "/drc_two.rpt", cases + "/route_clean.log"); },
+             "report and log disagree");
+         expect_throws<Error>(
+             [] { flow_figures::read_route_violations(cases + "/drc_clean.rpt", cases + "/no_such.log"); },
+             "missing log");
+     }},
+    {"the command prints the worst slacks in ns, each corner's and the route count",
+     [] {
+         std::string out;
+         expect(command("timing_met.txt", "drc_clean.rpt", "route_clean.log", out) == 0, "exit 0");
+         expect(out.find("setup_slack_ns = 0.0848328\n") != std::string::npos, "setup in ns: " + out);
+         expect(out.find("hold_slack_ns = 0.0156053\n") != std::string::npos, "hold in ns");
+         expect(out.find("setup_slack_fast_ns = 0.740333\n") != std::string::npos, "fast setup");
+         expect(out.find("hold_slack_slow_ns = 0.0303004\n") != std::string::npos, "slow hold");
+         expect(out.find("route_violations = 0\n") != std::string::npos, "no violations");
+         expect(out.find("cells = 8823\n") != std::string::npos, "cells");
+         expect(command("timing_swapped.txt", "drc_two.rpt", "route_two.log", out) == 0, "exit 0 with misses");
+         expect(out.find("setup_slack_ns = -0.0375\n") != std::string::npos, "negative setup kept: " + out);
+         expect(out.find("route_violations = 2\n") != std::string::npos, "two violations");
+     }},
+    {"the command fails without a figure on constraint problems or a bad input",
+     [] {
+         std::string out;
+         expect(command("timing_problems.txt", "drc_clean.rpt", "route_clean.log", out) == 1 && out.empty(),
+                "constraint problems");
+         expect(command("timing_met.txt", "drc_garbled.rpt", "route_two.log", out) == 1 && out.empty(),
+                "garbled report");
+         std::ostringstream output, errors;
+         expect(flow_figures::run_command({"--timing", cases + "/timing_met.txt", "--corners", "slow,fast"}, output,
+                                          errors) == 1,
+                "no router files");
+         expect(flow_figures::run_command({"--timing", cases + "/timing_met.txt", "--timing", cases +
+                                           "/timing_met.txt", "--drc", "x", "--route-log", "y"},
+                                          output, errors) == 1,
+                "an option twice");
+     }},
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases = argv[1];
+    return run_all(tests, "test_flow_figures") == 0 ? 0 : 1;
+}

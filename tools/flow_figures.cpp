@@ -1,0 +1,239 @@
+// Figures of the logic layout
+
+#include "flow_figures.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <sstream>
+
+namespace flow_figures {
+
+namespace {
+
+// A slack this large means that no path was timed (OpenSTA's infinity is 1e30 s)
+constexpr double no_path_ps = 1e9;
+
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream in(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (in >> word)
+        words.push_back(word);
+    return words;
+}
+
+double number_of(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw Error(where + ": '" + text + "' is not a number");
+    return value;
+}
+
+long count_of(const std::string& text, const std::string& where)
+{
+    if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || text.size() > 9)
+        throw Error(where + ": '" + text + "' is not a count");
+    return std::stol(text);
+}
+
+double slack_of(const std::string& text, const std::string& where)
+{
+    double value = number_of(text, where);
+    if (std::fabs(value) >= no_path_ps)
+        throw Error(where + ": slack " + text + " ps, no path was timed");
+    return value;
+}
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::string item;
+    std::istringstream in(text);
+    while (std::getline(in, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    return items;
+}
+
+std::string text_of(double value)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value);
+    return buffer;
+}
+
+}  // namespace
+
+Timing read_timing(const std::string& path, const std::vector<std::string>& corners)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error(path + ": no timing read-out");
+    Timing timing;
+    std::map<std::string, CornerSlack> found;
+    std::map<std::string, int> keys;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = path + ":" + std::to_string(number);
+        const auto words = words_of(line);
+        if (words.empty())
+            continue;
+        const std::string& key = words[0];
+        if (key == "corner") {
+            // Read "corner NAME setup_ps X hold_ps Y"
+            if (words.size() != 6 || words[2] != "setup_ps" || words[4] != "hold_ps")
+                throw Error(where + ": not 'corner NAME setup_ps X hold_ps Y': " + line);
+            if (found.count(words[1]))
+                throw Error(where + ": corner " + words[1] + " twice");
+            found[words[1]] = {words[1], slack_of(words[3], where), slack_of(words[5], where)};
+            continue;
+        }
+        if (words.size() != 2)
+            throw Error(where + ": not 'KEY VALUE': " + line);
+        if (++keys[key] > 1)
+            throw Error(where + ": " + key + " twice");
+        if (key == "constraint_problems")
+            timing.constraint_problems = static_cast<int>(count_of(words[1], where));
+        else if (key == "cells")
+            timing.cells = count_of(words[1], where);
+        else if (key == "cell_area_um2")
+            timing.cell_area_um2 = number_of(words[1], where);
+        else if (key == "core_area_um2")
+            timing.core_area_um2 = number_of(words[1], where);
+        else
+            throw Error(where + ": unknown key " + key);
+    }
+    for (const char* key : {"constraint_problems", "cells", "cell_area_um2", "core_area_um2"})
+        if (!keys.count(key))
+            throw Error(path + ": no " + key);
+    if (timing.cells <= 0 || timing.cell_area_um2 <= 0 || timing.core_area_um2 < timing.cell_area_um2)
+        throw Error(path + ": cells, cell area and core area do not fit together");
+    if (corners.empty())
+        throw Error("no corners named");
+    for (const auto& corner : corners) {
+        if (!found.count(corner))
+            throw Error(path + ": no corner " + corner);
+        timing.corners.push_back(found[corner]);
+    }
+    if (found.size() != corners.size())
+        throw Error(path + ": a corner that was not named");
+    return timing;
+}
+
+Worst worst_of(const Timing& timing)
+{
+    if (timing.corners.empty())
+        throw Error("no corners to judge");
+    Worst worst;
+    bool first = true;
+    for (const auto& corner : timing.corners) {
+        if (first || corner.setup_ps < worst.setup_ps) {
+            worst.setup_ps = corner.setup_ps;
+            worst.setup_corner = corner.corner;
+        }
+        if (first || corner.hold_ps < worst.hold_ps) {
+            worst.hold_ps = corner.hold_ps;
+            worst.hold_corner = corner.corner;
+        }
+        first = false;
+    }
+    return worst;
+}
+
+int read_route_violations(const std::string& report_path, const std::string& log_path)
+{
+    // Count the report's entries: "violation type:", then its "srcs:" and "bbox =" lines
+    std::ifstream report(report_path);
+    if (!report)
+        throw Error(report_path + ": no report of the detailed router");
+    static const std::regex entry(R"(^\s*violation type: .+$)");
+    static const std::regex detail(R"(^\s*(srcs:.*|bbox = .* on Layer .+)$)");
+    int entries = 0;
+    std::string line;
+    int number = 0;
+    while (std::getline(report, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (line.find_first_not_of(" \t") == std::string::npos)
+            continue;
+        if (std::regex_match(line, entry))
+            ++entries;
+        else if (!(entries > 0 && std::regex_match(line, detail)))
+            throw Error(report_path + ":" + std::to_string(number) + ": not a violation entry: " + line);
+    }
+
+    // Take the last count of the router's log, which is that of its last iteration
+    std::ifstream log(log_path);
+    if (!log)
+        throw Error(log_path + ": no log of the detailed router");
+    static const std::regex count(R"(Number of violations = (\d+)\.?\s*$)");
+    int logged = -1;
+    std::smatch match;
+    while (std::getline(log, line))
+        if (std::regex_search(line, match, count))
+            logged = std::stoi(match[1].str());
+    if (logged < 0)
+        throw Error(log_path + ": the detailed router gave no count of violations");
+    if (logged != entries)
+        throw Error(report_path + ": " + std::to_string(entries) + " entries, but the router's log counts " +
+                    std::to_string(logged));
+    return entries;
+}
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    const std::string usage = "usage: es_flow_figures --timing FILE --corners A,B --drc REPORT --route-log LOG";
+    try {
+        std::map<std::string, std::string> options;
+        for (std::size_t i = 0; i < args.size(); i += 2) {
+            const std::string& name = args[i];
+            if ((name != "--timing" && name != "--corners" && name != "--drc" && name != "--route-log") ||
+                i + 1 >= args.size() || options.count(name))
+                throw Error(usage);
+            options[name] = args[i + 1];
+        }
+        if (options.size() != 4)
+            throw Error(usage);
+
+        const Timing timing = read_timing(options["--timing"], split_list(options["--corners"]));
+        if (timing.constraint_problems > 0)
+            throw Error(options["--timing"] + ": " + std::to_string(timing.constraint_problems) +
+                        " constraint problems (check_setup), so some paths are not timed");
+        const int violations = read_route_violations(options["--drc"], options["--route-log"]);
+        const Worst worst = worst_of(timing);
+
+        err << "flow: worst setup slack " << text_of(worst.setup_ps) << " ps (" << worst.setup_corner
+            << "), worst hold slack " << text_of(worst.hold_ps) << " ps (" << worst.hold_corner << ")\n";
+        out << "setup_slack_ns = " << text_of(worst.setup_ps / 1000) << "\n";
+        out << "hold_slack_ns = " << text_of(worst.hold_ps / 1000) << "\n";
+        for (const auto& corner : timing.corners) {
+            out << "setup_slack_" << corner.corner << "_ns = " << text_of(corner.setup_ps / 1000) << "\n";
+            out << "hold_slack_" << corner.corner << "_ns = " << text_of(corner.hold_ps / 1000) << "\n";
+        }
+        out << "route_violations = " << violations << "\n";
+        out << "cells = " << timing.cells << "\n";
+        out << "cell_area_um2 = " << text_of(timing.cell_area_um2) << "\n";
+        out << "core_area_um2 = " << text_of(timing.core_area_um2) << "\n";
+        return 0;
+    } catch (const Error& error) {
+        err << "error: " << error.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace flow_figures
