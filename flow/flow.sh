@@ -1,0 +1,94 @@
+#!/usr/bin/env bash
+# Logic layout: es_ctrl through the ORFS asap7 flow
+# Runs synthesis to the final report with flow/config.mk and flow/constraint.sdc, then times the routed and
+# extracted layout at the slow and fast corners. Prints setup_slack_ns and hold_slack_ns (worst of both corners),
+# each corner's slacks, route_violations, cells and the areas as name = number; exits non-zero when a step fails
+# or a report is missing or garbled. Works in $SIGNOFF_DIR/orfs, or build/flow/orfs outside signoff.
+set -euo pipefail
+
+root=$(pwd)
+work=${SIGNOFF_DIR:-$root/build/flow}/orfs
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+figures=$root/build/bin/es_flow_figures
+export NUM_CORES=${NUM_CORES:-2}
+
+log() { echo "flow: $*" >&2; }
+
+for file in "$flow_home/Makefile" "$root/flow/config.mk" "$root/flow/constraint.sdc" "$figures"; do
+  [ -f "$file" ] || { echo "error: $file is missing (make all; FLOW_HOME names the ORFS flow)" >&2; exit 1; }
+done
+for tool in make openroad yosys klayout; do
+  command -v "$tool" > /dev/null || { echo "error: $tool is not on PATH" >&2; exit 1; }
+done
+
+# Start from an empty work folder, since the flow keeps what it finds
+rm -rf -- "$work"
+mkdir -p "$work"
+orfs=(make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
+reports=$work/reports/asap7/es_ctrl/base
+logs=$work/logs/asap7/es_ctrl/base
+
+# Run each stage, timed; a failed stage ends the bench with the end of its log
+TIMEFORMAT='%R %U %S'
+start=$(date +%s)
+for stage in synth floorplan place cts route finish; do
+  status=0
+  { time "${orfs[@]}" "$stage" >> "$work/flow.log" 2>&1 || status=$?; } 2> "$work/time_$stage.txt"
+  if [ $status -ne 0 ]; then
+    tail -n 30 "$work/flow.log" >&2
+    echo "error: the flow's $stage failed (exit $status), see $work/flow.log" >&2
+    exit 1
+  fi
+  read -r wall user system < "$work/time_$stage.txt"
+  log "$stage done: $wall s wall, $user s user, $system s system"
+done
+# The flow's make lvs fails as installed, so the routed layout is not compared with its netlist here.
+
+# Time the routed layout with its extracted parasitics at each corner, and count its cells
+cat > "$work/readout.tcl" << 'TCL'
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+read_spef $::env(RESULTS_DIR)/6_final.spef
+set lines {}
+foreach corner $::env(CORNERS) {
+  lappend lines "corner $corner setup_ps [sta::worst_slack -corner $corner -max]\
+ hold_ps [sta::worst_slack -corner $corner -min]"
+  report_checks -corner $corner -path_delay min_max -group_path_count 3 -format end
+  report_checks -corner $corner -path_delay max -fields {slew cap fanout}
+  report_checks -corner $corner -path_delay min -fields {slew cap fanout}
+}
+check_setup -verbose
+report_check_types -min_pulse_width -max_slew -max_capacitance -max_fanout -violators
+lappend lines "constraint_problems [llength [sta::check_timing_cmd 1 1 1 1 1 1 1]]"
+set block [ord::get_db_block]
+set cells 0
+set area 0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if { [lsearch -exact {CORE CORE_TIEHIGH CORE_TIELOW} [$master getType]] >= 0 } {
+    incr cells
+    set area [expr { $area + double([$master getWidth]) * [$master getHeight] }]
+  }
+}
+set um [$block getDbUnitsPerMicron]
+set core [$block getCoreArea]
+lappend lines "cells $cells"
+lappend lines "cell_area_um2 [expr { $area / $um / $um }]"
+lappend lines "core_area_um2 [expr { double([$core dx]) * [$core dy] / $um / $um }]"
+set file [open $::env(FLOW_READOUT).part w]
+puts $file [join $lines "\n"]
+close $file
+file rename -force $::env(FLOW_READOUT).part $::env(FLOW_READOUT)
+TCL
+status=0
+FLOW_READOUT=$work/timing.txt "${orfs[@]}" run RUN_SCRIPT="$work/readout.tcl" > "$work/readout.log" 2>&1 || status=$?
+if [ $status -ne 0 ]; then
+  tail -n 30 "$work/readout.log" >&2
+  echo "error: the timing read-out failed (exit $status), see $work/readout.log" >&2
+  exit 1
+fi
+log "flow and read-out done in $(( $(date +%s) - start )) s"
+
+# Turn the read-out and the router's report into figures
+"$figures" --timing "$work/timing.txt" --corners slow,fast --drc "$reports/5_route_drc.rpt" \
+  --route-log "$logs/5_2_route.log"
