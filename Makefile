@@ -21,6 +21,7 @@ include mk/tune.mk
 include mk/noise.mk
 include mk/crossings.mk
 include mk/margins.mk
+include mk/flow.mk
 
 all: $(ALL_TARGETS)
 
