@@ -61,7 +61,12 @@ logic's flow, which is not built yet.
 | precharge error at the count window, worst of both temperatures | 0.0008 mV (tt), 0.090 mV (ss), 0.000 mV (ff) | at most 1 mV | all | lf bench, CI run (schematic) |
 | precharge levels V_lo and V_hi, worst of both temperatures | 0.226 and 0.471 V (tt), 0.227 and 0.471 V (ss), 0.228 and 0.473 V (ff) | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench, CI run (schematic) |
 
-The logic's flow is not built, so its slack and routing have no figure. At the crossings of the specification's
+The sign-off has no figure for the logic's slack and routing yet. `make flow` (flow/flow.sh) takes es_ctrl through
+the kit's stock OpenROAD flow at its slow and fast Liberty corners with a 5 % derate; run once through `signoff
+sim` before this CI run, it gave a setup slack of 0.074 ns (slow), a hold slack of 0.016 ns (fast) and no route
+violation, with 8849 cells on a 49.7 × 49.4 µm core, in 852 s of wall time on 2 cores (routed layout with OpenRCX
+parasitics). The flow's `make lvs` fails as installed and is not used. Its bench joins the sign-off with the
+doubled wire loads. At the crossings of the specification's
 ranges (`make crossings`, below) two rows miss with fast devices and R and C 20 % high.
 
 Only the rows of the sign-off are binding. The open items, with their reasons and best figures so far, are
@@ -130,6 +135,6 @@ Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_R
 | sw/ | C bring-up code and the generated register header |
 | tools/ | es_measure, es_steps, es_char and es_regmap: measurements (the gate's shortest phase among them), the benches' numeric steps, the block characterisation, the pump bench's steps (es_char mismatch, zero, ripple, spur and more), the divider's tap and the register generator; es_noise, es_tune_noise and es_frontend: the noise view's impulse sensitivity, .noise fits and edge jitter; es_crossings: the record of the crossing runs; es_margins: the margins at one and two times the wire load; command.hpp, the frame that every tool's commands share |
 | tests/ | unit tests, test inputs (tests/cases/) and the planted faults (tests/faults/) |
-| flow/ | synthesis and power estimate of the logic |
+| flow/ | synthesis and power estimate of the logic, and the stock ORFS asap7 flow of es_ctrl (flow.sh, config.mk, constraint.sdc) |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/, docs/ | design review table, datasheet, failure notes, plots |
