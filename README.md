@@ -63,10 +63,10 @@ logic's flow, which is not built yet.
 
 The sign-off has no figure for the logic's slack and routing yet. `make flow` (flow/flow.sh) takes es_ctrl through
 the kit's stock OpenROAD flow at its slow and fast Liberty corners with a 5 % derate; run once through `signoff
-sim` before this CI run, it gave a setup slack of 0.074 ns (slow), a hold slack of 0.016 ns (fast) and no route
+sim` on the logic of this release, it gave a setup slack of 0.074 ns (slow), a hold slack of 0.016 ns (fast) and no route
 violation, with 8849 cells on a 49.7 × 49.4 µm core, in 852 s of wall time on 2 cores (routed layout with OpenRCX
 parasitics). The flow's `make lvs` fails as installed and is not used. Its bench joins the sign-off with the
-doubled wire loads. At the crossings of the specification's
+doubled wire loads. docs/plots/flow_routed.png shows the routed block. At the crossings of the specification's
 ranges (`make crossings`, below) two rows miss with fast devices and R and C 20 % high.
 
 Only the rows of the sign-off are binding. The open items, with their reasons and best figures so far, are
