@@ -330,6 +330,9 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        0.981 and 0.979 at ff (the bench run alone), so the charge per pulse is 1 to 2 % below Icp times the width
        and does not explain the excess; the model keeps the DC Icp. With the split tuning stage the loop bench at
        tt gave a correction ratio of 0.98 and an agreement of 3.76 %, met (CI run of 151345e). Run alone at ss and ff after the start-up mends, the loop bench gave correction ratios of 1.03 and 1.04 and agreements of 3.34 and 9.08 %, so the agreement row is met at every corner and has left the open items.
+       In the clean-clone CI run of 2b5e730, with the new filter levels, the dynamic gain is 0.986 and 0.988 (tt),
+       0.984 and 0.993 (ss) and 0.985 and 0.980 (ff); the correction ratio is 1.05, 1.02 and 1.04 and the agreement
+       7.32, 1.72 and 8.24 %, met at every corner.
    * - DR-18
      - The refstop bench read the C1 movement only until en fell, at trim 3 at every corner. After en falls C2's
        charge from the last pulse moves into C1, and at ss the logic chooses code 4.
@@ -346,6 +349,9 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        reference edges on the divider's half-cycle tap (fdivh of es_mmd, 0.37 to 0.63 of the cycle, divider bench
        alone at each corner): the logic bench closes the gate 2.25 ns after a reference stops low and 2.00 ns
        after one stops high, within one period. The datasheet states the held frequency's error.
+       In the clean-clone CI run of 2b5e730 the C1 node moves 3.65, 2.00 and 8.27 mV before en falls at tt, ss and
+       ff (trim 4, 5 and 4), 9.87, 7.19 and 16.24 mV settled, and the held frequency is 0.46, 0.33 and 0.69 % high:
+       met at every corner.
    * - R2-1
      - In LOCKED with auto-relock, a ring stuck 0.3 % slow at the end of its band slips a cycle. Two reference
        edges then fall between two fdiv samples, the reference toggle reads unchanged and the missing-edge
