@@ -1,7 +1,7 @@
 # Crossings of the specification's ranges: es_crossings, its tests, and the runs outside CI
 
 CROSS_SOURCES := tools/crossings.cpp
-CROSS_HEADERS := tools/crossings.hpp
+CROSS_HEADERS := tools/crossings.hpp tools/text.hpp
 
 ALL_TARGETS  += $(BUILD)/bin/es_crossings
 TEST_TARGETS += crossings-test

@@ -1,7 +1,7 @@
 # Logic layout: es_flow_figures and its tests, and the flow run
 
 FLOW_SOURCES := tools/flow_figures.cpp
-FLOW_HEADERS := tools/flow_figures.hpp
+FLOW_HEADERS := tools/flow_figures.hpp tools/text.hpp
 
 ALL_TARGETS  += $(BUILD)/bin/es_flow_figures
 TEST_TARGETS += flow-test

@@ -1,7 +1,7 @@
 # Margins at one and two times the wire load: es_margins, its tests, and the report of the two sign-off runs
 
 MARGINS_SOURCES := tools/margins.cpp tools/json.cpp
-MARGINS_HEADERS := tools/margins.hpp tools/json.hpp tools/command.hpp
+MARGINS_HEADERS := tools/margins.hpp tools/text.hpp tools/json.hpp tools/command.hpp
 
 ALL_TARGETS  += $(BUILD)/bin/es_margins
 TEST_TARGETS += margins-test

@@ -1,6 +1,7 @@
 // Record of the crossing runs
 
 #include "crossings.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <filesystem>
@@ -15,31 +16,15 @@ namespace crossings {
 
 namespace {
 
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
-}
+using text::starts_with;
+using text::trim;
 
-bool starts_with(const std::string& text, const std::string& head)
+double number_of(const std::string& word, const std::string& what, const std::string& path)
 {
-    return text.compare(0, head.size(), head) == 0;
-}
-
-double number_of(const std::string& text, const std::string& what, const std::string& path)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || trim(text.substr(used)) != "")
-        throw Error(path + ": " + what + " '" + text + "' is not a number");
-    return value;
+    const auto value = text::number(word);
+    if (!value)
+        throw Error(path + ": " + what + " '" + word + "' is not a number");
+    return *value;
 }
 
 std::vector<std::string> cells_of(const std::string& line)

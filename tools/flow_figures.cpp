@@ -1,6 +1,7 @@
 // Figures of the logic layout
 
 #include "flow_figures.hpp"
+#include "text.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -27,18 +28,12 @@ std::vector<std::string> words_of(const std::string& line)
     return words;
 }
 
-double number_of(const std::string& text, const std::string& where)
+double number_of(const std::string& word, const std::string& where)
 {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw Error(where + ": '" + text + "' is not a number");
-    return value;
+    const auto value = text::number(word);
+    if (!value)
+        throw Error(where + ": '" + word + "' is not a number");
+    return *value;
 }
 
 long count_of(const std::string& text, const std::string& where)

@@ -1,6 +1,7 @@
 // Margins at two wire loads
 
 #include "margins.hpp"
+#include "text.hpp"
 
 #include "command.hpp"
 #include "json.hpp"
@@ -19,18 +20,8 @@ namespace margins {
 
 namespace {
 
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
-}
-
-bool starts_with(const std::string& text, const std::string& head)
-{
-    return text.compare(0, head.size(), head) == 0;
-}
+using text::starts_with;
+using text::trim;
 
 std::string text_of(double value, int digits = 5)
 {
@@ -47,18 +38,12 @@ std::string signed_text(double value, int digits = 5)
 }
 
 // A whole number, or an Error that says what and where
-double number_of(const std::string& text, const std::string& what)
+double number_of(const std::string& word, const std::string& what)
 {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw Error(what + ": '" + text + "' is not a finite number");
-    return value;
+    const auto value = text::number(word);
+    if (!value)
+        throw Error(what + ": '" + word + "' is not a finite number");
+    return *value;
 }
 
 bool close(double a, double b, double relative)
