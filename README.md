@@ -32,7 +32,7 @@ Each figure names the run that made it. "Schematic" means a transistor simulatio
 with estimated wire loads, since nothing is drawn or extracted. "Model" means the C++ model on the schematic block
 measurements of the same corner, which the model bench makes in the same run. "CI run" is the clean-clone
 `.ci/run` of commit 2b5e730 (one wire load, 8 cores), in which every row was met except the three rows of the
-logic's flow, which is not built yet.
+logic's flow, whose bench is not in the sign-off yet.
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
