@@ -179,7 +179,10 @@ edge where the first cell takes p0.
 Every p bit is used at a modulus edge before fdiv rises, and p4 is registered on the third cell's modulus edge.
 You may therefore change p right after fdiv rises, within 7 oscillator periods for moduli 14 to 31 and within
 1 period where the old or the new modulus is under 14. A p written after an fdiv edge sets the length of the
-division cycle that starts at the next fdiv edge.
+division cycle that starts at the next fdiv edge. In the logic's routed layout (make flow, one run, kit's slow
+Liberty corner) p settles 224 ps after fdiv, 1.2 oscillator periods at 5.5 GHz: within the 7 periods for moduli 14
+to 31, but not within the 1 period where the old or the new modulus is under 14, which the logic sets only on
+entering and leaving GAIN.
 
 Each 2/3 cell (ck modin p ckout, then fdiv for the first cell or modout for the others) divides ck by 2, or by 3
 once a division cycle when modin is high and p = 1. Its state is two TSPC flip-flops, o and m. The cell takes
