@@ -119,7 +119,10 @@ overlap (−25.3 % against 10 %), which stand in the open items.
 
 `make margins` writes docs/margins.md from the reports of the sign-off at one and at two times the wire loads
 (`signoff run signoff/euphony.toml` and `signoff run signoff/euphony.toml -D wires=2`): every row at every corner
-with its margin in each run and how it moved. The doubled run has not been made yet, so the page does not exist.
+with its margin in each run and how it moved. The doubled run was made once by hand on a clone of commit fe0d7d1 (8 cores, 43 minutes of wall time, 257
+CPU-minutes): every row with a bench was met at twice the wire loads, and docs/margins.md compares it with the CI
+run of 2b5e730. Its faults check failed: the pump fault's copy at ff stopped on a mismatch seed whose zero charge
+fell beyond the bench's search range, so the fault gave no spur there (failure note). It is not in CI yet.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
