@@ -32,13 +32,7 @@ tolerance_pct=0.25 # the gate run's clock within this of the target
 log() { echo "buffer: $*" >&2; }
 figure() { sed -n "s/^$1 = //p" "$2"; }
 number() { "$steps" "$@" | sed -n 's/^[a-z_]* = //p'; }
-# CPU seconds, user and system, from the children's line of 'times' (run in this shell, not a subshell)
-cpu_seconds() { # cpu_seconds FILE
-  local fields
-  fields=$(tail -1 "$1" | sed 's/m/ /g; s/s//g')
-  set -- $fields
-  number sum c "$(number product u "$1" 60)" "$2" "$(number product s "$3" 60)" "$4"
-}
+source "$root/benches/common/cpu.sh"
 
 # Link the corner header and the netlist, with the kit buffer that the bench uses
 mkdir -p "$dir"

@@ -32,13 +32,7 @@ refine_ps=0.5      # the worst seed's zero-charge phases at most this far from a
 source "$root/benches/pump/deck.sh"
 number() { "$root/build/bin/es_steps" "$@" | sed -n 's/^[a-z_]* = //p'; }
 seconds_since() { echo $((SECONDS - $1)); }
-# CPU seconds, user and system, from the children's line of 'times' (run in this shell, not a subshell)
-cpu_seconds() { # cpu_seconds FILE
-  local fields
-  fields=$(tail -1 "$1" | sed 's/m/ /g; s/s//g')
-  set -- $fields
-  number sum c "$(number product u "$1" 60)" "$2" "$(number product s "$3" 60)" "$4"
-}
+source "$root/benches/common/cpu.sh"
 
 # Netlist of every run: the sign-off cells, the kit buffer and its copy for fb
 bash benches/common/kitcells.sh "$SIGNOFF_NETLIST" BUFx2_ASAP7_75t_L > "$dir/kit.sp"
