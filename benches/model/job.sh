@@ -7,28 +7,16 @@ root=$(pwd)
 char=$root/build/bin/es_char
 start=$SECONDS
 
-# One ngspice run of a deck in the work folder; it must print its done line, and a failed operating point leaves
-# its old values printed, so any abort fails it
-deck_ran() {
-  local deck=$1
-  (cd "$work" && nice -n "${ES_NICE:-10}" ngspice -b "$deck.sp" > "$deck.log" 2>&1) && grep -q "^${deck}_done" "$work/$deck.log" &&
-    ! grep -qiE 'aborted|timestep too small|could not be simulated' "$work/$deck.log"
-}
-
-# Run one deck. Where gmin stepping sends the operating point to nan (the kit buffers at ff, -40 C: seen with a
-# pump fault's stack node), run it once more with source stepping alone; the second log says so
+# Run one deck in the work folder; it must print its done line
 run_deck() {
   local deck=$1
   cp "$root/$2" "$work/$deck.sp"
-  deck_ran "$deck" && return 0
-  if grep -q 'could not be simulated' "$work/$deck.log"; then
-    mv "$work/$deck.log" "$work/$deck.gmin.log"
-    sed -i '1a .option gminsteps=0' "$work/$deck.sp"
-    echo "char: $deck: no operating point with gmin stepping, run again with source stepping alone" >&2
-    deck_ran "$deck" && return 0
+  # a failed operating point leaves its old values printed: any abort fails the deck
+  if ! (cd "$work" && nice -n "${ES_NICE:-10}" ngspice -b "$deck.sp" > "$deck.log" 2>&1) || ! grep -q "^${deck}_done" "$work/$deck.log" ||
+     grep -qiE 'aborted|timestep too small|could not be simulated' "$work/$deck.log"; then
+    echo "char: $deck: simulation failed (see $work/$deck.log)" >&2
+    exit 1
   fi
-  echo "char: $deck: simulation failed (see $work/$deck.log)" >&2
-  exit 1
 }
 
 case $job in

@@ -6,6 +6,9 @@
 * input nodes have no operating point at ff, -40 C without a path to ground: 100 MOhm on every node, 7 nA
 * at most, gives one and moves no edge.
 .option method=trap abstol=1e-10 chgtol=1e-15 rshunt=1e8
+* The detector starts idle, as after a reset: with ref, fb and rst low its latches have no single DC state, and
+* at ff, -40 C a faulty pump's copy sent every stepping method to nan
+.ic v(lead)=0 v(lag)=0
 
 vdd   vdd   0 {vdd}
 * ref and fb from one 250 MHz source with 20 ps edges, each through its own kit buffer

@@ -9,9 +9,13 @@ source stepping, gmin stepping or a 4 ps step.
 **Cause.** With ref, fb and rst low the PFD's latches have several DC solutions, and the fault's extra path from
 vctrl moves the Newton start far enough that the stepping methods fail at the coldest corner.
 
-**Fix.** The characterisation's decks run once more with source stepping alone where gmin stepping went to nan
-(benches/model/job.sh), and the pump bench's seeds try gmin stepping, then source stepping with 100 MΩ in place of
-1 GΩ on every node, before the finer step (benches/pump/deck.sh); each retry says so in the bench's log.
+**Fix.** The PFD characterisation deck (benches/model/pfd.sp) starts the detector idle with .ic on its outputs, as
+the refstop deck does; its figures at tt, ss and ff are unchanged to five digits (the CI run's decks rerun with
+it). The pump bench's seeds try gmin stepping, then source stepping with 100 MΩ in place of 1 GΩ on every node,
+before the finer step (benches/pump/deck.sh), and each retry says so in the bench's log. A first fix retried the
+characterisation's decks with source stepping alone; the .ic replaced it.
 
-**Shown by.** The pump bench on the faulty copy at ff: −23.6 dBc, missed as the fault needs, with seed 3 taking the
-100 MΩ retry. The faults check of the clean-clone CI run of 2b5e730 caught all three faults.
+**Shown by.** The pump bench on the faulty copy at ff (with the retry of the characterisation): −23.6 dBc, missed as
+the fault needs, with seed 3 taking the 100 MΩ retry; the PFD deck of that copy at ff with the .ic converges on
+the first method. The faults check of the clean-clone CI run of 2b5e730, with the retry and before the .ic, caught
+all three faults; no whole run has been made with the .ic.
