@@ -155,7 +155,8 @@ tap_step=2e-12
 
 # Run modulus 14 alone for its first three fdiv rises
 dc_bits 14 > "$tap/first/bits.sp"
-first_stop=$(awk -v t="$tin" 'BEGIN { printf "%.6g", 66 * t }')
+first_stop=$("$root/build/bin/es_steps" product stop "$tin" 66 | sed -n 's/^stop = //p')
+[ -n "$first_stop" ] || { echo "error: tap run: no stop time from the input period '$tin'" >&2; exit 1; }
 simulate "$tap/first" "$tap_ghz" "$tap/first/bits.sp" "$tap_step" "$first_stop" "$tap_ghz GHz, modulus 14 alone" ||
   exit 1
 
