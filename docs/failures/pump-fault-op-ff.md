@@ -17,5 +17,6 @@ characterisation's decks with source stepping alone; the .ic replaced it.
 
 **Shown by.** The pump bench on the faulty copy at ff (with the retry of the characterisation): −23.6 dBc, missed as
 the fault needs, with seed 3 taking the 100 MΩ retry; the PFD deck of that copy at ff with the .ic converges on
-the first method. The faults check of the clean-clone CI run of 2b5e730, with the retry and before the .ic, caught
+the first method, and the whole pump bench on that copy at ff after the change (no characterisation retry) gives
+−27.3 dBc, missed as the fault needs (a single signoff sim run). The faults check of the clean-clone CI run of 2b5e730, with the retry and before the .ic, caught
 all three faults; no whole run has been made with the .ic.
