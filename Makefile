@@ -52,9 +52,16 @@ test: $(BUILD)/bin/test_measure all
 	$(BUILD)/bin/test_measure tests/cases/measure
 	$(MAKE) --no-print-directory $(TEST_TARGETS)
 
-# the whole sign-off; only SIGNOFF PASS is signed off
+# the whole sign-off at one and at two times the estimated wire loads, the two runs side by side, each printed
+# whole once it ends; then the margins of every row at both (docs/margins.md). Only SIGNOFF PASS is signed off.
+WIRES := 1 2
+.PHONY: $(WIRES:%=signoff-wires%)
 signoff: all
-	signoff run signoff/euphony.toml
+	$(MAKE) --no-print-directory -j2 --output-sync=target $(WIRES:%=signoff-wires%)
+	$(MAKE) --no-print-directory margins
+
+$(WIRES:%=signoff-wires%): signoff-wires%: all
+	signoff run signoff/euphony.toml -D wires=$*
 
 check: test signoff
 

@@ -81,7 +81,9 @@ close $file
 file rename -force $::env(FLOW_READOUT).part $::env(FLOW_READOUT)
 TCL
 status=0
-FLOW_READOUT=$work/timing.txt "${orfs[@]}" run RUN_SCRIPT="$work/readout.tcl" > "$work/readout.log" 2>&1 || status=$?
+# The read-out loads both kit corners itself, whatever the configuration gave the flow to repair
+FLOW_READOUT=$work/timing.txt "${orfs[@]}" run RUN_SCRIPT="$work/readout.tcl" CORNERS="slow fast" \
+  SLOW_LIB_FILES='$(WC_NLDM_LIB_FILES)' FAST_LIB_FILES='$(BC_NLDM_LIB_FILES)' > "$work/readout.log" 2>&1 || status=$?
 if [ $status -ne 0 ]; then
   tail -n 30 "$work/readout.log" >&2
   echo "error: the timing read-out failed (exit $status), see $work/readout.log" >&2

@@ -176,15 +176,25 @@ while :; do
   pump_deck $name "$dir/$worst/netlist.sp" "v(x0.ref) v(x0.fb) i(v.x0.vprobe) v(x1.ref) v(x1.fb) i(v.x1.vprobe)" 0 "$trim"
   pump_run $name
   within=1
+  stuck=0
   for front in 0 1; do
     pump_cycles $name $front --index-from $((2 + refines))
     cat "$dir/$name/cycles_$front.rec" >> "$dir/$worst/cycles_$front.rec"
-    "$char" zero "$dir/$worst/cycles_$front.rec" --tolerance "$(number product t $refine_ps 1e-12)" \
-      --max-step 1e-9 --range 1.4e-9 > "$dir/$worst/zero_$front.txt"
-    [ "$(pump_figure zero_within "$dir/$worst/zero_$front.txt")" = 1 ] || within=0
+    # A zero that the search can't place (held at the clocks' reach, two cycles at one phase) keeps the last
+    # estimate: the static phase error is then printed as not refined, and the spur above stands
+    if "$char" zero "$dir/$worst/cycles_$front.rec" --tolerance "$(number product t $refine_ps 1e-12)" \
+      --max-step 1e-9 --range 1.4e-9 > "$dir/$name/zero_$front.txt" 2> "$dir/$name/zero_$front.log"; then
+      mv "$dir/$name/zero_$front.txt" "$dir/$worst/zero_$front.txt"
+      [ "$(pump_figure zero_within "$dir/$worst/zero_$front.txt")" = 1 ] || within=0
+    else
+      pump_log "$worst, refinement $refines: $(tail -n 1 "$dir/$name/zero_$front.log"); the last estimate stands"
+      within=0
+      stuck=1
+    fi
   done
   pump_log "$worst, refinement $refines: zero charge at $(pump_figure zero_phase_s "$dir/$worst/zero_0.txt") s (code 0), $(pump_figure zero_phase_s "$dir/$worst/zero_1.txt") s (code $trim)"
   [ $within = 1 ] && break
+  [ $stuck = 0 ] || break
   [ $refines -lt 3 ] || { pump_log "$worst: not within $refine_ps ps of a measured cycle after 3 refinements"; break; }
 done
 {
