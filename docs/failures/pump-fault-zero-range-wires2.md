@@ -10,5 +10,8 @@ seeds' refinement: seed 11's zero charge at the trimmed code extrapolated to −
 of the reference period, and the clamp of the zero search holds the next run at the same phase. The static phase
 error and the spur are read in one bench, so the seed's error voids the spur too.
 
-**Fix.** Not made yet. The zero search should widen its range, or report a seed beyond it as a figure beyond the
-range, without voiding the spur that the same bench measured.
+**Fix.** The refinement keeps the last estimate when `es_char zero` can't place a zero (benches/pump/run.sh): the
+seed's static phase error is printed as not refined (spe_refined_within = 0) and the spur stands. On a copy with
+the planted pump fault, `signoff sim signoff/euphony.toml pump --corner ff -D wires=2` (commit 7b74b18, 414 s wall,
+624 CPU-s) refined seed 11 once, stopped at the second refinement with the last estimate −1.405 ns, and printed
+ref_spur −24.69 dBc against at most −32, so the fault is caught at ff.
