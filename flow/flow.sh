@@ -2,12 +2,16 @@
 # Logic layout: es_ctrl through the ORFS asap7 flow
 # Runs synthesis to the final report with flow/config.mk and flow/constraint.sdc, then times the routed and
 # extracted layout at the slow and fast corners. Prints setup_slack_ns and hold_slack_ns (worst of both corners),
-# each corner's slacks, route_violations, cells and the areas as name = number; exits non-zero when a step fails
-# or a report is missing or garbled. Works in $SIGNOFF_DIR/orfs, or build/flow/orfs outside signoff.
+# each corner's slacks, route_violations, cells and the areas as name = number. Then estimates the logic's power at
+# the typical corner, locked at N = 20 from 250 MHz with the APB idle as the loop bench takes it, from the routed
+# netlist with its clock tree and extracted wires (logic_power_routed_mw) and from the synthesised netlist of that
+# bench (logic_power_synth_mw), each with the activity of its own netlist run. Exits non-zero when a step fails or
+# a report is missing or garbled. Works in $SIGNOFF_DIR/orfs and $SIGNOFF_DIR/power, or build/flow outside signoff.
 set -euo pipefail
 
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}/orfs
+power=${SIGNOFF_DIR:-$root/build/flow}/power
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 figures=$root/build/bin/es_flow_figures
 export NUM_CORES=${NUM_CORES:-2}
@@ -20,12 +24,16 @@ done
 for tool in make openroad yosys klayout; do
   command -v "$tool" > /dev/null || { echo "error: $tool is not on PATH" >&2; exit 1; }
 done
+source "$root/flow/logic_steps.sh"
+logic_tools || exit 1
+period_ps=$(logic_period 250e6 0)
 
 # Start from an empty work folder, since the flow keeps what it finds
-rm -rf -- "$work"
-mkdir -p "$work"
+rm -rf -- "$work" "$power"
+mkdir -p "$work" "$power"
 orfs=(make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 reports=$work/reports/asap7/es_ctrl/base
+results=$work/results/asap7/es_ctrl/base
 logs=$work/logs/asap7/es_ctrl/base
 
 # Run each stage, timed; a failed stage ends the bench with the end of its log
@@ -42,7 +50,8 @@ for stage in synth floorplan place cts route finish; do
   read -r wall user system < "$work/time_$stage.txt"
   log "$stage done: $wall s wall, $user s user, $system s system"
 done
-# The flow's make lvs fails as installed, so the routed layout is not compared with its netlist here.
+# The flow's make lvs fails as installed, so the routed layout is not compared with its netlist here; the routed
+# netlist's power below is read from 6_final.v and 6_final.spef, which the flow writes from the same database.
 
 # Time the routed layout with its extracted parasitics at each corner, and count its cells
 cat > "$work/readout.tcl" << 'TCL'
@@ -94,3 +103,11 @@ log "flow and read-out done in $(( $(date +%s) - start )) s"
 # Turn the read-out and the router's report into figures
 "$figures" --timing "$work/timing.txt" --corners slow,fast --drc "$reports/5_route_drc.rpt" \
   --route-log "$logs/5_2_route.log"
+
+# Estimate the logic's power from the routed netlist with its extracted wires, then from the synthesised one
+logic_libraries "$power/lib"
+logic_netlist_power "$power/routed" "$results/6_final.v" "$results/6_final.spef" "$period_ps" 20 0 0 \
+  logic_power_routed_mw
+logic_synthesise "$power/synth" "$period_ps"
+logic_netlist_power "$power/synth" "$power/synth/es_ctrl_netlist.v" "" "$period_ps" 20 0 0 logic_power_synth_mw
+log "power done in $(( $(date +%s) - start )) s from the flow's start"

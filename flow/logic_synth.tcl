@@ -1,6 +1,6 @@
 # Control logic synthesis to the ASAP7 cells
 # Run as `yosys -c flow/logic_synth.tcl` with LOGIC_LIBS, LOGIC_SEQ_LIB, LOGIC_OUT and LOGIC_PERIOD_PS set.
-# It writes the es_ctrl netlist and a copy of it with cell models for simulation.
+# It writes the es_ctrl netlist; flow/logic_sim_model.tcl models its cells for simulation.
 
 yosys -import
 
@@ -52,11 +52,3 @@ foreach lib $libs {
 tee -o $out/synth_stat.txt stat {*}$stat_args
 write_verilog -noattr -noexpr -nohex -nodec $out/es_ctrl_netlist.v
 
-# Write a simulation copy with the cells modelled from their Liberty functions
-design -reset
-foreach lib $libs {
-    read_liberty -ignore_miss_func $lib
-}
-read_verilog $out/es_ctrl_netlist.v
-hierarchy -top es_ctrl
-write_verilog -noattr $out/es_ctrl_sim.v

@@ -128,6 +128,63 @@ const std::vector<Test> tests = {
                                           output, errors) == 1,
                 "an option twice");
      }},
+    {"the power is the report's total in W, with the log's counts",
+     [] {
+         const auto power = flow_figures::read_power(cases + "/power_routed.txt", cases + "/power_routed.log");
+         expect_near(power.total_w, 5.381754e-4, 1e-12, "total from the Total row, not the clock row");
+         expect(power.cells == 8674 && power.vcd_pins == 27522 && power.unannotated_pins == 0, "counts");
+         std::ostringstream output, errors;
+         expect(flow_figures::run_command({"power", "--report", cases + "/power_routed.txt", "--log",
+                                           cases + "/power_routed.log", "--name", "logic_power_routed_mw",
+                                           "--cells-name", "logic_cells"},
+                                          output, errors) == 0,
+                "exit 0");
+         expect(output.str() == "logic_power_routed_mw = 0.538175\nlogic_cells = 8674\n", "in mW: " + output.str());
+     }},
+    {"a missing, garbled or unbalanced power report, or a log with a pin left out or an error, fails",
+     [] {
+         const std::string log = cases + "/power_routed.log";
+         expect_throws<Error>([&] { flow_figures::read_power(cases + "/no_such.txt", log); }, "missing report");
+         expect_throws<Error>([&] { flow_figures::read_power(cases + "/power_garbled.txt", log); }, "5.38l754");
+         expect_throws<Error>([&] { flow_figures::read_power(cases + "/power_parts.txt", log); },
+                              "parts that do not add up");
+         expect_throws<Error>([&] { flow_figures::read_power(cases + "/power_no_total.txt", log); }, "no Total row");
+         const std::string report = cases + "/power_routed.txt";
+         expect_throws<Error>([&] { flow_figures::read_power(report, cases + "/no_such.log"); }, "missing log");
+         expect_throws<Error>([&] { flow_figures::read_power(report, cases + "/power_unannotated.log"); },
+                              "three pins without activity");
+         expect_throws<Error>([&] { flow_figures::read_power(report, cases + "/power_no_count.log"); },
+                              "no unannotated count");
+         expect_throws<Error>([&] { flow_figures::read_power(report, cases + "/power_error.log"); }, "an Error line");
+         std::ostringstream output, errors;
+         expect(flow_figures::run_command({"power", "--report", report, "--log", cases + "/power_unannotated.log",
+                                           "--name", "logic_power_mw"},
+                                          output, errors) == 1 && output.str().empty(),
+                "no figure on a failure");
+         expect(flow_figures::run_command({"power", "--report", report, "--log", log, "--name", "Power mW"}, output,
+                                          errors) == 1,
+                "a figure name with a space");
+     }},
+    {"the clock period is whole ps of the rate, and a bad rate or activity fails",
+     [] {
+         expect(flow_figures::period_ps_of("250e6") == 4000, "250 MHz");
+         expect(flow_figures::period_ps_of("100e6") == 10000, "100 MHz");
+         expect(flow_figures::period_ps_of("3e9") == 333, "3 GHz rounds to 333 ps");
+         expect_throws<Error>([] { flow_figures::period_ps_of("25Oe6"); }, "garbled rate");
+         expect_throws<Error>([] { flow_figures::period_ps_of("0"); }, "no rate");
+         expect_throws<Error>([] { flow_figures::period_ps_of("-250e6"); }, "negative rate");
+         expect_throws<Error>([] { flow_figures::period_ps_of("2e13"); }, "period under 1 ps");
+         expect_near(flow_figures::activity_of("0.25"), 0.25, 0, "activity");
+         expect_throws<Error>([] { flow_figures::activity_of("1.5"); }, "activity above 1");
+         expect_throws<Error>([] { flow_figures::activity_of(""); }, "no activity");
+         std::ostringstream output, errors;
+         expect(flow_figures::run_command({"clock", "--hz", "250e6", "--activity", "0"}, output, errors) == 0 &&
+                    output.str() == "period_ps = 4000\n",
+                "clock command: " + output.str());
+         expect(flow_figures::run_command({"clock", "--hz", "250e6"}, output, errors) == 1, "no activity given");
+         expect(flow_figures::run_command({"clocks", "--hz", "250e6", "--activity", "0"}, output, errors) == 1,
+                "unknown command");
+     }},
 };
 
 }  // namespace

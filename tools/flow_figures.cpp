@@ -1,8 +1,9 @@
-// Figures of the logic layout
+// Figures of the logic layout and its power
 
 #include "flow_figures.hpp"
 #include "text.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -190,20 +191,161 @@ int read_route_violations(const std::string& report_path, const std::string& log
     return entries;
 }
 
+Power read_power(const std::string& report_path, const std::string& log_path)
+{
+    // Take the one Total row of the table: internal, switching, leakage and total in W, then the share
+    std::ifstream report(report_path);
+    if (!report)
+        throw Error(report_path + ": no power report");
+    Power power;
+    int totals = 0;
+    bool header = false;
+    std::string line;
+    int number = 0;
+    while (std::getline(report, line)) {
+        ++number;
+        const std::string where = report_path + ":" + std::to_string(number);
+        const auto words = words_of(line);
+        if (words.empty())
+            continue;
+        if (words[0] == "Group" && words.size() >= 5 && words[4] == "Total")
+            header = true;
+        if (words[0] != "Total")
+            continue;
+        if (!header)
+            throw Error(where + ": a Total row before the table's header");
+        if (words.size() != 6 || words[5] != "100.0%")
+            throw Error(where + ": not 'Total INTERNAL SWITCHING LEAKAGE TOTAL 100.0%': " + line);
+        const double internal = number_of(words[1], where);
+        const double switching = number_of(words[2], where);
+        const double leakage = number_of(words[3], where);
+        power.total_w = number_of(words[4], where);
+        if (internal < 0 || switching < 0 || leakage < 0 || power.total_w <= 0)
+            throw Error(where + ": a negative part or no total power");
+        // Check the row against its parts, which the report rounds to 7 digits
+        if (std::fabs(internal + switching + leakage - power.total_w) > 1e-5 * power.total_w)
+            throw Error(where + ": the parts do not add up to the total");
+        ++totals;
+    }
+    if (totals != 1)
+        throw Error(report_path + ": " + std::to_string(totals) + " Total rows, not one");
+
+    // Read the counts of the run's log: "vcd N", "unannotated N", "logic_cells = N"; any Error fails
+    std::ifstream log(log_path);
+    if (!log)
+        throw Error(log_path + ": no log of the power run");
+    std::map<std::string, int> keys;
+    number = 0;
+    while (std::getline(log, line)) {
+        ++number;
+        const std::string where = log_path + ":" + std::to_string(number);
+        if (text::starts_with(line, "Error"))
+            throw Error(where + ": " + line);
+        const auto words = words_of(line);
+        if (words.size() == 2 && (words[0] == "vcd" || words[0] == "unannotated")) {
+            if (++keys[words[0]] > 1)
+                throw Error(where + ": " + words[0] + " twice");
+            (words[0] == "vcd" ? power.vcd_pins : power.unannotated_pins) = count_of(words[1], where);
+        } else if (words.size() == 3 && words[0] == "logic_cells" && words[1] == "=") {
+            if (++keys[words[0]] > 1)
+                throw Error(where + ": logic_cells twice");
+            power.cells = count_of(words[2], where);
+        }
+    }
+    for (const char* key : {"vcd", "unannotated", "logic_cells"})
+        if (!keys.count(key))
+            throw Error(log_path + ": no " + key + " count");
+    if (power.vcd_pins <= 0 || power.cells <= 0)
+        throw Error(log_path + ": no pin annotated from the simulation, or no cells");
+    if (power.unannotated_pins != 0)
+        throw Error(log_path + ": " + std::to_string(power.unannotated_pins) + " pins without activity");
+    return power;
+}
+
+long period_ps_of(const std::string& rate_hz)
+{
+    const auto rate = text::number(rate_hz);
+    if (!rate || *rate <= 0)
+        throw Error("clock rate '" + rate_hz + "' is not a positive number of Hz");
+    const double period = 1e12 / *rate;
+    if (period < 1 || period > 1e9)
+        throw Error("clock rate " + rate_hz + " Hz gives a period outside 1 ps to 1 ms");
+    return std::lround(period);
+}
+
+double activity_of(const std::string& activity)
+{
+    const auto value = text::number(activity);
+    if (!value || *value < 0 || *value > 1)
+        throw Error("input activity '" + activity + "' is not a number from 0 to 1");
+    return *value;
+}
+
+namespace {
+
+// Options --NAME VALUE, each once, from the allowed names; those in required must be there
+std::map<std::string, std::string> options_of(const std::vector<std::string>& args, std::size_t first,
+                                              const std::vector<std::string>& allowed,
+                                              const std::vector<std::string>& required, const std::string& usage)
+{
+    std::map<std::string, std::string> options;
+    for (std::size_t i = first; i < args.size(); i += 2) {
+        const std::string& name = args[i];
+        if (std::find(allowed.begin(), allowed.end(), name) == allowed.end() || i + 1 >= args.size() ||
+            options.count(name))
+            throw Error(usage);
+        options[name] = args[i + 1];
+    }
+    for (const auto& name : required)
+        if (!options.count(name))
+            throw Error(usage);
+    return options;
+}
+
+bool figure_name(const std::string& name)
+{
+    return !name.empty() && name.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") == std::string::npos;
+}
+
+}  // namespace
+
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    const std::string usage = "usage: es_flow_figures --timing FILE --corners A,B --drc REPORT --route-log LOG";
+    const std::string usage =
+        "usage: es_flow_figures [layout] --timing FILE --corners A,B --drc REPORT --route-log LOG\n"
+        "       es_flow_figures power --report FILE --log FILE --name NAME [--cells-name NAME]\n"
+        "       es_flow_figures clock --hz RATE --activity A";
     try {
-        std::map<std::string, std::string> options;
-        for (std::size_t i = 0; i < args.size(); i += 2) {
-            const std::string& name = args[i];
-            if ((name != "--timing" && name != "--corners" && name != "--drc" && name != "--route-log") ||
-                i + 1 >= args.size() || options.count(name))
-                throw Error(usage);
-            options[name] = args[i + 1];
+        const std::string mode = !args.empty() && args[0].rfind("--", 0) != 0 ? args[0] : "layout";
+        const std::size_t first = mode == "layout" && (args.empty() || args[0] != "layout") ? 0 : 1;
+
+        if (mode == "power") {
+            auto options = options_of(args, first, {"--report", "--log", "--name", "--cells-name"},
+                                      {"--report", "--log", "--name"}, usage);
+            if (!figure_name(options["--name"]) || (options.count("--cells-name") &&
+                                                    !figure_name(options["--cells-name"])))
+                throw Error("a figure name is lower-case letters, digits and _");
+            const Power power = read_power(options["--report"], options["--log"]);
+            err << "power: " << power.vcd_pins << " pins annotated from the simulation, none without activity\n";
+            char buffer[64];
+            std::snprintf(buffer, sizeof buffer, "%.6f", power.total_w * 1e3);
+            out << options["--name"] << " = " << buffer << "\n";
+            if (options.count("--cells-name"))
+                out << options["--cells-name"] << " = " << power.cells << "\n";
+            return 0;
         }
-        if (options.size() != 4)
+        if (mode == "clock") {
+            auto options = options_of(args, first, {"--hz", "--activity"}, {"--hz", "--activity"}, usage);
+            const long period = period_ps_of(options["--hz"]);
+            activity_of(options["--activity"]);
+            out << "period_ps = " << period << "\n";
+            return 0;
+        }
+        if (mode != "layout")
             throw Error(usage);
+
+        auto options = options_of(args, first, {"--timing", "--corners", "--drc", "--route-log"},
+                                  {"--timing", "--corners", "--drc", "--route-log"}, usage);
 
         const Timing timing = read_timing(options["--timing"], split_list(options["--corners"]));
         if (timing.constraint_problems > 0)

@@ -1,4 +1,4 @@
-// Figures of the logic layout
+// Figures of the logic layout and its power
 
 #pragma once
 
@@ -44,6 +44,27 @@ Worst worst_of(const Timing& timing);
 // Entries of the detailed router's report, checked against the last count in its log
 int read_route_violations(const std::string& report_path, const std::string& log_path);
 
+// The logic's power from OpenSTA: the total of report_power in W, the cell count, and pins with activity
+struct Power {
+    double total_w = 0;
+    long cells = 0;
+    long vcd_pins = 0;          // pins annotated from the simulation
+    long unannotated_pins = 0;  // pins with no activity, which must be none
+};
+
+// The report_power table (one Total row) and the log of that run (report_activity_annotation, logic_cells,
+// no Error line); a pin without activity is a failure
+Power read_power(const std::string& report_path, const std::string& log_path);
+
+// The clock period in whole ps for a rate in Hz, rounded; the rate must be positive and give 1 ps or more
+long period_ps_of(const std::string& rate_hz);
+
+// An input toggle rate must be a number from 0 to 1
+double activity_of(const std::string& activity);
+
+// es_flow_figures [layout] --timing FILE --corners A,B --drc REPORT --route-log LOG
+// es_flow_figures power --report FILE --log FILE --name NAME [--cells-name NAME]
+// es_flow_figures clock --hz RATE --activity A
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
 }  // namespace flow_figures
