@@ -14,11 +14,12 @@ $(BUILD)/bin/test_flow_figures: tests/test_flow_figures.cpp tests/check.hpp $(FL
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools -Itests -o $@ tests/test_flow_figures.cpp $(FLOW_SOURCES)
 
-# known read-outs, both corner orders, garbled and missing reports
+# known read-outs, both corner orders, garbled and missing reports; power reports and clock rates
 .PHONY: flow-test flow
 flow-test: $(BUILD)/bin/test_flow_figures
 	$(BUILD)/bin/test_flow_figures tests/cases/flow
 
-# es_ctrl from RTL to the routed layout at the slow and fast corners (some 15 minutes on 2 cores)
+# es_ctrl from RTL to the routed layout at the slow and fast corners, then its power at the typical corner
+# (some 17 minutes on 2 cores)
 flow: $(BUILD)/bin/es_flow_figures
 	bash flow/flow.sh
