@@ -1,6 +1,6 @@
 * Loop filter with precharge
 .subckt es_lf vctrl pre s0 s1 ipre vdd vss
-.param rz=7.2k c1=18p c2=0.9p r_step=11.5k r_top=267k r_ref=61.5k r_bot=200k
+.param rz=7.2k c1=18p c2=0.9p r_step=11.5k r_top=750k r_ref=32k r_p=152k
 
 * filter
 Rz    vctrl c1n   {rz*rfac}
@@ -36,18 +36,20 @@ No7   onb   on    vss   vss  nmos_lvt nfin=2 l=80n  $ long onb inverter, slow en
 No8   onb   on    vdd   vdd  pmos_lvt nfin=2 l=80n  $ as No7, slow enable edge
 
 * mid level
-* V_mid = 0.15 vdd + 0.65 V_d, V_d a diode at 5 uA: 0.35 V when cold, where the step is widest, and 0.33 V when
-* hot, moving 0.2 V a volt of supply. vdd / 2 put V_hi above the pump's range at ff.
+* V_mid = 0.80 V_d + 0.17 V_p + 0.03 vdd: V_d an NMOS diode and V_p = vdd - V_sg of the fold diode, both at the same
+* 5 uA copy of ipre. The copy falls as R rises: V_d falls with it and V_p rises, so R from 0.8 to 1.2 moves V_mid 9 mV
+* at ff, -40 C where the diode alone moved it 16 mV. 0.34 to 0.35 V when cold, where the step is widest, 0.32 to
+* 0.34 V when hot.
 Nrn   rnx   ipre  vss   vss  nmos_lvt nfin=2 l=40n  $ 5 uA copy of ipre
 Nrns  rp    on    rnx   vss  nmos_lvt nfin=2 l=20n  $ min-length switch, opens when on = 0
-Nrp   rp    rp    vdd   vdd  pmos_lvt nfin=2 l=40n  $ folds the copy up
-Nrq   rd    rp    vdd   vdd  pmos_lvt nfin=2 l=40n  $ 1:1 to Nrp, feeds the diode
-Nrd   rd    rd    vss   vss  nmos_lvt nfin=1 l=40n  $ reference diode, moderate inversion
-Nmt   mt    onb   vdd   vdd  pmos_lvt nfin=4 l=20n  $ switch, under 1 % of 267 k
+Nrp   rp    rp    rs    vdd  pmos_lvt nfin=2 l=40n  $ folds the copy up; its drain gives V_p
+Nrq   rd    rp    rs    vdd  pmos_lvt nfin=2 l=40n  $ 1:1 to Nrp, feeds the diode
+Nrd   rd    rd    vss   vss  nmos_lvt nfin=2 l=40n  $ reference diode; 2 fins for the 0.33 V that balances V_p
+Nrs   rs    onb   vdd   vdd  pmos_lvt nfin=8 l=20n  $ fold supply switch, 8 mV at 10 uA; else R_p leaks via Nrp when off
+Nmt   mt    onb   vdd   vdd  pmos_lvt nfin=4 l=20n  $ switch, under 0.5 % of 750 k
 Rmt   mt    m     {r_top*rfac}
 Rmd   rd    m     {r_ref*rfac}
-Rmb   m     mb    {r_bot*rfac}
-Nmb   mb    on    vss   vss  nmos_lvt nfin=2 l=20n  $ switch, under 1 % of 200 k
+Rmp   rp    m     {r_p*rfac}
 
 * step
 * The step current runs through R_step between C1 and the feedback input, from a source into one and out of a
@@ -120,7 +122,7 @@ Cw15  rp    vss  {0.15f*wire}
 Cw16  rd    vss  {0.15f*wire}
 Cw17  mt    vss  {0.15f*wire}
 Cw18  m     vss  {0.15f*wire}
-Cw19  mb    vss  {0.15f*wire}
+Cw19  rs    vss  {0.15f*wire}
 Cw20  kax   vss  {0.15f*wire}
 Cw21  fb    vss  {0.15f*wire}
 Cw22  kbx   vss  {0.15f*wire}
