@@ -45,7 +45,7 @@ Nrns  rp    on    rnx   vss  nmos_lvt nfin=2 l=20n  $ min-length switch, opens w
 Nrp   rp    rp    rs    vdd  pmos_lvt nfin=2 l=40n  $ folds the copy up; its drain gives V_p
 Nrq   rd    rp    rs    vdd  pmos_lvt nfin=2 l=40n  $ 1:1 to Nrp, feeds the diode
 Nrd   rd    rd    vss   vss  nmos_lvt nfin=2 l=40n  $ reference diode; 2 fins for the 0.33 V that balances V_p
-Nrs   rs    onb   vdd   vdd  pmos_lvt nfin=8 l=20n  $ fold supply switch, 8 mV at 10 uA; else R_p leaks via Nrp when off
+Nrs   rs    onb   vdd   vdd  pmos_lvt nfin=8 l=20n  $ fold supply switch, 9 mV at 10 uA; else R_p leaks via Nrp when off
 Nmt   mt    onb   vdd   vdd  pmos_lvt nfin=4 l=20n  $ switch, under 0.5 % of 750 k
 Rmt   mt    m     {r_top*rfac}
 Rmd   rd    m     {r_ref*rfac}
