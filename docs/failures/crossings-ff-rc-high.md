@@ -40,5 +40,7 @@ points before: at -40 C the three now share the 15 mV that the cold ff window le
 against 0.3411 V (operating point), and it still moves 0.2 V a volt of supply. The off draw is 0.03 to 0.39 uW,
 6 to 9 % above before when hot (operating points with pre = 0). With doubled wire loads the lf bench at ss gave
 the same levels and settling (112 CPU-s). The refstop bench at tt held: the C1 node moved 3.65 mV against at
-most 20 (3.65 mV before), lock at 0.342 V in band 7 (383 CPU-s). The band overlap at ff_rc_high is not touched
-here.
+most 20 (3.65 mV before), lock at 0.342 V in band 7 (383 CPU-s). The vco bench at ff, 125 C, where the window
+moved most (11 mV up), gave a least band overlap of 22.9 % (23.3 % before), 4.235 GHz in band 0 at V_hi (4.253)
+and 8.547 GHz in band 15 at V_lo (8.573), every row met (661 CPU-s). The band overlap at ff_rc_high is not
+touched here.
