@@ -9,7 +9,7 @@ the step, a ratio of two resistors, holds. es_vco_v2i's tuned current is vctrl o
 while the band step set by the load fins does not, so each band's span over the window shrinks below the step at
 the fast corner, where the overlap was already the smallest (23.3 % at ff, 125 °C).
 
-**Fix.** Not made yet; the case stands in the open items. A mid-level diode fed from a current that does not
+**Fix.** V_lo: attempt 1 below holds it. The band overlap: not made yet; the case stands in the open items. A mid-level diode fed from a current that does not
 follow R, and a tuned current or band step that track each other over R, are the candidates.
 
 **Attempt 1 (V_lo).** The levels deck's operating points at ff, 0.735 V, -40 C showed the cause: R from 0.8 to
@@ -20,7 +20,8 @@ V_mid must lie within 0.343 to 0.358 V at both R. A level from ipre times a resi
 V_d a 2-fin diode and V_p the fold diode's drain, both on the same 5 uA copy: V_p rises with R as V_d falls, and
 the split also sets the supply's weight against the process's, the other half of the margin. R from 0.8 to 1.2
 now moves V_mid 9 mV. The 200 k bottom leg is gone; a switch on the fold's supply stops the new leg's current
-when pre = 0. The lf bench (schematic, each run alone, commit 97f25ec):
+when pre = 0. The lf bench (schematic, each run alone, commit 97f25ec); the figures before are the levels deck's
+operating points at 7b74b18, which equal that commit's lf bench at ff_rc_high to 0.1 mV:
 
 | Point | V_lo (V) | V_mid (V) | V_hi (V) | Settling (mV) | V_lo, V_hi before (V) | CPU (s) |
 |---|---|---|---|---|---|---|
