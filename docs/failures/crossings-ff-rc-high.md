@@ -9,8 +9,8 @@ the step, a ratio of two resistors, holds. es_vco_v2i's tuned current is vctrl o
 while the band step set by the load fins does not, so each band's span over the window shrinks below the step at
 the fast corner, where the overlap was already the smallest (23.3 % at ff, 125 °C).
 
-**Fix.** V_lo: attempt 1 below holds it. The band overlap: not made yet; the case stands in the open items. A mid-level diode fed from a current that does not
-follow R, and a tuned current or band step that track each other over R, are the candidates.
+**Fix.** V_lo: attempt 1 below holds it. The band overlap: not made yet; the case stands in the open items. A
+tuned current or band step that track each other over R is the candidate.
 
 **Attempt 1 (V_lo).** The levels deck's operating points at ff, 0.735 V, -40 C showed the cause: R from 0.8 to
 1.2 took the diode from 0.370 to 0.346 V (moderate inversion, 59 mV an e-fold of current) and V_mid from 0.351 to
