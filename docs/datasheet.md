@@ -77,8 +77,11 @@ steering gates are transmission gates for the compliance range of 0.15 to 0.55 V
 es_lf (vctrl pre s0 s1 ipre) is R (7.2 kΩ) in series with C1 (18 pF) from vctrl to vss, with C2 (0.9 pF)
 across. While pre = 1 a class-AB unity-gain buffer drives the C1 node and vctrl to V_mid + s × (ipre / 2) ×
 R_step, with s = −1, 0, +1 for s1 s0 = 00, 01, 10 and R_step = 11.5 kΩ of the filter's resistor type. V_mid is
-0.15 vdd plus 0.65 of a diode's voltage at 5 µA from ipre, about 0.35 V when cold and 0.33 V when hot, so it
-moves 0.2 V for a volt of supply where vdd / 2 would move 0.5 and put V_hi above the pump's range at ff. The step
+0.80 of a 2-fin NMOS diode's voltage plus 0.17 of the fold PMOS diode's drain plus 0.03 vdd, both diodes at the
+same 5 µA copy of ipre: 0.34 to 0.35 V when cold and 0.32 to 0.34 V when hot. It moves 0.2 V for a volt of
+supply, where vdd / 2 would move 0.5 and put V_hi above the pump's range at ff. As R rises the copy falls, the
+NMOS diode's voltage falls and the fold's drain rises, so R and C 20 % high move V_mid 9 mV at ff, −40 °C, where a
+diode alone moved it 16 mV and took V_lo below 0.22 V. The step
 current runs through R_step between C1 and the buffer's feedback input, so neither the V_mid divider nor the
 output switches carry it, and the step is 0.09 to 0.12 V over the corners. The buffer's inputs are 16-fin pairs
 in weak inversion and its output stage mirrors them eight times, so the C1 node settles within 1 mV before the

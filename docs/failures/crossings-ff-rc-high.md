@@ -5,12 +5,13 @@
 −25.3 % against at least 10 %, so adjacent bands leave gaps. Every row held at the other three crossings.
 
 **Cause.** The mid level's diode runs on a copy of ipre, which falls as R rises, so V_mid falls 15 mV there while
-the step, a ratio of two resistors, holds. es_vco_v2i's tuned current is vctrl over a resistor and falls as 1/R,
+the step, a ratio of two resistors, holds. es_vco_v2i's tuned current is (vdd − vctrl) over a resistor and falls as 1/R,
 while the band step set by the load fins does not, so each band's span over the window shrinks below the step at
 the fast corner, where the overlap was already the smallest (23.3 % at ff, 125 °C).
 
-**Fix.** V_lo: attempt 1 below holds it. The band overlap: not made yet; the case stands in the open items. A
-tuned current or band step that track each other over R is the candidate.
+**Fix.** V_lo: attempt 1 below holds it, in the product. The band overlap: attempt 1 below met the row at this
+crossing in runs outside CI, but is not in the product, since the loop, refstop and pump benches have not run on
+it; the case stands in the open items.
 
 **Attempt 1 (V_lo).** The levels deck's operating points at ff, 0.735 V, -40 C showed the cause: R from 0.8 to
 1.2 took the diode from 0.370 to 0.346 V (moderate inversion, 59 mV an e-fold of current) and V_mid from 0.351 to
@@ -45,3 +46,74 @@ most 20 (3.65 mV before), lock at 0.342 V in band 7 (383 CPU-s). The vco bench a
 moved most (11 mV up), gave a least band overlap of 22.9 % (23.3 % before), 4.235 GHz in band 0 at V_hi (4.253)
 and 8.547 GHz in band 15 at V_lo (8.573), every row met (661 CPU-s). The band overlap at ff_rc_high is not
 touched here.
+
+## Band overlap: where the loss comes from
+
+Band decks of the vco bench (benches/vco/osc_band.sp in job.sh's wrapper, 4 ps step, staircase 0, V_lo, V_hi, vdd)
+were run by hand at ff, 0.735 V, −40 °C on the ff_rc_high window (V_lo 0.2134 V, V_hi 0.4545 V), bands 14 and 15,
+whose overlap is the least. The unchanged design there gave the crossing run's figures to 5 digits. One factor at a
+time was put back to its sign-off value (×0.8):
+
+| Run | Band 14 at V_lo, V_hi | Band 15 at V_hi | Span of 14 | Step 14 to 15 | Overlap | CPU |
+|---|---|---|---|---|---|---|
+| R and C ×1.2 | 7.665, 7.340 GHz | 7.747 GHz | 4.34 % | 5.55 % | −25.2 % | 70 s |
+| C ×0.8 | 7.665, 7.339 | 7.749 | 4.35 % | 5.59 % | −25.6 % | 57 s |
+| R ×0.8 | 8.610, 7.973 | 8.374 | 7.69 % | 5.04 % | +37.0 % | 69 s |
+| r_tune alone ×0.8/1.2 | 8.054, 7.500 | 7.908 | 7.12 % | 5.44 % | +26.4 % | 61 s |
+| r_centre alone ×0.8/1.2 | 8.281, 7.924 | 8.335 | 4.40 % | 5.20 % | −15.3 % | 71 s |
+| r_ind alone ×0.8/1.2 | 7.556, 7.226 | 7.624 | 4.46 % | 5.50 % | −20.6 % | 60 s |
+
+C moves the overlap by 0.4 points: no capacitor with cfac lies in the ring, and the stage's filter is not yet
+switched in within a band run. The 62 points are R's; put back alone, the tuned current's r_tune gives back 52, the
+fixed part's r_centre 10 and the composite loads' gate resistor 5. The reading above is right for the tuned current,
+but the fixed part falls as 1/R too; what R does not set is the rest of the ring's pull-up (the composite loads and
+the skewed PMOS pair), so with less current from es_vco_v2i the frequency moves less per relative change of current.
+In the crossing run's table a band's span is nearly the same in GHz across the bands (0.29 GHz in band 0 to 0.32 GHz
+in band 15), so its share falls from 7.7 % to 4.1 % while the step stays 4.9 to 5.6 %; at ff, −40 °C (R ×0.8, CI run
+of 2b5e730) the span runs 10.8 to 7.3 % over steps of 4.6 to 5.1 %.
+
+## Attempt 1 for the overlap
+
+**Change.** The tuned current is made 1.5 times larger (r_tune 1.3 kΩ to 870 Ω), so that with R 20 % high it is what
+it was with R 20 % low, and the fixed part is lowered (r_centre 9.8 to 12.8 kΩ) so that a load carries the same
+current at the tt window's centre. The tuned and fixed devices keep their current density and drops: tuned loads 24
+to 34 fins with 560 Ω, the tuning diode 136 fins with 140 Ω, the leg's sink and copy 288 fins with 133 Ω; fixed
+loads, the fixed diode and its replica 40 to 30 fins with 1280 Ω.
+
+**Figures.** The vco bench (`signoff sim`, schematic, on es_vco_v2i and es_vco_cell with the sizes above and the
+rest of the product's design before the V_lo change):
+
+| Point | Least overlap | Lowest frequency | Highest frequency | Divider margin | Other rows | CPU |
+|---|---|---|---|---|---|---|
+| ff_rc_high, −40 °C | 17.8 % (was −25.3 %, crossing run of 6f0b4d9) | 3.541 GHz | 8.192 GHz | 1.93 | met | 855 s |
+| ff, 125 °C | 48.7 % (was 23.3 %, CI run of 2b5e730) | 4.214 GHz (was 4.253) | 8.737 GHz | 2.06 | met | 810 s |
+
+The least overlap at ff_rc_high is still bands 14 to 15, the step 5.6 % over a span of 6.6 %. Band decks at the
+other sign-off points (the CI run's windows): ff −40 °C bands 14 and 15 overlap 58.5 % (was 36.7 %), band 0 at V_hi
+4.030 GHz (was 4.124); ss 125 °C band 15 at V_lo 5.877 GHz (was 5.754); ss −40 °C band 15 at V_lo 5.892 GHz (was
+5.741) and band 0 oscillates at vctrl = vdd (2.458 GHz, full swing); 22 to 44 s of CPU a deck. At ff −40 °C, band
+15, the local gain at V_mid is 1.02 of the window's chord (base design 1.00) and the segments' ratio 1.17 (1.15):
+the copy keeps its headroom at V_lo. The gain itself is about 1.5 times larger at every point (ff −40 °C band 15:
+3.92 against 2.61 GHz/V).
+
+The model bench at ff (`signoff sim signoff/euphony.toml model --corner ff`, schematic, 994 s of CPU) met every row
+with the larger gain: the logic's trim moved from codes 3 and 4 to code 1 (Icp 41.5 to 42.2 uA against 55 to 65 uA),
+bandwidth 9.23 to 9.89 MHz (was 8.57 to 10.07), phase margin at least 59.4° (59.0°), counted over local gain 1.000
+to 1.018 (1.001 to 1.031), random jitter 1.50 ps (1.39), of which the tuning stage 0.64 ps (0.55); the figures in
+brackets are the CI run of 2b5e730. At ss (676 s of CPU) every row was met too: codes 2 and 3 (4 and 5), bandwidth
+8.89 to 10.18 MHz (8.42 to 9.65), phase margin at least 59.1° (59.7°), gain ratio 0.933 to 1.018 (0.945 to 1.019),
+random jitter 2.69 ps (2.51), of which the tuning stage 1.10 ps (0.86) against the review's 1.5 ps (DR-16). At tt
+(887 s of CPU) every row was met: code 1 at every ratio (3 and 4), bandwidth 8.96 to 10.05 MHz (8.33 to 9.98), phase
+margin at least 60.9° (60.9°), gain ratio 0.988 to 1.018 (0.995 to 1.037), random jitter 2.05 ps (1.90), of which
+the tuning stage 0.86 ps (0.72).
+
+**What is left.** The overlap at ff_rc_high holds with 7.8 points of margin, in runs that are no sign-off. Not run:
+the vco bench at the other four sign-off points, the loop, refstop and pump benches at every corner, the noise
+check, and the crossings again. At tt and ff the trim now sits one code above its lowest.
+
+**A second attempt** should aim at what R does not set instead of at the gain: let the tuned current follow the
+ring's device-set pull-up, for example r_tune in series with a PMOS in triode so that the leg tracks fast and slow
+devices as the composite loads do, or put part of each band step into current (a switched share of the fixed part
+from r_centre, with fewer fins), so that step and span both scale as 1/R. Either keeps the gain's spread over
+corners narrower than a 1.5 times tuned current. A cheaper help is the top fin groups: at ff_rc_high the steps of
+bands 13 to 15 are 5.5 to 5.6 % where the groups were sized for about 4 %.
