@@ -52,16 +52,16 @@ test: $(BUILD)/bin/test_measure all
 	$(BUILD)/bin/test_measure tests/cases/measure
 	$(MAKE) --no-print-directory $(TEST_TARGETS)
 
-# the whole sign-off at one and at two times the estimated wire loads, the two runs side by side, each printed
-# whole once it ends; then the margins of every row at both (docs/margins.md). Only SIGNOFF PASS is signed off.
-WIRES := 1 2
-.PHONY: $(WIRES:%=signoff-wires%)
+# the whole sign-off at the estimated wire loads; only SIGNOFF PASS is signed off
 signoff: all
-	$(MAKE) --no-print-directory -j2 --output-sync=target $(WIRES:%=signoff-wires%)
-	$(MAKE) --no-print-directory margins
+	signoff run signoff/euphony.toml
 
-$(WIRES:%=signoff-wires%): signoff-wires%: all
-	signoff run signoff/euphony.toml -D wires=$*
+# the whole sign-off at twice the estimated wire loads, then the margins of every row at both (docs/margins.md).
+# Not in CI: beside the single run it takes make check past CI's 120 minutes on 8 cores (open item wires2).
+# Run both side by side with make -j2 --output-sync=target signoff signoff-wires2, then make margins.
+.PHONY: signoff-wires2
+signoff-wires2: all
+	signoff run signoff/euphony.toml -D wires=2
 
 check: test signoff
 

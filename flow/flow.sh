@@ -15,6 +15,8 @@ power=${SIGNOFF_DIR:-$root/build/flow}/power
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 figures=$root/build/bin/es_flow_figures
 export NUM_CORES=${NUM_CORES:-2}
+# Run the flow's own make alone: a calling make's job server and flags race its floorplan rules
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 
 log() { echo "flow: $*" >&2; }
 

@@ -79,6 +79,15 @@ signoff/euphony.toml` runs every bench at the three corners of the specification
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
+The same run then checks four planted faults, each a patch applied to a copy whose first lines say it is a
+deliberate test bug (tests/faults/): a slip taken for a lost reference in the logic (the logic bench's cycle_slip
+case must fail), the oscillator's band bits swapped (lock_time, a row of the model, must miss), a pump device with
+its source on vctrl (ref_spur must miss), and, in the logic's layout, the oscillator's period typed in ns in a
+constraint file whose times are in ps (the flow bench's setup slack must turn negative).
+
+`make signoff-wires2` runs the same sign-off with every estimated wire load doubled (`signoff run
+signoff/euphony.toml -D wires=2`), and `make margins` then writes docs/margins.md from both runs' reports.
+
 ## Getting started
 
 Run the closed loop at the typical corner (the main job):
