@@ -27,7 +27,9 @@ case $job in
     [ -s "$work/step.txt" ] || { echo "osc: band $band: $work/step.txt is missing (its bench writes the step)" >&2; exit 1; }
     step=$(cat "$work/step.txt")
     [[ $step =~ ^[1-9]e-12$ ]] || { echo "osc: band $band: step '$step' in $work/step.txt is not 1e-12 to 9e-12 s" >&2; exit 1; }
-    cat > "$work/$job.sp" <<DECK
+    # Write the band's deck at a maximum step
+    band_deck() {
+      cat > "$work/$job.sp" <<DECK
 * es_vco band $band over the vctrl staircase
 .include $work/header.sp
 .include $work/netlist.sp
@@ -40,18 +42,33 @@ case $job in
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 $step uic
+tran 1p $stop 0 $1 uic
 wrdata $work/$job.txt v(ck_out) v(ck_div) v(fdiv) i(vosc) v(ckp) v(ckn)
 echo "band_done"
 quit
 .endc
 .end
 DECK
-    # Run it below the closed-loop runs in priority; ASAP7 can stop early with exit code 0
-    if ! nice -n "${ES_NICE:-10}" ngspice -b "$work/$job.sp" > "$work/$job.log" 2>&1 || ! grep -q '^band_done' "$work/$job.log" ||
-       grep -qiE 'aborted|timestep too small' "$work/$job.log"; then
-      echo "osc: band $band: simulation failed (see $work/$job.log)" >&2
-      exit 1
+    }
+    # Run it below the closed-loop runs in priority; ASAP7 can stop early with exit code 0. A run that stops on
+    # a step too small is run once more at a step 1 ps shorter (band 10 at ff, -40 C stopped at 1.38 ns on 4 ps
+    # with the precharge levels of the two-diode mid level, and ran through on 3 ps)
+    band_failed() {
+      ! nice -n "${ES_NICE:-10}" ngspice -b "$work/$job.sp" > "$work/$job.log" 2>&1 || ! grep -q '^band_done' "$work/$job.log" ||
+        grep -qiE 'aborted|timestep too small' "$work/$job.log"
+    }
+    band_deck "$step"
+    if band_failed; then
+      retry=$(( ${step%e-12} - 1 ))e-12
+      if [ "${step%e-12}" -gt 1 ]; then
+        mv "$work/$job.log" "$work/$job.first.log"
+        echo "osc: band $band: stopped at a $step s step (see $work/$job.first.log); once more at $retry s" >&2
+        band_deck "$retry"
+        band_failed && { echo "osc: band $band: simulation failed (see $work/$job.log)" >&2; exit 1; }
+      else
+        echo "osc: band $band: simulation failed (see $work/$job.log)" >&2
+        exit 1
+      fi
     fi
     # Measure each level; es_char fails when the run stopped before the last level
     "$char" band "$work/$job.txt" --schedule "$work/schedule.txt" --band "$band" --vdd "$SIGNOFF_VDD" \
