@@ -61,13 +61,11 @@ logic's flow, whose bench is not in the sign-off yet.
 | precharge error at the count window, worst of both temperatures | 0.0008 mV (tt), 0.090 mV (ss), 0.000 mV (ff) | at most 1 mV | all | lf bench, CI run (schematic) |
 | precharge levels V_lo and V_hi, worst of both temperatures | 0.226 and 0.471 V (tt), 0.227 and 0.471 V (ss), 0.228 and 0.473 V (ff) | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench, CI run (schematic) |
 
-The sign-off has no figure for the logic's slack and routing yet. `make flow` (flow/flow.sh) takes es_ctrl through
-the kit's stock OpenROAD flow at its slow and fast Liberty corners with a 5 % derate; run once through `signoff
-sim` on the logic of this release, it gave a setup slack of 0.074 ns (slow), a hold slack of 0.016 ns (fast) and no route
-violation, with 8849 cells on a 49.7 × 49.4 µm core, in 852 s of wall time on 2 cores (routed layout with OpenRCX
-parasitics). The flow's `make lvs` fails as installed and is not used. Its bench joins the sign-off with the
-doubled wire loads. docs/plots/flow_routed.png shows the routed block. At the crossings of the specification's
-ranges (`make crossings`, below) two rows miss with fast devices and R and C 20 % high.
+The logic's layout is the flow bench's: es_ctrl through the kit's stock OpenROAD flow (flow/flow.sh) at its slow and
+fast Liberty corners with a 5 % derate, timed with its OpenRCX parasitics (datasheet, Logic, Layout). The flow's
+`make lvs` fails as installed and is not used. docs/plots/flow_routed.png shows the routed block. At the crossings
+of the specification's ranges (`make crossings`, below) the band overlap misses with fast devices and R and C 20 %
+high.
 
 Only the rows of the sign-off are binding. The open items, with their reasons and best figures so far, are
 listed in `signoff/pending` and printed at the end of every CI run.
@@ -124,14 +122,18 @@ specification's ranges that its three corners leave out: slow devices cold, fast
 and the resistors' and capacitors' spread of ±20 % against fast and slow devices. It took 28 minutes of wall time
 on 8 cores, beside one loop bench run, and writes docs/crossings.md, failures too. Its run on commit 6f0b4d9 met every row at three
 of the crossings; with fast devices and R and C 20 % high it missed V_lo (0.213 V against 0.22 V) and the band
-overlap (−25.3 % against 10 %), which stand in the open items.
+overlap (−25.3 % against 10 %). V_lo has since been mended in es_lf (0.223 V there, the lf bench alone on commit
+97f25ec); the overlap stands in the open items, with a first attempt in its failure note. make crossings has not
+been rerun since.
 
-`make margins` writes docs/margins.md from the reports of the sign-off at one and at two times the wire loads
-(`signoff run signoff/euphony.toml` and `signoff run signoff/euphony.toml -D wires=2`): every row at every corner
-with its margin in each run and how it moved. The doubled run was made once by hand on a clone of commit fe0d7d1 (8 cores, 43 minutes of wall time, 257
-CPU-minutes): every row with a bench was met at twice the wire loads, and docs/margins.md compares it with the CI
-run of 2b5e730. Its faults check failed: the pump fault's copy at ff stopped on a mismatch seed whose zero charge
-fell beyond the bench's search range, so the fault gave no spur there (failure note). It is not in CI yet.
+`make signoff-wires2` runs the whole sign-off with every wire load doubled, and `make margins` writes
+docs/margins.md from both runs' reports: every row at every corner with its margin in each run and how it moved.
+The doubled run is not in CI (open item wires2): run beside the single one in make check on a clean clone of
+9deb12e, the two took CI past its 120 minutes, with vco points passing their 60-minute time-out. docs/margins.md is
+still the report of the doubled run made by hand on a clone of commit fe0d7d1 (8 cores, 43 minutes of wall time,
+257 CPU-minutes), against the CI run of 2b5e730: every row with a bench was met at twice the wire loads, and the
+pump fault's copy at ff then stopped on a seed whose zero charge lay beyond the bench's search range, which the
+pump bench now survives (failure note).
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.

@@ -10,8 +10,8 @@ while the band step set by the load fins does not, so each band's span over the 
 the fast corner, where the overlap was already the smallest (23.3 % at ff, 125 °C).
 
 **Fix.** V_lo: attempt 1 below holds it, in the product. The band overlap: attempt 1 below met the row at this
-crossing in runs outside CI, but is not in the product, since the loop, refstop and pump benches have not run on
-it; the case stands in the open items.
+crossing in runs outside CI, but is not in the product: on it the loop bench at tt misses the model agreement row
+(Attempt 1, continued). The case stands in the open items.
 
 **Attempt 1 (V_lo).** The levels deck's operating points at ff, 0.735 V, -40 C showed the cause: R from 0.8 to
 1.2 took the diode from 0.370 to 0.346 V (moderate inversion, 59 mV an e-fold of current) and V_mid from 0.351 to
@@ -117,3 +117,103 @@ devices as the composite loads do, or put part of each band step into current (a
 from r_centre, with fewer fins), so that step and span both scale as 1/R. Either keeps the gain's spread over
 corners narrower than a 1.5 times tuned current. A cheaper help is the top fin groups: at ff_rc_high the steps of
 bands 13 to 15 are 5.5 to 5.6 % where the groups were sized for about 4 %.
+
+## Attempt 1, continued
+
+These runs are on attempt 1's es_vco_v2i and es_vco_cell with the product's present design, V_lo's mid level
+included, one ngspice at a time.
+
+**The trim's headroom.** The logic takes code k as the number of j from 1 to 7 with 8 S r^(j−1/2) < G N
+(architecture, the logic), so the code depends on S/N alone, which is 64 times a band's span over the window as a
+share of the target. Code 0 takes every S/N from 10.75 up, and holds the loop gain within the trim's half step
+(x = 8 S r^k / (G N) at most 1.082) up to 12.58. The tuned current 1.5 times larger makes S 1.48 to 1.52 times larger
+wherever both designs were measured. The counts below come from the model benches' parameter files of attempt 1 (tt,
+ss, ff), its vco bench tables (ss −40 °C, ff 125 °C, ff_rc_high) and, marked as estimates, the CI run's tables of
+2b5e730 and the crossing run's of 6f0b4d9 with S times 1.5. N runs from 17.6 to 22, at the bands that the model
+picked where it ran, elsewhere at every band whose window holds the target:
+
+| Point | S/N | Codes | x | Codes before |
+|---|---|---|---|---|
+| tt, 25 °C | 9.36 to 10.19 | 1 | 0.94 to 1.03 | 3, 4 |
+| tt, −40 °C (estimate) | 10.55 to 12.27 | 0, 1 | 0.93 to 1.08 | 2, 3 |
+| tt, 125 °C (estimate) | 6.97 to 7.95 | 2, 3 | 0.93 to 1.07 | 5, 6 |
+| ss, 125 °C | 7.77 to 8.58 | 2, 3 | 0.96 to 1.07 | 4, 5 |
+| ss, −40 °C | 12.0 to 13.35 | 0 | 1.03 to 1.15 | 2 |
+| ff, −40 °C | 9.50 to 10.28 | 1 | 0.96 to 1.03 | 3, 4 |
+| ff, 125 °C | 6.27 to 7.08 | 3, 4 | 0.93 to 1.07 | 6 |
+| ff_rc_high (old window) | 5.77 to 6.93 | 3, 4 | 0.93 to 1.08 | 6, 7 |
+| ff_hot_low (estimate) | 7.45 to 8.30 | 2, 3 | 0.93 to 1.08 | 5 |
+| ss_rc_low (estimate) | 9.14 to 10.36 | 1, 2 | 0.94 to 1.08 | 3, 4 |
+
+The trim reaches code 0 at −40 °C with tt and ss devices and nowhere reaches code 7; codes 5 to 7 are unused. At ss,
+−40 °C it runs out for N from 17.6 to 20, where the loop gain stands 9 to 15 % above its target. The model bench has
+no point there, so es_model bench was run (5 CPU-s) on a parameter file with the band table of the vco bench at ss,
+−40 °C below (each band's three points inside the window drawn on its shape at ss, 125 °C) and the pump, PFD, filter
+and precharge of the ss_cold crossing's pump bench (6f0b4d9): code 0 at every ratio, bandwidth 9.44 to 10.57 MHz,
+phase margin at least 58.6°, counted over local gain 0.971 to 1.014. So the bandwidth row holds there, 1.43 MHz
+below its top. The same file with the base design's band table (the CI run's) gives code 2, 8.60 to 9.71 MHz and
+59.6°. Its lock time is another matter (a retried lock, below). To give ss, −40 °C its half step again, the code-0
+current must fall by at least 5 %. A whole step does it: every code's Icp times 1/1.17 and CAL.G times 1.17 (93.0 to
+108.75, field value 435). Every code then moves up one, so the used codes are 0 to 5 and the pump's current at every
+other lock point stays where it is.
+
+**A smaller step.** Band decks of the vco bench (as above, 4 ps step) at ff_rc_high on its present window (V_lo
+0.2231 V, V_hi 0.4642 V, the lf bench with the new mid level), bands 14 and 15. The 1.3 times step has r_tune 1.0 kΩ
+and r_centre 11.5 kΩ, tuned loads of 31 fins with 620 Ω, the tuning diode of 124 fins with 155 Ω, the leg's sink and
+copy of 250 fins with 154 Ω, and fixed loads, fixed diode and replica of 34 fins with 1130 Ω:
+
+| Tuned current | Band 14 at V_lo, V_hi | Band 15 at V_hi | Span of 14 | Step 14 to 15 | Overlap | CPU |
+|---|---|---|---|---|---|---|
+| 1.3 times | 7.701, 7.286 GHz | 7.696 GHz | 5.53 % | 5.63 % | 1.1 % | 29 and 46 s |
+| 1.5 times (attempt 1) | 7.757, 7.274 GHz | 7.684 GHz | 6.43 % | 5.64 % | 15.1 % | 32 and 36 s |
+
+On the present window attempt 1 keeps 15.1 % (17.8 % on the old one), and 1.3 times misses. The row needs about 1.43
+times, where ss, −40 °C would still run out of code 0 (x up to 1.09). No step in between serves both.
+
+**The benches not run before**, each alone at one corner (`signoff sim signoff/euphony.toml BENCH --corner CORNER`,
+schematic), against the CI run of 2b5e730:
+
+| Bench | Figures with attempt 1 | CI run | CPU |
+|---|---|---|---|
+| loop, tt | band 7, trim 1, Kvco 3.52 GHz/V; step 60.25 ps, correction 68.6 %, count error 0, 5.0022 GHz; settled 7.12 ps; power 2.56 mW; model agreement 30.1 % against at most 20: missed | trim 4; 60.3 ps, 81.3 %, 0, 5.0020 GHz; 2.86 ps; 2.44 mW; 7.32 % | 1853 s |
+| loop, ss | band 11, trim 2, Kvco 3.52 GHz/V; step 60.16 ps, correction 87.5 %, count error 0, 5.0023 GHz; settled 1.37 ps (trim 1); power 1.96 mW; model agreement 3.18 %: every row met | 60.0 ps, 89.0 %, 0, 5.0021 GHz; 3.18 ps; 1.72 % | 1424 s |
+| pump, tt | trim 1, Icp 31.3 µA; spur −89.5 dBc; static phase error 82.6 and 69.0 ps before and after trim (stretch row, missed as before); charge per pulse 0.989 and 0.991 of Icp times width; zero charge at −7.21 ps (code 0) and −5.43 ps (code 1) | trim 4; −92.9 dBc; 85.3 and 64.2 ps; 48.3 µA and zero charge at −1.83 ps at code 4 (CI run of 9deb12e) | 623 s |
+| refstop, tt | trim 1; C1 moved 2.39 mV before en falls, 6.49 mV settled; held frequency 0.46 % high | trim 4; 3.65 and 9.87 mV; 0.46 % | 349 s |
+| vco, ss −40 °C (`--corner ss --at temp=-40`) | window 0.2238 to 0.4673 V; lowest 2.930 GHz, highest 5.904 GHz, least overlap 84.6 %, divider margin 1.89, no rail stop, tap 0.382 to 0.624 of the cycle, no glitch: every row met | 3.05 and 5.74 GHz, 76.5 %, 1.97 | 829 s |
+
+The spur rises 3.4 dB with the gain and stays far under −32 dBc. The refstop bench holds: the lower current moves C1
+less, and the held frequency is the same since the larger gain makes up for the smaller shift.
+
+**The loop bench's miss.** The transistor run crosses zero after cycle 9 and ends at −18.9 ps, still falling; the
+model crosses after cycle 12 and ends at −8.3 ps. The pump delivers its DC current per pulse at code 1 (0.99), so
+there is no dynamic excess. What grows at the low code is the pump's zero-charge offset: −5.43 ps at code 1 against
+−1.83 ps at code 4 (0.17 fC a cycle against 0.09 fC), and the settling run ends at −7.0 ps at code 0 (−2.86 ps at
+code 3 in the CI run). The model has no such offset, the same gap that the failure note on the model's phase step at
+tt found. Added to the model's track by superposition (the loop settling to −5.43 ps, not to 0), the difference
+falls to 13.8 % at trim 1 (es_model step and agree against the run's phase file, no ngspice). With the model's start
+moved instead, 0.6 mV below its lock point gives 4.8 %, and each 0.1 mV moves the figure by 4.8 points. The settling
+run's end, 7.12 ps against at most 10, has lost most of its margin to the same offset. At ss the loop bench closes
+at trim 2, its settling run at trim 1 ends at +1.37 ps, and the model agrees within 3.18 %: the offset that hurts at
+tt belongs to that corner's low codes. The pump step of the first paragraph would not mend this, since it keeps the
+same current at these lock points.
+
+**A retried lock at ss, −40 °C.** In the same es_model bench on the ss, −40 °C file every one of the 442 cold starts
+locks, but at N = 21.6 the first WAIT_LOCK ran out and the second try locked: 23.95 µs against at most 25, where
+every other ratio takes 10.77 µs, as does every corner in the CI run's model bench. Its trace (es_model trace) shows
+why. The logic closes at the third of the window nearest the target, here V_lo, where band 14 runs at 5.737 GHz,
+6.2 % above 5.4 GHz, since a third of a span that is now 19 % wide is that far. The divider then slips against the
+reference, the missing-edge detector takes the pump off and resets the PFD at each slip, and between slips the pump
+drives vctrl down, to 0.12 to 0.25 V at 5.8 to 5.96 GHz, until the 4 µs run out. The second close, at the same level
+from another reference phase, locked within 1 µs. With the base design's table (the CI run's) no start retried. So
+the larger span adds a second risk: one start in 442 at ss, −40 °C leans on the retry, and a second failed try would
+end in CAL_LOCK.
+
+**What is left.** Attempt 1 stays out of the product. Three ways on, each needing the whole sign-off again:
+- Keep the pump's current where it was: CAL.G times 1.5 (139.5, field value 558) puts the codes back to 2 to 7, and
+  the filter scaled with the gain (R over 1.5, C1 and C2 times 1.5: 4.8 kΩ, 27 pF and 1.35 pF at tt) keeps the
+  bandwidth and zero. C1 grows by 9 pF.
+- Give the model the pump's zero-charge offset by code, which the pump bench already measures.
+- The second attempt above, whose narrower gain spread leaves the codes nearer the middle. It alone also narrows the
+  span that sets the frequency error at the close; the first two leave the retried lock at ss, −40 °C.
+Not run on attempt 1: the loop bench at ff, the pump and refstop benches at ss and ff, the vco bench at tt,
+at ss, 125 °C and at ff, −40 °C, the noise check and the crossings.
