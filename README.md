@@ -31,35 +31,37 @@ Every control bit from the logic enters the analog part through a kit buffer (BU
 Each figure names the run that made it. "Schematic" means a transistor simulation of the hand-written netlists
 with estimated wire loads, since nothing is drawn or extracted. "Model" means the C++ model on the schematic block
 measurements of the same corner, which the model bench makes in the same run. "CI run" is the clean-clone
-`.ci/run` of commit 2b5e730 (one wire load, 8 cores), in which every row was met except the three rows of the
-logic's flow, whose bench is not in the sign-off yet.
+`.ci/run` of commit f1aac7d (one wire load, 8 cores), in which every row of the sign-off was met and the four
+faults were caught.
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
 | random jitter, 10 kHz to 100 MHz, 5.0 GHz, spread off | 1.90 ps (tt), 2.51 ps (ss), 1.39 ps (ff) | at most 5 ps (stretch 4) | all | model bench, CI run (model estimate from schematic .noise and impulse sensitivity, BSIM-CMG default noise parameters) |
 | the tuning stage's share of it | 0.72 ps (tt), 0.86 ps (ss), 0.55 ps (ff) | at most 1.5 ps (review budget) | all | model bench, CI run (model estimate) |
-| jitter with 0.5 % spread and the modulator's quantisation | 4.40 ps (tt), 3.93 ps (ss), 5.33 ps (ff) | informative | all | model bench, CI run (model estimate) |
+| jitter with 0.5 % spread and the modulator's quantisation | 4.40 ps (tt), 3.94 ps (ss), 5.34 ps (ff) | informative | all | model bench, CI run (model estimate) |
 | reference spur, spread off, after trim | −92.9 dBc (tt), −92.7 dBc (ss), −91.2 dBc (ff) | at most −32 dBc | all | pump bench, CI run (schematic) |
-| static phase error, worst of 16 mismatch seeds, before and after trim | 85.3 and 64.2 ps (tt), 78.0 and 46.8 ps (ss), 94.4 and 80.0 ps (ff), missed | at most 10 ps (stretch) | all | pump bench, CI run (schematic) |
+| static phase error, worst of 16 mismatch seeds, before and after trim | 85.1 and 63.7 ps (tt), 78.0 and 46.8 ps (ss), 94.8 and 80.2 ps (ff), missed | at most 10 ps (stretch) | all | pump bench, CI run (schematic) |
 | shortest output phase through gate enable and disable at 5.5 GHz | 82.5 ps (tt), 82.7 ps (ss), 83.3 ps (ff) | at least 70 ps | all | buffer bench, CI run (schematic) |
-| lowest frequency in the lock window, −40 and 125 °C | 3.57 and 3.74 GHz (tt), 3.05 and 3.23 GHz (ss), 4.12 and 4.25 GHz (ff) | at most 4.37 GHz | all | vco bench, CI run (schematic) |
-| highest frequency in the lock window, −40 and 125 °C | 7.15 and 7.04 GHz (tt), 5.74 and 5.75 GHz (ss), 8.97 and 8.57 GHz (ff) | at least 5.5 GHz | all | vco bench, CI run (schematic) |
-| least band overlap, −40 and 125 °C | 62.3 and 47.6 % (tt), 76.5 and 63.3 % (ss), 36.7 and 23.3 % (ff) | at least 10 % | all | vco bench, CI run (schematic) |
+| lowest frequency in the lock window, −40 and 125 °C | 3.57 and 3.73 GHz (tt), 3.06 and 3.22 GHz (ss), 4.12 and 4.23 GHz (ff) | at most 4.37 GHz | all | vco bench, CI run (schematic) |
+| highest frequency in the lock window, −40 and 125 °C | 7.15 and 7.02 GHz (tt), 5.75 and 5.75 GHz (ss), 8.96 and 8.55 GHz (ff) | at least 5.5 GHz | all | vco bench, CI run (schematic) |
+| least band overlap, −40 and 125 °C | 62.3 and 47.6 % (tt), 76.5 and 63.5 % (ss), 36.9 and 22.9 % (ff) | at least 10 % | all | vco bench, CI run (schematic) |
 | divider margin over the oscillator's top, lower bounds | 2.24 and 2.32 (tt), 1.97 and 2.01 (ss), 2.00 and 2.13 (ff) | at least 1.1 | all | vco bench, CI run (schematic) |
 | divider's half-cycle tap, earliest and latest rise over moduli 14 to 28 | 0.374 to 0.627 of the cycle at every corner and temperature, no glitch | 0.3 to 0.7 | all | vco bench, CI run (schematic) |
 | reset to lock flag, worst ratio | 10.77 µs at every corner | at most 25 µs | all | model bench, CI run (model) |
-| bandwidth after trim over the six ratios | 8.33 to 9.98 MHz (tt), 8.42 to 9.65 MHz (ss), 8.57 to 10.07 MHz (ff) | 6 to 12 MHz | all | model bench, CI run (model) |
-| least phase margin | 60.9° (tt), 59.7° (ss), 59.0° (ff) | at least 55° | all | model bench, CI run (model) |
-| local gain at the lock point over the counted gain | 0.995 to 1.037 (tt), 0.945 to 1.019 (ss), 1.001 to 1.031 (ff) | 0.85 to 1.15 | all | model bench, CI run (model) |
-| transistor run: start step, correction, count error, output frequency | 60.3, 60.0 and 60.0 ps; 81.3, 89.0 and 76.5 %; 0; 5.0020 to 5.0021 GHz (tt, ss, ff) | at least 40 ps, 50 %, 0, 4.99 to 5.01 GHz | all | loop bench, CI run (schematic) |
+| bandwidth after trim over the six ratios | 8.33 to 9.95 MHz (tt), 8.43 to 9.69 MHz (ss), 8.47 to 9.89 MHz (ff) | 6 to 12 MHz | all | model bench, CI run (model) |
+| least phase margin | 61.0° (tt), 59.7° (ss), 59.0° (ff) | at least 55° | all | model bench, CI run (model) |
+| local gain at the lock point over the counted gain | 1.001 to 1.013 (tt), 0.950 to 1.019 (ss), 1.008 to 1.029 (ff) | 0.85 to 1.15 | all | model bench, CI run (model) |
+| transistor run: start step, correction, count error, output frequency | 60.4, 60.0 and 60.0 ps; 81.7, 88.9 and 76.4 %; 0; 5.0020 to 5.0021 GHz (tt, ss, ff) | at least 40 ps, 50 %, 0, 4.99 to 5.01 GHz | all | loop bench, CI run (schematic) |
 | supply power at 5.0 GHz | 2.44 mW | at most 14 mW | tt | loop bench, CI run (schematic, logic estimated) |
-| settling run, last 5 of 100 cycles | 2.86 ps (tt), 3.18 ps (ss), 4.24 ps (ff) | at most 10 ps | all | loop bench, CI run (schematic) |
-| model against the transistor run after a phase step | 7.32 % (tt), 1.72 % (ss), 8.24 % (ff); per-cycle correction ratio 1.05, 1.02 and 1.04 | at most 20 % | all | loop bench, CI run (model against schematic) |
-| C1 movement with the reference stopped, before en falls and settled | 3.65 and 9.87 mV (tt, trim 4), 2.00 and 7.19 mV (ss, trim 5), 8.27 and 16.24 mV (ff, trim 4) | at most 20 mV (before en falls) | all | refstop bench, CI run (schematic) |
+| settling run, last 5 of 100 cycles | 2.87 ps (tt), 3.22 ps (ss), 4.53 ps (ff) | at most 10 ps | all | loop bench, CI run (schematic) |
+| model against the transistor run after a phase step | 6.33 % (tt), 1.42 % (ss), 8.15 % (ff); per-cycle correction ratio 1.04, 1.02 and 1.04 | at most 20 % | all | loop bench, CI run (model against schematic) |
+| C1 movement with the reference stopped, before en falls and settled | 3.65 and 9.88 mV (tt, trim 4), 2.00 and 7.20 mV (ss, trim 5), 8.28 and 16.27 mV (ff, trim 4) | at most 20 mV (before en falls) | all | refstop bench, CI run (schematic) |
 | held frequency after the reference stops | 0.46 % (tt), 0.33 % (ss), 0.69 % (ff) high | | all | refstop bench, CI run (schematic) |
 | logic cases passed, failed checks, unknown outputs after reset | 10 of 10, 0, 0; a reference that stops low or high closes the gate 2.25 or 2.00 ns after its first missing edge | at least 5, 0, 0 | tt | logic bench, CI run (model with the Verilated logic) |
-| precharge error at the count window, worst of both temperatures | 0.0008 mV (tt), 0.090 mV (ss), 0.000 mV (ff) | at most 1 mV | all | lf bench, CI run (schematic) |
-| precharge levels V_lo and V_hi, worst of both temperatures | 0.226 and 0.471 V (tt), 0.227 and 0.471 V (ss), 0.228 and 0.473 V (ff) | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench, CI run (schematic) |
+| logic layout: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 0.074 ns (slow), 0.016 ns (fast), 0 | at least 0, 0, 0 | slow and fast Liberty | flow bench, CI run (extracted layout of the logic) |
+| logic power locked at N = 20: routed netlist with wires and clock tree, and synthesised | 0.542 and 0.286 mW | | tt | flow bench, CI run (extracted layout; synthesised netlist) |
+| precharge error at the count window, worst of both temperatures | 0.0008 mV (tt), 0.088 mV (ss), 0.000 mV (ff) | at most 1 mV | all | lf bench, CI run (schematic) |
+| precharge levels V_lo and V_hi, worst of both temperatures | 0.227 and 0.471 V (tt), 0.224 and 0.467 V (ss), 0.231 and 0.476 V (ff) | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench, CI run (schematic) |
 
 The logic's layout is the flow bench's: es_ctrl through the kit's stock OpenROAD flow (flow/flow.sh) at its slow and
 fast Liberty corners with a 5 % derate, timed with its OpenRCX parasitics (datasheet, Logic, Layout). The flow's
@@ -92,11 +94,10 @@ Run the closed loop at the typical corner (the main job):
 
     make loop
 
-In the clean-clone CI run of commit 2b5e730 the loop bench took 1081 s at tt on a machine that it shared with the
-other benches and a development run of the logic's flow, of which 57 s were the block characterisation with bands 0 and 8, 114 s the bands that
-the logic's search read, 196 s the preset search, 711 s the transistor run and 389 s the settling run beside it.
-Run by itself with `signoff sim` on the same design, beside the crossing runs, it took 13.5 minutes of wall time and
-20.3 CPU-minutes.
+In the CI run (commit f1aac7d) the loop bench took 961 s at tt on a machine that it shared with the other
+benches, of which 62 s were the block characterisation with bands 0 and 8, 116 s the bands that the logic's search
+read, 165 s the preset search, 616 s the transistor run and 316 s the settling run beside it. Run by itself with
+`signoff sim` on commit 2b5e730, beside the crossing runs, it took 13.5 minutes of wall time and 20.3 CPU-minutes.
 
 Pass the tests, which are the unit tests of the measurement programs, the model, the bring-up code and the logic,
 followed by the whole sign-off:

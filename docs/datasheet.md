@@ -232,15 +232,16 @@ tt.
 ### Block figures
 
 Every figure in this table is schematic and comes from the clean-clone CI run of commit 2b5e730 unless its row
-names another run.
+names another run. The CI run of f1aac7d, after es_lf's two-diode mid level, gave the pump, buffer and divider
+figures unchanged, moved the oscillator's frequencies by under 0.5 % and its least overlap from 23.3 to 22.9 %.
 
 | block | devices | figures | run |
 |---|---|---|---|
 | es_pfd | 38 | reset time 49.7 ps at tt, 65.9 ps at ss and 39.2 ps at ff; 25.6, 30.8 and 22.3 ps from the input edge to the pump switching | model bench characterisation |
 | es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.0 µA at ss and 35.5 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur −92.9, −92.7 and −91.2 dBc after trim | pump bench |
-| es_lf | 70 | precharge levels V_lo and V_hi 0.226 to 0.471 V at tt, 0.227 to 0.471 V at ss and 0.228 to 0.473 V at ff over both temperature ends, against 0.22 and 0.48 V; precharge error at the count window at most 0.09 mV (ss, 125 °C), against 1 mV | lf bench |
+| es_lf | 70 | precharge levels V_lo and V_hi 0.227 to 0.471 V at tt, 0.224 to 0.467 V at ss and 0.231 to 0.476 V at ff over both temperature ends, against 0.22 and 0.48 V; precharge error at the count window at most 0.088 mV (ss, 125 °C), against 1 mV | lf bench, CI run of f1aac7d |
 | es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | pump bench |
-| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 257 | band 0 at V_hi to band 15 at V_lo: 3.57 to 7.15 GHz at tt, 3.05 to 5.74 GHz at ss and 4.12 to 8.97 GHz at ff at −40 °C, and 3.74 to 7.04, 3.23 to 5.75 and 4.25 to 8.57 GHz at 125 °C; least band overlap 23.3 % (ff, 125 °C); 2.10 mW with both converters near 5.0 GHz at tt, −40 °C | vco bench |
+| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 257 | band 0 at V_hi to band 15 at V_lo: 3.57 to 7.15 GHz at tt, 3.06 to 5.75 GHz at ss and 4.12 to 8.96 GHz at ff at −40 °C, and 3.73 to 7.02, 3.22 to 5.75 and 4.23 to 8.55 GHz at 125 °C (CI run of f1aac7d, with the precharge levels of the two-diode mid level); least band overlap 22.9 % (ff, 125 °C); 2.10 mW with both converters near 5.0 GHz at tt, −40 °C | vco bench |
 | es_vco_d2s | 6 each | full-swing clock to the divider and the gate; its low phase at 5.5 GHz is 85.2 to 86.3 ps, the shorter one | buffer bench, single runs at each corner |
 | es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 179 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds; half-cycle tap at 0.374 to 0.627 of the cycle over moduli 14 to 28, no glitch | vco bench |
 | es_clkgate | 32 | shortest output phase through 16 enables and 16 disables at 5.5 GHz from the ring through es_vco_d2s: 82.5 ps at tt, 82.7 ps at ss, 83.3 ps at ff | buffer bench |
@@ -274,6 +275,30 @@ missing-edge detector run on fdiv, and the register block and the clock monitors
 
 Connect band to b3..b0, trim to t2..t0, s to s1 s0, pfd_rst to rst and p to p4..p0 of es_pll, and the other
 analog outputs to the es_pll inputs of the same name.
+
+### Layout
+
+es_ctrl goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by flow/flow.sh with flow/config.mk and
+flow/constraint.sdc: synthesis at the slow corner, placement, clock tree and routing with repair at both the slow
+and the fast Liberty corners, and a 5 % derate on cell and net delays. The constraints clock ref_clk at 250 MHz,
+fdiv and fdiv_half at the oscillator's top 5.5 GHz over modulus 8 (GAIN's fastest), and pclk at 100 MHz, the four
+asynchronous to each other. The flow bench times the routed layout with its OpenRCX parasitics at each corner and
+counts the router's violations; in the CI run (the clean-clone `.ci/run` of commit f1aac7d) it took 951 s of wall
+time on two threads. The flow's `make lvs` fails as installed, so the routed layout is not compared
+with its netlist.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| worst setup slack, slow and fast corners | 0.074 ns (slow) | at least 0 | flow bench, CI run (extracted layout of the logic) |
+| worst hold slack, slow and fast corners | 0.016 ns (fast); 0.030 ns at slow | at least 0 | flow bench, CI run (extracted layout of the logic) |
+| violations after detailed routing | 0 | at most 0 | flow bench, CI run |
+| cells, cell area, core area | 8849, 1079 µm², 2455 µm² (49.5 µm square) | | flow bench, CI run |
+| logic power locked at N = 20, APB idle, typical corner: routed netlist with its wires and clock tree | 0.542 mW | | flow bench, CI run (extracted layout of the logic) |
+| the same from the synthesised netlist, no wires or clock tree | 0.286 mW | | flow bench, CI run |
+
+The supply power row adds the logic from its synthesised netlist, as the specification's row describes it; the
+routed netlist's clock tree and wires take 0.256 mW more, which would put the supply power at tt at 2.70 mW
+against at most 14 mW. docs/plots/flow_routed.png shows the routed block.
 
 ### Sequencer
 
@@ -488,7 +513,9 @@ It characterises the blocks on their transistor netlists at that corner, every b
 the logic reads at a 4 ps time step, writes the parameter file and then runs `es_model bench` on it.
 
 The model bench of the clean-clone CI run of commit 2b5e730 gave the figures below, each from the model on the
-schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C).
+schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C). In the CI run of f1aac7d, after
+es_lf's two-diode mid level, the same bench gave bandwidths of 8.33 to 9.95 MHz (tt), 8.43 to 9.69 MHz (ss) and
+8.47 to 9.89 MHz (ff), phase margins of at least 61.0°, 59.7° and 59.0°, and the same jitter to 0.01 ps.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -593,7 +620,7 @@ its operating point (design review, case DR-7). The model finally runs the same 
 started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-The table gives the loop bench of the clean-clone CI run of commit 2b5e730. Its figures are schematic, except the
+The table gives the loop bench of the clean-clone CI run of commit f1aac7d. Its figures are schematic, except the
 agreement and the model's own lines, which compare the model on the same run's block measurements with the
 transistor run. At each corner the bench characterised five bands on the seven points that the logic reads and
 took the band, the trim and the start of the preset search from the calibration on them.
@@ -602,30 +629,30 @@ took the band, the trim and the start of the preset search from the calibration 
 |---|---|---|---|---|---|
 | band, trim code | 7, 4 | 11, 5 | 3, 4 | | logic through the model |
 | bands characterised (0, 8 and those the search read) | 0, 8, 4, 6, 7 | 0, 8, 12, 10, 11 | 0, 8, 4, 2, 3 | | model, `es_model calibrate` |
-| model's lock vctrl | 0.3294 V | 0.2875 V | 0.3388 V | | model, `es_model calibrate` |
-| preset vctrl | 0.3296 V | 0.2898 V | 0.3399 V | | open-loop runs and long run |
-| oscillator gain at the preset | −2.35 GHz/V | −2.48 GHz/V | −2.20 GHz/V | | open-loop runs |
-| dum from vctrl and pbu from its operating point at the release | 0.13 mV, 0.03 mV | 0.56 mV, 0.03 mV | 0.12 mV, 0.01 mV | within 2 mV | transistor run |
-| phase step at the start | 60.3 ps | 60.0 ps | 60.0 ps | at least 40 ps | transistor run |
-| error reduction, last 5 of 20 cycles against the start | 81.3 % | 89.0 % | 76.5 % | at least 50 % | transistor run |
-| largest phase error, last 5 of 20 cycles | 11.3 ps | 6.6 ps | 14.1 ps | | transistor run |
+| model's lock vctrl | 0.3295 V | 0.2875 V | 0.3387 V | | model, `es_model calibrate` |
+| preset vctrl | 0.3297 V | 0.2898 V | 0.3398 V | | open-loop runs and long run |
+| oscillator gain at the preset | −2.36 GHz/V | −2.45 GHz/V | −2.21 GHz/V | | open-loop runs |
+| dum from vctrl and pbu from its operating point at the release | 0.13 mV, 0.03 mV | 0.56 mV, 0.06 mV | 0.12 mV, 0.02 mV | within 2 mV | transistor run |
+| phase step at the start | 60.4 ps | 60.0 ps | 60.0 ps | at least 40 ps | transistor run |
+| error reduction, last 5 of 20 cycles against the start | 81.7 % | 88.9 % | 76.4 % | at least 50 % | transistor run |
+| largest phase error, last 5 of 20 cycles | 11.1 ps | 6.7 ps | 14.2 ps | | transistor run |
 | count error, last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
 | output frequency, last 10 cycles | 5.0020 GHz | 5.0020 GHz | 5.0021 GHz | 4.99 to 5.01 GHz | transistor run |
 | supply power, analog measured and logic estimated | 2.44 mW (2.15 and 0.29) | 1.87 mW (1.59 and 0.29) | 3.41 mW (3.12 and 0.29) | at most 14 mW at tt | transistor run |
-| largest error, last 5 of 100 cycles, started one trim code low | 2.86 ps (trim 3) | 3.18 ps (trim 4) | 4.24 ps (trim 3) | at most 10 ps | settling run |
-| agreement of the model with the transistor run | 7.32 % | 1.72 % | 8.24 % | at most 20 % | model against transistor run |
-| transistor's per-cycle correction over the model's, cycles 2 to 8 | 1.05 | 1.02 | 1.04 | | model against transistor run |
-| wall time: characterisation, band search, preset search, transistor run, settling run | 57, 114, 196, 711, 389 s | 52, 112, 271, 587, 391 s | 77, 130, 242, 866, 355 s | | CI run |
-| wall time of the whole bench | 1081 s | 1025 s | 1316 s | | CI run |
+| largest error, last 5 of 100 cycles, started one trim code low | 2.87 ps (trim 3) | 3.22 ps (trim 4) | 4.53 ps (trim 3) | at most 10 ps | settling run |
+| agreement of the model with the transistor run | 6.33 % | 1.42 % | 8.15 % | at most 20 % | model against transistor run |
+| transistor's per-cycle correction over the model's, cycles 2 to 8 | 1.04 | 1.02 | 1.04 | | model against transistor run |
+| wall time: characterisation, band search, preset search, transistor run, settling run | 62, 116, 165, 616, 316 s | 52, 117, 220, 496, 318 s | 71, 116, 198, 753, 303 s | | CI run |
+| wall time of the whole bench | 961 s | 886 s | 1141 s | | CI run |
 
 The logic estimate is es_ctrl synthesised to the kit's cells at 250 MHz, with the activity of a locked netlist
 run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's own parallel
 benches.
 
-The model agrees with the transistor run within 7.32 % at tt, 1.72 % at ss and 8.24 % at ff. Over cycles 2 to 8 the
-transistor loop corrects 2 to 5 % more phase each cycle than the model, against 12 to 15 % before the pump's
+The model agrees with the transistor run within 6.33 % at tt, 1.42 % at ss and 8.15 % at ff. Over cycles 2 to 8 the
+transistor loop corrects 2 to 4 % more phase each cycle than the model, against 12 to 15 % before the pump's
 dynamic gain was measured and the tuning stage split (DR-17). The transistor run at tt falls from 60 ps through
-zero and ends at −11.3 ps after 20 cycles, while the model ends at −8.3 ps.
+zero and ends at −11.1 ps after 20 cycles, while the model ends at −8.3 ps.
 
 ![Phase error after a phase step at tt](plots/lock_tt.png)
 
