@@ -298,7 +298,10 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        The rows met and missed are the same; the oscillator and model figures moved by under 2 %. What is left, in CPU-minutes of single runs at one
        corner times three: the loop bench's transistor runs (about 20) and settling runs (about 12), the vco
        bench (about 35 for six points), the model bench (about 22) and the same again in the faults check, where
-       the band-bit fault reruns it at three corners (open item ci_time).
+       the band-bit fault reruns it at three corners (open item ci_time). With the benches added since, the
+       clean-clone run of f1aac7d took 368 CPU-minutes and 3631 s for make check (SIGNOFF PASS). Run side by
+       side with the doubled wire run (clean clone of 9deb12e), the two took the rows alone 83 and 86 minutes and
+       passed CI's 120 minutes, so the doubled run stays out of CI until this bound is met (open item wires2).
    * - DR-16
      - At N = 20 with spread off, es_vco_v2i with its six loads is 80 nV/√Hz referred to vctrl at tt, 98 at ss
        and 66 at ff, flat from 100 kHz to 100 MHz, which through the landed loop alone gives 3.7 to 4.3 ps of

@@ -104,16 +104,17 @@ followed by the whole sign-off:
 
     make check
 
-The whole .ci/run on a clean clone of commit 2b5e730 took 3755 s (63 minutes) of wall time and 298 CPU-minutes
-for `make check` (17798 s user and 80 s system, which .ci/run prints) on 8 cores that it shared with a
-development run of the logic's flow on two threads: 2507 s for the rows and 1028 s for the faults check, the rest
-for the build and the tests. It ended in SIGNOFF OPEN, with every failing item in `signoff/pending`; the three
-faults were caught. One wire load's sign-off is meant to stay within 120 CPU-minutes, so that both wire loads fit
-CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144 CPU-minutes (6e4e445)
-and 250 (d5523ca, whose faults check failed). Since 6e4e445 the pump bench (5 to 14 CPU-minutes a corner),
-the noise view (about 2.5 a corner), the refstop bench at the logic's code (3.5 a corner), the buffer bench (about
-2 a corner), the lf bench at both temperature ends, the divider's tap in the vco bench (about 3.3 at each of its
-six points) and the pump fault (the pump bench at three corners again) were added.
+The whole .ci/run on a clean clone of commit f1aac7d (with an empty HOME) took 60.6 minutes of wall time, and
+`make check` 3631 s and 368 CPU-minutes (21826 s user and 258 s system, which .ci/run prints) on 8 cores that it
+shared with one ngspice run of a design variant at a lower priority for its first 25 minutes: 2397 s for the rows
+and 938 s for the faults check, the rest for the build and the tests. It ended in SIGNOFF PASS: every row met and
+the four faults caught. One wire load's sign-off is meant to stay within 120 CPU-minutes, so that both wire loads
+fit CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144 CPU-minutes
+(6e4e445), 298 (2b5e730) and 250 (d5523ca, whose faults check failed). Since 6e4e445 the pump bench (5 to 14
+CPU-minutes a corner), the noise view (about 2.5 a corner), the refstop bench at the logic's code (3.5 a corner),
+the buffer bench (about 2 a corner), the lf bench at both temperature ends, the divider's tap in the vco bench
+(about 3.3 at each of its six points), the pump fault (the pump bench at three corners again), and since 2b5e730
+the flow bench and the layout fault (the flow twice, about 25 CPU-minutes each) were added.
 
 `make noise-check` is the check of the impulse sensitivity against an injected noise
 current, outside CI (about 52 CPU-minutes).
