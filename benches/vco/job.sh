@@ -60,15 +60,11 @@ DECK
     band_deck "$step"
     if band_failed; then
       retry=$(( ${step%e-12} - 1 ))e-12
-      if [ "${step%e-12}" -gt 1 ]; then
-        mv "$work/$job.log" "$work/$job.first.log"
-        echo "osc: band $band: stopped at a $step s step (see $work/$job.first.log); once more at $retry s" >&2
-        band_deck "$retry"
-        band_failed && { echo "osc: band $band: simulation failed (see $work/$job.log)" >&2; exit 1; }
-      else
-        echo "osc: band $band: simulation failed (see $work/$job.log)" >&2
-        exit 1
-      fi
+      [ "$retry" != 0e-12 ] || { echo "osc: band $band: simulation failed (see $work/$job.log)" >&2; exit 1; }
+      mv "$work/$job.log" "$work/$job.first.log"
+      echo "osc: band $band: stopped at a $step s step (see $work/$job.first.log); once more at $retry s" >&2
+      band_deck "$retry"
+      ! band_failed || { echo "osc: band $band: simulation failed (see $work/$job.log)" >&2; exit 1; }
     fi
     # Measure each level; es_char fails when the run stopped before the last level
     "$char" band "$work/$job.txt" --schedule "$work/schedule.txt" --band "$band" --vdd "$SIGNOFF_VDD" \
