@@ -58,7 +58,7 @@ signoff: all
 
 # the whole sign-off at twice the estimated wire loads, then the margins of every row at both (docs/margins.md).
 # Not in CI: beside the single run it takes make check past CI's 120 minutes on 8 cores (open item wires2).
-# Run both side by side with make -j2 --output-sync=target signoff signoff-wires2, then make margins.
+# Run it after the single run, not beside it (its benches then pass their time-outs), then make margins.
 .PHONY: signoff-wires2
 signoff-wires2: all
 	signoff run signoff/euphony.toml -D wires=2
