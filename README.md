@@ -59,7 +59,7 @@ faults were caught.
 | held frequency after the reference stops | 0.46 % (tt), 0.33 % (ss), 0.69 % (ff) high | | all | refstop bench, CI run (schematic) |
 | logic cases passed, failed checks, unknown outputs after reset | 10 of 10, 0, 0; a reference that stops low or high closes the gate 2.25 or 2.00 ns after its first missing edge | at least 5, 0, 0 | tt | logic bench, CI run (model with the Verilated logic) |
 | logic layout: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 0.074 ns (slow), 0.016 ns (fast), 0 | at least 0, 0, 0 | slow and fast Liberty | flow bench, CI run (extracted layout of the logic) |
-| logic power locked at N = 20: routed netlist with wires and clock tree, and synthesised | 0.542 and 0.286 mW | | tt | flow bench, CI run (extracted layout; synthesised netlist) |
+| logic power locked at N = 20: routed netlist with wires and clock tree, and synthesised | 0.542 and 0.286 mW | | tt | flow bench and loop bench, CI run (extracted layout; synthesised netlist) |
 | precharge error at the count window, worst of both temperatures | 0.0008 mV (tt), 0.088 mV (ss), 0.000 mV (ff) | at most 1 mV | all | lf bench, CI run (schematic) |
 | precharge levels V_lo and V_hi, worst of both temperatures | 0.227 and 0.471 V (tt), 0.224 and 0.467 V (ss), 0.231 and 0.476 V (ff) | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench, CI run (schematic) |
 
@@ -84,9 +84,6 @@ deliberate test bug (tests/faults/): a slip taken for a lost reference in the lo
 case must fail), the oscillator's band bits swapped (lock_time, a row of the model, must miss), a pump device with
 its source on vctrl (ref_spur must miss), and, in the logic's layout, the oscillator's period typed in ns in a
 constraint file whose times are in ps (the flow bench's setup slack must turn negative).
-
-`make signoff-wires2` runs the same sign-off with every estimated wire load doubled (`signoff run
-signoff/euphony.toml -D wires=2`), and `make margins` then writes docs/margins.md from both runs' reports.
 
 ## Getting started
 
@@ -128,7 +125,8 @@ overlap (−25.3 % against 10 %). V_lo has since been mended in es_lf (0.223 V t
 97f25ec); the overlap stands in the open items, with a first attempt in its failure note. make crossings has not
 been rerun since.
 
-`make signoff-wires2` runs the whole sign-off with every wire load doubled, and `make margins` writes
+`make signoff-wires2` runs the whole sign-off with every wire load doubled (`signoff run signoff/euphony.toml -D
+wires=2`), and `make margins` writes
 docs/margins.md from both runs' reports: every row at every corner with its margin in each run and how it moved.
 The doubled run is not in CI (open item wires2): run beside the single one in make check on a clean clone of
 9deb12e, the two took CI past its 120 minutes, with vco points passing their 60-minute time-out. docs/margins.md is

@@ -294,7 +294,7 @@ with its netlist.
 | violations after detailed routing | 0 | at most 0 | flow bench, CI run |
 | cells, cell area, core area | 8849, 1079 µm², 2455 µm² (49.5 µm square) | | flow bench, CI run |
 | logic power locked at N = 20, APB idle, typical corner: routed netlist with its wires and clock tree | 0.542 mW | | flow bench, CI run (extracted layout of the logic) |
-| the same from the synthesised netlist, no wires or clock tree | 0.286 mW | | flow bench, CI run |
+| the same from the synthesised netlist, no wires or clock tree | 0.286 mW | | loop bench at tt, CI run (the same steps) |
 
 The supply power row adds the logic from its synthesised netlist, as the specification's row describes it; the
 routed netlist's clock tree and wires take 0.256 mW more, which would put the supply power at tt at 2.70 mW
