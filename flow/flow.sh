@@ -3,10 +3,9 @@
 # Runs synthesis to the final report with flow/config.mk and flow/constraint.sdc, then times the routed and
 # extracted layout at the slow and fast corners. Prints setup_slack_ns and hold_slack_ns (worst of both corners),
 # each corner's slacks, route_violations, cells and the areas as name = number. Then estimates the logic's power at
-# the typical corner, locked at N = 20 from 250 MHz with the APB idle as the loop bench takes it, from the routed
-# netlist with its clock tree and extracted wires (logic_power_routed_mw) and from the synthesised netlist of that
-# bench (logic_power_synth_mw), each with the activity of its own netlist run. Exits non-zero when a step fails or
-# a report is missing or garbled. Works in $SIGNOFF_DIR/orfs and $SIGNOFF_DIR/power, or build/flow outside signoff.
+# the typical corner from the routed netlist with its clock tree and extracted wires (logic_power_routed_mw), locked
+# at N = 20 from 250 MHz with the APB idle, as the loop bench takes the synthesised netlist's (logic_power_mw).
+# Exits non-zero when a step fails or a report is missing or garbled. Works in $SIGNOFF_DIR/orfs and $SIGNOFF_DIR/power, or build/flow outside signoff.
 set -euo pipefail
 
 root=$(pwd)
@@ -106,10 +105,8 @@ log "flow and read-out done in $(( $(date +%s) - start )) s"
 "$figures" --timing "$work/timing.txt" --corners slow,fast --drc "$reports/5_route_drc.rpt" \
   --route-log "$logs/5_2_route.log"
 
-# Estimate the logic's power from the routed netlist with its extracted wires, then from the synthesised one
+# Estimate the logic's power from the routed netlist with its extracted wires
 logic_libraries "$power/lib"
 logic_netlist_power "$power/routed" "$results/6_final.v" "$results/6_final.spef" "$period_ps" 20 0 0 \
   logic_power_routed_mw
-logic_synthesise "$power/synth" "$period_ps"
-logic_netlist_power "$power/synth" "$power/synth/es_ctrl_netlist.v" "" "$period_ps" 20 0 0 logic_power_synth_mw
 log "power done in $(( $(date +%s) - start )) s from the flow's start"

@@ -1,5 +1,5 @@
 # Control logic power steps
-# Sourced by flow/logic_power.sh (synthesised netlist) and flow/flow.sh (synthesised and routed netlists), so that
+# Sourced by flow/logic_power.sh (synthesised netlist) and flow/flow.sh (routed netlist), so that
 # both take the same libraries, activity run and power read-out. Each function reports on stderr and returns
 # non-zero when its step fails.
 
