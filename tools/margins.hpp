@@ -61,6 +61,7 @@ struct Run {
     std::map<std::string, std::vector<Point>> values;  // by row, points in the file's order
     std::map<std::string, std::set<std::string>> netlists;  // by row: schematic, configured or layout
     std::map<std::string, std::string> inputs;         // path and its hash
+    std::vector<std::string> not_run;                  // checks that the run left out (--only)
 };
 
 Run read_run(const std::string& folder, const std::vector<Row>& rows);
