@@ -56,14 +56,16 @@ test: $(BUILD)/bin/test_measure all
 signoff: all
 	signoff run signoff/euphony.toml
 
-# the whole sign-off at twice the estimated wire loads, then the margins of every row at both (docs/margins.md).
-# Not in CI: beside the single run it takes make check past CI's 120 minutes on 8 cores (open item wires2).
-# Run it after the single run, not beside it (its benches then pass their time-outs), then make margins.
+# every row again at twice the estimated wire loads, after the single run, then the margins of every row at both
+# (docs/margins.md). The doubled run leaves out the faults check: the four faults are planted and caught in the
+# single run, and the doubled run's faults check (about 16 minutes of wall time on 8 cores) does not fit beside the
+# single run in CI's 120 minutes (open item wires2). Its last line is SIGNOFF PARTIAL when every row is met.
 .PHONY: signoff-wires2
 signoff-wires2: all
-	signoff run signoff/euphony.toml -D wires=2
+	signoff run signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals
 
-check: test signoff
+check: test signoff signoff-wires2
+	$(MAKE) --no-print-directory margins
 
 # main job: the closed loop at the typical corner
 loop: all

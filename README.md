@@ -125,15 +125,14 @@ overlap (−25.3 % against 10 %). V_lo has since been mended in es_lf (0.223 V t
 97f25ec); the overlap stands in the open items, with a first attempt in its failure note. make crossings has not
 been rerun since.
 
-`make signoff-wires2` runs the whole sign-off with every wire load doubled (`signoff run signoff/euphony.toml -D
-wires=2`), and `make margins` writes
-docs/margins.md from both runs' reports: every row at every corner with its margin in each run and how it moved.
-The doubled run is not in CI (open item wires2): run beside the single one in make check on a clean clone of
-9deb12e, the two took CI past its 120 minutes, with vco points passing their 60-minute time-out. docs/margins.md is
-still the report of the doubled run made by hand on a clone of commit fe0d7d1 (8 cores, 43 minutes of wall time,
-257 CPU-minutes), against the CI run of 2b5e730: every row with a bench was met at twice the wire loads, and the
-pump fault's copy at ff then stopped on a seed whose zero charge lay beyond the bench's search range, which the
-pump bench now survives (failure note).
+`make check` then runs every row again with every wire load doubled (`make signoff-wires2`: `signoff run
+signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals`), and `make margins` writes docs/margins.md from
+both runs' reports: every row at every corner with its margin in each run and how it moved. The doubled run leaves
+out its faults check, since the four faults are planted and caught in the single run and that check (about 16
+minutes of wall time) does not fit in CI's 120 minutes beside both runs' rows (open item wires2); its last line
+reads SIGNOFF PARTIAL when every row is met, and a missed row fails make check. Run by hand on a clean clone of
+commit 5c66f87 the doubled rows took 3181 s of wall time and 361 CPU-minutes on 8 cores shared with one niced
+ngspice run, and every row was met.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
