@@ -58,8 +58,9 @@ signoff: all
 
 # every row again at twice the estimated wire loads, after the single run, then the margins of every row at both
 # (docs/margins.md). The doubled run leaves out the faults check: the four faults are planted and caught in the
-# single run, and the doubled run's faults check (about 16 minutes of wall time on 8 cores) does not fit beside the
-# single run in CI's 120 minutes (open item wires2). Its last line is SIGNOFF PARTIAL when every row is met.
+# single run, and the doubled run's faults check (964 s in the single run of the CI run of b947b9d) would take make
+# check from 84 to about 100 of CI's 120 minutes (open item wires2). Its last line is SIGNOFF PARTIAL when every
+# row is met; a missed row fails make check.
 .PHONY: signoff-wires2
 signoff-wires2: all
 	signoff run signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals

@@ -32,7 +32,8 @@ Each figure names the run that made it. "Schematic" means a transistor simulatio
 with estimated wire loads, since nothing is drawn or extracted. "Model" means the C++ model on the schematic block
 measurements of the same corner, which the model bench makes in the same run. "CI run" is the clean-clone
 `.ci/run` of commit f1aac7d (one wire load, 8 cores), in which every row of the sign-off was met and the four
-faults were caught.
+faults were caught; the clean-clone CI run of b947b9d gave every one of its figures again to the last digit, and
+met every row at twice the wire loads too (docs/margins.md).
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
@@ -101,17 +102,21 @@ followed by the whole sign-off:
 
     make check
 
-The whole .ci/run on a clean clone of commit f1aac7d (with an empty HOME) took 60.6 minutes of wall time, and
-`make check` 3631 s and 368 CPU-minutes (21826 s user and 258 s system, which .ci/run prints) on 8 cores that it
-shared with one ngspice run of a design variant at a lower priority for its first 25 minutes: 2397 s for the rows
-and 938 s for the faults check, the rest for the build and the tests. It ended in SIGNOFF PASS: every row met and
-the four faults caught. One wire load's sign-off is meant to stay within 120 CPU-minutes, so that both wire loads
-fit CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144 CPU-minutes
-(6e4e445), 298 (2b5e730) and 250 (d5523ca, whose faults check failed). Since 6e4e445 the pump bench (5 to 14
-CPU-minutes a corner), the noise view (about 2.5 a corner), the refstop bench at the logic's code (3.5 a corner),
-the buffer bench (about 2 a corner), the lf bench at both temperature ends, the divider's tap in the vco bench
-(about 3.3 at each of its six points), the pump fault (the pump bench at three corners again), and since 2b5e730
-the flow bench and the layout fault (the flow twice, about 25 CPU-minutes each) were added.
+The whole .ci/run on a clean clone of commit b947b9d (with an empty HOME, 8 cores, beside single bench runs of a
+design variant at a lower priority for part of it) took 84.4 minutes of wall time, and `make check` 5062 s and 544
+CPU-minutes (32327 s user and 337 s system, which .ci/run prints): the single run's rows 2106 s and its faults
+check 964 s, ending in SIGNOFF PASS (every row met, the four faults caught, every figure equal to the last digit to
+those of the run of f1aac7d below), then the doubled run's rows 1739 s, every row met (SIGNOFF PARTIAL, its faults
+check left out), and the margins. The clean-clone run of f1aac7d, the single run alone, took 60.6 minutes, and
+`make check` 3631 s and 368 CPU-minutes (21826 s user and 258 s system) on 8 cores that it shared with one ngspice
+run of a design variant at a lower priority for its first 25 minutes: 2397 s for the rows and 938 s for the faults
+check, the rest for the build and the tests. One wire load's sign-off is meant to stay within 120 CPU-minutes, so
+that both wire loads fit CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144
+CPU-minutes (6e4e445), 298 (2b5e730) and 250 (d5523ca, whose faults check failed). Since 6e4e445 the pump bench (5
+to 14 CPU-minutes a corner), the noise view (about 2.5 a corner), the refstop bench at the logic's code (3.5 a
+corner), the buffer bench (about 2 a corner), the lf bench at both temperature ends, the divider's tap in the vco
+bench (about 3.3 at each of its six points), the pump fault (the pump bench at three corners again), and since
+2b5e730 the flow bench and the layout fault (the flow twice, about 25 CPU-minutes each) were added.
 
 `make noise-check` is the check of the impulse sensitivity against an injected noise
 current, outside CI (about 52 CPU-minutes).
@@ -127,12 +132,12 @@ been rerun since.
 
 `make check` then runs every row again with every wire load doubled (`make signoff-wires2`: `signoff run
 signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals`), and `make margins` writes docs/margins.md from
-both runs' reports: every row at every corner with its margin in each run and how it moved. The doubled run leaves
-out its faults check, since the four faults are planted and caught in the single run and that check (about 16
-minutes of wall time) does not fit in CI's 120 minutes beside both runs' rows (open item wires2); its last line
-reads SIGNOFF PARTIAL when every row is met, and a missed row fails make check. Run by hand on a clean clone of
-commit 5c66f87 the doubled rows took 3181 s of wall time and 361 CPU-minutes on 8 cores shared with one niced
-ngspice run, and every row was met.
+both runs' reports: every row at every corner with its margin in each run and how it moved (datasheet, Doubled wire
+loads). The doubled run leaves out its faults check, since the four faults are planted and caught in the single
+run and that check (964 s of wall time in the single run) would take make check from 84 to about 100 of CI's 120
+minutes, and has not been run in CI at twice the wire loads (open item wires2). The doubled run's last line reads
+SIGNOFF PARTIAL when every row is met, and a missed row fails make check. docs/margins.md is the report of the CI
+run of b947b9d.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
