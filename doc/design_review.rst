@@ -98,10 +98,10 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        C1 and the buffer's feedback input, and the buffer's inputs run in weak inversion with an eight-fold output
        mirror. The lf bench, now at both temperature ends of every corner, met every row in single runs: at worst
        0.09 mV (ss, 125 °C), V_lo 0.226 V (tt, −40 °C) and V_hi 0.473 V (ff, −40 °C). At the crossing of fast
-       devices with R and C 20 % high V_lo fell to 0.213 V (docs/crossings.md), since the diode's current falls
-       as R rises; V_mid now weighs that diode against the fold diode's drain, which rises with R (0.80 V_d +
-       0.17 V_p + 0.03 vdd), and the lf bench alone at that crossing gave 0.223 V (failure note
-       crossings-ff-rc-high, which gives the sign-off points too).
+       devices with R and C 20 % high V_lo fell to 0.213 V (crossing run of 6f0b4d9), since the diode's current
+       falls as R rises; V_mid now weighs that diode against the fold diode's drain, which rises with R (0.80 V_d
+       + 0.17 V_p + 0.03 vdd), and the crossing run of b947b9d gave 0.2231 V there (docs/crossings.md; failure
+       note crossings-ff-rc-high gives the sign-off points too).
    * - DR-5
      - A 40 ps step leaves 3 to 7 ps after 40 cycles, plus offsets, and a 100-cycle transistor run takes over 30
        minutes a corner.

@@ -123,12 +123,12 @@ current, outside CI (about 52 CPU-minutes).
 
 `make crossings` runs each block's shortest bench (lf, pump, vco and buffer) once at four crossings of the
 specification's ranges that its three corners leave out: slow devices cold, fast devices hot at the low supply,
-and the resistors' and capacitors' spread of ±20 % against fast and slow devices. It took 28 minutes of wall time
-on 8 cores, beside one loop bench run, and writes docs/crossings.md, failures too. Its run on commit 6f0b4d9 met every row at three
-of the crossings; with fast devices and R and C 20 % high it missed V_lo (0.213 V against 0.22 V) and the band
-overlap (−25.3 % against 10 %). V_lo has since been mended in es_lf (0.223 V there, the lf bench alone on commit
-97f25ec); the overlap stands in the open items, with a first attempt in its failure note. make crossings has not
-been rerun since.
+and the resistors' and capacitors' spread of ±20 % against fast and slow devices. It writes docs/crossings.md,
+failures too. Its run on commit b947b9d (8 cores, beside single bench runs of a design variant) took 1557 s of wall
+time and 80 CPU-minutes, and met every binding row at three of the crossings. With fast devices and R and C 20 %
+high (ff_rc_high) V_lo now holds (0.2231 V against at least 0.22 V; 0.213 V in the run of 6f0b4d9), and the band
+overlap misses, −28.6 % against at least 10 % (−25.3 % before the mid level changed the window); it stands in the
+open items, with its attempts in the failure note.
 
 `make check` then runs every row again with every wire load doubled (`make signoff-wires2`: `signoff run
 signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals`), and `make margins` writes docs/margins.md from
