@@ -679,7 +679,7 @@ most:
 | figure | 1x | 2x | limit | what moved |
 |---|---|---|---|---|
 | shortest output phase through gate enable and disable at 5.5 GHz | 82.7 ps (ss) | 72.2 ps (ss); 76.2 (tt), 78.7 (ff) | at least 70 ps | buffer bench |
-| settling run, last 5 of 100 cycles | 3.22 ps (ss) | 9.29 ps (ss); 1.63 (tt), 0.52 (ff) | at most 10 ps | loop bench: at ss still rising by about 0.02 ps a cycle at its end; the cause is not analysed |
+| settling run, last 5 of 100 cycles | 3.22 ps (ss) | 9.29 ps (ss); 1.63 (tt), 0.52 (ff) | at most 10 ps | loop bench: at ss still rising by about 0.02 ps a cycle at its end. The pump bench of the same runs at ss moves the mean static phase error of its 16 mismatch seeds at trim from 0.12 to 3.95 ps, so the doubled wires shift the pump's zero-charge point there too |
 | bandwidth after trim, highest | 9.69 MHz (ss) | 10.74 MHz (ss) | at most 12 MHz | model bench: at N = 18.95 the slower ring locks in band 10 instead of 9, where the gain is 8 % larger at the same code |
 | least phase margin | 59.7° (ss) | 58.5° (ss) | at least 55° | the same lock point |
 | divider margin, lower bound | 2.32 (tt, 125 °C) | 2.01 (tt, 125 °C) | at least 1.1 | vco bench |
@@ -689,4 +689,4 @@ most:
 The settling run at ss and the gate's shortest phase at ss keep 0.71 ps and 2.2 ps of margin at twice the
 estimated wires, so a layout should keep the wires of the loop's front end (PFD, pump, filter and bias, which the
 settling run simulates) and of the output gate and buffer near their estimates. Which nets move the settling run
-was not analysed.
+and the pump's zero-charge point was not analysed.
