@@ -217,3 +217,39 @@ end in CAL_LOCK.
   span that sets the frequency error at the close; the first two leave the retried lock at ss, −40 °C.
 Not run on attempt 1: the loop bench at ff, the pump and refstop benches at ss and ff, the vco bench at tt,
 at ss, 125 °C and at ff, −40 °C, the noise check and the crossings.
+
+## Crossings rerun
+
+make crossings on commit b947b9d (docs/crossings.md) with the two-diode mid level: V_lo at ff_rc_high 0.2231 V
+(met), and the least band overlap there −28.6 % on the new window (V_lo 0.2231 V, V_hi 0.4642 V), against −25.3 %
+on the old one. Every binding row holds at the other three crossings.
+
+## Attempt 2 for the overlap
+
+**Change** (branch overlap3, commit 9555991, es_vco_v2i and es_vco_cell only). The ring's pull-up has parts that R
+does not set, strongest with fast devices, so the tuned current should follow the devices too: a PMOS in triode
+(40 fins, 80 nm, gate at vss) in series with r_tune carries about a third of the leg's drop at tt, with r_tune
+700 Ω. The tuned loads grow from 24 to 34 fins with 560 Ω, the tuning diode to 136 fins with 140 Ω, the leg's sink
+and copy to 288 fins with 133 Ω; r_centre is 10.1 kΩ. The top fin group (off only in band 15) falls from 33 to 30
+fins, since the top steps reach 5.5 % at ff with R high.
+
+**Figures** (`signoff sim`, schematic, each alone; the vco runs through benches/crossings/crossings.toml for
+ff_rc_high and signoff/euphony.toml with `--at temp=125` for the others), against the CI run of b947b9d and the
+crossing run of b947b9d:
+
+| Run | Attempt 2 | Product | CPU |
+|---|---|---|---|
+| vco, ff_rc_high | least overlap 27.9 %; 3.697 to 8.356 GHz; divider margin 1.89; every row met | −28.6 %; 3.582 to 8.055 GHz | 768 s |
+| vco, ff 125 °C | least overlap 28.2 %; lowest 4.283 GHz (at most 4.37); every row met | 22.9 %; 4.235 GHz | 687 s |
+| vco, ss 125 °C | highest 5.649 GHz (at least 5.5); least overlap 59.5 %; every row met | 5.748 GHz; 63.5 % | 613 s |
+| model, tt | code 3 at every ratio; bandwidth 8.19 to 9.32 MHz; phase margin at least 61.2°; gain ratio 0.962 to 1.003; random jitter 2.00 ps, tuning stage 0.86 ps; every row met | codes 3 and 4; 8.33 to 9.95 MHz; 61.0°; 1.90 ps, 0.72 ps | 545 s |
+| loop, tt | band 6, trim 3; step 60.5 ps, correction 79.3 %, count error 0, 5.0026 GHz; settled 4.34 ps; power 2.59 mW; model agreement 12.8 %; every row met | band 7, trim 4; 81.7 %; 2.87 ps; 2.44 mW; 6.33 % | 960 s |
+
+Attempt 2 meets the overlap at ff_rc_high with 17.9 points to spare and keeps the trim at code 3 at tt, where
+attempt 1 fell to code 1 and missed the model agreement. What it costs: the highest frequency at ss, 125 °C keeps
+0.149 GHz of margin (0.248 before; the doubled wires took 0.034 GHz more in the CI run), the tuning stage's jitter
+at tt rises from 0.72 to 0.86 ps (review budget 1.5 ps), and the supply power at tt by 0.15 mW.
+
+**What is left.** Not run on attempt 2: the vco bench at tt at both ends, at ss and ff at −40 °C and at the other
+crossings; the model, loop, pump and refstop benches at ss and ff; the noise check; the doubled wire loads. It is
+not in the product until a whole sign-off on it is green.
