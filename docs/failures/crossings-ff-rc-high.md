@@ -250,6 +250,24 @@ attempt 1 fell to code 1 and missed the model agreement. What it costs: the high
 0.149 GHz of margin (0.248 before; the doubled wires took 0.034 GHz more in the CI run), the tuning stage's jitter
 at tt rises from 0.72 to 0.86 ps (review budget 1.5 ps), and the supply power at tt by 0.15 mW.
 
-**What is left.** Not run on attempt 2: the vco bench at tt at both ends, at ss and ff at −40 °C and at the other
-crossings; the model, loop, pump and refstop benches at ss and ff; the noise check; the doubled wire loads. It is
-not in the product until a whole sign-off on it is green.
+A second set of single runs on the same commit, eight side by side on 8 cores (CPU of each in brackets):
+
+| Run | Attempt 2 | Product (CI run of b947b9d) |
+|---|---|---|
+| vco, tt −40 °C (529 s) | 3.664 to 7.376 GHz, least overlap 69.9 %, divider margin 2.09, tap 0.377 to 0.621; every row met | 3.57 to 7.15 GHz, 62.3 % |
+| vco, tt 125 °C (488 s) | 3.742 to 6.992 GHz, 46.1 %, 2.23, tap 0.381 to 0.623; every row met | 3.73 to 7.02 GHz, 47.6 % |
+| vco, ss −40 °C (518 s) | 3.119 to 5.881 GHz, 78.8 %, 1.84, tap 0.382 to 0.624; every row met | 3.06 to 5.75 GHz, 76.5 % |
+| vco, ff −40 °C (532 s) | 4.243 to 9.263 GHz, 53.6 %, 1.88, tap 0.374 to 0.619; every row met | 4.12 to 8.96 GHz, 36.9 % |
+| model, ss (561 s) | codes 5 and 6; bandwidth 8.47 to 9.91 MHz; phase margin at least 59.4°; gain ratio 0.958 to 0.998; random jitter 2.66 ps, tuning stage 1.04 ps; every row met | codes 4 and 5; 8.43 to 9.69 MHz; 59.7°; 2.51 and 0.86 ps |
+| model, ff (636 s) | codes 2 and 3; 8.70 to 10.08 MHz; 59.1°; 0.998 to 1.023; 1.45 ps, tuning stage 0.65 ps; every row met | codes 3 and 4; 8.47 to 9.89 MHz; 59.0°; 1.39 and 0.55 ps |
+| loop, ss (986 s) | band 12, trim 5; step 60.1 ps, correction 88.1 %, count error 0, 5.0023 GHz; settled 1.68 ps (trim 4); power 1.81 mW; model agreement 1.82 %; every row met | band 11, trim 5; 88.9 %; 3.22 ps; 1.87 mW; 1.42 % |
+| loop, ff (994 s) | band 2, trim 2 from the model; **the transistor run stopped at 41.9 ns on a time step too small** (cause not analysed), so no loop row has a value there; the settling run ran through | band 3, trim 4; every row met |
+
+So every row measured on attempt 2 so far is met, and the codes stay within 2 to 6 at the three corners' 25 °C
+points, where the base design used 3 to 5; the spread over corners is narrower than attempt 1's but not gone, and
+the codes at ss, 125 °C and at ff_rc_high were not counted.
+
+**What is left.** The loop bench's transistor run at ff must run through (its stop is a finding against attempt 2
+until explained); then the pump and refstop benches at every corner, the lf and buffer benches (their cells are
+unchanged, but the pump's spur reads the oscillator's gain), the noise check, the crossings and the doubled wire
+loads, as a whole sign-off. It is not in the product until that sign-off is green.
