@@ -267,6 +267,18 @@ So every row measured on attempt 2 so far is met, and the codes stay within 2 to
 points, where the base design used 3 to 5; the spread over corners is narrower than attempt 1's but not gone, and
 the codes at ss, 125 °C and at ff_rc_high were not counted.
 
+**Screening before the whole runs** (operating points of es_vco_v2i with one load, about ten sizings, which gave
+attempt 1's measured gain ratio within 2 %; then 20 band decks, 676 CPU-s, over four variants of r_centre 10.0 to
+10.5 kΩ and the top group 30 or 33 fins; the 33-fin variant showed that the top group does not move band 15): the
+final size was predicted to widen the spans 1.44 times at ff_rc_high, 1.14 times at ss, −40 °C and 1.08 times at
+ff, 125 °C, where the triode's resistance rises. The trim codes worked out from the vco bench tables by the logic's
+rule at the six ratios: 3 to 4 at ff_rc_high (6 to 7 before), 5 to 6 at ff, 125 °C (S/N 4.50 to 4.94), 5 to 6 at
+ss, 125 °C; from band decks of the 10.5 kΩ variant, code 1 at ss, −40 °C (S/N 9.99) and code 2 at ff, −40 °C. Each
+end keeps about 7 % of S/N: ss, −40 °C against code 0 and ff, 125 °C against code 7. The tuning stage's noise at
+tt, V_mid (benches/noise/tune.sh, 7 CPU-s) is 21.6 nV/√Hz at 1 MHz and 15.7 at 10 MHz, against 21.8 and 14.9.
+The operating points show the triode flattening the tuning at V_lo by about 5 to 10 %; the model benches' gain
+ratios above (0.958 to 1.023) hold it within the row.
+
 **What is left.** The loop bench's transistor run at ff must run through (its stop is a finding against attempt 2
 until explained); then the pump and refstop benches at every corner, the lf and buffer benches (their cells are
 unchanged, but the pump's spur reads the oscillator's gain), the noise check, the crossings and the doubled wire
