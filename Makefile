@@ -57,10 +57,8 @@ signoff: all
 	signoff run signoff/euphony.toml
 
 # every row again at twice the estimated wire loads, after the single run, then the margins of every row at both
-# (docs/margins.md). The doubled run leaves out the faults check: the four faults are planted and caught in the
-# single run, and the doubled run's faults check (964 s in the single run of the CI run of b947b9d) would take make
-# check from 84 to about 100 of CI's 120 minutes (open item wires2). Its last line is SIGNOFF PARTIAL when every
-# row is met; a missed row fails make check.
+# (docs/margins.md). The doubled run leaves out the faults check, which the single run makes (open item wires2,
+# with its times); its last line is SIGNOFF PARTIAL when every row is met, and a missed row fails make check.
 .PHONY: signoff-wires2
 signoff-wires2: all
 	signoff run signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals
