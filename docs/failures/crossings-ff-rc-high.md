@@ -233,7 +233,8 @@ does not set, strongest with fast devices, so the tuned current should follow th
 and copy to 288 fins with 133 Ω; r_centre is 10.1 kΩ. The top fin group (off only in band 15) falls from 33 to 30
 fins, since the top steps reach 5.5 % at ff with R high.
 
-**Figures** (`signoff sim`, schematic, each alone; the vco runs through benches/crossings/crossings.toml for
+**Figures** (`signoff sim`, schematic; the three vco runs one at a time, the model and loop benches at tt side by
+side; the vco runs through benches/crossings/crossings.toml for
 ff_rc_high and signoff/euphony.toml with `--at temp=125` for the others), against the CI run of b947b9d and the
 crossing run of b947b9d:
 
