@@ -251,7 +251,9 @@ attempt 1 fell to code 1 and missed the model agreement. What it costs: the high
 0.149 GHz of margin (0.248 before; the doubled wires took 0.034 GHz more in the CI run), the tuning stage's jitter
 at tt rises from 0.72 to 0.86 ps (review budget 1.5 ps), and the supply power at tt by 0.15 mW.
 
-A second set of single runs on the same commit, eight side by side on 8 cores (CPU of each in brackets):
+A second set of single runs on the same commit, eight side by side on 8 cores (CPU of each in brackets). In both
+tables the random jitter is the model bench's estimate from impulse sensitivities and schematic device noise with
+the BSIM-CMG default noise parameters:
 
 | Run | Attempt 2 | Product (CI run of b947b9d) |
 |---|---|---|
