@@ -56,15 +56,15 @@ test: $(BUILD)/bin/test_measure all
 signoff: all
 	signoff run signoff/euphony.toml
 
-# every row again at twice the estimated wire loads, after the single run, then the margins of every row at both
-# (docs/margins.md). The doubled run leaves out the faults check, which the single run makes (open item wires2,
-# with its times); its last line is SIGNOFF PARTIAL when every row is met, and a missed row fails make check.
-.PHONY: signoff-wires2
-signoff-wires2: all
-	signoff run signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals
-
-check: test signoff signoff-wires2
+# every row and fault again at twice the estimated wire loads, after the single run, then the margins of every row at
+# both (docs/margins.md). Not part of make check: with its rows alone beside the single run, CI overran its
+# 120 minutes (open item wires2).
+.PHONY: wires2
+wires2: all
+	signoff run signoff/euphony.toml -D wires=2
 	$(MAKE) --no-print-directory margins
+
+check: test signoff
 
 # main job: the closed loop at the typical corner
 loop: all

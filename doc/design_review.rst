@@ -301,10 +301,11 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        the band-bit fault reruns it at three corners (open item ci_time). With the benches added since, the
        clean-clone run of f1aac7d took 368 CPU-minutes and 3631 s for make check (SIGNOFF PASS). Run side by
        side with the doubled wire run (clean clone of 9deb12e), the two took the rows alone 83 and 86 minutes and
-       passed CI's 120 minutes. Run after it instead, as its rows alone, the doubled run fits: the clean-clone CI
-       run of b947b9d took 5062 s and 544 CPU-minutes for make check, 2106 s and 964 s for the single run's rows
-       and faults and 1739 s for the doubled rows, every row met at both loads. The doubled run's faults check
-       stays out of CI until this bound is met (open item wires2).
+       passed CI's 120 minutes. Run after it, as its rows alone, the clean-clone run of b947b9d here took 5062 s
+       and 544 CPU-minutes for make check, 2106 s and 964 s for the single run's rows and faults and 1739 s for
+       the doubled rows, every row met at both loads; the project's CI run of the same commit overran its
+       120 minutes inside the doubled run. The doubled run (make wires2) stays out of CI until this bound is met
+       (open item wires2).
    * - DR-16
      - At N = 20 with spread off, es_vco_v2i with its six loads is 80 nV/√Hz referred to vctrl at tt, 98 at ss
        and 66 at ff, flat from 100 kHz to 100 MHz, which through the landed loop alone gives 3.7 to 4.3 ps of

@@ -107,7 +107,8 @@ design variant at a lower priority for part of it) took 84.4 minutes of wall tim
 CPU-minutes (32327 s user and 337 s system, which .ci/run prints): the single run's rows 2106 s and its faults
 check 964 s, ending in SIGNOFF PASS (every row met, the four faults caught, every figure equal to the last digit to
 those of the run of f1aac7d below), then the doubled run's rows 1739 s, every row met (SIGNOFF PARTIAL, its faults
-check left out), and the margins. The clean-clone run of f1aac7d, the single run alone, took 60.6 minutes, and
+check left out), and the margins; the project's CI run of the same commit overran its 120 minutes in the doubled
+run, which has left make check since. The clean-clone run of f1aac7d, the single run alone, took 60.6 minutes, and
 `make check` 3631 s and 368 CPU-minutes (21826 s user and 258 s system) on 8 cores that it shared with one ngspice
 run of a design variant at a lower priority for its first 25 minutes: 2397 s for the rows and 938 s for the faults
 check, the rest for the build and the tests. One wire load's sign-off is meant to stay within 120 CPU-minutes, so
@@ -130,14 +131,14 @@ high (ff_rc_high) V_lo now holds (0.2231 V against at least 0.22 V; 0.213 V in t
 overlap misses, −28.6 % against at least 10 % (−25.3 % before the mid level changed the window); it stands in the
 open items, with its attempts in the failure note.
 
-`make check` then runs every row again with every wire load doubled (`make signoff-wires2`: `signoff run
-signoff/euphony.toml -D wires=2 --only lock,spec,rebuilt,goals`), and `make margins` writes docs/margins.md from
-both runs' reports: every row at every corner with its margin in each run and how it moved (datasheet, Doubled wire
-loads). The doubled run leaves out its faults check, since the four faults are planted and caught in the single
-run and that check (964 s of wall time in the single run) would take make check from 84 to about 100 of CI's 120
-minutes, and has not been run in CI at twice the wire loads (open item wires2). The doubled run's last line reads
-SIGNOFF PARTIAL when every row is met, and a missed row fails make check. docs/margins.md is the report of the CI
-run of b947b9d.
+`make wires2`, after `make check`, runs every row and fault again with every wire load doubled (`signoff run
+signoff/euphony.toml -D wires=2`), and `make margins` then writes docs/margins.md from both runs' reports: every row
+at every corner with its margin in each run and how it moved (datasheet, Doubled wire loads). It is not part of
+make check. With the doubled rows after the single run, the project's CI run of b947b9d stopped at CI's
+120 minutes inside the doubled run: its single run passed, with the faults check taking 1464 s there against 964 s
+in the run here. The doubled run stands outside CI (open item wires2). docs/margins.md is the report of the
+clean-clone run of b947b9d here, whose doubled run was the rows alone (`--only lock,spec,rebuilt,goals`, every row
+met, SIGNOFF PARTIAL).
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.

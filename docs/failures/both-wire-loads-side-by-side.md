@@ -11,7 +11,7 @@ both runs ("No rule to make target 2_1_floorplan.sdc"), and band 10 at ff, −40
 MAKEFLAGS with its job server and ran its floorplan rules in parallel, which race. Band 10's deck at a 4 ps step
 met the new precharge levels of es_lf's two-diode mid level on a path where ngspice's step collapsed.
 
-**Fix.** The doubled run left CI for `make signoff-wires2` (open item wires2) until the single run's CPU falls.
+**Fix.** The doubled run left CI for a make target of its own (open item wires2) until the single run's CPU falls.
 flow/flow.sh unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before the flow (its floorplan then passed under
 make -j2). A band deck that stops on a step too small runs once more at a step 1 ps shorter (band 10 at ff there:
 47 s on 3 ps). The clean-clone .ci/run of f1aac7d then ended in SIGNOFF PASS.
