@@ -1,6 +1,6 @@
 * Ring oscillator delay cell
 .subckt es_vco_cell in1p in1n in2p in2n outp outn vbp vbf f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
-.param r_ind=4.5k r_fix=960 r_tun=800
+.param r_ind=4.5k r_fix=960 r_tun=560
 
 * input pair
 * Core devices are 53 nm long, above minimum, for flicker noise. That length sets the band 15 rate.
@@ -12,15 +12,15 @@ Nin2p outn in2p vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is e
 Nin2n outp in2n vdd vdd pmos_lvt nfin=4 l=53n $ early pull-up; the in2 loop is even and latches if gm2 nears gm1
 
 * tuning loads
-* es_vco_v2i sets each load's fixed part through vbf and its tuned part through vbp, 136 to 292 uA in all over the
-* corners' lock windows, where the ring's frequency is nearly linear in the load current. The split, 40 and 24
-* fins, follows the two parts at the window's centre.
+* es_vco_v2i sets each load's fixed part through vbf and its tuned part through vbp, 129 to 320 uA in all over the
+* corners' lock windows, where the ring's frequency is nearly linear in the load current. The split, 40 and 34
+* fins, follows the two parts at the window's centre (122 and 78 uA at tt).
 Nlfp outn vbf slfp vdd pmos_lvt nfin=40 l=60n $ fixed part, copy of the fixed diode in es_vco_v2i
 Nlfn outp vbf slfn vdd pmos_lvt nfin=40 l=60n $ fixed part, copy of the fixed diode in es_vco_v2i
 Rlfp vdd slfp {r_fix*rfac} $ degeneration, 600 ohm x 64 / 40
 Rlfn vdd slfn {r_fix*rfac} $ degeneration, 600 ohm x 64 / 40
-Nltp outn vbp sltp vdd pmos_lvt nfin=24 l=60n $ tuned part, a quarter of the tuning diode in es_vco_v2i
-Nltn outp vbp sltn vdd pmos_lvt nfin=24 l=60n $ tuned part, a quarter of the tuning diode in es_vco_v2i
+Nltp outn vbp sltp vdd pmos_lvt nfin=34 l=60n $ tuned part, a quarter of the tuning diode in es_vco_v2i
+Nltn outp vbp sltn vdd pmos_lvt nfin=34 l=60n $ tuned part, a quarter of the tuning diode in es_vco_v2i
 Rltp vdd sltp {r_tun*rfac} $ degeneration; low, so that vbp leaves the v2i's copy saturated at V_lo
 Rltn vdd sltn {r_tun*rfac} $ degeneration; low, so that vbp leaves the v2i's copy saturated at V_lo
 
@@ -42,8 +42,8 @@ Nf0n outp vdd outp vss nmos_lvt nfin=78 l=20n $ slows every band into the covera
 * band fins
 * Each group is sized for a band step of about 4 % (geometric sizes). A fin is a gate capacitor whose
 * channel forms only while fk is high.
-Nf1p outn f1 outn vss nmos_lvt nfin=33 l=20n $ off only in band 15
-Nf1n outp f1 outp vss nmos_lvt nfin=33 l=20n $ off only in band 15
+Nf1p outn f1 outn vss nmos_lvt nfin=30 l=20n $ off only in band 15; below 4 %, since the top steps reach 5.5 % at ff with R high
+Nf1n outp f1 outp vss nmos_lvt nfin=30 l=20n $ off only in band 15; below 4 %, since the top steps reach 5.5 % at ff with R high
 Nf2p outn f2 outn vss nmos_lvt nfin=34 l=20n $ group 2, sized for a 4 % band step
 Nf2n outp f2 outp vss nmos_lvt nfin=34 l=20n $ group 2, sized for a 4 % band step
 Nf3p outn f3 outn vss nmos_lvt nfin=34 l=20n $ group 3, sized for a 4 % band step

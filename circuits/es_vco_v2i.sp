@@ -1,12 +1,17 @@
 * Ring tuning current
 .subckt es_vco_v2i vctrl vbp vbf vdd vss
-.param r_tune=1.3k r_centre=9.8k r_mid=10k r_tail=10k r_filter=1meg c_filter=4p
+.param r_tune=700 r_centre=10.1k r_mid=10k r_tail=10k r_filter=1meg c_filter=4p
 
 * Each ring load is two devices. Its tuned part, a quarter of the tuning diode's current (vdd - vctrl) / r_tune,
 * comes through vbp. Its fixed part, a copy of 4 (vdd / 2) / r_centre, comes through vbf, which is filtered far
 * below the loop's bandwidth, so that the six loads share only the tuning leg's noise. Both parts scale with
-* vdd / R, which follows the ring's linear region over the corners. The loads carry 136 to 292 uA over the
+* vdd / R, which follows the ring's linear region over the corners. The loads carry 129 to 320 uA over the
 * corners' lock windows.
+* The ring's pull-up also has parts that R does not set (its composite loads and skewed pairs), which are strongest
+* with fast devices, so a tuned current from a resistor alone gives the fast corners the narrowest band spans and
+* lets them fall below the band step when R is high. A PMOS in triode in series with r_tune carries about a third
+* of the leg's drop at tt, so the tuned current follows the devices: band spans at fast devices with R 20 % high
+* grow 1.44 times, at slow devices, -40 C 1.14 times, which keeps the pump trim within codes 1 to 6.
 
 * mid-supply reference
 Rm1   vdd   vm    {r_mid*rfac}                        $ vdd / 2 for the centre leg; low, so vm starts at once
@@ -20,11 +25,12 @@ Ntpd  pbx   pbx   vdd   vdd  pmos_lvt nfin=4 l=40n    $ PMOS tail diode
 
 * tuning leg
 * The leg and its copy are 1:1 at four loads' scale, so the sinks reach each load with a gain of a quarter.
-Rta   vdd   xa    {r_tune*rfac}                       $ (vdd - vctrl) / r_tune, 280 uA at V_mid
-Nsa   xa    ga    ssa   vss  nmos_lvt nfin=192 l=80n  $ sinks the leg current; long for the copy's match
-Rsa   ssa   vss   {200*rfac}                          $ degeneration, for the sink's noise
-Nca   vbp   ga    sca   vss  nmos_lvt nfin=192 l=80n  $ 1:1 copy into the tuning diode
-Rca   sca   vss   {200*rfac}                          $ matched to Rsa; leaves Nca saturated at V_lo, ss
+Npt   pt    vss   vdd   vdd  pmos_lvt nfin=40 l=80n   $ triode, 131 mV at V_mid, tt; long for its flicker noise
+Rta   pt    xa    {r_tune*rfac}                       $ (vdd - vctrl) / (r_tune + triode), 323 uA at V_mid
+Nsa   xa    ga    ssa   vss  nmos_lvt nfin=288 l=80n  $ sinks the leg current, up to 630 uA; long for the copy's match
+Rsa   ssa   vss   {133*rfac}                          $ degeneration, for the sink's noise
+Nca   vbp   ga    sca   vss  nmos_lvt nfin=288 l=80n  $ 1:1 copy into the tuning diode
+Rca   sca   vss   {133*rfac}                          $ matched to Rsa; leaves Nca saturated at V_lo, ss
 Nat   ta    nb    vss   vss  nmos_lvt nfin=16 l=40n   $ NMOS half tail
 Na1   aa    xa    ta    vss  nmos_lvt nfin=16 l=40n   $ NMOS half on xa, for vctrl above V_mid; 16 fins for noise
 Na2   ga    vctrl ta    vss  nmos_lvt nfin=16 l=40n   $ NMOS half on vctrl, matched to Na1
@@ -38,12 +44,12 @@ Nbm2  ga    ba    vss   vss  nmos_lvt nfin=16 l=40n   $ mirror output
 Cga   ga    vss   {50f*cfac}                          $ dominant pole: vctrl to the loads flat to 1 GHz
 
 * tuning diode
-Npd   vbp   vbp   spd   vdd  pmos_lvt nfin=96 l=60n   $ four tuned loads: their shared noise halves
-Rpd   vdd   spd   {200*rfac}                          $ a quarter of the tuned loads' degeneration
+Npd   vbp   vbp   spd   vdd  pmos_lvt nfin=136 l=60n  $ four tuned loads: their shared noise halves
+Rpd   vdd   spd   {140*rfac}                          $ a quarter of the tuned loads' degeneration
 
 * centre leg
 * Its noise reaches the loads only through the filter below.
-Rtc   vdd   xc    {r_centre*rfac}                     $ (vdd / 2) / r_centre, 36 uA
+Rtc   vdd   xc    {r_centre*rfac}                     $ (vdd / 2) / r_centre, 35 uA; sets the coverage ends, ff 125 C and ss 125 C
 Nsc   xc    gc    vss   vss  nmos_lvt nfin=48 l=80n   $ sinks the leg current, as Nsa
 Ncc   vbf0  gc    vss   vss  nmos_lvt nfin=192 l=80n  $ four times Nsc into the fixed diode
 Nct   tc    nb    vss   vss  nmos_lvt nfin=4 l=40n    $ NMOS half tail
