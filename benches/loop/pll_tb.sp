@@ -53,10 +53,16 @@ Amash [drst dfdiv dhigh dlow dhigh dlow dlow
 Amash_out [dp4 dp3 dp2 dp1 dp0] [p4 p3 p2 p1 p0] mash_dac
 .model mash_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 
-* the analog part, the spine input it drives and the logic's kit buffer on the divider's half-cycle tap
+* the analog part, the spine input it drives, and the logic's kit buffers on the divider's output and half-cycle
+* tap, each loaded with the first level of the routed logic's clock tree behind that input: two BUFx16f inputs
+* (2.44 fF each in the kit's Liberty) and the routed wire (OpenRCX, flow bench), 2.05 fF on fdiv's, 0.26 fF on
+* fdivh's. The modulator's bridge loads fdiv with nothing.
 Xpll ref_in clk_out b0 b1 b2 b3 t0 t1 t2 pre s0 s1 en rst gate_en p0 p1 p2 p3 p4 fdiv fdivh vdd vss es_pll
 Cspine clk_out vss 30f
+Xfdiv vss vdd fdiv fdiv_logic BUFx2_ASAP7_75t_L
+Cfdiv_logic fdiv_logic vss {6.9f*cfac}
 Xfdivh vss vdd fdivh fdivh_logic BUFx2_ASAP7_75t_L
+Cfdivh_logic fdivh_logic vss {5.1f*cfac}
 
 * start state of the sources that the operating point does not hold; the rest comes from the start set
 .ic v(b0s)={vdd*bit_b0} v(b0)={vdd*bit_b0} v(b1s)={vdd*bit_b1} v(b1)={vdd*bit_b1}

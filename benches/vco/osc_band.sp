@@ -48,6 +48,8 @@ Xbp4 vss vdd_kit p4s p4 BUFx2_ASAP7_75t_L
 Xmmd ck_div p0 p1 p2 p3 p4 fdiv fdivh vdd_load vss es_mmd
 Xfdiv vss vdd_kit fdiv fdiv_logic BUFx2_ASAP7_75t_L
 Xfdivh vss vdd_kit fdivh fdivh_logic BUFx2_ASAP7_75t_L
+Cfdiv_logic fdiv_logic vss {6.9f*cfac} $ first level of the routed logic's clock tree (as in the loop bench)
+Cfdivh_logic fdivh_logic vss {5.1f*cfac} $ first level of the routed logic's clock tree (as in the loop bench)
 
 * output tap load: es_clkgate open, es_outbuf into the spine's 30 fF
 Vgate gates 0 {vdd}
