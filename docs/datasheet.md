@@ -141,13 +141,17 @@ es_vco_v2i and the band decoder. The decoder sets fin group k (f1 to f15) for ev
 band 0 carries every group and band 15 none. ckp and ckn are the third stage's outputs.
 
 es_vco_v2i (vctrl vbp vbf) sets the current of the ring's six PMOS loads. Each load is two devices. Its tuned
-part (24 fins, 800 Ω degeneration) is gated by vbp from a tuning diode that carries (vdd − vctrl) / r_tune
-(1.3 kΩ), forced across r_tune by an amplifier with complementary input pairs and copied 1:1 through degenerated
-192-fin devices. The tuning diode is four tuned loads wide, so each load gets a quarter of the leg's current and
-the leg's noise reaches it with a current gain of a quarter. Its fixed part (40 fins, 960 Ω) is gated by vbf, a
-copy of 4 (vdd / 2) / r_centre (9.8 kΩ) filtered by 1 MΩ and 4 pF (a pole at 40 kHz), so that the six loads share
-only the tuning leg's noise. Both parts scale as vdd / R, which follows the ring's linear region over the corners,
-and the loads carry 136 to 292 µA over the three corners' lock windows.
+part (34 fins, 560 Ω degeneration) is gated by vbp from a tuning diode that carries (vdd − vctrl) over r_tune
+(700 Ω) in series with a PMOS in triode (40 fins, 80 nm, gate at vss), forced across them by an amplifier with
+complementary input pairs and copied 1:1 through degenerated 288-fin devices. The tuning diode is four tuned loads
+wide, so each load gets a quarter of the leg's current and the leg's noise reaches it with a current gain of a
+quarter. Its fixed part (40 fins, 960 Ω) is gated by vbf, a copy of 4 (vdd / 2) / r_centre (10.1 kΩ) filtered by
+1 MΩ and 4 pF (a pole at 40 kHz), so that the six loads share only the tuning leg's noise. Both parts scale as
+vdd / R, which follows the ring's linear region over the corners. The ring's pull-up also has parts that R does
+not set (its composite loads and skewed pairs), strongest with fast devices; the triode, which carries about a
+third of the leg's drop at tt, makes the tuned current follow the devices too, so that a band's span keeps above
+the band step with fast devices and R 20 % high (failure note crossings-ff-rc-high). The loads carry 129 to 320 µA
+over the three corners' lock windows.
 
 A 4 pF filter could not settle before the band search, which starts about 0.3 µs after reset. A start-up timer
 (3 MΩ into 100 fF) therefore ties vbf straight to the fixed diode for the first 0.12 µs (ff) to 0.29 µs (ss)
@@ -167,7 +171,8 @@ gives what that costs in jitter.
 es_vco_cell (in1p in1n in2p in2n outp outn vbp vbf f1 … f15) has two delay paths: in1 from the previous stage
 and in2, the negative-skewed path, from the stage before that. vbp and vbf set the two parts of each PMOS load,
 and the frequency falls as vctrl rises. fk = 1 switches fin group k onto both outputs, and 78 fixed fins on each output
-place every band inside the coverage window. The groups give band steps of about 4 %.
+place every band inside the coverage window. The groups give band steps of about 4 %; the top group, off only in band 15, has 30 fins
+against 34, since the top steps reach 5.5 % with fast devices and R high.
 
 es_vco_d2s (inp inn out) converts the ring's differential swing to a full-swing clock in phase with inp. One
 drives the divider and one the output gate, each with the same load.
