@@ -102,7 +102,11 @@ followed by the whole sign-off:
 
     make check
 
-The whole .ci/run on a clean clone of commit b947b9d (with an empty HOME, 8 cores, beside single bench runs of a
+The whole .ci/run on a clean clone of commit 5e4f31d (with an empty HOME, 8 cores, beside `make crossings` at a
+lower priority for its first 31 minutes) took 65.7 minutes of wall time, and `make check` 3941 s and 385
+CPU-minutes (22835 s user and 286 s system, which .ci/run prints): the rows 2423 s and the faults check 1240 s,
+ending in SIGNOFF PASS, every row met and the four faults caught. It is the first run with the triode in the ring's
+tuning leg. The whole .ci/run on a clean clone of commit b947b9d (with an empty HOME, 8 cores, beside single bench runs of a
 design variant at a lower priority for part of it) took 84.4 minutes of wall time, and `make check` 5062 s and 544
 CPU-minutes (32327 s user and 337 s system, which .ci/run prints): the single run's rows 2106 s and its faults
 check 964 s, ending in SIGNOFF PASS (every row met, the four faults caught, every figure equal to the last digit to

@@ -113,21 +113,22 @@ tuning stage's input and its 5 fF wire.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band, trim at N = 20 | 7, 4 | 11, 5 | 3, 4 | |
-| Icp over codes 0 to 7 at V_mid | 26.4 to 75.0 µA | 19.7 to 55.0 µA | 35.5 to 101.7 µA | |
+| band, trim at N = 20 | 6, 3 | 11, 5 | 2, 2 | |
+| Icp over codes 0 to 7 at V_mid | 26.4 to 75.0 µA | 19.7 to 55.1 µA | 35.6 to 101.7 µA | |
 | largest up/down mismatch over codes and 0.15 to 0.55 V | 2.87 % | 8.86 % | 1.14 % | |
-| reference spur, spread off, after trim | −92.9 dBc | −92.7 dBc | −91.2 dBc | at most −32 dBc |
-| ripple at 250 MHz on vctrl | 4.9 µV | 5.4 µV | 6.5 µV | |
-| static phase error, worst of 16 seeds (code 0 and trimmed code) | 85.3 ps (−85.3 and −64.2 ps) | 78.0 ps (−78.0 and −46.8 ps) | 94.4 ps (−94.4 and −80.0 ps) | at most 10 ps (stretch) |
-| one sigma over the seeds, code 0 and trimmed code | 26.1 and 19.6 ps | 25.2 and 16.2 ps | 27.5 and 22.7 ps | |
-| dummy node's idle offset from vctrl, worst seed | 109.0 mV | 101.7 mV | 162.4 mV | |
-| dynamic gain, UP and DN | 0.986 and 0.988 | 0.984 and 0.993 | 0.985 and 0.980 | |
-| dummy node from vctrl through a 400 ps pulse at code 7 | 154 mV | 100 mV | 239 mV | |
-| charge of that pulse beyond Icp times width, UP and DN | −1.5 and −1.0 % | −1.2 and −0.6 % | −1.6 and −1.2 % | |
-| CPU time of the bench | 6.1 min | 6.8 min | 10.8 min | |
+| reference spur, spread off, after trim | −94.9 dBc | −89.3 dBc | −88.5 dBc | at most −32 dBc |
+| ripple at 250 MHz on vctrl | 3.8 µV | 8.8 µV | 7.2 µV | |
+| static phase error, worst of 16 seeds (code 0 and trimmed code) | 90.1 ps (−90.1 and −58.2 ps) | 81.0 ps (−81.0 and −49.1 ps) | 91.9 ps (−91.9 and −67.2 ps) | at most 10 ps (stretch) |
+| one sigma over the seeds, code 0 and trimmed code | 27.2 and 19.1 ps | 26.1 and 17.0 ps | 27.0 and 20.7 ps | |
+| dummy node's idle offset from vctrl, worst seed | 93.6 mV | 106.2 mV | 69.7 mV | |
+| dynamic gain, UP and DN | 0.992 and 0.996 | 0.982 and 0.987 | 0.981 and 0.984 | |
+| dummy node from vctrl through a 400 ps pulse at code 7 | 154 mV | 100 mV | 240 mV | |
+| charge of that pulse beyond Icp times width, UP and DN | −1.1 and −0.9 % | −1.5 and −1.1 % | −1.5 and −1.3 % | |
+| CPU time of the bench | 7.3 min | 6.4 min | 12.3 min | |
 
-Every column is the pump bench of the clean-clone CI run of commit 2b5e730 (schematic). The spur lies some 60 dB
-inside its row at every corner. The static phase error under mismatch misses its stretch row by a factor of nine.
+Every column is the pump bench of the clean-clone run of commit 5e4f31d (schematic), the first with the triode in
+the tuning leg, which moved the trim to codes 3, 5 and 2. The spur lies some 55 dB inside its row at every corner.
+The static phase error under mismatch misses its stretch row by a factor of nine.
 Under mismatch the idle difference of the up and down sources flows into the dummy follower, whose output
 resistance puts dum tens of mV from vctrl, and each pulse first spends charge moving its source node from dum's
 level to vctrl's (failure note "es_cp: static phase error under mismatch from the dummy node's offset"). Without
@@ -238,18 +239,20 @@ tt.
 
 Every figure in this table is schematic and comes from the clean-clone CI run of commit 2b5e730 unless its row
 names another run. The CI run of f1aac7d, after es_lf's two-diode mid level, gave the pump, buffer and divider
-figures unchanged, moved the oscillator's frequencies by under 0.5 % and its least overlap from 23.3 to 22.9 %.
+figures unchanged, moved the oscillator's frequencies by under 0.5 % and its least overlap from 23.3 to 22.9 %. The
+rows of es_cp, es_vco, es_mmd and es_clkgate give the clean-clone run of commit 5e4f31d, the first with the triode in
+the tuning leg.
 
 | block | devices | figures | run |
 |---|---|---|---|
 | es_pfd | 38 | reset time 49.7 ps at tt, 65.9 ps at ss and 39.2 ps at ff; 25.6, 30.8 and 22.3 ps from the input edge to the pump switching | model bench characterisation |
-| es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.0 µA at ss and 35.5 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur −92.9, −92.7 and −91.2 dBc after trim | pump bench |
+| es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.1 µA at ss and 35.6 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur −94.9, −89.3 and −88.5 dBc after trim (codes 3, 5 and 2) | pump bench, run of 5e4f31d |
 | es_lf | 70 | precharge levels V_lo and V_hi 0.227 to 0.471 V at tt, 0.224 to 0.467 V at ss and 0.231 to 0.476 V at ff over both temperature ends, against 0.22 and 0.48 V; precharge error at the count window at most 0.088 mV (ss, 125 °C), against 1 mV | lf bench, CI run of f1aac7d |
 | es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | pump bench |
-| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 257 | band 0 at V_hi to band 15 at V_lo: 3.57 to 7.15 GHz at tt, 3.06 to 5.75 GHz at ss and 4.12 to 8.96 GHz at ff at −40 °C, and 3.73 to 7.02, 3.22 to 5.75 and 4.23 to 8.55 GHz at 125 °C (CI run of f1aac7d, with the precharge levels of the two-diode mid level); least band overlap 22.9 % (ff, 125 °C); 2.10 mW with both converters near 5.0 GHz at tt, −40 °C | vco bench |
+| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 258 | band 0 at V_hi to band 15 at V_lo: 3.66 to 7.38 GHz at tt, 3.12 to 5.88 GHz at ss and 4.24 to 9.26 GHz at ff at −40 °C, and 3.74 to 6.99, 3.20 to 5.65 and 4.28 to 8.59 GHz at 125 °C; least band overlap 28.2 % (ff, 125 °C); 2.27 mW with both converters near 4.95 GHz at tt, −40 °C | vco bench, run of 5e4f31d |
 | es_vco_d2s | 6 each | full-swing clock to the divider and the gate; its low phase at 5.5 GHz is 85.2 to 86.3 ps, the shorter one | buffer bench, single runs at each corner |
-| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 179 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds; half-cycle tap at 0.374 to 0.627 of the cycle over moduli 14 to 28, no glitch | vco bench |
-| es_clkgate | 32 | shortest output phase through 16 enables and 16 disables at 5.5 GHz from the ring through es_vco_d2s: 82.5 ps at tt, 82.7 ps at ss, 83.3 ps at ff | buffer bench |
+| es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 179 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds; half-cycle tap at 0.374 to 0.627 of the cycle over moduli 14 to 28, no glitch, with its kit buffers loaded by the routed logic's first clock-tree level | vco bench, run of 5e4f31d |
+| es_clkgate | 32 | shortest output phase through 16 enables and 16 disables at 5.5 GHz from the ring through es_vco_d2s: 82.8 ps at tt, 82.7 ps at ss, 83.3 ps at ff | buffer bench, run of 5e4f31d |
 | es_outbuf | 4 | 0.134 mW for gate and buffer with the gate open at 5.5 GHz at tt (0.119 at ss, 0.126 at ff) into 30 fF and 10 fF of wire | buffer bench, single runs at each corner |
 
 ## Logic
@@ -517,25 +520,26 @@ signoff sim signoff/euphony.toml model --corner tt
 It characterises the blocks on their transistor netlists at that corner, every band on the seven points that
 the logic reads at a 4 ps time step, writes the parameter file and then runs `es_model bench` on it.
 
-The model bench of the clean-clone CI run of commit 2b5e730 gave the figures below, each from the model on the
-schematic block measurements of its own corner (tt 25 °C, ss 125 °C, ff −40 °C). In the CI run of f1aac7d, after
-es_lf's two-diode mid level, the same bench gave bandwidths of 8.33 to 9.95 MHz (tt), 8.43 to 9.69 MHz (ss) and
-8.47 to 9.89 MHz (ff), phase margins of at least 61.0°, 59.7° and 59.0°, and the same jitter to 0.01 ps.
+The model bench of the clean-clone run of commit 5e4f31d, the first with the triode in the tuning leg, gave the
+figures below, each from the model on the schematic block measurements of its own corner (tt 25 °C, ss 125 °C,
+ff −40 °C). Before it (CI run of b947b9d, same as f1aac7d) the bench gave bandwidths of 8.33 to 9.95 MHz (tt),
+8.43 to 9.69 MHz (ss) and 8.47 to 9.89 MHz (ff), phase margins of at least 61.0°, 59.7° and 59.0°, codes 3 and 4,
+4 and 5, and 3 and 4, and random jitter of 1.90, 2.51 and 1.39 ps.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | reset to lock flag, worst ratio | 10.77 µs | 10.77 µs | 10.77 µs | at most 25 µs |
 | cold starts that lock, N = 17.6 to 22 by 0.02, spread off and on | every one | every one | every one | every one |
-| bandwidth after trim over the six ratios | 8.33 to 9.98 MHz | 8.42 to 9.65 MHz | 8.57 to 10.07 MHz | 6 to 12 MHz |
-| least phase margin over the six ratios | 60.9° | 59.7° | 59.0° | at least 55° |
-| band and trim code at N = 17.6, 17.95, 18.95, 20, 21.95, 22 | bands 3 to 9, codes 3 and 4 | bands 7 to 14, codes 4 and 5 | bands 0 to 5, codes 3 and 4 | codes 1 to 6 |
-| local gain at the lock point over the counted gain, six ratios | 0.995 to 1.037 | 0.945 to 1.019 | 1.001 to 1.031 | 0.85 to 1.15 |
-| peak down-spread | 0.5008 % | 0.5006 % | 0.5008 % | 0.45 to 0.55 % |
-| triangle period | 8191.2 cycles | 8192.4 cycles | 8191.1 cycles | 8110 to 8274 cycles |
+| bandwidth after trim over the six ratios | 8.34 to 9.32 MHz | 8.47 to 9.91 MHz | 8.70 to 10.08 MHz | 6 to 12 MHz |
+| least phase margin over the six ratios | 61.2° | 59.4° | 59.1° | at least 55° |
+| band and trim code at N = 17.6 to 22 | bands 3 to 9, code 3 | bands 8 to 15, codes 5 and 6 | bands 0 to 4, codes 2 and 3 | codes 1 to 6 |
+| local gain at the lock point over the counted gain, six ratios | 0.966 to 1.003 | 0.958 to 0.998 | 0.999 to 1.023 | 0.85 to 1.15 |
+| peak down-spread | 0.5006 % | 0.5006 % | 0.5008 % | 0.45 to 0.55 % |
+| triangle period | 8192.6 cycles | 8191.6 cycles | 8191.2 cycles | 8110 to 8274 cycles |
 | losses of lock while spreading | 0 | 0 | 0 | 0 |
 | bring-up cases passed | 4 of 4 | 4 of 4 | 4 of 4 | 4 |
-| random jitter, 10 kHz to 100 MHz (model estimate, see below) | 1.90 ps | 2.51 ps | 1.39 ps | at most 5 ps |
-| wall time of the bench (characterisation, noise view) | 650 s (509 s, 136 s) | 602 s (466 s) | 589 s (458 s) | |
+| random jitter, 10 kHz to 100 MHz (model estimate, see below) | 2.00 ps | 2.66 ps | 1.45 ps | at most 5 ps |
+| wall time of the bench (characterisation, noise view) | 599 s (487 s, 106 s) | 571 s (457 s, 109 s) | 589 s (452 s, 131 s) | |
 
 The gain ratio is the slope of the measured f(band, vctrl) at the lock vctrl divided by the chord
 8 fref (c_hi − c_lo) / (512 (V_hi − V_lo)) that the logic's own gain counts and the measured precharge window
@@ -567,25 +571,26 @@ replayed bit for bit.
 
 | source, ps rms | tt | ss | ff |
 |---|---|---|---|
-| ring devices, by impulse sensitivity | 1.67 | 2.26 | 1.21 |
-| tuning stage es_vco_v2i | 0.72 | 0.86 | 0.55 |
-| pump, on-time weighted | 0.33 | 0.41 | 0.26 |
-| bias | 0.019 | 0.087 | 0.006 |
-| filter resistor | 0.42 | 0.50 | 0.30 |
-| PFD and divider edges | 0.15 | 0.19 | 0.13 |
-| reference floor (stated) | 0.10 | 0.10 | 0.11 |
-| random jitter, root sum of squares (limit 5, stretch 4) | 1.90 | 2.51 | 1.39 |
-| with the modulator's quantisation and 0.5 % spread on | 4.40 | 3.93 | 5.33 |
+| ring devices, by impulse sensitivity | 1.70 | 2.36 | 1.19 |
+| tuning stage es_vco_v2i | 0.86 | 1.04 | 0.65 |
+| pump, on-time weighted | 0.35 | 0.40 | 0.30 |
+| bias | 0.017 | 0.096 | 0.005 |
+| filter resistor | 0.46 | 0.47 | 0.39 |
+| PFD and divider edges | 0.14 | 0.18 | 0.13 |
+| reference floor (stated) | 0.10 | 0.09 | 0.10 |
+| random jitter, root sum of squares (limit 5, stretch 4) | 2.00 | 2.66 | 1.45 |
+| with the modulator's quantisation and 0.5 % spread on | 3.94 | 3.82 | 4.97 |
 
-Every column is the model bench of the clean-clone CI run of commit 2b5e730 (model estimate on schematic .noise
-and impulse sensitivities of the same corner). In an earlier model bench run at tt, alone, on the same ring
-and tuning stage, ring.sh gave −83.9 dBc/Hz at 1 MHz free-running for the ring's own devices. The worst corner is ss, with 2.51 ps, so both the
+Every column is the model bench of the clean-clone run of commit 5e4f31d (model estimate on schematic .noise
+and impulse sensitivities of the same corner); in the CI run of 2b5e730, before the triode in the tuning leg, the
+tuning stage gave 0.72, 0.86 and 0.55 ps and the whole 1.90, 2.51 and 1.39 ps. In an earlier model bench run at tt, alone, on the ring before the
+triode in its tuning leg, ring.sh gave −83.9 dBc/Hz at 1 MHz free-running for the ring's own devices. The worst corner is ss, with 2.66 ps, so both the
 5 ps row and the 4 ps stretch row are met.
 
 ![Phase noise by source at ss](plots/noise_ss.png)
 
-The plot is made by `docs/plots/make_noise_plot.sh` from the spectra that the same CI run's model bench wrote at
-ss.
+The plot is made by `docs/plots/make_noise_plot.sh` from the spectra that the model bench of the run of 5e4f31d
+wrote at ss.
 
 `make noise-check` checks the impulse sensitivity outside CI. It injects a seeded white current of
 4e-22 A²/Hz into one ring node, a sample every 2 ps, over 995 cycles at tt, and compares the growth of the
@@ -625,39 +630,42 @@ its operating point (design review, case DR-7). The model finally runs the same 
 started at its own lock vctrl so that it also starts in frequency lock. Its agreement is the rms difference of
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
-The table gives the loop bench of the clean-clone CI run of commit f1aac7d. Its figures are schematic, except the
-agreement and the model's own lines, which compare the model on the same run's block measurements with the
-transistor run. At each corner the bench characterised five bands on the seven points that the logic reads and
-took the band, the trim and the start of the preset search from the calibration on them.
+The table gives the loop bench of the clean-clone run of commit 5e4f31d, the first with the triode in the tuning
+leg. Its figures are schematic, except the agreement and the model's own lines, which compare the model on the
+same run's block measurements with the transistor run. At each corner the bench characterised five bands on the
+seven points that the logic reads and took the band, the trim and the start of the preset search from the
+calibration on them. In brackets, where they moved, the CI run of f1aac7d, before the triode (b947b9d gave the same).
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| band, trim code | 7, 4 | 11, 5 | 3, 4 | | logic through the model |
-| bands characterised (0, 8 and those the search read) | 0, 8, 4, 6, 7 | 0, 8, 12, 10, 11 | 0, 8, 4, 2, 3 | | model, `es_model calibrate` |
-| model's lock vctrl | 0.3295 V | 0.2875 V | 0.3387 V | | model, `es_model calibrate` |
-| preset vctrl | 0.3297 V | 0.2898 V | 0.3398 V | | open-loop runs and long run |
-| oscillator gain at the preset | −2.36 GHz/V | −2.45 GHz/V | −2.21 GHz/V | | open-loop runs |
-| dum from vctrl and pbu from its operating point at the release | 0.13 mV, 0.03 mV | 0.56 mV, 0.06 mV | 0.12 mV, 0.02 mV | within 2 mV | transistor run |
-| phase step at the start | 60.4 ps | 60.0 ps | 60.0 ps | at least 40 ps | transistor run |
-| error reduction, last 5 of 20 cycles against the start | 81.7 % | 88.9 % | 76.4 % | at least 50 % | transistor run |
-| largest phase error, last 5 of 20 cycles | 11.1 ps | 6.7 ps | 14.2 ps | | transistor run |
+| band, trim code | 6, 3 (7, 4) | 12, 5 (11, 5) | 2, 2 (3, 4) | | logic through the model |
+| bands characterised (0, 8 and those the search read) | 0, 8, 4, 6, 7 | 0, 8, 12, 14, 13 | 0, 8, 4, 2, 3 | | model, `es_model calibrate` |
+| model's lock vctrl | 0.2937 V | 0.3320 V | 0.3400 V | | model, `es_model calibrate` |
+| preset vctrl | 0.2941 V | 0.3340 V | 0.3410 V | | open-loop runs and long run |
+| oscillator gain at the preset | −2.37 GHz/V | −2.25 GHz/V | −2.64 GHz/V | | open-loop runs |
+| dum from vctrl and pbu from its operating point at the release | 0.34 mV, 0.03 mV | 0.15 mV, 0.06 mV | 0.10 mV, 0.02 mV | within 2 mV | transistor run |
+| phase step at the start | 60.5 ps | 60.1 ps | 60.2 ps | at least 40 ps | transistor run |
+| error reduction, last 5 of 20 cycles against the start | 77.6 % (81.7) | 85.9 % (88.9) | 70.5 % (76.4) | at least 50 % | transistor run |
+| largest phase error, last 5 of 20 cycles | 13.6 ps (11.1) | 8.4 ps (6.7) | 17.8 ps (14.2) | | transistor run |
 | count error, last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
-| output frequency, last 10 cycles | 5.0020 GHz | 5.0020 GHz | 5.0021 GHz | 4.99 to 5.01 GHz | transistor run |
-| supply power, analog measured and logic estimated | 2.44 mW (2.15 and 0.29) | 1.87 mW (1.59 and 0.29) | 3.41 mW (3.12 and 0.29) | at most 14 mW at tt | transistor run |
-| largest error, last 5 of 100 cycles, started one trim code low | 2.87 ps (trim 3) | 3.22 ps (trim 4) | 4.53 ps (trim 3) | at most 10 ps | settling run |
-| agreement of the model with the transistor run | 6.33 % | 1.42 % | 8.15 % | at most 20 % | model against transistor run |
-| transistor's per-cycle correction over the model's, cycles 2 to 8 | 1.04 | 1.02 | 1.04 | | model against transistor run |
-| wall time: characterisation, band search, preset search, transistor run, settling run | 62, 116, 165, 616, 316 s | 52, 117, 220, 496, 318 s | 71, 116, 198, 753, 303 s | | CI run |
-| wall time of the whole bench | 961 s | 886 s | 1141 s | | CI run |
+| output frequency, last 10 cycles | 5.0026 GHz | 5.0024 GHz | 5.0026 GHz | 4.99 to 5.01 GHz | transistor run |
+| supply power, analog measured and logic estimated | 2.59 mW (2.30 and 0.29) | 1.82 mW (1.53 and 0.29) | 3.66 mW (3.37 and 0.29) | at most 14 mW at tt | transistor run |
+| largest error, last 5 of 100 cycles, started one trim code low | 4.34 ps (trim 2) | 1.68 ps (trim 4) | 5.40 ps (trim 1) | at most 10 ps | settling run |
+| agreement of the model with the transistor run | 15.1 % (6.33) | 2.49 % (1.42) | 17.1 % (8.15) | at most 20 % | model against transistor run |
+| transistor's per-cycle correction over the model's, cycles 2 to 8 | 1.10 (1.04) | 1.01 (1.02) | 1.09 (1.04) | | model against transistor run |
+| wall time: characterisation, band search, preset search, transistor run, settling run | 51, 103, 162, 701, 332 s | 48, 105, 231, 540, 331 s | 74, 109, 226, 863, 302 s | | run of 5e4f31d |
+| wall time of the whole bench | 1019 s | 929 s | 1274 s | | run of 5e4f31d |
 
 The logic estimate is es_ctrl synthesised to the kit's cells at 250 MHz, with the activity of a locked netlist
 run at N = 20 and an idle APB. The wall times were taken on 8 cores loaded by the sign-off's own parallel
 benches.
 
-The model agrees with the transistor run within 6.33 % at tt, 1.42 % at ss and 8.15 % at ff. Over cycles 2 to 8 the
-transistor loop corrects 2 to 4 % more phase each cycle than the model, against 12 to 15 % before the pump's
-dynamic gain was measured and the tuning stage split (DR-17). The transistor run at tt falls from 60 ps through
-zero and ends at −11.1 ps after 20 cycles, while the model ends at −8.3 ps.
+The model agrees with the transistor run within 15.1 % at tt, 2.49 % at ss and 17.1 % at ff, against 6.33, 1.42
+and 8.15 % before the triode. The transistor runs end 13.6 and 17.8 ps from zero at tt and ff, at trim codes 3 and
+2, where the pump's zero-charge offset is larger than at code 4; the model has no such offset and ends at 7.5 and
+10.8 ps. Over cycles 2 to 8 the transistor loop corrects 1 to 10 % more phase each cycle than the model, against 12
+to 15 % before the pump's dynamic gain was measured and the tuning stage split (DR-17). The margin that the
+agreement row keeps, 2.9 points at ff, is the thinnest of the closed loop's.
 
 ![Phase error after a phase step at tt](plots/lock_tt.png)
 
@@ -665,7 +673,7 @@ zero and ends at −11.1 ps after 20 cycles, while the model ends at −8.3 ps.
 
 ![Oscillator tuning at the six corner and temperature points](plots/tuning_corners.png)
 
-The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone CI run of commit 2b5e730:
+The plots are made by `docs/plots/make_plots.sh` from the own files of the clean-clone run of commit 5e4f31d:
 the lock plot from the loop bench at tt, the tuning plots from the vco bench at tt, 125 °C and at all six points,
 with each point's lock window from its own precharge (schematic). The vco bench measures each band at vctrl = 0,
 V_lo, V_hi and vdd, each after 1 ns of settling, at a 4 ps time step; a level whose swing falls by more than 5 %

@@ -286,3 +286,32 @@ ratios above (0.958 to 1.023) hold it within the row.
 until explained); then the pump and refstop benches at every corner, the lf and buffer benches (their cells are
 unchanged, but the pump's spur reads the oscillator's gain), the noise check, the crossings and the doubled wire
 loads, as a whole sign-off. It is not in the product until that sign-off is green.
+
+## Attempt 2, continued
+
+**The loop bench's stop at ff.** Its cause was the bench's, not the ring's: the kit buffer that stands for the
+logic's input on the divider's half-cycle tap had no load, and the run's step control gave out on one of its 3 ps
+falling edges (failure note loop-fdivh-buffer-unloaded). The loop and vco benches now load the logic's kit
+buffers on fdiv and fdivh with the first level of the routed logic's clock tree (commit 08350b9).
+
+**The benches not run before** (`signoff sim`, schematic, one bench at one corner each; the pump and buffer
+benches on commit 9555991, six side by side; the loop bench on 08350b9, three side by side), against the CI run
+of b947b9d:
+
+| Run | Attempt 2 | Product |
+|---|---|---|
+| pump, tt | trim 3; spur −94.9 dBc; static phase error 90.1 ps (stretch row, missed as before); mean at trim −2.75 ps | trim 4; −92.9 dBc; 85.1 ps; −2.51 ps |
+| pump, ss | trim 5; −89.3 dBc; 81.0 ps; +0.39 ps | trim 5; −92.7 dBc; 78.0 ps; +0.12 ps |
+| pump, ff | trim 2; −88.5 dBc; 92.3 ps; −4.96 ps | trim 4; −91.1 dBc; 94.8 ps; −4.28 ps |
+| buffer, tt, ss, ff | shortest phase 82.77, 82.69, 83.32 ps | 82.46, 82.68, 83.31 ps |
+| loop, tt | band 6, trim 3; step 60.5 ps, correction 77.6 %, count error 0, 5.0026 GHz; settled 4.34 ps; power 2.59 mW; model agreement 15.1 %; every row met | band 7, trim 4; 81.7 %; 2.87 ps; 2.44 mW; 6.33 % |
+| loop, ss | band 12, trim 5; 60.1 ps, 85.9 %, 0, 5.0024 GHz; settled 1.68 ps; 1.82 mW; agreement 2.49 %; every row met | band 11, trim 5; 88.9 %; 3.22 ps; 1.87 mW; 1.42 % |
+| loop, ff | band 2, trim 2; 60.2 ps, 70.5 %, 0, 5.0026 GHz; settled 5.40 ps; 3.66 mW; agreement 17.1 %; every row met | band 3, trim 4; 4.53 ps; 3.41 mW; 8.15 % |
+
+The refstop and lf benches hold none of the changed cells. With the loads on the logic's buffers the loop bench at
+tt gave 15.1 % where the same ring without them gave 12.8 %.
+
+**What it costs.** The model agreement keeps 4.9 points at tt and 2.9 at ff, against 13.7 and 11.8 before: the
+transistor runs end 13.6 and 17.8 ps from zero at trims 3 and 2 (11.1 and 14.2 ps at trim 4 before), since the
+pump's zero-charge offset grows at the low codes and the model has no such offset (Attempt 1, continued). Giving the
+model the pump's offset by code, which the pump bench measures, is the way to win the margin back.
