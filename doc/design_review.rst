@@ -260,6 +260,9 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        at both rails: band 0 at V_hi 3.07 to 4.18 GHz, band 15 at V_lo 5.78 to 9.04 GHz, least overlap 32.8 % and
        divider margin at least 1.83. The model's agreement in the loop bench moved from 32.7, 36.9 and 20.004 %
        (CI run of 4d5cc11) to 22.8 % (tt, still missed), 10.9 % (ss) and 15.7 % (ff).
+       With the triode in the tuning leg (clean-clone run of 5e4f31d, failure note crossings-ff-rc-high) the gain
+       ratio is 0.966 to 1.003 at tt, 0.958 to 0.998 at ss and 0.999 to 1.023 at ff, and the trim chose code 3 at
+       tt, 5 and 6 at ss and 2 and 3 at ff.
    * - DR-14
      - Locked at 5.0 GHz at tt, NINT and NFRAC written for 5.499 GHz and CTRL rewritten hand the new ratio
        straight to the modulator: the output slews 10 % with the gate open, the lock flag never falls and the loop
@@ -328,6 +331,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        tune.sh at ff alone then gave the ring's L(1 MHz) −86.3 dBc/Hz and the stage 10.7 nV/√Hz. The oscillator
        rows held at all six points (least overlap 27.9 % at ff, 125 °C), and the bandwidth (7.70 to 10.14 MHz),
        phase margin (at least 58.7°) and gain ratio (0.944 to 1.046) at every corner. The loop bench, run alone at ss and ff after the start-up mends, met every lock row there (correction 89.4 and 76.2 %, settled error 0.64 and 4.63 ps).
+       With the triode in the tuning leg (clean-clone run of 5e4f31d) the stage gives 0.86, 1.04 and 0.65 ps at
+       tt, ss and ff and rj_ps is 2.00, 2.66 and 1.45 ps, still inside 1.5 ps and the 5 and 4 ps rows.
    * - DR-17
      - From cycle 2 on the transistor run corrected 12 to 15 % more phase each cycle than the model at tt, while the
        model's gain at the lock point was within 0.8 % of the transistor's and its Icp came from a DC sweep.
