@@ -31,33 +31,33 @@ Every control bit from the logic enters the analog part through a kit buffer (BU
 Each figure names the run that made it. "Schematic" means a transistor simulation of the hand-written netlists
 with estimated wire loads, since nothing is drawn or extracted. "Model" means the C++ model on the schematic block
 measurements of the same corner, which the model bench makes in the same run. "CI run" is the clean-clone
-`.ci/run` of commit f1aac7d (one wire load, 8 cores), in which every row of the sign-off was met and the four
-faults were caught; the clean-clone CI run of b947b9d gave every one of its figures again to the last digit, and
-met every row at twice the wire loads too (docs/margins.md).
+`.ci/run` of commit 5e4f31d (one wire load, 8 cores), the first with the triode in the ring's tuning leg, in which
+every row of the sign-off was met and the four faults were caught. The flow bench's figures equal those of the
+runs before it; the doubled wire loads are in docs/margins.md.
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
-| random jitter, 10 kHz to 100 MHz, 5.0 GHz, spread off | 1.90 ps (tt), 2.51 ps (ss), 1.39 ps (ff) | at most 5 ps (stretch 4) | all | model bench, CI run (model estimate from schematic .noise and impulse sensitivity, BSIM-CMG default noise parameters) |
-| the tuning stage's share of it | 0.72 ps (tt), 0.86 ps (ss), 0.55 ps (ff) | at most 1.5 ps (review budget) | all | model bench, CI run (model estimate) |
-| jitter with 0.5 % spread and the modulator's quantisation | 4.40 ps (tt), 3.94 ps (ss), 5.34 ps (ff) | informative | all | model bench, CI run (model estimate) |
-| reference spur, spread off, after trim | −92.9 dBc (tt), −92.7 dBc (ss), −91.2 dBc (ff) | at most −32 dBc | all | pump bench, CI run (schematic) |
-| static phase error, worst of 16 mismatch seeds, before and after trim | 85.1 and 63.7 ps (tt), 78.0 and 46.8 ps (ss), 94.8 and 80.2 ps (ff), missed | at most 10 ps (stretch) | all | pump bench, CI run (schematic) |
-| shortest output phase through gate enable and disable at 5.5 GHz | 82.5 ps (tt), 82.7 ps (ss), 83.3 ps (ff) | at least 70 ps | all | buffer bench, CI run (schematic) |
-| lowest frequency in the lock window, −40 and 125 °C | 3.57 and 3.73 GHz (tt), 3.06 and 3.22 GHz (ss), 4.12 and 4.23 GHz (ff) | at most 4.37 GHz | all | vco bench, CI run (schematic) |
-| highest frequency in the lock window, −40 and 125 °C | 7.15 and 7.02 GHz (tt), 5.75 and 5.75 GHz (ss), 8.96 and 8.55 GHz (ff) | at least 5.5 GHz | all | vco bench, CI run (schematic) |
-| least band overlap, −40 and 125 °C | 62.3 and 47.6 % (tt), 76.5 and 63.5 % (ss), 36.9 and 22.9 % (ff) | at least 10 % | all | vco bench, CI run (schematic) |
-| divider margin over the oscillator's top, lower bounds | 2.24 and 2.32 (tt), 1.97 and 2.01 (ss), 2.00 and 2.13 (ff) | at least 1.1 | all | vco bench, CI run (schematic) |
+| random jitter, 10 kHz to 100 MHz, 5.0 GHz, spread off | 2.00 ps (tt), 2.66 ps (ss), 1.45 ps (ff) | at most 5 ps (stretch 4) | all | model bench, CI run (model estimate from schematic .noise and impulse sensitivity, BSIM-CMG default noise parameters) |
+| the tuning stage's share of it | 0.86 ps (tt), 1.04 ps (ss), 0.65 ps (ff) | at most 1.5 ps (review budget) | all | model bench, CI run (model estimate) |
+| jitter with 0.5 % spread and the modulator's quantisation | 3.94 ps (tt), 3.82 ps (ss), 4.97 ps (ff) | informative | all | model bench, CI run (model estimate) |
+| reference spur, spread off, after trim | −94.9 dBc (tt), −89.3 dBc (ss), −88.5 dBc (ff) | at most −32 dBc | all | pump bench, CI run (schematic) |
+| static phase error, worst of 16 mismatch seeds, before and after trim | 90.1 and 58.2 ps (tt), 81.0 and 49.1 ps (ss), 91.9 and 67.2 ps (ff), missed | at most 10 ps (stretch) | all | pump bench, CI run (schematic) |
+| shortest output phase through gate enable and disable at 5.5 GHz | 82.8 ps (tt), 82.7 ps (ss), 83.3 ps (ff) | at least 70 ps | all | buffer bench, CI run (schematic) |
+| lowest frequency in the lock window, −40 and 125 °C | 3.66 and 3.74 GHz (tt), 3.12 and 3.20 GHz (ss), 4.24 and 4.28 GHz (ff) | at most 4.37 GHz | all | vco bench, CI run (schematic) |
+| highest frequency in the lock window, −40 and 125 °C | 7.38 and 6.99 GHz (tt), 5.88 and 5.65 GHz (ss), 9.26 and 8.59 GHz (ff) | at least 5.5 GHz | all | vco bench, CI run (schematic) |
+| least band overlap, −40 and 125 °C | 69.9 and 46.1 % (tt), 78.8 and 59.5 % (ss), 53.6 and 28.2 % (ff) | at least 10 % | all | vco bench, CI run (schematic) |
+| divider margin over the oscillator's top, lower bounds | 2.09 and 2.23 (tt), 1.84 and 1.94 (ss), 1.88 and 2.04 (ff) | at least 1.1 | all | vco bench, CI run (schematic) |
 | divider's half-cycle tap, earliest and latest rise over moduli 14 to 28 | 0.374 to 0.627 of the cycle at every corner and temperature, no glitch | 0.3 to 0.7 | all | vco bench, CI run (schematic) |
 | reset to lock flag, worst ratio | 10.77 µs at every corner | at most 25 µs | all | model bench, CI run (model) |
-| bandwidth after trim over the six ratios | 8.33 to 9.95 MHz (tt), 8.43 to 9.69 MHz (ss), 8.47 to 9.89 MHz (ff) | 6 to 12 MHz | all | model bench, CI run (model) |
-| least phase margin | 61.0° (tt), 59.7° (ss), 59.0° (ff) | at least 55° | all | model bench, CI run (model) |
-| local gain at the lock point over the counted gain | 1.001 to 1.013 (tt), 0.950 to 1.019 (ss), 1.008 to 1.029 (ff) | 0.85 to 1.15 | all | model bench, CI run (model) |
-| transistor run: start step, correction, count error, output frequency | 60.4, 60.0 and 60.0 ps; 81.7, 88.9 and 76.4 %; 0; 5.0020 to 5.0021 GHz (tt, ss, ff) | at least 40 ps, 50 %, 0, 4.99 to 5.01 GHz | all | loop bench, CI run (schematic) |
-| supply power at 5.0 GHz | 2.44 mW | at most 14 mW | tt | loop bench, CI run (schematic, logic estimated) |
-| settling run, last 5 of 100 cycles | 2.87 ps (tt), 3.22 ps (ss), 4.53 ps (ff) | at most 10 ps | all | loop bench, CI run (schematic) |
-| model against the transistor run after a phase step | 6.33 % (tt), 1.42 % (ss), 8.15 % (ff); per-cycle correction ratio 1.04, 1.02 and 1.04 | at most 20 % | all | loop bench, CI run (model against schematic) |
-| C1 movement with the reference stopped, before en falls and settled | 3.65 and 9.88 mV (tt, trim 4), 2.00 and 7.20 mV (ss, trim 5), 8.28 and 16.27 mV (ff, trim 4) | at most 20 mV (before en falls) | all | refstop bench, CI run (schematic) |
-| held frequency after the reference stops | 0.46 % (tt), 0.33 % (ss), 0.69 % (ff) high | | all | refstop bench, CI run (schematic) |
+| bandwidth after trim over the six ratios | 8.34 to 9.32 MHz (tt), 8.47 to 9.91 MHz (ss), 8.70 to 10.08 MHz (ff) | 6 to 12 MHz | all | model bench, CI run (model) |
+| least phase margin | 61.2° (tt), 59.4° (ss), 59.1° (ff) | at least 55° | all | model bench, CI run (model) |
+| local gain at the lock point over the counted gain | 0.966 to 1.003 (tt), 0.958 to 0.998 (ss), 0.999 to 1.023 (ff) | 0.85 to 1.15 | all | model bench, CI run (model) |
+| transistor run: start step, correction, count error, output frequency | 60.5, 60.1 and 60.2 ps; 77.6, 85.9 and 70.5 %; 0; 5.0024 to 5.0026 GHz (tt, ss, ff) | at least 40 ps, 50 %, 0, 4.99 to 5.01 GHz | all | loop bench, CI run (schematic) |
+| supply power at 5.0 GHz | 2.59 mW | at most 14 mW | tt | loop bench, CI run (schematic, logic estimated) |
+| settling run, last 5 of 100 cycles | 4.34 ps (tt), 1.68 ps (ss), 5.40 ps (ff) | at most 10 ps | all | loop bench, CI run (schematic) |
+| model against the transistor run after a phase step | 15.1 % (tt), 2.49 % (ss), 17.1 % (ff); per-cycle correction ratio 1.10, 1.01 and 1.09 | at most 20 % | all | loop bench, CI run (model against schematic) |
+| C1 movement with the reference stopped, before en falls and settled | 3.11 and 8.43 mV (tt, trim 3), 2.00 and 7.20 mV (ss, trim 5), 6.28 and 12.40 mV (ff, trim 2) | at most 20 mV (before en falls) | all | refstop bench, CI run (schematic) |
+| held frequency after the reference stops | 0.40 % (tt), 0.30 % (ss), 0.65 % (ff) high | | all | refstop bench, CI run (schematic) |
 | logic cases passed, failed checks, unknown outputs after reset | 10 of 10, 0, 0; a reference that stops low or high closes the gate 2.25 or 2.00 ns after its first missing edge | at least 5, 0, 0 | tt | logic bench, CI run (model with the Verilated logic) |
 | logic layout: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 0.074 ns (slow), 0.016 ns (fast), 0 | at least 0, 0, 0 | slow and fast Liberty | flow bench, CI run (extracted layout of the logic) |
 | logic power locked at N = 20: routed netlist with wires and clock tree, and synthesised | 0.542 and 0.286 mW | | tt | flow bench and loop bench, CI run (extracted layout; synthesised netlist) |
@@ -66,9 +66,8 @@ met every row at twice the wire loads too (docs/margins.md).
 
 The logic's layout is the flow bench's: es_ctrl through the kit's stock OpenROAD flow (flow/flow.sh) at its slow and
 fast Liberty corners with a 5 % derate, timed with its OpenRCX parasitics (datasheet, Logic, Layout). The flow's
-`make lvs` fails as installed and is not used. docs/plots/flow_routed.png shows the routed block. At the crossings
-of the specification's ranges (`make crossings`, below) the band overlap misses with fast devices and R and C 20 %
-high.
+`make lvs` fails as installed and is not used. docs/plots/flow_routed.png shows the routed block. At the four crossings
+of the specification's ranges (`make crossings`, below) every binding row is met.
 
 Only the rows of the sign-off are binding. The open items, with their reasons and best figures so far, are
 listed in `signoff/pending` and printed at the end of every CI run.
@@ -129,11 +128,11 @@ current, outside CI (about 52 CPU-minutes).
 `make crossings` runs each block's shortest bench (lf, pump, vco and buffer) once at four crossings of the
 specification's ranges that its three corners leave out: slow devices cold, fast devices hot at the low supply,
 and the resistors' and capacitors' spread of ±20 % against fast and slow devices. It writes docs/crossings.md,
-failures too. Its run on commit b947b9d (8 cores, beside single bench runs of a design variant) took 1557 s of wall
-time and 80 CPU-minutes, and met every binding row at three of the crossings. With fast devices and R and C 20 %
-high (ff_rc_high) V_lo now holds (0.2231 V against at least 0.22 V; 0.213 V in the run of 6f0b4d9), and the band
-overlap misses, −28.6 % against at least 10 % (−25.3 % before the mid level changed the window); it stands in the
-open items, with its attempts in the failure note.
+failures too. Its run on commit 5e4f31d (8 cores, beside the doubled wire run for most of it) took 45.4 minutes of
+wall time and 90.6 CPU-minutes, and met every binding row at all four crossings. With fast devices and R and C 20 %
+high (ff_rc_high) the band overlap is 27.9 % against at least 10 % (−28.6 % in the run of b947b9d, before the
+triode in the ring's tuning leg) and V_lo 0.2231 V against at least 0.22 V; the failure note crossings-ff-rc-high
+holds both attempts.
 
 `make wires2`, after `make check`, runs every row and fault again with every wire load doubled (`signoff run
 signoff/euphony.toml -D wires=2`), and `make margins` then writes docs/margins.md from both runs' reports: every row

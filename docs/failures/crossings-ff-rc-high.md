@@ -9,9 +9,10 @@ the step, a ratio of two resistors, holds. es_vco_v2i's tuned current is (vdd âˆ
 while the band step set by the load fins does not, so each band's span over the window shrinks below the step at
 the fast corner, where the overlap was already the smallest (23.3 % at ff, 125 Â°C).
 
-**Fix.** V_lo: attempt 1 below holds it, in the product. The band overlap: attempt 1 below met the row at this
-crossing in runs outside CI, but is not in the product: on it the loop bench at tt misses the model agreement row
-(Attempt 1, continued). The case stands in the open items.
+**Fix.** V_lo: attempt 1 below holds it, in the product. The band overlap: attempt 2 below, a PMOS in triode in the
+ring's tuning leg, in the product since commit 085ad35. make crossings on commit 5e4f31d (docs/crossings.md) gave
+27.9 % at ff_rc_high and met every binding row at all four crossings; the clean-clone .ci/run of the same commit
+ended in SIGNOFF PASS. Attempt 1, a 1.5 times tuned current, met the row too but missed the model agreement at tt.
 
 **Attempt 1 (V_lo).** The levels deck's operating points at ff, 0.735 V, -40 C showed the cause: R from 0.8 to
 1.2 took the diode from 0.370 to 0.346 V (moderate inversion, 59 mV an e-fold of current) and V_mid from 0.351 to
@@ -315,3 +316,7 @@ tt gave 15.1 % where the same ring without them gave 12.8 %.
 transistor runs end 13.6 and 17.8 ps from zero at trims 3 and 2 (11.1 and 14.2 ps at trim 4 before), since the
 pump's zero-charge offset grows at the low codes and the model has no such offset (Attempt 1, continued). Giving the
 model the pump's offset by code, which the pump bench measures, is the way to win the margin back.
+
+**Landed.** Attempt 2 is in the product (085ad35, with the bench loads of 08350b9). The clean-clone .ci/run of
+5e4f31d met all 42 rows and caught the four faults; make crossings on the same commit gave an overlap of 27.9 % at
+ff_rc_high (0.2231 V for V_lo) and met every binding row at the four crossings.
