@@ -308,7 +308,8 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        and 544 CPU-minutes for make check, 2106 s and 964 s for the single run's rows and faults and 1739 s for
        the doubled rows, every row met at both loads; the project's CI run of the same commit overran its
        120 minutes inside the doubled run. The doubled run (make wires2) stays out of CI until this bound is met
-       (open item wires2).
+       (open item wires2). On 5e4f31d the clean-clone run took 385 CPU-minutes and 3941 s for make check, and
+       make wires2 after it, whole, 360 CPU-minutes and 61.4 minutes (SIGNOFF PASS at both loads).
    * - DR-16
      - At N = 20 with spread off, es_vco_v2i with its six loads is 80 nV/√Hz referred to vctrl at tt, 98 at ss
        and 66 at ff, flat from 100 kHz to 100 MHz, which through the landed loop alone gives 3.7 to 4.3 ps of

@@ -139,9 +139,10 @@ signoff/euphony.toml -D wires=2`), and `make margins` then writes docs/margins.m
 at every corner with its margin in each run and how it moved (datasheet, Doubled wire loads). It is not part of
 make check. With the doubled rows after the single run, the project's CI run of b947b9d stopped at CI's
 120 minutes inside the doubled run: its single run passed, with the faults check taking 1464 s there against 964 s
-in the run here. The doubled run stands outside CI (open item wires2). docs/margins.md is the report of the
-clean-clone run of b947b9d here, whose doubled run was the rows alone (`--only lock,spec,rebuilt,goals`, every row
-met, SIGNOFF PARTIAL).
+in the run here. The doubled run stands outside CI (open item wires2). docs/margins.md is the report of commit
+5e4f31d: its clean-clone .ci/run here and `make wires2` in the same clone after it, whole, which ended in SIGNOFF
+PASS (every row met and the four faults caught at twice the wire loads) in 61.4 minutes of wall time and 360
+CPU-minutes (355 user, 4.7 system), beside `make crossings` for its first 42 minutes.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.
