@@ -57,8 +57,8 @@ signoff: all
 	signoff run signoff/euphony.toml
 
 # every row and fault again at twice the estimated wire loads, after the single run, then the margins of every row at
-# both (docs/margins.md). Not part of make check: with its rows alone beside the single run, CI overran its
-# 120 minutes (open item wires2).
+# both (docs/margins.md). Not part of make check: with its rows after the single run, CI overran its 120 minutes
+# (open item wires2).
 .PHONY: wires2
 wires2: all
 	signoff run signoff/euphony.toml -D wires=2

@@ -42,8 +42,8 @@ Nf0n outp vdd outp vss nmos_lvt nfin=78 l=20n $ slows every band into the covera
 * band fins
 * Each group is sized for a band step of about 4 % (geometric sizes). A fin is a gate capacitor whose
 * channel forms only while fk is high.
-Nf1p outn f1 outn vss nmos_lvt nfin=30 l=20n $ off only in band 15; below 4 %, since the top steps reach 5.5 % at ff with R high
-Nf1n outp f1 outp vss nmos_lvt nfin=30 l=20n $ off only in band 15; below 4 %, since the top steps reach 5.5 % at ff with R high
+Nf1p outn f1 outn vss nmos_lvt nfin=30 l=20n $ band 15 only; under 4 %: top steps reach 5.5 % at ff, R high
+Nf1n outp f1 outp vss nmos_lvt nfin=30 l=20n $ band 15 only; under 4 %: top steps reach 5.5 % at ff, R high
 Nf2p outn f2 outn vss nmos_lvt nfin=34 l=20n $ group 2, sized for a 4 % band step
 Nf2n outp f2 outp vss nmos_lvt nfin=34 l=20n $ group 2, sized for a 4 % band step
 Nf3p outn f3 outn vss nmos_lvt nfin=34 l=20n $ group 3, sized for a 4 % band step

@@ -2,11 +2,11 @@
 .subckt es_vco_v2i vctrl vbp vbf vdd vss
 .param r_tune=700 r_centre=10.1k r_mid=10k r_tail=10k r_filter=1meg c_filter=4p
 
-* Each ring load is two devices. Its tuned part, a quarter of the tuning diode's current (vdd - vctrl) / r_tune,
-* comes through vbp. Its fixed part, a copy of 4 (vdd / 2) / r_centre, comes through vbf, which is filtered far
-* below the loop's bandwidth, so that the six loads share only the tuning leg's noise. Both parts scale with
-* vdd / R, which follows the ring's linear region over the corners. The loads carry 129 to 320 uA over the
-* corners' lock windows.
+* Each ring load is two devices. Its tuned part, a quarter of the tuning diode's current (vdd - vctrl) over r_tune
+* and the triode below, comes through vbp. Its fixed part, a copy of 4 (vdd / 2) / r_centre, comes through vbf,
+* which is filtered far below the loop's bandwidth, so that the six loads share only the tuning leg's noise. Both
+* parts scale with vdd / R, which follows the ring's linear region over the corners. The loads carry 129 to 320 uA
+* over the corners' lock windows.
 * The ring's pull-up also has parts that R does not set (its composite loads and skewed pairs), which are strongest
 * with fast devices, so a tuned current from a resistor alone gives the fast corners the narrowest band spans and
 * lets them fall below the band step when R is high. A PMOS in triode in series with r_tune carries about a third
@@ -49,7 +49,7 @@ Rpd   vdd   spd   {140*rfac}                          $ a quarter of the tuned l
 
 * centre leg
 * Its noise reaches the loads only through the filter below.
-Rtc   vdd   xc    {r_centre*rfac}                     $ (vdd / 2) / r_centre, 35 uA; sets the coverage ends, ff 125 C and ss 125 C
+Rtc   vdd   xc    {r_centre*rfac}                     $ (vdd / 2) / r_centre, 35 uA; sets the band ends at 125 C
 Nsc   xc    gc    vss   vss  nmos_lvt nfin=48 l=80n   $ sinks the leg current, as Nsa
 Ncc   vbf0  gc    vss   vss  nmos_lvt nfin=192 l=80n  $ four times Nsc into the fixed diode
 Nct   tc    nb    vss   vss  nmos_lvt nfin=4 l=40n    $ NMOS half tail

@@ -102,20 +102,20 @@ followed by the whole sign-off:
     make check
 
 The whole .ci/run on a clean clone of commit 5e4f31d (with an empty HOME, 8 cores, beside `make crossings` at a
-lower priority for its first 31 minutes) took 65.7 minutes of wall time, and `make check` 3941 s and 385
-CPU-minutes (22835 s user and 286 s system, which .ci/run prints): the rows 2423 s and the faults check 1240 s,
-ending in SIGNOFF PASS, every row met and the four faults caught. It is the first run with the triode in the ring's
-tuning leg. The whole .ci/run on a clean clone of commit b947b9d (with an empty HOME, 8 cores, beside single bench runs of a
-design variant at a lower priority for part of it) took 84.4 minutes of wall time, and `make check` 5062 s and 544
-CPU-minutes (32327 s user and 337 s system, which .ci/run prints): the single run's rows 2106 s and its faults
-check 964 s, ending in SIGNOFF PASS (every row met, the four faults caught, every figure equal to the last digit to
-those of the run of f1aac7d below), then the doubled run's rows 1739 s, every row met (SIGNOFF PARTIAL, its faults
-check left out), and the margins; the project's CI run of the same commit overran its 120 minutes in the doubled
-run, which has left make check since. The clean-clone run of f1aac7d, the single run alone, took 60.6 minutes, and
-`make check` 3631 s and 368 CPU-minutes (21826 s user and 258 s system) on 8 cores that it shared with one ngspice
-run of a design variant at a lower priority for its first 25 minutes: 2397 s for the rows and 938 s for the faults
-check, the rest for the build and the tests. One wire load's sign-off is meant to stay within 120 CPU-minutes, so
-that both wire loads fit CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144
+lower priority for its first 32 minutes) took 65.7 minutes of wall time, and `make check` 3941 s and 385 CPU-minutes
+(22835 s user and 286 s system, which .ci/run prints): the rows 2423 s and the faults check 1240 s, ending in
+SIGNOFF PASS, every row met and the four faults caught. It is the first run with the triode in the ring's tuning
+leg. The whole .ci/run on a clean clone of commit b947b9d (with an empty HOME, 8 cores, beside single bench runs of
+a design variant at a lower priority for part of it) took 84.4 minutes of wall time, and `make check` 5062 s and 544
+CPU-minutes (32327 s user and 337 s system, which .ci/run prints): the single run's rows 2106 s and its faults check
+964 s, ending in SIGNOFF PASS (every row met, the four faults caught, every figure equal to the last digit to those
+of the run of f1aac7d below), then the doubled run's rows 1739 s, every row met (SIGNOFF PARTIAL, its faults check
+left out), and the margins; the project's CI run of the same commit overran its 120 minutes in the doubled run,
+which has left make check since. The clean-clone run of f1aac7d, the single run alone, took 60.6 minutes, and `make
+check` 3631 s and 368 CPU-minutes (21826 s user and 258 s system) on 8 cores that it shared with one ngspice run of
+a design variant at a lower priority for its first 25 minutes: 2397 s for the rows and 938 s for the faults check,
+the rest for the build and the tests. One wire load's sign-off is meant to stay within 120 CPU-minutes, so that both
+wire loads fit CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144
 CPU-minutes (6e4e445), 298 (2b5e730) and 250 (d5523ca, whose faults check failed). Since 6e4e445 the pump bench (5
 to 14 CPU-minutes a corner), the noise view (about 2.5 a corner), the refstop bench at the logic's code (3.5 a
 corner), the buffer bench (about 2 a corner), the lf bench at both temperature ends, the divider's tap in the vco
@@ -142,7 +142,7 @@ make check. With the doubled rows after the single run, the project's CI run of 
 in the run here. The doubled run stands outside CI (open item wires2). docs/margins.md is the report of commit
 5e4f31d: its clean-clone .ci/run here and `make wires2` in the same clone after it, whole, which ended in SIGNOFF
 PASS (every row met and the four faults caught at twice the wire loads) in 61.4 minutes of wall time and 360
-CPU-minutes (355 user, 4.7 system), beside `make crossings` for its first 42 minutes.
+CPU-minutes (355 user and 4.7 system), beside `make crossings` for its first 42 minutes.
 
 `make test` runs the unit tests alone. The build needs g++, make, ngspice 45 with its XSPICE code models,
 Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_ROOT`.

@@ -128,12 +128,12 @@ tuning stage's input and its 5 fF wire.
 
 Every column is the pump bench of the clean-clone run of commit 5e4f31d (schematic), the first with the triode in
 the tuning leg, which moved the trim to codes 3, 5 and 2. The spur lies some 55 dB inside its row at every corner.
-The static phase error under mismatch misses its stretch row by a factor of nine.
-Under mismatch the idle difference of the up and down sources flows into the dummy follower, whose output
-resistance puts dum tens of mV from vctrl, and each pulse first spends charge moving its source node from dum's
-level to vctrl's (failure note "es_cp: static phase error under mismatch from the dummy node's offset"). Without
-mismatch the zero-charge offset was −7.2 ps at code 0 and −3.1 ps at code 3 (tt, a development run of the bench at the earlier lock point, 0.337 V). The dynamic gain lies within 2 %
-of 1 at every corner, so the model keeps Icp from the DC sweep.
+The static phase error under mismatch misses its stretch row by a factor of nine. Under mismatch the idle difference
+of the up and down sources flows into the dummy follower, whose output resistance puts dum tens of mV from vctrl,
+and each pulse first spends charge moving its source node from dum's level to vctrl's (failure note "es_cp: static
+phase error under mismatch from the dummy node's offset"). Without mismatch the zero-charge offset was −7.2 ps at
+code 0 and −3.1 ps at code 3 (tt, a development run of the bench at the earlier lock point, 0.337 V). The dynamic
+gain lies within 2 % of 1 at every corner, so the model keeps Icp from the DC sweep.
 
 ### Oscillator
 
@@ -154,26 +154,26 @@ third of the leg's drop at tt, makes the tuned current follow the devices too, s
 the band step with fast devices and R 20 % high (failure note crossings-ff-rc-high). The loads carry 129 to 320 µA
 over the three corners' lock windows.
 
-A 4 pF filter could not settle before the band search, which starts about 0.3 µs after reset. A start-up timer
-(3 MΩ into 100 fF) therefore ties vbf straight to the fixed diode for the first 0.12 µs (ff) to 0.29 µs (ss)
-after the supply comes up, while a replica of the fixed diode charges the capacitor. When the timer runs out, the
-capacitor is switched onto vbf, which then moves by under 1 mV. vbf settles within 2 ns from 0 V (development
-transient runs, schematic). If the supply ramps more slowly than the timer, the start-up switch never ties vbf to the
-fixed diode, and vbf settles through the filter's 4 µs time constant after the supply settles, so you should then
-hold the loop's reset for 20 µs (read from the timer's design, not simulated). The loads' gate leakage through the 1 MΩ filter resistor moves vbf by 0.25 mV
-at tt and 0.6 mV at ss. The path from vctrl to the loads is flat to 7.7 GHz at tt, 3.0 GHz at ss and 17.7 GHz at
-ff (−3 dB, .noise deck's transfer, schematic).
+A 4 pF filter could not settle before the band search, which starts about 0.3 µs after reset. A start-up timer (3 MΩ
+into 100 fF) therefore ties vbf straight to the fixed diode for the first 0.12 µs (ff) to 0.29 µs (ss) after the
+supply comes up, while a replica of the fixed diode charges the capacitor. When the timer runs out, the capacitor is
+switched onto vbf, which then moves by under 1 mV. vbf settles within 2 ns from 0 V (development transient runs,
+schematic). If the supply ramps more slowly than the timer, the start-up switch never ties vbf to the fixed diode,
+and vbf settles through the filter's 4 µs time constant after the supply settles, so you should then hold the loop's
+reset for 20 µs (read from the timer's design, not simulated). The loads' gate leakage through the 1 MΩ filter
+resistor moves vbf by 0.25 mV at tt and 0.6 mV at ss. The path from vctrl to the loads is flat to 7.7 GHz at tt, 3.0
+GHz at ss and 17.7 GHz at ff (−3 dB, .noise deck's transfer, schematic).
 
 The stage's noise referred to vctrl, which all six loads share, is 12.6 nV/√Hz white at tt, 16.3 at ss and 10.7 at
 ff, against 76.7, 92.7 and 64.5 before the split (benches/noise/tune.sh at each corner's lock point, schematic,
 .noise with the BSIM-CMG default noise parameters, since the kit's model cards carry none). The noise view below
 gives what that costs in jitter.
 
-es_vco_cell (in1p in1n in2p in2n outp outn vbp vbf f1 … f15) has two delay paths: in1 from the previous stage
-and in2, the negative-skewed path, from the stage before that. vbp and vbf set the two parts of each PMOS load,
-and the frequency falls as vctrl rises. fk = 1 switches fin group k onto both outputs, and 78 fixed fins on each output
-place every band inside the coverage window. The groups give band steps of about 4 %; the top group, off only in band 15, has 30 fins
-against 34, since the top steps reach 5.5 % with fast devices and R high.
+es_vco_cell (in1p in1n in2p in2n outp outn vbp vbf f1 … f15) has two delay paths: in1 from the previous stage and
+in2, the negative-skewed path, from the stage before that. vbp and vbf set the two parts of each PMOS load, and the
+frequency falls as vctrl rises. fk = 1 switches fin group k onto both outputs, and 78 fixed fins on each output
+place every band inside the coverage window. The groups give band steps of about 4 %; the top group, off only in
+band 15, has 30 fins against 34, since the top steps reach 5.5 % with fast devices and R high.
 
 es_vco_d2s (inp inn out) converts the ring's differential swing to a full-swing clock in phase with inp. One
 drives the divider and one the output gate, each with the same load.
@@ -581,11 +581,12 @@ replayed bit for bit.
 | random jitter, root sum of squares (limit 5, stretch 4) | 2.00 | 2.66 | 1.45 |
 | with the modulator's quantisation and 0.5 % spread on | 3.94 | 3.82 | 4.97 |
 
-Every column is the model bench of the clean-clone run of commit 5e4f31d (model estimate on schematic .noise
-and impulse sensitivities of the same corner); in the CI run of 2b5e730, before the triode in the tuning leg, the
-tuning stage gave 0.72, 0.86 and 0.55 ps and the whole 1.90, 2.51 and 1.39 ps. In an earlier model bench run at tt, alone, on the ring before the
-triode in its tuning leg, ring.sh gave −83.9 dBc/Hz at 1 MHz free-running for the ring's own devices. The worst corner is ss, with 2.66 ps, so both the
-5 ps row and the 4 ps stretch row are met.
+Every column is the model bench of the clean-clone run of commit 5e4f31d (model estimate from schematic .noise with
+the BSIM-CMG default noise parameters and impulse sensitivities of the same corner); in the CI run of 2b5e730,
+before the triode in the tuning leg, the tuning stage gave 0.72, 0.86 and 0.55 ps and the whole 1.90, 2.51 and 1.39
+ps. In an earlier model bench run at tt, alone, on the ring before the triode in its tuning leg, ring.sh gave −83.9
+dBc/Hz at 1 MHz free-running for the ring's own devices. The worst corner is ss, with 2.66 ps, so both the 5 ps row
+and the 4 ps stretch row are met.
 
 ![Phase noise by source at ss](plots/noise_ss.png)
 
@@ -631,10 +632,11 @@ started at its own lock vctrl so that it also starts in frequency lock. Its agre
 the per-cycle phase error from the transistor run's, over the rms of the transistor run's.
 
 The table gives the loop bench of the clean-clone run of commit 5e4f31d, the first with the triode in the tuning
-leg. Its figures are schematic, except the agreement and the model's own lines, which compare the model on the
-same run's block measurements with the transistor run. At each corner the bench characterised five bands on the
-seven points that the logic reads and took the band, the trim and the start of the preset search from the
-calibration on them. In brackets, where they moved, the CI run of f1aac7d, before the triode (b947b9d gave the same).
+leg. Its figures are schematic, except the agreement and the model's own lines, which compare the model on the same
+run's block measurements with the transistor run. At each corner the bench characterised five bands on the seven
+points that the logic reads and took the band, the trim and the start of the preset search from the calibration on
+them. Brackets give the CI run of f1aac7d, before the triode (b947b9d gave the same), on the rows that the triode
+moved most.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -662,8 +664,8 @@ benches.
 
 The model agrees with the transistor run within 15.1 % at tt, 2.49 % at ss and 17.1 % at ff, against 6.33, 1.42
 and 8.15 % before the triode. The transistor runs end 13.6 and 17.8 ps from zero at tt and ff, at trim codes 3 and
-2, where the pump's zero-charge offset is larger than at code 4; the model has no such offset and ends at 7.5 and
-10.8 ps. Over cycles 2 to 8 the transistor loop corrects 1 to 10 % more phase each cycle than the model, against 12
+2, where the pump's zero-charge offset is larger than at code 4; the model, which has no such offset, ends at 7.5
+and 10.8 ps. Over cycles 2 to 8 the transistor loop corrects 1 to 10 % more phase each cycle than the model, against 12
 to 15 % before the pump's dynamic gain was measured and the tuning stage split (DR-17). The margin that the
 agreement row keeps, 2.9 points at ff, is the thinnest of the closed loop's.
 

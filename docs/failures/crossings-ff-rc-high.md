@@ -317,6 +317,4 @@ transistor runs end 13.6 and 17.8 ps from zero at trims 3 and 2 (11.1 and 14.2 p
 pump's zero-charge offset grows at the low codes and the model has no such offset (Attempt 1, continued). Giving the
 model the pump's offset by code, which the pump bench measures, is the way to win the margin back.
 
-**Landed.** Attempt 2 is in the product (085ad35, with the bench loads of 08350b9). The clean-clone .ci/run of
-5e4f31d met all 42 rows and caught the four faults; make crossings on the same commit gave an overlap of 27.9 % at
-ff_rc_high (0.2231 V for V_lo) and met every binding row at the four crossings.
+The whole sign-off that "What is left" above asks for is the Fix at the top of this note.
