@@ -40,7 +40,7 @@ runs before it; the doubled wire loads are in docs/margins.md.
 | random jitter, 10 kHz to 100 MHz, 5.0 GHz, spread off | 2.00 ps (tt), 2.66 ps (ss), 1.45 ps (ff) | at most 5 ps (stretch 4) | all | model bench, CI run (model estimate from schematic .noise and impulse sensitivity, BSIM-CMG default noise parameters) |
 | the tuning stage's share of it | 0.86 ps (tt), 1.04 ps (ss), 0.65 ps (ff) | at most 1.5 ps (review budget) | all | model bench, CI run (model estimate) |
 | jitter with 0.5 % spread and the modulator's quantisation | 3.94 ps (tt), 3.82 ps (ss), 4.97 ps (ff) | informative | all | model bench, CI run (model estimate) |
-| reference spur, spread off, after trim | −94.9 dBc (tt), −89.3 dBc (ss), −88.5 dBc (ff) | at most −32 dBc | all | pump bench, CI run (schematic) |
+| reference spur, pump's own charge nulled, filter leakage left out, spread off, after trim | −94.9 dBc (tt), −89.3 dBc (ss), −88.5 dBc (ff) | at most −32 dBc | all | pump bench, CI run (schematic) |
 | static phase error, worst of 16 mismatch seeds, before and after trim | 90.1 and 58.2 ps (tt), 81.0 and 49.1 ps (ss), 91.9 and 67.2 ps (ff), missed | at most 10 ps (stretch) | all | pump bench, CI run (schematic) |
 | shortest output phase through gate enable and disable at 5.5 GHz | 82.8 ps (tt), 82.7 ps (ss), 83.3 ps (ff) | at least 70 ps | all | buffer bench, CI run (schematic) |
 | lowest frequency in the lock window, −40 and 125 °C | 3.66 and 3.74 GHz (tt), 3.12 and 3.20 GHz (ss), 4.24 and 4.28 GHz (ff) | at most 4.37 GHz | all | vco bench, CI run (schematic) |

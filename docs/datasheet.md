@@ -100,9 +100,11 @@ logic chooses at N = 20, found through a partial characterisation and the model'
 tuning stage's input and its 5 fF wire.
 
 - Icp by code over vctrl from 0.15 to 0.55 V comes from the characterisation's DC sweep.
-- The reference spur is read in lock with spread off. fb is offset until the net charge per cycle is zero, the
-  250 MHz component V1 of vctrl is taken over whole cycles, and with the oscillator's local gain at the lock
-  point from the same run's band table, the sideband of the narrowband FM is 20 log10(Kvco V1 / (2 fref)).
+- The reference spur is read with spread off at the fb offset where the pump's own net charge per cycle is zero.
+  The 250 MHz component V1 of vctrl is taken over whole cycles, and with the oscillator's local gain at the lock
+  point from the same run's band table, the sideband of the narrowband FM is 20 log10(Kvco V1 / (2 fref)). The
+  filter's leakage at 125 °C, which the pump also cancels in lock, is left out, so the ss figure understates the
+  spur in lock.
 - The static phase error is the fb offset at which the net charge per cycle is zero, at the reset code (0) and
   at the trimmed code, over 16 fixed seeds. Every device of the PFD, pump, bias, filter and kit buffers gets
   delvtrand = 15 mV / sqrt(nfin) times a seeded normal draw (a subcircuit's devices share one draw across its
@@ -116,7 +118,7 @@ tuning stage's input and its 5 fF wire.
 | band, trim at N = 20 | 6, 3 | 11, 5 | 2, 2 | |
 | Icp over codes 0 to 7 at V_mid | 26.4 to 75.0 µA | 19.7 to 55.1 µA | 35.6 to 101.7 µA | |
 | largest up/down mismatch over codes and 0.15 to 0.55 V | 2.87 % | 8.86 % | 1.14 % | |
-| reference spur, spread off, after trim | −94.9 dBc | −89.3 dBc | −88.5 dBc | at most −32 dBc |
+| reference spur, pump's own charge nulled, filter leakage left out, spread off, after trim | −94.9 dBc | −89.3 dBc | −88.5 dBc | at most −32 dBc |
 | ripple at 250 MHz on vctrl | 3.8 µV | 8.8 µV | 7.2 µV | |
 | static phase error, worst of 16 seeds (code 0 and trimmed code) | 90.1 ps (−90.1 and −58.2 ps) | 81.0 ps (−81.0 and −49.1 ps) | 91.9 ps (−91.9 and −67.2 ps) | at most 10 ps (stretch) |
 | one sigma over the seeds, code 0 and trimmed code | 27.2 and 19.1 ps | 26.1 and 17.0 ps | 27.0 and 20.7 ps | |
@@ -127,13 +129,14 @@ tuning stage's input and its 5 fF wire.
 | CPU time of the bench | 7.3 min | 6.4 min | 12.3 min | |
 
 Every column is the pump bench of the clean-clone run of commit 5e4f31d (schematic), the first with the triode in
-the tuning leg, which moved the trim to codes 3, 5 and 2. The spur lies some 55 dB inside its row at every corner.
-The static phase error under mismatch misses its stretch row by a factor of nine. Under mismatch the idle difference
-of the up and down sources flows into the dummy follower, whose output resistance puts dum tens of mV from vctrl,
-and each pulse first spends charge moving its source node from dum's level to vctrl's (failure note "es_cp: static
-phase error under mismatch from the dummy node's offset"). Without mismatch the zero-charge offset was −7.2 ps at
-code 0 and −3.1 ps at code 3 (tt, a development run of the bench at the earlier lock point, 0.337 V). The dynamic
-gain lies within 2 % of 1 at every corner, so the model keeps Icp from the DC sweep.
+the tuning leg, which moved the trim to codes 3, 5 and 2. At the pump's own zero-charge offset the spur lies some
+55 dB inside its row at every corner. The static phase error under mismatch misses its stretch row by a factor of
+nine. Under mismatch the idle difference of the up and down sources flows into the dummy follower, whose output
+resistance puts dum tens of mV from vctrl, and each pulse first spends charge moving its source node from dum's
+level to vctrl's (failure note "es_cp: static phase error under mismatch from the dummy node's offset"). Without
+mismatch the zero-charge offset was −7.2 ps at code 0 and −3.1 ps at code 3 (tt, a development run of the bench at
+the earlier lock point, 0.337 V). The dynamic gain lies within 2 % of 1 at every corner, so the model keeps Icp from
+the DC sweep.
 
 ### Oscillator
 
@@ -246,7 +249,7 @@ the tuning leg.
 | block | devices | figures | run |
 |---|---|---|---|
 | es_pfd | 38 | reset time 49.7 ps at tt, 65.9 ps at ss and 39.2 ps at ff; 25.6, 30.8 and 22.3 ps from the input edge to the pump switching | model bench characterisation |
-| es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.1 µA at ss and 35.6 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur −94.9, −89.3 and −88.5 dBc after trim (codes 3, 5 and 2) | pump bench, run of 5e4f31d |
+| es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.1 µA at ss and 35.6 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur, pump's own charge nulled, filter leakage left out, −94.9, −89.3 and −88.5 dBc after trim (codes 3, 5 and 2) | pump bench, run of 5e4f31d |
 | es_lf | 70 | precharge levels V_lo and V_hi 0.227 to 0.471 V at tt, 0.224 to 0.467 V at ss and 0.231 to 0.476 V at ff over both temperature ends, against 0.22 and 0.48 V; precharge error at the count window at most 0.088 mV (ss, 125 °C), against 1 mV | lf bench, CI run of f1aac7d |
 | es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | pump bench |
 | es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 258 | band 0 at V_hi to band 15 at V_lo: 3.66 to 7.38 GHz at tt, 3.12 to 5.88 GHz at ss and 4.24 to 9.26 GHz at ff at −40 °C, and 3.74 to 6.99, 3.20 to 5.65 and 4.28 to 8.59 GHz at 125 °C; least band overlap 28.2 % (ff, 125 °C); 2.27 mW with both converters near 4.95 GHz at tt, −40 °C | vco bench, run of 5e4f31d |
