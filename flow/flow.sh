@@ -9,6 +9,8 @@
 set -euo pipefail
 
 root=$(pwd)
+# Allocation 1500 CPU-s: the sign-off cost plan's 25 CPU-minutes
+source "$root/benches/common/cpu.sh"
 work=${SIGNOFF_DIR:-$root/build/flow}/orfs
 power=${SIGNOFF_DIR:-$root/build/flow}/power
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
@@ -110,3 +112,4 @@ logic_libraries "$power/lib"
 logic_netlist_power "$power/routed" "$results/6_final.v" "$results/6_final.spef" "$period_ps" 20 0 0 \
   logic_power_routed_mw
 log "power done in $(( $(date +%s) - start )) s from the flow's start"
+cpu_report flow 1500

@@ -576,6 +576,49 @@ void test_pump_table()
                          "down current of the wrong sign");
 }
 
+void test_idle()
+{
+    // The fault-sized sink at 0.35 V is the largest, whichever order the lines come in
+    std::string lines = "idle 0.15 2e-10\nidle 0.35 -1.3e-5\nidle 0.55 -4e-6\nsupply 1e-4\n"
+                        "leak 0.15 -3e-10\nleak 0.55 6e-10\n";
+    std::vector<std::string> split;
+    std::istringstream stream(lines);
+    std::string line;
+    while (std::getline(stream, line))
+        split.push_back(line + "\n");
+    std::string reversed;
+    for (auto it = split.rbegin(); it != split.rend(); ++it)
+        reversed += *it;
+    for (const std::string& text : {lines, reversed}) {
+        Figures figures = idle_figures(read_records(write_file("idle.rec", text)));
+        expect_near(figure(figures, "cp_idle_na"), 13000.0, 1e-6, "largest idle current in nA");
+        expect_near(figure(figures, "cp_idle_signed_na"), -13000.0, 1e-6, "its sign: the pump sinks");
+        expect_near(figure(figures, "cp_idle_vctrl_v"), 0.35, 1e-12, "where it lies");
+        expect(figure(figures, "cp_idle_points") == 3, "three idle points");
+        expect_near(figure(figures, "cp_leak_na"), 0.6, 1e-9, "largest disabled leakage in nA");
+        expect_near(figure(figures, "cp_leak_vctrl_v"), 0.55, 1e-12, "where the leakage lies");
+    }
+    expect_throws<Error>([&] { idle_figures(read_records(write_file("idle_none.rec", "leak 0.15 1e-10\n"
+                                                                    "leak 0.55 1e-10\n"))); },
+                         "no idle points");
+    expect_throws<Error>([&] { idle_figures(read_records(write_file("idle_short.rec", "idle 0.15 1e-10\n"
+                                                                    "idle 0.55 1e-10\n"))); },
+                         "no leakage points");
+    expect_throws<Error>([&] { idle_figures(read_records(write_file("idle_garbled.rec", "idle 0.15\n"
+                                                                    "idle 0.55 1e-10\nleak 0.15 1e-10\n"
+                                                                    "leak 0.55 1e-10\n"))); },
+                         "an idle line without its current");
+    expect_throws<Error>([&] { idle_figures(read_records(write_file("idle_twice.rec", "idle 0.35 1e-10\n"
+                                                                    "idle 0.35 2e-10\nleak 0.15 1e-10\n"
+                                                                    "leak 0.55 1e-10\n"))); },
+                         "one vctrl twice");
+    std::string out;
+    expect(run({"idle", write_file("idle_cmd.rec", lines)}, &out) == 0 &&
+               out.find("cp_idle_na = 13000\n") != std::string::npos,
+           "idle command");
+    expect(run({"idle", write_file("idle_cmd_empty.rec", "")}, &out) != 0, "idle command on an empty file");
+}
+
 void test_worst()
 {
     std::string lines = "spe_reset 1 4e-12\nspe_trim 1 -3e-12\nspe_reset 2 -31e-12\nspe_trim 2 -24e-12\n"
@@ -662,6 +705,7 @@ const std::vector<Test> tests = {
     {"ripple", test_ripple},
     {"spur", test_spur},
     {"pump table", test_pump_table},
+    {"idle", test_idle},
     {"worst", test_worst},
     {"pulse", test_pulse},
     {"delvtrand", test_delvtrand},

@@ -733,6 +733,12 @@ void command_icp(const std::vector<std::string>& args, std::ostream& out, std::o
     }
 }
 
+void command_idle(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    Arguments arguments = parse_arguments(args, {});
+    print_figures(out, idle_figures(read_all(arguments)));
+}
+
 void command_worst(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
 {
     Arguments arguments = parse_arguments(args, {});
@@ -781,6 +787,7 @@ const char* usage =
     "  ripple    WAVE --sig NAME --freq F --from T --cycles N\n"
     "  spur      --kvco HZ_PER_V --ripple V --fref F\n"
     "  icp       RECORDS --vmid V [--code K --vctrl V]\n"
+    "  idle      RECORDS            ('idle VCTRL I' and 'leak VCTRL I' lines)\n"
     "  worst     RECORDS            ('spe_reset SEED S' and 'spe_trim SEED S' lines)\n"
     "  pulse     RECORDS --icp-up A --icp-dn A --base K --up-cycle K --dn-cycle K --after N\n"
     "  delvtrand LOG\n"
@@ -815,6 +822,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             {"ripple", command_ripple},
             {"spur", command_spur},
             {"icp", command_icp},
+            {"idle", command_idle},
             {"worst", command_worst},
             {"pulse", command_pulse},
             {"delvtrand", command_delvtrand},

@@ -792,6 +792,54 @@ Figures pump_table_figures(const PumpTable& table, double v_mid)
     return figures;
 }
 
+// Idle pump
+
+Figures idle_figures(const std::vector<Record>& records)
+{
+    struct Largest {
+        int points = 0;
+        double magnitude = -1.0;
+        double signed_value = 0.0;
+        double vctrl = 0.0;
+        std::vector<double> seen;
+    };
+    Largest idle;
+    Largest leak;
+    for (const Record& record : records) {
+        if (record.key != "idle" && record.key != "leak")
+            continue;
+        if (record.values.size() != 2)
+            throw Error(record.where + ": expected '" + record.key + " VCTRL I'");
+        Largest& largest = record.key == "idle" ? idle : leak;
+        double vctrl = record.values[0];
+        double current = record.values[1];
+        if (!(vctrl > 0.0 && vctrl < 2.0) || !std::isfinite(current))
+            throw Error(record.where + ": vctrl " + number_text(vctrl) + " V or current " + number_text(current) +
+                        " A is not a point of the compliance range");
+        for (double other : largest.seen)
+            if (std::fabs(other - vctrl) < same_voltage)
+                throw Error(record.where + ": " + record.key + " lists vctrl " + number_text(vctrl) + " V twice");
+        largest.seen.push_back(vctrl);
+        ++largest.points;
+        if (std::fabs(current) > largest.magnitude) {
+            largest.magnitude = std::fabs(current);
+            largest.signed_value = current;
+            largest.vctrl = vctrl;
+        }
+    }
+    if (idle.points < 2 || leak.points < 2)
+        throw Error("idle pump: need at least 2 'idle' and 2 'leak' points, have " + std::to_string(idle.points) +
+                    " and " + std::to_string(leak.points));
+    Figures figures;
+    figures.add("cp_idle_na", 1e9 * idle.magnitude);
+    figures.add("cp_idle_signed_na", 1e9 * idle.signed_value);
+    figures.add("cp_idle_vctrl_v", idle.vctrl);
+    figures.add("cp_idle_points", idle.points);
+    figures.add("cp_leak_na", 1e9 * leak.magnitude);
+    figures.add("cp_leak_vctrl_v", leak.vctrl);
+    return figures;
+}
+
 // Worst over seeds
 
 Figures worst_phase_error(const std::vector<Record>& records)

@@ -155,6 +155,10 @@ PumpTable read_pump_table(const std::vector<Record>& records);
 std::pair<double, double> pump_current(const PumpTable& table, int code, double vctrl);  // up, down (both > 0)
 Figures pump_table_figures(const PumpTable& table, double v_mid);
 
+// Idle pump: 'idle VCTRL I' (enabled, no pulse) and 'leak VCTRL I' (disabled) records, each current out of the pump
+// into vctrl; the largest magnitude of each, in nA, and where the idle one lies
+Figures idle_figures(const std::vector<Record>& records);
+
 // Worst static phase error over seeds: 'spe_reset SEED VALUE_S' and 'spe_trim SEED VALUE_S' records, and the largest
 // idle offset of the dummy node from 'dum_reset SEED VALUE_V' and 'dum_trim SEED VALUE_V' records where given
 Figures worst_phase_error(const std::vector<Record>& records);

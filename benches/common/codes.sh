@@ -3,6 +3,9 @@
 # codes_from_model WORK RATIO STEP: the logic's search and gain count through the model; a band that the search reads
 #   and the characterisation has not run is run, and the calibration again, until it locks. Sets band, trim, v_start
 #   and params, and writes WORK/calibrate.txt, WORK/bands_added, WORK/seconds and WORK/search_seconds.
+# codes_shared WORK RATIO STEP: both of the above, once a sign-off run for the same corner header, netlist, kit cells,
+#   ratio and step: the first bench to ask derives them, a later one waits for it and copies its WORK, so that the
+#   pump and refstop benches derive the logic's codes once a corner. Outside a sign-off run it derives them.
 # Band 0 is where the ring runs in reset, band 8 the search's first.
 
 codes_log() { echo "codes: $*" >&2; }
@@ -50,4 +53,32 @@ codes_from_model() {
   codes_log "model calibration: band $band, trim $trim, lock vctrl $v_start V, $added band(s) added"
   echo "$added" > "$work/bands_added"
   echo $((SECONDS - start)) > "$work/search_seconds"
+}
+
+codes_shared() {
+  local work=$1 ratio=$2 step=$3 root key store lock
+  root=$(pwd)
+  key=$({ cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/build/kit/asap7_L.sp"; echo "ratio $ratio step $step"; } |
+    sha256sum | cut -c1-16)
+  # the run's spec folder, which sign-off empties before each run
+  store=$(cd "$SIGNOFF_DIR/../.." && pwd)/codes_$key
+  exec {lock}> "$store.lock"
+  flock "$lock"
+  if [ -s "$store/made_by" ]; then
+    rm -rf -- "$work"
+    cp -a "$store" "$work"
+    params=$work/params.txt
+    codes_calibrate "$work/calibrate.txt" "$ratio"
+    [ -z "$need" ] || { echo "error: the shared codes in $store ask for band $need" >&2; exit 1; }
+    codes_log "band $band, trim $trim, lock vctrl $v_start V, as derived by $(cat "$store/made_by") in this run"
+  else
+    codes_characterise "$work" "$step"
+    codes_from_model "$work" "$ratio" "$step"
+    rm -rf -- "$store.part"
+    cp -a "$work" "$store.part"
+    echo "$SIGNOFF_DIR" > "$store.part/made_by"
+    mv "$store.part" "$store"
+  fi
+  flock -u "$lock"
+  exec {lock}>&-
 }

@@ -1,10 +1,29 @@
 # CPU time of a bench's runs
-# Sourced by a bench script that defines number() (es_steps, figure only).
+# Sourced by a bench script. cpu_seconds reads a file that the shell builtin 'times' wrote; cpu_report prints the
+# bench's CPU time so far against its allocation. Both must run in the bench's own shell, not a subshell, since
+# 'times' counts that shell's finished children.
 
-# CPU seconds, user and system, from the children's line of 'times' (run in the bench's shell, not a subshell)
+cpu_steps=$(pwd)/build/bin/es_steps
+
+# CPU seconds, user and system, from the children's line of 'times'
 cpu_seconds() { # cpu_seconds FILE
   local fields
   fields=$(tail -1 "$1" | sed 's/m/ /g; s/s//g')
   set -- $fields
-  number sum c "$(number product u "$1" 60)" "$2" "$(number product s "$3" 60)" "$4"
+  [ $# -eq 4 ] || { echo "error: cpu_seconds: '$(tail -1 "$1")' is not a line of 'times'" >&2; return 1; }
+  "$cpu_steps" sum c "$("$cpu_steps" product u "$1" 60 | sed 's/^u = //')" "$2" \
+    "$("$cpu_steps" product s "$3" 60 | sed 's/^s = //')" "$4" | sed 's/^c = //'
+}
+
+# Print cpu_s and cpu_allocation_s, and the two on stderr: cpu_report BENCH ALLOCATION_S
+cpu_report() {
+  local file cpu
+  file=$(mktemp)
+  times > "$file"
+  cpu=$(cpu_seconds "$file")
+  rm -f -- "$file"
+  [ -n "$cpu" ] || { echo "error: $1: no CPU time" >&2; return 1; }
+  echo "cpu_s = $cpu"
+  echo "cpu_allocation_s = $2"
+  echo "$1: $cpu CPU-s against an allocation of $2 CPU-s" >&2
 }

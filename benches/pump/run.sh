@@ -55,8 +55,7 @@ pump_log "delvtrand moves the current as a gate shift: $(pump_figure delvtrand_n
 char_step=4e-12
 source "$root/benches/common/codes.sh"
 part_start=$SECONDS
-codes_characterise "$dir/model" "$char_step"
-codes_from_model "$dir/model" $ratio "$char_step"
+codes_shared "$dir/model" $ratio "$char_step"
 codes_seconds=$(seconds_since $part_start)
 v_mid=$(sed -n 's/^pre_level 1 //p' "$params")
 [ -n "$v_mid" ] || { echo "error: no V_mid (pre_level 1) in $params" >&2; exit 1; }
@@ -206,8 +205,6 @@ done
 refine_seconds=$(seconds_since $part_start)
 
 # Figures
-times > "$dir/times.txt"
-bench_cpu=$(cpu_seconds "$dir/times.txt")
 {
   echo "band = $band"
   echo "trim = $trim"
@@ -237,5 +234,7 @@ bench_cpu=$(cpu_seconds "$dir/times.txt")
   echo "mismatch_s = $mismatch_seconds"
   echo "refine_s = $refine_seconds"
   echo "bench_s = $((SECONDS - bench_start))"
-  echo "bench_cpu_s = $bench_cpu"
 } | tee "$dir/figures.txt"
+# Allocation 420 CPU-s a corner: the pump at the logic's code (its share of the sign-off cost plan's corner chain)
+# and a third of the plan's 12 CPU-minutes of mismatch seeds
+cpu_report pump 420

@@ -6,14 +6,15 @@ set -euo pipefail
 root=$(pwd)
 : "${SIGNOFF_DIR:?}"
 start=$SECONDS
+# Allocation 60 CPU-s a corner: the reference stop's share of the sign-off cost plan's corner chain
+source benches/common/cpu.sh
 ratio=20
 fout=5e9
 
 # Find the logic's band and trim at N = 20 from a partial characterisation; 4 ps band steps move the ring by 0.04 %,
 # far less than a trim step
 source benches/common/codes.sh
-codes_characterise "$SIGNOFF_DIR/model" 4e-12
-codes_from_model "$SIGNOFF_DIR/model" $ratio 4e-12
+codes_shared "$SIGNOFF_DIR/model" $ratio 4e-12
 kvco=$(build/bin/es_model linear "$params" --band "$band" --trim "$trim" --ratio $ratio | sed -n 's/^kvco_ghz_per_v = //p')
 [ -n "$kvco" ] || { echo "refstop: es_model linear printed no gain" >&2; exit 1; }
 codes_s=$((SECONDS - start))
@@ -33,3 +34,4 @@ echo "refstop_trim = $trim"
 echo "refstop_kvco_ghz_per_v = $kvco"
 echo "refstop_codes_s = $codes_s"
 echo "refstop_bench_s = $((SECONDS - start))"
+cpu_report refstop 60
