@@ -26,6 +26,16 @@ int command(const std::string& timing, const std::string& drc, const std::string
     return code;
 }
 
+// Run the synth command on a read-out with the corners named; give its output
+int synth_command(const std::string& timing, const std::string& corners, std::string& out)
+{
+    std::ostringstream output, errors;
+    int code = flow_figures::run_command({"synth", "--timing", cases + "/" + timing, "--corners", corners}, output,
+                                         errors);
+    out = output.str();
+    return code;
+}
+
 const std::vector<Test> tests = {
     {"a read-out keeps each corner's slacks in ps, in the order named",
      [] {
@@ -127,6 +137,64 @@ const std::vector<Test> tests = {
                                            "/timing_met.txt", "--drc", "x", "--route-log", "y"},
                                           output, errors) == 1,
                 "an option twice");
+     }},
+    {"a synthesis read-out gives each corner's slacks, the cells and their area, with no core area",
+     [] {
+         const auto timing =
+             flow_figures::read_timing(cases + "/synth_met.txt", slow_fast, flow_figures::Stage::synth);
+         expect(timing.corners.size() == 2 && timing.corners[0].corner == "slow", "slow first");
+         expect_near(timing.corners[0].setup_ps, 214.52317785729556, 1e-9, "slow setup");
+         expect_near(timing.corners[1].hold_ps, 13.701555569915211, 1e-9, "fast hold");
+         expect(timing.cells == 6579 && timing.constraint_problems == 0, "cells and problems");
+         expect_near(timing.cell_area_um2, 985.7683800000644, 1e-9, "cell area");
+         std::string out;
+         expect(synth_command("synth_met.txt", "slow,fast", out) == 0, "exit 0");
+         expect(out == "synth_setup_slack_ns = 0.214523\nsynth_hold_slack_ns = 0.0137016\n"
+                       "synth_setup_slack_slow_ns = 0.214523\nsynth_hold_slack_slow_ns = 0.0332063\n"
+                       "synth_setup_slack_fast_ns = 0.794473\nsynth_hold_slack_fast_ns = 0.0137016\n"
+                       "synth_cells = 6579\nsynth_cell_area_um2 = 985.768\n",
+                "known answer: " + out);
+     }},
+    {"the synthesis figures take the worst of either corner, a negative sign kept, in both orders",
+     [] {
+         // fast has the negative setup, slow the negative hold: the opposite of the met read-out
+         for (const std::string corners : {"slow,fast", "fast,slow"}) {
+             std::string out;
+             expect(synth_command("synth_swapped.txt", corners, out) == 0, "exit 0 with misses, " + corners);
+             expect(out.find("synth_setup_slack_ns = -0.0375\n") != std::string::npos, "setup from fast: " + out);
+             expect(out.find("synth_hold_slack_ns = -0.00425\n") != std::string::npos, "hold from slow: " + out);
+             expect(out.find("synth_setup_slack_slow_ns = 0.5125\n") != std::string::npos, "slow setup kept");
+         }
+         const auto worst = flow_figures::worst_of(
+             flow_figures::read_timing(cases + "/synth_swapped.txt", {"fast", "slow"}, flow_figures::Stage::synth));
+         expect(worst.setup_corner == "fast" && worst.hold_corner == "slow", "corners of the worst");
+     }},
+    {"a missing, garbled or incomplete synthesis read-out, or one of the other stage, fails without a figure",
+     [] {
+         const auto synth = flow_figures::Stage::synth;
+         expect_throws<Error>([&] { flow_figures::read_timing(cases + "/no_such.txt", slow_fast, synth); },
+                              "missing");
+         expect_throws<Error>([&] { flow_figures::read_timing(cases + "/synth_garbled.txt", slow_fast, synth); },
+                              "hold 33.2O");
+         expect_throws<Error>([&] { flow_figures::read_timing(cases + "/synth_one_corner.txt", slow_fast, synth); },
+                              "fast corner missing");
+         expect_throws<Error>([&] { flow_figures::read_timing(cases + "/synth_no_cells.txt", slow_fast, synth); },
+                              "no cell count");
+         expect_throws<Error>([&] { flow_figures::read_timing(cases + "/synth_no_path.txt", slow_fast, synth); },
+                              "no path timed");
+         expect_throws<Error>([&] { flow_figures::read_timing(cases + "/timing_met.txt", slow_fast, synth); },
+                              "a layout read-out with its core area");
+         expect_throws<Error>([&] { flow_figures::read_timing(cases + "/synth_met.txt", slow_fast); },
+                              "a synthesis read-out taken as the layout's");
+         std::string out;
+         expect(synth_command("synth_problems.txt", "slow,fast", out) == 1 && out.empty(), "constraint problems");
+         expect(synth_command("synth_garbled.txt", "slow,fast", out) == 1 && out.empty(), "garbled");
+         expect(synth_command("synth_met.txt", "slow", out) == 1 && out.empty(), "a corner left out");
+         expect(synth_command("synth_met.txt", "Slow,fast", out) == 1 && out.empty(), "a corner's name");
+         std::ostringstream output, errors;
+         expect(flow_figures::run_command({"synth", "--timing", cases + "/synth_met.txt"}, output, errors) == 1 &&
+                    output.str().empty(),
+                "no corners named");
      }},
     {"the power is the report's total in W, with the log's counts",
      [] {

@@ -72,8 +72,11 @@ std::string text_of(double value)
 
 }  // namespace
 
-Timing read_timing(const std::string& path, const std::vector<std::string>& corners)
+Timing read_timing(const std::string& path, const std::vector<std::string>& corners, Stage stage)
 {
+    std::vector<std::string> known = {"constraint_problems", "cells", "cell_area_um2"};
+    if (stage == Stage::layout)
+        known.push_back("core_area_um2");
     std::ifstream in(path);
     if (!in)
         throw Error(path + ": no timing read-out");
@@ -100,6 +103,8 @@ Timing read_timing(const std::string& path, const std::vector<std::string>& corn
         }
         if (words.size() != 2)
             throw Error(where + ": not 'KEY VALUE': " + line);
+        if (std::find(known.begin(), known.end(), key) == known.end())
+            throw Error(where + ": unknown key " + key);
         if (++keys[key] > 1)
             throw Error(where + ": " + key + " twice");
         if (key == "constraint_problems")
@@ -108,15 +113,14 @@ Timing read_timing(const std::string& path, const std::vector<std::string>& corn
             timing.cells = count_of(words[1], where);
         else if (key == "cell_area_um2")
             timing.cell_area_um2 = number_of(words[1], where);
-        else if (key == "core_area_um2")
-            timing.core_area_um2 = number_of(words[1], where);
         else
-            throw Error(where + ": unknown key " + key);
+            timing.core_area_um2 = number_of(words[1], where);
     }
-    for (const char* key : {"constraint_problems", "cells", "cell_area_um2", "core_area_um2"})
+    for (const auto& key : known)
         if (!keys.count(key))
             throw Error(path + ": no " + key);
-    if (timing.cells <= 0 || timing.cell_area_um2 <= 0 || timing.core_area_um2 < timing.cell_area_um2)
+    if (timing.cells <= 0 || timing.cell_area_um2 <= 0 ||
+        (stage == Stage::layout && timing.core_area_um2 < timing.cell_area_um2))
         throw Error(path + ": cells, cell area and core area do not fit together");
     if (corners.empty())
         throw Error("no corners named");
@@ -313,6 +317,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
 {
     const std::string usage =
         "usage: es_flow_figures [layout] --timing FILE --corners A,B --drc REPORT --route-log LOG\n"
+        "       es_flow_figures synth --timing FILE --corners A,B\n"
         "       es_flow_figures power --report FILE --log FILE --name NAME [--cells-name NAME]\n"
         "       es_flow_figures clock --hz RATE --activity A";
     try {
@@ -339,6 +344,29 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             const long period = period_ps_of(options["--hz"]);
             activity_of(options["--activity"]);
             out << "period_ps = " << period << "\n";
+            return 0;
+        }
+        if (mode == "synth") {
+            auto options = options_of(args, first, {"--timing", "--corners"}, {"--timing", "--corners"}, usage);
+            const auto corners = split_list(options["--corners"]);
+            for (const auto& corner : corners)
+                if (!figure_name(corner))
+                    throw Error("a corner's name is lower-case letters, digits and _: " + corner);
+            const Timing timing = read_timing(options["--timing"], corners, Stage::synth);
+            if (timing.constraint_problems > 0)
+                throw Error(options["--timing"] + ": " + std::to_string(timing.constraint_problems) +
+                            " constraint problems (check_setup), so some paths are not timed");
+            const Worst worst = worst_of(timing);
+            err << "synth: worst setup slack " << text_of(worst.setup_ps) << " ps (" << worst.setup_corner
+                << "), worst hold slack " << text_of(worst.hold_ps) << " ps (" << worst.hold_corner << ")\n";
+            out << "synth_setup_slack_ns = " << text_of(worst.setup_ps / 1000) << "\n";
+            out << "synth_hold_slack_ns = " << text_of(worst.hold_ps / 1000) << "\n";
+            for (const auto& corner : timing.corners) {
+                out << "synth_setup_slack_" << corner.corner << "_ns = " << text_of(corner.setup_ps / 1000) << "\n";
+                out << "synth_hold_slack_" << corner.corner << "_ns = " << text_of(corner.hold_ps / 1000) << "\n";
+            }
+            out << "synth_cells = " << timing.cells << "\n";
+            out << "synth_cell_area_um2 = " << text_of(timing.cell_area_um2) << "\n";
             return 0;
         }
         if (mode != "layout")

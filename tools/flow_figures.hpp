@@ -21,7 +21,7 @@ struct CornerSlack {
     double hold_ps = 0;
 };
 
-// The timing read-out of the final layout
+// The timing read-out of the final layout, or of the synthesised netlist (no core area)
 struct Timing {
     std::vector<CornerSlack> corners;  // in the order given
     int constraint_problems = 0;       // OpenSTA's check_setup: unclocked or unconstrained points, loops
@@ -30,6 +30,9 @@ struct Timing {
     double core_area_um2 = 0;
 };
 
+// Which read-out: the routed layout's (flow/flow.sh) or the synthesised netlist's (flow/synth_timing.tcl)
+enum class Stage { layout, synth };
+
 // The worst of the corners, and where
 struct Worst {
     double setup_ps = 0;
@@ -37,8 +40,8 @@ struct Worst {
     std::string setup_corner, hold_corner;
 };
 
-// Each corner in corners must appear once and no other; every key once
-Timing read_timing(const std::string& path, const std::vector<std::string>& corners);
+// Each corner in corners must appear once and no other; every key of the stage once, and no other
+Timing read_timing(const std::string& path, const std::vector<std::string>& corners, Stage stage = Stage::layout);
 Worst worst_of(const Timing& timing);
 
 // Entries of the detailed router's report, checked against the last count in its log
@@ -63,6 +66,7 @@ long period_ps_of(const std::string& rate_hz);
 double activity_of(const std::string& activity);
 
 // es_flow_figures [layout] --timing FILE --corners A,B --drc REPORT --route-log LOG
+// es_flow_figures synth --timing FILE --corners A,B
 // es_flow_figures power --report FILE --log FILE --name NAME [--cells-name NAME]
 // es_flow_figures clock --hz RATE --activity A
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
