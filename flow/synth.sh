@@ -17,7 +17,6 @@ allocation_s=60
 unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 
 log() { echo "synth: $*" >&2; }
-number() { "$root/build/bin/es_steps" "$@" | sed -n 's/^[a-z_]* = //p'; }
 source "$root/benches/common/cpu.sh"
 
 for file in "$flow_home/platforms/asap7/config.mk" "$root/flow/config.mk" "$root/flow/constraint.sdc" \
@@ -73,10 +72,5 @@ if [ $status -ne 0 ] || grep -q '^Error' "$work/sta/sta.log"; then
 fi
 "$figures" synth --timing "$work/sta/timing.txt" --corners slow,fast > "$work/figures.txt"
 
-times > "$work/times.txt"
-cpu_s=$(cpu_seconds "$work/times.txt")
-[ -n "$cpu_s" ] || { echo "error: no CPU time in $work/times.txt" >&2; exit 1; }
-log "$cpu_s CPU-s against an allocation of $allocation_s"
 cat "$work/figures.txt"
-echo "cpu_s = $cpu_s"
-echo "cpu_allocation_s = $allocation_s"
+cpu_report synth $allocation_s
