@@ -14,6 +14,7 @@
 #include "phase_file.hpp"
 #include "step_response.hpp"
 #include "trace.hpp"
+#include "vco.hpp"
 
 namespace es {
 
@@ -42,6 +43,7 @@ const char* usage =
     "  linear PARAMS --band B --trim K --ratio N\n"
     "  bench PARAMS [--sweep-step DN] [--noise RECORDS [--noise-out SPECTRA]]\n"
     "  trace PARAMS --ratio N [--spread PCT] [--spread-at-us T] [--stop-us T] --out FILE\n"
+    "  bands PARAMS --from A --to B\n"
     "Phase files hold 'cycle INDEX REF_TIME_S ERROR_PS' lines (fdiv edge minus ref edge), as es_measure phase\n"
     "writes them. Figures are printed as 'name = number', progress goes to stderr.\n";
 
@@ -136,6 +138,28 @@ int command_linear(const Arguments& arguments, std::ostream& out, std::ostream&)
     return 0;
 }
 
+// Step from one band to another at V_lo, V_mid and V_hi; a partial parameter file with the two bands serves
+int command_bands(const Arguments& arguments, std::ostream& out, std::ostream& err)
+{
+    if (arguments.positional.size() != 1)
+        throw std::runtime_error("bands: give one parameter file");
+    Params params = read_params(arguments.positional[0]);
+    int from = arguments.whole("from"), to = arguments.whole("to");
+    BandStep step = band_step(params, from, to);
+    const char* level_name[3] = {"vlo", "vmid", "vhi"};
+    const char* level_text[3] = {"V_lo", "V_mid", "V_hi"};
+    for (int level = 0; level < 3; ++level) {
+        char line[160];
+        std::snprintf(line, sizeof line, "bands: band %d to %d at %s %.4f V: %.4f to %.4f GHz, %+.3f %%\n", from, to,
+                      level_text[level], params.pre_level[level], step.from_hz[level] / 1e9, step.to_hz[level] / 1e9,
+                      step.step_pct[level]);
+        err << line;
+        print_figure(out, std::string("band_step_") + level_name[level] + "_pct", step.step_pct[level]);
+    }
+    print_figure(out, "band_step_pct", step.least_pct);
+    return 0;
+}
+
 }  // namespace
 
 double Arguments::number(const std::string& name) const
@@ -220,6 +244,8 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             status = command_calibrate(parse_arguments(args, {"ratio", "spread"}), figures, err);
         else if (command == "bench")
             status = command_bench(parse_arguments(args, {"sweep-step", "noise", "noise-out"}), figures, err);
+        else if (command == "bands")
+            status = command_bands(parse_arguments(args, {"from", "to"}), figures, err);
         else if (command == "trace")
             status = command_trace(parse_arguments(args, {"ratio", "spread", "spread-at-us", "stop-us", "out"}),
                                    figures, err);

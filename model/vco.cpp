@@ -118,4 +118,25 @@ Vco::Cycles Vco::integrate(const Trajectory& path, double t) const
     return integrate_span(path, 0.0, t, piece(table, path.value(0.0)), piece(table, path.value(t)), 0);
 }
 
+// A band that does not oscillate at a level has no step from it; a band left unmeasured throws UnmeasuredBand
+BandStep band_step(const Params& params, int from, int to)
+{
+    if (from < 0 || from >= band_count || to < 0 || to >= band_count || from == to)
+        throw std::runtime_error("band step: bands " + std::to_string(from) + " and " + std::to_string(to) +
+                                 " must be two different bands of 0 to " + std::to_string(band_count - 1));
+    Vco vco(params);
+    BandStep step;
+    for (int level = 0; level < 3; ++level) {
+        double v = params.pre_level[level];
+        step.from_hz[level] = vco.frequency(from, v);
+        step.to_hz[level] = vco.frequency(to, v);
+        if (!(step.from_hz[level] > 0.0))
+            throw std::runtime_error("band step: band " + std::to_string(from) + " does not oscillate at pre_level " +
+                                     std::to_string(level));
+        step.step_pct[level] = 100.0 * (step.to_hz[level] / step.from_hz[level] - 1.0);
+    }
+    step.least_pct = *std::min_element(step.step_pct.begin(), step.step_pct.end());
+    return step;
+}
+
 }  // namespace es

@@ -58,4 +58,15 @@ private:
     int band_ = 0;
 };
 
+// Step from one band to another at the lock window's levels V_lo, V_mid and V_hi (pre_level 0 to 2):
+// step = 100 (f_to(V) / f_from(V) - 1) percent, and its least over the three levels
+struct BandStep {
+    std::array<double, 3> from_hz{};
+    std::array<double, 3> to_hz{};
+    std::array<double, 3> step_pct{};
+    double least_pct = 0.0;
+};
+
+BandStep band_step(const Params& params, int from, int to);
+
 }  // namespace es

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <algorithm>
+#include <array>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -566,6 +567,105 @@ void test_worst()
     }
 }
 
+// Band 8 of the band step's test file made band 7 times (1 + step / 100) at V_lo, V_mid and V_hi, knots at the levels
+std::vector<VcoPoint> stepped_band(const Params& params, const std::array<double, 3>& step_pct)
+{
+    Vco vco(params);
+    std::vector<VcoPoint> points;
+    for (double v : {0.0, params.pre_level[0], params.pre_level[1], params.pre_level[2], 0.6, 0.65, 0.7}) {
+        int level = v <= params.pre_level[0] ? 0 : v <= params.pre_level[1] ? 1 : 2;
+        points.push_back({v, vco.frequency(7, v) * (1.0 + step_pct[level] / 100.0)});
+    }
+    return points;
+}
+
+void test_band_step()
+{
+    std::cout << "bands: step from band 7 to band 8 at the three levels\n";
+    std::string text = read_text(cases + "/bands.params");
+    Params params = parse_text(text);
+
+    // By hand: band 7 is 5.55, 5.30 and 5.05 GHz at V_lo, V_mid and V_hi between its knots, band 8 is 1.05, 1.04
+    // and 1.03 times that
+    BandStep step = band_step(params, 7, 8);
+    check_near(step.from_hz[0], 5.55e9, 1.0, "band 7 at V_lo 0.225 V: 5.55 GHz between the knots 0.2 and 0.3 V");
+    check_near(step.step_pct[0], 5.0, 1e-9, "step at V_lo 5 %");
+    check_near(step.step_pct[1], 4.0, 1e-9, "step at V_mid 4 %");
+    check_near(step.step_pct[2], 3.0, 1e-9, "step at V_hi 3 %");
+    check_near(step.least_pct, 3.0, 1e-9, "least step 3 %, at V_hi");
+
+    // Swapped: 100 (1 / 1.05 - 1) = -4.762 % is the least of -4.762, -3.846 and -2.913 %
+    BandStep back = band_step(params, 8, 7);
+    check_near(back.step_pct[0], -4.7619048, 1e-6, "band 8 to 7 at V_lo: -4.762 %");
+    check_near(back.step_pct[2], -2.9126214, 1e-6, "band 8 to 7 at V_hi: -2.913 %");
+    check_near(back.least_pct, -4.7619048, 1e-6, "band 8 to 7: least -4.762 %, at V_lo");
+
+    // The least at each level in turn: 3, 4, 5 % and 4, 2, 5 %
+    Params rising = params;
+    rising.vco[8] = stepped_band(params, {3.0, 4.0, 5.0});
+    check_near(band_step(rising, 7, 8).least_pct, 3.0, 1e-9, "steps 3, 4, 5 %: least 3 %, at V_lo");
+    check_near(band_step(rising, 7, 8).step_pct[2], 5.0, 1e-9, "steps 3, 4, 5 %: 5 % at V_hi");
+    Params dip = params;
+    dip.vco[8] = stepped_band(params, {4.0, 2.0, 5.0});
+    check_near(band_step(dip, 7, 8).least_pct, 2.0, 1e-9, "steps 4, 2, 5 %: least 2 %, at V_mid");
+
+    // Missing, garbled or out of range
+    std::string without_8;
+    {
+        std::istringstream lines(text);
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("vco 8 ", 0) != 0)
+                without_8 += line + "\n";
+    }
+    Params missing = parse_text(without_8 + "unmeasured 8\n");
+    check_throws<UnmeasuredBand>([&] { band_step(missing, 7, 8); }, "band 8 unmeasured fails", "band 8");
+    check_throws<UnmeasuredBand>([&] { band_step(missing, 8, 7); }, "band 8 unmeasured fails either way", "band 8");
+    check_throws<std::runtime_error>([&] { band_step(params, 7, 7); }, "a band to itself fails");
+    check_throws<std::runtime_error>([&] { band_step(params, 7, 16); }, "band 16 fails");
+    Params silent = params;
+    for (VcoPoint& point : silent.vco[7])
+        point.freq_hz = 0.0;
+    check_throws<std::runtime_error>([&] { band_step(silent, 7, 8); }, "a band 7 that does not oscillate fails",
+                                     "does not oscillate");
+
+    // The command: figures on the known answer; a missing band, a garbled or missing file give no figures
+    if (!std::ifstream("build/bin/es_model").good()) {
+        check(false, "build/bin/es_model is missing (make model)");
+        return;
+    }
+    std::string log;
+    auto bands = [&](const std::string& name, const std::string& body, const std::string& order) {
+        std::string base = "build/model/test/" + name;
+        std::ofstream(base + ".params") << body;
+        return run_program("build/bin/es_model bands " + base + ".params " + order, base, log);
+    };
+    std::map<std::string, double> known = bands("bands_known", text, "--from 7 --to 8");
+    check(known["exit"] == 0 && known.size() == 5, "es_model bands: four figures");
+    check(known["band_step_vlo_pct"] == 5 && known["band_step_vmid_pct"] == 4 && known["band_step_vhi_pct"] == 3 &&
+              known["band_step_pct"] == 3,
+          "es_model bands: 5, 4 and 3 %, least 3 %");
+    check(log.find("band 7 to 8 at V_lo 0.2250 V: 5.5500 to 5.8275 GHz, +5.000 %") != std::string::npos,
+          "es_model bands: stderr gives each level's frequencies");
+    std::map<std::string, double> swapped = bands("bands_swapped", text, "--from 8 --to 7");
+    check(swapped["exit"] == 0 && std::fabs(swapped["band_step_pct"] + 4.7619) < 1e-4,
+          "es_model bands 8 to 7: least -4.762 %");
+    std::map<std::string, double> absent = bands("bands_missing", without_8 + "unmeasured 8\n", "--from 7 --to 8");
+    check(absent["exit"] == 1 && absent.size() == 1 && log.find("band 8 is not characterised") != std::string::npos,
+          "es_model bands: band 8 unmeasured fails with no figure");
+    std::string garbled = text;
+    garbled.replace(garbled.find("vco 8 0.35 5.512000e+09"), 23, "vco 8 0.35 5.512000e+0x");
+    std::map<std::string, double> bad = bands("bands_garbled", garbled, "--from 7 --to 8");
+    check(bad["exit"] == 1 && bad.size() == 1 && log.find("is not a number") != std::string::npos,
+          "es_model bands: a garbled number fails with no figure");
+    std::map<std::string, double> none =
+        run_program("build/bin/es_model bands build/model/test/none.params --from 7 --to 8",
+                    "build/model/test/bands_none", log);
+    check(none["exit"] == 1 && none.size() == 1 && log.find("cannot open") != std::string::npos,
+          "es_model bands: a missing file fails with no figure");
+    std::map<std::string, double> one = bands("bands_one", text, "--from 7");
+    check(one["exit"] == 1 && one.size() == 1, "es_model bands: no --to fails");
+}
+
 // Figures of an es_model bench run on a parameter text; exit code in "exit"
 std::map<std::string, double> run_bench(const std::string& name, const std::string& text, std::string& log)
 {
@@ -703,6 +803,7 @@ int main(int argc, char** argv)
     test_mash();
     test_spread();
     test_worst();
+    test_band_step();
     test_bench_failures();
     return report();
 }

@@ -495,6 +495,7 @@ record a line. `make all` builds the program `build/bin/es_model` with the rest 
 | `es_model agree [PARAMS] MODEL_PHASE TRANSISTOR_PHASE` | prints agreement_pct, 100 rms(e_tr − e_model) / rms(e_tr) over the cycles that both phase files hold |
 | `es_model linear PARAMS --band B --trim K --ratio N` | prints the linear view at one point: the lock point, the oscillator's gain, Icp, the crossover, the −3 dB bandwidth and the phase margin |
 | `es_model trace PARAMS --ratio N [--spread PCT] [--spread-at-us T] [--stop-us T] --out FILE` | writes frequency, vctrl, codes and state at each reference cycle of a cold start |
+| `es_model bands PARAMS --from A --to B` | prints the step from band A to band B at V_lo, V_mid and V_hi, 100 (f_B / f_A − 1) in %, and its least (band_step_pct); a partial file with the two bands serves. The bands bench (benches/model/bands.sh) runs it on bands 7 and 8 and prints band_carry_step_pct: +3.81 % at tt (model on the schematic tables of bands 7 and 8, `signoff sim signoff/euphony.toml bands --corner tt`) |
 
 Figures go to standard output as `name = number` lines and progress to standard error. In `step`, `--tref S`
 can take the place of `--step-ps` and gives the first reference edge directly.
