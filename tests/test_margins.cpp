@@ -4,6 +4,7 @@
 #include "json.hpp"
 #include "margins.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <sstream>
@@ -292,9 +293,14 @@ const std::vector<Test> tests = {
          const auto run = margins::read_run(fixtures + "/euphony-wires1", all);
          expect(run.name == "euphony-wires1" && run.wires == 1 && run.verdict == "OPEN", "name, factor, verdict");
          expect(run.values.at("osc_low").size() == 6 && run.values.at("power").size() == 1, "points of two rows");
+         const std::vector<std::string> later = {"band_carry"};  // rows the configuration may hold, added after the run
+         int absent = 0;
          for (const auto& one : all) {
              const auto judged = margins::judge(one, run);
-             if (one.name.rfind("flow_", 0) == 0)
+             if (std::find(later.begin(), later.end(), one.name) != later.end()) {
+                 expect(judged.state == State::not_in_report, one.name + ": added later, not in the report");
+                 ++absent;
+             } else if (one.name.rfind("flow_", 0) == 0)
                  expect(judged.state == State::no_value && judged.open, one.name + ": no value, open item");
              else if (one.name == "static_phase_error")
                  expect(judged.state == State::missed, "the stretch row of the static phase error missed");
@@ -320,9 +326,9 @@ const std::vector<Test> tests = {
              all);
          std::ostringstream out;
          const auto summary = margins::write_report(out, all, run, copy, "signoff/euphony.toml");
-         expect(summary.missed_first == 3 && summary.missed_second == 3 && summary.shrank == 0 &&
+         expect(summary.missed_first == 3 + absent && summary.missed_second == 3 + absent && summary.shrank == 0 &&
                     summary.one_run_only == 0,
-                "the three flow rows missed in both, nothing shrank");
+                "the three flow rows and the rows added later missed in both, nothing shrank");
          expect(holds(out.str(), "| osc_low | ff temp=125 | at most 4.37 | GHz | 4.2527 | +0.11729 | +2.68 % | 4.2527 | "
                                  "+0.11729 | +2.68 % | 0 |"),
                 "osc_low at ff, 125 C");
