@@ -10,7 +10,6 @@ model=$root/build/bin/es_model
 for file in "$model" "$root/build/bin/es_steps"; do
   [ -x "$file" ] || { echo "error: $file is missing (make all)" >&2; exit 1; }
 done
-number() { "$root/build/bin/es_steps" "$@" | sed -n 's/^[a-z_]* = //p'; }
 source "$root/benches/common/cpu.sh"
 allocation=240  # CPU-s: 119 to 181 at tt (idle to loaded cores), about 185 for the same decks at ff (pump bench)
 
@@ -26,11 +25,5 @@ sed -n 's/^band_step_/band_carry_step_/p' "$dir/bands.txt" > "$dir/carry.txt"
 [ "$(wc -l < "$dir/carry.txt")" = 4 ] ||
   { echo "error: es_model bands printed $(wc -l < "$dir/carry.txt") figures, not 4" >&2; exit 1; }
 
-times > "$dir/times.txt"
-cpu=$(cpu_seconds "$dir/times.txt")
-{
-  cat "$dir/char.txt" "$dir/carry.txt"
-  echo "cpu_s = $cpu"
-  echo "cpu_allocation_s = $allocation"
-} | tee "$dir/figures.txt"
-echo "bands: $cpu CPU-s against an allocation of $allocation" >&2
+cat "$dir/char.txt" "$dir/carry.txt" | tee "$dir/figures.txt"
+cpu_report bands $allocation
