@@ -576,11 +576,9 @@ void test_pump_table()
                          "down current of the wrong sign");
 }
 
-void test_idle()
+// The same lines in the reverse order
+std::string reversed_lines(const std::string& lines)
 {
-    // The fault-sized sink at 0.35 V is the largest, whichever order the lines come in
-    std::string lines = "idle 0.15 2e-10\nidle 0.35 -1.3e-5\nidle 0.55 -4e-6\nsupply 1e-4\n"
-                        "leak 0.15 -3e-10\nleak 0.55 6e-10\n";
     std::vector<std::string> split;
     std::istringstream stream(lines);
     std::string line;
@@ -589,6 +587,15 @@ void test_idle()
     std::string reversed;
     for (auto it = split.rbegin(); it != split.rend(); ++it)
         reversed += *it;
+    return reversed;
+}
+
+void test_idle()
+{
+    // The fault-sized sink at 0.35 V is the largest, whichever order the lines come in
+    std::string lines = "idle 0.15 2e-10\nidle 0.35 -1.3e-5\nidle 0.55 -4e-6\nsupply 1e-4\n"
+                        "leak 0.15 -3e-10\nleak 0.55 6e-10\n";
+    std::string reversed = reversed_lines(lines);
     for (const std::string& text : {lines, reversed}) {
         Figures figures = idle_figures(read_records(write_file("idle.rec", text)));
         expect_near(figure(figures, "cp_idle_na"), 13000.0, 1e-6, "largest idle current in nA");
@@ -624,14 +631,7 @@ void test_worst()
     std::string lines = "spe_reset 1 4e-12\nspe_trim 1 -3e-12\nspe_reset 2 -31e-12\nspe_trim 2 -24e-12\n"
                         "spe_reset 3 18e-12\nspe_trim 3 26e-12\ndum_reset 2 -0.044\ndum_trim 3 0.01\n";
     // Both orders of the lines give the same worst
-    std::vector<std::string> split;
-    std::istringstream stream(lines);
-    std::string line;
-    while (std::getline(stream, line))
-        split.push_back(line + "\n");
-    std::string reversed;
-    for (auto it = split.rbegin(); it != split.rend(); ++it)
-        reversed += *it;
+    std::string reversed = reversed_lines(lines);
     for (const std::string& text : {lines, reversed}) {
         Figures worst = worst_phase_error(read_records(write_file("spe.rec", text)));
         expect_near(figure(worst, "spe_reset_ps"), -31.0, 1e-9, "worst at reset, with its sign");
