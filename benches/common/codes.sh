@@ -58,8 +58,9 @@ codes_from_model() {
 codes_shared() {
   local work=$1 ratio=$2 step=$3 root key store lock
   root=$(pwd)
+  # comment lines left out: sign-off names each bench in its netlist's first line
   key=$({ cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/build/kit/asap7_L.sp"; echo "ratio $ratio step $step"; } |
-    sha256sum | cut -c1-16)
+    grep -v '^\*' | sha256sum | cut -c1-16)
   # the run's spec folder, which sign-off empties before each run
   store=$(cd "$SIGNOFF_DIR/../.." && pwd)/codes_$key
   exec {lock}> "$store.lock"
