@@ -10,7 +10,11 @@ linear loop calculations to show each case. Its faults are DR-7 to DR-12. The se
 from its sign-off run, with the model's own calibration and linear view fed the parameter files of that run, and
 its faults are DR-13 to DR-15. The linear ring tuning was reviewed from the sign-off run of dfbb53a with short .op
 and .noise decks, and its faults are DR-16 to DR-18; their rows cite the clean-clone CI run of 151345e and the
-single bench runs named in them. Every fault was checked against the
+single bench runs named in them. The plans beyond the specification and the release were then reviewed by reading
+and calculation, with short reruns of the release's own decks (DR-19 to DR-32). The table keeps DR-27 to DR-30,
+which bear on the specification's rows and the sign-off's cost; DR-19 to DR-26, DR-31 and DR-32 concern
+quantisation-error cancellation, the pump's linearity for it, the clock spine and centre spread, which are not
+built. Every fault was checked against the
 numbers of the design it was found in, the design was changed or the change was planned, and no limit was eased.
 
 The table keeps each case once. The last column gives what the covering test shows now and names the run. The
@@ -383,6 +387,51 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        With ten cases, the planted fault that takes a slip for a lost reference leaves 7 passing, above the
        logic_cases bar of 5, so the fault now runs its own case (es_logic_bench --case cycle_slip), which fails
        with it. The faults check of the CI run caught it.
+   * - DR-27
+     - es_vco's ring nodes reach two other delay cells and the converters, about 5 µm of wire (some 0.9 fF), yet
+       carry the local 0.15 fF. Band 15 at ss, 125 °C, V_lo runs at 5.649 GHz with 0.15 fF and 5.471 GHz with
+       1.0 fF on those six nets, so osc_high (5.5 GHz) fails beyond about 0.8 fF.
+     - High
+     - Planned: a stated estimate from its span for every net that leaves its cell, and the top of the band plan
+       regained with the fixed load Nf0.
+     - vco bench at every corner with the stated estimate; the doubled wire run
+     - Not built (open item DR-27).
+   * - DR-28
+     - The first allocation of 120 CPU-minutes sits under the runs that the rows cannot drop: the flow's route
+       alone took 1528 CPU-s, ten transistor cycles at three corners 19.5 CPU-minutes, sixteen pump seeds at three
+       corners about 12; the floors add up to about 130 before the model, the band runs and the settling run.
+     - High
+     - Allocation from per-run CPU time, about 150 CPU-minutes with structural cuts; make check at most 180 in
+       any case; 120 stays the aim. Done: every bench prints its CPU time against its allocation (cpu_s and
+       cpu_allocation_s); the faults moved to short benches (DR-29). Not done: the one corner chain, the
+       transistor run's ten cycles, the settling run's larger step, the router's effort.
+     - clean-clone .ci/run with each bench's printed CPU time
+     - Missed: the clean-clone .ci/run of 88c607a took 425 CPU-minutes and 3800 s for make check (SIGNOFF PASS),
+       against 180 and the aim of 120. Of its benches only bands, idle, synth and logic kept within their
+       allocations: the vco bench took 980 to 1108 CPU-s a point against 400, the loop bench 2143 to 2234 a
+       corner against 540, the model bench 1026 to 1322 against 240, the flow bench 2634 against 1500 (open item
+       ci_time).
+   * - DR-29
+     - The logic's codes are derived again by the loop, model, pump and refstop benches and by the pump and
+       band-bits faults at every corner: about 150 CPU-s each in the pump bench, 286 to 365 s of refstop's 405 to
+       494 s.
+     - High
+     - The pump's slip and the band bits' slip are caught by rows that need no codes. Done: the pump fault fails
+       cp_idle, the enabled pump's current into vctrl with no pulse at code 3 (idle bench, the characterisation's
+       DC deck); the band-bit fault fails band_carry, the model's step from band 7 to band 8 over the lock window
+       (bands bench, two bands characterised); the layout fault fails synth_setup, the synthesised netlist timed
+       before layout (synth bench). The pump and refstop benches derive the codes once a corner and run, the
+       later one copying the first one's, since the locked rows name the loop, pump and refstop benches apart.
+       The loop bench keeps its own at 3 ps.
+     - the faults' runs in the clean-clone log
+     - CI_RESULT_DR29
+   * - DR-30
+     - The plan let the divider's rows run at three corners, but the worst div_margin is at ss, −40 °C (1.839
+       against 1.935 at ss, 125 °C), since the ring is fastest cold at every process.
+     - High
+     - The divider stays at six points; its tap run is to be cut to each range's ends and changes.
+     - vco bench at six points
+     - The divider runs at six points in the vco bench, as before; its tap run is not cut yet.
    * - R2-2
      - The buffer bench toggles the gate against a clean 5.5 GHz source, so the converter's duty error is left
        out. At 47 % duty from es_vco_d2s the short phase is 85.5 ps, and 18 ps lost in the gate and buffer leaves

@@ -5,7 +5,8 @@
 #   and params, and writes WORK/calibrate.txt, WORK/bands_added, WORK/seconds and WORK/search_seconds.
 # codes_shared WORK RATIO STEP: both of the above, once a sign-off run for the same corner header, netlist, kit cells,
 #   ratio and step: the first bench to ask derives them, a later one waits for it and copies its WORK, so that the
-#   pump and refstop benches derive the logic's codes once a corner. Outside a sign-off run it derives them.
+#   pump and refstop benches derive the logic's codes once a corner. The shared copy lies two folders above
+#   SIGNOFF_DIR: in a sign-off run, the run's spec folder, which sign-off empties before each run.
 # Band 0 is where the ring runs in reset, band 8 the search's first.
 
 codes_log() { echo "codes: $*" >&2; }
@@ -61,7 +62,6 @@ codes_shared() {
   # comment lines left out: sign-off names each bench in its netlist's first line
   key=$({ cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/build/kit/asap7_L.sp"; echo "ratio $ratio step $step"; } |
     grep -v '^\*' | sha256sum | cut -c1-16)
-  # the run's spec folder, which sign-off empties before each run
   store=$(cd "$SIGNOFF_DIR/../.." && pwd)/codes_$key
   exec {lock}> "$store.lock"
   flock "$lock"

@@ -33,7 +33,9 @@ with estimated wire loads, since nothing is drawn or extracted. "Model" means th
 measurements of the same corner, which the model bench makes in the same run. "CI run" is the clean-clone
 `.ci/run` of commit 5e4f31d (one wire load, 8 cores), the first with the triode in the ring's tuning leg, in which
 every row of the sign-off was met and the four faults were caught. The flow bench's figures equal those of the
-runs before it; the doubled wire loads are in docs/margins.md.
+runs before it; the doubled wire loads are in docs/margins.md. The rows of the idle, bands and synth benches come
+from the clean-clone `.ci/run` of commit 88c607a (SIGNOFF PASS), whose worst figure of every other row equals that
+of the run of 5e4f31d to the digits given here.
 
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
@@ -41,11 +43,13 @@ runs before it; the doubled wire loads are in docs/margins.md.
 | the tuning stage's share of it | 0.86 ps (tt), 1.04 ps (ss), 0.65 ps (ff) | at most 1.5 ps (review budget) | all | model bench, CI run (model estimate) |
 | jitter with 0.5 % spread and the modulator's quantisation | 3.94 ps (tt), 3.82 ps (ss), 4.97 ps (ff) | informative | all | model bench, CI run (model estimate) |
 | reference spur, pump's own charge nulled, filter leakage left out, spread off, after trim | −94.9 dBc (tt), −89.3 dBc (ss), −88.5 dBc (ff) | at most −32 dBc | all | pump bench, CI run (schematic) |
+| enabled pump's current into vctrl with no pulse, code 3, vctrl 0.15 to 0.55 V | 1.89 to 2.86 nA over the corners (2.86 nA at ff) | at most 100 nA (project row) | all | idle bench, run of 88c607a (schematic) |
 | static phase error, worst of 16 mismatch seeds, before and after trim | 90.1 and 58.2 ps (tt), 81.0 and 49.1 ps (ss), 91.9 and 67.2 ps (ff), missed | at most 10 ps (stretch) | all | pump bench, CI run (schematic) |
 | shortest output phase through gate enable and disable at 5.5 GHz | 82.8 ps (tt), 82.7 ps (ss), 83.3 ps (ff) | at least 70 ps | all | buffer bench, CI run (schematic) |
 | lowest frequency in the lock window, −40 and 125 °C | 3.66 and 3.74 GHz (tt), 3.12 and 3.20 GHz (ss), 4.24 and 4.28 GHz (ff) | at most 4.37 GHz | all | vco bench, CI run (schematic) |
 | highest frequency in the lock window, −40 and 125 °C | 7.38 and 6.99 GHz (tt), 5.88 and 5.65 GHz (ss), 9.26 and 8.59 GHz (ff) | at least 5.5 GHz | all | vco bench, CI run (schematic) |
 | least band overlap, −40 and 125 °C | 69.9 and 46.1 % (tt), 78.8 and 59.5 % (ss), 53.6 and 28.2 % (ff) | at least 10 % | all | vco bench, CI run (schematic) |
+| step from band 7 to band 8, least over V_lo, V_mid and V_hi | 3.33 to 4.51 % over the corners (3.33 % at ss) | at least 2 % (project row) | all | bands bench, run of 88c607a (model on schematic band tables) |
 | divider margin over the oscillator's top, lower bounds | 2.09 and 2.23 (tt), 1.84 and 1.94 (ss), 1.88 and 2.04 (ff) | at least 1.1 | all | vco bench, CI run (schematic) |
 | divider's half-cycle tap, earliest and latest rise over moduli 14 to 28 | 0.374 to 0.627 of the cycle at every corner and temperature, no glitch | 0.3 to 0.7 | all | vco bench, CI run (schematic) |
 | reset to lock flag, worst ratio | 10.77 µs at every corner | at most 25 µs | all | model bench, CI run (model) |
@@ -60,6 +64,7 @@ runs before it; the doubled wire loads are in docs/margins.md.
 | held frequency after the reference stops | 0.40 % (tt), 0.30 % (ss), 0.65 % (ff) high | | all | refstop bench, CI run (schematic) |
 | logic cases passed, failed checks, unknown outputs after reset | 10 of 10, 0, 0; a reference that stops low or high closes the gate 2.25 or 2.00 ns after its first missing edge | at least 5, 0, 0 | tt | logic bench, CI run (model with the Verilated logic) |
 | logic layout: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 0.074 ns (slow), 0.016 ns (fast), 0 | at least 0, 0, 0 | slow and fast Liberty | flow bench, CI run (extracted layout of the logic) |
+| logic before layout: worst setup slack of the synthesised netlist, no wires, slow and fast corners | 0.215 ns (slow) | at least 0 (project row) | slow and fast Liberty | synth bench, run of 88c607a (synthesised netlist) |
 | logic power locked at N = 20: routed netlist with wires and clock tree, and synthesised | 0.542 and 0.286 mW | | tt | flow bench and loop bench, CI run (extracted layout; synthesised netlist) |
 | precharge error at the count window, worst of both temperatures | 0.0008 mV (tt), 0.088 mV (ss), 0.000 mV (ff) | at most 1 mV | all | lf bench, CI run (schematic) |
 | precharge levels V_lo and V_hi, worst of both temperatures | 0.227 and 0.471 V (tt), 0.224 and 0.467 V (ss), 0.231 and 0.476 V (ff) | V_lo at least 0.22 V, V_hi at most 0.48 V | all | lf bench, CI run (schematic) |
@@ -80,10 +85,13 @@ run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that ev
 `signoff/pending`.
 
 The same run then checks four planted faults, each a patch applied to a copy whose first lines say it is a
-deliberate test bug (tests/faults/): a slip taken for a lost reference in the logic (the logic bench's cycle_slip
-case must fail), the oscillator's band bits swapped (lock_time, a row of the model, must miss), a pump device with
-its source on vctrl (ref_spur must miss), and, in the logic's layout, the oscillator's period typed in ns in a
-constraint file whose times are in ps (the flow bench's setup slack must turn negative).
+deliberate test bug (tests/faults/). Each fault's row lives in the shortest bench that sees the slip, so that the
+faults check reruns seconds to minutes of simulation: a slip taken for a lost reference in the logic (the logic
+bench's cycle_slip case must fail), the oscillator's band bits swapped (band_carry, the model's step from band 7 to
+band 8 in the bands bench, must miss), a pump device with its source on vctrl (cp_idle, the enabled pump's current
+into vctrl with no pulse in the idle bench, must miss), and, in the logic's layout constraints, the oscillator's
+period typed in ns in a constraint file whose times are in ps (synth_setup, the synth bench's setup slack of the
+synthesised netlist before layout, must turn negative).
 
 ## Getting started
 
@@ -101,26 +109,24 @@ followed by the whole sign-off:
 
     make check
 
-The whole .ci/run on a clean clone of commit 5e4f31d (with an empty HOME, 8 cores, beside `make crossings` at a
-lower priority for its first 32 minutes) took 65.7 minutes of wall time, and `make check` 3941 s and 385 CPU-minutes
-(22835 s user and 286 s system, which .ci/run prints): the rows 2423 s and the faults check 1240 s, ending in
-SIGNOFF PASS, every row met and the four faults caught. It is the first run with the triode in the ring's tuning
-leg. The whole .ci/run on a clean clone of commit b947b9d (with an empty HOME, 8 cores, beside single bench runs of
-a design variant at a lower priority for part of it) took 84.4 minutes of wall time, and `make check` 5062 s and 544
-CPU-minutes (32327 s user and 337 s system, which .ci/run prints): the single run's rows 2106 s and its faults check
-964 s, ending in SIGNOFF PASS (every row met, the four faults caught, every figure equal to the last digit to those
-of the run of f1aac7d below), then the doubled run's rows 1739 s, every row met (SIGNOFF PARTIAL, its faults check
-left out), and the margins; the project's CI run of the same commit overran its 120 minutes in the doubled run,
-which has left make check since. The clean-clone run of f1aac7d, the single run alone, took 60.6 minutes, and `make
-check` 3631 s and 368 CPU-minutes (21826 s user and 258 s system) on 8 cores that it shared with one ngspice run of
-a design variant at a lower priority for its first 25 minutes: 2397 s for the rows and 938 s for the faults check,
-the rest for the build and the tests. One wire load's sign-off is meant to stay within 120 CPU-minutes, so that both
-wire loads fit CI on 4 cores; that bound is missed (open item ci_time). Earlier clean-clone runs took 144
-CPU-minutes (6e4e445), 298 (2b5e730) and 250 (d5523ca, whose faults check failed). Since 6e4e445 the pump bench (5
-to 14 CPU-minutes a corner), the noise view (about 2.5 a corner), the refstop bench at the logic's code (3.5 a
-corner), the buffer bench (about 2 a corner), the lf bench at both temperature ends, the divider's tap in the vco
-bench (about 3.3 at each of its six points), the pump fault (the pump bench at three corners again), and since
-2b5e730 the flow bench and the layout fault (the flow twice, about 25 CPU-minutes each) were added.
+The whole .ci/run on a clean clone of commit 88c607a (with an empty HOME, 8 cores, beside nothing but a few short
+builds) took 3804 s of wall time, and `make check` 3800 s and 425 CPU-minutes (25308 s user and 196 s system, which
+.ci/run prints): the rows 3350 s and the faults check 126 s, ending in SIGNOFF PASS, every row met and the four
+faults caught. Each fault reruns only the short bench that sees its slip (the idle, bands and synth benches, under
+four CPU-minutes a corner), where its copy reran the whole pump, model and flow benches before: the faults check of
+the run of 5e4f31d took 1240 s. Every bench prints its CPU time against its allocation (cpu_s and
+cpu_allocation_s), its share of the sign-off cost plan. In the run of 88c607a the vco bench took 980 to 1108 CPU-s
+a point against 400, the model bench 1026 to 1322 a corner against 240, the loop bench 2234 and 2143 at tt and ss
+against 540, the pump bench 603 to 1126 against 420, the refstop bench 439 to 469 against 60, the flow bench 2634
+against 1500, the buffer bench 184 to 209 against 100 and the lf bench 72 to 86 a point against 30; the bands, idle,
+synth and logic benches kept within theirs. Its rows took 3350 s, against 2423 s in the run of 5e4f31d, and the
+loop bench at ff, which sign-off starts after the vco, model, pump and buffer benches, ended last.
+One wire load's sign-off is meant to stay within 120 CPU-minutes, and make check within 180 in any case so that CI
+finishes on 2 cores; both are missed (open item ci_time). The project's CI run of 0f8e100 overran CI's 120 minutes:
+its pump bench at ff passed its 30 minutes, and the faults then still reran the whole pump, model and flow
+benches (failure note ci-timeout-single-run). Earlier clean-clone runs took 385 CPU-minutes and 3941 s for make check
+(5e4f31d, SIGNOFF PASS), 368 and 3631 s (f1aac7d), 544 and 5062 s with the doubled rows after the single run
+(b947b9d), 144 (6e4e445), 298 (2b5e730) and 250 (d5523ca, whose faults check failed).
 
 `make noise-check` is the check of the impulse sensitivity against an injected noise
 current, outside CI (about 52 CPU-minutes).
@@ -152,12 +158,12 @@ Icarus Verilog 13, Verilator, Yosys and OpenSTA, and the ASAP7 kit under `$PDK_R
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, ports in the order of the architecture; es_pll wires the whole analog part |
-| benches/ | plain ngspice decks and their drivers: vco, div, loop, model, pump, buffer, logic, lf, refstop, the noise view's block runs (noise/) and the crossings outside CI (crossings/) |
+| benches/ | plain ngspice decks and their drivers: vco, div, loop, model and bands (model/bands.sh), pump and idle (pump/idle.sh), buffer, logic, lf, refstop, the noise view's block runs (noise/) and the crossings outside CI (crossings/); common/ holds the steps that they share, the logic's codes and the CPU report among them |
 | rtl/ | es_ctrl and its modules (sequencer, lock and missing-edge detectors, monitors, triangle, registers), es_mash, and the wrapper that ngspice's d_cosim runs |
 | model/ | the C++ loop model around the Verilated es_ctrl, its linear view and the bring-up cases |
 | sw/ | C bring-up code and the generated register header |
 | tools/ | es_measure, es_steps, es_char and es_regmap: measurements (the gate's shortest phase among them), the benches' numeric steps, the block characterisation, the pump bench's steps (es_char mismatch, zero, ripple, spur and more), the divider's tap and the register generator; es_noise, es_tune_noise and es_frontend: the noise view's impulse sensitivity, .noise fits and edge jitter; es_crossings: the record of the crossing runs; es_margins: the margins at one and two times the wire load; command.hpp, the frame that every tool's commands share |
 | tests/ | unit tests, test inputs (tests/cases/) and the planted faults (tests/faults/) |
-| flow/ | synthesis and power estimate of the logic, and the stock ORFS asap7 flow of es_ctrl (flow.sh, config.mk, constraint.sdc) |
+| flow/ | synthesis and power estimate of the logic, its timing before layout (synth.sh, the synth bench), and the stock ORFS asap7 flow of es_ctrl (flow.sh, config.mk, constraint.sdc) |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/, docs/ | design review table, datasheet, failure notes, plots |

@@ -138,6 +138,13 @@ mismatch the zero-charge offset was −7.2 ps at code 0 and −3.1 ps at code 3 
 the earlier lock point, 0.337 V). The dynamic gain lies within 2 % of 1 at every corner, so the model keeps Icp from
 the DC sweep.
 
+The idle bench (benches/pump/idle.sh) runs the characterisation's DC deck of the pump and bias alone, with every
+control through its kit buffer and vctrl held by a source. With en high and no pulse at code 3, the pump's current
+into or out of vctrl, the largest over 0.15 to 0.55 V, is 1.89 to 2.86 nA over the corners (2.86 nA at ff; idle
+bench, clean-clone run of 88c607a, schematic), including the current of the 1 GΩ that the deck puts on every
+node. The row cp_idle allows 100 nA: a pump that sinks 240 nA would need a return pulse each cycle whose ripple
+through R (8.6 kΩ at R 20 % high) alone would put the reference spur at −32 dBc with 3 GHz/V of oscillator gain.
+
 ### Oscillator
 
 es_vco (vctrl b0 b1 b2 b3 ckp ckn) is a differential ring of three es_vco_cell stages, the tuning stage
@@ -249,10 +256,10 @@ the tuning leg.
 | block | devices | figures | run |
 |---|---|---|---|
 | es_pfd | 38 | reset time 49.7 ps at tt, 65.9 ps at ss and 39.2 ps at ff; 25.6, 30.8 and 22.3 ps from the input edge to the pump switching | model bench characterisation |
-| es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.1 µA at ss and 35.6 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur, pump's own charge nulled, filter leakage left out, −94.9, −89.3 and −88.5 dBc after trim (codes 3, 5 and 2) | pump bench, run of 5e4f31d |
+| es_cp | 81 | Icp 26.4 to 75.0 µA for codes 0 to 7 at V_mid at tt, 19.7 to 55.1 µA at ss and 35.6 to 101.7 µA at ff; up/down mismatch over 0.15 to 0.55 V 2.87 % at tt, 8.86 % at ss and 1.14 % at ff, against 3 %; reference spur, pump's own charge nulled, filter leakage left out, −94.9, −89.3 and −88.5 dBc after trim (codes 3, 5 and 2); enabled with no pulse, at most 2.86 nA into or out of vctrl at code 3 (ff) | pump bench, run of 5e4f31d; idle bench, run of 88c607a |
 | es_lf | 70 | precharge levels V_lo and V_hi 0.227 to 0.471 V at tt, 0.224 to 0.467 V at ss and 0.231 to 0.476 V at ff over both temperature ends, against 0.22 and 0.48 V; precharge error at the count window at most 0.088 mV (ss, 125 °C), against 1 mV | lf bench, CI run of f1aac7d |
 | es_bias | 10 | 20 µA each to icp and ipre by design at tt; the pump's Icp by code above is measured through it | pump bench |
-| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 258 | band 0 at V_hi to band 15 at V_lo: 3.66 to 7.38 GHz at tt, 3.12 to 5.88 GHz at ss and 4.24 to 9.26 GHz at ff at −40 °C, and 3.74 to 6.99, 3.20 to 5.65 and 4.28 to 8.59 GHz at 125 °C; least band overlap 28.2 % (ff, 125 °C); 2.27 mW with both converters near 4.95 GHz at tt, −40 °C | vco bench, run of 5e4f31d |
+| es_vco (3 x es_vco_cell, es_vco_v2i and the decoder) | 258 | band 0 at V_hi to band 15 at V_lo: 3.66 to 7.38 GHz at tt, 3.12 to 5.88 GHz at ss and 4.24 to 9.26 GHz at ff at −40 °C, and 3.74 to 6.99, 3.20 to 5.65 and 4.28 to 8.59 GHz at 125 °C; least band overlap 28.2 % (ff, 125 °C); 2.27 mW with both converters near 4.95 GHz at tt, −40 °C; step from band 7 to band 8 over the lock window at least 3.33 % (ss) to 4.51 % over the corners | vco bench, run of 5e4f31d; bands bench, run of 88c607a (model on the band tables) |
 | es_vco_d2s | 6 each | full-swing clock to the divider and the gate; its low phase at 5.5 GHz is 85.2 to 86.3 ps, the shorter one | buffer bench, single runs at each corner |
 | es_mmd (es_div23_tspc, 2 x es_div23, es_mmd_ext) | 179 | moduli 8 to 31; divides correctly at 17 GHz at tt, 12 GHz at ss and 19 GHz at ff at both temperatures, the first and only frequency tried, so these are lower bounds; half-cycle tap at 0.374 to 0.627 of the cycle over moduli 14 to 28, no glitch, with its kit buffers loaded by the routed logic's first clock-tree level | vco bench, run of 5e4f31d |
 | es_clkgate | 32 | shortest output phase through 16 enables and 16 disables at 5.5 GHz from the ring through es_vco_d2s: 82.8 ps at tt, 82.7 ps at ss, 83.3 ps at ff | buffer bench, run of 5e4f31d |
@@ -296,13 +303,17 @@ fdiv and fdiv_half at the oscillator's top 5.5 GHz over modulus 8 (GAIN's fastes
 asynchronous to each other. The flow bench times the routed layout with its OpenRCX parasitics at each corner and
 counts the router's violations; in the CI run (the clean-clone `.ci/run` of commit f1aac7d) it took 951 s of wall
 time on two threads. The flow's `make lvs` fails as installed, so the routed layout is not compared
-with its netlist.
+with its netlist. The synth bench (flow/synth.sh) times the netlist that the logic's power steps synthesise with
+OpenSTA against the same constraints at the same two corners, before layout: no wires and ideal clocks. Its worst
+setup path is a recovery check from a reset register with a fanout of 207, whose 1.75 ns input slew lies beyond the
+Liberty tables, so that figure is an extrapolation; the flow bench times the repaired and routed layout.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | worst setup slack, slow and fast corners | 0.074 ns (slow) | at least 0 | flow bench, CI run (extracted layout of the logic) |
 | worst hold slack, slow and fast corners | 0.016 ns (fast); 0.030 ns at slow | at least 0 | flow bench, CI run (extracted layout of the logic) |
 | violations after detailed routing | 0 | at most 0 | flow bench, CI run |
+| before layout: worst setup slack of the synthesised netlist, no wires, ideal clocks, slow and fast corners | 0.215 ns (slow); 0.794 ns at fast | at least 0 | synth bench, clean-clone run of 88c607a (synthesised netlist) |
 | cells, cell area, core area | 8849, 1079 µm², 2455 µm² (49.5 µm square) | | flow bench, CI run |
 | logic power locked at N = 20, APB idle, typical corner: routed netlist with its wires and clock tree | 0.542 mW | | flow bench, CI run (extracted layout of the logic) |
 | the same from the synthesised netlist, no wires or clock tree | 0.286 mW | | loop bench at tt, CI run (the same steps) |
