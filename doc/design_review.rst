@@ -407,7 +407,7 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        transistor run's ten cycles, the settling run's larger step, the router's effort.
      - clean-clone .ci/run with each bench's printed CPU time
      - Missed: the clean-clone .ci/run of 88c607a took 425 CPU-minutes and 3800 s for make check (SIGNOFF PASS),
-       against 180 and the aim of 120. Of its benches only bands, idle, synth and logic kept within their
+       and that of 53a1589, with the codes shared, 444 and 4081 s, against 180 and the aim of 120. Of its benches only bands, idle, synth and logic kept within their
        allocations: the vco bench took 980 to 1108 CPU-s a point against 400, the loop bench 2143 to 2234 a
        corner against 540, the model bench 1026 to 1322 against 240, the flow bench 2634 against 1500 (open item
        ci_time).
@@ -424,7 +424,13 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        later one copying the first one's, since the locked rows name the loop, pump and refstop benches apart.
        The loop bench keeps its own at 3 ps.
      - the faults' runs in the clean-clone log
-     - CI_RESULT_DR29
+     - Done for the faults: the faults check of the clean-clone .ci/run of 88c607a took 126 s, against 1240 s in
+       the run of 5e4f31d, and caught all four, with cp_idle at 44.7 to 84.8 µA against at most 100 nA,
+       band_carry at −20.9 to −27.9 % against at least 2 %, and synth_setup at −1.24 ns. The product met the
+       three rows: 1.89 to 2.86 nA, 3.33 to 4.51 % and 0.215 ns. The codes were not shared in that run, since
+       sign-off names each bench in its netlist's first line and the key held it; in the clean-clone .ci/run of
+       53a1589 the refstop bench copied the pump bench's codes at each corner and took 198 to 206 CPU-s a corner,
+       against 439 to 469, with the same figures. The loop bench still derives its own at 3 ps.
    * - DR-30
      - The plan let the divider's rows run at three corners, but the worst div_margin is at ss, −40 °C (1.839
        against 1.935 at ss, 125 °C), since the ring is fastest cold at every process.
