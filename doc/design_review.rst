@@ -407,10 +407,10 @@ cells below say "no figure" for it. Those decks now give every node a 1 GΩ path
        transistor run's ten cycles, the settling run's larger step, the router's effort.
      - clean-clone .ci/run with each bench's printed CPU time
      - Missed: the clean-clone .ci/run of 88c607a took 425 CPU-minutes and 3800 s for make check (SIGNOFF PASS),
-       and that of 53a1589, with the codes shared, 444 and 4081 s, against 180 and the aim of 120. Of its benches only bands, idle, synth and logic kept within their
-       allocations: the vco bench took 980 to 1108 CPU-s a point against 400, the loop bench 2143 to 2234 a
-       corner against 540, the model bench 1026 to 1322 against 240, the flow bench 2634 against 1500 (open item
-       ci_time).
+       and that of 53a1589, with the codes shared, 444 and 4081 s, against 180 and the aim of 120. In the run of
+       88c607a only the bands, idle, synth and logic benches kept within their allocations: the vco bench took
+       980 to 1108 CPU-s a point against 400, the loop bench 2143 to 2234 a corner against 540, the model bench
+       1026 to 1322 against 240, the flow bench 2634 against 1500 (open item ci_time).
    * - DR-29
      - The logic's codes are derived again by the loop, model, pump and refstop benches and by the pump and
        band-bits faults at every corner: about 150 CPU-s each in the pump bench, 286 to 365 s of refstop's 405 to
