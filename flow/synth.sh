@@ -11,8 +11,6 @@ root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/synth}
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 figures=$root/build/bin/es_flow_figures
-# 60 CPU-s: five runs took 16 to 27 (synthesis 13, timing 8 alone), which leaves room for a slower or shared core
-allocation_s=60
 # Evaluate the flow's own make files alone, whatever make calls this bench
 unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 
@@ -73,4 +71,4 @@ fi
 "$figures" synth --timing "$work/sta/timing.txt" --corners slow,fast > "$work/figures.txt"
 
 cat "$work/figures.txt"
-cpu_report synth $allocation_s
+cpu_report synth

@@ -152,5 +152,4 @@ echo "vctrl_v = $vctrl"
 echo "push_mv = $(number product push "$jump" 1000)"
 echo "gate_power_open_mw = $power"
 echo "buffer_wall_s = $((SECONDS - bench_start))"
-# Allocation 100 CPU-s a corner: the sign-off cost plan's 5 CPU-minutes over three corners
-cpu_report buffer 100
+cpu_report buffer

@@ -15,15 +15,22 @@ cpu_seconds() { # cpu_seconds FILE
     "$("$cpu_steps" product s "$3" 60 | sed 's/^s = //')" "$4" | sed 's/^c = //'
 }
 
-# Print cpu_s and cpu_allocation_s, and the two on stderr: cpu_report BENCH ALLOCATION_S
+# Print cpu_s, and cpu_allocation_s from ES_CPU_ALLOCATION_S, which each bench's command in signoff/euphony.toml
+# sets; both again on stderr: cpu_report BENCH
 cpu_report() {
-  local file cpu
+  local file cpu allocation=${ES_CPU_ALLOCATION_S:-}
   file=$(mktemp)
   times > "$file"
   cpu=$(cpu_seconds "$file")
   rm -f -- "$file"
   [ -n "$cpu" ] || { echo "error: $1: no CPU time" >&2; return 1; }
   echo "cpu_s = $cpu"
-  echo "cpu_allocation_s = $2"
-  echo "$1: $cpu CPU-s against an allocation of $2 CPU-s" >&2
+  if [ -z "$allocation" ]; then
+    echo "$1: $cpu CPU-s; no allocation given outside the sign-off" >&2
+    return 0
+  fi
+  [[ $allocation =~ ^[0-9]+$ ]] ||
+    { echo "error: $1: allocation '$allocation' is not a whole number of CPU-s" >&2; return 1; }
+  echo "cpu_allocation_s = $allocation"
+  echo "$1: $cpu CPU-s against an allocation of $allocation CPU-s" >&2
 }

@@ -3,7 +3,6 @@
 set -euo pipefail
 
 root=$(pwd)
-# Allocation 30 CPU-s a point: the sign-off cost plan's 3 CPU-minutes over six points
 source benches/common/cpu.sh
 source benches/common/deck.sh
 deck_setup lf lf
@@ -13,4 +12,4 @@ deck_run lf
 
 # Figures from the run's measures; a missing one fails the bench
 "$root/build/bin/es_char" lf "$deck_log" --vdd "${SIGNOFF_VDD:-0.7}"
-cpu_report lf 30
+cpu_report lf

@@ -4,7 +4,6 @@
 set -euo pipefail
 
 root=$(pwd)
-# Allocation 120 CPU-s: the sign-off cost plan's 2 CPU-minutes
 source "$root/benches/common/cpu.sh"
 dir=${SIGNOFF_DIR:-$root/build/logic}
 bench=$root/build/bin/es_logic_bench
@@ -56,4 +55,4 @@ echo "case_failures = $case_failures"
 echo "reset_failures = $reset_failures"
 echo "failures = $(( case_failures + reset_failures ))"
 echo "reset_unknowns = $unknowns"
-cpu_report logic 120
+cpu_report logic

@@ -5,7 +5,6 @@ set -Eeuo pipefail
 trap 'echo "error: loop bench stopped at line $LINENO: $BASH_COMMAND" >&2' ERR
 
 root=$(pwd)
-# Allocation 540 CPU-s a corner: the loop's share of the sign-off cost plan's corner chain
 source "$root/benches/common/cpu.sh"
 dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
@@ -412,7 +411,7 @@ log "transistor run: $(cat "$dir/transistor/seconds") s, settling run: $(cat "$d
   echo "settling_run_s = $(cat "$dir/settling/seconds")"
   echo "bench_s = $((SECONDS - bench_start))"
 } | tee "$dir/figures.txt"
-cpu_report loop 540
+cpu_report loop
 
 # Fail on a start state not held, after the figures, so that the run's other figures stay readable in its log
 for run in transistor:op_final settling:op_settle; do

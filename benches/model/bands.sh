@@ -11,7 +11,6 @@ for file in "$model" "$root/build/bin/es_steps"; do
   [ -x "$file" ] || { echo "error: $file is missing (make all)" >&2; exit 1; }
 done
 source "$root/benches/common/cpu.sh"
-allocation=240  # CPU-s: 119 to 181 at tt (idle to loaded cores), about 185 for the same decks at ff (pump bench)
 
 # Bands 7 and 8 with the corner's precharge levels, at the model bench's 4 ps step (benches/model/run.sh)
 bash benches/model/characterise.sh "$dir" --step 4e-12 --bands 7 8 > "$dir/char.txt"
@@ -26,4 +25,4 @@ sed -n 's/^band_step_/band_carry_step_/p' "$dir/bands.txt" > "$dir/carry.txt"
   { echo "error: es_model bands printed $(wc -l < "$dir/carry.txt") figures, not 4" >&2; exit 1; }
 
 cat "$dir/char.txt" "$dir/carry.txt" | tee "$dir/figures.txt"
-cpu_report bands $allocation
+cpu_report bands

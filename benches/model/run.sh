@@ -5,7 +5,6 @@ set -euo pipefail
 model=build/bin/es_model
 [ -x "$model" ] || { echo "model: $model is missing (make all); the bench cannot run" >&2; exit 1; }
 start=$SECONDS
-# Allocation 240 CPU-s a corner: the model and noise view's share of the sign-off cost plan's corner chain
 source benches/common/cpu.sh
 
 # Measure the blocks at this corner, the bands at a 4 ps step: against 3 ps it moved band 8 at tt, 25 C by -0.04 %
@@ -32,4 +31,4 @@ echo "model: es_model bench on $SIGNOFF_DIR/params.txt ${noise[*]}" >&2
   { echo "model: es_model bench failed" >&2; cat "$SIGNOFF_DIR/model.txt" >&2; exit 1; }
 cat "$SIGNOFF_DIR/model.txt"
 echo "model_wall_s = $((SECONDS - start))"
-cpu_report model 240
+cpu_report model

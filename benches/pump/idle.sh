@@ -5,8 +5,6 @@
 set -euo pipefail
 
 root=$(pwd)
-# 20 CPU-s: the deck's DC sweeps took 7.5 s of CPU at tt
-allocation_s=20
 source "$root/benches/common/cpu.sh"
 source "$root/benches/common/deck.sh"
 deck_setup pump pump
@@ -16,4 +14,4 @@ deck_run pump
 grep -q '^pump_done' "$deck_log" || { echo "error: the pump deck did not finish (see $deck_log)" >&2; exit 1; }
 grep -E '^(idle|leak) ' "$deck_log" > idle.rec
 "$root/build/bin/es_char" idle idle.rec
-cpu_report idle $allocation_s
+cpu_report idle

@@ -235,6 +235,4 @@ refine_seconds=$(seconds_since $part_start)
   echo "refine_s = $refine_seconds"
   echo "bench_s = $((SECONDS - bench_start))"
 } | tee "$dir/figures.txt"
-# Allocation 420 CPU-s a corner: the pump at the logic's code (its share of the sign-off cost plan's corner chain)
-# and a third of the plan's 12 CPU-minutes of mismatch seeds
-cpu_report pump 420
+cpu_report pump

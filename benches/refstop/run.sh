@@ -6,7 +6,6 @@ set -euo pipefail
 root=$(pwd)
 : "${SIGNOFF_DIR:?}"
 start=$SECONDS
-# Allocation 60 CPU-s a corner: the reference stop's share of the sign-off cost plan's corner chain
 source benches/common/cpu.sh
 ratio=20
 fout=5e9
@@ -34,4 +33,4 @@ echo "refstop_trim = $trim"
 echo "refstop_kvco_ghz_per_v = $kvco"
 echo "refstop_codes_s = $codes_s"
 echo "refstop_bench_s = $((SECONDS - start))"
-cpu_report refstop 60
+cpu_report refstop

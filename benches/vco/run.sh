@@ -5,7 +5,6 @@ set -euo pipefail
 work=$SIGNOFF_DIR/osc
 export SPICE_USERINIT_DIR="${SPICE_USERINIT_DIR:-$(pwd)/build/spice}"
 start=$SECONDS
-# Allocation 400 CPU-s a point: the sign-off cost plan's 28 CPU-minutes of bands and 12 of divider over six points
 source benches/common/cpu.sh
 
 # Measure the precharge levels at this corner and temperature, and lay the staircase through them
@@ -31,4 +30,4 @@ build/bin/es_char window "$work/levels.rec" "$work"/band*.rec --vdd "$SIGNOFF_VD
 # Print the divider's half-cycle tap: its least and greatest place in the cycle at 5.5 GHz, and its glitches
 cat "$work/tap.txt"
 echo "osc_wall_s = $((SECONDS - start))"
-cpu_report vco 400
+cpu_report vco

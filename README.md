@@ -115,7 +115,7 @@ builds) took 3804 s of wall time, and `make check` 3800 s and 425 CPU-minutes (2
 faults caught. Each fault reruns only the short bench that sees its slip (the idle, bands and synth benches, under
 four CPU-minutes a corner), where its copy reran the whole pump, model and flow benches before: the faults check of
 the run of 5e4f31d took 1240 s. Every bench prints its CPU time against its allocation (cpu_s and
-cpu_allocation_s), its share of the sign-off cost plan. In the run of 88c607a the vco bench took 980 to 1108 CPU-s
+cpu_allocation_s), its share of the sign-off cost plan, which its command in signoff/euphony.toml states. In the run of 88c607a the vco bench took 980 to 1108 CPU-s
 a point against 400, the model bench 1026 to 1322 a corner against 240, the loop bench 2234 and 2143 at tt and ss
 against 540, the pump bench 603 to 1126 against 420, the refstop bench 439 to 469 against 60, the flow bench 2634
 against 1500, the buffer bench 184 to 209 against 100 and the lf bench 72 to 86 a point against 30; the bands, idle,
