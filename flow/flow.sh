@@ -9,7 +9,6 @@
 set -euo pipefail
 
 root=$(pwd)
-# Allocation 1500 CPU-s: the sign-off cost plan's 25 CPU-minutes
 source "$root/benches/common/cpu.sh"
 work=${SIGNOFF_DIR:-$root/build/flow}/orfs
 power=${SIGNOFF_DIR:-$root/build/flow}/power
@@ -21,7 +20,8 @@ unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 
 log() { echo "flow: $*" >&2; }
 
-for file in "$flow_home/Makefile" "$root/flow/config.mk" "$root/flow/constraint.sdc" "$figures"; do
+for file in "$flow_home/Makefile" "$root/flow/config.mk" "$root/flow/constraint.sdc" "$root/flow/timing_readout.tcl" \
+            "$figures"; do
   [ -f "$file" ] || { echo "error: $file is missing (make all; FLOW_HOME names the ORFS flow)" >&2; exit 1; }
 done
 for tool in make openroad yosys klayout; do
@@ -61,17 +61,9 @@ cat > "$work/readout.tcl" << 'TCL'
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 6_final.odb 6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
-set lines {}
-foreach corner $::env(CORNERS) {
-  lappend lines "corner $corner setup_ps [sta::worst_slack -corner $corner -max]\
- hold_ps [sta::worst_slack -corner $corner -min]"
-  report_checks -corner $corner -path_delay min_max -group_path_count 3 -format end
-  report_checks -corner $corner -path_delay max -fields {slew cap fanout}
-  report_checks -corner $corner -path_delay min -fields {slew cap fanout}
-}
-check_setup -verbose
+source $::env(FLOW_TIMING_TCL)
+set lines [timing_lines $::env(CORNERS)]
 report_check_types -min_pulse_width -max_slew -max_capacitance -max_fanout -violators
-lappend lines "constraint_problems [llength [sta::check_timing_cmd 1 1 1 1 1 1 1]]"
 set block [ord::get_db_block]
 set cells 0
 set area 0
@@ -87,14 +79,11 @@ set core [$block getCoreArea]
 lappend lines "cells $cells"
 lappend lines "cell_area_um2 [expr { $area / $um / $um }]"
 lappend lines "core_area_um2 [expr { double([$core dx]) * [$core dy] / $um / $um }]"
-set file [open $::env(FLOW_READOUT).part w]
-puts $file [join $lines "\n"]
-close $file
-file rename -force $::env(FLOW_READOUT).part $::env(FLOW_READOUT)
+write_readout $lines $::env(FLOW_READOUT)
 TCL
 status=0
 # The read-out loads both kit corners itself, whatever the configuration gave the flow to repair
-FLOW_READOUT=$work/timing.txt "${orfs[@]}" run RUN_SCRIPT="$work/readout.tcl" CORNERS="slow fast" \
+FLOW_READOUT=$work/timing.txt FLOW_TIMING_TCL=$root/flow/timing_readout.tcl "${orfs[@]}" run RUN_SCRIPT="$work/readout.tcl" CORNERS="slow fast" \
   SLOW_LIB_FILES='$(WC_NLDM_LIB_FILES)' FAST_LIB_FILES='$(BC_NLDM_LIB_FILES)' > "$work/readout.log" 2>&1 || status=$?
 if [ $status -ne 0 ]; then
   tail -n 30 "$work/readout.log" >&2
@@ -112,4 +101,4 @@ logic_libraries "$power/lib"
 logic_netlist_power "$power/routed" "$results/6_final.v" "$results/6_final.spef" "$period_ps" 20 0 0 \
   logic_power_routed_mw
 log "power done in $(( $(date +%s) - start )) s from the flow's start"
-cpu_report flow 1500
+cpu_report flow

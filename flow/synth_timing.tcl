@@ -15,16 +15,8 @@ read_verilog $::env(SYNTH_NETLIST)
 link_design es_ctrl
 read_sdc $::env(SYNTH_SDC)
 
-set lines {}
-foreach corner {slow fast} {
-    lappend lines "corner $corner setup_ps [sta::worst_slack -corner $corner -max]\
- hold_ps [sta::worst_slack -corner $corner -min]"
-    report_checks -corner $corner -path_delay min_max -group_path_count 3 -format end
-    report_checks -corner $corner -path_delay max -fields {slew cap fanout}
-    report_checks -corner $corner -path_delay min -fields {slew cap fanout}
-}
-check_setup -verbose
-lappend lines "constraint_problems [llength [sta::check_timing_cmd 1 1 1 1 1 1 1]]"
+source [file join [file dirname [info script]] timing_readout.tcl]
+set lines [timing_lines {slow fast}]
 
 # Cells and their area from the Liberty
 set area 0
@@ -34,7 +26,4 @@ foreach inst [get_cells *] {
 lappend lines "cells [llength [get_cells *]]"
 lappend lines "cell_area_um2 $area"
 
-set file [open $::env(SYNTH_READOUT).part w]
-puts $file [join $lines "\n"]
-close $file
-file rename -force $::env(SYNTH_READOUT).part $::env(SYNTH_READOUT)
+write_readout $lines $::env(SYNTH_READOUT)
