@@ -293,7 +293,8 @@ const std::vector<Test> tests = {
          const auto run = margins::read_run(fixtures + "/euphony-wires1", all);
          expect(run.name == "euphony-wires1" && run.wires == 1 && run.verdict == "OPEN", "name, factor, verdict");
          expect(run.values.at("osc_low").size() == 6 && run.values.at("power").size() == 1, "points of two rows");
-         const std::vector<std::string> later = {"band_carry", "cp_idle", "synth_setup"};  // rows the configuration may hold, added after the run
+         // rows that the configuration holds and the fixture's run predates
+         const std::vector<std::string> later = {"band_carry", "cp_idle", "synth_setup"};
          int absent = 0;
          for (const auto& one : all) {
              const auto judged = margins::judge(one, run);
