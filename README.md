@@ -114,22 +114,23 @@ builds) took 3804 s of wall time, and `make check` 3800 s and 425 CPU-minutes (2
 .ci/run prints): the rows 3350 s and the faults check 126 s, ending in SIGNOFF PASS, every row met and the four
 faults caught. Each fault reruns only the short bench that sees its slip (the idle, bands and synth benches, under
 four CPU-minutes a corner), where its copy reran the whole pump, model and flow benches before: the faults check of
-the run of 5e4f31d took 1240 s. Every bench prints its CPU time against its allocation (cpu_s and
-cpu_allocation_s), its share of the sign-off cost plan, which its command in signoff/euphony.toml states. In the run of 88c607a the vco bench took 980 to 1108 CPU-s
-a point against 400, the model bench 1026 to 1322 a corner against 240, the loop bench 2234 and 2143 at tt and ss
-against 540, the pump bench 603 to 1126 against 420, the refstop bench 439 to 469 against 60, the flow bench 2634
-against 1500, the buffer bench 184 to 209 against 100 and the lf bench 72 to 86 a point against 30; the bands, idle,
-synth and logic benches kept within theirs. Its rows took 3350 s, against 2423 s in the run of 5e4f31d, and the
-loop bench at ff, which sign-off starts after the vco, model, pump and buffer benches, ended last. In that run the
-pump and refstop benches still each derived the logic's codes; the clean-clone .ci/run of 53a1589, in which the
-refstop bench copies the pump bench's, took 4085 s, and `make check` 4081 s and 444 CPU-minutes (26442 s user and
-212 s system), ending in SIGNOFF PASS with every row's worst figure equal to that of 88c607a. Its refstop bench took
-198 to 206 CPU-s a corner, and its other benches 0 to 30 % more than in the run of 88c607a, on the same decks: CPU
-time moves with the machine's load.
+the run of 5e4f31d took 1240 s. Every bench prints its CPU time against its allocation (cpu_s and cpu_allocation_s),
+its share of the sign-off cost plan, which its command in signoff/euphony.toml states. In the run of 88c607a the vco
+bench took 980 to 1108 CPU-s a point against 400, the model bench 1026 to 1322 a corner against 240, the loop bench
+2234 and 2143 at tt and ss against 540, the pump bench 603 to 1126 against 420, the refstop bench 439 to 469 against
+60, the flow bench 2634 against 1500, the buffer bench 184 to 209 against 100 and the lf bench 72 to 86 a point
+against 30; the bands, idle, synth and logic benches kept within theirs. Its rows took 3350 s, against 2423 s in the
+run of 5e4f31d, and the loop bench at ff, which sign-off starts after the vco, model, pump and buffer benches, ended
+last. In that run the pump and refstop benches still each derived the logic's codes; the clean-clone .ci/run of
+53a1589, in which the refstop bench copies the pump bench's, took 4085 s, and `make check` 4081 s and 444
+CPU-minutes (26442 s user and 212 s system), ending in SIGNOFF PASS with every row's worst figure equal to that of
+88c607a. Its refstop bench took 198 to 206 CPU-s a corner, and its other benches 0 to 30 % more than in the run of
+88c607a, on the same decks: CPU time moves with the machine's load.
+
 One wire load's sign-off is meant to stay within 120 CPU-minutes, and make check within 180 in any case so that CI
 finishes on 2 cores; both are missed (open item ci_time). The project's CI run of 0f8e100 overran CI's 120 minutes:
-its pump bench at ff passed its 30 minutes, and the faults then still reran the whole pump, model and flow
-benches (failure note ci-timeout-single-run). Earlier clean-clone runs took 385 CPU-minutes and 3941 s for make check
+its pump bench at ff passed its 30 minutes, and the faults then still reran the whole pump, model and flow benches
+(failure note ci-timeout-single-run). Earlier clean-clone runs took 385 CPU-minutes and 3941 s for make check
 (5e4f31d, SIGNOFF PASS), 368 and 3631 s (f1aac7d), 544 and 5062 s with the doubled rows after the single run
 (b947b9d), 144 (6e4e445), 298 (2b5e730) and 250 (d5523ca, whose faults check failed).
 
