@@ -7,9 +7,9 @@ wire load's sign-off (make exited on the signal, Error 143). Its pump bench at f
 17.9 CPU-minutes.
 
 **Cause.** One wire load's make check needed some 385 to 424 CPU-minutes, on a machine that CI shares: at 4000 s on
-8 cores it had under a factor of two in hand, and the CI run of 0f8e100 had less than that. A third of the cost was
-the faults check, whose patched copies reran the whole pump, model and flow benches at every corner, and the pump
-and refstop benches each derived the logic's codes again.
+8 cores it had under a factor of two in hand, and the CI run of 0f8e100 had less than that. About a quarter of the
+cost (some 110 CPU-minutes) was the faults check, whose patched copies reran the whole pump, model and flow benches
+at every corner, and the pump and refstop benches each derived the logic's codes again.
 
 **Fix.** Each fault moved to the shortest bench that sees its slip: the pump's slip to the idle bench (cp_idle, the
 enabled pump's current into vctrl with no pulse), the band bits to the bands bench (band_carry, the model's step from
